@@ -1,0 +1,263 @@
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from ..liberty.table import Table
+from ..spice import netlist, runner
+from . import logic, measure, shipped
+
+MIDPOINT_MISS = 0.025
+MIDPOINT_FLOOR_PS = 1.0
+MOST_ADDED = 3
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    arc: logic.Arc
+    slews: list
+    loads: list
+    points: dict = field(default_factory=dict)
+    worst: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+
+@dataclass
+class CellResult:
+    name: str
+    base: str
+    area: float
+    pins: list
+    outputs: dict
+    capacitance: dict
+    groups: list
+
+
+def read_cell_list(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"cell list not found: {path}")
+    names = [line.split("#", 1)[0].strip() for line in path.read_text().splitlines()]
+    names = [name for name in names if name]
+    if not names:
+        raise CharacteriseError(f"cell list {path} names no cell")
+    for name in names:
+        if not name.replace("_", "").isalnum():
+            raise CharacteriseError(f"cell list {path}: '{name}' is not a cell name")
+    return names
+
+
+def midpoints(values):
+    return [(low + high) / 2 for low, high in zip(values, values[1:])]
+
+
+def worst_of(states):
+    """Entry by entry, the slowest side state's delay, the largest transition, and the index of that state."""
+    merged, chosen = {}, {}
+    for point in states[0]:
+        delays = [points[point][0] for points in states]
+        index = max(range(len(states)), key=lambda k: delays[k])
+        merged[point] = (delays[index], max(points[point][1] for points in states))
+        chosen[point] = index
+    return merged, chosen
+
+
+def midpoint_misses(slews, loads, table):
+    """Midpoints of every interval where bilinear interpolation misses the direct run: (axis, value, miss)."""
+    found = []
+    grid = Table(slews, loads, [[table[(slew, load)] for load in loads] for slew in slews])
+    mid_slews, mid_loads = midpoints(slews), midpoints(loads)
+    checks = ([(s, c, "slew", s) for s in mid_slews for c in loads]
+              + [(s, c, "load", c) for s in slews for c in mid_loads]
+              + [(s, c, "both", (s, c)) for s in mid_slews for c in mid_loads])
+    for slew, load, axis, where in checks:
+        direct = table[(slew, load)]
+        error = float(grid.interp(slew, load)) - direct
+        if abs(error) > max(MIDPOINT_MISS * abs(direct), MIDPOINT_FLOOR_PS):
+            found.append((axis, where, error, direct, slew, load))
+    return found
+
+
+class Characteriser:
+    def __init__(self, flavour, corner, build, jobs, progress=True):
+        self.flavour = kit.check_flavour(flavour)
+        self.corner = kit.check_corner(corner)
+        self.build = Path(build)
+        self.library = shipped.Shipped(flavour, corner)
+        self.runner = runner.Runner(build, jobs, progress)
+        model = kit.model_card(corner)
+        self.model = model
+        self.header = self.library.header()
+        self.setup_base = dict(model=str(model), vdd=self.header.vdd, temp=self.header.temp,
+                               delay_threshold=self.header.delay_threshold, slew_lower=self.header.slew_lower,
+                               slew_upper=self.header.slew_upper, slew_derate=self.header.slew_derate)
+
+    def log(self, text):
+        print(text, file=sys.stderr, flush=True)
+
+    def setup(self, path):
+        return measure.Setup(netlist=str(path), inputs=(self.model, kit.osdi(), path), **self.setup_base)
+
+    def cell(self, base):
+        name = kit.cell_name(base, self.flavour)
+        shipped_cell = self.library.cell(name)
+        spice = netlist.cell(self.flavour, base)
+        path = netlist.write(spice, self.build).resolve()
+        setup = self.setup(path)
+        self.log(f"{name}: truth table")
+        inputs, outputs = spice.inputs, spice.outputs
+        deck = logic.truth_deck(spice, inputs, outputs, setup.model, setup.netlist, setup.vdd, setup.temp)
+        expect = tuple(f"o_{index}_{pin.lower()}" for index in range(2 ** len(inputs)) for pin in outputs)
+        result = self.runner.run_all([runner.Job(f"{name} truth table", deck, setup.inputs, expect)])[0]
+        table = logic.truth_table(result, inputs, outputs, setup.vdd, name)
+        arcs = logic.arcs(table, inputs, outputs)
+        if not arcs:
+            raise CharacteriseError(f"{name}: no input moves an output")
+        functions = {output: logic.function(table, inputs, output) for output in outputs}
+        slews, loads = shipped_cell.grid()
+        groups = [Group(arc, list(slews), list(loads)) for arc in arcs]
+        self.log(f"{name}: {len(arcs)} arcs, {sum(len(arc.states) for arc in arcs)} side states, grid {len(slews)}x{len(loads)}")
+        self._measure(setup, spice, groups)
+        capacitance = self._capacitance(setup, spice, groups)
+        return CellResult(name, base, self.library.area(name), inputs, functions, capacitance, groups)
+
+    def _specs(self, group, slews, loads):
+        return [(group, state, edge, slews, loads) for state in range(len(group.arc.states)) for edge in ("rise", "fall")]
+
+    def _run(self, setup, spice, specs, steps, stops):
+        jobs_left = list(range(len(specs)))
+        stops = [list(each) for each in stops]
+        found = [None] * len(specs)
+        for attempt in range(measure.RETRIES + 1):
+            jobs = [measure.arc_job(setup, spice, specs[k][0].arc, specs[k][1], specs[k][2], specs[k][3], specs[k][4],
+                                    steps[k], stops[k]) for k in jobs_left]
+            results = self.runner.run(jobs)
+            failed = []
+            for k, result in zip(jobs_left, results):
+                if isinstance(result, runner.Failure):
+                    failed.append((k, result))
+                else:
+                    found[k] = measure.unpack(result, specs[k][3], specs[k][4])
+            if not failed:
+                return found
+            jobs_left = [k for k, _ in failed]
+            stops = [[measure.START + 2 * (stop - measure.START) for stop in each] if k in jobs_left else each
+                     for k, each in enumerate(stops)]
+        k, result = failed[0]
+        raise runner.RunError(f"{result.label}: {result.reason} after {measure.RETRIES} doublings of the stop time "
+                              f"(slews {', '.join(f'{s:g}' for s in specs[k][3])} ps; deck and log in {result.log})")
+
+    def _measure(self, setup, spice, groups):
+        full = {id(group): (sorted(set(group.slews) | set(midpoints(group.slews))),
+                            sorted(set(group.loads) | set(midpoints(group.loads)))) for group in groups}
+
+        # pilot at the smallest slew
+        pilots = [spec for group in groups for spec in self._specs(group, full[id(group)][0][:1], full[id(group)][1])]
+        steps = [measure.ramp_time(setup, spec[3][0] * 1e-12) / 10 for spec in pilots]
+        guess = [[measure.START + measure.ramp_time(setup, spec[3][0] * 1e-12) + 200e-12 * (1 + max(spec[4]) / 5)]
+                 for spec in pilots]
+        found = self._run(setup, spice, pilots, steps, guess)
+        scale = {}
+        for spec, points in zip(pilots, found):
+            delays = [delay for delay, _ in points.values() if delay > 0]
+            transitions = [transition for _, transition in points.values()]
+            if not delays:
+                raise CharacteriseError(f"{spice.name} {spec[0].arc.label}: no positive delay at the smallest slew")
+            scale[(id(spec[0]), spec[1], spec[2])] = (min(min(delays), min(transitions)) * 1e-12 / 10,
+                                                      (max(delays) + max(transitions)) * 1e-12)
+            spec[0].points.setdefault((spec[1], spec[2]), {}).update(points)
+
+        # every other slew, with the pilot's step and stop estimate
+        rest = [spec for group in groups for spec in self._specs(group, full[id(group)][0][1:], full[id(group)][1])]
+        self._extend(setup, spice, rest, scale)
+        for group in groups:
+            self._refine(setup, spice, group, scale)
+
+    def _extend(self, setup, spice, specs, scale):
+        specs = [spec for spec in specs if spec[3] and spec[4]]
+        if not specs:
+            return
+
+        # split slews so that every worker has work
+        pieces = max(1, -(-2 * self.runner.workers // len(specs)))
+        specs = [(group, state, edge, slews[start::pieces], loads) for group, state, edge, slews, loads in specs
+                 for start in range(min(pieces, len(slews)))]
+        steps = [scale[(id(spec[0]), spec[1], spec[2])][0] for spec in specs]
+        stops = [[measure.START + measure.ramp_time(setup, slew * 1e-12) + 4 * scale[(id(spec[0]), spec[1], spec[2])][1]
+                  for slew in spec[3]] for spec in specs]
+        found = self._run(setup, spice, specs, steps, stops)
+        for spec, points in zip(specs, found):
+            spec[0].points[(spec[1], spec[2])].update(points)
+
+    def tables(self, group):
+        """Per input edge: the slowest side state's delay and transition, and which state set each entry."""
+        merged = {}
+        for edge in ("rise", "fall"):
+            states = [group.points[(state, edge)] for state in range(len(group.arc.states))]
+            merged[edge] = worst_of(states)
+        return merged
+
+    def _refine(self, setup, spice, group, scale):
+        added = {"slew": 0, "load": 0}
+        while True:
+            merged = self.tables(group)
+            misses = []
+            for edge, (table, _) in merged.items():
+                for kind in (0, 1):
+                    values = {point: pair[kind] for point, pair in table.items()}
+                    misses += [(edge, kind, *miss) for miss in midpoint_misses(group.slews, group.loads, values)]
+            group.misses = misses
+            if not misses:
+                return
+            new_slews, new_loads = set(), set()
+            for edge, kind, axis, where, error, direct, slew, load in sorted(misses, key=lambda m: -abs(m[4])):
+                if axis in ("slew", "both") and added["slew"] + len(new_slews) < MOST_ADDED:
+                    new_slews.add(slew)
+                if axis in ("load", "both") and added["load"] + len(new_loads) < MOST_ADDED:
+                    new_loads.add(load)
+            if not new_slews and not new_loads:
+                self.log(f"{spice.name} {group.arc.label}: {len(misses)} midpoints still miss after {MOST_ADDED} added points an axis")
+                return
+            added["slew"] += len(new_slews)
+            added["load"] += len(new_loads)
+            group.slews = sorted(set(group.slews) | new_slews)
+            group.loads = sorted(set(group.loads) | new_loads)
+            self.log(f"{spice.name} {group.arc.label}: grid now {len(group.slews)}x{len(group.loads)}")
+            want_slews = sorted(set(group.slews) | set(midpoints(group.slews)))
+            want_loads = sorted(set(group.loads) | set(midpoints(group.loads)))
+            have = group.points[(0, "rise")]
+            have_slews = sorted({slew for slew, _ in have})
+            have_loads = sorted({load for _, load in have})
+            fresh_slews = [slew for slew in want_slews if slew not in have_slews]
+            fresh_loads = [load for load in want_loads if load not in have_loads]
+            specs = (self._specs(group, fresh_slews, have_loads + fresh_loads)
+                     + self._specs(group, have_slews, fresh_loads))
+            self._extend(setup, spice, specs, scale)
+
+    def _capacitance(self, setup, spice, groups):
+        found = {}
+        slew = groups[0].slews[len(groups[0].slews) // 2]
+        load = min(groups[0].loads)
+        settle = max(scale_value for group in groups for scale_value in
+                     [max(delay + transition for delay, transition in points.values()) for points in group.points.values()])
+        jobs = []
+        for pin in spice.inputs:
+            group = next(group for group in groups if group.arc.pin == pin)
+            jobs.append(measure.pincap_job(setup, spice, pin, group.arc.states[0], slew, load, 4 * settle * 1e-12))
+        for pin, result in zip(spice.inputs, self.runner.run_all(jobs)):
+            rise, fall = abs(result["qrise"]) / setup.vdd * 1e15, abs(result["qfall"]) / setup.vdd * 1e15
+            found[pin] = (rise, fall)
+        return found
+
+
+def command(args):
+    names = read_cell_list(args.cells)
+    characteriser = Characteriser(args.flavour, args.corner, args.build, args.jobs)
+    results = [characteriser.cell(name) for name in names]
+    from . import write
+    write.base_library(characteriser, results, Path(args.output))
+    return 0

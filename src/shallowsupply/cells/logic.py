@@ -1,0 +1,111 @@
+import itertools
+from dataclasses import dataclass
+
+from ..spice import runner
+
+
+class LogicError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str
+    states: tuple
+
+    @property
+    def label(self):
+        return f"{self.pin}->{self.output} {self.sense}"
+
+
+def vectors(inputs):
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def truth_deck(cell, inputs, outputs, model, netlist, vdd, temp):
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 0" for pin in inputs)
+    steps = []
+    for index, vector in enumerate(vectors(inputs)):
+        steps += [f"alter v{pin.lower()} dc = {vdd * bit:g}" for pin, bit in vector.items()]
+        steps.append("op")
+        steps += [f"let o_{index}_{pin.lower()} = v({pin.lower()})" for pin in outputs]
+        steps += [f"print o_{index}_{pin.lower()}" for pin in outputs]
+    ports = " ".join(port.lower() for port in cell.ports)
+    return runner.render("truth.sp", cell=cell.name, model=model, netlist=netlist, temp=temp, vdd=vdd,
+                         sources=sources, ports=ports, steps="\n".join(steps))
+
+
+def truth_table(result, inputs, outputs, vdd, cell_name):
+    table = {}
+    for index, vector in enumerate(vectors(inputs)):
+        row = {}
+        for pin in outputs:
+            level = result[f"o_{index}_{pin.lower()}"] / vdd
+            if level > 0.9:
+                row[pin] = 1
+            elif level < 0.1:
+                row[pin] = 0
+            else:
+                raise LogicError(f"{cell_name}: output {pin} sits at {level:.2f} of the supply for {vector}")
+        table[tuple(vector[pin] for pin in inputs)] = row
+    return table
+
+
+def arcs(table, inputs, outputs):
+    found = []
+    for output in outputs:
+        for position, pin in enumerate(inputs):
+            others = [name for name in inputs if name != pin]
+            senses = {}
+            for side in itertools.product((0, 1), repeat=len(others)):
+                low = list(side[:position]) + [0] + list(side[position:])
+                high = list(side[:position]) + [1] + list(side[position:])
+                before, after = table[tuple(low)][output], table[tuple(high)][output]
+                if before != after:
+                    sense = "positive_unate" if after == 1 else "negative_unate"
+                    senses.setdefault(sense, []).append(dict(zip(others, side)))
+            for sense in sorted(senses):
+                found.append(Arc(pin, output, sense, tuple(tuple(sorted(state.items())) for state in senses[sense])))
+    return found
+
+
+def _implicants(ones, width):
+    terms = {tuple(bits) for bits in ones}
+    primes = set()
+    while terms:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(terms, key=str), 2):
+            differ = [index for index in range(width) if first[index] != second[index]]
+            if len(differ) == 1 and None not in (first[differ[0]], second[differ[0]]):
+                term = list(first)
+                term[differ[0]] = None
+                merged.add(tuple(term))
+                used.update((first, second))
+        primes |= terms - used
+        terms = merged
+    return primes
+
+
+def _covers(term, bits):
+    return all(value is None or value == bit for value, bit in zip(term, bits))
+
+
+def function(table, inputs, output):
+    ones = [bits for bits, row in table.items() if row[output] == 1]
+    if not ones:
+        return "0"
+    if len(ones) == len(table):
+        return "1"
+    primes = sorted(_implicants(ones, len(inputs)), key=lambda term: (sum(value is not None for value in term), str(term)))
+    chosen, left = [], set(ones)
+    while left:
+        best = max(primes, key=lambda term: (sum(_covers(term, bits) for bits in left), -sum(v is not None for v in term)))
+        chosen.append(best)
+        left = {bits for bits in left if not _covers(best, bits)}
+    products = []
+    for term in chosen:
+        literals = [pin if value else f"!{pin}" for pin, value in zip(inputs, term) if value is not None]
+        products.append("(" + " * ".join(literals) + ")" if len(literals) > 1 else literals[0])
+    return " + ".join(products)

@@ -1,0 +1,125 @@
+from dataclasses import dataclass
+
+from ..spice import runner
+
+START = 1e-12
+RETRIES = 4
+
+
+@dataclass
+class Setup:
+    model: str
+    netlist: str
+    inputs: tuple
+    vdd: float
+    temp: float
+    delay_threshold: float = 0.5
+    slew_lower: float = 0.1
+    slew_upper: float = 0.9
+    slew_derate: float = 1.0
+
+
+def ramp_time(setup, slew):
+    return slew * setup.slew_derate / (setup.slew_upper - setup.slew_lower)
+
+
+def _ramp(setup, slew, rising):
+    low, high = (0.0, setup.vdd) if rising else (setup.vdd, 0.0)
+    end = START + ramp_time(setup, slew)
+    return f"0 {low:g} {START:g} {low:g} {end:.6g} {high:g}"
+
+
+def output_rises(arc, edge):
+    return (edge == "rise") == (arc.sense == "positive_unate")
+
+
+def _nodes(cell, pin, state, outputs):
+    levels, tag = dict(state), "_".join(outputs.values())
+    nodes = []
+    for port in cell.ports:
+        if port in ("VDD", "VSS"):
+            nodes.append(port.lower())
+        elif port == pin:
+            nodes.append("in")
+        elif port in outputs:
+            nodes.append(outputs[port])
+        elif port in levels:
+            nodes.append("hi" if levels[port] else "lo")
+        else:
+            nodes.append(f"open_{port.lower()}_{tag}")
+    return " ".join(nodes)
+
+
+def arc_job(setup, cell, arc, state_index, edge, slews, loads, step, stops):
+    state = arc.states[state_index]
+    rises = output_rises(arc, edge)
+    vdd = setup.vdd
+    middle = setup.delay_threshold * vdd
+    out_edge = "rise" if rises else "fall"
+    first, second = (setup.slew_lower, setup.slew_upper) if rises else (setup.slew_upper, setup.slew_lower)
+    copies, steps, expect = [], [], []
+    for index, load in enumerate(loads):
+        copies.append(f"x{index} {_nodes(cell, arc.pin, state, {arc.output: f'y{index}'})} {cell.name}")
+        copies.append(f"c{index} y{index} 0 {load:.6g}f")
+    for row, (slew, stop) in enumerate(zip(slews, stops)):
+        steps.append(f"alter @vin[pwl] = [ {_ramp(setup, slew * 1e-12, edge == 'rise')} ]")
+        steps.append(f"tran {step:.4g} {stop:.6g}")
+        for index in range(len(loads)):
+            node = f"y{index}"
+            steps.append(f"meas tran d_{row}_{index} trig v(in) val={middle:.6g} {edge}=1 targ v({node}) val={middle:.6g} {out_edge}=1")
+            steps.append(f"meas tran t_{row}_{index} trig v({node}) val={first * vdd:.6g} {out_edge}=1 "
+                         f"targ v({node}) val={second * vdd:.6g} {out_edge}=1")
+            steps.append(f"meas tran f_{row}_{index} find v({node}) at={stop - step:.6g}")
+            expect += [f"d_{row}_{index}", f"t_{row}_{index}", f"f_{row}_{index}"]
+        steps.append("destroy all")
+    sides = "vhi hi 0 {0:g}\nvlo lo 0 0".format(vdd)
+    state_text = " ".join(f"{pin}={level}" for pin, level in state) or "no side inputs"
+    deck = runner.render("arc.sp", cell=cell.name, arc=arc.label, state=state_text, edge=edge,
+                         model=setup.model, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{vdd:g}",
+                         ramp=_ramp(setup, slews[0] * 1e-12, edge == "rise"), sides=sides,
+                         copies="\n".join(copies), steps="\n".join(steps))
+    rail = vdd if rises else 0.0
+
+    def settled(result):
+        for row, slew in enumerate(slews):
+            for index, load in enumerate(loads):
+                level = result[f"f_{row}_{index}"]
+                if abs(level - rail) > 0.01 * vdd:
+                    return f"output not settled at slew {slew:g} ps, load {load:g} fF ({level:.4g} V)"
+        return None
+
+    label = f"{cell.name} {arc.label} state {state_text} input {edge}"
+    return runner.Job(label, deck, setup.inputs, tuple(expect), settled)
+
+
+def unpack(result, slews, loads):
+    points = {}
+    for row, slew in enumerate(slews):
+        for index, load in enumerate(loads):
+            points[(slew, load)] = (result[f"d_{row}_{index}"] * 1e12, result[f"t_{row}_{index}"] * 1e12)
+    return points
+
+
+def pincap_job(setup, cell, pin, state, slew, load, stop_after):
+    ramp = ramp_time(setup, slew * 1e-12)
+    rise_at = START
+    fall_at = START + ramp + stop_after
+    end = fall_at + ramp + stop_after
+    wave = f"0 0 {rise_at:g} 0 {rise_at + ramp:.6g} {setup.vdd:g} {fall_at:.6g} {setup.vdd:g} {fall_at + ramp:.6g} 0"
+    output = cell.outputs[0]
+    nodes = _nodes(cell, pin, state, {output: "out"})
+    deck = runner.render("pincap.sp", cell=cell.name, pin=pin, state=" ".join(f"{p}={v}" for p, v in state),
+                         model=setup.model, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
+                         ramp=wave, sides=f"vhi hi 0 {setup.vdd:g}\nvlo lo 0 0", ports=nodes,
+                         load=f"{load:.6g}f", step=f"{ramp / 20:.4g}", stop=f"{end + ramp:.6g}",
+                         rise_from="0", rise_to=f"{fall_at:.6g}", fall_from=f"{fall_at:.6g}", fall_to=f"{end:.6g}",
+                         rise_end=f"{fall_at:.6g}", fall_end=f"{end:.6g}")
+
+    def settled(result):
+        for name in ("vrise", "vfall"):
+            low, high = min(result[name], setup.vdd - result[name]), 0.01 * setup.vdd
+            if low > high:
+                return f"output not settled before the {name[1:]} window ends ({result[name]:.4g} V)"
+        return None
+
+    return runner.Job(f"{cell.name} pin {pin} capacitance", deck, setup.inputs, ("qrise", "qfall", "vrise", "vfall"), settled)

@@ -1,0 +1,139 @@
+import subprocess
+from pathlib import Path
+
+from ..liberty import library as liberty_library
+from ..liberty.parser import Attr, Complex, Group, Quoted
+from . import measure
+
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def _row(values):
+    return Quoted(", ".join(f"{value:.6g}" for value in values))
+
+
+def _table(kind, template, slews, loads, values):
+    table = Group(kind, [template])
+    table.add(Complex("index_1", [_row(slews)]))
+    table.add(Complex("index_2", [_row(loads)]))
+    table.add(Complex("values", [_row([values[(slew, load)] for load in loads]) for slew in slews]))
+    return table
+
+
+def _template(name, slews, loads):
+    group = Group("lu_table_template", [name])
+    group.add(Attr("variable_1", "input_net_transition"))
+    group.add(Attr("variable_2", "total_output_net_capacitance"))
+    group.add(Complex("index_1", [_row(slews)]))
+    group.add(Complex("index_2", [_row(loads)]))
+    return group
+
+
+def library_name(flavour, corner):
+    return f"shallowsupply_{flavour}_{corner}_base"
+
+
+def build(characteriser, results):
+    name = library_name(characteriser.flavour, characteriser.corner)
+    library = Group("library", [name])
+    for item in characteriser.header.items:
+        library.add(item.copy())
+    grids = {}
+    for result in results:
+        for group in result.groups:
+            key = (tuple(group.slews), tuple(group.loads))
+            grids.setdefault(key, f"delay_template_{len(group.slews)}x{len(group.loads)}_{len(grids) + 1}")
+    for (slews, loads), template in grids.items():
+        library.add(_template(template, slews, loads))
+    header_groups = {item.kind for item in characteriser.header.items if isinstance(item, Group)}
+    for result in results:
+        library.add(_cell(characteriser, result, grids, header_groups))
+    return library
+
+
+def _cell(characteriser, result, grids, header_groups):
+    cell = Group("cell", [result.name])
+    cell.add(Attr("area", f"{result.area:.6g}"))
+    for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        supply = cell.add(Group("pg_pin", [pin]))
+        supply.add(Attr("voltage_name", pin))
+        supply.add(Attr("pg_type", kind))
+    for output, function in result.outputs.items():
+        pin = cell.add(Group("pin", [output]))
+        pin.add(Attr("direction", "output"))
+        pin.add(Attr("function", Quoted(function)))
+        pin.add(Attr("related_power_pin", "VDD"))
+        pin.add(Attr("related_ground_pin", "VSS"))
+        if "output_voltage" in header_groups:
+            pin.add(Attr("output_voltage", "default_VDD_VSS_output"))
+        groups = [group for group in result.groups if group.arc.output == output]
+        pin.add(Attr("max_capacitance", f"{max(max(group.loads) for group in groups):.6g}"))
+        for group in groups:
+            pin.add(_timing(characteriser, group, grids[(tuple(group.slews), tuple(group.loads))]))
+    for name in result.pins:
+        rise, fall = result.capacitance[name]
+        pin = cell.add(Group("pin", [name]))
+        pin.add(Attr("direction", "input"))
+        pin.add(Attr("capacitance", f"{max(rise, fall):.6g}"))
+        pin.add(Attr("rise_capacitance", f"{rise:.6g}"))
+        pin.add(Attr("fall_capacitance", f"{fall:.6g}"))
+        pin.add(Attr("related_power_pin", "VDD"))
+        pin.add(Attr("related_ground_pin", "VSS"))
+        if "input_voltage" in header_groups:
+            pin.add(Attr("input_voltage", "default_VDD_VSS_input"))
+    return cell
+
+
+def _timing(characteriser, group, template):
+    timing = Group("timing", [])
+    timing.add(Attr("related_pin", Quoted(group.arc.pin)))
+    timing.add(Attr("timing_sense", group.arc.sense))
+    timing.add(Attr("timing_type", "combinational"))
+    merged = characteriser.tables(group)
+    for edge in ("rise", "fall"):
+        output_edge = "rise" if measure.output_rises(group.arc, edge) else "fall"
+        delay_kind, transition_kind = TABLES[output_edge]
+        table = merged[edge][0]
+        timing.add(_table(delay_kind, template, group.slews, group.loads, {p: v[0] for p, v in table.items()}))
+        timing.add(_table(transition_kind, template, group.slews, group.loads, {p: v[1] for p, v in table.items()}))
+    order = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    tables = sorted(timing.groups(), key=lambda table: order.index(table.kind))
+    timing.items = [item for item in timing.items if not isinstance(item, Group)] + tables
+    return timing
+
+
+def report(characteriser, results):
+    lines = [f"# Base library, {characteriser.flavour} at {characteriser.corner}", "",
+             f"Supply {characteriser.header.vdd:g} V, {characteriser.header.temp:g} C, "
+             f"delay at {characteriser.header.delay_threshold * 100:g}%, transition "
+             f"{characteriser.header.slew_lower * 100:g} to {characteriser.header.slew_upper * 100:g}%. "
+             f"Runs made: {characteriser.runner.done} (cache hits included).", "",
+             "| cell | arc | side states | grid | slowest state sets | midpoints still missing |",
+             "|---|---|---|---|---|---|"]
+    for result in results:
+        for group in result.groups:
+            merged = characteriser.tables(group)
+            counts = {}
+            for edge in ("rise", "fall"):
+                for point, index in merged[edge][1].items():
+                    if point[0] in group.slews and point[1] in group.loads:
+                        counts[index] = counts.get(index, 0) + 1
+            states = ", ".join(" ".join(f"{pin}={level}" for pin, level in state) or "none" for state in group.arc.states)
+            setting = ", ".join(f"state {index + 1}: {count}" for index, count in sorted(counts.items()))
+            lines.append(f"| {result.name} | {group.arc.label} | {states} | {len(group.slews)}x{len(group.loads)} "
+                         f"| {setting} | {len(group.misses)} |")
+    lines += ["", "| cell | pin | rise capacitance (fF) | fall capacitance (fF) |", "|---|---|---|---|"]
+    for result in results:
+        for pin, (rise, fall) in result.capacitance.items():
+            lines.append(f"| {result.name} | {pin} | {rise:.4f} | {fall:.4f} |")
+    lines += ["", "Power groups are not characterised, so the library holds none."]
+    return "\n".join(lines) + "\n"
+
+
+def base_library(characteriser, results, output):
+    output = Path(output)
+    library = build(characteriser, results)
+    merged = liberty_library.split(library, output, library.name)
+    (output / "report.md").write_text(report(characteriser, results))
+    subprocess.run(["make", "-s", "-C", str(output)], check=True)
+    return merged

@@ -1,0 +1,18 @@
+* {cell} pin {pin} capacitance {state}
+.include {model}
+.include {netlist}
+.temp {temp}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vin in 0 pwl({ramp})
+{sides}
+x0 {ports} {cell}
+cload out 0 {load}
+.control
+tran {step} {stop}
+meas tran qrise integ i(vin) from={rise_from} to={rise_to}
+meas tran qfall integ i(vin) from={fall_from} to={fall_to}
+meas tran vrise find v(out) at={rise_end}
+meas tran vfall find v(out) at={fall_end}
+.endc
+.end

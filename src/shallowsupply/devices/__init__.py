@@ -1,0 +1,2 @@
+class FitError(Exception):
+    pass

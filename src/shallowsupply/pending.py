@@ -1,0 +1,103 @@
+import fnmatch
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PATH = Path("signoff/pending")
+CONFIGS = Path("signoff")
+
+# checks that hold a written model to its accuracy bound: never pending
+GATE_CHECKS = {"reference", "arcs"}
+OWN_GATES = {"paths", "unseen", "kit_median"}
+
+
+class PendingError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    key: str
+    reason: str
+    line: int
+
+
+def read(path=PATH):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"pending list not found: {path}")
+    rows = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) < 2 or not parts[1].strip():
+            raise PendingError(f"{path}:{number}: row {parts[0]} gives no reason")
+        key = parts[0]
+        if not re.fullmatch(r"[A-Za-z0-9_*\-]+(:[^:\s]+){1,2}", key):
+            raise PendingError(f"{path}:{number}: '{key}' is not NAME:CHECK or NAME:CHECK:ITEM")
+        rows.append(Row(key, parts[1].strip(), number))
+    return rows
+
+
+def gate_rows(rows):
+    """Rows that would stand for an accuracy gate of a written model."""
+    found = []
+    for row in rows:
+        name, check = row.key.split(":")[:2]
+        if check in GATE_CHECKS or (name == "own" and check in OWN_GATES):
+            found.append(row)
+    return found
+
+
+def matches(row, key):
+    return fnmatch.fnmatchcase(key, row.key)
+
+
+def judge(check, items, rows=None, stream=sys.stdout):
+    """Prints each item of an own check; returns 0 when every failing item is listed and every listed one still fails."""
+    rows = read() if rows is None else rows
+    if not items:
+        print(f"own:{check}: FAIL (no item was judged)", file=stream)
+        return 1
+    mine = [row for row in rows if row.key.startswith(f"own:{check}:")]
+    status, hit = 0, set()
+    for item, (passed, text) in sorted(items.items()):
+        key = f"own:{check}:{item}"
+        listed = [row for row in mine if matches(row, key)]
+        hit.update(row.line for row in listed)
+        if passed:
+            word = "pass"
+            if listed:
+                word, status = "FAIL (passes but stands in the pending list)", 1
+        elif listed:
+            word = "open (pending)"
+        else:
+            word, status = "FAIL", 1
+        print(f"{key}: {word}: {text}", file=stream)
+    for row in mine:
+        if row.line not in hit:
+            print(f"{row.key}: FAIL (pending row matches no item)", file=stream)
+            status = 1
+    return status
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = Path(argv[0]) if argv else PATH
+    try:
+        rows = read(path)
+    except PendingError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 1
+    bad = gate_rows(rows)
+    for row in bad:
+        print(f"{path}:{row.line}: {row.key} stands for an accuracy gate, which may never be pending", file=sys.stderr)
+    print(f"pending: {len(rows)} rows, {len(bad)} on accuracy gates")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

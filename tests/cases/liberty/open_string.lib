@@ -1,0 +1,8 @@
+library (garbled) {
+  time_unit : "1ps";
+  cell (INVx1_garbled) {
+    pin (Y) {
+      function : "(!A);
+    }
+  }
+}

@@ -1,0 +1,62 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from shallowsupply.liberty import (CELL_LIMIT, Group, LibertyError, Quoted, dumps, read_library,
+                                   split, subset)
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+def shipped(name):
+    if "FLOW_HOME" not in os.environ:
+        pytest.skip("FLOW_HOME is not set")
+    return Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "lib" / "NLDM" / name
+
+
+def padded_library(size):
+    cell = Group("cell", ["BUFx1_padded"])
+    cell.set("comment", Quoted(""))
+    cell.set("comment", Quoted("x" * (size - len(dumps(cell, depth=1)))))
+    library = Group("library", ["padded"])
+    library.add(cell)
+    return library
+
+
+def test_cell_just_under_limit(tmp_path):
+    split(padded_library(CELL_LIMIT - 1), tmp_path, "padded")
+    assert (tmp_path / "cells" / "BUFx1_padded.lib").stat().st_size == CELL_LIMIT - 1
+
+
+def test_cell_at_limit_stops(tmp_path):
+    with pytest.raises(LibertyError, match=f"cell BUFx1_padded is {CELL_LIMIT} bytes"):
+        split(padded_library(CELL_LIMIT), tmp_path, "padded")
+    assert not (tmp_path / "cells").exists()
+
+
+def test_split_and_make(tmp_path):
+    library = read_library(shipped("asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz"))
+    target = split(library, tmp_path / "invbuf", "invbuf")
+    subprocess.run(["make", "-s", "-C", str(tmp_path / "invbuf")], check=True)
+
+    cells = sorted(library.cells(), key=lambda cell: cell.name)
+    others = [item for item in library.items if getattr(item, "kind", None) != "cell"]
+    library.items[:] = others + cells
+    assert target.name == "invbuf.lib"
+    assert read_library(target) == library
+    assert len(list((tmp_path / "invbuf" / "cells").glob("*.lib"))) == len(cells)
+
+
+def test_subset():
+    library = read_library(CASES / "tiny.lib")
+    small = subset(library, ["BUFx1_tiny"])
+    assert [cell.name for cell in small.cells()] == ["BUFx1_tiny"]
+    assert small.get("voltage_map") == ["VDD", "0.7"]
+    assert len(library.cells()) == 2
+
+
+def test_subset_unknown_cell():
+    with pytest.raises(LibertyError, match="no cell nokit_cell"):
+        subset(read_library(CASES / "tiny.lib"), ["BUFx1_tiny", "nokit_cell"])

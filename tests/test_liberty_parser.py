@@ -1,0 +1,102 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shallowsupply.liberty import (Attr, Group, LibertyError, Quoted, Table, dumps,
+                                   read_library, write_library)
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+def shipped(name):
+    if "FLOW_HOME" not in os.environ:
+        pytest.skip("FLOW_HOME is not set")
+    return Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "lib" / "NLDM" / name
+
+
+def entries(group, path=()):
+    here = path + (group.kind, *group.args)
+    for item in group.items:
+        if isinstance(item, Group):
+            yield from entries(item, here)
+        elif isinstance(item, Attr):
+            yield here, item.name, item.value, isinstance(item.value, Quoted)
+        else:
+            yield here, item.name, tuple(item.values), tuple(isinstance(v, Quoted) for v in item.values)
+
+
+def tables(group):
+    for item in group.groups():
+        if item.find("values") is not None and item.find("index_1") is not None:
+            yield Table.from_group(item)
+        yield from tables(item)
+
+
+@pytest.mark.parametrize("name", ["asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz",
+                                  "asap7sc7p5t_SIMPLE_LVT_TT_nldm_211120.lib.gz"])
+def test_round_trip(name, tmp_path):
+    first = read_library(shipped(name))
+    write_library(first, tmp_path / "copy.lib")
+    second = read_library(tmp_path / "copy.lib")
+
+    assert list(entries(second)) == list(entries(first))
+    pairs = list(zip(tables(first), tables(second), strict=True))
+    assert len(pairs) > 100
+    for old, new in pairs:
+        assert np.array_equal(old.index_1, new.index_1)
+        assert (old.index_2 is None) == (new.index_2 is None)
+        if old.index_2 is not None:
+            assert np.array_equal(old.index_2, new.index_2)
+        assert np.array_equal(old.values, new.values)
+
+
+def test_tiny_library_reads():
+    library = read_library(CASES / "tiny.lib")
+    assert [cell.name for cell in library.cells()] == ["INVx1_tiny", "BUFx1_tiny"]
+    assert library.get("capacitive_load_unit") == ["1", "ff"]
+    assert library.get("time_unit") == "1ps" and isinstance(library.get("time_unit"), Quoted)
+    assert library.group("cell", "INVx1_tiny").number("area") == 0.5
+    assert library.group("cell", "INVx1_tiny").group("pin", "Y").get("function") == "(!A)"
+
+
+@pytest.mark.parametrize("name, line, words", [
+    ("unclosed_brace.lib", 8, "library (garbled) from line 1 is never closed"),
+    ("extra_brace.lib", 7, "'cell' after the end of library (garbled)"),
+    ("missing_semicolon.lib", 5, "missing ';' after direction"),
+    ("unknown_token.lib", 4, "unknown token '='"),
+    ("open_string.lib", 5, "string is not closed"),
+    ("bad_values.lib", 7, "expected ',' or ')'"),
+])
+def test_garbled_file_names_file_and_line(name, line, words):
+    with pytest.raises(LibertyError, match=f"{name}:{line}: ") as caught:
+        read_library(CASES / name)
+    assert caught.value.line == line
+    assert words in str(caught.value)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(LibertyError, match="nokit.lib"):
+        read_library(tmp_path / "nokit.lib")
+
+
+def test_lookups_name_the_path():
+    cell = read_library(CASES / "tiny.lib").group("cell", "INVx1_tiny")
+    with pytest.raises(LibertyError, match=r"library \(tiny\)/cell \(INVx1_tiny\): no attribute leakage"):
+        cell.get("leakage")
+    with pytest.raises(LibertyError, match=r"cell \(INVx1_tiny\): no group pin \(Z\)"):
+        cell.group("pin", "Z")
+
+
+def test_set_and_remove():
+    library = read_library(CASES / "tiny.lib")
+    pin = library.group("cell", "INVx1_tiny").group("pin", "Y")
+    pin.set("function", "A")
+    pin.set("max_capacitance", 46.08)
+    pin.set("index_1", ["1, 2"])
+    pin.remove("direction")
+    assert isinstance(pin.get("function"), Quoted)
+    assert pin.items[-1].kind == "timing" and pin.get("max_capacitance") == "46.08"
+    assert pin.find("direction") is None
+    assert '      index_1 ("1, 2");' in dumps(library).splitlines()
