@@ -47,7 +47,8 @@ def gate_rows(rows):
     found = []
     for row in rows:
         name, check = row.key.split(":")[:2]
-        if check in GATE_CHECKS or (name == "own" and check in OWN_GATES):
+        gates = OWN_GATES if name == "own" else set() if name == "plan" else GATE_CHECKS
+        if any(fnmatch.fnmatchcase(gate, check) for gate in gates):
             found.append(row)
     return found
 

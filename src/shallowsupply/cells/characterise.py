@@ -104,8 +104,8 @@ class Characteriser:
 
     def cell(self, base):
         name = kit.cell_name(base, self.flavour)
-        shipped_cell = self.library.cell(name)
         spice = netlist.cell(self.flavour, base)
+        shipped_cell = self.library.cell(name)
         path = netlist.write(spice, self.build).resolve()
         setup = self.setup(path)
         self.log(f"{name}: truth table")
@@ -154,44 +154,68 @@ class Characteriser:
     def _measure(self, setup, spice, groups):
         full = {id(group): (sorted(set(group.slews) | set(midpoints(group.slews))),
                             sorted(set(group.loads) | set(midpoints(group.loads)))) for group in groups}
+        pilots = {}
 
-        # pilot at the smallest slew
-        pilots = [spec for group in groups for spec in self._specs(group, full[id(group)][0][:1], full[id(group)][1])]
-        steps = [measure.ramp_time(setup, spec[3][0] * 1e-12) / 10 for spec in pilots]
-        guess = [[measure.START + measure.ramp_time(setup, spec[3][0] * 1e-12) + 200e-12 * (1 + max(spec[4]) / 5)]
-                 for spec in pilots]
-        found = self._run(setup, spice, pilots, steps, guess)
-        scale = {}
-        for spec, points in zip(pilots, found):
+        # pilot at the smallest slew, with a step a tenth of the ramp
+        specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][:1], full[id(group)][1])]
+        steps = [[measure.ramp_time(setup, spec[3][0] * 1e-12) / 10] for spec in specs]
+        stops = [[measure.START + measure.ramp_time(setup, spec[3][0] * 1e-12) + 200e-12 * (1 + max(spec[4]) / 5)]
+                 for spec in specs]
+        self._keep(spice, specs, self._run(setup, spice, specs, steps, stops), pilots)
+
+        # pilot at the largest slew, timed from the first
+        specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][-1:], full[id(group)][1])]
+        self._keep(spice, specs, self._extend(setup, spice, specs, pilots, split=False), pilots)
+
+        # every slew between, timed from the two pilots
+        specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][1:-1], full[id(group)][1])]
+        self._extend(setup, spice, specs, pilots)
+        for group in groups:
+            self._refine(setup, spice, group, pilots)
+
+    def _keep(self, spice, specs, found, pilots):
+        for spec, points in zip(specs, found):
             delays = [delay for delay, _ in points.values() if delay > 0]
             transitions = [transition for _, transition in points.values()]
             if not delays:
-                raise CharacteriseError(f"{spice.name} {spec[0].arc.label}: no positive delay at the smallest slew")
-            scale[(id(spec[0]), spec[1], spec[2])] = (min(min(delays), min(transitions)) * 1e-12 / 10,
-                                                      (max(delays) + max(transitions)) * 1e-12)
+                raise CharacteriseError(f"{spice.name} {spec[0].arc.label}: no positive delay at slew {spec[3][0]:g} ps")
+            pilots.setdefault((id(spec[0]), spec[1], spec[2]), []).append(
+                (spec[3][0], min(min(delays), min(transitions)), max(delays), max(transitions)))
             spec[0].points.setdefault((spec[1], spec[2]), {}).update(points)
 
-        # every other slew, with the pilot's step and stop estimate
-        rest = [spec for group in groups for spec in self._specs(group, full[id(group)][0][1:], full[id(group)][1])]
-        self._extend(setup, spice, rest, scale)
-        for group in groups:
-            self._refine(setup, spice, group, scale)
+    @staticmethod
+    def expected(pilots, slew):
+        """Smallest time scale and longest settling expected at a slew, in seconds, from the pilot runs."""
+        known = sorted(pilots)
+        if len(known) == 1 or slew <= known[0][0]:
+            low = high = known[0]
+        else:
+            low, high = known[0], known[-1]
+        share = 0.0 if high[0] == low[0] else min(max((slew - low[0]) / (high[0] - low[0]), 0.0), 1.0)
+        smallest, delay, transition = (a + share * (b - a) for a, b in zip(low[1:], high[1:]))
+        return smallest * 1e-12 / 10, 1.5 * (delay + 2 * transition) * 1e-12
 
-    def _extend(self, setup, spice, specs, scale):
+    def _extend(self, setup, spice, specs, pilots, split=True):
         specs = [spec for spec in specs if spec[3] and spec[4]]
         if not specs:
-            return
+            return []
 
         # split slews so that every worker has work
-        pieces = max(1, -(-2 * self.runner.workers // len(specs)))
-        specs = [(group, state, edge, slews[start::pieces], loads) for group, state, edge, slews, loads in specs
-                 for start in range(min(pieces, len(slews)))]
-        steps = [scale[(id(spec[0]), spec[1], spec[2])][0] for spec in specs]
-        stops = [[measure.START + measure.ramp_time(setup, slew * 1e-12) + 4 * scale[(id(spec[0]), spec[1], spec[2])][1]
-                  for slew in spec[3]] for spec in specs]
+        if split:
+            pieces = max(1, -(-2 * self.runner.workers // len(specs)))
+            specs = [(group, state, edge, slews[start::pieces], loads) for group, state, edge, slews, loads in specs
+                     for start in range(min(pieces, len(slews)))]
+        steps, stops = [], []
+        for spec in specs:
+            known = pilots[(id(spec[0]), spec[1], spec[2])]
+            estimates = [self.expected(known, slew) for slew in spec[3]]
+            steps.append([step for step, _ in estimates])
+            stops.append([measure.START + measure.ramp_time(setup, slew * 1e-12) + settle
+                          for slew, (_, settle) in zip(spec[3], estimates)])
         found = self._run(setup, spice, specs, steps, stops)
         for spec, points in zip(specs, found):
-            spec[0].points[(spec[1], spec[2])].update(points)
+            spec[0].points.setdefault((spec[1], spec[2]), {}).update(points)
+        return found
 
     def tables(self, group):
         """Per input edge: the slowest side state's delay and transition, and which state set each entry."""
@@ -201,7 +225,7 @@ class Characteriser:
             merged[edge] = worst_of(states)
         return merged
 
-    def _refine(self, setup, spice, group, scale):
+    def _refine(self, setup, spice, group, pilots):
         added = {"slew": 0, "load": 0}
         while True:
             merged = self.tables(group)
@@ -236,7 +260,7 @@ class Characteriser:
             fresh_loads = [load for load in want_loads if load not in have_loads]
             specs = (self._specs(group, fresh_slews, have_loads + fresh_loads)
                      + self._specs(group, have_slews, fresh_loads))
-            self._extend(setup, spice, specs, scale)
+            self._extend(setup, spice, specs, pilots)
 
     def _capacitance(self, setup, spice, groups):
         found = {}

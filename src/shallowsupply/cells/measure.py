@@ -50,34 +50,34 @@ def _nodes(cell, pin, state, outputs):
     return " ".join(nodes)
 
 
-def arc_job(setup, cell, arc, state_index, edge, slews, loads, step, stops):
+def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops):
     state = arc.states[state_index]
     rises = output_rises(arc, edge)
     vdd = setup.vdd
     middle = setup.delay_threshold * vdd
     out_edge = "rise" if rises else "fall"
     first, second = (setup.slew_lower, setup.slew_upper) if rises else (setup.slew_upper, setup.slew_lower)
-    copies, steps, expect = [], [], []
+    copies, lines, expect = [], [], []
     for index, load in enumerate(loads):
         copies.append(f"x{index} {_nodes(cell, arc.pin, state, {arc.output: f'y{index}'})} {cell.name}")
         copies.append(f"c{index} y{index} 0 {load:.6g}f")
-    for row, (slew, stop) in enumerate(zip(slews, stops)):
-        steps.append(f"alter @vin[pwl] = [ {_ramp(setup, slew * 1e-12, edge == 'rise')} ]")
-        steps.append(f"tran {step:.4g} {stop:.6g}")
+    for row, (slew, step, stop) in enumerate(zip(slews, steps, stops)):
+        lines.append(f"alter @vin[pwl] = [ {_ramp(setup, slew * 1e-12, edge == 'rise')} ]")
+        lines.append(f"tran {step:.4g} {stop:.6g}")
         for index in range(len(loads)):
             node = f"y{index}"
-            steps.append(f"meas tran d_{row}_{index} trig v(in) val={middle:.6g} {edge}=1 targ v({node}) val={middle:.6g} {out_edge}=1")
-            steps.append(f"meas tran t_{row}_{index} trig v({node}) val={first * vdd:.6g} {out_edge}=1 "
+            lines.append(f"meas tran d_{row}_{index} trig v(in) val={middle:.6g} {edge}=1 targ v({node}) val={middle:.6g} {out_edge}=1")
+            lines.append(f"meas tran t_{row}_{index} trig v({node}) val={first * vdd:.6g} {out_edge}=1 "
                          f"targ v({node}) val={second * vdd:.6g} {out_edge}=1")
-            steps.append(f"meas tran f_{row}_{index} find v({node}) at={stop - step:.6g}")
+            lines.append(f"meas tran f_{row}_{index} find v({node}) at={stop - step:.6g}")
             expect += [f"d_{row}_{index}", f"t_{row}_{index}", f"f_{row}_{index}"]
-        steps.append("destroy all")
+        lines.append("destroy all")
     sides = "vhi hi 0 {0:g}\nvlo lo 0 0".format(vdd)
     state_text = " ".join(f"{pin}={level}" for pin, level in state) or "no side inputs"
     deck = runner.render("arc.sp", cell=cell.name, arc=arc.label, state=state_text, edge=edge,
                          model=setup.model, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{vdd:g}",
                          ramp=_ramp(setup, slews[0] * 1e-12, edge == "rise"), sides=sides,
-                         copies="\n".join(copies), steps="\n".join(steps))
+                         copies="\n".join(copies), steps="\n".join(lines))
     rail = vdd if rises else 0.0
 
     def settled(result):

@@ -79,7 +79,7 @@ def read(path):
             current = None
         elif current is not None:
             current.lines.append((number, words))
-        elif head.startswith(".") or head.startswith("m") or head.startswith("x"):
+        elif not head.startswith("."):
             raise NetlistError(f"{path}:{number}: element outside a subcircuit")
     if current is not None:
         raise NetlistError(f"{path}: subcircuit {current.name} has no .ends")

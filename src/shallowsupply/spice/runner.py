@@ -60,12 +60,17 @@ def ngspice_version():
 
 
 @lru_cache(maxsize=None)
-def _digest(path):
+def _digest(path, stamp):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def digest(path):
+    status = Path(path).stat()
+    return _digest(str(path), (status.st_mtime_ns, status.st_size))
+
+
 def key(job):
-    text = job.deck + "\n" + ngspice_version() + "\n" + "\n".join(_digest(str(path)) for path in job.inputs)
+    text = job.deck + "\n" + ngspice_version() + "\n" + "\n".join(digest(path) for path in job.inputs)
     return hashlib.sha256(text.encode()).hexdigest()
 
 

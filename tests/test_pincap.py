@@ -1,0 +1,42 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from shallowsupply import kit
+from shallowsupply.cells import measure
+from shallowsupply.spice import netlist, runner
+
+pytestmark = pytest.mark.spice
+
+CASES = Path(__file__).parent / "cases" / "cells"
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    build = tmp_path_factory.mktemp("pincap")
+    spice = netlist.cell("L", "INVx1")
+    path = netlist.write(spice, build).resolve()
+    return build, spice, path
+
+
+def test_pin_capacitance_against_a_second_deck(inverter):
+    build, spice, path = inverter
+    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
+                          inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
+    job = measure.pincap_job(setup, spice, "A", (), 40, 0.72, 300e-12)
+    result = runner.Runner(build, 1, progress=False).run_all([job])[0]
+    product = abs(result["qrise"]) / 0.7 * 1e15
+
+    deck = (CASES / "inv_pincap.sp").read_text().replace("{model}", str(kit.model_card("TT"))).replace("{netlist}", str(path))
+    folder = build / "second"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi()}\n")
+    text = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = runner.parse(text)
+    second = abs(found["charge"]) / found["swing"] * 1e15
+
+    print(f"pin A: product {product:.4f} fF, second deck {second:.4f} fF")
+    assert 0.3 < second < 2.0
+    assert abs(product / second - 1) < 0.03
