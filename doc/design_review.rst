@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - The held-out alphas choose between the nearest-anchor and the blended entry rule, and then judge the same rule, so no unseen supply is left to judge it.
      - high
-     - The rule is to be chosen by leaving out one training alpha at a time, and frozen before any held-out run is read. Not built yet.
+     - The rule is to be chosen by leaving out one training alpha at a time, and frozen before any run at alpha 0.4 or 0.85 is read. Not built yet.
      - ``plan:rules:scaling_rule_choice``
    * - R2
      - Pin capacitance is kept from nominal, while near threshold the channel's share of it falls, so path delays run long while every arc passes.

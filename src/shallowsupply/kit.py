@@ -52,6 +52,10 @@ def osdi():
     return _existing(_root("PDK_ROOT") / KIT / "models" / "osdi" / "bsimcmg.osdi", "BSIM-CMG OSDI")
 
 
+def bsimcmg_parameters():
+    return _existing(_root("PDK_ROOT") / KIT / "bsimcmg" / "bsimcmg_parameters.include", "BSIM-CMG parameter list")
+
+
 def cell_netlist(flavour):
     check_flavour(flavour)
     return _existing(_root("PDK_ROOT") / KIT / "netlist" / f"asap7sc7p5t_28_{flavour}.sp", "cell netlist")

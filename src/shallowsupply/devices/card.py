@@ -2,24 +2,30 @@ import math
 import os
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
+from .. import kit
 from . import FitError
 
 PARAMETER = re.compile(r"([a-z_][a-z0-9_]*)\s*=\s*([^\s=]+)", re.IGNORECASE)
 
-# BSIM-CMG 107 defaults for the parameters read here, as bsimcmg_parameters.include gives them
-DEFAULTS = {
-    "geomod": 0, "hfin": 3.0e-8, "tfin": 1.5e-8, "tfin_top": 0.0, "tfin_base": 0.0, "deltaw": 0.0,
-    "xl": 0.0, "lxl": 0.0, "nxl": 0.0, "pxl": 0.0,
-    "lint": 0.0, "llint": 0.0, "nlint": 0.0, "plint": 0.0,
-    "dlbin": 0.0, "ldlbin": 0.0, "ndlbin": 0.0, "pdlbin": 0.0,
-    "ll": 0.0, "lln": 1.0,
-    "rdsw": 100.0, "lrdsw": 0.0, "nrdsw": 0.0, "prdsw": 0.0, "ardsw": 0.0, "brdsw": 1.0e-7, "rdswmin": 0.0,
-    "wr": 1.0, "lwr": 0.0, "nwr": 0.0, "pwr": 0.0,
-    "prt": 1.0e-3, "lprt": 0.0, "nprt": 0.0, "pprt": 0.0,
-    "tnom": 27.0,
-}
+DECLARATION = re.compile(r"^`[MB]P[RI]\w*\(\s*(\w+)\s*,\s*([^,]+?)\s*,", re.MULTILINE)
+
+
+@lru_cache(maxsize=None)
+def defaults():
+    """BSIM-CMG's own default of every numeric parameter, read from the kit's Verilog-A parameter list."""
+    found = {}
+    for name, value in DECLARATION.findall(kit.bsimcmg_parameters().read_text()):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    if "hfin" not in found or "rdsw" not in found:
+        raise FitError(f"{kit.bsimcmg_parameters()}: no defaults for HFIN and RDSW")
+    return found
+
 
 SERIES = ("rdsw", "rdswmin")
 
@@ -59,7 +65,9 @@ def parameters(models, model):
 
 
 def _value(card, name):
-    value = card.get(name, DEFAULTS[name])
+    if name not in card and name not in defaults():
+        raise FitError(f"model card parameter {name} has no value and no BSIM-CMG default")
+    value = card.get(name, defaults().get(name))
     if isinstance(value, str):
         raise FitError(f"model card parameter {name} = {value} is not a number")
     return value
