@@ -20,13 +20,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR2
      - The fitted form's delay ratio against nominal misses the measured one by up to -42% (SL pmos), so rising arcs would be left out.
      - high
-     - The entry rule carries the anchor at the nearest training alpha to the new supply. Not built yet.
-     - ``plan:commands:scale`` in the pending list
+     - The entry rule corrects the arc model by its miss at the anchors of the training alphas that bracket the new supply, so the model carries only the step between them.
+     - ``spread`` at alpha 0.4 in ``make test``; signoff ``low_L.toml``
    * - DR3
      - INVx1 SL cell_fall at 320 ps and 0.72 fF is near zero at nominal, and a multiplier turns it negative where the true value is about 1.7 ns.
      - high
-     - The ramp offset is removed before scaling and added back. Not built yet.
-     - ``plan:commands:scale``
+     - The chosen rule adds the anchor's miss, scaled by the slew stretch, to the model instead of multiplying, so a near-zero entry is never multiplied. The ratio rules still remove and restore the ramp offset.
+     - ``tests/test_scaling.py`` (near-zero anchor at the largest slew); the leave-one-out scores
    * - DR4
      - CI built alpha 0.4 only while the low-supply checks named 0.85.
      - high
@@ -55,33 +55,33 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR9
      - The arc R_sat of a stack ignores the fin count, so R_sd of NAND3xp33 comes out negative.
      - medium
-     - The arc R_sat divides by the fins of each device in the stack. Not built yet.
-     - ``plan:checks:delay_split``
+     - The arc's R_sat is one fin's R_sat times the effective resistance of the pulling network in one-fin units, from the netlist (a stack of three 3-fin devices is 1.0).
+     - ``tests/test_scaling.py`` (networks, shares by hand); the shares in ``report.md`` of the scaled library
    * - DR10
      - BUFx8 reads as 60 fF of intrinsic load in a one-stage model, and the arc fit adds the ramp twice.
      - medium
-     - Two-stage arcs are two stages, and the arc fit inverts the entry rule's own model. Not built yet.
-     - ``plan:commands:scale``
+     - The arc fit inverts the same model that the entry rule evaluates. Two-stage arcs are not modelled yet and stand in the pending list.
+     - ``tests/test_scaling.py`` (fit returns its anchors); ``plan:scale:two_stage``
    * - DR11
      - Anchored at one point, NAND3xp33 R at alpha 0.4 missed by -7.0 to +15.9% in delay, because the nominal table holds contention that vanishes below V_TH,n + V_TH,p.
      - high
-     - Anchors on three slews and every load at each training alpha, and an arc model with the linear region and the opposing network. Not built yet.
-     - ``plan:commands:scale``
+     - Anchors at every slew and load of the base grid at each training alpha, and an arc model with the output's linear region and the opposing network.
+     - ``spread`` at alpha 0.4: all 8 arcs and edges of INVx1 and NAND3xp33 L kept
    * - R1
      - The held-out alphas choose between the nearest-anchor and the blended entry rule, and then judge the same rule, so no unseen supply is left to judge it.
      - high
-     - The rule is to be chosen by leaving out one training alpha at a time, and frozen before any run at alpha 0.4 or 0.85 is read. Not built yet.
-     - ``plan:rules:scaling_rule_choice``
+     - The rule is chosen from four candidates by leaving out each inner training alpha (0.5, 0.7, 1.0) in turn, refitting, and predicting it from the others. The choice is written into the arc fit before any run at alpha 0.4 or 0.85 is read.
+     - ``fit-arcs``; ``tests/test_scaling.py`` (rule choice)
    * - R2
      - Pin capacitance is kept from nominal, while near threshold the channel's share of it falls, so path delays run long while every arc passes.
      - high
-     - Pin capacitance is to be measured at each new supply with the charge run. Not built yet.
-     - ``plan:rules:low_supply_pin_capacitance``
+     - Pin capacitance at the new supply is interpolated in alpha from charge runs at the training supplies.
+     - ``scale``; the anchors file
    * - R3
      - Interpolating the anchor delay in log slew between three slews misses by about 11% where the ramp dominates.
      - high
-     - The ratio of anchor to arc model is to be interpolated across slew and multiplied by the model at the entry's own slew. Not built yet.
-     - ``plan:rules:anchor_slew_interpolation``
+     - The three-slew anchors missed by up to 15% between anchor slews at alpha 0.4, as the case predicted. Anchors now cover every slew and load of the base grid, so nothing is interpolated across slew at grid points; between them the predicted table is refined where it bends.
+     - ``spread`` at alpha 0.4
    * - R4
      - The V_TH check compared the second run's current with the same 100 nA x W/L_eff target that the fit computed, so an L_eff twice too large passes.
      - high
@@ -97,3 +97,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - None yet. The check keeps its bound and stands in the pending list with the measured ratios.
      - ``shallowsupply check-devices`` in ``make test``
+   * - R7
+     - The ratio rules divide by the model's remainder after the ramp offset, which comes near zero at large slews near threshold, so a prediction can blow up (leave-one-out score 82 times the bound for the blended ratio rule on L).
+     - medium
+     - Additive rules, in which the anchor's miss is scaled by the slew stretch, are candidates beside the ratio rules, and the leave-one-out choice picked one.
+     - ``fit-arcs`` scores in ``build/arcs``
+   * - R8
+     - The free arc fit puts R_sd of the L falling arcs below zero (down to -3.9 kOhm on NAND3xp33 C), which the plan's stop rule would halt on.
+     - medium
+     - None yet. R_sd is held at zero, the free value is kept, and ``check-arcs`` lists each such arc as an open item.
+     - ``make check-arcs``

@@ -21,8 +21,8 @@ def _args(tmp_path, flavours=("L",), corner="TT"):
 
 def test_r_tot_uses_the_overdrive_given():
     terms = {"r_sat": 1000.0, "r_sd": 3000.0, "r_ch1": 500.0}
-    assert r_tot(terms, 0.1) == pytest.approx(9000.0)
-    assert r_tot(terms, 0.25) == pytest.approx(6000.0)
+    assert r_tot(terms, 0.3, 0.2) == pytest.approx(9000.0)
+    assert r_tot(terms, 0.45, 0.2) == pytest.approx(6000.0)
     assert i_dsat_model(terms, 0.45, 0.2) == pytest.approx(0.25 / 6000.0)
 
 

@@ -20,6 +20,31 @@ def _characterise(args):
     return characterise.command(args)
 
 
+def _fit_arcs(args):
+    from .scaling import scale
+    return scale.fit_command(args)
+
+
+def _scale(args):
+    from .scaling import scale
+    return scale.command(args)
+
+
+def _spread(args):
+    from .spread import command
+    return command.command(args)
+
+
+def _corners(args):
+    from .scaling import corners
+    return corners.command(args)
+
+
+def _check_arcs(args):
+    from .scaling import fit
+    return fit.check_command(args)
+
+
 def _write(args):
     from .liberty import commands
     return commands.write(args)
@@ -48,6 +73,36 @@ def parser():
     characterise.add_argument("-o", "--output", required=True)
     characterise.set_defaults(run=_characterise)
 
+    arcs = commands.add_parser("fit-arcs", help="anchor runs at the training alphas and the arc fit")
+    arcs.add_argument("base", help="base library folder or merged file")
+    arcs.add_argument("--corner", default="TT")
+    arcs.set_defaults(run=_fit_arcs)
+
+    scale = commands.add_parser("scale", help="rescale a base library to V_DD = V_TH(1 + alpha)")
+    scale.add_argument("base", help="base library folder or merged file")
+    scale.add_argument("--alpha", type=float, required=True)
+    scale.add_argument("--corner", default="TT")
+    scale.add_argument("-o", "--output", required=True)
+    scale.set_defaults(run=_scale)
+
+    corners = commands.add_parser("corners", help="write or check signoff/low_FLAVOUR.toml from the device fit")
+    corners.add_argument("--flavour", required=True)
+    corners.add_argument("--alpha", type=float, required=True)
+    corners.add_argument("--corner", default="TT")
+    corners.add_argument("--cells", required=True, help="cell list of the scaled library")
+    corners.add_argument("--check", action="store_true", help="compare with the committed file instead")
+    corners.set_defaults(run=_corners)
+
+    check_arcs = commands.add_parser("check-arcs", help="judge the arc fit's terms against the pending list")
+    check_arcs.add_argument("--flavour", required=True)
+    check_arcs.add_argument("--corner", default="TT")
+    check_arcs.set_defaults(run=_check_arcs)
+
+    spread = commands.add_parser("spread", help="hold scaled libraries against direct ngspice runs")
+    spread.add_argument("folders", nargs="+")
+    spread.add_argument("--vs-spice", action="store_true", help="run ngspice at the library's supply")
+    spread.set_defaults(run=_spread)
+
     write = commands.add_parser("write", help="split a library into a header, one file a cell and a Makefile")
     write.add_argument("library")
     write.add_argument("-o", "--output", required=True)
@@ -64,7 +119,7 @@ def main(argv=None):
     except Exception as error:
         if os.environ.get("SHALLOWSUPPLY_TRACE"):
             raise
-        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError")
+        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError", "ScaleError", "SpreadError")
         if type(error).__name__ not in known:
             raise
         print(f"shallowsupply: error: {error}", file=sys.stderr)

@@ -37,6 +37,10 @@ class CellResult:
     groups: list
 
 
+def arc_key(arc):
+    return (arc.pin, arc.output, arc.sense)
+
+
 def read_cell_list(path):
     path = Path(path)
     if not path.is_file():
@@ -99,16 +103,21 @@ class Characteriser:
     def log(self, text):
         print(text, file=sys.stderr, flush=True)
 
-    def setup(self, path):
-        return measure.Setup(netlist=str(path), inputs=(self.model, kit.osdi(), path), **self.setup_base)
+    def setup(self, path, vdd=None):
+        values = dict(self.setup_base)
+        if vdd is not None:
+            values["vdd"] = vdd
+        return measure.Setup(netlist=str(path), inputs=(self.model, kit.osdi(), path), **values)
 
-    def cell(self, base):
+    def cell(self, base, vdd=None, grids=None, midpoints=True, refine=True, capacitance=True):
+        """Characterises one cell. vdd overrides the library's supply; grids maps an arc's
+        (pin, output, sense) to its (slews, loads), the shipped grid being the default."""
         name = kit.cell_name(base, self.flavour)
         spice = netlist.cell(self.flavour, base)
         shipped_cell = self.library.cell(name)
         path = netlist.write(spice, self.build).resolve()
-        setup = self.setup(path)
-        self.log(f"{name}: truth table")
+        setup = self.setup(path, vdd)
+        self.log(f"{name}: truth table at {setup.vdd:g} V")
         inputs, outputs = spice.inputs, spice.outputs
         deck = logic.truth_deck(spice, inputs, outputs, setup.model, setup.netlist, setup.vdd, setup.temp)
         expect = tuple(f"o_{index}_{pin.lower()}" for index in range(2 ** len(inputs)) for pin in outputs)
@@ -118,12 +127,18 @@ class Characteriser:
         if not arcs:
             raise CharacteriseError(f"{name}: no input moves an output")
         functions = {output: logic.function(table, inputs, output) for output in outputs}
-        slews, loads = shipped_cell.grid()
-        groups = [Group(arc, list(slews), list(loads)) for arc in arcs]
-        self.log(f"{name}: {len(arcs)} arcs, {sum(len(arc.states) for arc in arcs)} side states, grid {len(slews)}x{len(loads)}")
-        self._measure(setup, spice, groups)
-        capacitance = self._capacitance(setup, spice, groups)
-        return CellResult(name, base, self.library.area(name), inputs, functions, capacitance, groups)
+        groups = []
+        for arc in arcs:
+            slews, loads = shipped_cell.grid()
+            if grids is not None:
+                if arc_key(arc) not in grids:
+                    raise CharacteriseError(f"{name}: no grid given for arc {arc.label}")
+                slews, loads = grids[arc_key(arc)]
+            groups.append(Group(arc, sorted(slews), sorted(loads)))
+        self.log(f"{name}: {len(arcs)} arcs, {sum(len(arc.states) for arc in arcs)} side states")
+        self._measure(setup, spice, groups, midpoints, refine)
+        found = self._capacitance(setup, spice, groups) if capacitance else {}
+        return CellResult(name, base, self.library.area(name), inputs, functions, found, groups)
 
     def _specs(self, group, slews, loads):
         return [(group, state, edge, slews, loads) for state in range(len(group.arc.states)) for edge in ("rise", "fall")]
@@ -151,27 +166,32 @@ class Characteriser:
         raise runner.RunError(f"{result.label}: {result.reason} after {measure.RETRIES} doublings of the stop time "
                               f"(slews {', '.join(f'{s:g}' for s in specs[k][3])} ps; deck and log in {result.log})")
 
-    def _measure(self, setup, spice, groups):
-        full = {id(group): (sorted(set(group.slews) | set(midpoints(group.slews))),
-                            sorted(set(group.loads) | set(midpoints(group.loads)))) for group in groups}
+    def _measure(self, setup, spice, groups, with_midpoints=True, refine=True):
+        full = {id(group): (sorted(set(group.slews) | set(midpoints(group.slews) if with_midpoints else ())),
+                            sorted(set(group.loads) | set(midpoints(group.loads) if with_midpoints else ())))
+                for group in groups}
         pilots = {}
 
-        # pilot at the smallest slew, with a step a tenth of the ramp
+        # pilot at the smallest slew, with a step a tenth of the ramp and a stop time that
+        # grows steeply as the supply falls, because the first run has nothing to go by
+        slow = (self.header.vdd / setup.vdd) ** 4
         specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][:1], full[id(group)][1])]
         steps = [[measure.ramp_time(setup, spec[3][0] * 1e-12) / 10] for spec in specs]
-        stops = [[measure.START + measure.ramp_time(setup, spec[3][0] * 1e-12) + 200e-12 * (1 + max(spec[4]) / 5)]
+        stops = [[measure.START + measure.ramp_time(setup, spec[3][0] * 1e-12) + 200e-12 * slow * (1 + max(spec[4]) / 5)]
                  for spec in specs]
         self._keep(spice, specs, self._run(setup, spice, specs, steps, stops), pilots)
 
         # pilot at the largest slew, timed from the first
-        specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][-1:], full[id(group)][1])]
+        specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][-1:], full[id(group)][1])
+                 if len(full[id(group)][0]) > 1]
         self._keep(spice, specs, self._extend(setup, spice, specs, pilots, split=False), pilots)
 
         # every slew between, timed from the two pilots
         specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][1:-1], full[id(group)][1])]
         self._extend(setup, spice, specs, pilots)
-        for group in groups:
-            self._refine(setup, spice, group, pilots)
+        if refine:
+            for group in groups:
+                self._refine(setup, spice, group, pilots)
 
     def _keep(self, spice, specs, found, pilots):
         for spec, points in zip(specs, found):

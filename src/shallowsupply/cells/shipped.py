@@ -4,6 +4,7 @@ from functools import lru_cache
 
 from .. import kit
 from ..liberty.parser import Group, LibertyError, read_library
+from ..liberty.table import numbers
 
 HEADER_ATTRIBUTES = (
     "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
@@ -54,12 +55,7 @@ class ShippedCell:
 
     def grid(self):
         table = self.first_delay_table()
-        return ([float(v) for v in _numbers(table.get("index_1"))],
-                [float(v) for v in _numbers(table.get("index_2"))])
-
-
-def _numbers(values):
-    return [word for value in values for word in re.split(r"[,\s]+", str(value).strip()) if word]
+        return numbers(table.get("index_1")), numbers(table.get("index_2"))
 
 
 class Shipped:

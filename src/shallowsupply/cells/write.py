@@ -20,7 +20,7 @@ def _table(kind, template, slews, loads, values):
     return table
 
 
-def _template(name, slews, loads):
+def template(name, slews, loads):
     group = Group("lu_table_template", [name])
     group.add(Attr("variable_1", "input_net_transition"))
     group.add(Attr("variable_2", "total_output_net_capacitance"))
@@ -43,8 +43,8 @@ def build(characteriser, results):
         for group in result.groups:
             key = (tuple(group.slews), tuple(group.loads))
             grids.setdefault(key, f"delay_template_{len(group.slews)}x{len(group.loads)}_{len(grids) + 1}")
-    for (slews, loads), template in grids.items():
-        library.add(_template(template, slews, loads))
+    for (slews, loads), label in grids.items():
+        library.add(template(label, slews, loads))
     header_groups = {item.kind for item in characteriser.header.items if isinstance(item, Group)}
     for result in results:
         library.add(_cell(characteriser, result, grids, header_groups))

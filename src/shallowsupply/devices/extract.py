@@ -51,5 +51,5 @@ def fit_terms(label, overdrives, r_total, r_intrinsic):
     return terms
 
 
-def residual(terms, overdrive, measured):
-    return float((r_tot(terms, overdrive) - measured) / measured)
+def residual(terms, v_gs, v_th, measured):
+    return float((r_tot(terms, v_gs, v_th) - measured) / measured)

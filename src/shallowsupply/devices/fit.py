@@ -128,9 +128,9 @@ def _fit_device(device, thresholds, supplies, results):
                               [point["r_tot"] for point in training], [point["r_tot_intrinsic"] for point in training])
 
     for point in points:
-        point["r_tot_model"] = r_tot(terms, point["overdrive"])
+        point["r_tot_model"] = r_tot(terms, point["v_dd"], v_th)
         point["i_dsat_model"] = i_dsat_model(terms, point["v_dd"], v_th)
-        point["residual"] = extract.residual(terms, point["overdrive"], point["r_tot"])
+        point["residual"] = extract.residual(terms, point["v_dd"], v_th, point["r_tot"])
 
     target = geometry.target_current(CURRENT_PER_SQUARE)
     current = results["threshold"]["ids"]

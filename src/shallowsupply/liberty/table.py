@@ -3,7 +3,7 @@ import numpy as np
 from .parser import Complex, Group, LibertyError, Quoted, number_text
 
 
-def _numbers(texts, what):
+def numbers(texts, what="index"):
     try:
         return [float(part) for text in texts for part in text.split(",")]
     except ValueError:
@@ -58,14 +58,14 @@ class Table:
                 texts = group.get(name, None)
                 if texts is None and template is not None:
                     texts = template.get(name, None)
-                indexes.append(None if texts is None else _numbers(texts, name))
+                indexes.append(None if texts is None else numbers(texts, name))
             if indexes[0] is None:
                 raise LibertyError("no index_1 in the table or its template")
 
             texts = group.get("values", None)
             if texts is None:
                 raise LibertyError("no values")
-            rows = [_numbers([row], "values") for row in texts]
+            rows = [numbers([row], "values") for row in texts]
             if len({len(row) for row in rows}) > 1:
                 raise LibertyError("values rows differ in length")
             values = np.array(rows, dtype=float)

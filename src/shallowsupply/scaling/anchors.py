@@ -1,0 +1,159 @@
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+from .. import kit
+from ..cells import characterise, measure
+from ..devices import checks as device_checks
+from ..devices.model import i_dsat_model
+from ..liberty.parser import read_library
+from ..liberty.table import Table
+from . import ScaleError
+
+FORMAT = 1
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def base_name(cell, flavour):
+    suffix = f"_ASAP7_75t_{flavour}"
+    if not cell.endswith(suffix):
+        raise ScaleError(f"cell {cell} is not of flavour {flavour}")
+    return cell[: -len(suffix)]
+
+
+def library_flavour(library):
+    found = {re.sub(r"^.*_ASAP7_75t_", "", cell.name) for cell in library.cells()}
+    if len(found) != 1 or not found <= set(kit.FLAVOURS):
+        raise ScaleError(f"{library.path}: cells of flavours {sorted(found)}; one flavour a library")
+    return found.pop()
+
+
+def stretch(fit, flavour, vdd):
+    """Ratio of a gate's switching time at vdd to that at the nominal supply, by the device fit."""
+    record = fit["flavours"][flavour]
+    nominal = fit["nominal_supply"]
+
+    def time(supply):
+        return sum(supply / i_dsat_model(device["terms"], supply, device["v_th_sat"])
+                   for device in record["devices"].values())
+
+    return time(vdd) / time(nominal)
+
+
+def supplies(fit, flavour):
+    """Training supplies of a flavour: (alpha, vdd, is nominal)."""
+    record = fit["flavours"][flavour]
+    found = [(point["alpha"], point["v_dd"], not point["training"]) for point in record["supplies"]]
+    if len([point for point in found if not point[2]]) != len(kit.TRAINING_ALPHAS):
+        raise ScaleError(f"device fit for {flavour} does not hold the training alphas {kit.TRAINING_ALPHAS}")
+    return found
+
+
+def timing_groups(cell):
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            yield pin.name, timing
+
+
+def arc_name(pin, output, sense):
+    return f"{pin}/{output}/{sense}"
+
+
+def base_grids(cell):
+    grids = {}
+    for output, timing in timing_groups(cell):
+        table = Table.from_group(next(iter(timing.groups())))
+        key = (timing.get("related_pin"), output, timing.get("timing_sense"))
+        grids[key] = (list(map(float, table.index_1)), list(map(float, table.index_2)))
+    return grids
+
+
+def base_anchor(cell, key):
+    """The nominal point of the anchors: the base table itself at the anchor slews."""
+    for output, timing in timing_groups(cell):
+        if (timing.get("related_pin"), output, timing.get("timing_sense")) != key:
+            continue
+        found = {}
+        for edge, (delay_kind, transition_kind) in TABLES.items():
+            if not timing.groups(delay_kind):
+                continue
+            delay = Table.from_group(timing.group(delay_kind))
+            transition = Table.from_group(timing.group(transition_kind))
+            found[edge] = {"slews": list(map(float, delay.index_1)), "loads": list(map(float, delay.index_2)),
+                           "delay": delay.values.tolist(), "transition": transition.values.tolist()}
+        return found
+    raise ScaleError(f"{cell.name}: no arc {key}")
+
+
+def run(base_library, corner, build, jobs, progress=True):
+    library = read_library(base_library)
+    flavour = library_flavour(library)
+    fit = device_checks.load_fit(build, corner)
+    if flavour not in fit["flavours"]:
+        raise ScaleError(f"device fit {device_checks.path(build, corner)} has no flavour {flavour}")
+    characteriser = characterise.Characteriser(flavour, corner, build, jobs, progress)
+    found = {"format": FORMAT, "flavour": flavour, "corner": corner, "base": str(base_library),
+             "v_th": fit["flavours"][flavour]["v_th"], "supplies": [], "cells": {}}
+    for alpha, vdd, nominal in supplies(fit, flavour):
+        found["supplies"].append({"alpha": alpha, "vdd": vdd, "nominal": nominal, "stretch": stretch(fit, flavour, vdd)})
+    for cell in library.cells():
+        base = base_name(cell.name, flavour)
+        record = found["cells"].setdefault(cell.name, {"base": base, "capacitance": {}, "arcs": {}, "states": {}})
+        grids = base_grids(cell)
+        for supply in found["supplies"]:
+            label = f"{supply['alpha']:.4g}"
+            if supply["nominal"]:
+                for key in grids:
+                    record["arcs"].setdefault(arc_name(*key), {})[label] = base_anchor(cell, key)
+                record["capacitance"][label] = {pin.name: [pin.number("rise_capacitance"), pin.number("fall_capacitance")]
+                                                for pin in cell.groups("pin") if pin.get("direction") == "input"}
+                continue
+            print(f"anchors: {cell.name} at alpha {supply['alpha']:g}, {supply['vdd']:g} V", file=sys.stderr, flush=True)
+            wanted = {key: ([slew * supply["stretch"] for slew in slews], loads) for key, (slews, loads) in grids.items()}
+            result = characteriser.cell(base, vdd=supply["vdd"], grids=wanted, midpoints=False, refine=False)
+            record["capacitance"][label] = {pin: list(pair) for pin, pair in result.capacitance.items()}
+            for group in result.groups:
+                key = characterise.arc_key(group.arc)
+                if key not in grids:
+                    raise ScaleError(f"{cell.name}: arc {group.arc.label} at {supply['vdd']:g} V is not in the base library")
+                tables = characteriser.tables(group)
+                entry = {}
+                for edge, (merged, _) in tables.items():
+                    output_edge = "rise" if measure.output_rises(group.arc, edge) else "fall"
+                    slews = sorted({slew for slew, _ in merged})
+                    loads = sorted({load for _, load in merged})
+                    entry[output_edge] = {"slews": slews, "loads": loads,
+                                          "delay": [[merged[(s, c)][0] for c in loads] for s in slews],
+                                          "transition": [[merged[(s, c)][1] for c in loads] for s in slews]}
+                record["arcs"].setdefault(arc_name(*key), {})[label] = entry
+                record["states"][arc_name(*key)] = [list(map(list, state)) for state in group.arc.states]
+    return found
+
+
+def path(build, flavour, corner):
+    return Path(build) / "arcs" / f"{flavour}_{corner}_anchors.json"
+
+
+def write(found, build):
+    target = path(build, found["flavour"], found["corner"])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(f"{target.name}.{os.getpid()}.part")
+    partial.write_text(json.dumps(found, indent=1) + "\n")
+    os.replace(partial, target)
+    return target
+
+
+def load(build, flavour, corner):
+    source = path(build, flavour, corner)
+    if not source.is_file():
+        raise ScaleError(f"no anchors for {flavour} {corner} at {source}; run shallowsupply fit-arcs")
+    try:
+        found = json.loads(source.read_text())
+        if found["format"] != FORMAT or found["flavour"] != flavour or found["corner"] != corner:
+            raise ValueError("it is for another flavour, corner or format")
+        found["cells"].items()
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ScaleError(f"anchors {source} are garbled: {error}") from None
+    return found

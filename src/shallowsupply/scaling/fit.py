@@ -1,0 +1,344 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ..devices import checks as device_checks
+from ..spice import netlist
+from ..cells import logic
+from . import ScaleError, anchors, model, network
+
+FORMAT = 1
+TERMS = ("r_sd", "r_ch1", "c_int")
+CHECK_LIMIT = 1e-3
+BOUND_PCT, BOUND_PS = 5.0, 2.0
+RULES = ("ratio-nearest", "ratio-blend", "shift-nearest", "shift-blend")
+
+
+def _say(text):
+    print(f"fit-arcs: {text}", file=sys.stderr, flush=True)
+
+
+def input_edge(sense, output_edge):
+    return output_edge if sense == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
+
+
+def arc_model(record, terms, header):
+    return model.Arc(v_th=record["v_th"], terms={"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]},
+                     c_int=terms["c_int"] * 1e-15, oppose_v_th=record["oppose_v_th"], oppose_terms=record["oppose_terms"],
+                     derate=header["derate"], lower=header["lower"], upper=header["upper"], middle=header["middle"])
+
+
+def _networks(flavour, cell_name, cell, key, output_edge, fit):
+    pin, output, sense = key.split("/")
+    spice = netlist.cell(flavour, cell["base"])
+    state = tuple(tuple(pair) for pair in cell["states"][key][0])
+    arc = logic.Arc(pin, output, sense, (state,))
+    edge = input_edge(sense, output_edge)
+    rises = output_edge == "rise"
+    pull = network.network(spice, arc, state, edge, rises)
+    oppose = network.network(spice, arc, state, edge, rises, opposing=True)
+    if pull.stages != 1 or oppose.stages != 1:
+        raise ScaleError(f"{cell_name} {key} {output_edge}: two-stage arcs are not modelled yet")
+    devices = fit["flavours"][flavour]["devices"]
+    one, other = devices[pull.polarity], devices[oppose.polarity]
+    return {"pull": pull.polarity, "units": pull.units, "stack": pull.stack, "oppose_units": oppose.units,
+            "v_th": one["v_th_sat"], "r_sat": pull.units * one["terms"]["r_sat"],
+            "device_terms": one["terms"], "oppose_v_th": other["v_th_sat"],
+            "oppose_terms": {name: value * oppose.units for name, value in other["terms"].items()},
+            "state": [list(pair) for pair in state]}
+
+
+def _points(found, key_alphas, record, edge, middle_only=True):
+    """Anchor points (vdd, slew s, load F, delay s) at the middle slew of each training supply."""
+    rows = []
+    for supply in found["supplies"]:
+        label = f"{supply['alpha']:.4g}"
+        if supply["nominal"] or label not in key_alphas:
+            continue
+        table = record[label][edge]
+        picks = [len(table["slews"]) // 2] if middle_only else range(len(table["slews"]))
+        for row in picks:
+            for column, load in enumerate(table["loads"]):
+                rows.append((supply["vdd"], table["slews"][row] * 1e-12, load * 1e-15, table["delay"][row][column] * 1e-12))
+    return np.array(rows)
+
+
+def _intercept(loads, delays):
+    slope, intercept = np.polyfit(loads, delays, 1)
+    return intercept / slope
+
+
+def fit_c_int(label, record, header, nominal):
+    """Intrinsic load from the base table's delay against load at the smallest slew, less what the
+    arc model with no intrinsic load shows there, so that the ramp is not counted as load."""
+    loads = np.asarray(nominal["loads"][:3], float)
+    measured = np.asarray(nominal["delay"][0][:3], float)
+    start = {"r_sd": record["units"] * record["device_terms"]["r_sd"],
+             "r_ch1": record["units"] * record["device_terms"]["r_ch1"], "c_int": 0.0}
+    modelled, _ = model.evaluate(arc_model(record, start, header), nominal["vdd"], nominal["slews"][0] * 1e-12,
+                                 loads * 1e-15)
+    value = _intercept(loads, measured) - _intercept(loads, modelled * 1e12)
+    if not np.isfinite(value) or value < 0:
+        raise ScaleError(f"{label}: fitted c_int is negative ({value:.4g} fF)")
+    return float(value)
+
+
+def _least_squares(residual, vector):
+    damping = 1e-2
+    current = residual(vector)
+    for _ in range(30):
+        jacobian = np.empty((len(current), len(vector)))
+        for k in range(len(vector)):
+            moved = vector.copy()
+            moved[k] += 1e-4
+            jacobian[:, k] = (residual(moved) - current) / 1e-4
+        normal = jacobian.T @ jacobian
+        trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), jacobian.T @ current)
+        after = residual(trial)
+        if after @ after < current @ current:
+            gain = current @ current - after @ after
+            vector, current, damping = trial, after, damping / 3
+            if gain < 1e-10:
+                break
+        else:
+            damping *= 4
+            if damping > 1e8:
+                break
+    return vector, current
+
+
+def fit_terms(label, record, header, data, c_int):
+    """Least squares in log delay over the anchors for R_sd and R_ch1 of one arc and edge. A term that
+    the free fit puts below zero is held at zero and the other refitted; the free values are kept so
+    that check-arcs can list the arc."""
+    vdd, slew, load, measured = data.T
+    scale = np.array([record["units"] * record["device_terms"]["r_sd"], record["units"] * record["device_terms"]["r_ch1"]])
+
+    def residual_for(held):
+        def residual(vector):
+            full = np.array([0.0 if k in held else vector[[j for j in range(2) if j not in held].index(k)] for k in range(2)])
+            terms = {"r_sd": full[0] * scale[0], "r_ch1": full[1] * scale[1], "c_int": c_int}
+            delay, _ = model.evaluate(arc_model(record, terms, header), vdd, slew, load)
+            return np.log(np.maximum(delay, 1e-18) / measured)
+        return residual
+
+    vector, current = _least_squares(residual_for(()), np.ones(2))
+    free = {"r_sd": float(vector[0] * scale[0]), "r_ch1": float(vector[1] * scale[1])}
+    held = tuple(k for k in range(2) if vector[k] < 0)
+    if held:
+        if len(held) == 2:
+            raise ScaleError(f"{label}: both R_sd and R_ch1 fit below zero ({free})")
+        vector, current = _least_squares(residual_for(held), np.ones(1))
+        kept = 1 - held[0]
+        values = [0.0, 0.0]
+        values[kept] = float(vector[0] * scale[kept])
+    else:
+        values = [free["r_sd"], free["r_ch1"]]
+    terms = {"r_sd": values[0], "r_ch1": values[1], "c_int": c_int}
+    for name, value in terms.items():
+        if not np.isfinite(value) or value < 0:
+            raise ScaleError(f"{label}: fitted {name} is negative ({value:.4g})")
+    return terms, free, float(np.max(np.abs(np.expm1(current))))
+
+
+def header_of(base_library):
+    from ..liberty.parser import read_library
+    library = read_library(base_library)
+    return {"derate": library.number("slew_derate_from_library"),
+            "lower": library.number("slew_lower_threshold_pct_rise") / 100,
+            "upper": library.number("slew_upper_threshold_pct_rise") / 100,
+            "middle": library.number("input_threshold_pct_rise") / 100}
+
+
+def fit_library(found, fit, header, leave_out=None):
+    arcs = {}
+    for cell_name, cell in found["cells"].items():
+        for key, by_alpha in cell["arcs"].items():
+            labels = {label for label in by_alpha if leave_out is None or label != leave_out}
+            for edge in next(iter(by_alpha.values())):
+                label = f"{cell_name} {key} {edge}"
+                record = _networks(found["flavour"], cell_name, cell, key, edge, fit)
+                nominal = next(supply for supply in found["supplies"] if supply["nominal"])
+                c_int = fit_c_int(label, record, header, dict(by_alpha[f"{nominal['alpha']:.4g}"][edge], vdd=nominal["vdd"]))
+                data = _points(found, labels, by_alpha, edge)
+                terms, free, worst = fit_terms(label, record, header, data, c_int)
+                delay, _ = model.evaluate(arc_model(record, terms, header), *data[:, :3].T)
+                record.update(terms=terms, free_terms=free, worst_residual=worst,
+                              recorded=[[*row[:3].tolist(), float(value)] for row, value in zip(data, delay)])
+                arcs[label] = record
+    return arcs
+
+
+def _interpolate(positions, values, at):
+    order = np.argsort(positions)
+    return np.interp(np.log(at), np.log(np.asarray(positions)[order]), np.asarray(values)[order])
+
+
+def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=()):
+    """Delay and transition (ps) of one arc and output edge at a supply, from the anchors and the arc model."""
+    record = arcs[f"{cell_name} {key} {edge}"]
+    arc = arc_model(record, record["terms"], header)
+    by_alpha = found["cells"][cell_name]["arcs"][key]
+    supplies = [supply for supply in found["supplies"] if f"{supply['alpha']:.4g}" not in exclude]
+    grid_slews = np.repeat(np.asarray(slews, float), len(loads))
+    grid_loads = np.tile(np.asarray(loads, float), len(slews))
+    target_delay, target_transition = model.evaluate(arc, vdd, grid_slews * 1e-12, grid_loads * 1e-15)
+    target_offset = model.offset(arc, vdd, grid_slews * 1e-12)
+    position = grid_slews / stretch
+
+    correction, choice = rule.split("-")
+
+    def from_anchor(supply):
+        table = by_alpha[f"{supply['alpha']:.4g}"][edge]
+        anchor_slews = np.asarray(table["slews"], float)
+        anchor_loads = np.asarray(table["loads"], float)
+        rows_s = np.repeat(anchor_slews, len(anchor_loads))
+        rows_c = np.tile(anchor_loads, len(anchor_slews))
+        delay, transition = model.evaluate(arc, supply["vdd"], rows_s * 1e-12, rows_c * 1e-15)
+        measured_delay = np.asarray(table["delay"], float).ravel() * 1e-12
+        measured_transition = np.asarray(table["transition"], float).ravel() * 1e-12
+        if correction == "ratio":
+            shift = model.offset(arc, supply["vdd"], rows_s * 1e-12)
+            fix_delay = (measured_delay - shift) / (delay - shift)
+            fix_transition = measured_transition / transition
+        else:
+            fix_delay = (measured_delay - delay) / supply["stretch"]
+            fix_transition = (measured_transition - transition) / supply["stretch"]
+        fix_delay = fix_delay.reshape(len(anchor_slews), len(anchor_loads))
+        fix_transition = fix_transition.reshape(len(anchor_slews), len(anchor_loads))
+        anchor_positions = anchor_slews / supply["stretch"]
+        out_delay, out_transition = np.empty(len(grid_slews)), np.empty(len(grid_slews))
+        for k, (place, load) in enumerate(zip(position, grid_loads)):
+            out_delay[k] = _interpolate(anchor_positions, [np.interp(load, anchor_loads, row) for row in fix_delay], place)
+            out_transition[k] = _interpolate(anchor_positions, [np.interp(load, anchor_loads, row) for row in fix_transition], place)
+        if correction == "ratio":
+            return ((target_offset + out_delay * (target_delay - target_offset)) * 1e12,
+                    out_transition * target_transition * 1e12)
+        return (target_delay + out_delay * stretch) * 1e12, (target_transition + out_transition * stretch) * 1e12
+
+    ordered = sorted(supplies, key=lambda supply: supply["alpha"])
+    below = [supply for supply in ordered if supply["alpha"] <= alpha]
+    above = [supply for supply in ordered if supply["alpha"] >= alpha]
+    if choice == "blend" and below and above and below[-1] is not above[0]:
+        low, high = below[-1], above[0]
+        weight = (alpha - low["alpha"]) / (high["alpha"] - low["alpha"])
+        (d1, t1), (d2, t2) = from_anchor(low), from_anchor(high)
+        delay, transition = (1 - weight) * d1 + weight * d2, (1 - weight) * t1 + weight * t2
+    else:
+        nearest = min(ordered, key=lambda supply: (abs(supply["alpha"] - alpha), supply["alpha"]))
+        delay, transition = from_anchor(nearest)
+    shape = (len(slews), len(loads))
+    return delay.reshape(shape), transition.reshape(shape)
+
+
+def worst_error(predicted, measured):
+    """Largest error as a share of the bound max(5%, 2 ps)."""
+    predicted, measured = np.asarray(predicted, float), np.asarray(measured, float)
+    bound = np.maximum(BOUND_PCT / 100 * np.abs(measured), BOUND_PS)
+    return float(np.max(np.abs(predicted - measured) / bound))
+
+
+def choose_rule(found, fit, header):
+    """Leave out each inner training alpha in turn, predict it from the others by each rule, keep the better rule."""
+    training = sorted(supply["alpha"] for supply in found["supplies"] if not supply["nominal"])
+    scores = {rule: 0.0 for rule in RULES}
+    details = []
+    for alpha in training[1:-1]:
+        label = f"{alpha:.4g}"
+        supply = next(supply for supply in found["supplies"] if f"{supply['alpha']:.4g}" == label)
+        arcs = fit_library(found, fit, header, leave_out=label)
+        for cell_name, cell in found["cells"].items():
+            for key, by_alpha in cell["arcs"].items():
+                for edge, table in by_alpha[label].items():
+                    for rule in RULES:
+                        delay, transition = predict(found, arcs, header, cell_name, key, edge, rule, supply["vdd"], alpha,
+                                                    supply["stretch"], table["slews"], table["loads"], exclude=(label,))
+                        score = max(worst_error(delay, table["delay"]), worst_error(transition, table["transition"]))
+                        scores[rule] = max(scores[rule], score)
+                        details.append({"alpha": alpha, "arc": f"{cell_name} {key} {edge}", "rule": rule, "worst": score})
+    rule = min(RULES, key=lambda name: (scores[name], RULES.index(name)))
+    return rule, scores, details
+
+
+def run(base_library, corner, build, jobs):
+    found = anchors.run(base_library, corner, build, jobs)
+    anchors.write(found, build)
+    fit = device_checks.load_fit(build, corner)
+    header = header_of(base_library)
+    _say("fitting arcs")
+    arcs = fit_library(found, fit, header)
+    _say("choosing the entry rule by leaving out one training alpha at a time")
+    rule, scores, details = choose_rule(found, fit, header)
+    result = {"format": FORMAT, "flavour": found["flavour"], "corner": corner, "header": header, "rule": rule,
+              "scores": scores, "leave_one_out": details, "arcs": arcs,
+              "device_fit_sha256": _sha(device_checks.path(build, corner))}
+    return write(result, build)
+
+
+def _sha(path):
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def path(build, flavour, corner):
+    return Path(build) / "arcs" / f"{flavour}_{corner}.json"
+
+
+def write(result, build):
+    target = path(build, result["flavour"], result["corner"])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(f"{target.name}.{os.getpid()}.part")
+    partial.write_text(json.dumps(result, indent=1) + "\n")
+    os.replace(partial, target)
+    return target
+
+
+def load(build, flavour, corner):
+    source = path(build, flavour, corner)
+    if not source.is_file():
+        raise ScaleError(f"no arc fit for {flavour} {corner} at {source}; run shallowsupply fit-arcs")
+    try:
+        result = json.loads(source.read_text())
+        if result["format"] != FORMAT or result["flavour"] != flavour or result["corner"] != corner:
+            raise ValueError("it is for another flavour, corner or format")
+        if result["rule"] not in RULES:
+            raise ValueError(f"unknown rule {result['rule']}")
+        for record in result["arcs"].values():
+            for name in TERMS:
+                float(record["terms"][name])
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ScaleError(f"arc fit {source} is garbled: {error}") from None
+    return result
+
+
+def check(result, header):
+    """The cached fit, evaluated by the shared R_TOT function, must give the delays recorded when it was made."""
+    for label, record in result["arcs"].items():
+        arc = arc_model(record, record["terms"], header)
+        points = np.asarray(record["recorded"], float)
+        delay, _ = model.evaluate(arc, *points[:, :3].T)
+        error = delay / points[:, 3] - 1
+        worst = int(np.argmax(np.abs(error)))
+        if not abs(error[worst]) <= CHECK_LIMIT:
+            raise ScaleError(f"arc fit check: {label} gives {delay[worst] * 1e12:.5g} ps at {points[worst, 0]:g} V, "
+                             f"slew {points[worst, 1] * 1e12:.4g} ps, load {points[worst, 2] * 1e15:.4g} fF where the fit "
+                             f"recorded {points[worst, 3] * 1e12:.5g} ps ({error[worst]:+.3%}, limit {CHECK_LIMIT:.1%})")
+
+
+def check_command(args):
+    from .. import pending
+
+    result = load(args.build, args.flavour, args.corner)
+    items = {}
+    for label, record in result["arcs"].items():
+        cell, key, edge = label.split()
+        free = record["free_terms"]
+        negative = {name: value for name, value in free.items() if value < 0}
+        text = ", ".join(f"{name} {value:.0f} Ohm" for name, value in free.items())
+        if negative:
+            text += "; held at zero: " + ", ".join(negative)
+        items[f"{args.flavour}/{cell}/{key.replace('/', '-')}/{edge}"] = (not negative, f"free fit {text}")
+    return pending.judge("arc_terms", items)

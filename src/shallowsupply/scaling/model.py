@@ -1,0 +1,94 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..devices.model import r_tot
+
+STEPS = 600
+# smoothing width of the gate drive (V): 0.028 is kT/q times 1.1, but 0.04 gave the lowest
+# leave-one-out score over the training alphas of INVx1 and NAND3xp33 L among 0.028, 0.04 and 0.05
+SWING = 0.04
+
+
+@dataclass
+class Arc:
+    """One arc and output edge: the pulling network with fitted terms, and the opposing network."""
+
+    v_th: float
+    terms: dict
+    c_int: float
+    oppose_v_th: float
+    oppose_terms: dict
+    derate: float = 1.0
+    lower: float = 0.1
+    upper: float = 0.9
+    middle: float = 0.5
+
+
+def ramp_time(arc, slew):
+    return np.asarray(slew, float) * arc.derate / (arc.upper - arc.lower)
+
+
+def offset(arc, vdd, slew):
+    """Time from the input's delay threshold to its crossing of the pulling device's V_TH."""
+    return (arc.v_th / vdd - arc.middle) * ramp_time(arc, slew)
+
+
+def _saturated(terms, v_gs, v_th):
+    # the gate drive is smoothed around V_TH, so that the device conducts near its V_TH
+    # current there instead of stopping dead, which matters at large slews
+    drive = SWING * np.logaddexp(0.0, (v_gs - v_th) / SWING)
+    return drive / r_tot(terms, v_th + drive, v_th), drive
+
+
+def _linear(v_ds, drive):
+    share = np.minimum(np.maximum(v_ds / drive, 0.0), 1.0)
+    return share * (2.0 - share)
+
+
+def evaluate(arc, vdd, slew, load):
+    """Delay and output transition (s) of a linear input ramp of 10-90% time slew (s) into load (F)."""
+    vdd, slew, load = np.broadcast_arrays(np.asarray(vdd, float), np.asarray(slew, float), np.asarray(load, float))
+    shape = vdd.shape
+    vdd, slew, load = vdd.ravel(), slew.ravel(), load.ravel()
+    ramp = ramp_time(arc, slew)
+    capacitance = load + arc.c_int
+    full, _ = _saturated(arc.terms, vdd, arc.v_th)
+    end = ramp + 6.0 * capacitance * vdd / np.maximum(full, 1e-30)
+    step = end / STEPS
+
+    # gate drives depend on time only, so both networks' saturated currents are tabled first
+    times = np.arange(STEPS + 1)[:, None] * step
+    share = np.minimum(times / ramp, 1.0)
+    pull, pull_drive = _saturated(arc.terms, vdd * share, arc.v_th)
+    hold, hold_drive = _saturated(arc.oppose_terms, vdd * (1.0 - share), arc.oppose_v_th)
+    pull, hold = pull / capacitance, hold / capacitance
+
+    moved = np.zeros((STEPS + 1, len(vdd)))
+    x = moved[0]
+    for k in range(STEPS):
+        first = pull[k] * _linear(vdd - x, pull_drive[k]) - hold[k] * _linear(x, hold_drive[k])
+        guess = x + step * first
+        second = pull[k + 1] * _linear(vdd - guess, pull_drive[k + 1]) - hold[k + 1] * _linear(guess, hold_drive[k + 1])
+        x = np.maximum(np.minimum(x + 0.5 * step * (first + second), vdd), x)
+        moved[k + 1] = x
+
+    def crossing(level):
+        target = level * vdd
+        above = moved >= target
+        if not above[-1].all():
+            raise ArithmeticError("the arc model's output never reached the upper threshold")
+        index = np.argmax(above, axis=0)
+        before = moved[np.maximum(index - 1, 0), np.arange(len(vdd))]
+        after = moved[index, np.arange(len(vdd))]
+        fraction = np.where(after > before, (target - before) / np.where(after > before, after - before, 1.0), 0.0)
+        return (index - 1 + fraction) * step
+
+    delay = crossing(arc.middle) - arc.middle * ramp
+    transition = crossing(arc.upper) - crossing(arc.lower)
+    return delay.reshape(shape), transition.reshape(shape)
+
+
+def remainder(arc, vdd, slew, load):
+    delay, transition = evaluate(arc, vdd, slew, load)
+    return delay - offset(arc, vdd, slew), transition

@@ -1,0 +1,210 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ..devices import FitError
+from ..devices import checks as device_checks
+from ..devices.model import r_tot
+from ..liberty import library as liberty_library
+from ..liberty.parser import Attr, Complex, Quoted, read_library
+from ..liberty.table import Table
+from ..cells import characterise, write
+from . import ScaleError, anchors, fit
+
+TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "transition"),
+          "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "transition")}
+POWER = ("leakage_power", "internal_power", "cell_leakage_power")
+
+
+def base_file(base):
+    base = Path(base)
+    if base.is_file():
+        return base
+    if not base.is_dir():
+        raise ScaleError(f"base library not found: {base}")
+    found = [path for path in sorted(base.glob("*.lib")) if path.name not in ("header.lib", "footer.lib")]
+    if len(found) != 1:
+        raise ScaleError(f"{base}: expected one merged library, found {[path.name for path in found]}; run make there")
+    return found[0]
+
+
+def supply(fit_record, alpha, nominal):
+    if not alpha > 0:
+        raise ScaleError(f"alpha must be above zero, not {alpha:g}")
+    vdd = round(fit_record["v_th"] * (1 + alpha), 3)
+    if vdd >= nominal:
+        raise ScaleError(f"alpha {alpha:g} gives V_DD {vdd:g} V, at or above the nominal {nominal:g} V")
+    return vdd
+
+
+def _row(values):
+    return Quoted(", ".join(f"{value:.6g}" for value in values))
+
+
+def _capacitance(found, cell_name, alpha):
+    """Pin capacitance at alpha, interpolated linearly between the training supplies' charge runs."""
+    record = found["cells"][cell_name]["capacitance"]
+    points = sorted((supply["alpha"], record[f"{supply['alpha']:.4g}"]) for supply in found["supplies"])
+    alphas = [point[0] for point in points]
+    pins = points[0][1].keys()
+    return {pin: [float(np.interp(alpha, alphas, [point[1][pin][k] for point in points])) for k in (0, 1)]
+            for pin in pins}
+
+
+def refine(slews, loads, tables):
+    """Adds interval midpoints where bilinear interpolation of the predicted table misses the
+    predicted midpoint, at most three an axis, largest miss first."""
+    misses = [miss for table in tables for miss in characterise.midpoint_misses(slews, loads, table)]
+    added = {"slew": [], "load": []}
+    for axis, where, error, direct, slew, load in sorted(misses, key=lambda miss: -abs(miss[2]) / max(abs(miss[3]), 1e-9)):
+        for name, value in (("slew", slew), ("load", load)):
+            if axis in (name, "both") and value not in added[name] and len(added[name]) < characterise.MOST_ADDED:
+                added[name].append(value)
+    return sorted(set(slews) | set(added["slew"])), sorted(set(loads) | set(added["load"]))
+
+
+def split_shares(record, vdd):
+    """Shares of tau_pd1, tau_Rsat, tau_Rsd and tau_Rch in the gate delay, equations 10 and 11."""
+    terms = {"r_sat": record["r_sat"], "r_sd": record["terms"]["r_sd"], "r_ch1": record["terms"]["r_ch1"]}
+    overdrive = vdd - record["v_th"]
+    total = r_tot(terms, vdd, record["v_th"])
+    parts = {"tau_pd1": record["v_th"] / overdrive * total, "tau_rsat": terms["r_sat"], "tau_rsd": terms["r_sd"],
+             "tau_rch": total - terms["r_sat"] - terms["r_sd"]}
+    whole = sum(parts.values())
+    return {name: value / whole for name, value in parts.items()}
+
+
+def _rewrite_header(library, vdd, name):
+    library.args[0] = name
+    library.set("nom_voltage", f"{vdd:g}")
+    for item in library.items:
+        if isinstance(item, Complex) and item.name == "voltage_map" and item.values[0] in ("VDD",):
+            item.values[1] = f"{vdd:g}"
+    conditions = library.group("operating_conditions")
+    temperature = conditions.number("temperature")
+    label = f"PVT_{vdd:g}V_{temperature:g}C".replace(".", "P")
+    conditions.args[0] = label
+    conditions.set("voltage", f"{vdd:g}")
+    library.set("default_operating_conditions", label)
+    for group in library.groups("input_voltage"):
+        for attribute in ("vih", "vimax"):
+            group.set(attribute, f"{vdd:g}")
+    for group in library.groups("output_voltage"):
+        for attribute in ("voh", "vomax"):
+            group.set(attribute, f"{vdd:g}")
+
+
+def scale(base, alpha, output, build, corner="TT"):
+    source = base_file(base)
+    library = read_library(source)
+    flavour = anchors.library_flavour(library)
+    fits = device_checks.load_fit(build, corner)
+    if flavour not in fits["flavours"]:
+        raise ScaleError(f"the device fit has no flavour {flavour}")
+    nominal = fits["nominal_supply"]
+    vdd = supply(fits["flavours"][flavour], alpha, nominal)
+
+    # cached fits must still reproduce what they recorded
+    try:
+        device_checks.replay(fits)
+    except FitError as error:
+        raise ScaleError(f"device fit check: {error}") from None
+    found = anchors.load(build, flavour, corner)
+    arcs = fit.load(build, flavour, corner)
+    header = arcs["header"]
+    fit.check(arcs, header)
+
+    stretch = anchors.stretch(fits, flavour, vdd)
+    grids = {}
+    cells = {}
+    for cell in library.cells():
+        if cell.name not in found["cells"]:
+            raise ScaleError(f"{cell.name} has no anchors; run shallowsupply fit-arcs on this base library")
+        shares = []
+        for pin in cell.groups("pin"):
+            if pin.get("direction") == "input":
+                rise, fall = _capacitance(found, cell.name, alpha)[pin.name]
+                pin.set("capacitance", f"{max(rise, fall):.6g}")
+                pin.set("rise_capacitance", f"{rise:.6g}")
+                pin.set("fall_capacitance", f"{fall:.6g}")
+            for timing in pin.groups("timing"):
+                key = anchors.arc_name(timing.get("related_pin"), pin.name, timing.get("timing_sense"))
+                tables = timing.groups()
+                for table in tables:
+                    if table.kind not in TABLES:
+                        raise ScaleError(f"{table.path}: {table.kind} is not scaled")
+                first = Table.from_group(tables[0])
+                slews = [float(value) * stretch for value in first.index_1]
+                loads = [float(value) for value in first.index_2]
+                every_slew = sorted(set(slews) | set(characterise.midpoints(slews)))
+                every_load = sorted(set(loads) | set(characterise.midpoints(loads)))
+                predicted = {}
+                for edge in sorted({TABLES[table.kind][0] for table in tables}):
+                    delay, transition = fit.predict(found, arcs["arcs"], header, cell.name, key, edge, arcs["rule"],
+                                                    vdd, alpha, stretch, every_slew, every_load)
+                    predicted[edge] = [{(s, c): values[i][j] for i, s in enumerate(every_slew)
+                                        for j, c in enumerate(every_load)} for values in (delay, transition)]
+                    shares.append(split_shares(arcs["arcs"][f"{cell.name} {key} {edge}"], vdd))
+                slews, loads = refine(slews, loads, [table for pair in predicted.values() for table in pair])
+                template = grids.setdefault((tuple(slews), tuple(loads)),
+                                            f"delay_template_{len(slews)}x{len(loads)}_{len(grids) + 1}")
+                for table in tables:
+                    table.args[0] = template
+                    edge, quantity = TABLES[table.kind]
+                    values = predicted[edge][0 if quantity == "delay" else 1]
+                    table.set("index_1", [_row(slews)])
+                    table.set("index_2", [_row(loads)])
+                    table.set("values", [_row([values[(s, c)] for c in loads]) for s in slews])
+        for item in list(cell.items):
+            if getattr(item, "kind", None) in POWER or getattr(item, "name", None) in POWER:
+                cell.items.remove(item)
+        cells[cell.name] = {"base": found["cells"][cell.name]["base"],
+                            "split": {name: float(np.mean([share[name] for share in shares])) for name in shares[0]}}
+
+    old = library.groups("lu_table_template")
+    place = library.items.index(old[0]) if old else len(library.items)
+    library.items[:] = [item for item in library.items if item not in old]
+    for (slews, loads), template in grids.items():
+        library.items.insert(place, write.template(template, slews, loads))
+        place += 1
+
+    name = f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}"
+    _rewrite_header(library, vdd, name)
+    output = Path(output)
+    merged = liberty_library.split(library, output, name)
+    subprocess.run(["make", "-s", "-C", str(output)], check=True)
+    record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": fits["flavours"][flavour]["v_th"],
+              "stretch": stretch, "rule": arcs["rule"], "library": merged.name, "base": str(source), "cells": cells}
+    (output / "scale.json").write_text(json.dumps(record, indent=1) + "\n")
+    (output / "report.md").write_text(report(record))
+    return merged
+
+
+def report(record):
+    alpha, vdd, v_th = record["alpha"], record["vdd"], record["v_th"]
+    lines = [f"# Scaled library, {record['flavour']} at alpha {alpha:g}", "",
+             f"V_DD = V_TH(1 + alpha) = {v_th:.4f} x {1 + alpha:g} = {vdd:g} V. In the paper's equation 10, "
+             f"alpha is V_TH/(V_GS - V_TH) = {v_th / (vdd - v_th):.3f} at this supply. Slews are stretched by "
+             f"{record['stretch']:.3f}; loads are kept. Entry rule: {record['rule']} (chosen by leaving out one "
+             "training alpha at a time). Power groups are left out, because the gate-drive model does not predict them.",
+             "", "| cell | tau_pd1 | tau_Rsat | tau_Rsd | tau_Rch |", "|---|---|---|---|---|"]
+    for name, cell in record["cells"].items():
+        split = cell["split"]
+        lines.append(f"| {name} | {split['tau_pd1']:.3f} | {split['tau_rsat']:.3f} | {split['tau_rsd']:.3f} | "
+                     f"{split['tau_rch']:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def command(args):
+    merged = scale(args.base, args.alpha, args.output, args.build, args.corner)
+    print(merged)
+    return 0
+
+
+def fit_command(args):
+    target = fit.run(base_file(args.base), args.corner, args.build, args.jobs)
+    print(target, file=sys.stderr)
+    return 0

@@ -1,0 +1,2 @@
+class SpreadError(Exception):
+    pass

@@ -1,0 +1,39 @@
+import os
+from pathlib import Path
+
+from . import SpreadError, plots, prune, report, validate
+from .folder import open_folder
+
+
+def judge(path, build, jobs):
+    validation = validate.validate(path, build, jobs)
+    folder = validation.folder
+    pruned = prune.apply(validation)
+    report.write_errors(folder.spread / "errors.csv", validation.arc_edges)
+    (folder.spread / "report.md").write_text(report.markdown(validation, pruned))
+    plots.delay_histogram(folder)
+    return validation, pruned
+
+
+def command(args):
+    paths = [Path(each) for each in args.folders]
+    if not paths:
+        raise SpreadError("no folder given")
+    for path in paths:
+        if args.vs_spice:
+            validation, pruned = judge(path, args.build, args.jobs)
+            kept = sum(arc_edge.kept for arc_edge in validation.arc_edges)
+            state = f"corner left out ({', '.join(pruned.corner_out)} missed)" if pruned.corner_out else str(pruned.written)
+            print(f"{path}: {kept} of {len(validation.arc_edges)} arcs and edges kept, {state}")
+        else:
+            print(plots.delay_histogram(open_folder(path)))
+
+    # plots across folders go beside them
+    common = Path(os.path.commonpath([path.resolve() for path in paths])) / "spread"
+    print(plots.spread_flavours(paths, common / "spread_flavours.png"))
+    by_flavour = {}
+    for path in paths:
+        by_flavour.setdefault(open_folder(path).flavour, []).append(path)
+    for flavour, group in by_flavour.items():
+        print(plots.delay_split(group, common / f"delay_split_{flavour}.png"))
+    return 0

@@ -1,0 +1,93 @@
+import json
+import shutil
+import subprocess
+from dataclasses import dataclass
+
+from ..liberty import split
+from . import SpreadError
+from .validate import KINDS, TABLES, digest, worst
+
+# without an inverter and a two-input nand ABC cannot map a design
+MAPPING_CELLS = ("INVx1", "NAND2xp33")
+
+
+@dataclass
+class Pruned:
+    left_out: list
+    dont_use: dict
+    corner_out: list
+    written: object
+
+
+def prune(timings, arc_edges):
+    """Drops the two tables of every arc and edge that misses, and returns the cells made dont_use."""
+    groups = {(timing.cell, timing.key): timing.group for timing in timings}
+    dont_use = {}
+    for arc_edge in arc_edges:
+        if arc_edge.kept:
+            continue
+        group = groups[(arc_edge.cell, (arc_edge.pin, arc_edge.output, arc_edge.sense))]
+        group.items[:] = [item for item in group.items if getattr(item, "kind", None) not in TABLES[arc_edge.edge]]
+        pin = group.parent
+        if not any(table.kind in KINDS for table in group.groups()):
+            pin.items[:] = [item for item in pin.items if item is not group]
+        pin.parent.set("dont_use", "true")
+        dont_use.setdefault(arc_edge.cell, []).append(arc_edge)
+    return dont_use
+
+
+def corner_misses(arc_edges):
+    return sorted({arc_edge.base for arc_edge in arc_edges if not arc_edge.kept and arc_edge.base in MAPPING_CELLS})
+
+
+def left_out_lines(folder, arc_edges, corner_out):
+    # the two senses of a non-unate input share a key, so the line carries the worse of them
+    by_key = {}
+    for arc_edge in arc_edges:
+        if not arc_edge.kept:
+            by_key.setdefault(arc_edge.key, []).append(arc_edge.worst())
+    lines = []
+    for key, points in by_key.items():
+        point = worst(points)
+        lines.append(f"{folder.prefix}{key}  worst {point.percent:+.1f}% ({point.error:+.2f} ps) at slew {point.slew:g} ps, "
+                     f"load {point.load:g} fF, {point.kind}, bound {point.bound:.2f} ps")
+    if corner_out:
+        verb = "misses" if len(corner_out) == 1 else "miss"
+        lines.append(f"{folder.prefix}corner  {' and '.join(corner_out)} {verb}, so the corner is left out")
+    return lines
+
+
+def write_library(folder, source, library, corner_out):
+    """Rewrites the split files from the pruned tree and makes the merged library, unless the corner is out."""
+    if source == folder.merged:
+        shutil.copyfile(folder.merged, folder.unpruned)
+    folder.merged.unlink(missing_ok=True)
+    split(library, folder.path, folder.merged.name[:-len(".lib")])
+
+    # a corner that is out must not be made by a later make either, so its Makefile goes
+    if corner_out:
+        (folder.path / "Makefile").unlink()
+        return None
+
+    made = subprocess.run(["make", "-s", "-C", str(folder.path)], capture_output=True, text=True)
+    if made.returncode or not folder.merged.is_file():
+        raise SpreadError(f"make -C {folder.path} did not make {folder.merged.name}: {made.stderr.strip()}")
+    return folder.merged
+
+
+def record(folder, written):
+    folder.spread.mkdir(parents=True, exist_ok=True)
+    state = {"scale_sha256": digest(folder.path / "scale.json"),
+             "written_sha256": None if written is None else digest(written)}
+    (folder.spread / "record.json").write_text(json.dumps(state, indent=1) + "\n")
+
+
+def apply(validation):
+    folder = validation.folder
+    dont_use = prune(validation.timings, validation.arc_edges)
+    corner_out = corner_misses(validation.arc_edges)
+    lines = left_out_lines(folder, validation.arc_edges, corner_out)
+    folder.left_out.write_text("".join(line + "\n" for line in lines))
+    written = write_library(folder, validation.source, validation.library, corner_out)
+    record(folder, written)
+    return Pruned(lines, dont_use, corner_out, written)

@@ -1,0 +1,516 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shallowsupply import kit
+from shallowsupply.cells import logic
+from shallowsupply.devices import FitError
+from shallowsupply.devices import model as device_model
+from shallowsupply.devices.model import i_dsat_model
+from shallowsupply.scaling import ScaleError, fit, model, network, scale
+from shallowsupply.spice.netlist import Cell, Device
+
+CASES = Path(__file__).parent / "cases" / "scaling"
+
+HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "middle": 0.5}
+N_TERMS = {"r_sat": 2900.0, "r_sd": 5500.0, "r_ch1": 2200.0}
+P_TERMS = {"r_sat": 2900.0, "r_sd": 5400.0, "r_ch1": 3700.0}
+V_TH_N, V_TH_P = 0.208, 0.202
+TRAINING_SUPPLIES = (0.271, 0.312, 0.354, 0.417, 0.479)
+
+CELL, KEY, EDGE = "INVx1_ASAP7_75t_L", "A/Y/negative_unate", "fall"
+BASE_SLEWS = [20.0, 80.0, 320.0]
+LOADS = [0.72, 2.88, 11.52]
+EXTRA = np.array([[1.0, 2.0, 3.0], [4.0, 6.0, 9.0], [11.0, 16.0, 23.0]])
+
+LOW = (0.5, 0.312, 2.4)
+HIGH = (0.7, 0.354, 1.9)
+NOMINAL = (0.7 / V_TH_N - 1, 0.7, 1.0)
+
+
+def _record(r_sd=1500.0, r_ch1=800.0, c_int=0.6):
+    units = 1 / 3
+    return {"units": units, "stack": 1, "v_th": V_TH_N, "r_sat": units * N_TERMS["r_sat"], "device_terms": N_TERMS,
+            "oppose_v_th": V_TH_P, "oppose_terms": {name: value * units for name, value in P_TERMS.items()},
+            "terms": {"r_sd": r_sd, "r_ch1": r_ch1, "c_int": c_int}}
+
+
+def _arc(record, terms=None):
+    return fit.arc_model(record, terms or record["terms"], HEADER)
+
+
+def _model(record, vdd, slews, loads):
+    """Delay and transition in ps of slews (ps) into loads (fF)."""
+    delay, transition = model.evaluate(_arc(record), vdd, np.asarray(slews) * 1e-12, np.asarray(loads) * 1e-15)
+    return delay * 1e12, transition * 1e12
+
+
+def _offset(record, vdd, slew):
+    return float(model.offset(_arc(record), vdd, slew * 1e-12)) * 1e12
+
+
+def _anchor(record, vdd, stretch, extra=EXTRA):
+    slews = [slew * stretch for slew in BASE_SLEWS]
+    delay, transition = _model(record, vdd, np.repeat(slews, 3), np.tile(LOADS, 3))
+    return {"slews": slews, "loads": LOADS, "delay": (delay.reshape(3, 3) * 1.1 + extra).tolist(),
+            "transition": (transition.reshape(3, 3) * 0.9 + extra).tolist()}
+
+
+def _found(record, supplies, anchors=None):
+    anchors = anchors or {}
+    by_alpha = {f"{alpha:.4g}": {EDGE: anchors.get(alpha) or _anchor(record, vdd, stretch)}
+                for alpha, vdd, stretch in supplies}
+    found = {"supplies": [{"alpha": alpha, "vdd": vdd, "nominal": False, "stretch": stretch}
+                          for alpha, vdd, stretch in supplies],
+             "cells": {CELL: {"arcs": {KEY: by_alpha}}}}
+    return found, {f"{CELL} {KEY} {EDGE}": record}
+
+
+def _predict(found, arcs, rule, vdd, alpha, stretch, slews, loads):
+    return fit.predict(found, arcs, HEADER, CELL, KEY, EDGE, rule, vdd, alpha, stretch, slews, loads)
+
+
+def _training_points(record):
+    loads = [load * 1e-15 for load in LOADS]
+    vdd, slew, load = (grid.ravel() for grid in np.meshgrid(TRAINING_SUPPLIES, [60e-12], loads, indexing="ij"))
+    delay, _ = model.evaluate(_arc(record), vdd, slew, load)
+    return np.column_stack([vdd, slew, load, delay])
+
+
+# arc fit
+
+def test_fit_returns_the_delays_it_was_fitted_to():
+    record = _record(r_sd=1500.0, r_ch1=800.0)
+    data = _training_points(record)
+    terms, free, worst = fit.fit_terms("INVx1 fall", record, HEADER, data, 0.6)
+    print(f"worst residual {worst:.3g}")
+    delay, _ = model.evaluate(_arc(record, terms), *data[:, :3].T)
+    assert np.max(np.abs(delay / data[:, 3] - 1)) <= worst * (1 + 1e-6) + 1e-12
+    assert worst < 1e-4
+    assert terms["r_sd"] == pytest.approx(1500.0, rel=1e-3)
+    assert terms["r_ch1"] == pytest.approx(800.0, rel=1e-3)
+    assert free == {"r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]}
+
+
+def test_negative_term_is_held_at_zero_and_the_free_value_kept():
+    record = _record(r_sd=-300.0, r_ch1=900.0)
+    data = _training_points(record)
+    terms, free, worst = fit.fit_terms("INVx1 fall", record, HEADER, data, 0.6)
+    print(f"held fit {terms}, free fit {free}, worst residual {worst:.3g}")
+    assert terms["r_sd"] == 0.0
+    assert terms["r_ch1"] > 0
+    assert free["r_sd"] == pytest.approx(-300.0, rel=1e-2)
+    assert free["r_ch1"] == pytest.approx(900.0, rel=1e-2)
+    delay, _ = model.evaluate(_arc(record, terms), *data[:, :3].T)
+    assert np.max(np.abs(delay / data[:, 3] - 1)) <= worst * (1 + 1e-6)
+
+
+# fit check
+
+def _cached(shift=0.0):
+    record = _record()
+    points = [[vdd, 50e-12, 2e-15] for vdd in (0.271, 0.354)]
+    delay, _ = model.evaluate(_arc(record), *np.array(points).T)
+    record["recorded"] = [[*point, float(value)] for point, value in zip(points, delay)]
+    record["recorded"][0][3] *= 1 + shift
+    return {"arcs": {f"{CELL} {KEY} {EDGE}": record}}
+
+
+def test_check_passes_on_the_cached_fit():
+    fit.check(_cached(), HEADER)
+    fit.check(_cached(0.0005), HEADER)
+
+
+def test_check_names_the_point_that_moved():
+    cached = _cached(0.002)
+    recorded = cached["arcs"][f"{CELL} {KEY} {EDGE}"]["recorded"][0][3] * 1e12
+    given = recorded / 1.002
+    with pytest.raises(ScaleError) as error:
+        fit.check(cached, HEADER)
+    message = str(error.value)
+    print(message)
+    for part in (f"{CELL} {KEY} {EDGE}", "0.271 V", "slew 50 ps", "load 2 fF", f"{given:.5g} ps", f"{recorded:.5g} ps"):
+        assert part in message
+
+
+def test_check_catches_r_ch_at_v_gs(monkeypatch):
+    def planted(terms, v_gs, v_th):
+        return terms["r_sat"] + terms["r_sd"] + terms["r_ch1"] / v_gs
+
+    cached = _cached()
+    monkeypatch.setattr(device_model, "r_tot", planted)
+    monkeypatch.setattr(model, "r_tot", planted)
+    with pytest.raises(ScaleError, match="arc fit check"):
+        fit.check(cached, HEADER)
+
+
+# entry rules by hand
+
+def _by_hand(record, target, supply, row=1, column=1, anchor=None):
+    """Model at the target and at the anchor supply, and the anchor entry, at one grid point."""
+    vdd, stretch = target
+    _, anchor_vdd, anchor_stretch = supply
+    anchor = anchor or _anchor(record, anchor_vdd, anchor_stretch)
+    slew, load = BASE_SLEWS[row], LOADS[column]
+    here = [float(value) for value in _model(record, vdd, slew * stretch, load)]
+    there = [float(value) for value in _model(record, anchor_vdd, slew * anchor_stretch, load)]
+    measured = [anchor["delay"][row][column], anchor["transition"][row][column]]
+    offsets = (_offset(record, vdd, slew * stretch), _offset(record, anchor_vdd, slew * anchor_stretch))
+    return here, there, measured, offsets
+
+
+def _shift_by_hand(record, target, supply, **given):
+    here, there, measured, _ = _by_hand(record, target, supply, **given)
+    ratio = target[1] / supply[2]
+    return [here[k] + (measured[k] - there[k]) * ratio for k in (0, 1)]
+
+
+def test_shift_nearest_by_hand():
+    record = _record()
+    found, arcs = _found(record, [HIGH])
+    vdd, stretch = 0.322, 2.25
+    delay, transition = _predict(found, arcs, "shift-nearest", vdd, 0.55, stretch, [80.0 * stretch], [2.88])
+    expected = _shift_by_hand(record, (vdd, stretch), HIGH)
+    print(f"shift-nearest {delay[0, 0]:.4g} ps, {transition[0, 0]:.4g} ps; by hand {expected}")
+    assert delay[0, 0] == pytest.approx(expected[0], rel=1e-3)
+    assert transition[0, 0] == pytest.approx(expected[1], rel=1e-3)
+
+
+def test_ratio_nearest_by_hand():
+    record = _record()
+    found, arcs = _found(record, [HIGH])
+    vdd, stretch = 0.322, 2.25
+    delay, transition = _predict(found, arcs, "ratio-nearest", vdd, 0.55, stretch, [80.0 * stretch], [2.88])
+    here, there, measured, (offset_here, offset_there) = _by_hand(record, (vdd, stretch), HIGH)
+    expected_delay = offset_here + (measured[0] - offset_there) / (there[0] - offset_there) * (here[0] - offset_here)
+    expected_transition = measured[1] / there[1] * here[1]
+    print(f"ratio-nearest {delay[0, 0]:.4g} ps against {expected_delay:.4g} ps by hand, offset {offset_here:.4g} ps")
+    assert delay[0, 0] == pytest.approx(expected_delay, rel=1e-3)
+    assert transition[0, 0] == pytest.approx(expected_transition, rel=1e-3)
+
+
+@pytest.mark.parametrize("alpha", [0.55, 0.65])
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)], ids=["low-first", "high-first"])
+def test_shift_blend_weights_by_distance_in_alpha(alpha, order):
+    record = _record()
+    found, arcs = _found(record, list(order), {HIGH[0]: _anchor(record, HIGH[1], HIGH[2], extra=4 * EXTRA)})
+    vdd, stretch = round(V_TH_N * (1 + alpha), 3), 2.4 + (alpha - 0.5) / 0.2 * (1.9 - 2.4)
+    delay, transition = _predict(found, arcs, "shift-blend", vdd, alpha, stretch, [80.0 * stretch], [2.88])
+    weight = (alpha - LOW[0]) / (HIGH[0] - LOW[0])
+    low = _shift_by_hand(record, (vdd, stretch), LOW)
+    high = _shift_by_hand(record, (vdd, stretch), HIGH, anchor=found["cells"][CELL]["arcs"][KEY]["0.7"][EDGE])
+    expected = [(1 - weight) * low[k] + weight * high[k] for k in (0, 1)]
+    print(f"alpha {alpha}: weight {weight:.2f}, sides {low[0]:.4g} and {high[0]:.4g} ps, blend {delay[0, 0]:.4g} ps")
+    assert abs(high[0] / low[0] - 1) > 0.02
+    assert delay[0, 0] == pytest.approx(expected[0], rel=1e-3)
+    assert transition[0, 0] == pytest.approx(expected[1], rel=1e-3)
+    assert delay[0, 0] != pytest.approx((low[0] + high[0]) / 2, rel=1e-3)
+
+
+# near-zero delay at large slew
+
+def test_near_zero_anchor_is_shifted_not_multiplied():
+    record = _record()
+    vdd, stretch, alpha = 0.479, 1.8, 1.3
+    slew = BASE_SLEWS[2] * stretch
+    shifted = {}
+    for value in (1.0, -1.0):
+        anchor = _anchor(record, NOMINAL[1], NOMINAL[2])
+        anchor["delay"][2][0] = value
+        found, arcs = _found(record, [NOMINAL], {NOMINAL[0]: anchor})
+        shifted[value], _ = _predict(found, arcs, "shift-nearest", vdd, alpha, stretch, [slew], [LOADS[0]])
+        ratio, _ = _predict(found, arcs, "ratio-nearest", vdd, alpha, stretch, [slew], [LOADS[0]])
+        here, there, _, _ = _by_hand(record, (vdd, stretch), NOMINAL, row=2, column=0, anchor=anchor)
+        print(f"anchor {value:+g} ps: model {there[0]:.4g} ps at 0.7 V and {here[0]:.4g} ps at {vdd} V; "
+              f"shift rule {shifted[value][0, 0]:.4g} ps, ratio rule {ratio[0, 0]:.4g} ps, "
+              f"bare multiplier {value * here[0] / there[0]:.4g} ps")
+        assert shifted[value][0, 0] == pytest.approx(here[0] + (value - there[0]) * stretch / NOMINAL[2], rel=1e-3)
+
+    # a sign flip of a near-zero anchor moves the entry by the flip times the stretch, no more
+    assert shifted[1.0][0, 0] - shifted[-1.0][0, 0] == pytest.approx(2.0 * stretch / NOMINAL[2], rel=1e-3)
+
+
+def test_offset_by_hand():
+    arc = _arc(_record())
+    for vdd, slew in ((0.7, 320e-12), (0.479, 576e-12), (0.271, 10e-12)):
+        assert float(model.offset(arc, vdd, slew)) == pytest.approx((V_TH_N / vdd - 0.5) * slew / 0.8, rel=1e-12)
+
+
+# arc model
+
+def test_model_delay_and_transition_are_sane():
+    record = _record()
+    slews, loads = np.meshgrid(BASE_SLEWS, LOADS, indexing="ij")
+    delay, transition = _model(record, 0.354, slews, loads)
+    offset = (V_TH_N / 0.354 - 0.5) * slews / 0.8
+    assert (delay > 0).all() and (transition > 0).all()
+    assert (np.diff(delay, axis=1) > 0).all() and (np.diff(transition, axis=1) > 0).all()
+    assert (delay > offset).all()
+
+
+def _step_arc(v_th, terms):
+    return model.Arc(v_th=v_th, terms=terms, c_int=0.0, oppose_v_th=1.0,
+                     oppose_terms={"r_sat": 1e12, "r_sd": 1e12, "r_ch1": 1e12})
+
+
+def test_model_step_delay_by_hand():
+    terms = {"r_sat": 1000.0, "r_sd": 2000.0, "r_ch1": 300.0}
+    capacitance, vdd, v_th = 10e-15, 0.7, 0.4
+    current = (vdd - v_th) / (1000.0 + 2000.0 + 300.0 / (vdd - v_th))
+    delay, _ = model.evaluate(_step_arc(v_th, terms), vdd, 1e-15, capacitance)
+    print(f"delay {float(delay) * 1e12:.4g} ps against C V / 2 I = {capacitance * vdd / (2 * current) * 1e12:.4g} ps")
+    assert float(delay) == pytest.approx(capacitance * vdd / (2 * current), rel=0.02)
+
+
+def test_model_step_transition_by_hand():
+    # drive held below a tenth of the supply keeps the output saturated from 10 to 90%
+    terms = {"r_sat": 1000.0, "r_sd": 2000.0, "r_ch1": 300.0}
+    capacitance, vdd, v_th = 10e-15, 0.7, 0.66
+    drive = model.SWING * np.log1p(np.exp((vdd - v_th) / model.SWING))
+    current = drive / (1000.0 + 2000.0 + 300.0 / drive)
+    delay, transition = model.evaluate(_step_arc(v_th, terms), vdd, 1e-15, capacitance)
+    assert float(delay) == pytest.approx(0.5 * capacitance * vdd / current, rel=0.02)
+    assert float(transition) == pytest.approx(0.8 * capacitance * vdd / current, rel=0.02)
+
+
+def _bilinear(slews, loads, values, slew, load):
+    i = min(np.searchsorted(slews, slew), len(slews) - 1)
+    j = min(np.searchsorted(loads, load), len(loads) - 1)
+    across = (np.log(slew) - np.log(slews[i - 1])) / (np.log(slews[i]) - np.log(slews[i - 1]))
+    down = (load - loads[j - 1]) / (loads[j] - loads[j - 1])
+    return ((1 - across) * (1 - down) * values[i - 1][j - 1] + (1 - across) * down * values[i - 1][j]
+            + across * (1 - down) * values[i][j - 1] + across * down * values[i][j])
+
+
+def test_predict_interpolates_log_slew_and_load():
+    record = _record()
+    found, arcs = _found(record, [HIGH])
+    _, anchor_vdd, anchor_stretch = HIGH
+    vdd, stretch = 0.322, 2.25
+    anchor = found["cells"][CELL]["arcs"][KEY][f"{HIGH[0]:.4g}"][EDGE]
+    anchor_delay, _ = _model(record, anchor_vdd, np.repeat(anchor["slews"], 3), np.tile(LOADS, 3))
+    correction = (np.array(anchor["delay"]) - anchor_delay.reshape(3, 3)) / anchor_stretch
+    positions, loads = [40.0, 200.0], [1.5, 6.0]
+    delay, _ = _predict(found, arcs, "shift-nearest", vdd, 0.55, stretch, [p * stretch for p in positions], loads)
+    for i, position in enumerate(positions):
+        for j, load in enumerate(loads):
+            here, _ = _model(record, vdd, position * stretch, load)
+            expected = float(here) + _bilinear(BASE_SLEWS, LOADS, correction, position, load) * stretch
+            assert delay[i, j] == pytest.approx(expected, rel=1e-3)
+
+
+# rule choice
+
+def _choice(monkeypatch, scores):
+    supplies = [{"alpha": alpha, "vdd": round(V_TH_N * (1 + alpha), 3), "nominal": False, "stretch": 1.0}
+                for alpha in (0.3, 0.5, 0.7, 1.0)]
+    supplies.append({"alpha": NOMINAL[0], "vdd": 0.7, "nominal": True, "stretch": 1.0})
+    table = {"slews": [10.0, 20.0], "loads": [1.0, 2.0], "delay": [[100.0, 100.0]] * 2,
+             "transition": [[50.0, 50.0]] * 2}
+    found = {"supplies": supplies,
+             "cells": {CELL: {"arcs": {KEY: {f"{s['alpha']:.4g}": {EDGE: table} for s in supplies}}}}}
+
+    def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=()):
+        # one score is one bound, 5 ps on a 100 ps delay
+        return np.full((2, 2), 100.0 + 5.0 * scores[rule][alpha]), np.full((2, 2), 50.0)
+
+    monkeypatch.setattr(fit, "fit_library", lambda found, fits, header, leave_out=None: {})
+    monkeypatch.setattr(fit, "predict", predict)
+    rule, worst, _ = fit.choose_rule(found, None, HEADER)
+    return rule, worst
+
+
+def _scores(given):
+    scores = {rule: (3.0, 3.0) for rule in fit.RULES} | given
+    return {rule: {0.5: at_half, 0.7: at_seven} for rule, (at_half, at_seven) in scores.items()}
+
+
+def test_rule_choice_goes_by_the_worst_score(monkeypatch):
+    rule, worst = _choice(monkeypatch, _scores({"ratio-nearest": (0.05, 0.9), "shift-blend": (0.6, 0.6)}))
+    assert worst["ratio-nearest"] == pytest.approx(0.9)
+    assert rule == "shift-blend"
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.4, 0.7, "ratio-nearest"), (0.7, 0.4, "shift-nearest")])
+def test_rule_choice_in_both_orders(monkeypatch, first, second, expected):
+    rule, _ = _choice(monkeypatch, _scores({"ratio-nearest": (first, 0.1), "shift-nearest": (0.1, second)}))
+    assert rule == expected
+
+
+def test_rule_choice_tie_goes_to_the_earlier_rule(monkeypatch):
+    rule, _ = _choice(monkeypatch, _scores({"ratio-blend": (0.6, 0.6), "shift-blend": (0.3, 0.6)}))
+    assert rule == "ratio-blend"
+    rule, _ = _choice(monkeypatch, _scores({"shift-nearest": (0.6, 0.2), "shift-blend": (0.6, 0.6)}))
+    assert rule == "shift-nearest"
+
+
+# supply
+
+@pytest.mark.parametrize("alpha", [0.0, -0.1])
+def test_supply_needs_alpha_above_zero(alpha):
+    with pytest.raises(ScaleError, match="alpha must be above zero"):
+        scale.supply({"v_th": V_TH_N}, alpha, 0.7)
+
+
+@pytest.mark.parametrize("alpha", [0.7 / V_TH_N - 1, 3.0])
+def test_supply_at_or_above_nominal_fails(alpha):
+    with pytest.raises(ScaleError, match="at or above the nominal 0.7 V"):
+        scale.supply({"v_th": V_TH_N}, alpha, 0.7)
+
+
+def test_supply_rounds_to_the_millivolt():
+    assert scale.supply({"v_th": 0.20831829}, 0.4, 0.7) == 0.292
+    assert scale.supply({"v_th": 0.20831829}, 0.85, 0.7) == 0.385
+
+
+# scale command inputs
+
+def _device_fit(flavours):
+    supplies = [{"alpha": alpha, "v_dd": round(V_TH_N * (1 + alpha), 3), "training": True}
+                for alpha in kit.TRAINING_ALPHAS]
+    supplies.append({"alpha": 0.7 / V_TH_N - 1, "v_dd": 0.7, "training": False})
+    devices = {}
+    for polarity, v_th, terms in (("n", V_TH_N, N_TERMS), ("p", V_TH_P, P_TERMS)):
+        points = []
+        for supply in supplies:
+            current = i_dsat_model(terms, supply["v_dd"], v_th)
+            points.append({"v_dd": supply["v_dd"], "overdrive": supply["v_dd"] - v_th, "i_dsat": current,
+                           "i_dsat_intrinsic": current, "i_dsat_model": current, "residual": 0.0})
+        devices[polarity] = {"width": 7.05e-8, "l_eff": 2.5e-8, "target_current": 2.82e-7, "v_th_sat": v_th,
+                             "v_th_lin": v_th + 0.015, "terms": terms, "points": points}
+    record = {"v_th": V_TH_N, "supplies": supplies, "devices": devices}
+    return {"format": 1, "corner": "TT", "nominal_supply": 0.7, "flavours": {flavour: record for flavour in flavours}}
+
+
+def _build(tmp_path, flavours=("L",), anchors=None):
+    build = tmp_path / "build"
+    if flavours:
+        (build / "devices").mkdir(parents=True)
+        (build / "devices" / "TT.json").write_text(json.dumps(_device_fit(flavours)))
+    for flavour, holds in (anchors or {}).items():
+        (build / "arcs").mkdir(parents=True, exist_ok=True)
+        found = {"format": 1, "flavour": holds, "corner": "TT", "cells": {}}
+        (build / "arcs" / f"{flavour}_TT_anchors.json").write_text(json.dumps(found))
+    return build
+
+
+def _library(tmp_path, flavour):
+    text = (CASES / "other_flavour.lib").read_text().replace("_ASAP7_75t_R", f"_ASAP7_75t_{flavour}")
+    target = tmp_path / f"base_{flavour}.lib"
+    target.write_text(text)
+    return target
+
+
+def test_scale_without_a_device_fit_fails(tmp_path):
+    with pytest.raises(FitError, match="no device fit for TT"):
+        scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", _build(tmp_path, flavours=()))
+
+
+def test_scale_without_anchors_fails(tmp_path):
+    with pytest.raises(ScaleError, match="no anchors for L TT.*run shallowsupply fit-arcs"):
+        scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", _build(tmp_path))
+
+
+def test_scale_without_an_arc_fit_fails(tmp_path):
+    with pytest.raises(ScaleError, match="no arc fit for L TT"):
+        scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", _build(tmp_path, anchors={"L": "L"}))
+
+
+def test_scale_of_another_flavour_fails(tmp_path):
+    with pytest.raises(ScaleError, match="the device fit has no flavour R"):
+        scale.scale(CASES / "other_flavour.lib", 0.4, tmp_path / "out", _build(tmp_path, anchors={"L": "L"}))
+
+
+def test_scale_with_anchors_of_another_flavour_fails(tmp_path):
+    build = _build(tmp_path / "both", flavours=("R", "L"), anchors={"R": "L"})
+    with pytest.raises(ScaleError, match="anchors .* are garbled: it is for another flavour"):
+        scale.scale(CASES / "other_flavour.lib", 0.4, tmp_path / "out", build)
+
+
+# refinement of predicted tables
+
+def _predicted(slews, loads, value):
+    every_slew = sorted(set(slews) | set(np.convolve(slews, [0.5, 0.5], "valid")))
+    every_load = sorted(set(loads) | set(np.convolve(loads, [0.5, 0.5], "valid")))
+    return {(s, c): value(s, c) for s in every_slew for c in every_load}
+
+
+def test_refine_adds_the_midpoint_of_a_bend():
+    slews, loads = [10.0, 20.0, 40.0, 80.0], [1.0, 2.0, 4.0]
+    table = _predicted(slews, loads, lambda s, c: 100.0 + 2.0 * abs(s - 30.0) + 5.0 * c)
+    new_slews, new_loads = scale.refine(slews, loads, [table])
+    assert new_slews == [10.0, 20.0, 30.0, 40.0, 80.0]
+    assert set(new_loads) <= {1.0, 1.5, 2.0, 3.0, 4.0}
+
+
+def test_refine_adds_three_an_axis_largest_miss_first():
+    # kinks at four load midpoints, relative misses 4.7% at 12, 4.1% at 6, 3.8% at 24 and 2.6% at 3
+    slews, loads = [10.0, 20.0], [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+    kinks = {3.0: 40.0, 6.0: 30.0, 12.0: 20.0, 24.0: 12.5}
+    table = _predicted(slews, loads, lambda s, c: 1000.0 + sum(k * abs(c - m) for m, k in kinks.items()))
+    new_slews, new_loads = scale.refine(slews, loads, [table])
+    assert new_loads == sorted(loads + [6.0, 12.0, 24.0])
+    assert set(new_slews) <= {10.0, 15.0, 20.0}
+
+
+# pulling networks
+
+def _nand2():
+    devices = [Device("MN1", "Y", "A", "n1", "VSS", "nmos_lvt", 3),
+               Device("MN2", "n1", "B", "VSS", "VSS", "nmos_lvt", 3),
+               Device("MP1", "Y", "A", "VDD", "VDD", "pmos_lvt", 2),
+               Device("MP2", "Y", "B", "VDD", "VDD", "pmos_lvt", 2)]
+    return Cell("NAND2xp33_ASAP7_75t_L", "L", ["A", "B", "Y", "VDD", "VSS"], "", devices, {})
+
+
+def _aoi21():
+    devices = [Device("MP1", "n1", "A1", "VDD", "VDD", "pmos_lvt", 2),
+               Device("MP2", "n1", "A2", "VDD", "VDD", "pmos_lvt", 2),
+               Device("MP3", "Y", "B", "n1", "VDD", "pmos_lvt", 1),
+               Device("MN1", "Y", "A1", "n2", "VSS", "nmos_lvt", 1),
+               Device("MN2", "n2", "A2", "VSS", "VSS", "nmos_lvt", 1),
+               Device("MN3", "Y", "B", "VSS", "VSS", "nmos_lvt", 1)]
+    return Cell("AOI21xp5_ASAP7_75t_L", "L", ["A1", "A2", "B", "Y", "VDD", "VSS"], "", devices, {})
+
+
+def test_series_stack_of_a_nand():
+    state = (("B", 1),)
+    arc = logic.Arc("A", "Y", "negative_unate", (state,))
+    pull = network.network(_nand2(), arc, state, "rise", False)
+    assert (pull.polarity, pull.stack, pull.stages) == ("n", 2, 1)
+    assert pull.units == pytest.approx(1 / 3 + 1 / 3)
+    hold = network.network(_nand2(), arc, state, "rise", False, opposing=True)
+    assert (hold.polarity, hold.stack) == ("p", 1)
+    assert hold.units == pytest.approx(1 / 2)
+
+
+@pytest.mark.parametrize("state, units", [((("A1", 0), ("A2", 0)), 1 / (2 + 2) + 1),
+                                          ((("A1", 0), ("A2", 1)), 1 / 2 + 1)])
+def test_parallel_pull_up_in_series(state, units):
+    arc = logic.Arc("B", "Y", "negative_unate", (state,))
+    pull = network.network(_aoi21(), arc, state, "fall", True)
+    assert (pull.polarity, pull.stack) == ("p", 2)
+    assert pull.units == pytest.approx(units)
+
+
+def test_network_without_a_path_fails():
+    state = (("B", 0),)
+    arc = logic.Arc("A", "Y", "negative_unate", (state,))
+    with pytest.raises(ScaleError, match="no conducting nmos path from Y to VSS"):
+        network.network(_nand2(), arc, state, "rise", False)
+
+
+# delay split
+
+def test_split_shares_by_hand():
+    record = {"r_sat": 962.0, "v_th": V_TH_N, "terms": {"r_sd": 1500.0, "r_ch1": 800.0}}
+    vdd = 0.292
+    shares = scale.split_shares(record, vdd)
+    assert sum(shares.values()) == pytest.approx(1.0)
+    assert all(0 < share < 1 for share in shares.values())
+    overdrive = vdd - V_TH_N
+    total = 962.0 + 1500.0 + 800.0 / overdrive
+    assert shares["tau_rch"] == pytest.approx((800.0 / overdrive) / (total * vdd / overdrive), rel=1e-9)
+    assert shares["tau_pd1"] == pytest.approx(V_TH_N / vdd, rel=1e-9)

@@ -1,6 +1,6 @@
 # shallowsupply
 
-shallowsupply gives ASAP7 users Liberty timing at supplies near threshold, where the kit's Liberty has no data. It fits the kit's FinFET devices in ngspice with the gate-drive model of Kang, Park and Min (V_GS - V_TH scaling for low power CMOS circuit, sections II and III), characterises a base NLDM library at the nominal supply, and will rescale it to V_DD = V_TH(1 + alpha). Every number that it writes comes from its own ngspice runs on the kit's BSIM-CMG models and cell netlists. The shipped Liberty is read for its header and index grids, and by sign-off for the reference comparison.
+shallowsupply gives ASAP7 users Liberty timing at supplies near threshold, where the kit's Liberty has no data. It fits the kit's FinFET devices in ngspice with the gate-drive model of Kang, Park and Min (V_GS - V_TH scaling for low power CMOS circuit, sections II and III), characterises a base NLDM library at the nominal supply, rescales it to V_DD = V_TH(1 + alpha), and holds the result against direct ngspice runs at alphas that no fit sees. Every number that it writes comes from its own ngspice runs on the kit's BSIM-CMG models and cell netlists. The shipped Liberty is read for its header and index grids, and by sign-off for the reference comparison.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ Both commands below do all the set-up on a fresh machine (a Python 3.11 virtual 
 
 | command | does |
 |---|---|
-| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample, the own checks, and `signoff run` |
+| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample, its scaling to alpha 0.4 and validation there, the own checks, and `signoff run` on each configuration |
 | `bash .ci/run flow` | the set-up, then `make flow`: the device fit and the base library of every cell in `lists/hot.txt`, flavour L, corner TT |
 
 After the set-up, `make flow` and `make test` can be called directly. `JOBS` sets the number of ngspice workers (default: `nproc`).
@@ -22,13 +22,18 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 | `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md` |
 | `shallowsupply check-devices --corner TT` | the device fit, `signoff/pending` | pass or fail of the V_TH and R_sd checks |
 | `shallowsupply characterise --cells lists/first.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md` |
+| `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit and the chosen entry rule in `build/arcs/` |
+| `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero |
+| `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split |
+| `shallowsupply spread low/L/a0.40 --vs-spice` | the scaled library | direct runs at its supply, `spread/report.md`, `spread/errors.csv`, plots, `left_out.txt`, and the library without the arcs that miss |
+| `shallowsupply corners --flavour L --alpha 0.4 --cells lists/first.txt` | the device fit, `left_out.txt` | `signoff/low_L.toml` (`--check` compares it with the committed file) |
 | `shallowsupply write LIB -o DIR` | a Liberty file | `DIR/`: the same split layout |
 
 Progress goes to stderr. The global options `-j N` (ngspice workers), `--build DIR` (runs, cache and fits, default `build`) and `--kit` (only `asap7`) come before the command.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the base library, and CI runs `signoff run signoff/base.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
+The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the base library and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the L library at alpha 0.4. CI runs `signoff run` whole on each, on what it has just built. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
 
 ## Layout
 
@@ -39,6 +44,8 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `src/shallowsupply/decks/` | ngspice deck templates |
 | `src/shallowsupply/devices/` | device sweeps, V_TH, the R_TOT fit and its checks |
 | `src/shallowsupply/cells/` | truth tables, arcs, characterisation, the base library writer |
+| `src/shallowsupply/scaling/` | pulling networks, the arc model, anchors, the arc fit, entry rules, the scale and corners commands |
+| `src/shallowsupply/spread/` | validation against direct runs, pruning, reports and plots |
 | `lists/` | cell lists: `first.txt` (the CI sample), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
