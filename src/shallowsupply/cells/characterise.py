@@ -2,6 +2,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from .. import kit
 from ..liberty.table import Table
 from ..spice import netlist, runner
@@ -78,9 +80,12 @@ def midpoint_misses(slews, loads, table):
     checks = ([(s, c, "slew", s) for s in mid_slews for c in loads]
               + [(s, c, "load", c) for s in slews for c in mid_loads]
               + [(s, c, "both", (s, c)) for s in mid_slews for c in mid_loads])
-    for slew, load, axis, where in checks:
+    if not checks:
+        return found
+    interpolated = grid.interp(np.array([check[0] for check in checks]), np.array([check[1] for check in checks]))
+    for (slew, load, axis, where), value in zip(checks, interpolated):
         direct = table[(slew, load)]
-        error = float(grid.interp(slew, load)) - direct
+        error = float(value) - direct
         if abs(error) > max(MIDPOINT_MISS * abs(direct), MIDPOINT_FLOOR_PS):
             found.append((axis, where, error, direct, slew, load))
     return found

@@ -1,10 +1,9 @@
 import hashlib
 import json
-import os
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import files, kit
 from ..spice.runner import Runner
 from . import FitError, card, checks, extract, report, sweep
 from .model import i_dsat_model, r_tot
@@ -164,15 +163,9 @@ def _fit_device(device, thresholds, supplies, results):
     }, failures
 
 
-def _replace(path, text):
-    partial = path.with_name(f"{path.name}.{os.getpid()}.part")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def _write(folder, corner, fit, failures=()):
-    _replace(folder / f"{corner}.md", report.markdown(fit, list(failures)))
-    _replace(folder / f"{corner}.json", json.dumps(fit, indent=1) + "\n")
+    files.replace(folder / f"{corner}.md", report.markdown(fit, list(failures)))
+    files.replace(folder / f"{corner}.json", json.dumps(fit, indent=1) + "\n")
 
     # read back through the loader so that a file later steps cannot use does not stand
     try:

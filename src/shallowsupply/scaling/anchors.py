@@ -1,10 +1,9 @@
 import json
-import os
 import re
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import files, kit
 from ..cells import characterise, measure
 from ..devices import checks as device_checks
 from ..devices.model import i_dsat_model
@@ -137,12 +136,7 @@ def path(build, flavour, corner):
 
 
 def write(found, build):
-    target = path(build, found["flavour"], found["corner"])
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_name(f"{target.name}.{os.getpid()}.part")
-    partial.write_text(json.dumps(found, indent=1) + "\n")
-    os.replace(partial, target)
-    return target
+    return files.write_json(path(build, found["flavour"], found["corner"]), found)
 
 
 def load(build, flavour, corner):

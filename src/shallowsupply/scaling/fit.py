@@ -1,13 +1,16 @@
+import hashlib
 import json
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ..devices import checks as device_checks
-from ..spice import netlist
+from .. import files
 from ..cells import logic
+from ..devices import checks as device_checks
+from ..liberty.parser import read_library
+from ..liberty.table import Table
+from ..spice import netlist
 from . import ScaleError, anchors, model, network
 
 FORMAT = 1
@@ -145,7 +148,6 @@ def fit_terms(label, record, header, data, c_int):
 
 
 def header_of(base_library):
-    from ..liberty.parser import read_library
     library = read_library(base_library)
     return {"derate": library.number("slew_derate_from_library"),
             "lower": library.number("slew_lower_threshold_pct_rise") / 100,
@@ -172,66 +174,68 @@ def fit_library(found, fit, header, leave_out=None):
     return arcs
 
 
-def _interpolate(positions, values, at):
-    order = np.argsort(positions)
-    return np.interp(np.log(at), np.log(np.asarray(positions)[order]), np.asarray(values)[order])
-
-
 def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=()):
     """Delay and transition (ps) of one arc and output edge at a supply, from the anchors and the arc model."""
     record = arcs[f"{cell_name} {key} {edge}"]
     arc = arc_model(record, record["terms"], header)
     by_alpha = found["cells"][cell_name]["arcs"][key]
-    supplies = [supply for supply in found["supplies"] if f"{supply['alpha']:.4g}" not in exclude]
-    grid_slews = np.repeat(np.asarray(slews, float), len(loads))
-    grid_loads = np.tile(np.asarray(loads, float), len(slews))
-    target_delay, target_transition = model.evaluate(arc, vdd, grid_slews * 1e-12, grid_loads * 1e-15)
-    target_offset = model.offset(arc, vdd, grid_slews * 1e-12)
-    position = grid_slews / stretch
-
     correction, choice = rule.split("-")
 
-    def from_anchor(supply):
-        table = by_alpha[f"{supply['alpha']:.4g}"][edge]
-        anchor_slews = np.asarray(table["slews"], float)
-        anchor_loads = np.asarray(table["loads"], float)
-        rows_s = np.repeat(anchor_slews, len(anchor_loads))
-        rows_c = np.tile(anchor_loads, len(anchor_slews))
-        delay, transition = model.evaluate(arc, supply["vdd"], rows_s * 1e-12, rows_c * 1e-15)
-        measured_delay = np.asarray(table["delay"], float).ravel() * 1e-12
-        measured_transition = np.asarray(table["transition"], float).ravel() * 1e-12
-        if correction == "ratio":
-            shift = model.offset(arc, supply["vdd"], rows_s * 1e-12)
-            fix_delay = (measured_delay - shift) / (delay - shift)
-            fix_transition = measured_transition / transition
-        else:
-            fix_delay = (measured_delay - delay) / supply["stretch"]
-            fix_transition = (measured_transition - transition) / supply["stretch"]
-        fix_delay = fix_delay.reshape(len(anchor_slews), len(anchor_loads))
-        fix_transition = fix_transition.reshape(len(anchor_slews), len(anchor_loads))
-        anchor_positions = anchor_slews / supply["stretch"]
-        out_delay, out_transition = np.empty(len(grid_slews)), np.empty(len(grid_slews))
-        for k, (place, load) in enumerate(zip(position, grid_loads)):
-            out_delay[k] = _interpolate(anchor_positions, [np.interp(load, anchor_loads, row) for row in fix_delay], place)
-            out_transition[k] = _interpolate(anchor_positions, [np.interp(load, anchor_loads, row) for row in fix_transition], place)
-        if correction == "ratio":
-            return ((target_offset + out_delay * (target_delay - target_offset)) * 1e12,
-                    out_transition * target_transition * 1e12)
-        return (target_delay + out_delay * stretch) * 1e12, (target_transition + out_transition * stretch) * 1e12
-
-    ordered = sorted(supplies, key=lambda supply: supply["alpha"])
+    # the supplies whose anchors carry the entry
+    ordered = sorted((supply for supply in found["supplies"] if f"{supply['alpha']:.4g}" not in exclude),
+                     key=lambda supply: supply["alpha"])
     below = [supply for supply in ordered if supply["alpha"] <= alpha]
     above = [supply for supply in ordered if supply["alpha"] >= alpha]
     if choice == "blend" and below and above and below[-1] is not above[0]:
         low, high = below[-1], above[0]
         weight = (alpha - low["alpha"]) / (high["alpha"] - low["alpha"])
-        (d1, t1), (d2, t2) = from_anchor(low), from_anchor(high)
-        delay, transition = (1 - weight) * d1 + weight * d2, (1 - weight) * t1 + weight * t2
+        used = [(low, 1 - weight), (high, weight)]
     else:
-        nearest = min(ordered, key=lambda supply: (abs(supply["alpha"] - alpha), supply["alpha"]))
-        delay, transition = from_anchor(nearest)
+        used = [(min(ordered, key=lambda supply: (abs(supply["alpha"] - alpha), supply["alpha"])), 1.0)]
+
+    # one model run for the entries and every anchor point used
+    grid_slews = np.repeat(np.asarray(slews, float), len(loads))
+    grid_loads = np.tile(np.asarray(loads, float), len(slews))
+    tables = [by_alpha[f"{supply['alpha']:.4g}"][edge] for supply, _ in used]
+    points = [(np.full(len(grid_slews), vdd), grid_slews, grid_loads)]
+    for (supply, _), table in zip(used, tables):
+        anchor_slews, anchor_loads = np.asarray(table["slews"], float), np.asarray(table["loads"], float)
+        points.append((np.full(len(anchor_slews) * len(anchor_loads), supply["vdd"]),
+                       np.repeat(anchor_slews, len(anchor_loads)), np.tile(anchor_loads, len(anchor_slews))))
+    supplies_all, slews_all, loads_all = (np.concatenate(column) for column in zip(*points))
+    delay_all, transition_all = model.evaluate(arc, supplies_all, slews_all * 1e-12, loads_all * 1e-15)
+    offset_all = model.offset(arc, supplies_all, slews_all * 1e-12)
+    ends = np.cumsum([0] + [len(point[0]) for point in points])
+    parts = [slice(start, end) for start, end in zip(ends[:-1], ends[1:])]
+    target_delay, target_transition, target_offset = (values[parts[0]] for values in (delay_all, transition_all, offset_all))
+    position = np.log(grid_slews / stretch)
+
+    delay, transition = np.zeros(len(grid_slews)), np.zeros(len(grid_slews))
+    for ((supply, weight), table, part) in zip(used, tables, parts[1:]):
+        anchor_slews, anchor_loads = np.asarray(table["slews"], float), np.asarray(table["loads"], float)
+        measured_delay = np.asarray(table["delay"], float).ravel() * 1e-12
+        measured_transition = np.asarray(table["transition"], float).ravel() * 1e-12
+        if correction == "ratio":
+            shift = offset_all[part]
+            fix_delay = (measured_delay - shift) / (delay_all[part] - shift)
+            fix_transition = measured_transition / transition_all[part]
+        else:
+            fix_delay = (measured_delay - delay_all[part]) / supply["stretch"]
+            fix_transition = (measured_transition - transition_all[part]) / supply["stretch"]
+
+        # corrections are interpolated in log slew, on the slew axis normalised by the stretch
+        axis = np.log(anchor_slews / supply["stretch"])
+        shape = (len(anchor_slews), len(anchor_loads))
+        at_delay = Table(axis, anchor_loads, fix_delay.reshape(shape)).interp(position, grid_loads)
+        at_transition = Table(axis, anchor_loads, fix_transition.reshape(shape)).interp(position, grid_loads)
+        if correction == "ratio":
+            delay += weight * (target_offset + at_delay * (target_delay - target_offset))
+            transition += weight * at_transition * target_transition
+        else:
+            delay += weight * (target_delay + at_delay * stretch)
+            transition += weight * (target_transition + at_transition * stretch)
     shape = (len(slews), len(loads))
-    return delay.reshape(shape), transition.reshape(shape)
+    return (delay * 1e12).reshape(shape), (transition * 1e12).reshape(shape)
 
 
 def worst_error(predicted, measured):
@@ -279,7 +283,6 @@ def run(base_library, corner, build, jobs):
 
 
 def _sha(path):
-    import hashlib
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
@@ -288,12 +291,7 @@ def path(build, flavour, corner):
 
 
 def write(result, build):
-    target = path(build, result["flavour"], result["corner"])
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_name(f"{target.name}.{os.getpid()}.part")
-    partial.write_text(json.dumps(result, indent=1) + "\n")
-    os.replace(partial, target)
-    return target
+    return files.write_json(path(build, result["flavour"], result["corner"]), result)
 
 
 def load(build, flavour, corner):

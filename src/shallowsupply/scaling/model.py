@@ -4,7 +4,7 @@ import numpy as np
 
 from ..devices.model import r_tot
 
-STEPS = 600
+STEPS = 400
 # smoothing width of the gate drive (V): 0.028 is kT/q times 1.1, but 0.04 gave the lowest
 # leave-one-out score over the training alphas of INVx1 and NAND3xp33 L among 0.028, 0.04 and 0.05
 SWING = 0.04
@@ -41,8 +41,8 @@ def _saturated(terms, v_gs, v_th):
     return drive / r_tot(terms, v_th + drive, v_th), drive
 
 
-def _linear(v_ds, drive):
-    share = np.minimum(np.maximum(v_ds / drive, 0.0), 1.0)
+def _linear(v_ds, reciprocal):
+    share = np.minimum(np.maximum(v_ds * reciprocal, 0.0), 1.0)
     return share * (2.0 - share)
 
 
@@ -63,6 +63,7 @@ def evaluate(arc, vdd, slew, load):
     pull, pull_drive = _saturated(arc.terms, vdd * share, arc.v_th)
     hold, hold_drive = _saturated(arc.oppose_terms, vdd * (1.0 - share), arc.oppose_v_th)
     pull, hold = pull / capacitance, hold / capacitance
+    pull_drive, hold_drive = 1.0 / pull_drive, 1.0 / hold_drive
 
     moved = np.zeros((STEPS + 1, len(vdd)))
     x = moved[0]
