@@ -19,8 +19,13 @@ class Setup:
     slew_derate: float = 1.0
 
 
+def full_ramp(slew, derate, lower, upper):
+    """Full swing time of a straight ramp whose lower-to-upper time, scaled by the derate, is the slew."""
+    return slew * derate / (upper - lower)
+
+
 def ramp_time(setup, slew):
-    return slew * setup.slew_derate / (setup.slew_upper - setup.slew_lower)
+    return full_ramp(slew, setup.slew_derate, setup.slew_lower, setup.slew_upper)
 
 
 def _ramp(setup, slew, rising):

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..cells.measure import full_ramp
 from ..devices.model import r_tot
 
 STEPS = 400
@@ -26,7 +27,7 @@ class Arc:
 
 
 def ramp_time(arc, slew):
-    return np.asarray(slew, float) * arc.derate / (arc.upper - arc.lower)
+    return full_ramp(np.asarray(slew, float), arc.derate, arc.lower, arc.upper)
 
 
 def offset(arc, vdd, slew):

@@ -77,6 +77,10 @@ def split_shares(record, vdd):
     return {name: value / whole for name, value in parts.items()}
 
 
+def _mean(shares):
+    return {name: float(np.mean([share[name] for share in shares])) for name in shares[0]}
+
+
 def _rewrite_header(library, vdd, name):
     library.args[0] = name
     library.set("nom_voltage", f"{vdd:g}")
@@ -158,11 +162,13 @@ def scale(base, alpha, output, build, corner="TT"):
                     table.set("index_1", [_row(slews)])
                     table.set("index_2", [_row(loads)])
                     table.set("values", [_row([values[(s, c)] for c in loads]) for s in slews])
-        for item in list(cell.items):
-            if getattr(item, "kind", None) in POWER or getattr(item, "name", None) in POWER:
-                cell.items.remove(item)
-        cells[cell.name] = {"base": found["cells"][cell.name]["base"],
-                            "split": {name: float(np.mean([share[name] for share in shares])) for name in shares[0]}}
+        for holder in [cell, *cell.groups("pin")]:
+            holder.items[:] = [item for item in holder.items
+                               if getattr(item, "kind", None) not in POWER and getattr(item, "name", None) not in POWER]
+        records = [arcs["arcs"][label] for label in arcs["arcs"] if label.split()[0] == cell.name]
+        cells[cell.name] = {"base": found["cells"][cell.name]["base"], "split": _mean(shares),
+                            "splits": {f"{supply['alpha']:g}": _mean([split_shares(record, supply["vdd"]) for record in records])
+                                       for supply in found["supplies"] if not supply["nominal"]}}
 
     old = library.groups("lu_table_template")
     place = library.items.index(old[0]) if old else len(library.items)

@@ -80,6 +80,21 @@ def spread_flavours(paths, path):
     return path
 
 
+def _shares(split, name, where):
+    missing = [key for key in SHARES if not isinstance(split, dict) or key not in split]
+    if missing:
+        raise SpreadError(f"{where}: split of {name} has no {', '.join(missing)}")
+    values = {}
+    for key in SHARES:
+        value = split[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 1:
+            raise SpreadError(f"{where}: {key} of {name} is {value!r}, not a share between 0 and 1")
+        values[key] = float(value)
+    if abs(sum(values.values()) - 1) > SHARE_TOLERANCE:
+        raise SpreadError(f"{where}: the shares of {name} add up to {sum(values.values()):.4f}, not 1")
+    return values
+
+
 def split_shares(folder):
     """Per cell base name, the four delay shares read from scale.json."""
     where = folder.path / "scale.json"
@@ -87,20 +102,18 @@ def split_shares(folder):
     for name, entry in folder.scale["cells"].items():
         if not isinstance(entry, dict) or "split" not in entry:
             raise SpreadError(f"{where}: cell {name} has no 'split' entry")
-        split = entry["split"]
-        missing = [key for key in SHARES if not isinstance(split, dict) or key not in split]
-        if missing:
-            raise SpreadError(f"{where}: split of {name} has no {', '.join(missing)}")
-        values = {}
-        for key in SHARES:
-            value = split[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 1:
-                raise SpreadError(f"{where}: {key} of {name} is {value!r}, not a share between 0 and 1")
-            values[key] = float(value)
-        if abs(sum(values.values()) - 1) > SHARE_TOLERANCE:
-            raise SpreadError(f"{where}: the shares of {name} add up to {sum(values.values()):.4f}, not 1")
-        shares[entry.get("base", name)] = values
+        shares[entry.get("base", name)] = _shares(entry["split"], name, where)
     return shares
+
+
+def training_shares(folder):
+    """Per training alpha and cell base name, the shares that scale.json holds beside its own alpha's."""
+    where = folder.path / "scale.json"
+    found = {}
+    for name, entry in folder.scale["cells"].items():
+        for label, split in (entry.get("splits") or {}).items() if isinstance(entry, dict) else ():
+            found.setdefault(float(label), {})[entry.get("base", name)] = _shares(split, name, where)
+    return found
 
 
 def delay_split(paths, path):
@@ -114,6 +127,9 @@ def delay_split(paths, path):
         if folder.alpha in by_alpha:
             raise SpreadError(f"two folders for {folder.tag}")
         by_alpha[folder.alpha] = split_shares(folder)
+    for folder in folders:
+        for alpha, shares in training_shares(folder).items():
+            by_alpha.setdefault(alpha, shares)
     alphas = sorted(by_alpha)
     cells = sorted({cell for shares in by_alpha.values() for cell in shares})
     for alpha in alphas:
@@ -133,7 +149,7 @@ def delay_split(paths, path):
             axes.bar(alphas, heights, width, bottom=bottom, label=SHARE_LABELS[key])
             bottom = [low + height for low, height in zip(bottom, heights)]
         axes.set_title(cell)
-        axes.set_xticks(alphas, [f"{alpha:.2f}" for alpha in alphas])
+        axes.set_xticks(alphas, [f"{alpha:.2f}" for alpha in alphas], rotation=90, fontsize="small")
         axes.set_xlabel("alpha")
         axes.set_ylim(0, 1)
     for axes in panels.flat[len(cells):]:
