@@ -49,4 +49,4 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `lists/` | cell lists: `first.txt` (the CI sample), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
-| `doc/` | design review, budget |
+| `doc/` | design review, the scaling method, the CI budget, the validation report of the last CI run that was kept |

@@ -34,7 +34,7 @@ Of these four rules, `fit-arcs` keeps the one with the lowest worst error when e
 | shift-nearest | 1.8 |
 | shift-blend | 0.79 |
 
-These figures come from the `fit-arcs` run on the commit that added this file. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold.
+These figures come from the `fit-arcs` run of CI on commit 36d7cdc. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold.
 
 The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between charge runs at the training supplies. Power groups are left out, because the model does not predict them.
 
@@ -51,4 +51,4 @@ An arc and edge that misses in `spread` is left out of the library, its cell get
 
 ## Results
 
-At alpha 0.4 for flavour L, all 8 arcs and edges of INVx1 and NAND3xp33 were kept. The worst errors were -2.7% in delay and +3.5% in transition, both between grid points. These come from the `spread` run on the commit that added this file, and `doc/validation_L_a0.40.md` holds that run's report.
+At alpha 0.4 for flavour L, all 8 arcs and edges of INVx1 and NAND3xp33 were kept. The worst errors were -2.7% in delay and +3.5% in transition, both between grid points. These come from the `spread` run of CI on commit 36d7cdc, whose report, Validation of L at alpha 0.40, is kept in `doc/`.
