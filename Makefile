@@ -3,51 +3,72 @@ JOBS ?= $(shell nproc)
 CORNER ?= TT
 FLAVOUR ?= L
 CELLS ?= lists/hot.txt
-SAMPLE := lists/first.txt
+SAMPLE := lists/ci.txt
+LOW_CELLS := lists/low.txt
 ALPHA ?= 0.4
+FLAVOURS := R L SL
 LOW = low/$(FLAVOUR)/a$(shell printf %.2f $(ALPHA))
+LOW_BASE = build/low_base/$(FLAVOUR)
 SS = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.cli -j $(JOBS)
-BASE_LIB = base/$(FLAVOUR)/shallowsupply_$(FLAVOUR)_$(CORNER)_base.lib
+MERGED = shallowsupply_$(CORNER)_base
 
-.PHONY: flow fit base base-rewrite unit check-devices pending-gate sample test signoff clean arcs low scale-check \
-	check-arcs check-left-out check-corners corners
+.PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
+	scale-check check-arcs check-left-out check-corners corners
 
 flow: fit
 	$(SS) characterise --cells $(CELLS) --flavour $(FLAVOUR) --corner $(CORNER) -o base/$(FLAVOUR)
 
+# every cell of the specification in every flavour, merged, then signed off
+release: fit
+	for flavour in $(FLAVOURS); do \
+	  $(SS) characterise --cells $(CELLS) --flavour $$flavour --corner $(CORNER) -o release/$$flavour || exit 1; \
+	done
+	$(SS) merge $(foreach flavour,$(FLAVOURS),release/$(flavour)) -o release/all --name $(MERGED)
+	signoff run signoff/release.toml; status=$$?; \
+	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.release -o doc/release_$(CORNER).md && exit $$status
+
 fit:
-	$(SS) fit-devices --flavours R L SL --corner $(CORNER)
+	$(SS) fit-devices --flavours $(FLAVOURS) --corner $(CORNER)
 
 sample: fit
-	$(SS) characterise --cells $(SAMPLE) --flavour L --corner TT -o base/L
+	for flavour in $(FLAVOURS); do \
+	  $(SS) characterise --cells $(SAMPLE) --flavour $$flavour --corner $(CORNER) -o base/$$flavour || exit 1; \
+	done
+	$(MAKE) merge
+
+merge:
+	$(SS) merge $(foreach flavour,$(FLAVOURS),base/$(flavour)) -o base/all --name $(MERGED)
+
+# rewrite the merged library from its parsed tree, as the writer fault needs
+base-rewrite:
+	$(SS) write base/all/$(MERGED).lib -o base/all
+	$(MAKE) -C base/all
 
 arcs:
-	$(SS) fit-arcs base/$(FLAVOUR) --corner $(CORNER)
+	mkdir -p $(LOW_BASE)
+	$(SS) subset base/$(FLAVOUR) --cells $$(sed 's/$$/_ASAP7_75t_$(FLAVOUR)/' $(LOW_CELLS)) \
+	  -o $(LOW_BASE)/shallowsupply_$(FLAVOUR)_$(CORNER)_base.lib
+	$(SS) fit-arcs $(LOW_BASE) --corner $(CORNER)
 
 low: arcs
-	$(SS) scale base/$(FLAVOUR) --alpha $(ALPHA) --corner $(CORNER) -o $(LOW)
+	$(SS) scale $(LOW_BASE) --alpha $(ALPHA) --corner $(CORNER) -o $(LOW)
 	$(SS) spread $(LOW) --vs-spice
 
 # the scaling step alone from the cached fits, for the R_ch fault
 scale-check:
-	$(SS) scale base/$(FLAVOUR) --alpha $(ALPHA) --corner $(CORNER) -o build/scale-check/$(FLAVOUR)
+	$(SS) scale $(LOW_BASE) --alpha $(ALPHA) --corner $(CORNER) -o build/scale-check/$(FLAVOUR)
 
 corners:
-	$(SS) corners --flavour $(FLAVOUR) --alpha $(ALPHA) --corner $(CORNER) --cells $(SAMPLE)
+	$(SS) corners --flavour $(FLAVOUR) --alpha $(ALPHA) --corner $(CORNER) --cells $(LOW_CELLS)
 
 check-corners:
-	$(SS) corners --flavour $(FLAVOUR) --alpha $(ALPHA) --corner $(CORNER) --cells $(SAMPLE) --check
+	$(SS) corners --flavour $(FLAVOUR) --alpha $(ALPHA) --corner $(CORNER) --cells $(LOW_CELLS) --check
 
 check-arcs:
 	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER)
 
 check-left-out:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $(LOW)
-
-# rewrite the merged library from its parsed tree, as the writer fault needs
-base-rewrite:
-	$(SS) write $(BASE_LIB) -o base/$(FLAVOUR)
-	$(MAKE) -C base/$(FLAVOUR)
 
 unit:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
@@ -65,4 +86,4 @@ signoff:
 	signoff run signoff/low_L.toml
 
 clean:
-	rm -rf build base low
+	rm -rf build base low release

@@ -103,7 +103,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Additive rules, in which the anchor's miss is scaled by the slew stretch, are candidates beside the ratio rules, and the leave-one-out choice picked one.
      - ``fit-arcs`` scores in ``build/arcs``
    * - R8
-     - The free arc fit puts R_sd of the L falling arcs below zero (down to -3.9 kOhm on NAND3xp33 C), which the plan's stop rule would halt on.
+     - The free arc fit puts R_sd of the L falling arcs, and of the NAND2xp33 rising arcs, below zero (down to -3.8 kOhm on NAND3xp33 C), which the plan's stop rule would halt on.
      - medium
      - None yet. R_sd is held at zero, the free value is kept, and ``check-arcs`` lists each such arc as an open item.
      - ``make check-arcs``

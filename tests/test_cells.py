@@ -285,3 +285,25 @@ def test_nand3_truth_table_from_ngspice(nand3_copy):
 
     assert spice.inputs == NAND3 and spice.outputs == ["Y"]
     assert logic.truth_table(result, NAND3, ["Y"], 0.7, spice.name) == table(NAND3, nand3)
+
+
+@pytest.mark.spice
+def test_two_stage_buffer_agrees_with_a_plain_deck(tmp_path):
+    spice = netlist.cell("L", "BUFx8")
+    path = netlist.write(spice, tmp_path).resolve()
+    model = kit.model_card("TT")
+    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(model, kit.osdi(), path), vdd=0.7, temp=25.0)
+    job = measure.arc_job(setup, spice, arc("A", "positive_unate", {}), 0, "rise", [40], [23.04], [0.2e-12], [400e-12])
+    result = Runner(tmp_path, 1, progress=False).run_all([job])[0]
+    delay, transition = measure.unpack(result, [40], [23.04])[(40, 23.04)]
+
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    deck = (CASES / "bufx8_a_rise.sp").read_text().replace("{model}", str(model)).replace("{netlist}", str(path))
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi()}\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    found = dict(re.findall(r"^(delay|transition)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
+    print(f"BUFx8 A rise at 40 ps, 23.04 fF: {delay:.3f} ps, {transition:.3f} ps; plain deck {found}")
+    assert delay == pytest.approx(float(found["delay"]) * 1e12, rel=0.02)
+    assert transition == pytest.approx(float(found["transition"]) * 1e12, rel=0.02)

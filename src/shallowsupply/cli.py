@@ -50,6 +50,21 @@ def _write(args):
     return commands.write(args)
 
 
+def _subset(args):
+    from .liberty import commands
+    return commands.subset(args)
+
+
+def _merge(args):
+    from .liberty import commands
+    return commands.merge(args)
+
+
+def _edit(args):
+    from .liberty import commands
+    return commands.edit(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="shallowsupply")
     top.add_argument("--kit", default=kit.KIT)
@@ -108,6 +123,24 @@ def parser():
     write.add_argument("-o", "--output", required=True)
     write.add_argument("--name", help="library file name made by make (default: the input's)")
     write.set_defaults(run=_write)
+
+    subset = commands.add_parser("subset", help="take some cells out of a library")
+    subset.add_argument("library", help="Liberty file or split library folder")
+    subset.add_argument("--cells", nargs="+", required=True)
+    subset.add_argument("-o", "--output", required=True)
+    subset.set_defaults(run=_subset)
+
+    merge = commands.add_parser("merge", help="join libraries whose headers agree and write the split layout")
+    merge.add_argument("libraries", nargs="+", help="Liberty files or split folders, the first gives the header")
+    merge.add_argument("-o", "--output", required=True, help="folder for the split layout")
+    merge.add_argument("--name", required=True, help="library name, and the file name made by make")
+    merge.set_defaults(run=_merge)
+
+    edit = commands.add_parser("edit", help="set attributes by path, such as cell:X/pin:A/capacitance=0.5")
+    edit.add_argument("library")
+    edit.add_argument("expressions", nargs="+", metavar="PATH=VALUE", help="an empty value removes the attribute")
+    edit.add_argument("-o", "--output", help="edited copy (default: edit in place)")
+    edit.set_defaults(run=_edit)
     return top
 
 

@@ -165,10 +165,14 @@ class Characteriser:
             if not failed:
                 return found
             jobs_left = [k for k, _ in failed]
-            stops = [[measure.START + 2 * (stop - measure.START) for stop in each] if k in jobs_left else each
-                     for k, each in enumerate(stops)]
+
+            # ngspice giving up on a time step wants a shorter maximum step, anything else a later stop
+            stalled = {k for k, result in failed if "Timestep too small" in Path(result.log).read_text()}
+            steps = [[step / 4 for step in each] if k in stalled else each for k, each in enumerate(steps)]
+            stops = [[measure.START + 2 * (stop - measure.START) for stop in each] if k in jobs_left and k not in stalled
+                     else each for k, each in enumerate(stops)]
         k, result = failed[0]
-        raise runner.RunError(f"{result.label}: {result.reason} after {measure.RETRIES} doublings of the stop time "
+        raise runner.RunError(f"{result.label}: {result.reason} after {measure.RETRIES} retries with a later stop or a shorter step "
                               f"(slews {', '.join(f'{s:g}' for s in specs[k][3])} ps; deck and log in {result.log})")
 
     def _measure(self, setup, spice, groups, with_midpoints=True, refine=True):
@@ -200,32 +204,44 @@ class Characteriser:
 
     def _keep(self, spice, specs, found, pilots):
         for spec, points in zip(specs, found):
-            delays = [delay for delay, _ in points.values() if delay > 0]
-            transitions = [transition for _, transition in points.values()]
-            if not delays:
+            if not any(delay > 0 for delay, _ in points.values()):
                 raise CharacteriseError(f"{spice.name} {spec[0].arc.label}: no positive delay at slew {spec[3][0]:g} ps")
-            pilots.setdefault((id(spec[0]), spec[1], spec[2]), []).append(
-                (spec[3][0], min(min(delays), min(transitions)), max(delays), max(transitions)))
+            by_load = {load: points[(spec[3][0], load)] for load in spec[4]}
+            pilots.setdefault((id(spec[0]), spec[1], spec[2]), []).append((spec[3][0], by_load))
             spec[0].points.setdefault((spec[1], spec[2]), {}).update(points)
 
     @staticmethod
-    def expected(pilots, slew):
-        """Smallest time scale and longest settling expected at a slew, in seconds, from the pilot runs."""
-        known = sorted(pilots)
-        if len(known) == 1 or slew <= known[0][0]:
-            low = high = known[0]
-        else:
-            low, high = known[0], known[-1]
+    def expected(pilots, slew, loads):
+        """Step and settling time (s) that a deck of these loads needs at a slew: a tenth of the smallest
+        delay or transition it expects, and 1.5 times the longest delay plus two transitions, from the pilots."""
+        known = sorted(pilots, key=lambda pilot: pilot[0])
+        low, high = known[0], known[-1]
         share = 0.0 if high[0] == low[0] else min(max((slew - low[0]) / (high[0] - low[0]), 0.0), 1.0)
-        smallest, delay, transition = (a + share * (b - a) for a, b in zip(low[1:], high[1:]))
-        return smallest * 1e-12 / 10, 1.5 * (delay + 2 * transition) * 1e-12
+
+        def at(pilot):
+            measured = sorted(pilot[1].items())
+            axis = [load for load, _ in measured]
+            delay = np.interp(loads, axis, [value[0] for _, value in measured])
+            transition = np.interp(loads, axis, [value[1] for _, value in measured])
+            positive = delay[delay > 0]
+            smallest = min(positive.min() if len(positive) else np.inf, transition.min())
+            return smallest, float(np.max(delay + 2 * transition))
+
+        (small_low, settle_low), (small_high, settle_high) = at(low), at(high)
+        smallest = small_low + share * (small_high - small_low)
+        settle = settle_low + share * (settle_high - settle_low)
+        return smallest * 1e-12 / 10, 1.5 * settle * 1e-12
 
     def _extend(self, setup, spice, specs, pilots, split=True):
         specs = [spec for spec in specs if spec[3] and spec[4]]
         if not specs:
             return []
 
-        # split slews so that every worker has work
+        # loads in bands, so that a deck of large loads is not held to the small loads' step,
+        # and slews split so that every worker has work
+        bands = 3 if split and len(specs[0][4]) >= 9 else 1
+        specs = [(group, state, edge, slews, list(band)) for group, state, edge, slews, loads in specs
+                 for band in np.array_split(np.asarray(loads, float), min(bands, len(loads))) if len(band)]
         if split:
             pieces = max(1, -(-2 * self.runner.workers // len(specs)))
             specs = [(group, state, edge, slews[start::pieces], loads) for group, state, edge, slews, loads in specs
@@ -233,8 +249,9 @@ class Characteriser:
         steps, stops = [], []
         for spec in specs:
             known = pilots[(id(spec[0]), spec[1], spec[2])]
-            estimates = [self.expected(known, slew) for slew in spec[3]]
-            steps.append([step for step, _ in estimates])
+            estimates = [self.expected(known, slew, spec[4]) for slew in spec[3]]
+            # a step longer than a tenth of the input ramp can stall ngspice on a fast inner node
+            steps.append([min(step, measure.ramp_time(setup, slew * 1e-12) / 10) for slew, (step, _) in zip(spec[3], estimates)])
             stops.append([measure.START + measure.ramp_time(setup, slew * 1e-12) + settle
                           for slew, (_, settle) in zip(spec[3], estimates)])
         found = self._run(setup, spice, specs, steps, stops)

@@ -108,20 +108,25 @@ def report(characteriser, results):
              f"delay at {characteriser.header.delay_threshold * 100:g}%, transition "
              f"{characteriser.header.slew_lower * 100:g} to {characteriser.header.slew_upper * 100:g}%. "
              f"Runs made: {characteriser.runner.done} (cache hits included).", "",
-             "| cell | arc | side states | grid | slowest state sets | midpoints still missing |",
-             "|---|---|---|---|---|---|"]
+             "| cell | arc | side states | grid | entries set by each state | worst entry set by | midpoints still missing |",
+             "|---|---|---|---|---|---|---|"]
     for result in results:
         for group in result.groups:
             merged = characteriser.tables(group)
-            counts = {}
+            counts, worst = {}, []
             for edge in ("rise", "fall"):
-                for point, index in merged[edge][1].items():
-                    if point[0] in group.slews and point[1] in group.loads:
-                        counts[index] = counts.get(index, 0) + 1
-            states = ", ".join(" ".join(f"{pin}={level}" for pin, level in state) or "none" for state in group.arc.states)
+                table, chosen = merged[edge]
+                on_grid = [point for point in chosen if point[0] in group.slews and point[1] in group.loads]
+                for point in on_grid:
+                    counts[chosen[point]] = counts.get(chosen[point], 0) + 1
+                largest = max(on_grid, key=lambda point: table[point][0])
+                kind = TABLES["rise" if measure.output_rises(group.arc, edge) else "fall"][0]
+                worst.append(f"{kind}: state {chosen[largest] + 1}")
+            states = "; ".join(f"{index + 1}: " + (" ".join(f"{pin}={level}" for pin, level in state) or "none")
+                               for index, state in enumerate(group.arc.states))
             setting = ", ".join(f"state {index + 1}: {count}" for index, count in sorted(counts.items()))
             lines.append(f"| {result.name} | {group.arc.label} | {states} | {len(group.slews)}x{len(group.loads)} "
-                         f"| {setting} | {len(group.misses)} |")
+                         f"| {setting} | {', '.join(worst)} | {len(group.misses)} |")
     lines += ["", "| cell | pin | rise capacitance (fF) | fall capacitance (fF) |", "|---|---|---|---|"]
     for result in results:
         for pin, (rise, fall) in result.capacitance.items():

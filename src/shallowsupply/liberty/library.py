@@ -1,8 +1,8 @@
 import re
 from pathlib import Path
 
-from .parser import Group, LibertyError
-from .writer import dumps, lines
+from .parser import WORD, Complex, Group, LibertyError, parse
+from .writer import dumps, is_table, lines
 
 CELL_LIMIT = 51200
 _FILE_NAME = re.compile(r"[A-Za-z0-9_.\-]+")
@@ -64,3 +64,181 @@ def subset(library, cell_names):
         if not _is_cell(item) or item.name in wanted:
             copy.add(item.copy())
     return copy
+
+
+UNITS = ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit", "pulling_resistance_unit",
+         "leakage_power_unit")
+THRESHOLDS = tuple(f"{kind}_{edge}" for kind in ("input_threshold_pct", "output_threshold_pct",
+                                                  "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+                   for edge in ("rise", "fall"))
+NOMINAL = ("slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process")
+CONDITIONS = ("voltage", "temperature", "process")
+
+
+def _comparable(value):
+    if value is None:
+        return None
+    if isinstance(value, list):
+        return tuple(_comparable(part) for part in value)
+    try:
+        return float(value)
+    except ValueError:
+        return value.strip()
+
+
+def _shown(value):
+    if value is None:
+        return "absent"
+    if isinstance(value, list):
+        return f"({', '.join(value)})"
+    return value
+
+
+def _header_values(library):
+    values = {name: library.get(name, None) for name in UNITS + THRESHOLDS + NOMINAL}
+    for conditions in library.groups("operating_conditions"):
+        for name in CONDITIONS:
+            values[f"operating_conditions ({conditions.name}) {name}"] = conditions.get(name, None)
+    for item in library.items:
+        if isinstance(item, Complex) and item.name == "voltage_map" and item.values:
+            values[f"voltage_map {item.values[0]}"] = item.values[1:]
+    return values
+
+
+def _check_headers(first, other):
+    ours, theirs = _header_values(first), _header_values(other)
+    for name in list(ours) + [name for name in theirs if name not in ours]:
+        a, b = ours.get(name), theirs.get(name)
+        if _comparable(a) != _comparable(b):
+            raise LibertyError(f"cannot merge: {name} is {_shown(a)} in library {first.name} "
+                               f"but {_shown(b)} in library {other.name}")
+
+
+def _is_template(item):
+    return isinstance(item, Group) and item.kind.endswith("_template")
+
+
+def _take_templates(library, kept, origins, taken):
+    """Add the library's templates to kept and return the renames its tables need."""
+    renamed = {}
+    seen = set()
+    for template in filter(_is_template, library.items):
+        name = template.name
+        if name in seen:
+            raise LibertyError(f"template {name} stands twice in library {library.name}")
+        seen.add(name)
+
+        twins = [new for new, old in origins.items()
+                 if old == name and kept[new] == Group(template.kind, [new], template.items)]
+        if twins:
+            if twins[0] != name:
+                renamed[name] = twins[0]
+            continue
+
+        new = name
+        if name in kept:
+            count = 2
+            while f"{name}_{count}" in taken:
+                count += 1
+            new = f"{name}_{count}"
+            renamed[name] = new
+        copy = template.copy()
+        copy.args[0] = new
+        kept[new] = copy
+        origins[new] = name
+        taken.add(new)
+    return renamed
+
+
+def _retemplate(group, renamed):
+    for item in group.groups():
+        if is_table(item) and item.args and item.args[0] in renamed:
+            item.args[0] = renamed[item.args[0]]
+        _retemplate(item, renamed)
+    return group
+
+
+def merge(libraries, name):
+    """Join libraries whose headers agree under the first one's header."""
+    if not libraries:
+        raise LibertyError("no library to merge")
+    first = libraries[0]
+    for other in libraries[1:]:
+        _check_headers(first, other)
+
+    # templates, renamed where a name is taken by different content
+    kept, origins = {}, {}
+    taken = {template.name for library in libraries for template in filter(_is_template, library.items)}
+    renames = [_take_templates(library, kept, origins, taken) for library in libraries]
+
+    # header of the first library with every template where its own stood
+    header = [item for item in first.items if not _is_cell(item)]
+    places = [place for place, item in enumerate(header) if _is_template(item)]
+    header = [item.copy() for item in header if not _is_template(item)]
+    place = places[0] if places else len(header)
+    header[place:place] = kept.values()
+
+    # cells
+    cells, owners = [], {}
+    for library, renamed in zip(libraries, renames):
+        for cell in library.cells():
+            if cell.name in owners:
+                raise LibertyError(f"cell {cell.name} is in library {owners[cell.name]} and in library {library.name}")
+            owners[cell.name] = library.name
+            cells.append(_retemplate(cell.copy(), renamed))
+
+    merged = Group("library", [name])
+    for item in header + cells:
+        merged.add(item)
+    return merged
+
+
+def _edit_item(attribute, value, path):
+    if "\n" in value:
+        raise LibertyError(f"{path}: a value cannot hold a newline")
+    complex_form = value.startswith("(") and value.endswith(")")
+    statement = f"{attribute} {value};" if complex_form else f"{attribute} : {value};"
+    try:
+        items = parse(f"edit () {{\n{statement}\n}}").items
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {value} is not a Liberty value ({error})") from None
+    if len(items) != 1 or isinstance(items[0], Group):
+        raise LibertyError(f"{path}: {value} is not a Liberty value")
+    return items[0]
+
+
+def edit(library, expression):
+    """Set PATH=VALUE, or remove the attribute with PATH=, where PATH is like cell:X/pin:A/capacitance."""
+    path, equals, value = expression.partition("=")
+    path = path.strip()
+    *steps, attribute = path.split("/")
+    if not equals or not WORD.fullmatch(attribute):
+        raise LibertyError(f"edit {expression!r} does not read PATH=VALUE, such as cell:X/pin:A/capacitance=0.5")
+
+    group = library
+    for step in steps:
+        kind, colon, group_name = step.partition(":")
+        found = [item for item in group.groups(kind) if not colon or item.name == group_name]
+        if len(found) != 1:
+            reason = "no such group" if not found else f"{len(found)} groups match, name one"
+            raise LibertyError(f"{path}: {step}: {reason}")
+        group = found[0]
+
+    present = [item for item in group.items if not isinstance(item, Group) and item.name == attribute]
+    if len(present) > 1:
+        raise LibertyError(f"{path}: {len(present)} attributes are called {attribute}, edit cannot choose")
+
+    # empty value removes
+    value = value.strip()
+    if not value:
+        if not present:
+            raise LibertyError(f"{path}: no attribute {attribute} to remove")
+        group.remove(attribute)
+        return library
+
+    item = _edit_item(attribute, value, path)
+    if present and type(present[0]) is not type(item):
+        form = "(values)" if isinstance(present[0], Complex) else "a single value"
+        raise LibertyError(f"{path}: {attribute} takes {form}")
+    group.set(attribute, item.values if isinstance(item, Complex) else item.value)
+    return library

@@ -9,6 +9,7 @@ from ..devices import FitError
 from ..devices import checks as device_checks
 from ..devices.model import r_tot
 from ..liberty import library as liberty_library
+from ..liberty.commands import library_file
 from ..liberty.parser import Attr, Complex, Quoted, read_library
 from ..liberty.table import Table
 from ..cells import characterise, write
@@ -20,15 +21,9 @@ POWER = ("leakage_power", "internal_power", "cell_leakage_power")
 
 
 def base_file(base):
-    base = Path(base)
-    if base.is_file():
-        return base
-    if not base.is_dir():
+    if not Path(base).exists():
         raise ScaleError(f"base library not found: {base}")
-    found = [path for path in sorted(base.glob("*.lib")) if path.name not in ("header.lib", "footer.lib")]
-    if len(found) != 1:
-        raise ScaleError(f"{base}: expected one merged library, found {[path.name for path in found]}; run make there")
-    return found[0]
+    return library_file(base)
 
 
 def supply(fit_record, alpha, nominal):

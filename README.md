@@ -8,10 +8,10 @@ Both commands below do all the set-up on a fresh machine (a Python 3.11 virtual 
 
 | command | does |
 |---|---|
-| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample, its scaling to alpha 0.4 and validation there, the own checks, and `signoff run` on each configuration |
+| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample at alpha 0.4 and its validation, the own checks, and `signoff run` on each configuration |
 | `bash .ci/run flow` | the set-up, then `make flow`: the device fit and the base library of every cell in `lists/hot.txt`, flavour L, corner TT |
 
-After the set-up, `make flow` and `make test` can be called directly. `JOBS` sets the number of ngspice workers (default: `nproc`).
+After the set-up, `make flow` and `make test` can be called directly. `make release` characterises every cell of `lists/hot.txt` in R, L and SL, merges them, signs them off with `signoff/release.toml`, and writes the short report `doc/release_TT.md` to commit; it is meant for eight cores. `JOBS` sets the number of ngspice workers (default: `nproc`).
 
 The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder, for the shipped Liberty and LEF). ngspice 45 with OSDI support must be on `PATH`.
 
@@ -21,19 +21,22 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 |---|---|---|
 | `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md` |
 | `shallowsupply check-devices --corner TT` | the device fit, `signoff/pending` | pass or fail of the V_TH and R_sd checks |
-| `shallowsupply characterise --cells lists/first.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md` |
+| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md` |
 | `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit and the chosen entry rule in `build/arcs/` |
 | `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero |
 | `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split |
 | `shallowsupply spread low/L/a0.40 --vs-spice` | the scaled library | direct runs at its supply, `spread/report.md`, `spread/errors.csv`, plots, `left_out.txt`, and the library without the arcs that miss |
-| `shallowsupply corners --flavour L --alpha 0.4 --cells lists/first.txt` | the device fit, `left_out.txt` | `signoff/low_L.toml` (`--check` compares it with the committed file) |
+| `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt` | the device fit, `left_out.txt` | `signoff/low_L.toml` (`--check` compares it with the committed file) |
+| `shallowsupply subset LIB --cells C... -o OUT.lib` | a Liberty file or split folder | the named cells with the header |
+| `shallowsupply merge LIB... -o DIR --name NAME` | libraries whose units, thresholds, supply and temperature agree | `DIR/` in the split layout; a disagreement stops with the attribute named |
+| `shallowsupply edit LIB cell:X/pin:A/capacitance=0.5 [-o OUT]` | a Liberty file | the file with the attribute set, or removed when the value is empty |
 | `shallowsupply write LIB -o DIR` | a Liberty file | `DIR/`: the same split layout |
 
 Progress goes to stderr. The global options `-j N` (ngspice workers), `--build DIR` (runs, cache and fits, default `build`) and `--kit` (only `asap7`) come before the command.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the base library and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the L library at alpha 0.4. CI runs `signoff run` whole on each, on what it has just built. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
+The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the L library at alpha 0.4. CI runs `signoff run` whole on each, on what it has just built. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
 
 ## Layout
 
@@ -46,7 +49,7 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `src/shallowsupply/cells/` | truth tables, arcs, characterisation, the base library writer |
 | `src/shallowsupply/scaling/` | pulling networks, the arc model, anchors, the arc fit, entry rules, the scale and corners commands |
 | `src/shallowsupply/spread/` | validation against direct runs, pruning, reports and plots |
-| `lists/` | cell lists: `first.txt` (the CI sample), `hot.txt` (the specification's cells) |
+| `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
 | `doc/` | design review, the scaling method, the CI budget, the validation report of the last CI run that was kept |
