@@ -79,7 +79,14 @@ check-devices: fit
 pending-gate:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.pending signoff/pending
 
-test: pending-gate unit sample check-devices low check-arcs check-left-out check-corners
+TEST_STEPS := pending-gate unit sample check-devices low check-arcs check-left-out check-corners
+
+# each step is timed, so that every CI log carries the figures of the budget
+test:
+	@for step in $(TEST_STEPS); do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "make $$step: $$(( $$(date +%s) - start )) s"; \
+	done
 
 signoff:
 	signoff run signoff/base.toml

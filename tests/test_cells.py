@@ -249,9 +249,9 @@ def nand3_copy(tmp_path_factory):
     return build, spice, netlist.write(spice, build)
 
 
-def plain_run(folder, model, path):
+def plain_run(folder, model, path, name="nand3_a_fall.sp"):
     folder.mkdir()
-    deck = (CASES / "nand3_a_fall.sp").read_text().replace("{model}", str(model)).replace("{netlist}", str(path))
+    deck = (CASES / name).read_text().replace("{model}", str(model)).replace("{netlist}", str(path))
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi()}\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
@@ -297,13 +297,6 @@ def test_two_stage_buffer_agrees_with_a_plain_deck(tmp_path):
     result = Runner(tmp_path, 1, progress=False).run_all([job])[0]
     delay, transition = measure.unpack(result, [40], [23.04])[(40, 23.04)]
 
-    folder = tmp_path / "plain"
-    folder.mkdir()
-    deck = (CASES / "bufx8_a_rise.sp").read_text().replace("{model}", str(model)).replace("{netlist}", str(path))
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi()}\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
-    found = dict(re.findall(r"^(delay|transition)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
-    print(f"BUFx8 A rise at 40 ps, 23.04 fF: {delay:.3f} ps, {transition:.3f} ps; plain deck {found}")
-    assert delay == pytest.approx(float(found["delay"]) * 1e12, rel=0.02)
-    assert transition == pytest.approx(float(found["transition"]) * 1e12, rel=0.02)
+    plain = plain_run(tmp_path / "plain", model, path, "bufx8_a_rise.sp")
+    print(f"BUFx8 A rise at 40 ps, 23.04 fF: {delay:.3f} ps, {transition:.3f} ps; plain deck {plain}")
+    assert (delay, transition) == pytest.approx(plain, rel=0.02)

@@ -41,7 +41,8 @@ def kit_medians(path):
 
 
 def cell_results(report, cells):
-    """For each cell: arcs items passed, items judged, and the largest table-to-ngspice miss in percent."""
+    """For each cell: arcs items passed, items judged, and the largest miss in percent of a table entry against
+    the slowest side state that signoff simulated there (the top of its ngspice_ps range)."""
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -54,7 +55,7 @@ def cell_results(report, cells):
         found[cell][1] += 1
         found[cell][0] += item["status"] == "pass"
         if "table_ps" in item and item.get("ngspice_ps"):
-            miss = abs(item["table_ps"] / item["ngspice_ps"][0] - 1) * 100
+            miss = abs(item["table_ps"] / max(item["ngspice_ps"]) - 1) * 100
             found[cell][2] = max(found[cell][2], miss)
     missing = [cell for cell, (_, judged, _) in found.items() if not judged]
     if missing:

@@ -27,14 +27,14 @@ An entry at the new supply is the arc model there plus a correction taken from t
 
 Of these four rules, `fit-arcs` keeps the one with the lowest worst error when each inner training alpha (0.5, 0.7, 1.0) is left out in turn, the arc fit is repeated without it, and its anchors are predicted from the others. The error is counted as a share of the bound, 5% or 2 ps whichever is larger. The choice is written into the arc fit before the scaled library exists.
 
-| rule | worst leave-one-out error, INVx1 and NAND3xp33 L (share of the bound) |
+| rule | worst leave-one-out error, INVx1, NAND2xp33 and NAND3xp33 L (share of the bound) |
 |---|---|
 | ratio-nearest | 5.1 |
-| ratio-blend | 81.8 |
+| ratio-blend | 3066 |
 | shift-nearest | 1.8 |
 | shift-blend | 0.79 |
 
-These figures come from the `fit-arcs` run of CI on commit 36d7cdc. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold.
+These figures come from the `fit-arcs` run of CI on commit 4ae8c2d. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold.
 
 The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between charge runs at the training supplies. Power groups are left out, because the model does not predict them.
 
@@ -51,4 +51,4 @@ An arc and edge that misses in `spread` is left out of the library, its cell get
 
 ## Results
 
-At alpha 0.4 for flavour L, all 8 arcs and edges of INVx1 and NAND3xp33 were kept. The worst errors were -2.7% in delay and +3.5% in transition, both between grid points. These come from the `spread` run of CI on commit 36d7cdc, whose report, Validation of L at alpha 0.40, is kept in `doc/`.
+At alpha 0.4 for flavour L, all 12 arcs and edges of INVx1, NAND2xp33 and NAND3xp33 were kept, over 2016 grid entries and 5192 midpoints. The worst errors were -2.7% in delay and +3.5% in transition, both between grid points. These come from the `spread` run of CI on commit 4ae8c2d, whose report, Validation of L at alpha 0.40, is kept in `doc/`.
