@@ -409,7 +409,7 @@ def test_scale_without_a_device_fit_fails(tmp_path):
 
 
 def test_scale_without_anchors_fails(tmp_path):
-    with pytest.raises(ScaleError, match="no anchors for L TT.*run shallowsupply fit-arcs"):
+    with pytest.raises(ScaleError, match="no anchor file for L TT.*run shallowsupply fit-arcs"):
         scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", _build(tmp_path))
 
 
@@ -425,7 +425,7 @@ def test_scale_of_another_flavour_fails(tmp_path):
 
 def test_scale_with_anchors_of_another_flavour_fails(tmp_path):
     build = _build(tmp_path / "both", flavours=("R", "L"), anchors={"R": "L"})
-    with pytest.raises(ScaleError, match="anchors .* are garbled: it is for another flavour"):
+    with pytest.raises(ScaleError, match="anchor file .* is garbled: it is for another flavour"):
         scale.scale(CASES / "other_flavour.lib", 0.4, tmp_path / "out", build)
 
 

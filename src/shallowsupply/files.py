@@ -15,3 +15,16 @@ def replace(path, text):
 
 def write_json(path, data):
     return replace(path, json.dumps(data, indent=1) + "\n")
+
+
+def read_json(path, error, what, hint, validate):
+    """Reads a JSON file that a step wrote, raising error (an exception class) when it is missing or fails validate."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no {what} at {path}; {hint}")
+    try:
+        data = json.loads(path.read_text())
+        validate(data)
+    except (ValueError, KeyError, TypeError, AttributeError) as problem:
+        raise error(f"{what} {path} is garbled: {problem}") from None
+    return data

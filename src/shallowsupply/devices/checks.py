@@ -1,7 +1,7 @@
-import json
 import math
 from pathlib import Path
 
+from .. import files
 from . import FitError
 from .model import TERMS, i_dsat_model
 
@@ -46,15 +46,8 @@ def path(build, corner):
 
 
 def load_fit(build, corner):
-    source = path(build, corner)
-    if not source.is_file():
-        raise FitError(f"no device fit for {corner} at {source}; run shallowsupply fit-devices --corner {corner}")
-    try:
-        fit = json.loads(source.read_text())
-        _validate(fit, corner)
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise FitError(f"device fit {source} is garbled: {error}") from None
-    return fit
+    return files.read_json(path(build, corner), FitError, f"device fit for {corner}",
+                           f"run shallowsupply fit-devices --corner {corner}", lambda fit: _validate(fit, corner))
 
 
 def _number(value, name):

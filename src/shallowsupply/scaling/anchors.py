@@ -1,4 +1,3 @@
-import json
 import re
 import sys
 from pathlib import Path
@@ -140,14 +139,10 @@ def write(found, build):
 
 
 def load(build, flavour, corner):
-    source = path(build, flavour, corner)
-    if not source.is_file():
-        raise ScaleError(f"no anchors for {flavour} {corner} at {source}; run shallowsupply fit-arcs")
-    try:
-        found = json.loads(source.read_text())
+    def validate(found):
         if found["format"] != FORMAT or found["flavour"] != flavour or found["corner"] != corner:
             raise ValueError("it is for another flavour, corner or format")
         found["cells"].items()
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise ScaleError(f"anchors {source} are garbled: {error}") from None
-    return found
+
+    return files.read_json(path(build, flavour, corner), ScaleError, f"anchor file for {flavour} {corner}",
+                           "run shallowsupply fit-arcs", validate)

@@ -1,5 +1,4 @@
 import hashlib
-import json
 import sys
 from pathlib import Path
 
@@ -295,11 +294,7 @@ def write(result, build):
 
 
 def load(build, flavour, corner):
-    source = path(build, flavour, corner)
-    if not source.is_file():
-        raise ScaleError(f"no arc fit for {flavour} {corner} at {source}; run shallowsupply fit-arcs")
-    try:
-        result = json.loads(source.read_text())
+    def validate(result):
         if result["format"] != FORMAT or result["flavour"] != flavour or result["corner"] != corner:
             raise ValueError("it is for another flavour, corner or format")
         if result["rule"] not in RULES:
@@ -307,9 +302,9 @@ def load(build, flavour, corner):
         for record in result["arcs"].values():
             for name in TERMS:
                 float(record["terms"][name])
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise ScaleError(f"arc fit {source} is garbled: {error}") from None
-    return result
+
+    return files.read_json(path(build, flavour, corner), ScaleError, f"arc fit for {flavour} {corner}",
+                           "run shallowsupply fit-arcs", validate)
 
 
 def check(result, header):

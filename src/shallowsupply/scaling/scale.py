@@ -123,9 +123,10 @@ def scale(base, alpha, output, build, corner="TT"):
         if cell.name not in found["cells"]:
             raise ScaleError(f"{cell.name} has no anchors; run shallowsupply fit-arcs on this base library")
         shares = []
+        capacitance = _capacitance(found, cell.name, alpha)
         for pin in cell.groups("pin"):
             if pin.get("direction") == "input":
-                rise, fall = _capacitance(found, cell.name, alpha)[pin.name]
+                rise, fall = capacitance[pin.name]
                 pin.set("capacitance", f"{max(rise, fall):.6g}")
                 pin.set("rise_capacitance", f"{rise:.6g}")
                 pin.set("fall_capacitance", f"{fall:.6g}")
