@@ -13,7 +13,7 @@ SS = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.cli -j $(JOBS)
 MERGED = shallowsupply_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	scale-check check-arcs check-left-out check-corners corners
+	refit check-arcs check-left-out check-corners corners
 
 flow: fit
 	$(SS) characterise --cells $(CELLS) --flavour $(FLAVOUR) --corner $(CORNER) -o base/$(FLAVOUR)
@@ -54,9 +54,11 @@ low: arcs
 	$(SS) scale $(LOW_BASE) --alpha $(ALPHA) --corner $(CORNER) -o $(LOW)
 	$(SS) spread $(LOW) --vs-spice
 
-# the scaling step alone from the cached fits, for the R_ch fault
-scale-check:
-	$(SS) scale $(LOW_BASE) --alpha $(ALPHA) --corner $(CORNER) -o build/scale-check/$(FLAVOUR)
+# every fit made afresh from the ngspice cache, then the leave-one-out gate, as the R_ch fault needs
+refit:
+	$(MAKE) fit
+	$(SS) fit-arcs $(LOW_BASE) --corner $(CORNER)
+	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER)
 
 corners:
 	$(SS) corners --flavour $(FLAVOUR) --alpha $(ALPHA) --corner $(CORNER) --cells $(LOW_CELLS)

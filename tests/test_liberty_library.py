@@ -11,9 +11,16 @@ CASES = Path(__file__).parent / "cases" / "liberty"
 
 
 def shipped(name):
-    if "FLOW_HOME" not in os.environ:
-        pytest.skip("FLOW_HOME is not set")
+    if not os.environ.get("FLOW_HOME"):
+        pytest.fail("FLOW_HOME is not set, so the shipped Liberty that this test reads cannot be found; "
+                    "set it to OpenROAD-flow-scripts' flow folder")
     return Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "lib" / "NLDM" / name
+
+
+def test_split_without_flow_home_fails(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(pytest.fail.Exception, match="FLOW_HOME is not set"):
+        shipped("asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz")
 
 
 def padded_library(size):

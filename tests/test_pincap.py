@@ -26,7 +26,9 @@ def test_pin_capacitance_against_a_second_deck(inverter):
                           inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
     job = measure.pincap_job(setup, spice, "A", (), 40, 0.72, 300e-12)
     result = runner.Runner(build, 1, progress=False).run_all([job])[0]
-    product = abs(result["qrise"]) / 0.7 * 1e15
+
+    # charge over swing with its sign, because the two edges draw the same charge and only the sign tells them apart
+    product = {edge: result[f"q{edge}"] / 0.7 * 1e15 for edge in ("rise", "fall")}
 
     deck = (CASES / "inv_pincap.sp").read_text().replace("{model}", str(kit.model_card("TT"))).replace("{netlist}", str(path))
     folder = build / "second"
@@ -35,8 +37,12 @@ def test_pin_capacitance_against_a_second_deck(inverter):
     (folder / ".spiceinit").write_text(f"osdi {kit.osdi()}\n")
     text = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
     found = runner.parse(text)
-    second = abs(found["charge"]) / found["swing"] * 1e15
+    second = {"rise": found["qrise"] / (found["v_top"] - found["v_start"]) * 1e15,
+              "fall": found["qfall"] / (found["v_top"] - found["v_end"]) * 1e15}
 
-    print(f"pin A: product {product:.4f} fF, second deck {second:.4f} fF")
-    assert 0.3 < second < 2.0
-    assert abs(product / second - 1) < 0.03
+    for edge in ("rise", "fall"):
+        print(f"pin A {edge}: product {product[edge]:.4f} fF, second deck {second[edge]:.4f} fF")
+    assert second["rise"] < 0 < second["fall"]
+    for edge in ("rise", "fall"):
+        assert 0.3 < abs(second[edge]) < 2.0
+        assert abs(product[edge] / second[edge] - 1) < 0.03

@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -6,10 +7,19 @@ import pytest
 from shallowsupply import release
 
 CASES = Path(__file__).parent / "cases" / "release"
+REFERENCE = CASES / "models" / "reference.tt.csv"
+
+
+def _signoff_folder(tmp_path, figures):
+    report = json.loads((CASES / "report.json").read_text())
+    report["figures"] = figures
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    shutil.copytree(CASES / "models", tmp_path / "models")
+    return tmp_path / "report.json"
 
 
 def test_kit_median_per_flavour_by_hand():
-    medians = release.kit_medians(CASES / "reference.csv")
+    medians = release.kit_medians(REFERENCE)
     # L: 5%, 5%, 10%; R: 20%
     assert medians["L"] == pytest.approx(5.0)
     assert medians["R"] == pytest.approx(20.0)
@@ -25,9 +35,76 @@ def test_largest_miss_in_both_orders():
 
 
 def test_report_names_the_commit_and_each_cell(tmp_path):
-    output = release.write(CASES / "report.json", CASES / "reference.csv", tmp_path / "release.md", "abc1234")
+    output = release.write(CASES / "release.toml", CASES / "report.json", tmp_path / "release.md", "abc1234")
     text = Path(output).read_text()
     assert "commit abc1234" in text and "| INVx1_ASAP7_75t_R | 0 of 1 | 10.00 |" in text
+
+
+def test_corner_comes_from_the_configuration(tmp_path):
+    assert release.corners(CASES / "release.toml") == [("tt", 0.63, 100.0)]
+    text = Path(release.write(CASES / "release.toml", CASES / "report.json", tmp_path / "release.md", "abc")).read_text()
+    assert "`signoff run " in text and " at tt (0.63 V, 100 C), whose verdict was FAIL." in text
+    assert "0.7 V" not in text and "25 C" not in text
+
+
+def test_each_corner_is_named_with_its_medians(tmp_path):
+    config = tmp_path / "release.toml"
+    config.write_text('kind = "models"\nkit = "asap7"\n'
+                      '[[corner]]\nname = "tt"\nvdd = 0.7\ntemp = 25\nlib = ["a.lib"]\n'
+                      '[[corner]]\nname = "slow"\nvdd = 0.63\ntemp = 100\nlib = ["b.lib"]\n')
+    report = _signoff_folder(tmp_path, {"kit_median_error_tt_plain_pct": 7.41, "kit_median_error_slow_plain_pct": 9.3})
+    (tmp_path / "models" / "reference.slow.csv").write_text(
+        "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+        "INVx1_ASAP7_75t_L,A-Y,combinational,cell_fall,0 0,33,30\n"
+        "INVx1_ASAP7_75t_R,A-Y,combinational,cell_fall,0 0,13,10\n")
+    text = Path(release.write(config, report, tmp_path / "release.md", "abc")).read_text()
+    assert text.startswith("# Release run at tt and slow\n")
+    assert " at tt (0.7 V, 25 C) and slow (0.63 V, 100 C), whose verdict" in text
+    assert "| kit median error (%) | tt | slow |" in text
+    assert "| L | 5.00 | 10.00 |" in text and "| R | 20.00 | 30.00 |" in text
+    assert "| all cells, from signoff | 7.41 | 9.30 |" in text
+
+
+def test_signoff_median_is_quoted_from_the_report(tmp_path):
+    report = json.loads((CASES / "report.json").read_text())
+    assert release.signoff_median(report, "tt") == report["figures"]["kit_median_error_tt_plain_pct"] == 7.41
+    assert release.signoff_median({"figures": {"kit_median_error_tt_extracted_pct": 3.2}}, "tt") == 3.2
+    text = Path(release.write(CASES / "release.toml", CASES / "report.json", tmp_path / "release.md", "abc")).read_text()
+    # the median of all four reference entries is 7.5%, so a figure computed here instead would show
+    assert "| all cells, from signoff | 7.41 |" in text
+    assert "| L | 5.00 |" in text and "| R | 20.00 |" in text
+
+
+def test_report_without_the_median_fails(tmp_path):
+    with pytest.raises(release.ReleaseError, match="no figures"):
+        release.signoff_median({"verdict": "PASS"}, "tt")
+    with pytest.raises(release.ReleaseError, match="no figure kit_median_error_tt_plain_pct"):
+        release.signoff_median({"figures": {"kit_median_error_slow_plain_pct": 2.0}}, "tt")
+    for garbled in ("7.41", None, True, float("nan")):
+        with pytest.raises(release.ReleaseError, match="not a number"):
+            release.signoff_median({"figures": {"kit_median_error_tt_plain_pct": garbled}}, "tt")
+    both = {"kit_median_error_tt_plain_pct": 7.41, "kit_median_error_tt_extracted_pct": 3.2}
+    with pytest.raises(release.ReleaseError, match="ambiguous"):
+        release.signoff_median({"figures": both}, "tt")
+    report = _signoff_folder(tmp_path, {"record_percent": 2})
+    with pytest.raises(release.ReleaseError, match="no figure kit_median_error_tt_plain_pct"):
+        release.write(CASES / "release.toml", report, tmp_path / "release.md", "abc")
+    assert not (tmp_path / "release.md").exists()
+
+
+def test_missing_and_garbled_configuration_fails(tmp_path):
+    with pytest.raises(release.ReleaseError, match="configuration not found"):
+        release.write(tmp_path / "none.toml", CASES / "report.json", tmp_path / "out.md", "abc")
+    config = tmp_path / "release.toml"
+    for text, message in (('[[corner]\nname = "tt"\n', "garbled"),
+                          ('kind = "models"\n', r"no \[\[corner\]\] table"),
+                          ('[[corner]]\nname = "tt"\nvdd = 0.7\n', "corner 1 needs name, vdd and temp"),
+                          ('[[corner]]\nname = "tt"\nvdd = "0.7"\ntemp = 25\n', "numbers for vdd and temp"),
+                          ('[[corner]]\nname = ""\nvdd = 0.7\ntemp = 25\n', "needs a name")):
+        config.write_text(text)
+        with pytest.raises(release.ReleaseError, match=message):
+            release.write(config, CASES / "report.json", tmp_path / "out.md", "abc")
+    assert not (tmp_path / "out.md").exists()
 
 
 def test_cell_without_arcs_fails():
@@ -46,6 +123,6 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     broken = tmp_path / "report.json"
     broken.write_text("{")
     with pytest.raises(release.ReleaseError, match="garbled"):
-        release.write(broken, CASES / "reference.csv", tmp_path / "out.md", "abc")
+        release.write(CASES / "release.toml", broken, tmp_path / "out.md", "abc")
     with pytest.raises(release.ReleaseError, match="no arcs check"):
         release.cell_results({"checks": {}}, ["INVx1_ASAP7_75t_L"])

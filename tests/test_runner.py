@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -81,6 +82,29 @@ def test_key_follows_a_rewritten_input(tmp_path):
     first = runner.key(Job("a", DIVIDER, (card,)))
     card.write_text("* second\n")
     assert runner.key(Job("a", DIVIDER, (card,))) != first
+
+
+@pytest.mark.spice
+def test_key_does_not_follow_where_the_inputs_lie(tmp_path):
+    decks = []
+    for folder in ("one", "two/deeper"):
+        card = tmp_path / folder / "card.pm"
+        card.parent.mkdir(parents=True)
+        card.write_text("* first\n")
+        decks.append(Job("a", f".include {card}\n" + DIVIDER, (card,)))
+    assert runner.key(decks[0]) == runner.key(decks[1])
+    Path(decks[1].inputs[0]).write_text("* second\n")
+    assert runner.key(decks[0]) != runner.key(decks[1])
+
+
+@pytest.mark.spice
+def test_key_keeps_an_input_whose_path_extends_another(tmp_path):
+    short, long = tmp_path / "card", tmp_path / "card.pm"
+    short.write_text("* short\n")
+    long.write_text("* long\n")
+    one = Job("a", f".include {long}\n.include {short}\n" + DIVIDER, (short, long))
+    other = Job("a", f".include {short}\n.include {long}\n" + DIVIDER, (short, long))
+    assert runner.key(one) != runner.key(other)
 
 
 # runs and cache

@@ -1,15 +1,17 @@
+import io
 import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from shallowsupply import kit
+from shallowsupply import kit, pending
 from shallowsupply.cells import logic
 from shallowsupply.devices import FitError
 from shallowsupply.devices import model as device_model
 from shallowsupply.devices.model import i_dsat_model
-from shallowsupply.scaling import ScaleError, fit, model, network, scale
+from shallowsupply.liberty.parser import read_library
+from shallowsupply.scaling import ScaleError, anchors, fit, model, network, scale, split
 from shallowsupply.spice.netlist import Cell, Device
 
 CASES = Path(__file__).parent / "cases" / "scaling"
@@ -303,23 +305,28 @@ def test_predict_interpolates_log_slew_and_load():
 
 # rule choice
 
+OTHER = "NAND2xp33_ASAP7_75t_L"
+
+
 def _choice(monkeypatch, scores):
+    """scores: per cell, per rule, per left-out alpha, the error as a share of the bound."""
     supplies = [{"alpha": alpha, "vdd": round(V_TH_N * (1 + alpha), 3), "nominal": False, "stretch": 1.0}
                 for alpha in (0.3, 0.5, 0.7, 1.0)]
     supplies.append({"alpha": NOMINAL[0], "vdd": 0.7, "nominal": True, "stretch": 1.0})
     table = {"slews": [10.0, 20.0], "loads": [1.0, 2.0], "delay": [[100.0, 100.0]] * 2,
              "transition": [[50.0, 50.0]] * 2}
     found = {"supplies": supplies,
-             "cells": {CELL: {"arcs": {KEY: {f"{s['alpha']:.4g}": {EDGE: table} for s in supplies}}}}}
+             "cells": {cell: {"arcs": {KEY: {f"{s['alpha']:.4g}": {EDGE: table} for s in supplies}}} for cell in scores}}
 
     def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=()):
-        # one score is one bound, 5 ps on a 100 ps delay
-        return np.full((2, 2), 100.0 + 5.0 * scores[rule][alpha]), np.full((2, 2), 50.0)
+        # one score is one bound, 5 ps on a 100 ps delay, placed on the last entry
+        delay = np.full((2, 2), 100.0)
+        delay[1, 1] += 5.0 * scores[cell_name][rule][alpha]
+        return delay, np.full((2, 2), 50.0)
 
-    monkeypatch.setattr(fit, "fit_library", lambda found, fits, header, leave_out=None: {})
+    monkeypatch.setattr(fit, "fit_library", lambda found, fits, header, leave_out=None, jobs=1, start=None: {})
     monkeypatch.setattr(fit, "predict", predict)
-    rule, worst, _ = fit.choose_rule(found, None, HEADER)
-    return rule, worst
+    return fit.choose_rule(found, None, HEADER)
 
 
 def _scores(given):
@@ -328,22 +335,75 @@ def _scores(given):
 
 
 def test_rule_choice_goes_by_the_worst_score(monkeypatch):
-    rule, worst = _choice(monkeypatch, _scores({"ratio-nearest": (0.05, 0.9), "shift-blend": (0.6, 0.6)}))
-    assert worst["ratio-nearest"] == pytest.approx(0.9)
-    assert rule == "shift-blend"
+    rule, scores, _, left_out = _choice(monkeypatch, {CELL: _scores({"ratio-nearest": (0.05, 0.9),
+                                                                      "shift-blend": (0.6, 0.6)})})
+    assert scores["ratio-nearest"]["worst"] == pytest.approx(0.9)
+    assert rule == "shift-blend" and left_out == {}
 
 
 @pytest.mark.parametrize("first, second, expected", [(0.4, 0.7, "ratio-nearest"), (0.7, 0.4, "shift-nearest")])
 def test_rule_choice_in_both_orders(monkeypatch, first, second, expected):
-    rule, _ = _choice(monkeypatch, _scores({"ratio-nearest": (first, 0.1), "shift-nearest": (0.1, second)}))
+    rule, *_ = _choice(monkeypatch, {CELL: _scores({"ratio-nearest": (first, 0.1), "shift-nearest": (0.1, second)})})
     assert rule == expected
 
 
 def test_rule_choice_tie_goes_to_the_earlier_rule(monkeypatch):
-    rule, _ = _choice(monkeypatch, _scores({"ratio-blend": (0.6, 0.6), "shift-blend": (0.3, 0.6)}))
+    rule, *_ = _choice(monkeypatch, {CELL: _scores({"ratio-blend": (0.6, 0.6), "shift-blend": (0.3, 0.6)})})
     assert rule == "ratio-blend"
-    rule, _ = _choice(monkeypatch, _scores({"shift-nearest": (0.6, 0.2), "shift-blend": (0.6, 0.6)}))
+    rule, *_ = _choice(monkeypatch, {CELL: _scores({"shift-nearest": (0.6, 0.2), "shift-blend": (0.6, 0.6)})})
     assert rule == "shift-nearest"
+
+
+def test_an_arc_that_misses_under_every_rule_does_not_decide_the_rule(monkeypatch):
+    # the case of the plan's second review (DR16): the added arc scores 2.0 under shift-blend and 1.7 under
+    # shift-nearest, while the others pass only under shift-blend
+    scores = {CELL: _scores({"shift-blend": (0.79, 0.5), "shift-nearest": (1.8, 0.5)}),
+              OTHER: _scores({"shift-blend": (2.0, 0.5), "shift-nearest": (1.7, 0.5)})}
+    rule, found, _, left_out = _choice(monkeypatch, scores)
+    assert rule == "shift-blend"
+    assert found["shift-blend"]["kept"] == 1 and found["shift-nearest"]["kept"] == 0
+    assert list(left_out) == [f"{OTHER}/A-Y/{EDGE}"]
+    point = left_out[f"{OTHER}/A-Y/{EDGE}"]
+    assert point["alpha"] == 0.5 and point["score"] == pytest.approx(2.0)
+    assert point["percent"] == pytest.approx(10.0) and point["error_ps"] == pytest.approx(10.0)
+    assert (point["quantity"], point["slew"], point["load"]) == ("delay", 20.0, 2.0)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.7), (0.7, 0.5)])
+def test_left_out_point_is_the_worst_alpha_in_both_orders(monkeypatch, order):
+    worse, better = order
+    rule, _, _, left_out = _choice(monkeypatch, {CELL: {rule: {worse: 1.6, better: 1.2} for rule in fit.RULES}})
+    assert left_out[f"{CELL}/A-Y/{EDGE}"]["alpha"] == worse
+    assert left_out[f"{CELL}/A-Y/{EDGE}"]["score"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("score, kept", [(1.001, False), (0.999, True), (1.0, True)])
+def test_left_out_just_past_the_bound(monkeypatch, score, kept):
+    _, _, _, left_out = _choice(monkeypatch, {CELL: {rule: {0.5: score, 0.7: 0.1} for rule in fit.RULES}})
+    assert (left_out == {}) == kept
+
+
+def test_more_arcs_kept_beats_a_smaller_worst(monkeypatch):
+    scores = {CELL: _scores({"ratio-nearest": (0.1, 0.1), "shift-blend": (0.9, 0.9)}),
+              OTHER: _scores({"ratio-nearest": (1.2, 0.1), "shift-blend": (0.95, 0.9)})}
+    rule, *_ = _choice(monkeypatch, scores)
+    assert rule == "shift-blend"
+
+
+def test_worst_entry_takes_transition_when_it_is_worse():
+    table = {"slews": [10.0, 20.0], "loads": [1.0, 2.0], "delay": [[100.0, 100.0]] * 2,
+             "transition": [[50.0, 50.0]] * 2}
+    for delay_shift, transition_shift, quantity in ((6.0, 1.0, "delay"), (1.0, 6.0, "transition")):
+        delay = np.array(table["delay"]) + np.array([[0, 0], [delay_shift, 0]])
+        transition = np.array(table["transition"]) + np.array([[0, transition_shift], [0, 0]])
+        point = fit.worst_entry(0.5, table, {"delay": delay, "transition": transition})
+        assert point["quantity"] == quantity
+
+
+def test_mapping_misses():
+    left_out = {"INVx1_ASAP7_75t_L/A-Y/fall": {}, "NAND3xp33_ASAP7_75t_L/A-Y/rise": {},
+                "BUFx8_ASAP7_75t_L/A-Y/rise": {}}
+    assert fit.mapping_misses(left_out) == ["BUFx8_ASAP7_75t_L/A-Y/rise", "INVx1_ASAP7_75t_L/A-Y/fall"]
 
 
 # supply
@@ -378,8 +438,11 @@ def _device_fit(flavours):
             current = i_dsat_model(terms, supply["v_dd"], v_th)
             points.append({"v_dd": supply["v_dd"], "overdrive": supply["v_dd"] - v_th, "i_dsat": current,
                            "i_dsat_intrinsic": current, "i_dsat_model": current, "residual": 0.0})
+        checks = {"threshold": {"current": 2.82e-7, "target": 2.82e-7, "error": 0.0, "limit": 0.02, "failure": None},
+                  "series": {"r_sd": terms["r_sd"], "hand": 4000.0, "ratio": terms["r_sd"] / 4000.0, "limit": 1.5,
+                             "failure": None}}
         devices[polarity] = {"width": 7.05e-8, "l_eff": 2.5e-8, "target_current": 2.82e-7, "v_th_sat": v_th,
-                             "v_th_lin": v_th + 0.015, "terms": terms, "points": points}
+                             "v_th_lin": v_th + 0.015, "terms": terms, "points": points, "checks": checks}
     record = {"v_th": V_TH_N, "supplies": supplies, "devices": devices}
     return {"format": 1, "corner": "TT", "nominal_supply": 0.7, "flavours": {flavour: record for flavour in flavours}}
 
@@ -505,12 +568,180 @@ def test_network_without_a_path_fails():
 # delay split
 
 def test_split_shares_by_hand():
-    record = {"r_sat": 962.0, "v_th": V_TH_N, "terms": {"r_sd": 1500.0, "r_ch1": 800.0}}
+    # the arc fit's R_sd at zero, as on the L falling arcs, must not reach the split: it takes the device's terms
+    record = dict(_record(r_sd=0.0), recorded=[[0.312, 4e-15, load * 1e-15, 1e-11] for load in LOADS])
+    supplies = [{"alpha": 0.5, "vdd": 0.312, "nominal": False, "stretch": 2.0}]
     vdd = 0.292
-    shares = scale.split_shares(record, vdd)
+    shares = split.cell([record], HEADER, supplies, vdd, 1.0)
     assert sum(shares.values()) == pytest.approx(1.0)
-    assert all(0 < share < 1 for share in shares.values())
-    overdrive = vdd - V_TH_N
-    total = 962.0 + 1500.0 + 800.0 / overdrive
-    assert shares["tau_rch"] == pytest.approx((800.0 / overdrive) / (total * vdd / overdrive), rel=1e-9)
+
+    # a 2 fs ramp is a step, so the delay is C (V_DD/2) R_TOT/drive in saturation, with the model's smoothed drive
+    drive = model.SWING * np.log1p(np.exp((vdd - V_TH_N) / model.SWING))
+    parts = {"tau_rsat": N_TERMS["r_sat"], "tau_rsd": N_TERMS["r_sd"], "tau_rch": N_TERMS["r_ch1"] / drive}
+    total = sum(parts.values())
     assert shares["tau_pd1"] == pytest.approx(V_TH_N / vdd, rel=1e-9)
+    for name, part in parts.items():
+        assert shares[name] == pytest.approx((vdd - V_TH_N) / vdd * part / total, rel=2e-3)
+
+
+# slew stretch from measured currents
+
+def _measured_fit(currents):
+    """A device fit whose measured I_Dsat at 0.27 V, 0.312 V and the nominal 0.7 V are given (n, p) in A."""
+    fit_record = _device_fit(("L",))
+    record = fit_record["flavours"]["L"]
+    record["supplies"] = [supply for supply in record["supplies"] if supply["v_dd"] in currents]
+    for index, polarity in enumerate(("n", "p")):
+        device = record["devices"][polarity]
+        device["points"] = [point for point in device["points"] if point["v_dd"] in currents]
+        for point in device["points"]:
+            point["i_dsat"] = currents[point["v_dd"]][index]
+    return fit_record
+
+
+CURRENTS = {0.27: (2e-6, 1.5e-6), 0.312: (4e-6, 3e-6), 0.7: (40e-6, 30e-6)}
+
+
+def test_stretch_by_hand_from_measured_currents():
+    # (0.27/2u + 0.27/1.5u) / (0.7/40u + 0.7/30u) = 315000 / 40833.3
+    assert anchors.stretch(_measured_fit(CURRENTS), "L", 0.27) == pytest.approx(7.7143, rel=1e-4)
+    assert anchors.stretch(_measured_fit(CURRENTS), "L", 0.7) == pytest.approx(1.0)
+
+
+def test_stretch_does_not_use_the_fitted_form():
+    fit_record = _measured_fit(CURRENTS)
+    before = anchors.stretch(fit_record, "L", 0.27)
+    for device in fit_record["flavours"]["L"]["devices"].values():
+        device["terms"] = {name: value * 10 for name, value in device["terms"].items()}
+    assert anchors.stretch(fit_record, "L", 0.27) == before
+
+
+def test_stretch_between_measured_supplies_is_log_linear_in_alpha():
+    fit_record = _measured_fit(CURRENTS)
+    low, high = (supply / V_TH_N - 1 for supply in (0.27, 0.312))
+    middle = V_TH_N * (1 + (low * high) ** 0.5)
+    expected = (anchors.stretch(fit_record, "L", 0.27) * anchors.stretch(fit_record, "L", 0.312)) ** 0.5
+    assert anchors.stretch(fit_record, "L", middle) == pytest.approx(expected, rel=1e-9)
+
+
+def test_stretch_below_the_lowest_supply_extends_the_end_interval():
+    fit_record = _measured_fit(CURRENTS)
+    low, high = (anchors.stretch(fit_record, "L", supply) for supply in (0.27, 0.312))
+    below = anchors.stretch(fit_record, "L", 0.25)
+    assert below > low > high
+
+
+def test_stretch_at_or_below_v_th_fails():
+    with pytest.raises(ScaleError, match="not above V_TH"):
+        anchors.stretch(_measured_fit(CURRENTS), "L", V_TH_N)
+
+
+def test_stretch_without_a_measured_current_fails():
+    fit_record = _measured_fit(CURRENTS)
+    fit_record["flavours"]["L"]["devices"]["p"]["points"][1]["i_dsat"] = 0.0
+    with pytest.raises(ScaleError, match="no measured I_Dsat at 0.312 V"):
+        anchors.stretch(fit_record, "L", 0.3)
+
+
+# the leave-one-out gate in check-arcs and scale
+
+POINT = {"score": 2.0, "alpha": 0.5, "quantity": "delay", "slew": 20.0, "load": 2.0, "error_ps": 10.0,
+         "percent": 10.0, "bound_ps": 5.0}
+
+
+def _gate_result(left_out):
+    return {"flavour": "L", "rule": "shift-blend", "left_out": left_out,
+            "scores": {"shift-blend": {"kept": 3, "arcs": 3 + len(left_out), "worst_kept": 0.7, "worst": 2.0}}}
+
+
+def _rows(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return pending.read(path)
+
+
+def test_gate_left_out_arc_listed_passes(tmp_path):
+    rows = _rows(tmp_path, "left_out:L/leave_one_out:INVx1_ASAP7_75t_L/A-Y/fall  worst +10.0% at alpha 0.5\n")
+    stream = io.StringIO()
+    assert fit.check_left_out(_gate_result({"INVx1_ASAP7_75t_L/A-Y/fall": POINT}), rows, stream) == 0
+    assert "INVx1_ASAP7_75t_L/A-Y/fall: listed: worst +10.0% (+10.00 ps) at alpha 0.5, delay" in stream.getvalue()
+
+
+def test_gate_left_out_arc_not_listed_fails_with_its_error(tmp_path):
+    stream = io.StringIO()
+    assert fit.check_left_out(_gate_result({"INVx1_ASAP7_75t_L/A-Y/fall": POINT}), _rows(tmp_path, ""), stream) == 1
+    assert ("left_out:L/leave_one_out:INVx1_ASAP7_75t_L/A-Y/fall: FAIL (left out, but not in the pending list): "
+            "worst +10.0% (+10.00 ps) at alpha 0.5, delay, slew 20 ps, load 2 fF, bound 5.00 ps") in stream.getvalue()
+
+
+def test_gate_row_for_a_kept_arc_fails(tmp_path):
+    rows = _rows(tmp_path, "left_out:L/leave_one_out:INVx1_ASAP7_75t_L/A-Y/fall  worst +10.0% at alpha 0.5\n")
+    stream = io.StringIO()
+    assert fit.check_left_out(_gate_result({}), rows, stream) == 1
+    assert "stands for an arc that the gate keeps" in stream.getvalue()
+
+
+def test_gate_with_nothing_left_out_passes(tmp_path):
+    assert fit.check_left_out(_gate_result({}), _rows(tmp_path, ""), io.StringIO()) == 0
+
+
+def _arc_fit(build, left_out, rule="shift-blend"):
+    (build / "arcs").mkdir(parents=True, exist_ok=True)
+    (build / "arcs" / "L_TT_anchors.json").write_text(json.dumps({"format": 1, "flavour": "L", "corner": "TT",
+                                                                    "cells": {}}))
+    result = {"format": 1, "flavour": "L", "corner": "TT", "header": HEADER, "rule": rule, "scores": {},
+              "left_out": left_out, "arcs": {}}
+    (build / "arcs" / "L_TT.json").write_text(json.dumps(result))
+
+
+def test_scale_stops_when_the_gate_leaves_out_a_mapping_cell(tmp_path):
+    build = _build(tmp_path)
+    _arc_fit(build, {"INVx1_ASAP7_75t_L/A-Y/fall": POINT})
+    with pytest.raises(ScaleError, match=r"leave-one-out gate: INVx1_ASAP7_75t_L/A-Y/fall worst \+10.0% .* at alpha 0.5"):
+        scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", build)
+
+
+@pytest.mark.parametrize("score", [1.0, 0.5, "high"])
+def test_arc_fit_with_a_garbled_left_out_entry_fails(tmp_path, score):
+    build = _build(tmp_path)
+    _arc_fit(build, {"NAND3xp33_ASAP7_75t_L/A-Y/fall": dict(POINT, score=score)})
+    with pytest.raises(ScaleError, match="arc fit for L TT"):
+        fit.load(build, "L", "TT")
+
+
+def test_arc_fit_missing_or_cut_fails(tmp_path):
+    build = _build(tmp_path)
+    with pytest.raises(ScaleError, match="no arc fit for L TT"):
+        fit.load(build, "L", "TT")
+    _arc_fit(build, {})
+    path = build / "arcs" / "L_TT.json"
+    path.write_text(path.read_text()[:40])
+    with pytest.raises(ScaleError, match="arc fit for L TT"):
+        fit.load(build, "L", "TT")
+
+
+def _one_arc():
+    library = read_library(CASES / "one_arc.lib")
+    cell = library.cells()[0]
+    pin = cell.group("pin", "Y")
+    return library, cell, pin, pin.groups("timing")[0]
+
+
+def test_leave_out_drops_one_edge_and_marks_the_cell():
+    _, cell, pin, timing = _one_arc()
+    scale.leave_out(cell, timing, "A/Y/negative_unate", {"INVx1_ASAP7_75t_L/A-Y/fall": POINT})
+    assert [table.kind for table in timing.groups()] == ["cell_rise", "rise_transition"]
+    assert cell.get("dont_use") == "true"
+
+
+def test_leave_out_of_both_edges_drops_the_group():
+    _, cell, pin, timing = _one_arc()
+    scale.leave_out(cell, timing, "A/Y/negative_unate", {"INVx1_ASAP7_75t_L/A-Y/fall": POINT,
+                                                          "INVx1_ASAP7_75t_L/A-Y/rise": POINT})
+    assert pin.groups("timing") == []
+
+
+def test_leave_out_of_another_arc_keeps_everything():
+    _, cell, pin, timing = _one_arc()
+    scale.leave_out(cell, timing, "A/Y/negative_unate", {"NAND3xp33_ASAP7_75t_L/A-Y/fall": POINT})
+    assert len(timing.groups()) == 4 and cell.find("dont_use") is None

@@ -8,6 +8,9 @@ CORNERS = ("TT", "FF", "SS")
 NOMINAL = {"TT": (0.7, 25.0), "FF": (0.77, 0.0), "SS": (0.63, 100.0)}
 TRAINING_ALPHAS = (0.3, 0.5, 0.7, 1.0, 1.3)
 
+# ABC cannot map a design without an inverter, a two-input nand and a buffer
+MAPPING_CELLS = ("INVx1", "NAND2xp33", "BUFx8")
+
 
 class KitError(Exception):
     pass

@@ -122,8 +122,7 @@ def pincap_job(setup, cell, pin, state, slew, load, stop_after):
 
     def settled(result):
         for name in ("vrise", "vfall"):
-            low, high = min(result[name], setup.vdd - result[name]), 0.01 * setup.vdd
-            if low > high:
+            if min(abs(result[name]), abs(setup.vdd - result[name])) > 0.01 * setup.vdd:
                 return f"output not settled before the {name[1:]} window ends ({result[name]:.4g} V)"
         return None
 

@@ -74,14 +74,18 @@ def _cell(characteriser, result, grids, header_groups):
         rise, fall = result.capacitance[name]
         pin = cell.add(Group("pin", [name]))
         pin.add(Attr("direction", "input"))
-        pin.add(Attr("capacitance", f"{max(rise, fall):.6g}"))
-        pin.add(Attr("rise_capacitance", f"{rise:.6g}"))
-        pin.add(Attr("fall_capacitance", f"{fall:.6g}"))
+        input_capacitance(pin, rise, fall)
         pin.add(Attr("related_power_pin", "VDD"))
         pin.add(Attr("related_ground_pin", "VSS"))
         if "input_voltage" in header_groups:
             pin.add(Attr("input_voltage", "default_VDD_VSS_input"))
     return cell
+
+
+def input_capacitance(pin, rise, fall):
+    """Sets an input pin's capacitance (fF) to the larger of its rise and fall charge values."""
+    for name, value in (("capacitance", max(rise, fall)), ("rise_capacitance", rise), ("fall_capacitance", fall)):
+        pin.set(name, f"{value:.6g}")
 
 
 def _timing(characteriser, group, template):

@@ -74,6 +74,13 @@ def _validate(fit, corner):
             for point in device["points"]:
                 for key in ("v_dd", "overdrive", "i_dsat", "i_dsat_intrinsic", "i_dsat_model", "residual"):
                     _number(point[key], f"{name} {key}")
+            threshold, series = device["checks"]["threshold"], device["checks"]["series"]
+            for key in ("current", "target", "error", "limit"):
+                _number(threshold[key], f"{name} threshold check {key}")
+            for key in ("r_sd", "hand", "limit"):
+                _number(series[key], f"{name} series check {key}")
+            if series["ratio"] is not None:
+                _number(series["ratio"], f"{name} series check ratio")
 
 
 def command(args):
@@ -90,6 +97,7 @@ def command(args):
                 f"({threshold['error']:+.3%}, limit {threshold['limit']:.0%})")
             items[f"{args.corner}/{flavour}/{polarity}mos/series_resistance"] = (
                 series["failure"] is None,
+                series["failure"] if series["ratio"] is None else
                 f"R_sd {series['r_sd']:.0f} Ohm is {series['ratio']:.3f} times RDSW/W = {series['hand']:.0f} Ohm "
                 f"(limit a factor of {series['limit']})")
     return pending.judge("devices", items)

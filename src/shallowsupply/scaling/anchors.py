@@ -2,10 +2,11 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .. import files, kit
 from ..cells import characterise, measure
 from ..devices import checks as device_checks
-from ..devices.model import i_dsat_model
 from ..liberty.parser import read_library
 from ..liberty.table import Table
 from . import ScaleError
@@ -29,15 +30,37 @@ def library_flavour(library):
 
 
 def stretch(fit, flavour, vdd):
-    """Ratio of a gate's switching time at vdd to that at the nominal supply, by the device fit."""
+    """Ratio of a gate's switching time at vdd to that at the nominal supply, as the sum over the flavour's
+    nmos and pmos of V_DD/I_Dsat. Only the I_Dsat that the device fit measured is used, never the fitted
+    R_TOT form, so the anchor slews do not move with the form. Between the measured supplies the log of
+    the stretch is interpolated linearly in log alpha, and beyond them the end interval is extended."""
     record = fit["flavours"][flavour]
+    v_th = record["v_th"]
+    devices = list(record["devices"].values())
+    measured = {}
+    for index, supply in enumerate(record["supplies"]):
+        currents = []
+        for device in devices:
+            point = device["points"][index]
+            if abs(point["v_dd"] - supply["v_dd"]) > 1e-9 or not point["i_dsat"] > 0:
+                raise ScaleError(f"device fit for {flavour}: no measured I_Dsat at {supply['v_dd']:g} V")
+            currents.append(point["i_dsat"])
+        measured[supply["v_dd"]] = sum(supply["v_dd"] / current for current in currents)
     nominal = fit["nominal_supply"]
+    if nominal not in measured:
+        raise ScaleError(f"device fit for {flavour}: no measured I_Dsat at the nominal {nominal:g} V")
+    if not vdd > v_th:
+        raise ScaleError(f"{vdd:g} V is not above V_TH {v_th:g} V of flavour {flavour}")
+    if vdd in measured:
+        return measured[vdd] / measured[nominal]
 
-    def time(supply):
-        return sum(supply / i_dsat_model(device["terms"], supply, device["v_th_sat"])
-                   for device in record["devices"].values())
-
-    return time(vdd) / time(nominal)
+    supplies = sorted(measured)
+    axis = np.log(np.array(supplies) / v_th - 1.0)
+    values = np.log([measured[supply] / measured[nominal] for supply in supplies])
+    where = np.log(vdd / v_th - 1.0)
+    upper = int(np.clip(np.searchsorted(axis, where), 1, len(axis) - 1))
+    share = (where - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    return float(np.exp(values[upper - 1] + share * (values[upper] - values[upper - 1])))
 
 
 def supplies(fit, flavour):

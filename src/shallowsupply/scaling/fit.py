@@ -1,10 +1,13 @@
+import fnmatch
 import hashlib
+import multiprocessing
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import files
+from .. import bound, files, kit
 from ..cells import logic
 from ..devices import checks as device_checks
 from ..liberty.parser import read_library
@@ -15,7 +18,6 @@ from . import ScaleError, anchors, model, network
 FORMAT = 1
 TERMS = ("r_sd", "r_ch1", "c_int")
 CHECK_LIMIT = 1e-3
-BOUND_PCT, BOUND_PS = 5.0, 2.0
 RULES = ("ratio-nearest", "ratio-blend", "shift-nearest", "shift-blend")
 
 
@@ -89,17 +91,15 @@ def fit_c_int(label, record, header, nominal):
 
 
 def _least_squares(residual, vector):
+    """Damped Gauss-Newton; residual takes a stack of vectors and returns a row of residuals for each."""
     damping = 1e-2
-    current = residual(vector)
+    current = residual(vector[None, :])[0]
     for _ in range(30):
-        jacobian = np.empty((len(current), len(vector)))
-        for k in range(len(vector)):
-            moved = vector.copy()
-            moved[k] += 1e-4
-            jacobian[:, k] = (residual(moved) - current) / 1e-4
+        moved = vector + 1e-4 * np.eye(len(vector))
+        jacobian = ((residual(moved) - current) / 1e-4).T
         normal = jacobian.T @ jacobian
         trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), jacobian.T @ current)
-        after = residual(trial)
+        after = residual(trial[None, :])[0]
         if after @ after < current @ current:
             gain = current @ current - after @ after
             vector, current, damping = trial, after, damping / 3
@@ -112,29 +112,38 @@ def _least_squares(residual, vector):
     return vector, current
 
 
-def fit_terms(label, record, header, data, c_int):
-    """Least squares in log delay over the anchors for R_sd and R_ch1 of one arc and edge. A term that
-    the free fit puts below zero is held at zero and the other refitted; the free values are kept so
-    that check-arcs can list the arc."""
+def fit_terms(label, record, header, data, c_int, start=None):
+    """Least squares in log delay over the anchors for R_sd and R_ch1 of one arc and edge, from the
+    device's terms or from the free terms of an earlier fit (start). A term that the free fit puts below
+    zero is held at zero and the other refitted; the free values are kept so that check-arcs can list
+    the arc."""
     vdd, slew, load, measured = data.T
     scale = np.array([record["units"] * record["device_terms"]["r_sd"], record["units"] * record["device_terms"]["r_ch1"]])
 
     def residual_for(held):
-        def residual(vector):
-            full = np.array([0.0 if k in held else vector[[j for j in range(2) if j not in held].index(k)] for k in range(2)])
-            terms = {"r_sd": full[0] * scale[0], "r_ch1": full[1] * scale[1], "c_int": c_int}
-            delay, _ = model.evaluate(arc_model(record, terms, header), vdd, slew, load)
-            return np.log(np.maximum(delay, 1e-18) / measured)
+        free = [k for k in range(2) if k not in held]
+
+        # every vector of the stack is run in one model call
+        def residual(vectors):
+            full = np.zeros((len(vectors), 2))
+            full[:, free] = vectors
+            count = len(vectors)
+            terms = {"r_sd": np.repeat(full[:, 0] * scale[0], len(vdd)), "r_ch1": np.repeat(full[:, 1] * scale[1], len(vdd)),
+                     "c_int": c_int}
+            delay, _ = model.evaluate(arc_model(record, terms, header), np.tile(vdd, count), np.tile(slew, count),
+                                      np.tile(load, count))
+            return np.log(np.maximum(delay, 1e-18) / np.tile(measured, count)).reshape(count, len(vdd))
         return residual
 
-    vector, current = _least_squares(residual_for(()), np.ones(2))
+    first = np.ones(2) if start is None else np.array([start["r_sd"], start["r_ch1"]]) / scale
+    vector, current = _least_squares(residual_for(()), first)
     free = {"r_sd": float(vector[0] * scale[0]), "r_ch1": float(vector[1] * scale[1])}
     held = tuple(k for k in range(2) if vector[k] < 0)
     if held:
         if len(held) == 2:
             raise ScaleError(f"{label}: both R_sd and R_ch1 fit below zero ({free})")
-        vector, current = _least_squares(residual_for(held), np.ones(1))
         kept = 1 - held[0]
+        vector, current = _least_squares(residual_for(held), np.array([max(vector[kept], 1e-3)]))
         values = [0.0, 0.0]
         values[kept] = float(vector[0] * scale[kept])
     else:
@@ -154,8 +163,15 @@ def header_of(base_library):
             "middle": library.number("input_threshold_pct_rise") / 100}
 
 
-def fit_library(found, fit, header, leave_out=None):
-    arcs = {}
+def _fit_arc(task):
+    label, record, header, data, c_int, start = task
+    terms, free, worst = fit_terms(label, record, header, data, c_int, start)
+    delay, _ = model.evaluate(arc_model(record, terms, header), *data[:, :3].T)
+    return terms, free, worst, delay
+
+
+def fit_library(found, fit, header, leave_out=None, jobs=1, start=None):
+    tasks = []
     for cell_name, cell in found["cells"].items():
         for key, by_alpha in cell["arcs"].items():
             labels = {label for label in by_alpha if leave_out is None or label != leave_out}
@@ -164,12 +180,22 @@ def fit_library(found, fit, header, leave_out=None):
                 record = _networks(found["flavour"], cell_name, cell, key, edge, fit)
                 nominal = next(supply for supply in found["supplies"] if supply["nominal"])
                 c_int = fit_c_int(label, record, header, dict(by_alpha[f"{nominal['alpha']:.4g}"][edge], vdd=nominal["vdd"]))
-                data = _points(found, labels, by_alpha, edge)
-                terms, free, worst = fit_terms(label, record, header, data, c_int)
-                delay, _ = model.evaluate(arc_model(record, terms, header), *data[:, :3].T)
-                record.update(terms=terms, free_terms=free, worst_residual=worst,
-                              recorded=[[*row[:3].tolist(), float(value)] for row, value in zip(data, delay)])
-                arcs[label] = record
+                tasks.append((label, record, header, _points(found, labels, by_alpha, edge), c_int,
+                              (start or {}).get(label)))
+
+    # arcs are fitted apart, so they are spread over the workers
+    if jobs > 1 and len(tasks) > 1:
+        context = multiprocessing.get_context("fork")
+        with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), mp_context=context) as pool:
+            fitted = list(pool.map(_fit_arc, tasks))
+    else:
+        fitted = [_fit_arc(task) for task in tasks]
+
+    arcs = {}
+    for (label, record, _, data, _, _), (terms, free, worst, delay) in zip(tasks, fitted):
+        record.update(terms=terms, free_terms=free, worst_residual=worst,
+                      recorded=[[*row[:3].tolist(), float(value)] for row, value in zip(data, delay)])
+        arcs[label] = record
     return arcs
 
 
@@ -238,32 +264,80 @@ def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch
 
 
 def worst_error(predicted, measured):
-    """Largest error as a share of the bound max(5%, 2 ps)."""
+    """Largest error as a share of the bound."""
     predicted, measured = np.asarray(predicted, float), np.asarray(measured, float)
-    bound = np.maximum(BOUND_PCT / 100 * np.abs(measured), BOUND_PS)
-    return float(np.max(np.abs(predicted - measured) / bound))
+    return float(np.max(np.abs(predicted - measured) / bound.of(measured)))
 
 
-def choose_rule(found, fit, header):
-    """Leave out each inner training alpha in turn, predict it from the others by each rule, keep the better rule."""
+def worst_entry(alpha, table, predicted):
+    """The entry of one left-out anchor table furthest past the bound, over delay and transition."""
+    found = None
+    for quantity in ("delay", "transition"):
+        measured = np.asarray(table[quantity], float)
+        error = np.asarray(predicted[quantity], float) - measured
+        scores = np.abs(error) / bound.of(measured)
+        row, column = np.unravel_index(int(np.argmax(scores)), scores.shape)
+        if found is None or scores[row, column] > found["score"]:
+            found = {"score": float(scores[row, column]), "alpha": alpha, "quantity": quantity,
+                     "slew": float(table["slews"][row]), "load": float(table["loads"][column]),
+                     "error_ps": float(error[row, column]),
+                     "percent": float(100 * error[row, column] / abs(measured[row, column])),
+                     "bound_ps": float(bound.of(measured[row, column]))}
+    return found
+
+
+def gate_item(cell_name, key, edge):
+    """Pending item of an arc and output edge; the two senses of a non-unate input share one."""
+    pin, output, _ = key.split("/")
+    return f"{cell_name}/{pin}-{output}/{edge}"
+
+
+def rank(worst):
+    """Sort key of a rule: most arcs within the bound first, then the least worst error among those kept."""
+    kept = [point["score"] for point in worst.values() if point["score"] <= 1.0]
+    return -len(kept), max(kept, default=0.0)
+
+
+def choose_rule(found, fit, header, jobs=1, start=None):
+    """Leaves out each inner training alpha in turn and predicts its anchors from the others by each rule.
+    The rule that keeps the most arcs within the bound is chosen, so an arc that misses under every rule
+    does not decide it, and the arcs that the chosen rule still misses are returned to be left out."""
     training = sorted(supply["alpha"] for supply in found["supplies"] if not supply["nominal"])
-    scores = {rule: 0.0 for rule in RULES}
+    worst = {rule: {} for rule in RULES}
     details = []
     for alpha in training[1:-1]:
         label = f"{alpha:.4g}"
         supply = next(supply for supply in found["supplies"] if f"{supply['alpha']:.4g}" == label)
-        arcs = fit_library(found, fit, header, leave_out=label)
+        arcs = fit_library(found, fit, header, leave_out=label, jobs=jobs, start=start)
         for cell_name, cell in found["cells"].items():
             for key, by_alpha in cell["arcs"].items():
                 for edge, table in by_alpha[label].items():
+                    item = gate_item(cell_name, key, edge)
                     for rule in RULES:
                         delay, transition = predict(found, arcs, header, cell_name, key, edge, rule, supply["vdd"], alpha,
                                                     supply["stretch"], table["slews"], table["loads"], exclude=(label,))
-                        score = max(worst_error(delay, table["delay"]), worst_error(transition, table["transition"]))
-                        scores[rule] = max(scores[rule], score)
-                        details.append({"alpha": alpha, "arc": f"{cell_name} {key} {edge}", "rule": rule, "worst": score})
-    rule = min(RULES, key=lambda name: (scores[name], RULES.index(name)))
-    return rule, scores, details
+                        point = worst_entry(alpha, table, {"delay": delay, "transition": transition})
+                        details.append({"alpha": alpha, "arc": f"{cell_name} {key} {edge}", "rule": rule,
+                                        "worst": point["score"]})
+                        if item not in worst[rule] or point["score"] > worst[rule][item]["score"]:
+                            worst[rule][item] = point
+    if not any(worst.values()):
+        raise ScaleError("the leave-one-out choice judged no arc")
+    rule = min(RULES, key=lambda name: (*rank(worst[name]), RULES.index(name)))
+    scores = {name: {"kept": -rank(points)[0], "arcs": len(points), "worst_kept": rank(points)[1],
+                     "worst": max(point["score"] for point in points.values())}
+              for name, points in worst.items()}
+    left_out = {item: point for item, point in sorted(worst[rule].items()) if point["score"] > 1.0}
+    return rule, scores, details, left_out
+
+
+def left_out_text(point):
+    return (f"worst {point['percent']:+.1f}% ({point['error_ps']:+.2f} ps) at alpha {point['alpha']:g}, "
+            f"{point['quantity']}, slew {point['slew']:g} ps, load {point['load']:g} fF, bound {point['bound_ps']:.2f} ps")
+
+
+def mapping_misses(left_out):
+    return sorted(item for item in left_out if item.split("/")[0].split("_ASAP7_75t_")[0] in kit.MAPPING_CELLS)
 
 
 def run(base_library, corner, build, jobs):
@@ -272,11 +346,17 @@ def run(base_library, corner, build, jobs):
     fit = device_checks.load_fit(build, corner)
     header = header_of(base_library)
     _say("fitting arcs")
-    arcs = fit_library(found, fit, header)
+    arcs = fit_library(found, fit, header, jobs=jobs)
     _say("choosing the entry rule by leaving out one training alpha at a time")
-    rule, scores, details = choose_rule(found, fit, header)
+    start = {label: record["free_terms"] for label, record in arcs.items()}
+    rule, scores, details, left_out = choose_rule(found, fit, header, jobs, start)
+    score = scores[rule]
+    _say(f"rule {rule}: {score['kept']} of {score['arcs']} arcs and edges within the bound, "
+         f"worst kept {score['worst_kept']:.2f} of it")
+    for item, point in left_out.items():
+        _say(f"left out of every scaled {found['flavour']} library: {item} {left_out_text(point)}")
     result = {"format": FORMAT, "flavour": found["flavour"], "corner": corner, "header": header, "rule": rule,
-              "scores": scores, "leave_one_out": details, "arcs": arcs,
+              "scores": scores, "leave_one_out": details, "left_out": left_out, "arcs": arcs,
               "device_fit_sha256": _sha(device_checks.path(build, corner))}
     return write(result, build)
 
@@ -299,6 +379,10 @@ def load(build, flavour, corner):
             raise ValueError("it is for another flavour, corner or format")
         if result["rule"] not in RULES:
             raise ValueError(f"unknown rule {result['rule']}")
+        for item, point in result["left_out"].items():
+            if not float(point["score"]) > 1.0:
+                raise ValueError(f"{item} stands as left out with a score of {point['score']}")
+            left_out_text(point)
         for record in result["arcs"].values():
             for name in TERMS:
                 float(record["terms"][name])
@@ -321,6 +405,32 @@ def check(result, header):
                              f"recorded {points[worst, 3] * 1e12:.5g} ps ({error[worst]:+.3%}, limit {CHECK_LIMIT:.1%})")
 
 
+def prefix(flavour):
+    return f"left_out:{flavour}/leave_one_out:"
+
+
+def check_left_out(result, rows, stream=sys.stdout):
+    """Every arc that the leave-one-out gate left out must stand in the pending list with the gate's
+    prefix, and no such row may stand for an arc that the gate keeps."""
+    mine = [row for row in rows if row.key.startswith(prefix(result["flavour"]))]
+    status, hit = 0, set()
+    for item, point in result["left_out"].items():
+        key = prefix(result["flavour"]) + item
+        listed = [row for row in mine if fnmatch.fnmatchcase(key, row.key)]
+        hit.update(row.line for row in listed)
+        word = "listed" if listed else "FAIL (left out, but not in the pending list)"
+        status |= not listed
+        print(f"{key}: {word}: {left_out_text(point)}", file=stream)
+    for row in mine:
+        if row.line not in hit:
+            print(f"{row.key}: FAIL (pending row {row.line} stands for an arc that the gate keeps)", file=stream)
+            status = 1
+    score = result["scores"][result["rule"]]
+    print(f"{prefix(result['flavour'])[:-1]}: rule {result['rule']}, {score['kept']} of {score['arcs']} kept, "
+          f"{len(result['left_out'])} left out", file=stream)
+    return int(status)
+
+
 def check_command(args):
     from .. import pending
 
@@ -334,4 +444,6 @@ def check_command(args):
         if negative:
             text += "; held at zero: " + ", ".join(negative)
         items[f"{args.flavour}/{cell}/{key.replace('/', '-')}/{edge}"] = (not negative, f"free fit {text}")
-    return pending.judge("arc_terms", items)
+    rows = pending.read()
+    status = pending.judge("arc_terms", items, rows)
+    return status | check_left_out(result, rows)

@@ -5,15 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import kit
 from ..devices import FitError
 from ..devices import checks as device_checks
-from ..devices.model import r_tot
 from ..liberty import library as liberty_library
 from ..liberty.commands import library_file
 from ..liberty.parser import Attr, Complex, Quoted, read_library
 from ..liberty.table import Table
 from ..cells import characterise, write
-from . import ScaleError, anchors, fit
+from . import ScaleError, anchors, fit, split
 
 TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "transition"),
           "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "transition")}
@@ -61,21 +61,6 @@ def refine(slews, loads, tables):
     return sorted(set(slews) | set(added["slew"])), sorted(set(loads) | set(added["load"]))
 
 
-def split_shares(record, vdd):
-    """Shares of tau_pd1, tau_Rsat, tau_Rsd and tau_Rch in the gate delay, equations 10 and 11."""
-    terms = {"r_sat": record["r_sat"], "r_sd": record["terms"]["r_sd"], "r_ch1": record["terms"]["r_ch1"]}
-    overdrive = vdd - record["v_th"]
-    total = r_tot(terms, vdd, record["v_th"])
-    parts = {"tau_pd1": record["v_th"] / overdrive * total, "tau_rsat": terms["r_sat"], "tau_rsd": terms["r_sd"],
-             "tau_rch": total - terms["r_sat"] - terms["r_sd"]}
-    whole = sum(parts.values())
-    return {name: value / whole for name, value in parts.items()}
-
-
-def _mean(shares):
-    return {name: float(np.mean([share[name] for share in shares])) for name in shares[0]}
-
-
 def _rewrite_header(library, vdd, name):
     library.args[0] = name
     library.set("nom_voltage", f"{vdd:g}")
@@ -94,6 +79,18 @@ def _rewrite_header(library, vdd, name):
     for group in library.groups("output_voltage"):
         for attribute in ("voh", "vomax"):
             group.set(attribute, f"{vdd:g}")
+
+
+def leave_out(cell, timing, key, left_out):
+    """Drops the tables of each output edge that the leave-one-out gate left out, and the timing group
+    when none is left; the cell is then marked dont_use."""
+    dropped = {kind for kind, (edge, _) in TABLES.items() if fit.gate_item(cell.name, key, edge) in left_out}
+    if not dropped:
+        return
+    timing.items[:] = [item for item in timing.items if getattr(item, "kind", None) not in dropped]
+    if not any(getattr(item, "kind", None) in TABLES for item in timing.items):
+        timing.parent.items[:] = [item for item in timing.parent.items if item is not timing]
+    cell.set("dont_use", "true")
 
 
 def scale(base, alpha, output, build, corner="TT"):
@@ -115,6 +112,11 @@ def scale(base, alpha, output, build, corner="TT"):
     arcs = fit.load(build, flavour, corner)
     header = arcs["header"]
     fit.check(arcs, header)
+    left_out = arcs["left_out"]
+    missing = fit.mapping_misses(left_out)
+    if missing:
+        raise ScaleError("leave-one-out gate: " + "; ".join(f"{item} {fit.left_out_text(left_out[item])}" for item in missing)
+                         + f"; a design cannot be mapped without {', '.join(kit.MAPPING_CELLS)}, so {flavour} is not scaled")
 
     stretch = anchors.stretch(fits, flavour, vdd)
     grids = {}
@@ -122,14 +124,11 @@ def scale(base, alpha, output, build, corner="TT"):
     for cell in library.cells():
         if cell.name not in found["cells"]:
             raise ScaleError(f"{cell.name} has no anchors; run shallowsupply fit-arcs on this base library")
-        shares = []
+        parts = []
         capacitance = _capacitance(found, cell.name, alpha)
         for pin in cell.groups("pin"):
             if pin.get("direction") == "input":
-                rise, fall = capacitance[pin.name]
-                pin.set("capacitance", f"{max(rise, fall):.6g}")
-                pin.set("rise_capacitance", f"{rise:.6g}")
-                pin.set("fall_capacitance", f"{fall:.6g}")
+                write.input_capacitance(pin, *capacitance[pin.name])
             for timing in pin.groups("timing"):
                 key = anchors.arc_name(timing.get("related_pin"), pin.name, timing.get("timing_sense"))
                 tables = timing.groups()
@@ -147,7 +146,7 @@ def scale(base, alpha, output, build, corner="TT"):
                                                     vdd, alpha, stretch, every_slew, every_load)
                     predicted[edge] = [{(s, c): values[i][j] for i, s in enumerate(every_slew)
                                         for j, c in enumerate(every_load)} for values in (delay, transition)]
-                    shares.append(split_shares(arcs["arcs"][f"{cell.name} {key} {edge}"], vdd))
+                    parts.append(arcs["arcs"][f"{cell.name} {key} {edge}"])
                 slews, loads = refine(slews, loads, [table for pair in predicted.values() for table in pair])
                 template = grids.setdefault((tuple(slews), tuple(loads)),
                                             f"delay_template_{len(slews)}x{len(loads)}_{len(grids) + 1}")
@@ -158,12 +157,15 @@ def scale(base, alpha, output, build, corner="TT"):
                     table.set("index_1", [_row(slews)])
                     table.set("index_2", [_row(loads)])
                     table.set("values", [_row([values[(s, c)] for c in loads]) for s in slews])
+                leave_out(cell, timing, key, left_out)
         for holder in [cell, *cell.groups("pin")]:
             holder.items[:] = [item for item in holder.items
                                if getattr(item, "kind", None) not in POWER and getattr(item, "name", None) not in POWER]
         records = [arcs["arcs"][label] for label in arcs["arcs"] if label.split()[0] == cell.name]
-        cells[cell.name] = {"base": found["cells"][cell.name]["base"], "split": _mean(shares),
-                            "splits": {f"{supply['alpha']:g}": _mean([split_shares(record, supply["vdd"]) for record in records])
+        cells[cell.name] = {"base": found["cells"][cell.name]["base"],
+                            "split": split.cell(parts, header, found["supplies"], vdd, stretch),
+                            "splits": {f"{supply['alpha']:g}": split.cell(records, header, found["supplies"], supply["vdd"],
+                                                                          supply["stretch"])
                                        for supply in found["supplies"] if not supply["nominal"]}}
 
     old = library.groups("lu_table_template")
@@ -179,7 +181,7 @@ def scale(base, alpha, output, build, corner="TT"):
     merged = liberty_library.split(library, output, name)
     subprocess.run(["make", "-s", "-C", str(output)], check=True)
     record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": fits["flavours"][flavour]["v_th"],
-              "stretch": stretch, "rule": arcs["rule"], "library": merged.name, "base": str(source), "cells": cells}
+              "stretch": stretch, "rule": arcs["rule"], "left_out": left_out, "library": merged.name, "base": str(source), "cells": cells}
     (output / "scale.json").write_text(json.dumps(record, indent=1) + "\n")
     (output / "report.md").write_text(report(record))
     return merged
@@ -192,6 +194,12 @@ def report(record):
              f"alpha is V_TH/(V_GS - V_TH) = {v_th / (vdd - v_th):.3f} at this supply. Slews are stretched by "
              f"{record['stretch']:.3f}; loads are kept. Entry rule: {record['rule']} (chosen by leaving out one "
              "training alpha at a time). Power groups are left out, because the gate-drive model does not predict them.",
+             "", "Delay split (equations 10 and 11): R_sat, R_sd and R_ch1 of one fin from the device fit, times each "
+             "arc's pulling network, run through the arc model with the arc's C_int and opposing network at the middle "
+             "slew of the base grid stretched to this supply and every load, and averaged over loads, arcs and edges. "
+             "The delay that a term sets is its elasticity R dD/dR; tau_pd1 takes the V_TH/V_DD part of it (V_TH of the "
+             "pulling device) and the term its own tau the rest. R_sat and R_sd enter the model only as their sum, so "
+             "they share its delay in proportion. The input ramp's time to reach V_TH is not shared out.",
              "", "| cell | tau_pd1 | tau_Rsat | tau_Rsd | tau_Rch |", "|---|---|---|---|---|"]
     for name, cell in record["cells"].items():
         split = cell["split"]

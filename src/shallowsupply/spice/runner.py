@@ -70,7 +70,13 @@ def digest(path):
 
 
 def key(job):
-    text = job.deck + "\n" + ngspice_version() + "\n" + "\n".join(digest(path) for path in job.inputs)
+    """Cache key of a job: its deck, the ngspice version and the contents of its input files. The inputs'
+    paths are taken out of the deck, so that a copy of the build folder elsewhere keeps its cache."""
+    deck = job.deck
+    names = {(str(form), index) for index, path in enumerate(job.inputs) for form in (path, Path(path).resolve())}
+    for name, index in sorted(names, key=lambda pair: -len(pair[0])):
+        deck = deck.replace(name, f"{{input {index}}}")
+    text = deck + "\n" + ngspice_version() + "\n" + "\n".join(digest(path) for path in job.inputs)
     return hashlib.sha256(text.encode()).hexdigest()
 
 

@@ -1,10 +1,9 @@
 import math
 
-from .. import kit
+from .. import bound, kit
 from . import SpreadError
 from .folder import open_folder
 from .report import read_errors
-from .validate import BOUND_SHARE
 
 SHARES = ("tau_pd1", "tau_rsat", "tau_rsd", "tau_rch")
 SHARE_LABELS = {"tau_pd1": "tau_pd1 (V_TH charging)", "tau_rsat": "tau_Rsat", "tau_rsd": "tau_Rsd", "tau_rch": "tau_Rch"}
@@ -38,7 +37,7 @@ def delay_histogram(folder, path=None):
     finite = [value for group in groups for value in group if math.isfinite(value)]
     axes.hist([[value for value in group if math.isfinite(value)] for group in groups], bins=30, stacked=True,
               label=[f"grid ({len(groups[0])})", f"between ({len(groups[1])})"])
-    for limit in (-100 * BOUND_SHARE, 100 * BOUND_SHARE):
+    for limit in (-100 * bound.SHARE, 100 * bound.SHARE):
         axes.axvline(limit, color="black", linestyle=":", linewidth=1)
     axes.set_xlabel("scaled - simulated delay (%)")
     axes.set_ylabel("points")

@@ -3,12 +3,11 @@ import shutil
 import subprocess
 from dataclasses import dataclass
 
+from .. import kit
 from ..liberty import split
 from . import SpreadError
 from .validate import KINDS, TABLES, digest, worst
 
-# without an inverter and a two-input nand ABC cannot map a design
-MAPPING_CELLS = ("INVx1", "NAND2xp33")
 
 
 @dataclass
@@ -37,7 +36,7 @@ def prune(timings, arc_edges):
 
 
 def corner_misses(arc_edges):
-    return sorted({arc_edge.base for arc_edge in arc_edges if not arc_edge.kept and arc_edge.base in MAPPING_CELLS})
+    return sorted({arc_edge.base for arc_edge in arc_edges if not arc_edge.kept and arc_edge.base in kit.MAPPING_CELLS})
 
 
 def left_out_lines(folder, arc_edges, corner_out):

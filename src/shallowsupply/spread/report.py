@@ -4,8 +4,8 @@ import os
 import subprocess
 from pathlib import Path
 
+from .. import bound
 from . import SpreadError
-from .validate import BOUND_FLOOR_PS, BOUND_SHARE
 
 COLUMNS = ("cell", "pin", "output", "sense", "edge", "quantity", "kind", "slew_ps", "load_ff",
            "scaled_ps", "simulated_ps", "error_ps", "error_pct", "bound_ps")
@@ -87,8 +87,8 @@ def markdown(validation, pruned, when=None):
              f"The scaled library {folder.merged.name} (V_DD {folder.vdd:.3f} V, V_TH {folder.v_th:.4f} V, "
              f"alpha {folder.alpha:.2f}, corner {folder.corner}) was compared with direct ngspice runs at the same supply, "
              f"at {grid} grid entries and at {len(points) - grid} midpoints between them, where the table is interpolated. "
-             f"The error is scaled minus simulated, and its bound is {BOUND_SHARE * 100:g}% of the simulated value or "
-             f"{BOUND_FLOOR_PS:g} ps, whichever is larger. An arc and edge whose worst point misses is left out. "
+             f"The error is scaled minus simulated, and its bound is {bound.SHARE * 100:g}% of the simulated value or "
+             f"{bound.FLOOR_PS:g} ps, whichever is larger. An arc and edge whose worst point misses is left out. "
              f"Only the delay and transition tables are compared, and pin capacitance is not.", "",
              "## Arcs", "",
              "| cell | arc | output edge | worst delay error (%) | worst transition error (%) | worst point | error (ps) | bound (ps) | result |",

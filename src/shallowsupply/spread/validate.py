@@ -3,15 +3,13 @@ import json
 import math
 from dataclasses import dataclass, field
 
-from .. import kit
+from .. import bound, kit
 from ..cells.characterise import Characteriser, midpoints
 from ..cells.measure import output_rises
 from ..liberty import LibertyError, Table, lookup_template, read_library
 from . import SpreadError
 from .folder import open_folder
 
-BOUND_SHARE = 0.05
-BOUND_FLOOR_PS = 2.0
 VDD_TOLERANCE = 0.0005
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -34,7 +32,7 @@ class Point:
 
     @property
     def bound(self):
-        return max(BOUND_SHARE * abs(self.simulated), BOUND_FLOOR_PS)
+        return float(bound.of(self.simulated))
 
     @property
     def percent(self):
@@ -158,7 +156,9 @@ def timings(library, folder, source):
                 if related is None or sense is None:
                     raise SpreadError(f"{group.path}: no related_pin or timing_sense")
                 tables = {table.kind: _table(library, table) for table in group.groups() if table.kind in KINDS}
-                lacking = [kind for kind in KINDS if kind not in tables]
+                gated = {kind for kind, (edge, _) in KINDS.items()
+                         if f"{name}/{related}-{pin.name}/{edge}" in folder.scale.get("left_out", {})}
+                lacking = [kind for kind in KINDS if kind not in tables and kind not in gated]
                 if lacking:
                     raise SpreadError(f"{group.path} ({related}, {sense}): no {', '.join(lacking)}")
                 timing = Timing(name, base, str(related), pin.name, str(sense), group, tables)
@@ -219,6 +219,8 @@ def compare_cell(characteriser, cell_timings, vdd):
     for timing in cell_timings:
         label = f"{timing.cell} {timing.pin}->{timing.output} {timing.sense}"
         for edge, kinds in TABLES.items():
+            if not all(kind in timing.tables for kind in kinds):
+                continue
             arc_edge = ArcEdge(timing.cell, timing.base, timing.pin, timing.output, timing.sense, edge)
             for kind in kinds:
                 table = timing.tables[kind]

@@ -1,0 +1,92 @@
+import re
+
+import pytest
+
+from shallowsupply.cells import logic, measure
+from shallowsupply.spice.netlist import Cell, Device
+
+VDD = 0.7
+INPUTS = ["A", "B"]
+
+
+def _nand2():
+    devices = [Device("MN1", "Y", "A", "n1", "VSS", "nmos_lvt", 3),
+               Device("MN2", "n1", "B", "VSS", "VSS", "nmos_lvt", 3),
+               Device("MP1", "Y", "A", "VDD", "VDD", "pmos_lvt", 2),
+               Device("MP2", "Y", "B", "VDD", "VDD", "pmos_lvt", 2)]
+    return Cell("NAND2xp33_ASAP7_75t_L", "L", ["A", "B", "Y", "VDD", "VSS"], "", devices, {})
+
+
+SETUP = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
+
+
+# truth-table levels
+
+def _table(level):
+    """A nand2 whose output at vector 1 sits at the given share of the supply."""
+    result = {"o_0_y": VDD, "o_1_y": level * VDD, "o_2_y": VDD, "o_3_y": 0.0}
+    return logic.truth_table(result, INPUTS, ["Y"], VDD, "NAND2xp33_ASAP7_75t_L")
+
+
+@pytest.mark.parametrize("level, bit", [(0.901, 1), (1.02, 1), (0.099, 0), (-0.02, 0)])
+def test_level_past_a_threshold_reads_as_a_bit(level, bit):
+    assert _table(level)[(0, 1)] == {"Y": bit}
+
+
+@pytest.mark.parametrize("level", [0.899, 0.101, 0.5])
+def test_level_inside_the_thresholds_is_refused(level):
+    message = f"output Y sits at {level:.2f} of the supply for {{'A': 0, 'B': 1}}"
+    with pytest.raises(logic.LogicError, match=re.escape(message)):
+        _table(level)
+
+
+# settling of an arc run
+
+def _arc_job(edge, loads=(0.72,)):
+    arc = logic.Arc("A", "Y", "negative_unate", ((("B", 1),),))
+    return measure.arc_job(SETUP, _nand2(), arc, 0, edge, [20.0], list(loads), [0.2e-12], [300e-12])
+
+
+@pytest.mark.parametrize("edge, rail", [("fall", VDD), ("rise", 0.0)], ids=["output-rises", "output-falls"])
+@pytest.mark.parametrize("offset, settled", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_arc_output_within_one_percent_of_its_rail(edge, rail, offset, settled):
+    level = rail + offset * VDD
+    reason = _arc_job(edge).check({"f_0_0": level})
+    assert (reason is None) == settled, reason
+    if not settled:
+        assert "output not settled at slew 20 ps, load 0.72 fF" in reason
+
+
+@pytest.mark.parametrize("levels, load", [((0.0, 0.02 * VDD), 2.88), ((0.02 * VDD, 0.0), 0.72)],
+                         ids=["second", "first"])
+def test_arc_run_fails_on_any_load_that_has_not_settled(levels, load):
+    job = _arc_job("rise", loads=(0.72, 2.88))
+    reason = job.check({"f_0_0": levels[0], "f_0_1": levels[1]})
+    assert f"load {load:g} fF" in reason
+
+
+def test_arc_output_at_the_other_rail_has_not_settled():
+    assert _arc_job("rise").check({"f_0_0": VDD}) is not None
+    assert _arc_job("fall").check({"f_0_0": 0.0}) is not None
+
+
+# settling of a pin capacitance run
+
+def _pin_check(vrise, vfall):
+    job = measure.pincap_job(SETUP, _nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12)
+    return job.check({"qrise": -1e-16, "qfall": 1e-16, "vrise": vrise, "vfall": vfall})
+
+
+@pytest.mark.parametrize("level, settled", [(0.0099, True), (0.0101, False), (0.9901, True), (0.9899, False)])
+def test_pin_run_output_within_one_percent_of_a_rail(level, settled):
+    for vrise, vfall, window in ((level * VDD, VDD, "rise"), (0.0, level * VDD, "fall")):
+        reason = _pin_check(vrise, vfall)
+        assert (reason is None) == settled, reason
+        if not settled:
+            assert f"before the {window} window ends" in reason
+
+
+@pytest.mark.parametrize("level", [-0.0101, 1.0101])
+def test_pin_run_output_beyond_a_rail_has_not_settled(level):
+    assert _pin_check(level * VDD, VDD) is not None
+    assert _pin_check(0.0, level * VDD) is not None

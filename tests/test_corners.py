@@ -1,0 +1,142 @@
+import io
+import shutil
+from pathlib import Path
+
+import pytest
+
+from shallowsupply import cli
+from shallowsupply.scaling import ScaleError, corners
+
+CASES = Path(__file__).parent / "cases"
+COMMITTED = CASES / "corners" / "low_L.toml"
+CELLS = ["INVx1", "NAND2xp33", "NAND3xp33"]
+
+
+def _compare(path, cells=CELLS):
+    """compare against what corners writes from a fit that gives 0.292 V."""
+    stream = io.StringIO()
+    status = corners.compare(path, corners.text("L", "TT", 0.4, 0.292, cells, False), 0.292, "a0p40", stream)
+    return status, stream.getvalue()
+
+
+def _committed(folder, vdd):
+    """The committed file with its vdd line alone changed, as a hand edit would leave it."""
+    target = folder / "low_L.toml"
+    target.write_text(COMMITTED.read_text().replace("vdd = 0.292\n", f"vdd = {vdd}\n"))
+    return target
+
+
+# vdd against the fresh fit
+
+@pytest.mark.parametrize("vdd, passes", [(0.29299, True), (0.29101, True), (0.29301, False), (0.29099, False)])
+def test_vdd_within_one_millivolt_of_the_fresh_fit(tmp_path, vdd, passes):
+    status, text = _compare(_committed(tmp_path, vdd))
+    print(text)
+    if passes:
+        assert status == 0 and f"corner a0p40 vdd {vdd:g} V, fresh fit 0.292 V: pass" in text
+    else:
+        assert status == 1
+        assert f"corner a0p40 has vdd {vdd:g} V, the fresh fit gives 0.292 V (limit 1 mV)" in text
+
+
+def test_committed_file_that_differs_apart_from_vdd_fails():
+    assert _compare(COMMITTED)[0] == 0
+    status, text = _compare(COMMITTED, CELLS[:2])
+    assert status == 1 and "differs from what shallowsupply corners writes now" in text
+
+
+# committed file
+
+def test_committed_vdd_is_read():
+    assert corners.committed_vdd(COMMITTED, "a0p40") == 0.292
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.toml", "is garbled"),
+    ("vdd_text.toml", "no single corner a0p40 with a vdd"),
+    ("other_corner.toml", "no single corner a0p40 with a vdd"),
+])
+def test_garbled_committed_file_fails(name, message):
+    with pytest.raises(ScaleError, match=message):
+        corners.committed_vdd(CASES / "corners" / name, "a0p40")
+    with pytest.raises(ScaleError, match=message):
+        _compare(CASES / "corners" / name)
+
+
+def test_committed_vdd_that_is_a_boolean_fails():
+    with pytest.raises(ScaleError, match="no single corner a0p40 with a vdd"):
+        corners.committed_vdd(CASES / "corners" / "vdd_bool.toml", "a0p40")
+
+
+def test_committed_vdd_that_is_a_boolean_fails_the_check():
+    with pytest.raises(ScaleError, match="no single corner a0p40 with a vdd"):
+        _compare(CASES / "corners" / "vdd_bool.toml")
+
+
+def test_missing_committed_file_fails(tmp_path):
+    with pytest.raises(ScaleError, match="nokit.toml not found"):
+        _compare(tmp_path / "nokit.toml")
+
+
+# the command from the device fit
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """A working folder as make check-corners sees it: a device fit, the validation's listing and the committed file."""
+    (tmp_path / "build" / "devices").mkdir(parents=True)
+    shutil.copy(CASES / "corners" / "TT.json", tmp_path / "build" / "devices" / "TT.json")
+    (tmp_path / "low" / "L" / "a0.40").mkdir(parents=True)
+    shutil.copy(CASES / "corners" / "left_out.txt", tmp_path / "low" / "L" / "a0.40" / "left_out.txt")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(COMMITTED, tmp_path / "signoff" / "low_L.toml")
+    (tmp_path / "low.txt").write_text("".join(cell + "\n" for cell in CELLS))
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+@pytest.fixture
+def printed(monkeypatch):
+    """What compare prints, which goes to the sys.stdout of import time, where capsys does not see it."""
+    lines = io.StringIO()
+    real = corners.compare
+    monkeypatch.setattr(corners, "compare", lambda *given: real(*given, stream=lines))
+    return lines
+
+
+def _check():
+    return cli.main(["--build", "build", "corners", "--flavour", "L", "--alpha", "0.4", "--cells", "low.txt", "--check"])
+
+
+def test_check_passes_on_the_committed_file(tree, printed):
+    assert _check() == 0
+    assert "signoff/low_L.toml: corner a0p40 vdd 0.292 V, fresh fit 0.292 V: pass" in printed.getvalue()
+
+
+@pytest.mark.parametrize("vdd, passes", [(0.29299, True), (0.29101, True), (0.29301, False), (0.29099, False)])
+def test_check_of_a_committed_vdd_near_the_limit(tree, printed, vdd, passes):
+    _committed(tree / "signoff", vdd)
+    assert _check() == (0 if passes else 1)
+    assert ("pass" if passes else "limit 1 mV") in printed.getvalue()
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "no device fit for TT"),
+    ("devices/garbled.json", "is garbled"),
+    ("corners/TT_v_th_text.json", "is garbled: L v_th is not a number"),
+])
+def test_check_with_a_missing_or_garbled_device_fit_fails(tree, capsys, case, message):
+    target = tree / "build" / "devices" / "TT.json"
+    target.unlink()
+    if case:
+        shutil.copy(CASES / case, target)
+    assert _check() == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing, message", [("signoff/low_L.toml", "signoff/low_L.toml not found"),
+                                              ("low/L/a0.40/left_out.txt", "left_out.txt not found"),
+                                              ("low.txt", "cell list not found")])
+def test_check_with_a_missing_file_fails(tree, capsys, missing, message):
+    (tree / missing).unlink()
+    assert _check() == 1
+    assert message in capsys.readouterr().err

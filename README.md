@@ -1,6 +1,6 @@
 # shallowsupply
 
-shallowsupply gives ASAP7 users Liberty timing at supplies near threshold, where the kit's Liberty has no data. It fits the kit's FinFET devices in ngspice with the gate-drive model of Kang, Park and Min (V_GS - V_TH scaling for low power CMOS circuit, sections II and III), characterises a base NLDM library at the nominal supply, rescales it to V_DD = V_TH(1 + alpha), and holds the result against direct ngspice runs at alphas that no fit sees. Every number that it writes comes from its own ngspice runs on the kit's BSIM-CMG models and cell netlists. The shipped Liberty is read for its header and index grids, and by sign-off for the reference comparison.
+shallowsupply gives ASAP7 users Liberty timing at supplies near threshold, where the kit's Liberty has no data. It fits the kit's FinFET devices in ngspice with the gate-drive model of Kang, Park and Min (V_GS - V_TH scaling for low power CMOS circuit, sections II and III), characterises a base NLDM library at the nominal supply, rescales it to V_DD = V_TH(1 + alpha), and holds the result against direct ngspice runs at alphas that no fit sees (0.4 and 0.85). Alpha 0.4 served as the development check of the method, because the anchors and the arc model were redesigned after misses there, so alpha 0.85, which nothing has touched, is the judge of a release. Every number that it writes comes from its own ngspice runs on the kit's BSIM-CMG models and cell netlists. The shipped Liberty is read for its header and index grids, and by sign-off for the reference comparison.
 
 ## Set-up and use
 
@@ -22,8 +22,8 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 | `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md` |
 | `shallowsupply check-devices --corner TT` | the device fit, `signoff/pending` | pass or fail of the V_TH and R_sd checks |
 | `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md` |
-| `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit and the chosen entry rule in `build/arcs/` |
-| `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero |
+| `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit, the chosen entry rule and the arcs that the leave-one-out gate leaves out, in `build/arcs/` |
+| `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero, and arcs left out by the leave-one-out gate, each against the pending list |
 | `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split |
 | `shallowsupply spread low/L/a0.40 --vs-spice` | the scaled library | direct runs at its supply, `spread/report.md`, `spread/errors.csv`, plots, `left_out.txt`, and the library without the arcs that miss |
 | `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt` | the device fit, `left_out.txt` | `signoff/low_L.toml` (`--check` compares it with the committed file) |
