@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R5 come from a second reading of the plan, in which nothing was simulated.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again after the changes of the scaling step (rows DR12 to DR17). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R5 come from a reading of the plan in which nothing was simulated, and rows R6 onward from runs and probes of the built flow.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR4
      - CI built alpha 0.4 only while the low-supply checks named 0.85.
      - high
-     - CI uses alpha 0.4 for every low-supply check, and 0.85 is for the release. Not built yet.
-     - ``plan:configs:low_*``
+     - CI uses alpha 0.4 for every low-supply check, and 0.85 is for the release. The 0.85 corners are not built yet.
+     - ``signoff run signoff/low_L.toml`` at alpha 0.4; ``plan:scale:alpha_0.85``
    * - DR5
      - A design mapped with the merged library mixes flavours that sit at different supplies at one alpha, so no single supply fits the netlist.
      - high
@@ -41,17 +41,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The CI came to 54 to 85 minutes on two cores.
      - high
      - A maximum time step of a tenth of the smallest expected delay, taken from a pilot run at the smallest slew, a fixed CI sample, and a budget of measured times.
-     - ``doc/budget.md``
+     - the CI budget, with the step times that ``make test`` prints
    * - DR7
      - Validation compared grid entries only, while signoff also probes between grid points.
      - medium
-     - The base library checks every interval midpoint in both axes and adds the midpoint to the index where bilinear interpolation misses by more than 2.5% or 1 ps. The low-supply validation is not built yet.
-     - ``report.md`` of the base library; signoff arcs between points in ``base.toml``
+     - The base library checks every interval midpoint in both axes and adds the midpoint to the index where bilinear interpolation misses by more than 2.5% or 1 ps. ``spread --vs-spice`` runs every grid entry and every interval midpoint of the scaled library, the last interval included, and leaves out an arc and edge that misses at either.
+     - ``report.md`` of the base library; the midpoint counts of the validation report; signoff arcs between points in ``base.toml`` and ``low_L.toml``
    * - DR8
      - A left-out INVx1 or NAND2xp33 makes a library unmappable, and OpenSTA then times fewer paths without a word.
      - medium
-     - Such a corner is left out whole and listed. Not built yet.
-     - ``plan:checks:mapping``
+     - ``spread`` leaves such a corner out whole (no merged library, no Makefile) and writes it as a corner line that must stand in the pending list. The mapping and path checks that would show the loss are not built yet.
+     - ``tests/test_spread.py`` (a missed INVx1 leaves the corner out); ``plan:checks:mapping``
    * - DR9
      - The arc R_sat of a stack ignores the fin count, so R_sd of NAND3xp33 comes out negative.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Anchored at one point, NAND3xp33 R at alpha 0.4 missed by -7.0 to +15.9% in delay, because the nominal table holds contention that vanishes below V_TH,n + V_TH,p.
      - high
      - Anchors at every slew and load of the base grid at each training alpha, and an arc model with the output's linear region and the opposing network.
-     - ``spread`` at alpha 0.4: all 8 arcs and edges of INVx1 and NAND3xp33 L kept
+     - ``spread`` at alpha 0.4: all 12 arcs and edges of INVx1, NAND2xp33 and NAND3xp33 L kept
    * - R1
      - The held-out alphas choose between the nearest-anchor and the blended entry rule, and then judge the same rule, so no unseen supply is left to judge it.
      - high
@@ -98,12 +98,52 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - None yet. The check keeps its bound and stands in the pending list with the measured ratios.
      - ``shallowsupply check-devices`` in ``make test``
    * - R7
-     - The ratio rules divide by the model's remainder after the ramp offset, which comes near zero at large slews near threshold, so a prediction can blow up (leave-one-out score 82 times the bound for the blended ratio rule on L).
+     - The ratio rules divide by the model's remainder after the ramp offset, which comes near zero at large slews near threshold, so a prediction can blow up (leave-one-out score 99 times the bound for the blended ratio rule on L, in the CI run of commit c99b116).
      - medium
      - Additive rules, in which the anchor's miss is scaled by the slew stretch, are candidates beside the ratio rules, and the leave-one-out choice picked one.
-     - ``fit-arcs`` scores in ``build/arcs``
+     - the rule table of the scaling manual, from ``fit-arcs``
    * - R8
      - The free arc fit puts R_sd of the L falling arcs, and of the NAND2xp33 rising arcs, below zero (down to -3.8 kOhm on NAND3xp33 C), which the plan's stop rule would halt on.
      - medium
      - None yet. R_sd is held at zero, the free value is kept, and ``check-arcs`` lists each such arc as an open item.
      - ``make check-arcs``
+   * - DR13
+     - The slew stretch went through the shared R_TOT function, so under the R_ch fault every anchor deck changed (stretch 4.43 against 10.64 at alpha 0.3) and a rebuild ran 351 new transients, about 12 minutes on two cores.
+     - high
+     - The stretch at a training supply takes the I_Dsat that the device fit measured there, and between them the log of the stretch is interpolated in log alpha.
+     - ``tests/test_scaling.py`` (stretch by hand, stretch unchanged when the fitted terms change); the R_ch fault's rebuild, which runs no transient
+   * - DR15
+     - R_sd enters tau_pd1 as well as tau_pd2, so the delay drop with RDSW at zero is about 3.5 times tau_Rsd at alpha 0.4, and the split from device terms alone comes out the same for every single-stage cell.
+     - medium
+     - The split runs the device terms through each arc's model and takes each term's elasticity. Both checks of the scaling manual compare like with like: the shares by hand, and the ngspice drop with RDSW and RDSWMIN at zero against the drop that the model predicts without R_sd. Single-stage cells still come out within 0.004 of each other at L alpha 0.4, and the manual says so.
+     - ``tests/test_split.py`` (shares by hand, drop against a second simulation)
+   * - DR16
+     - With one rule per flavour chosen by its worst arc, one added arc that misses under every rule can flip the choice to a rule under which INVx1 and NAND2xp33 miss, and the flavour stops.
+     - medium
+     - The rule that keeps the most arcs within the bound is chosen, a tie going to the smaller worst error among those kept.
+     - ``tests/test_scaling.py`` (the case of the review, and more arcs kept beating a smaller worst)
+   * - R9
+     - The R_ch fault was caught only because ``scale`` replayed a device fit that clean code had cached. A bug present from the start records fits that agree with themselves, and the replay passes.
+     - high
+     - The fault's copy makes the device fit, the arc fit and the rule choice afresh (``make refit``) and is caught by the leave-one-out gate: 8 of 12 arcs and edges kept against 12 of 12 clean, INVx1 A to Y fall at 1.12 of the bound at alpha 1.0. The replay stays as a cache check and is not counted as a catch.
+     - the ``[[fault]]`` of ``low_L.toml`` in ``signoff run``, 2 min 32 s with one worker
+   * - R10
+     - A leave-one-out miss only chose the rule, so under the R_ch fault the flow wrote a library after the chosen rule had missed the bound by a factor of two at a supply its fit had not seen.
+     - high
+     - The leave-one-out error is held to the validation bound. An arc and edge that misses is left out of every scaled library of the flavour and must stand in the pending list, and ``scale`` stops when it belongs to INVx1, NAND2xp33 or BUFx8.
+     - ``tests/test_scaling.py`` (gate just past the bound, listed and unlisted arcs, a stale row, the mapping stop, dropped tables); ``make check-arcs``
+   * - R11
+     - The ngspice cache key held the absolute paths of the netlist and cards, so a copy of the build folder (such as signoff's copy for a fault) missed every entry and reran every transient.
+     - high
+     - The inputs' paths are taken out of the deck text before it is hashed, while the inputs' contents stay in the key.
+     - ``tests/test_runner.py`` (same key at two paths, another key after a rewrite, a path that extends another)
+   * - R12
+     - Nine one-line edits (nearest supply, worst recorded entry, C_int, deepest path, pin capacitance between alphas, larger of rise and fall, the rise and fall pair, the slew stretch, the 1 mV limit) each left the unit suite green.
+     - medium
+     - A short test for each, with unequal values in both orders where a worst, least, greatest or nearest is picked. Each edit was applied alone to a copy and made at least one of them fail.
+     - ``tests/test_scaling_picks.py``, ``tests/test_cells_capacitance.py``, ``tests/test_corners.py``, ``tests/test_scaling.py``
+   * - R13
+     - Cases just past their limits failed: a pin-capacitance run whose output lay more than 1% beyond a rail counted as settled, a device fit with a text figure in its checks stopped ``check-devices`` with a traceback, and ``vdd = true`` in a configuration read as 1 V.
+     - medium
+     - The settle rule takes the distance to the nearer rail, the device fit loader checks the figures of the checks, and a boolean vdd is refused.
+     - ``tests/test_cells_levels.py``, ``tests/test_check_devices.py``, ``tests/test_corners.py``

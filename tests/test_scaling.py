@@ -16,7 +16,7 @@ from shallowsupply.spice.netlist import Cell, Device
 
 CASES = Path(__file__).parent / "cases" / "scaling"
 
-HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "middle": 0.5}
+HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5}
 N_TERMS = {"r_sat": 2900.0, "r_sd": 5500.0, "r_ch1": 2200.0}
 P_TERMS = {"r_sat": 2900.0, "r_sd": 5400.0, "r_ch1": 3700.0}
 V_TH_N, V_TH_P = 0.208, 0.202
@@ -689,7 +689,7 @@ def _arc_fit(build, left_out, rule="shift-blend"):
     (build / "arcs").mkdir(parents=True, exist_ok=True)
     (build / "arcs" / "L_TT_anchors.json").write_text(json.dumps({"format": 1, "flavour": "L", "corner": "TT",
                                                                     "cells": {}}))
-    result = {"format": 1, "flavour": "L", "corner": "TT", "header": HEADER, "rule": rule, "scores": {},
+    result = {"format": fit.FORMAT, "flavour": "L", "corner": "TT", "header": HEADER, "rule": rule, "scores": {},
               "left_out": left_out, "arcs": {}}
     (build / "arcs" / "L_TT.json").write_text(json.dumps(result))
 
@@ -720,6 +720,9 @@ def test_arc_fit_missing_or_cut_fails(tmp_path):
         fit.load(build, "L", "TT")
 
 
+ONE_ARC = "INVxp67_ASAP7_75t_L"
+
+
 def _one_arc():
     library = read_library(CASES / "one_arc.lib")
     cell = library.cells()[0]
@@ -729,15 +732,14 @@ def _one_arc():
 
 def test_leave_out_drops_one_edge_and_marks_the_cell():
     _, cell, pin, timing = _one_arc()
-    scale.leave_out(cell, timing, "A/Y/negative_unate", {"INVx1_ASAP7_75t_L/A-Y/fall": POINT})
+    scale.leave_out(cell, timing, "A/Y/negative_unate", {f"{ONE_ARC}/A-Y/fall": POINT})
     assert [table.kind for table in timing.groups()] == ["cell_rise", "rise_transition"]
     assert cell.get("dont_use") == "true"
 
 
 def test_leave_out_of_both_edges_drops_the_group():
     _, cell, pin, timing = _one_arc()
-    scale.leave_out(cell, timing, "A/Y/negative_unate", {"INVx1_ASAP7_75t_L/A-Y/fall": POINT,
-                                                          "INVx1_ASAP7_75t_L/A-Y/rise": POINT})
+    scale.leave_out(cell, timing, "A/Y/negative_unate", {f"{ONE_ARC}/A-Y/fall": POINT, f"{ONE_ARC}/A-Y/rise": POINT})
     assert pin.groups("timing") == []
 
 
@@ -745,3 +747,44 @@ def test_leave_out_of_another_arc_keeps_everything():
     _, cell, pin, timing = _one_arc()
     scale.leave_out(cell, timing, "A/Y/negative_unate", {"NAND3xp33_ASAP7_75t_L/A-Y/fall": POINT})
     assert len(timing.groups()) == 4 and cell.find("dont_use") is None
+
+
+def _one_arc_build(tmp_path, left_out):
+    """A device fit, anchors and an arc fit for the one arc of one_arc.lib, with the gate's verdict given."""
+    build = _build(tmp_path)
+    fits = _device_fit(("L",))
+    supplies = [{"alpha": supply["alpha"], "vdd": supply["v_dd"], "nominal": not supply["training"],
+                 "stretch": anchors.stretch(fits, "L", supply["v_dd"])} for supply in fits["flavours"]["L"]["supplies"]]
+    record = _record()
+    by_alpha = {f"{supply['alpha']:.4g}": {edge: _anchor(record, supply["vdd"], supply["stretch"]) for edge in ("rise", "fall")}
+                for supply in supplies}
+    capacitance = {f"{supply['alpha']:.4g}": {"A": [0.5, 0.52]} for supply in supplies}
+    found = {"format": anchors.FORMAT, "flavour": "L", "corner": "TT", "supplies": supplies,
+             "cells": {ONE_ARC: {"base": "INVxp67", "capacitance": capacitance, "arcs": {KEY: by_alpha},
+                                 "states": {KEY: [[]]}}}}
+    (build / "arcs").mkdir(parents=True, exist_ok=True)
+    (build / "arcs" / "L_TT_anchors.json").write_text(json.dumps(found))
+
+    training = supplies[0]
+    slew, loads = BASE_SLEWS[1] * training["stretch"], LOADS
+    delay, _ = _model(record, training["vdd"], [slew] * len(loads), loads)
+    recorded = [[training["vdd"], slew * 1e-12, load * 1e-15, value * 1e-12] for load, value in zip(loads, delay)]
+    arcs = {f"{ONE_ARC} {KEY} {edge}": dict(record, recorded=recorded) for edge in ("rise", "fall")}
+    result = {"format": fit.FORMAT, "flavour": "L", "corner": "TT", "header": HEADER, "rule": "shift-blend",
+              "scores": {}, "left_out": left_out, "arcs": arcs}
+    (build / "arcs" / "L_TT.json").write_text(json.dumps(result))
+    return build
+
+
+@pytest.mark.parametrize("left_out", [{}, {f"{ONE_ARC}/A-Y/fall": POINT}])
+def test_scale_writes_the_library_without_the_arcs_the_gate_left_out(tmp_path, left_out):
+    build = _one_arc_build(tmp_path, left_out)
+    written = scale.scale(CASES / "one_arc.lib", 0.4, tmp_path / "out", build)
+    cell = read_library(written).cells()[0]
+    kinds = [table.kind for table in cell.group("pin", "Y").groups("timing")[0].groups()]
+    if left_out:
+        assert kinds == ["cell_rise", "rise_transition"] and cell.get("dont_use") == "true"
+    else:
+        assert kinds == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+        assert cell.find("dont_use") is None
+    assert json.loads((tmp_path / "out" / "scale.json").read_text())["left_out"] == left_out

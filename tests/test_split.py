@@ -7,7 +7,7 @@ from shallowsupply.devices import card
 from shallowsupply.scaling import ScaleError, model, split
 from shallowsupply.spice import netlist, runner
 
-HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "middle": 0.5}
+HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5}
 
 # one fin of the L devices at TT, from build/devices/TT.json of the CI run (V_TH in saturation, the fitted terms)
 V_TH_N, V_TH_P = 0.20832, 0.20245

@@ -9,6 +9,7 @@ import pytest
 from shallowsupply.cells import logic, measure
 from shallowsupply.cells.characterise import midpoints
 from shallowsupply.liberty import Table, read_library
+from shallowsupply.liberty.table import EDGE_TABLES
 from shallowsupply.spread import SpreadError, command, listing, plots, prune, report, validate
 from shallowsupply.spread.folder import open_folder
 from shallowsupply.spread.validate import ArcEdge, Point, worst
@@ -56,7 +57,7 @@ class FakeCharacteriser:
         found = {}
         for edge in ("rise", "fall"):
             output_edge = "rise" if measure.output_rises(group.arc, edge) else "fall"
-            delay, transition = (timing.tables[kind] for kind in validate.TABLES[output_edge])
+            delay, transition = (timing.tables[kind] for kind in EDGE_TABLES[output_edge])
             merged = {}
             for slew in slews:
                 for load in loads:

@@ -102,8 +102,7 @@ class Characteriser:
         self.model = model
         self.header = self.library.header()
         self.setup_base = dict(model=str(model), vdd=self.header.vdd, temp=self.header.temp,
-                               delay_threshold=self.header.delay_threshold, slew_lower=self.header.slew_lower,
-                               slew_upper=self.header.slew_upper, slew_derate=self.header.slew_derate)
+                               thresholds=self.header.thresholds)
 
     def log(self, text):
         print(text, file=sys.stderr, flush=True)

@@ -6,6 +6,20 @@ START = 1e-12
 RETRIES = 4
 
 
+@dataclass(frozen=True)
+class Thresholds:
+    """The library's delay and slew trip points as shares of the swing, and its slew derate."""
+
+    delay: float = 0.5
+    lower: float = 0.1
+    upper: float = 0.9
+    derate: float = 1.0
+
+    def ramp_time(self, slew):
+        """Full swing time of a straight ramp whose lower-to-upper time, scaled by the derate, is the slew."""
+        return slew * self.derate / (self.upper - self.lower)
+
+
 @dataclass
 class Setup:
     model: str
@@ -13,19 +27,11 @@ class Setup:
     inputs: tuple
     vdd: float
     temp: float
-    delay_threshold: float = 0.5
-    slew_lower: float = 0.1
-    slew_upper: float = 0.9
-    slew_derate: float = 1.0
-
-
-def full_ramp(slew, derate, lower, upper):
-    """Full swing time of a straight ramp whose lower-to-upper time, scaled by the derate, is the slew."""
-    return slew * derate / (upper - lower)
+    thresholds: Thresholds = Thresholds()
 
 
 def ramp_time(setup, slew):
-    return full_ramp(slew, setup.slew_derate, setup.slew_lower, setup.slew_upper)
+    return setup.thresholds.ramp_time(slew)
 
 
 def _ramp(setup, slew, rising):
@@ -59,9 +65,9 @@ def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops):
     state = arc.states[state_index]
     rises = output_rises(arc, edge)
     vdd = setup.vdd
-    middle = setup.delay_threshold * vdd
+    middle = setup.thresholds.delay * vdd
     out_edge = "rise" if rises else "fall"
-    first, second = (setup.slew_lower, setup.slew_upper) if rises else (setup.slew_upper, setup.slew_lower)
+    first, second = (setup.thresholds.lower, setup.thresholds.upper) if rises else (setup.thresholds.upper, setup.thresholds.lower)
     copies, lines, expect = [], [], []
     for index, load in enumerate(loads):
         copies.append(f"x{index} {_nodes(cell, arc.pin, state, {arc.output: f'y{index}'})} {cell.name}")

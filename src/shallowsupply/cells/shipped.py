@@ -5,6 +5,7 @@ from functools import lru_cache
 from .. import kit
 from ..liberty.parser import Group, LibertyError, read_library
 from ..liberty.table import numbers
+from .measure import Thresholds
 
 HEADER_ATTRIBUTES = (
     "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
@@ -23,10 +24,7 @@ class Header:
     items: list
     vdd: float
     temp: float
-    delay_threshold: float
-    slew_lower: float
-    slew_upper: float
-    slew_derate: float
+    thresholds: Thresholds
 
 
 @lru_cache(maxsize=None)
@@ -39,6 +37,15 @@ def _same_everywhere(library, names, source):
     if len(set(map(str, values.values()))) != 1:
         raise LibertyError(f"{source}: {', '.join(names)} differ ({values}); rise and fall thresholds must agree")
     return float(next(iter(values.values())))
+
+
+def read_thresholds(library, source):
+    """Delay and slew trip points and the slew derate of a library, whose rise and fall values must agree."""
+    delay = _same_everywhere(library, ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                                       "output_threshold_pct_rise", "output_threshold_pct_fall"), source)
+    lower = _same_everywhere(library, ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"), source)
+    upper = _same_everywhere(library, ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"), source)
+    return Thresholds(delay / 100, lower / 100, upper / 100, library.number("slew_derate_from_library"))
 
 
 class ShippedCell:
@@ -100,12 +107,8 @@ class Shipped:
             if item is None:
                 raise LibertyError(f"{source}: no {name}")
             items.append(item.copy())
-        delay = _same_everywhere(library, ("input_threshold_pct_rise", "input_threshold_pct_fall",
-                                           "output_threshold_pct_rise", "output_threshold_pct_fall"), source)
-        lower = _same_everywhere(library, ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"), source)
-        upper = _same_everywhere(library, ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"), source)
-        return Header(items, library.number("nom_voltage"), library.number("nom_temperature"), delay / 100,
-                      lower / 100, upper / 100, library.number("slew_derate_from_library"))
+        return Header(items, library.number("nom_voltage"), library.number("nom_temperature"),
+                      read_thresholds(library, source))
 
     def area(self, name):
         text = self.lef.read_text()

@@ -3,9 +3,9 @@ from pathlib import Path
 
 from ..liberty import library as liberty_library
 from ..liberty.parser import Attr, Complex, Group, Quoted
+from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import measure
 
-TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 def _row(values):
@@ -96,11 +96,11 @@ def _timing(characteriser, group, template):
     merged = characteriser.tables(group)
     for edge in ("rise", "fall"):
         output_edge = "rise" if measure.output_rises(group.arc, edge) else "fall"
-        delay_kind, transition_kind = TABLES[output_edge]
+        delay_kind, transition_kind = EDGE_TABLES[output_edge]
         table = merged[edge][0]
         timing.add(_table(delay_kind, template, group.slews, group.loads, {p: v[0] for p, v in table.items()}))
         timing.add(_table(transition_kind, template, group.slews, group.loads, {p: v[1] for p, v in table.items()}))
-    order = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    order = tuple(TABLE_KINDS)
     tables = sorted(timing.groups(), key=lambda table: order.index(table.kind))
     timing.items = [item for item in timing.items if not isinstance(item, Group)] + tables
     return timing
@@ -109,8 +109,8 @@ def _timing(characteriser, group, template):
 def report(characteriser, results):
     lines = [f"# Base library, {characteriser.flavour} at {characteriser.corner}", "",
              f"Supply {characteriser.header.vdd:g} V, {characteriser.header.temp:g} C, "
-             f"delay at {characteriser.header.delay_threshold * 100:g}%, transition "
-             f"{characteriser.header.slew_lower * 100:g} to {characteriser.header.slew_upper * 100:g}%. "
+             f"delay at {characteriser.header.thresholds.delay * 100:g}%, transition "
+             f"{characteriser.header.thresholds.lower * 100:g} to {characteriser.header.thresholds.upper * 100:g}%. "
              f"Runs made: {characteriser.runner.done} (cache hits included).", "",
              "| cell | arc | side states | grid | entries set by each state | worst entry set by | midpoints still missing |",
              "|---|---|---|---|---|---|---|"]
@@ -124,7 +124,7 @@ def report(characteriser, results):
                 for point in on_grid:
                     counts[chosen[point]] = counts.get(chosen[point], 0) + 1
                 largest = max(on_grid, key=lambda point: table[point][0])
-                kind = TABLES["rise" if measure.output_rises(group.arc, edge) else "fall"][0]
+                kind = EDGE_TABLES["rise" if measure.output_rises(group.arc, edge) else "fall"][0]
                 worst.append(f"{kind}: state {chosen[largest] + 1}")
             states = "; ".join(f"{index + 1}: " + (" ".join(f"{pin}={level}" for pin, level in state) or "none")
                                for index, state in enumerate(group.arc.states))

@@ -2,6 +2,11 @@ import numpy as np
 
 from .parser import Complex, Group, LibertyError, Quoted, number_text
 
+# delay and transition table of each output edge, and the edge and quantity of each table
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+TABLE_KINDS = {kind: (edge, quantity) for edge, kinds in EDGE_TABLES.items()
+               for kind, quantity in zip(kinds, ("delay", "transition"))}
+
 
 def numbers(texts, what="index"):
     try:

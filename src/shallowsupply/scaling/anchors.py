@@ -8,11 +8,10 @@ from .. import files, kit
 from ..cells import characterise, measure
 from ..devices import checks as device_checks
 from ..liberty.parser import read_library
-from ..liberty.table import Table
+from ..liberty.table import EDGE_TABLES, Table
 from . import ScaleError
 
 FORMAT = 1
-TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 def base_name(cell, flavour):
@@ -97,7 +96,7 @@ def base_anchor(cell, key):
         if (timing.get("related_pin"), output, timing.get("timing_sense")) != key:
             continue
         found = {}
-        for edge, (delay_kind, transition_kind) in TABLES.items():
+        for edge, (delay_kind, transition_kind) in EDGE_TABLES.items():
             if not timing.groups(delay_kind):
                 continue
             delay = Table.from_group(timing.group(delay_kind))

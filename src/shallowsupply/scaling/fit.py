@@ -1,3 +1,4 @@
+import dataclasses
 import fnmatch
 import hashlib
 import multiprocessing
@@ -8,14 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from .. import bound, files, kit
-from ..cells import logic
+from ..cells import logic, measure, shipped
 from ..devices import checks as device_checks
 from ..liberty.parser import read_library
 from ..liberty.table import Table
 from ..spice import netlist
 from . import ScaleError, anchors, model, network
 
-FORMAT = 1
+FORMAT = 2
 TERMS = ("r_sd", "r_ch1", "c_int")
 CHECK_LIMIT = 1e-3
 RULES = ("ratio-nearest", "ratio-blend", "shift-nearest", "shift-blend")
@@ -32,7 +33,7 @@ def input_edge(sense, output_edge):
 def arc_model(record, terms, header):
     return model.Arc(v_th=record["v_th"], terms={"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]},
                      c_int=terms["c_int"] * 1e-15, oppose_v_th=record["oppose_v_th"], oppose_terms=record["oppose_terms"],
-                     derate=header["derate"], lower=header["lower"], upper=header["upper"], middle=header["middle"])
+                     thresholds=measure.Thresholds(**header))
 
 
 def _networks(flavour, cell_name, cell, key, output_edge, fit):
@@ -157,10 +158,7 @@ def fit_terms(label, record, header, data, c_int, start=None):
 
 def header_of(base_library):
     library = read_library(base_library)
-    return {"derate": library.number("slew_derate_from_library"),
-            "lower": library.number("slew_lower_threshold_pct_rise") / 100,
-            "upper": library.number("slew_upper_threshold_pct_rise") / 100,
-            "middle": library.number("input_threshold_pct_rise") / 100}
+    return dataclasses.asdict(shipped.read_thresholds(library, base_library))
 
 
 def _fit_arc(task):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..cells.measure import full_ramp
+from ..cells.measure import Thresholds
 from ..devices.model import r_tot
 
 STEPS = 400
@@ -20,19 +20,16 @@ class Arc:
     c_int: float
     oppose_v_th: float
     oppose_terms: dict
-    derate: float = 1.0
-    lower: float = 0.1
-    upper: float = 0.9
-    middle: float = 0.5
+    thresholds: Thresholds = Thresholds()
 
 
 def ramp_time(arc, slew):
-    return full_ramp(np.asarray(slew, float), arc.derate, arc.lower, arc.upper)
+    return arc.thresholds.ramp_time(np.asarray(slew, float))
 
 
 def offset(arc, vdd, slew):
     """Time from the input's delay threshold to its crossing of the pulling device's V_TH."""
-    return (arc.v_th / vdd - arc.middle) * ramp_time(arc, slew)
+    return (arc.v_th / vdd - arc.thresholds.delay) * ramp_time(arc, slew)
 
 
 def _saturated(terms, v_gs, v_th):
@@ -86,8 +83,9 @@ def evaluate(arc, vdd, slew, load):
         fraction = np.where(after > before, (target - before) / np.where(after > before, after - before, 1.0), 0.0)
         return (index - 1 + fraction) * step
 
-    delay = crossing(arc.middle) - arc.middle * ramp
-    transition = crossing(arc.upper) - crossing(arc.lower)
+    levels = arc.thresholds
+    delay = crossing(levels.delay) - levels.delay * ramp
+    transition = crossing(levels.upper) - crossing(levels.lower)
     return delay.reshape(shape), transition.reshape(shape)
 
 

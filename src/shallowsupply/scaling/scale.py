@@ -11,12 +11,10 @@ from ..devices import checks as device_checks
 from ..liberty import library as liberty_library
 from ..liberty.commands import library_file
 from ..liberty.parser import Attr, Complex, Quoted, read_library
-from ..liberty.table import Table
+from ..liberty.table import TABLE_KINDS, Table
 from ..cells import characterise, write
 from . import ScaleError, anchors, fit, split
 
-TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "transition"),
-          "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "transition")}
 POWER = ("leakage_power", "internal_power", "cell_leakage_power")
 
 
@@ -84,11 +82,11 @@ def _rewrite_header(library, vdd, name):
 def leave_out(cell, timing, key, left_out):
     """Drops the tables of each output edge that the leave-one-out gate left out, and the timing group
     when none is left; the cell is then marked dont_use."""
-    dropped = {kind for kind, (edge, _) in TABLES.items() if fit.gate_item(cell.name, key, edge) in left_out}
+    dropped = {kind for kind, (edge, _) in TABLE_KINDS.items() if fit.gate_item(cell.name, key, edge) in left_out}
     if not dropped:
         return
     timing.items[:] = [item for item in timing.items if getattr(item, "kind", None) not in dropped]
-    if not any(getattr(item, "kind", None) in TABLES for item in timing.items):
+    if not any(getattr(item, "kind", None) in TABLE_KINDS for item in timing.items):
         timing.parent.items[:] = [item for item in timing.parent.items if item is not timing]
     cell.set("dont_use", "true")
 
@@ -133,7 +131,7 @@ def scale(base, alpha, output, build, corner="TT"):
                 key = anchors.arc_name(timing.get("related_pin"), pin.name, timing.get("timing_sense"))
                 tables = timing.groups()
                 for table in tables:
-                    if table.kind not in TABLES:
+                    if table.kind not in TABLE_KINDS:
                         raise ScaleError(f"{table.path}: {table.kind} is not scaled")
                 first = Table.from_group(tables[0])
                 slews = [float(value) * stretch for value in first.index_1]
@@ -141,7 +139,7 @@ def scale(base, alpha, output, build, corner="TT"):
                 every_slew = sorted(set(slews) | set(characterise.midpoints(slews)))
                 every_load = sorted(set(loads) | set(characterise.midpoints(loads)))
                 predicted = {}
-                for edge in sorted({TABLES[table.kind][0] for table in tables}):
+                for edge in sorted({TABLE_KINDS[table.kind][0] for table in tables}):
                     delay, transition = fit.predict(found, arcs["arcs"], header, cell.name, key, edge, arcs["rule"],
                                                     vdd, alpha, stretch, every_slew, every_load)
                     predicted[edge] = [{(s, c): values[i][j] for i, s in enumerate(every_slew)
@@ -152,7 +150,7 @@ def scale(base, alpha, output, build, corner="TT"):
                                             f"delay_template_{len(slews)}x{len(loads)}_{len(grids) + 1}")
                 for table in tables:
                     table.args[0] = template
-                    edge, quantity = TABLES[table.kind]
+                    edge, quantity = TABLE_KINDS[table.kind]
                     values = predicted[edge][0 if quantity == "delay" else 1]
                     table.set("index_1", [_row(slews)])
                     table.set("index_2", [_row(loads)])

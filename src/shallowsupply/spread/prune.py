@@ -5,8 +5,9 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..liberty import split
+from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import SpreadError
-from .validate import KINDS, TABLES, digest, worst
+from .validate import digest, worst
 
 
 
@@ -26,9 +27,9 @@ def prune(timings, arc_edges):
         if arc_edge.kept:
             continue
         group = groups[(arc_edge.cell, (arc_edge.pin, arc_edge.output, arc_edge.sense))]
-        group.items[:] = [item for item in group.items if getattr(item, "kind", None) not in TABLES[arc_edge.edge]]
+        group.items[:] = [item for item in group.items if getattr(item, "kind", None) not in EDGE_TABLES[arc_edge.edge]]
         pin = group.parent
-        if not any(table.kind in KINDS for table in group.groups()):
+        if not any(table.kind in TABLE_KINDS for table in group.groups()):
             pin.items[:] = [item for item in pin.items if item is not group]
         pin.parent.set("dont_use", "true")
         dont_use.setdefault(arc_edge.cell, []).append(arc_edge)

@@ -7,14 +7,12 @@ from .. import bound, kit
 from ..cells.characterise import Characteriser, midpoints
 from ..cells.measure import output_rises
 from ..liberty import LibertyError, Table, lookup_template, read_library
+from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import SpreadError
 from .folder import open_folder
 
 VDD_TOLERANCE = 0.0005
 
-TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-KINDS = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "transition"),
-         "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "transition")}
 
 
 @dataclass(frozen=True)
@@ -155,10 +153,10 @@ def timings(library, folder, source):
                 related, sense = group.get("related_pin", None), group.get("timing_sense", None)
                 if related is None or sense is None:
                     raise SpreadError(f"{group.path}: no related_pin or timing_sense")
-                tables = {table.kind: _table(library, table) for table in group.groups() if table.kind in KINDS}
-                gated = {kind for kind, (edge, _) in KINDS.items()
+                tables = {table.kind: _table(library, table) for table in group.groups() if table.kind in TABLE_KINDS}
+                gated = {kind for kind, (edge, _) in TABLE_KINDS.items()
                          if f"{name}/{related}-{pin.name}/{edge}" in folder.scale.get("left_out", {})}
-                lacking = [kind for kind in KINDS if kind not in tables and kind not in gated]
+                lacking = [kind for kind in TABLE_KINDS if kind not in tables and kind not in gated]
                 if lacking:
                     raise SpreadError(f"{group.path} ({related}, {sense}): no {', '.join(lacking)}")
                 timing = Timing(name, base, str(related), pin.name, str(sense), group, tables)
@@ -218,7 +216,7 @@ def compare_cell(characteriser, cell_timings, vdd):
     found = []
     for timing in cell_timings:
         label = f"{timing.cell} {timing.pin}->{timing.output} {timing.sense}"
-        for edge, kinds in TABLES.items():
+        for edge, kinds in EDGE_TABLES.items():
             if not all(kind in timing.tables for kind in kinds):
                 continue
             arc_edge = ArcEdge(timing.cell, timing.base, timing.pin, timing.output, timing.sense, edge)
@@ -232,7 +230,7 @@ def compare_cell(characteriser, cell_timings, vdd):
                     merged[timing.key] = characteriser.tables(group)
                 input_edge = next(each for each in ("rise", "fall") if output_rises(group.arc, each) == (edge == "rise"))
                 values = merged[timing.key][input_edge][0]
-                quantity = KINDS[kind][1]
+                quantity = TABLE_KINDS[kind][1]
                 index = 0 if quantity == "delay" else 1
                 direct = {point: pair[index] for point, pair in values.items()}
                 arc_edge.points += compare(table, direct, quantity, f"{label} {kind}")

@@ -1,6 +1,6 @@
 # Scaling to a low supply
 
-The scaled library at V_DD = V_TH(1 + alpha) is built from direct ngspice runs at the training supplies, carried to the new supply by an arc model in the form of Kang, Park and Min (V_GS - V_TH scaling for low power CMOS circuit, section II). The model carries only the step between neighbouring training supplies, and the measured tables carry the shape. No run at alpha 0.4 or 0.85 reaches a fit, a rule choice or a table.
+The scaled library at V_DD = V_TH(1 + alpha) is built from direct ngspice runs at the training supplies, carried to the new supply by an arc model in the form of Kang, Park and Min (V_GS - V_TH scaling for low power CMOS circuit, section II). The model carries only the step between neighbouring training supplies, and the measured tables carry the shape. No run at alpha 0.4 or 0.85 reaches a fit, a rule choice or a table. Alpha 0.4 served as the development check of the method, because the anchors and the arc model were redesigned after misses there (design review rows DR11 and R3), so alpha 0.85, which nothing has touched, is the judge of a release.
 
 ## Supplies
 
@@ -17,38 +17,83 @@ V_TH of a flavour is the larger of its nmos and pmos thresholds from `fit-device
 
 Each arc and output edge is a linear input ramp into the pulling network, the devices that join the output to the rail it moves toward under the arc's side state. The network's resistance in one-fin units comes from the netlist, so a stack of three 3-fin devices is 1.0 and an inverter's 3-fin device is 1/3. Its saturated current is the gate drive over R_TOT(drive) = R_sat + R_sd + R_ch1/drive, evaluated by the one R_TOT function that the device fit also uses. R_sat is one fin's R_sat from the device fit times the network's units. R_sd and R_ch1 are fitted per arc. The drive is smoothed over 40 mV around V_TH so that the device conducts near its threshold current there. The current falls in the linear region as V_DS drops below the drive. While the input lies between the two thresholds, the opposing network's current is subtracted. The output node carries the load plus an intrinsic C_int. The model is integrated in 400 steps, and gives the delay at the library's 50% points and the 10 to 90% transition.
 
-C_int comes from the base table's delay against load at the smallest slew, less the intercept that the model shows there with no intrinsic load, so that the ramp is not counted as load. R_sd and R_ch1 are fitted by least squares in log delay at the middle slew of each training supply and every load. A term that the free fit puts below zero is held at zero, the other is refitted, and `check-arcs` lists the arc.
+C_int comes from the base table's delay against load at the smallest slew, less the intercept that the model shows there with no intrinsic load, so that the ramp is not counted as load. R_sd and R_ch1 are fitted by least squares in log delay at the middle slew of each training supply and every load. A term that the free fit puts below zero is held at zero, the other is refitted, and `check-arcs` lists the arc. Arcs are fitted in parallel over the `-j` workers.
 
 ## Anchors and entries
 
-At each training supply every arc, side state and edge is run at every slew and load of the base grid, with the slews stretched by the ratio of V_DD/I_Dsat (nmos plus pmos, by the device fit) to its nominal value. Each table entry keeps the slowest side state.
+At each training supply every arc, side state and edge is run at every slew and load of the base grid, with the slews stretched by the ratio of V_DD/I_Dsat (nmos plus pmos) to its nominal value. The stretch takes the I_Dsat that `fit-devices` measured at that supply, never the fitted R_TOT form, so the anchor decks do not move when the form changes. At a supply that the device fit did not measure, such as alpha 0.4, the log of the stretch is interpolated linearly in log alpha between the measured supplies. Each table entry keeps the slowest side state.
 
 An entry at the new supply is the arc model there plus a correction taken from the anchors. The correction is the anchor's miss of the model, either as a difference divided by that supply's stretch (shift) or as a ratio of remainders after the ramp offset (V_TH/V_DD - 1/2) s/0.8 is removed (ratio). It is interpolated in log slew, on the slew axis divided by the stretch, and linearly in load. It is taken from the nearest training supply (nearest) or from the two that bracket the new one, weighted by distance in alpha (blend).
 
-Of these four rules, `fit-arcs` keeps the one with the lowest worst error when each inner training alpha (0.5, 0.7, 1.0) is left out in turn, the arc fit is repeated without it, and its anchors are predicted from the others. The error is counted as a share of the bound, 5% or 2 ps whichever is larger. The choice is written into the arc fit before the scaled library exists.
-
-| rule | worst leave-one-out error, INVx1, NAND2xp33 and NAND3xp33 L (share of the bound) |
-|---|---|
-| ratio-nearest | 5.1 |
-| ratio-blend | 3066 |
-| shift-nearest | 1.8 |
-| shift-blend | 0.79 |
-
-These figures come from the `fit-arcs` run of CI on commit 4ae8c2d. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold.
-
 The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between charge runs at the training supplies. Power groups are left out, because the model does not predict them.
+
+## Rule choice and the leave-one-out gate
+
+`fit-arcs` leaves each inner training alpha (0.5, 0.7, 1.0) out in turn, repeats the arc fit without it, and predicts its anchors from the others by each of the four rules. An arc and edge scores its worst error over the three left-out supplies, in delay or transition, as a share of the bound (5% of the run or 2 ps, whichever is larger). The rule that keeps the most arcs and edges within the bound is chosen, and a tie goes to the smaller worst error among those kept, so an arc that misses under every rule does not decide the rule for the others. The choice is written into the arc fit before the scaled library exists.
+
+A left-out supply is one that the fit did not see, so the leave-one-out error is held to the same bound as validation. An arc and edge that still misses under the chosen rule is left out of every scaled library of the flavour: `scale` drops its tables and marks the cell `dont_use`, and `check-arcs` fails unless it stands in `signoff/pending` as `left_out:FLAVOUR/leave_one_out:CELL/PIN-OUTPUT/EDGE` with its error. If it belongs to INVx1, NAND2xp33 or BUFx8, `scale` stops, because a design cannot be mapped without them.
+
+| rule | arcs and edges kept | worst error, share of the bound |
+|---|---|---|
+| ratio-nearest | 0 of 12 | 7.4 |
+| ratio-blend | 0 of 12 | 99 |
+| shift-nearest | 4 of 12 | 1.70 |
+| shift-blend | 12 of 12 | 0.62 |
+
+These figures come from the `fit-arcs` run of `.ci/run` on a fresh clone of commit c99b116, on INVx1, NAND2xp33 and NAND3xp33 L. The worst of the chosen rule is NAND3xp33 C to Y fall, and no arc is left out. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold.
+
+## Delay split
+
+The report of `scale` gives, per cell and alpha, tau_pd1 and tau_pd2 as tau_Rsat, tau_Rsd and tau_Rch (equations 10 and 11) as shares of the delay. They come from the device fit, not from the arc fit, which holds R_sd at zero on every L falling arc. R_sat and R_sd are both constant in R_TOT, so delay data cannot tell them apart, and R_sd is the device's own, the card against its copy with RDSW and RDSWMIN at zero.
+
+One fin's R_sat, R_sd and R_ch1 times the network's units are run through the arc model with the arc's C_int and opposing network, at the middle slew of the base grid stretched to the supply and at every load. The delay that a term sets is its elasticity R dD/dR in the model. In the closed form that is (C_L/2) R V_DD/(V_GS - V_TH), which equation 10 splits by V_DD = V_TH + (V_GS - V_TH). The tau_pd1 share is therefore V_TH/V_DD of the pulling device by the form of the model, and each tau_R takes the rest of its term. R_sat and R_sd enter the model only as their sum and share its delay in the device's proportion. The time the input ramp takes to reach V_TH depends on no term and is not shared out.
+
+Cells differ only in how tau_pd2 divides between R_ch and the series terms, because a slow ramp or a small load keeps the device at low drive for more of the delay, where R_ch1/(V_GS - V_TH) weighs more. At L alpha 0.4 the single-stage cells come out alike, within 0.004 in every share.
+
+| cell | tau_pd1 | tau_Rsat | tau_Rsd | tau_Rch |
+|---|---|---|---|---|
+| INVx1 | 0.703 | 0.016 | 0.031 | 0.249 |
+| NAND2xp33 | 0.703 | 0.018 | 0.034 | 0.245 |
+| NAND3xp33 | 0.703 | 0.018 | 0.034 | 0.245 |
+| nmos, closed form | 0.713 | 0.024 | 0.046 | 0.216 |
+
+Contention cannot show at this supply, because 0.292 V lies below V_TH,n + V_TH,p = 0.411 V. These shares come from `scale` in the CI run of commit c99b116.
+
+Two checks stand at INVx1 L, A to Y falling, 0.292 V, 43.2 ps and 2.88 fF.
+
+| check | figures | bound |
+|---|---|---|
+| four shares by hand from the device figures (`tests/test_split.py`) | V_GS - V_TH = 0.0837 V, R_ch1/(V_GS - V_TH) = 25,795 Ohm, R_TOT = 34,224 Ohm give 0.7134, 0.0242, 0.0464 and 0.2160; the model gives 0.7134, 0.0244, 0.0468 and 0.2154 | 5% of each share |
+| ngspice on the card and with RDSW and RDSWMIN at zero, against the model without R_sd | 96.60 ps and 82.18 ps, a drop of 14.42 ps; the model drops 10.16 ps | runs over model within a factor of root 2 of 1.25 |
+
+The model's drop is 3.47 times its own tau_Rsd of 2.93 ps, close to V_DD/(V_DD - V_TH) = 3.49, because R_sd enters tau_pd1 as well (design review DR15). The runs drop 1.42 times as much as the model, where 1.25 is expected, because the device fit's R_sd of 5,543 Ohm is the mean over the training alphas of the gap between the two cards, and at 0.292 V that gap is 6,941 Ohm. At the split's reference slew (80 ps, 691 ps stretched) the runs drop 1.6 to 2.4 times the model from 11.52 down to 0.72 fF, so near threshold with a slow ramp tau_Rsd is likely understated.
 
 ## Checks
 
 | check | what | bound |
 |---|---|---|
-| fit check in `scale` | the cached device fit gives its recorded I_Dsat, and the cached arc fit its recorded delays, through the shared R_TOT function | 0.1% |
+| cache check in `scale` | the cached device fit gives its recorded I_Dsat, and the cached arc fit its recorded delays, through the shared R_TOT function | 0.1% |
+| leave-one-out gate in `fit-arcs`, judged by `check-arcs` | each arc and edge at each left-out training alpha, every grid entry | 5% or 2 ps |
 | `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply | 5% or 2 ps |
 | `signoff run signoff/low_L.toml` | arcs on and between grid points, liberty, logic, the R_ch fault | signoff's own |
 | `corners --check` | the committed corner vdd against the fresh fit | 1 mV |
 
-An arc and edge that misses in `spread` is left out of the library, its cell gets `dont_use`, and it must stand in `signoff/pending` with its worst error. If INVx1 or NAND2xp33 misses, the whole corner is left out.
+An arc and edge that misses in `spread` is left out of the library, its cell gets `dont_use`, and it must stand in `signoff/pending` with its worst error. If INVx1, NAND2xp33 or BUFx8 misses, the whole corner is left out.
+
+The cache check compares the cached fits with what they recorded. A fault that is present when the fits are made records fits that agree with themselves, so this check does not catch such a fault and is not counted as a check on the method.
+
+## The R_ch fault
+
+The planted fault evaluates R_ch at V_DD instead of V_GS - V_TH in the shared R_TOT function. Its `[[fault]]` entry in `low_L.toml` runs `make refit`, which makes the device fit, the arc fit and the rule choice afresh in the copy from the ngspice cache and then runs `check-arcs`. The anchor decks do not depend on the form, and the cache key holds the contents of the model card and netlist but not their paths, so the copy runs no new transient.
+
+| figure | clean | under the fault |
+|---|---|---|
+| arcs and edges within the leave-one-out bound (shift-blend) | 12 of 12 | 8 of 12 |
+| worst leave-one-out error of INVx1 A to Y fall, share of the bound | 0.45 | 1.12, +5.6% (+16.29 ps) at alpha 1.0, delay at 23.8 ps and 46.08 fF |
+| `make refit` in signoff's copy, which runs it with one worker | 2 min 0 s | 2 min 32 s |
+
+Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C to Y fall miss, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also stop. These figures come from `signoff run signoff/low_L.toml --only faults` on the CI build of commit c99b116, with the source of the commit that adds this section. On two cores (`taskset -c 0,1`, `JOBS=2`) the clean `make refit` took 1 min 30 s.
 
 ## Results
 
-At alpha 0.4 for flavour L, all 12 arcs and edges of INVx1, NAND2xp33 and NAND3xp33 were kept, over 2016 grid entries and 5192 midpoints. The worst errors were -2.7% in delay and +3.5% in transition, both between grid points. These come from the `spread` run of CI on commit 4ae8c2d, whose report, Validation of L at alpha 0.40, is kept in `doc/`.
+At alpha 0.4 for flavour L (V_DD 0.292 V, slews stretched 8.644 times), all 12 arcs and edges of INVx1, NAND2xp33 and NAND3xp33 were kept, over 2136 grid entries and 5528 midpoints. The worst errors were -2.9% in delay (NAND3xp33 C to Y fall) and +3.6% in transition (INVx1 A to Y fall), both between grid points. These come from the `spread` run of `.ci/run` on a fresh clone of commit c99b116, whose report, Validation of L at alpha 0.40, is kept in `doc/`. Alpha 0.85 is not built yet.
