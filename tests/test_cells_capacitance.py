@@ -4,21 +4,14 @@ from shallowsupply.cells import characterise, logic, write
 from shallowsupply.cells.characterise import CellResult, Characteriser
 from shallowsupply.cells.measure import Setup
 from shallowsupply.liberty.parser import Group
-from shallowsupply.spice.netlist import Cell, Device
+
+from netlists import nand2
 
 VDD = 0.7
 
 # charge (C) over each window of a pin's run: A draws more on its rising swing, B on its falling one
 CHARGES = {"A": (-0.49e-15, 0.35e-15), "B": (-0.28e-15, 0.42e-15)}
 CAPACITANCE = {"A": (0.7, 0.5), "B": (0.4, 0.6)}
-
-
-def _nand2():
-    devices = [Device("MN1", "Y", "A", "n1", "VSS", "nmos_lvt", 3),
-               Device("MN2", "n1", "B", "VSS", "VSS", "nmos_lvt", 3),
-               Device("MP1", "Y", "A", "VDD", "VDD", "pmos_lvt", 2),
-               Device("MP2", "Y", "B", "VDD", "VDD", "pmos_lvt", 2)]
-    return Cell("NAND2xp33_ASAP7_75t_L", "L", ["A", "B", "Y", "VDD", "VSS"], "", devices, {})
 
 
 class ChargeRuns:
@@ -50,7 +43,7 @@ def _measured():
     characteriser = Characteriser.__new__(Characteriser)
     characteriser.runner = ChargeRuns()
     setup = Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
-    return characteriser._capacitance(setup, _nand2(), _groups()), characteriser.runner.labels
+    return characteriser._capacitance(setup, nand2(), _groups()), characteriser.runner.labels
 
 
 # rise and fall of one pin

@@ -3,18 +3,11 @@ import re
 import pytest
 
 from shallowsupply.cells import logic, measure
-from shallowsupply.spice.netlist import Cell, Device
+
+from netlists import nand2
 
 VDD = 0.7
 INPUTS = ["A", "B"]
-
-
-def _nand2():
-    devices = [Device("MN1", "Y", "A", "n1", "VSS", "nmos_lvt", 3),
-               Device("MN2", "n1", "B", "VSS", "VSS", "nmos_lvt", 3),
-               Device("MP1", "Y", "A", "VDD", "VDD", "pmos_lvt", 2),
-               Device("MP2", "Y", "B", "VDD", "VDD", "pmos_lvt", 2)]
-    return Cell("NAND2xp33_ASAP7_75t_L", "L", ["A", "B", "Y", "VDD", "VSS"], "", devices, {})
 
 
 SETUP = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
@@ -44,7 +37,7 @@ def test_level_inside_the_thresholds_is_refused(level):
 
 def _arc_job(edge, loads=(0.72,)):
     arc = logic.Arc("A", "Y", "negative_unate", ((("B", 1),),))
-    return measure.arc_job(SETUP, _nand2(), arc, 0, edge, [20.0], list(loads), [0.2e-12], [300e-12])
+    return measure.arc_job(SETUP, nand2(), arc, 0, edge, [20.0], list(loads), [0.2e-12], [300e-12])
 
 
 @pytest.mark.parametrize("edge, rail", [("fall", VDD), ("rise", 0.0)], ids=["output-rises", "output-falls"])
@@ -73,7 +66,7 @@ def test_arc_output_at_the_other_rail_has_not_settled():
 # settling of a pin capacitance run
 
 def _pin_check(vrise, vfall):
-    job = measure.pincap_job(SETUP, _nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12)
+    job = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12)
     return job.check({"qrise": -1e-16, "qfall": 1e-16, "vrise": vrise, "vfall": vfall})
 
 

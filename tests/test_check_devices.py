@@ -1,4 +1,3 @@
-import io
 import json
 import shutil
 from pathlib import Path
@@ -54,50 +53,37 @@ def tree(tmp_path, monkeypatch):
     return tmp_path
 
 
-@pytest.fixture
-def printed(monkeypatch):
-    """What judge prints, which goes to the sys.stdout of import time, where capsys does not see it."""
-    lines = io.StringIO()
-    real = pending.judge
-    monkeypatch.setattr(pending, "judge", lambda *given: real(*given, stream=lines))
-    return lines
-
-
 def _check(tree, whole):
     (tree / "build" / "devices" / "TT.json").write_text(json.dumps(whole))
     return cli.main(["--build", "build", "check-devices", "--corner", "TT"])
 
 
-def test_written_case_passes(tree, printed):
+def test_written_case_passes(tree, capsys):
     shutil.copy(CASES / "checked.json", tree / "build" / "devices" / "TT.json")
     assert cli.main(["--build", "build", "check-devices", "--corner", "TT"]) == 0
-    assert printed.getvalue().count(": pass: ") == 4
+    assert capsys.readouterr().out.count(": pass: ") == 4
 
 
 # limits through the command
 
-@pytest.mark.parametrize("polarity", ["n", "p"])
-@pytest.mark.parametrize("ratio, passes", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
-def test_threshold_current_near_the_limit(tree, printed, polarity, ratio, passes):
-    status = _check(tree, _fit(**{polarity: (ratio, 1.0)}))
-    text = printed.getvalue()
-    print(text)
-    assert status == (0 if passes else 1)
-    line = next(line for line in text.splitlines() if f"TT/L/{polarity}mos/threshold_current" in line)
-    assert line.startswith(f"own:devices:TT/L/{polarity}mos/threshold_current: {'pass' if passes else 'FAIL'}: ")
-    assert f"({ratio - 1:+.3%}, limit 2%)" in line
+LIMIT_CASES = [("threshold_current", 0, ratio, passes, f"({ratio - 1:+.3%}, limit 2%)")
+               for ratio, passes in ((1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False))]
+LIMIT_CASES += [("series_resistance", 1, ratio, passes, f"is {ratio:.3f} times RDSW/W")
+                for ratio, passes in ((1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False))]
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
-@pytest.mark.parametrize("ratio, passes", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
-def test_series_resistance_near_the_limit(tree, printed, polarity, ratio, passes):
-    status = _check(tree, _fit(**{polarity: (1.0, ratio)}))
-    text = printed.getvalue()
+@pytest.mark.parametrize("item, place, ratio, passes, figure", LIMIT_CASES)
+def test_check_near_its_limit(tree, capsys, polarity, item, place, ratio, passes, figure):
+    ratios = [1.0, 1.0]
+    ratios[place] = ratio
+    status = _check(tree, _fit(**{polarity: tuple(ratios)}))
+    text = capsys.readouterr().out
     print(text)
     assert status == (0 if passes else 1)
-    line = next(line for line in text.splitlines() if f"TT/L/{polarity}mos/series_resistance" in line)
-    assert line.startswith(f"own:devices:TT/L/{polarity}mos/series_resistance: {'pass' if passes else 'FAIL'}: ")
-    assert f"is {ratio:.3f} times RDSW/W" in line
+    line = next(line for line in text.splitlines() if f"TT/L/{polarity}mos/{item}" in line)
+    assert line.startswith(f"own:devices:TT/L/{polarity}mos/{item}: {'pass' if passes else 'FAIL'}: ")
+    assert figure in line
 
 
 # missing and garbled fits

@@ -94,29 +94,20 @@ def tree(tmp_path, monkeypatch):
     return tmp_path
 
 
-@pytest.fixture
-def printed(monkeypatch):
-    """What compare prints, which goes to the sys.stdout of import time, where capsys does not see it."""
-    lines = io.StringIO()
-    real = corners.compare
-    monkeypatch.setattr(corners, "compare", lambda *given: real(*given, stream=lines))
-    return lines
-
-
 def _check():
     return cli.main(["--build", "build", "corners", "--flavour", "L", "--alpha", "0.4", "--cells", "low.txt", "--check"])
 
 
-def test_check_passes_on_the_committed_file(tree, printed):
+def test_check_passes_on_the_committed_file(tree, capsys):
     assert _check() == 0
-    assert "signoff/low_L.toml: corner a0p40 vdd 0.292 V, fresh fit 0.292 V: pass" in printed.getvalue()
+    assert "signoff/low_L.toml: corner a0p40 vdd 0.292 V, fresh fit 0.292 V: pass" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("vdd, passes", [(0.29299, True), (0.29101, True), (0.29301, False), (0.29099, False)])
-def test_check_of_a_committed_vdd_near_the_limit(tree, printed, vdd, passes):
+def test_check_of_a_committed_vdd_near_the_limit(tree, capsys, vdd, passes):
     _committed(tree / "signoff", vdd)
     assert _check() == (0 if passes else 1)
-    assert ("pass" if passes else "limit 1 mV") in printed.getvalue()
+    assert ("pass" if passes else "limit 1 mV") in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("case, message", [

@@ -14,6 +14,8 @@ from shallowsupply.liberty.parser import read_library
 from shallowsupply.scaling import ScaleError, anchors, fit, model, network, scale, split
 from shallowsupply.spice.netlist import Cell, Device
 
+from netlists import nand2
+
 CASES = Path(__file__).parent / "cases" / "scaling"
 
 HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5}
@@ -520,14 +522,6 @@ def test_refine_adds_three_an_axis_largest_miss_first():
 
 # pulling networks
 
-def _nand2():
-    devices = [Device("MN1", "Y", "A", "n1", "VSS", "nmos_lvt", 3),
-               Device("MN2", "n1", "B", "VSS", "VSS", "nmos_lvt", 3),
-               Device("MP1", "Y", "A", "VDD", "VDD", "pmos_lvt", 2),
-               Device("MP2", "Y", "B", "VDD", "VDD", "pmos_lvt", 2)]
-    return Cell("NAND2xp33_ASAP7_75t_L", "L", ["A", "B", "Y", "VDD", "VSS"], "", devices, {})
-
-
 def _aoi21():
     devices = [Device("MP1", "n1", "A1", "VDD", "VDD", "pmos_lvt", 2),
                Device("MP2", "n1", "A2", "VDD", "VDD", "pmos_lvt", 2),
@@ -541,10 +535,10 @@ def _aoi21():
 def test_series_stack_of_a_nand():
     state = (("B", 1),)
     arc = logic.Arc("A", "Y", "negative_unate", (state,))
-    pull = network.network(_nand2(), arc, state, "rise", False)
+    pull = network.network(nand2(), arc, state, "rise", False)
     assert (pull.polarity, pull.stack, pull.stages) == ("n", 2, 1)
     assert pull.units == pytest.approx(1 / 3 + 1 / 3)
-    hold = network.network(_nand2(), arc, state, "rise", False, opposing=True)
+    hold = network.network(nand2(), arc, state, "rise", False, opposing=True)
     assert (hold.polarity, hold.stack) == ("p", 1)
     assert hold.units == pytest.approx(1 / 2)
 
@@ -562,7 +556,7 @@ def test_network_without_a_path_fails():
     state = (("B", 0),)
     arc = logic.Arc("A", "Y", "negative_unate", (state,))
     with pytest.raises(ScaleError, match="no conducting nmos path from Y to VSS"):
-        network.network(_nand2(), arc, state, "rise", False)
+        network.network(nand2(), arc, state, "rise", False)
 
 
 # delay split

@@ -1,4 +1,5 @@
 import io
+import json
 import re
 import shutil
 from pathlib import Path
@@ -10,6 +11,7 @@ from shallowsupply.cells import logic, measure
 from shallowsupply.cells.characterise import midpoints
 from shallowsupply.liberty import Table, read_library
 from shallowsupply.liberty.table import EDGE_TABLES
+from shallowsupply.liberty.writer import write_library
 from shallowsupply.spread import SpreadError, command, listing, plots, prune, report, validate
 from shallowsupply.spread.folder import open_folder
 from shallowsupply.spread.validate import ArcEdge, Point, worst
@@ -443,3 +445,31 @@ def test_listing_reads_what_validation_writes(tmp_path, monkeypatch):
     assert [key for key in listing.read_left_out(open_folder(path))] == [
         "left_out:L/a0.40:INVx1_ASAP7_75t_L/A-Y/rise", "left_out:L/a0.40:NAND3xp33_ASAP7_75t_L/C-Y/fall",
         "left_out:L/a0.40:corner"]
+
+
+# an edge that the leave-one-out gate left out
+
+def _without_inverter_fall(tmp_path, left_out):
+    path = folder_copy(tmp_path)
+    library = read_library(path / LIBRARY)
+    timing = library.cells()[0].group("pin", "Y").groups("timing")[0]
+    timing.items[:] = [item for item in timing.items if getattr(item, "kind", None) not in ("cell_fall", "fall_transition")]
+    write_library(library, path / LIBRARY)
+    scale = json.loads((path / "scale.json").read_text())
+    scale["left_out"] = left_out
+    (path / "scale.json").write_text(json.dumps(scale))
+    return path
+
+
+def test_an_edge_left_out_by_the_gate_is_not_asked_for(tmp_path):
+    path = _without_inverter_fall(tmp_path, {"INVx1_ASAP7_75t_L/A-Y/fall": {"score": 1.2}})
+    folder = open_folder(path)
+    found = validate.timings(read_library(path / LIBRARY), folder, path / LIBRARY)
+    inverter = next(timing for timing in found if timing.cell == "INVx1_ASAP7_75t_L")
+    assert sorted(inverter.tables) == ["cell_rise", "rise_transition"]
+
+
+def test_an_edge_missing_without_the_gate_fails(tmp_path):
+    path = _without_inverter_fall(tmp_path, {})
+    with pytest.raises(SpreadError, match="no cell_fall, fall_transition"):
+        validate.timings(read_library(path / LIBRARY), open_folder(path), path / LIBRARY)

@@ -57,8 +57,9 @@ def matches(row, key):
     return fnmatch.fnmatchcase(key, row.key)
 
 
-def judge(check, items, rows=None, stream=sys.stdout):
+def judge(check, items, rows=None, stream=None):
     """Prints each item of an own check; returns 0 when every failing item is listed and every listed one still fails."""
+    stream = sys.stdout if stream is None else stream
     rows = read() if rows is None else rows
     if not items:
         print(f"own:{check}: FAIL (no item was judged)", file=stream)

@@ -68,8 +68,9 @@ def committed_vdd(path, name):
     return float(found[0])
 
 
-def compare(path, fresh_text, fresh_vdd, name, stream=sys.stdout):
+def compare(path, fresh_text, fresh_vdd, name, stream=None):
     """0 when the committed configuration is the fresh one, with its vdd within 1 mV."""
+    stream = sys.stdout if stream is None else stream
     committed = Path(path).read_text() if Path(path).is_file() else None
     vdd = committed_vdd(path, name)
     status = 0

@@ -1,5 +1,4 @@
 import dataclasses
-import fnmatch
 import hashlib
 import multiprocessing
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import bound, files, kit
+from .. import bound, files, kit, pending
 from ..cells import logic, measure, shipped
 from ..devices import checks as device_checks
 from ..liberty.parser import read_library
@@ -261,12 +260,6 @@ def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch
     return (delay * 1e12).reshape(shape), (transition * 1e12).reshape(shape)
 
 
-def worst_error(predicted, measured):
-    """Largest error as a share of the bound."""
-    predicted, measured = np.asarray(predicted, float), np.asarray(measured, float)
-    return float(np.max(np.abs(predicted - measured) / bound.of(measured)))
-
-
 def worst_entry(alpha, table, predicted):
     """The entry of one left-out anchor table furthest past the bound, over delay and transition."""
     found = None
@@ -407,14 +400,15 @@ def prefix(flavour):
     return f"left_out:{flavour}/leave_one_out:"
 
 
-def check_left_out(result, rows, stream=sys.stdout):
+def check_left_out(result, rows, stream=None):
     """Every arc that the leave-one-out gate left out must stand in the pending list with the gate's
     prefix, and no such row may stand for an arc that the gate keeps."""
+    stream = sys.stdout if stream is None else stream
     mine = [row for row in rows if row.key.startswith(prefix(result["flavour"]))]
     status, hit = 0, set()
     for item, point in result["left_out"].items():
         key = prefix(result["flavour"]) + item
-        listed = [row for row in mine if fnmatch.fnmatchcase(key, row.key)]
+        listed = [row for row in mine if pending.matches(row, key)]
         hit.update(row.line for row in listed)
         word = "listed" if listed else "FAIL (left out, but not in the pending list)"
         status |= not listed
@@ -430,8 +424,6 @@ def check_left_out(result, rows, stream=sys.stdout):
 
 
 def check_command(args):
-    from .. import pending
-
     result = load(args.build, args.flavour, args.corner)
     items = {}
     for label, record in result["arcs"].items():

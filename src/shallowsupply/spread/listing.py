@@ -34,8 +34,9 @@ def read_left_out(folder):
     return keys
 
 
-def check(paths, pending_path=pending.PATH, stream=sys.stdout):
+def check(paths, pending_path=pending.PATH, stream=None):
     """Every arc left out must stand in the pending list, and no row there may stand for an arc that passes."""
+    stream = sys.stdout if stream is None else stream
     rows = pending.read(pending_path)
     status = 0
     for each in paths:
