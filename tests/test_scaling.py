@@ -782,3 +782,46 @@ def test_scale_writes_the_library_without_the_arcs_the_gate_left_out(tmp_path, l
         assert kinds == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
         assert cell.find("dont_use") is None
     assert json.loads((tmp_path / "out" / "scale.json").read_text())["left_out"] == left_out
+
+
+# span of the training alphas and limits
+
+@pytest.mark.parametrize("alpha", [1e-9, 0.0004])
+def test_supply_at_or_below_v_th_after_rounding_fails(alpha):
+    with pytest.raises(ScaleError, match="at or below V_TH"):
+        scale.supply({"v_th": 0.20831829}, alpha, 0.7)
+
+
+@pytest.mark.parametrize("alpha, inside", [(0.3, True), (1.3, True), (0.299, False), (1.301, False), (0.01, False)])
+def test_outside_the_training_span(alpha, inside):
+    note = scale.outside_span(alpha)
+    assert (note is None) == inside
+    if not inside:
+        assert "outside the span of the training alphas (0.3 to 1.3)" in note
+
+
+def test_scale_outside_the_span_needs_extrapolate(tmp_path):
+    build = _one_arc_build(tmp_path, {})
+    with pytest.raises(ScaleError, match="give --extrapolate"):
+        scale.scale(CASES / "one_arc.lib", 0.2, tmp_path / "out", build)
+    written = scale.scale(CASES / "one_arc.lib", 0.2, tmp_path / "out", build, extrapolate=True)
+    assert "outside the span of the training alphas" in read_library(written).get("comment")
+    assert "Note that alpha 0.2 lies outside" in (tmp_path / "out" / "report.md").read_text()
+
+
+def test_limits_follow_the_stretch_of_their_index():
+    library = read_library(CASES / "limits.lib")
+    scale.stretch_limits(library, 2.5)
+    pin = library.cells()[0].group("pin", "A")
+    output = library.cells()[0].group("pin", "Y")
+    assert library.number("default_max_transition") == pytest.approx(320 * 2.5)
+    assert pin.number("max_transition") == pytest.approx(100 * 2.5)
+    assert output.number("max_transition") == pytest.approx(200 * 2.5)
+    assert output.number("max_capacitance") == pytest.approx(11.52)
+
+
+def test_scaled_library_stretches_its_slew_limit(tmp_path):
+    build = _one_arc_build(tmp_path, {})
+    written = scale.scale(CASES / "limits.lib", 0.4, tmp_path / "out", build)
+    stretch = json.loads((tmp_path / "out" / "scale.json").read_text())["stretch"]
+    assert read_library(written).number("default_max_transition") == pytest.approx(320 * stretch, rel=1e-5)

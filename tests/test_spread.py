@@ -473,3 +473,11 @@ def test_an_edge_missing_without_the_gate_fails(tmp_path):
     path = _without_inverter_fall(tmp_path, {})
     with pytest.raises(SpreadError, match="no cell_fall, fall_transition"):
         validate.timings(read_library(path / LIBRARY), open_folder(path), path / LIBRARY)
+
+
+def test_spread_given_a_library_file_says_it_is_not_a_folder(tmp_path):
+    path = folder_copy(tmp_path) / LIBRARY
+    with pytest.raises(SpreadError, match="is not a folder"):
+        open_folder(path)
+    with pytest.raises(SpreadError, match="folder not found"):
+        open_folder(tmp_path / "nokit")

@@ -98,6 +98,8 @@ def parser():
     scale.add_argument("--alpha", type=float, required=True)
     scale.add_argument("--corner", default="TT")
     scale.add_argument("-o", "--output", required=True)
+    scale.add_argument("--extrapolate", action="store_true",
+                       help="scale at an alpha outside the span of the training alphas, and say so in the library")
     scale.set_defaults(run=_scale)
 
     corners = commands.add_parser("corners", help="write or check signoff/low_FLAVOUR.toml from the device fit")

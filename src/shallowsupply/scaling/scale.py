@@ -30,7 +30,29 @@ def supply(fit_record, alpha, nominal):
     vdd = round(fit_record["v_th"] * (1 + alpha), 3)
     if vdd >= nominal:
         raise ScaleError(f"alpha {alpha:g} gives V_DD {vdd:g} V, at or above the nominal {nominal:g} V")
+    if vdd <= fit_record["v_th"]:
+        raise ScaleError(f"alpha {alpha:g} gives V_DD {vdd:g} V, at or below V_TH {fit_record['v_th']:.4g} V")
     return vdd
+
+
+def outside_span(alpha):
+    """A note when alpha lies outside the span of the training alphas, else None."""
+    low, high = min(kit.TRAINING_ALPHAS), max(kit.TRAINING_ALPHAS)
+    if low <= alpha <= high:
+        return None
+    return (f"alpha {alpha:g} lies outside the span of the training alphas ({low:g} to {high:g}), so these tables "
+            "are extrapolated and no direct run has checked the method there")
+
+
+def stretch_limits(library, stretch):
+    """Slew limits follow the stretch of the slew index, and capacitance limits the kept load index."""
+    if library.find("default_max_transition") is not None:
+        library.set("default_max_transition", f"{library.number('default_max_transition') * stretch:.6g}")
+    for cell in library.cells():
+        for pin in cell.groups("pin"):
+            for name in ("max_transition", "min_transition"):
+                if pin.find(name) is not None:
+                    pin.set(name, f"{pin.number(name) * stretch:.6g}")
 
 
 def _row(values):
@@ -91,7 +113,7 @@ def leave_out(cell, timing, key, left_out):
     cell.set("dont_use", "true")
 
 
-def scale(base, alpha, output, build, corner="TT"):
+def scale(base, alpha, output, build, corner="TT", extrapolate=False):
     source = base_file(base)
     library = read_library(source)
     flavour = anchors.library_flavour(library)
@@ -100,6 +122,9 @@ def scale(base, alpha, output, build, corner="TT"):
         raise ScaleError(f"the device fit has no flavour {flavour}")
     nominal = fits["nominal_supply"]
     vdd = supply(fits["flavours"][flavour], alpha, nominal)
+    outside = outside_span(alpha)
+    if outside and not extrapolate:
+        raise ScaleError(f"{outside}; give --extrapolate to scale there all the same")
 
     # cached fits must still reproduce what they recorded
     try:
@@ -175,11 +200,14 @@ def scale(base, alpha, output, build, corner="TT"):
 
     name = f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}"
     _rewrite_header(library, vdd, name)
+    stretch_limits(library, stretch)
+    if outside:
+        library.set("comment", Quoted(outside))
     output = Path(output)
     merged = liberty_library.split(library, output, name)
     subprocess.run(["make", "-s", "-C", str(output)], check=True)
     record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": fits["flavours"][flavour]["v_th"],
-              "stretch": stretch, "rule": arcs["rule"], "left_out": left_out, "library": merged.name, "base": str(source), "cells": cells}
+              "stretch": stretch, "rule": arcs["rule"], "left_out": left_out, "outside_span": outside, "library": merged.name, "base": str(source), "cells": cells}
     (output / "scale.json").write_text(json.dumps(record, indent=1) + "\n")
     (output / "report.md").write_text(report(record))
     return merged
@@ -191,7 +219,8 @@ def report(record):
              f"V_DD = V_TH(1 + alpha) = {v_th:.4f} x {1 + alpha:g} = {vdd:g} V. In the paper's equation 10, "
              f"alpha is V_TH/(V_GS - V_TH) = {v_th / (vdd - v_th):.3f} at this supply. Slews are stretched by "
              f"{record['stretch']:.3f}; loads are kept. Entry rule: {record['rule']} (chosen by leaving out one "
-             "training alpha at a time). Power groups are left out, because the gate-drive model does not predict them.",
+             "training alpha at a time). Power groups are left out, because the gate-drive model does not predict them. "
+             "Slew limits are stretched with the slew index, and capacitance limits are kept with the load index.",
              "", "Delay split (equations 10 and 11): R_sat, R_sd and R_ch1 of one fin from the device fit, times each "
              "arc's pulling network, run through the arc model with the arc's C_int and opposing network at the middle "
              "slew of the base grid stretched to this supply and every load, and averaged over loads, arcs and edges. "
@@ -199,6 +228,11 @@ def report(record):
              "pulling device) and the term its own tau the rest. R_sat and R_sd enter the model only as their sum, so "
              "they share its delay in proportion. The input ramp's time to reach V_TH is not shared out.",
              "", "| cell | tau_pd1 | tau_Rsat | tau_Rsd | tau_Rch |", "|---|---|---|---|---|"]
+    if record.get("outside_span"):
+        lines[2:2] = [f"Note that {record['outside_span']}.", ""]
+    if record.get("left_out"):
+        lines[2:2] = ["Left out by the leave-one-out gate, so their tables are not written and their cells are dont_use: "
+                      + "; ".join(f"{item} {fit.left_out_text(point)}" for item, point in record["left_out"].items()) + ".", ""]
     for name, cell in record["cells"].items():
         split = cell["split"]
         lines.append(f"| {name} | {split['tau_pd1']:.3f} | {split['tau_rsat']:.3f} | {split['tau_rsd']:.3f} | "
@@ -207,7 +241,7 @@ def report(record):
 
 
 def command(args):
-    merged = scale(args.base, args.alpha, args.output, args.build, args.corner)
+    merged = scale(args.base, args.alpha, args.output, args.build, args.corner, args.extrapolate)
     print(merged)
     return 0
 

@@ -61,6 +61,8 @@ class Folder:
 
 def open_folder(path):
     path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise SpreadError(f"{path} is not a folder; give the scaled library's folder, which holds scale.json")
     if not path.is_dir():
         raise SpreadError(f"folder not found: {path}")
     scale_path = path / "scale.json"

@@ -24,7 +24,7 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 | `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md` |
 | `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit, the chosen entry rule and the arcs that the leave-one-out gate leaves out, in `build/arcs/` |
 | `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero, and arcs left out by the leave-one-out gate, each against the pending list |
-| `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split |
+| `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given |
 | `shallowsupply spread low/L/a0.40 --vs-spice` | the scaled library | direct runs at its supply, `spread/report.md`, `spread/errors.csv`, plots, `left_out.txt`, and the library without the arcs that miss |
 | `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt` | the device fit, `left_out.txt` | `signoff/low_L.toml` (`--check` compares it with the committed file) |
 | `shallowsupply subset LIB --cells C... -o OUT.lib` | a Liberty file or split folder | the named cells with the header |

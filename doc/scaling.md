@@ -25,7 +25,11 @@ At each training supply every arc, side state and edge is run at every slew and 
 
 An entry at the new supply is the arc model there plus a correction taken from the anchors. The correction is the anchor's miss of the model, either as a difference divided by that supply's stretch (shift) or as a ratio of remainders after the ramp offset (V_TH/V_DD - 1/2) s/0.8 is removed (ratio). It is interpolated in log slew, on the slew axis divided by the stretch, and linearly in load. It is taken from the nearest training supply (nearest) or from the two that bracket the new one, weighted by distance in alpha (blend).
 
-The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between charge runs at the training supplies. Power groups are left out, because the model does not predict them.
+The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Every limit follows the index that it bounds, so `default_max_transition` and each pin's `max_transition` are multiplied by the stretch and `max_capacitance` is kept. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between charge runs at the training supplies. Power groups are left out, because the model does not predict them.
+
+## Extent
+
+`scale` refuses a supply that rounds to V_TH or below, and an alpha outside the span of the training alphas (0.3 to 1.3) unless `--extrapolate` is given. With it, the library carries a `comment` attribute and the report a note that say the tables are extrapolated and that no direct run has checked the method there.
 
 ## Rule choice and the leave-one-out gate
 
