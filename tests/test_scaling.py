@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shallowsupply import kit, pending
+from shallowsupply import cli, kit, pending
 from shallowsupply.cells import logic
 from shallowsupply.devices import FitError
 from shallowsupply.devices import model as device_model
@@ -825,3 +825,45 @@ def test_scaled_library_stretches_its_slew_limit(tmp_path):
     written = scale.scale(CASES / "limits.lib", 0.4, tmp_path / "out", build)
     stretch = json.loads((tmp_path / "out" / "scale.json").read_text())["stretch"]
     assert read_library(written).number("default_max_transition") == pytest.approx(320 * stretch, rel=1e-5)
+
+
+# check-arcs through the command
+
+def _check_arcs(tmp_path, monkeypatch, free, left_out=None, pending_text=""):
+    build = tmp_path / "build"
+    (build / "arcs").mkdir(parents=True, exist_ok=True)
+    record = dict(_record(), free_terms=free)
+    result = {"format": fit.FORMAT, "flavour": "L", "corner": "TT", "header": HEADER, "rule": "shift-blend",
+              "scores": {"shift-blend": {"kept": 1, "arcs": 1, "worst_kept": 0.5, "worst": 0.5}},
+              "left_out": left_out or {}, "arcs": {f"{CELL} {KEY} {EDGE}": record}}
+    (build / "arcs" / "L_TT.json").write_text(json.dumps(result))
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "pending").write_text(pending_text)
+    monkeypatch.chdir(tmp_path)
+    return cli.main(["--build", "build", "check-arcs", "--flavour", "L"])
+
+
+@pytest.mark.parametrize("r_sd, passes", [(1.0, True), (0.0, True), (-1.0, False)])
+def test_check_arcs_just_past_zero(tmp_path, monkeypatch, capsys, r_sd, passes):
+    status = _check_arcs(tmp_path, monkeypatch, {"r_sd": r_sd, "r_ch1": 900.0})
+    out = capsys.readouterr().out
+    assert status == (0 if passes else 1)
+    assert f"own:arc_terms:L/{CELL}/A-Y-negative_unate/fall: {'pass' if passes else 'FAIL'}" in out
+
+
+def test_check_arcs_negative_term_listed_is_open(tmp_path, monkeypatch, capsys):
+    status = _check_arcs(tmp_path, monkeypatch, {"r_sd": -5.0, "r_ch1": 900.0},
+                         pending_text="own:arc_terms:L/*/*/fall  held at zero\n")
+    assert status == 0 and "open (pending)" in capsys.readouterr().out
+
+
+def test_check_arcs_missing_or_garbled_fit_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("")
+    assert cli.main(["--build", "build", "check-arcs", "--flavour", "L"]) == 1
+    assert "no arc fit for L TT" in capsys.readouterr().err
+    (tmp_path / "build" / "arcs").mkdir(parents=True)
+    (tmp_path / "build" / "arcs" / "L_TT.json").write_text('{"format": 2, "flavour": "L"')
+    assert cli.main(["--build", "build", "check-arcs", "--flavour", "L"]) == 1
+    assert "is garbled" in capsys.readouterr().err
