@@ -11,6 +11,12 @@ library (one_arc) {
     voltage : 0.7;
   }
   default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (delay_template_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("20, 80, 320");
+    index_2 ("0.72, 2.88, 11.52");
+  }
   default_max_transition : 320;
   cell (INVxp67_ASAP7_75t_L) {
     area : 0.04374;

@@ -1,21 +1,19 @@
 # CI budget
 
-CI must finish within 45 minutes on two cores, which leaves a margin to the 60-minute limit. `make test` prints the time of each of its steps, so every CI log carries the current figures. The whole `.ci/run` on commit 4ae8c2d, from a fresh clone with an empty cache and an empty HOME under `taskset -c 0,1`, took 30 min 7 s, of which `make test` took 1773 s. Other runs shared the machine's remaining cores during its first half.
+CI must finish within 45 minutes on two cores, which leaves a margin to the 60-minute limit. `make test` prints the time of each of its steps, so every CI log carries the current figures.
 
-The steps below were timed one by one on commit 36d7cdc, under `taskset -c 2,3` with `JOBS` at 2, when the base sample was INVx1 and NAND3xp33 in L alone and the scaling sample the same two cells.
+The figures below come from `.ci/run` on a fresh clone of commit 11e7f75 with an empty HOME and an empty ngspice cache, under `taskset -c 0,1` (so `JOBS` is 2). The whole run took 37 min 24 s, of which `make test` and the two sign-off runs took 2210 s. Other work ran on the machine's remaining cores at the time.
 
 | target | what runs | seconds |
 |---|---|---|
 | set-up | `python3 -m venv` and `pip install -e '.[test]'` | 34 |
-| `make pending-gate` | accuracy-gate rows in `signoff/pending` | 0.1 |
-| `make unit` | pytest, ngspice tests included | 29 |
-| `make fit` | `fit-devices` on R, L and SL at TT (24 decks) | 5 |
-| `make sample` | base library of the sample | 174 |
-| `make check-devices` | V_TH and R_sd checks against the pending list | 0.5 |
-| `make arcs` | anchors at five training alphas on the base grid, arc fit, rule choice | 354 |
-| `make low` | `arcs` again from the cache (about 100 s of fitting), `scale` to alpha 0.4, `spread --vs-spice` | 302 |
+| `make pending-gate` | accuracy-gate rows in `signoff/pending` | 0 |
+| `make unit` | pytest, ngspice tests included | 44 |
+| `make sample` | `fit-devices` on R, L and SL, then the base library of INVx1, NAND2xp33, NAND3xp33 and XNOR2xp5 in each flavour, merged | 994 |
+| `make check-devices` | V_TH and R_sd checks against the pending list | 0 |
+| `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33 and NAND3xp33 L, `scale` to alpha 0.4, `spread --vs-spice` at 2136 grid entries and 5528 midpoints | 772 |
 | `make check-arcs`, `check-left-out`, `check-corners` | own checks | 1 |
-| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer fault | 9 |
-| `signoff run signoff/low_L.toml` | liberty, logic, arcs and the R_ch fault | 5 |
+| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 54, as the sum of the times its checks print |
+| `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 355, of which the fault took 353 |
 
-Since then the base sample has grown to four cells in three flavours (30 arcs and side states against 4) and the scaling sample to three cells (12 arcs and edges against 8), while characterisation became about three times cheaper, because each band of loads now gets the step that its own delays allow. The anchors dominate. The characterisation of all 24 cells for the release report took about 30 minutes on six cores, while other runs shared the machine.
+The R_ch fault is the largest change against the run on commit bca047c (33 min 9 s in all, 5 s for the fault). Its copy makes the device fit, the arc fit and the rule choice afresh from the cached anchors, once clean and once under the patch, and signoff runs each with one worker (2 min 0 s and 2 min 32 s when run alone on the same build). `make low` took 772 s against 929 s on bca047c.
