@@ -147,3 +147,23 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - The settle rule takes the distance to the nearer rail, the device fit loader checks the figures of the checks, and a boolean vdd is refused.
      - ``tests/test_cells_levels.py``, ``tests/test_check_devices.py``, ``tests/test_corners.py``
+   * - R14
+     - Two processes on one build folder shared ``build/runs/w0``, so one overwrote the other's deck before ngspice read it and the result was cached under the wrong key (56 of 80 results wrong or failed in a probe).
+     - high
+     - Each runner makes run folders of its own under ``build/runs/``, named by process id.
+     - ``tests/test_runner.py`` (two processes, different decks, every value checked)
+   * - R15
+     - A cache entry cut short stopped every rerun with a traceback, and an entry with one value edited was taken, so a doubled delay grew a grid to 10x10.
+     - high
+     - Each entry holds a digest of its result. An entry that does not parse, fails its digest, lacks a measure or fails its job's check is named, removed and run again.
+     - ``tests/test_runner.py`` (cut, empty, edited, old-format and foreign entries)
+   * - R16
+     - ``write``, ``subset``, ``merge`` and ``edit`` wrote through a values row one number short, an index that does not increase and an unknown unit, each of which OpenSTA warns about (1259, 1173, 1153).
+     - medium
+     - Every library read and every library split is checked before anything is written, with the file, line and group named, and an edited value is checked like a parsed one.
+     - ``tests/test_liberty_input.py``
+   * - R17
+     - ``scale --alpha 1e-9`` wrote a library at a supply below V_TH with slews stretched 110,000 times, and the scaled header kept the nominal ``default_max_transition`` of 320 ps while the slew index ran to about 2,200 ps.
+     - medium
+     - ``scale`` refuses a supply at or below V_TH, and an alpha outside the training span unless asked to extrapolate, which the library and report then say. Slew limits follow the stretch of the slew index, and capacitance limits the kept load index.
+     - ``tests/test_scaling.py`` (supply after rounding, span just past each end, limits on a small library)

@@ -69,7 +69,10 @@ def test_tiny_library_reads():
 
 
 @pytest.mark.parametrize("name, line, words", [
-    ("unclosed_brace.lib", 8, "library (garbled) from line 1 is never closed"),
+    ("unclosed_brace.lib", 5, "library (garbled)/cell (INVx1_garbled)/pin (A): never closed, "
+                              "its '}' is missing before line 7"),
+    ("pin_brace.lib", 23, "library (probe)/cell (INVx1_probe)/pin (A): never closed, its '}' is missing before line 34"),
+    ("library_brace.lib", 62, "library (probe) from line 2 is never closed"),
     ("extra_brace.lib", 7, "'cell' after the end of library (garbled)"),
     ("missing_semicolon.lib", 5, "missing ';' after direction"),
     ("unknown_token.lib", 4, "unknown token '='"),

@@ -151,6 +151,11 @@ def main(argv=None):
     try:
         kit.check_kit(args.kit)
         return args.run(args) or 0
+    except KeyboardInterrupt:
+        if os.environ.get("SHALLOWSUPPLY_TRACE"):
+            raise
+        print("shallowsupply: interrupted", file=sys.stderr)
+        return 130
     except Exception as error:
         if os.environ.get("SHALLOWSUPPLY_TRACE"):
             raise

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -5,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..liberty import library as liberty_library
 from ..liberty.table import Table
 from ..spice import netlist, runner
-from . import logic, measure, shipped
+from . import logic, measure, shipped, write
 
 MIDPOINT_MISS = 0.025
 MIDPOINT_FLOOR_PS = 1.0
@@ -47,13 +50,19 @@ def read_cell_list(path):
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"cell list not found: {path}")
-    names = [line.split("#", 1)[0].strip() for line in path.read_text().splitlines()]
+
+    # utf-8-sig drops the byte order mark that some editors put first, which would otherwise stick to the first name
+    try:
+        text = path.read_text(encoding="utf-8-sig")
+    except UnicodeDecodeError:
+        raise CharacteriseError(f"cell list {path} is not UTF-8 text") from None
+    names = [line.split("#", 1)[0].strip() for line in text.splitlines()]
     names = [name for name in names if name]
     if not names:
         raise CharacteriseError(f"cell list {path} names no cell")
     for name in names:
-        if not name.replace("_", "").isalnum():
-            raise CharacteriseError(f"cell list {path}: '{name}' is not a cell name")
+        if not (name.isascii() and name.replace("_", "").isalnum()):
+            raise CharacteriseError(f"cell list {path}: {ascii(name)} is not a cell name")
     return names
 
 
@@ -112,6 +121,15 @@ class Characteriser:
         if vdd is not None:
             values["vdd"] = vdd
         return measure.Setup(netlist=str(path), inputs=(self.model, kit.osdi(), path), **values)
+
+    def look_up(self, bases):
+        """Finds every cell in the kit netlist, the shipped Liberty and the LEF, so that a bad name stops the
+        command before the first run."""
+        for base in bases:
+            name = kit.cell_name(base, self.flavour)
+            netlist.cell(self.flavour, base)
+            self.library.cell(name)
+            self.library.area(name)
 
     def cell(self, base, vdd=None, grids=None, midpoints=True, refine=True, capacitance=True):
         """Characterises one cell. vdd overrides the library's supply; grids maps an arc's
@@ -319,10 +337,33 @@ class Characteriser:
         return found
 
 
+def make(folder):
+    try:
+        done = subprocess.run(["make", "-s", "-C", str(folder)])
+    except FileNotFoundError:
+        raise CharacteriseError(f"make is not on PATH, so the cell files in {folder} cannot be joined") from None
+    if done.returncode != 0:
+        raise CharacteriseError(f"make in {folder} exited {done.returncode}")
+
+
+def write_library(characteriser, results, output):
+    """Writes the split library and joins it. report.md is removed first and written only after make succeeds,
+    so that it never stands beside a library that was not made."""
+    output = Path(output)
+    (output / "report.md").unlink(missing_ok=True)
+    library = write.build(characteriser, results)
+    merged = liberty_library.split(library, output, library.name)
+    make(output)
+    (output / "report.md").write_text(write.report(characteriser, results))
+    return merged
+
+
 def command(args):
     names = read_cell_list(args.cells)
+    if shutil.which("make") is None:
+        raise CharacteriseError("make is not on PATH, and it is needed to join the library")
     characteriser = Characteriser(args.flavour, args.corner, args.build, args.jobs)
+    characteriser.look_up(names)
     results = [characteriser.cell(name) for name in names]
-    from . import write
-    write.base_library(characteriser, results, Path(args.output))
+    write_library(characteriser, results, args.output)
     return 0

@@ -1,7 +1,3 @@
-import subprocess
-from pathlib import Path
-
-from ..liberty import library as liberty_library
 from ..liberty.parser import Attr, Complex, Group, Quoted
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import measure
@@ -111,7 +107,7 @@ def report(characteriser, results):
              f"Supply {characteriser.header.vdd:g} V, {characteriser.header.temp:g} C, "
              f"delay at {characteriser.header.thresholds.delay * 100:g}%, transition "
              f"{characteriser.header.thresholds.lower * 100:g} to {characteriser.header.thresholds.upper * 100:g}%. "
-             f"Runs made: {characteriser.runner.done} (cache hits included).", "",
+             f"New ngspice runs: {characteriser.runner.made}. Cache hits: {characteriser.runner.hits}.", "",
              "| cell | arc | side states | grid | entries set by each state | worst entry set by | midpoints still missing |",
              "|---|---|---|---|---|---|---|"]
     for result in results:
@@ -138,11 +134,3 @@ def report(characteriser, results):
     lines += ["", "Power groups are not characterised, so the library holds none."]
     return "\n".join(lines) + "\n"
 
-
-def base_library(characteriser, results, output):
-    output = Path(output)
-    library = build(characteriser, results)
-    merged = liberty_library.split(library, output, library.name)
-    (output / "report.md").write_text(report(characteriser, results))
-    subprocess.run(["make", "-s", "-C", str(output)], check=True)
-    return merged

@@ -16,12 +16,28 @@ def library_file(path):
     if len(found) != 1:
         names = [item.name for item in found]
         raise LibertyError(f"{path}: expected one joined library, found {names}; run make there")
-    return found[0]
+    joined = found[0]
+
+    # a part edited after the join would be left out of what is read
+    parts = [path / "header.lib", *sorted((path / "cells").glob("*.lib")), path / "footer.lib"]
+    made = joined.stat().st_mtime_ns
+    for part in parts:
+        if part.exists() and part.stat().st_mtime_ns > made:
+            raise LibertyError(f"{part} is newer than {joined}; run make in {path}")
+    return joined
+
+
+def _make(folder):
+    try:
+        subprocess.run(["make", "-s", "-C", str(folder)], check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise LibertyError(f"make in {folder} failed: {error}") from None
 
 
 def write(args):
-    tree = read_library(args.library)
-    name = args.name or Path(args.library).name.split(".")[0]
+    source = library_file(args.library)
+    tree = read_library(source)
+    name = args.name or source.name.split(".")[0]
     path = library.split(tree, Path(args.output), name)
     print(path)
     return 0
@@ -38,16 +54,14 @@ def merge(args):
     trees = [read_library(library_file(path)) for path in args.libraries]
     merged = library.merge(trees, args.name)
     path = library.split(merged, Path(args.output), args.name)
-    try:
-        subprocess.run(["make", "-s", "-C", str(args.output)], check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise LibertyError(f"make in {args.output} failed: {error}") from None
+    _make(args.output)
     print(path)
     return 0
 
 
 def edit(args):
-    source = Path(args.library)
+    folder = Path(args.library) if Path(args.library).is_dir() else None
+    source = library_file(args.library)
     tree = read_library(source)
 
     # an edit in place would write plain text over gzip data
@@ -55,6 +69,16 @@ def edit(args):
         raise LibertyError(f"{source} is gzip data; give -o for the edited copy")
 
     for expression in args.expressions:
-        library.edit(tree, expression)
+        try:
+            library.edit(tree, expression)
+        except LibertyError as error:
+            raise LibertyError(str(error), str(source)) from None
+
+    # a split folder edited in place is split again, so its parts and its joined library agree
+    if folder is not None and not args.output:
+        path = library.split(tree, folder, source.name.removesuffix(".lib"))
+        _make(folder)
+        print(path)
+        return 0
     print(files.replace(args.output or source, dumps(tree)))
     return 0

@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+from .check import check_edit, check_library
 from .parser import WORD, Complex, Group, LibertyError, parse
 from .writer import dumps, is_table, lines
 
@@ -27,7 +28,8 @@ def split(library, folder, name):
     shell = Group(library.kind, library.args, [item for item in library.items if not _is_cell(item)])
     header = "\n".join(lines(shell)[:-1]) + "\n"
 
-    # render and check every cell before anything is written
+    # check the tree and render every cell before anything is written
+    check_library(library)
     texts = {}
     for cell in library.cells():
         if not _FILE_NAME.fullmatch(cell.name) or cell.name in texts:
@@ -230,15 +232,22 @@ def edit(library, expression):
 
     # empty value removes
     value = value.strip()
+    before = list(group.items)
     if not value:
         if not present:
             raise LibertyError(f"{path}: no attribute {attribute} to remove")
         group.remove(attribute)
-        return library
+    else:
+        item = _edit_item(attribute, value, path)
+        if present and type(present[0]) is not type(item):
+            form = "(values)" if isinstance(present[0], Complex) else "a single value"
+            raise LibertyError(f"{path}: {attribute} takes {form}")
+        group.set(attribute, item.values if isinstance(item, Complex) else item.value)
 
-    item = _edit_item(attribute, value, path)
-    if present and type(present[0]) is not type(item):
-        form = "(values)" if isinstance(present[0], Complex) else "a single value"
-        raise LibertyError(f"{path}: {attribute} takes {form}")
-    group.set(attribute, item.values if isinstance(item, Complex) else item.value)
+    # the edited value is held to the checks of a read library, and a refused edit is undone
+    try:
+        check_edit(library, group, attribute)
+    except LibertyError:
+        group.items[:] = before
+        raise
     return library

@@ -41,6 +41,7 @@ def value_text(value, like=None):
 class Attr:
     name: str
     value: str
+    offset: int = field(default=None, compare=False)
 
     def copy(self):
         return Attr(self.name, self.value)
@@ -50,6 +51,7 @@ class Attr:
 class Complex:
     name: str
     values: list
+    offset: int = field(default=None, compare=False)
 
     def copy(self):
         return Complex(self.name, list(self.values))
@@ -61,6 +63,7 @@ class Group:
     args: list
     items: list = field(default_factory=list)
     parent: "Group" = field(default=None, compare=False)
+    offset: int = field(default=None, compare=False)
 
     def __repr__(self):
         return f"Group({self.label}, {len(self.items)} items)"
@@ -165,10 +168,12 @@ class Group:
 
 # tokens
 
+# the blank and string patterns are unrolled loops, which sre runs far faster
+# than an alternation tried at every character
 _TOKEN = re.compile(r"""
-    (?:\s+ | \\[ \t]*\r?\n | /\*.*?\*/)*
+    \s* (?: (?: \\[ \t]*\r?\n | /\*.*?\*/ ) \s* )*
     (?:
-        (?P<string>"(?:[^"\\\n]|\\.)*")
+        (?P<string>"[^"\\\n]*(?:\\.[^"\\\n]*)*")
       | (?P<punct>[{}():;,])
       | (?P<word>WORD)
       | (?P<end>\Z)
@@ -200,9 +205,11 @@ class _Reader:
             self.fail("string is not closed on its line", start)
         self.fail(f"unknown token {text[start]!r}", start)
 
+    def line(self, offset):
+        return self.text.count("\n", 0, offset) + 1
+
     def fail(self, message, offset):
-        line = self.text.count("\n", 0, offset) + 1
-        raise LibertyError(message, self.filename, line)
+        raise LibertyError(message, self.filename, self.line(offset))
 
     def peek(self):
         return self.ahead
@@ -263,7 +270,7 @@ def _statement(reader, parent):
         reader.fail(f"expected an attribute or group, found {_shown(kind, name)}", start)
     kind, text, where, _ = reader.take()
     if kind == "punct" and text == ":":
-        parent.items.append(Attr(name, reader.value()))
+        parent.items.append(Attr(name, reader.value(), start))
         reader.end_attribute(name)
         return
     if kind != "punct" or text != "(":
@@ -271,21 +278,71 @@ def _statement(reader, parent):
 
     args = _values(reader)
     if reader.peek()[1] != "{":
-        parent.items.append(Complex(name, args))
+        parent.items.append(Complex(name, args, start))
         reader.end_attribute(name)
         return
 
     reader.take()
-    group = parent.add(Group(name, args))
+    group = parent.add(Group(name, args, offset=start))
     while True:
         kind, text, _, _ = reader.peek()
         if kind == "punct" and text == "}":
             reader.take()
             return
         if kind == "end":
-            opened = reader.text.count("\n", 0, start) + 1
-            reader.fail(f"{group.label} from line {opened} is never closed", reader.last_end)
+            _never_closed(reader, group)
         _statement(reader, group)
+
+
+def _indent(text, offset):
+    """Indent of the line holding offset, or None when something stands before offset on that line."""
+    start = text.rfind("\n", 0, offset) + 1
+    lead = text[start:offset]
+    return len(lead.expandtabs(8)) if not lead.strip() else None
+
+
+def _never_closed(reader, group):
+    text = reader.text
+    root = group
+    while root.parent is not None:
+        root = root.parent
+    opened = []
+    stack = [root]
+    while stack:
+        item = stack.pop()
+        opened.append(item)
+        stack.extend(reversed(item.groups()))
+    opened = iter(opened[1:])
+
+    # pair every brace with its group again, in file order, and take the first group
+    # whose '}' stands left of the group's own opening line: the brace that closed it
+    # belongs to an outer group, so the group's own brace is the one missing
+    nesting = []
+    for match in _TOKEN.finditer(text):
+        brace = match.group("punct")
+        if brace == "{":
+            nesting.append(next(opened))
+        elif brace == "}" and nesting:
+            closed = nesting.pop()
+            close_indent = _indent(text, match.start("punct"))
+            open_indent = _indent(text, closed.offset)
+            if close_indent is None or open_indent is None or close_indent >= open_indent:
+                continue
+            labels = []
+            item = closed
+            while item is not root:
+                labels.append(item.label)
+                item = item.parent
+
+            # the body ends at the first line that is indented no deeper than the group
+            first = reader.line(closed.offset)
+            close = reader.line(match.start("punct"))
+            lines = text[:match.start("punct")].split("\n")[first:]
+            ends = next((number for number, line in enumerate(lines, first + 1)
+                         if line.strip() and _indent(line, len(line) - len(line.lstrip())) <= open_indent), close)
+            reader.fail(f"{'/'.join(reversed(labels))}: never closed, its '}}' is missing before line {ends}",
+                        closed.offset)
+    reader.fail(f"{group.label} from line {reader.line(group.offset)} is never closed", reader.last_end)
 
 
 def parse(text, filename="<text>"):
@@ -318,4 +375,7 @@ def read_library(path):
     except UnicodeDecodeError as error:
         line = data.count(b"\n", 0, error.start) + 1
         raise LibertyError("not utf-8 text", str(path), line) from None
-    return parse(text, str(path))
+
+    # imported here because the check module builds on this one
+    from .check import check_library
+    return check_library(parse(text, str(path)), text, str(path))

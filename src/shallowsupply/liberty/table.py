@@ -9,8 +9,9 @@ TABLE_KINDS = {kind: (edge, quantity) for edge, kinds in EDGE_TABLES.items()
 
 
 def numbers(texts, what="index"):
+    # commas and blanks both part numbers, as in OpenSTA
     try:
-        return [float(part) for text in texts for part in text.split(",")]
+        return [float(part) for text in texts for part in text.replace(",", " ").split()]
     except ValueError:
         raise LibertyError(f"{what} holds a value that is not a number") from None
 

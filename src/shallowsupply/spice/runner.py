@@ -1,10 +1,13 @@
 import hashlib
 import json
+import math
 import os
 import queue
 import re
+import signal
 import subprocess
 import sys
+import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -16,6 +19,9 @@ from .. import kit
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)", re.IGNORECASE)
 FIELD = re.compile(r"\{([a-z_][a-z0-9_]*)\}")
+
+# a run ended by one of these signals is neither a result nor a failure of its deck
+ENDING = {signal.SIGINT, signal.SIGTERM, signal.SIGHUP, signal.SIGQUIT, signal.SIGKILL}
 
 
 class RunError(Exception):
@@ -80,6 +86,11 @@ def key(job):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def entry_digest(name, result):
+    """Digest that a cache entry keeps of its result, tied to the key it is stored under."""
+    return hashlib.sha256((name + "\n" + json.dumps(result, sort_keys=True)).encode()).hexdigest()
+
+
 def parse(text):
     found = {}
     for line in text.splitlines():
@@ -100,75 +111,165 @@ class Runner:
         self.cache = self.build / "cache"
         self.progress = progress
         self.cache.mkdir(parents=True, exist_ok=True)
+
+        # run folders of this runner alone, so that no other process on the build folder writes its decks
+        (self.build / "runs").mkdir(exist_ok=True)
+        self.runs = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=self.build / "runs"))
         self.folders = queue.Queue()
         for index in range(self.workers):
-            folder = self.build / "runs" / f"w{index}"
-            folder.mkdir(parents=True, exist_ok=True)
+            folder = self.runs / f"w{index}"
+            folder.mkdir()
             _spiceinit(folder)
             self.folders.put(folder)
         self.lock = threading.Lock()
-        self.done = 0
+        self.live = set()
+        self.made = 0
+        self.hits = 0
 
-    def _cached(self, digest):
-        path = self.cache / digest[:2] / f"{digest}.json"
-        if path.is_file():
-            return json.loads(path.read_text())
+    @property
+    def done(self):
+        return self.made + self.hits
+
+    def _entry(self, name):
+        return self.cache / name[:2] / f"{name}.json"
+
+    def _cached(self, name, job):
+        path = self._entry(name)
+        if not path.is_file():
+            return None
+        result, reason = self._read(path, name, job)
+        if reason is None:
+            return result
+        with self.lock:
+            lead = "\n" if self.progress and self.done else ""
+            print(f"{lead}shallowsupply: cache entry {path} {reason}; removed, the job runs again", file=sys.stderr, flush=True)
+        path.unlink(missing_ok=True)
         return None
 
-    def _store(self, digest, result):
-        path = self.cache / digest[:2] / f"{digest}.json"
+    @staticmethod
+    def _read(path, name, job):
+        """The stored result, or None and the reason why the entry is not taken."""
+        try:
+            text = path.read_text(encoding="utf-8")
+        except (OSError, UnicodeDecodeError) as error:
+            return None, f"cannot be read as text ({error})"
+        if not text:
+            return None, "is empty"
+        try:
+            entry = json.loads(text)
+        except ValueError as error:
+            return None, f"does not parse ({error})"
+        if not isinstance(entry, dict):
+            return None, "is not a JSON object"
+        if "digest" not in entry or "result" not in entry:
+            return None, "has no digest or no result (an entry of the older format)"
+        if set(entry) != {"digest", "result"} or not isinstance(entry["result"], dict):
+            return None, "holds more than a digest and a result"
+        result = entry["result"]
+        if not all(isinstance(value, float) and math.isfinite(value) for value in result.values()):
+            return None, "holds a value that is not a finite number"
+        if entry["digest"] != entry_digest(name, result):
+            return None, "does not match its digest"
+        missing = [measure for measure in job.expect if measure not in result]
+        if missing:
+            return None, f"lacks measures {', '.join(missing[:6])}"
+        if job.check:
+            reason = job.check(result)
+            if reason:
+                return None, f"fails the check of {job.label} ({reason})"
+        return result, None
+
+    def _store(self, name, result):
+        path = self._entry(name)
         path.parent.mkdir(exist_ok=True)
         partial = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
-        partial.write_text(json.dumps(result, sort_keys=True))
+        partial.write_text(json.dumps({"digest": entry_digest(name, result), "result": result}, sort_keys=True))
         os.replace(partial, path)
 
-    def _one(self, job):
-        digest = key(job)
-        result = self._cached(digest)
+    def _show(self):
+        if self.progress:
+            print(f"\r  ngspice runs: {self.made} new, {self.hits} from the cache", end="", file=sys.stderr, flush=True)
+
+    def _ngspice(self, job, folder, stop):
+        (folder / "deck.sp").write_text(job.deck)
+
+        # started under the lock that _stop holds, so that no run starts after the others were ended
+        with self.lock:
+            if stop.is_set():
+                raise RunError(f"{job.label}: not started, the runs were stopped")
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True)
+            self.live.add(process)
+        try:
+            stdout, stderr = process.communicate()
+        finally:
+            with self.lock:
+                self.live.discard(process)
+        if process.returncode < 0 and -process.returncode in ENDING:
+            raise RunError(f"{job.label}: ngspice ended by {signal.Signals(-process.returncode).name}")
+        return process.returncode, stdout, stderr
+
+    def _one(self, job, stop):
+        name = key(job)
+        result = self._cached(name, job)
         if result is not None:
+            with self.lock:
+                self.hits += 1
+                self._show()
             return result
         folder = self.folders.get()
         try:
-            deck = folder / "deck.sp"
-            log = folder / "run.log"
-            deck.write_text(job.deck)
-            completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-            text = completed.stdout + completed.stderr
-            log.write_text(text)
-            kept = self.build / "failed" / f"{digest[:16]}.log"
-            if completed.returncode != 0:
-                return self._fail(job, f"ngspice exited {completed.returncode}", text, kept)
-            result = parse(completed.stdout)
-            missing = [name for name in job.expect if name not in result]
-            if missing:
-                return self._fail(job, f"measures not found: {', '.join(missing[:6])}", text, kept)
-            if job.check:
-                reason = job.check(result)
-                if reason:
-                    return self._fail(job, reason, text, kept)
-            self._store(digest, result)
-            return result
+            code, stdout, stderr = self._ngspice(job, folder, stop)
+            text = stdout + stderr
+            (folder / "run.log").write_text(text)
         finally:
             self.folders.put(folder)
-            with self.lock:
-                self.done += 1
-                if self.progress:
-                    print(f"\r  ngspice runs done: {self.done}", end="", file=sys.stderr, flush=True)
+        with self.lock:
+            self.made += 1
+            self._show()
+        kept = self.build / "failed" / f"{name[:16]}.log"
+        if code != 0:
+            return self._fail(job, f"ngspice exited {code}", text, kept)
+        result = parse(stdout)
+        missing = [measure for measure in job.expect if measure not in result]
+        if missing:
+            return self._fail(job, f"measures not found: {', '.join(missing[:6])}", text, kept)
+        if job.check:
+            reason = job.check(result)
+            if reason:
+                return self._fail(job, reason, text, kept)
+        self._store(name, result)
+        return result
 
     def _fail(self, job, reason, text, kept):
         kept.parent.mkdir(parents=True, exist_ok=True)
         kept.write_text(job.deck + "\n* ---- log ----\n" + text)
         return Failure(job.label, reason, kept)
 
+    def _stop(self, stop):
+        with self.lock:
+            stop.set()
+            for process in self.live:
+                process.kill()
+
     def run(self, jobs):
         jobs = list(jobs)
         if not jobs:
             return []
-        with ThreadPoolExecutor(self.workers) as pool:
-            results = list(pool.map(self._one, jobs))
-        if self.progress:
-            print(file=sys.stderr)
-        return results
+        before = self.done
+        stop = threading.Event()
+        pool = ThreadPoolExecutor(self.workers)
+        try:
+            futures = [pool.submit(self._one, job, stop) for job in jobs]
+            return [future.result() for future in futures]
+        except BaseException:
+            # end the workers' ngspice runs here, because a signal sent to this process alone never reaches them
+            self._stop(stop)
+            raise
+        finally:
+            pool.shutdown(cancel_futures=True)
+            if self.progress and self.done != before:
+                print(file=sys.stderr)
 
     def run_all(self, jobs):
         results = self.run(jobs)
