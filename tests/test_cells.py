@@ -197,19 +197,6 @@ def characterise(tmp_path, cells="NAND3xp33\n", before=(), after=()):
                      "--flavour", "L", *after, "-o", str(tmp_path / "out")])
 
 
-@pytest.fixture
-def small_flow(tmp_path, monkeypatch):
-    # one small shipped library stands in for the whole flavour, so an unknown cell is found missing quickly
-    shipped = Path(kit.liberty_files("L", "TT")[0]).parent / "asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz"
-    lef = kit.lef("L")
-    flow = tmp_path / "flow" / "platforms" / "asap7"
-    (flow / "lib" / "NLDM").mkdir(parents=True)
-    (flow / "lef").mkdir()
-    (flow / "lib" / "NLDM" / shipped.name).symlink_to(shipped)
-    (flow / "lef" / lef.name).symlink_to(lef)
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
-
-
 @pytest.mark.parametrize("before, after, message", [
     (("--kit", "nokit"), (), "kit nokit is not supported"),
     ((), ("--flavour", "X"), "flavour X is not one of R, L, SL"),

@@ -4,25 +4,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from shallowsupply import cli, kit
+from shallowsupply import cli
 from shallowsupply.cells import characterise, shipped, write
 from shallowsupply.cells.characterise import CharacteriseError, read_cell_list
 from shallowsupply.spice import runner
 
 CASES = Path(__file__).parent / "cases" / "cells"
-
-
-@pytest.fixture
-def small_flow(tmp_path, monkeypatch):
-    # one small shipped library stands in for the whole flavour, so names are looked up quickly
-    shipped_file = Path(kit.liberty_files("L", "TT")[0]).parent / "asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz"
-    lef = kit.lef("L")
-    flow = tmp_path / "flow" / "platforms" / "asap7"
-    (flow / "lib" / "NLDM").mkdir(parents=True)
-    (flow / "lef").mkdir()
-    (flow / "lib" / "NLDM" / shipped_file.name).symlink_to(shipped_file)
-    (flow / "lef" / lef.name).symlink_to(lef)
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
 
 
 @pytest.fixture

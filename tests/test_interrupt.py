@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from shallowsupply import cli, kit
+from shallowsupply import cli
 from shallowsupply.spice import runner
 from shallowsupply.spice.runner import Failure, Job, Runner, RunError
 
@@ -97,18 +97,6 @@ def test_crash_of_ngspice_is_a_failure_with_its_log(tmp_path, started):
 
 
 # Ctrl-C at a terminal, which signals the whole process group
-
-@pytest.fixture
-def small_flow(tmp_path, monkeypatch):
-    shipped = Path(kit.liberty_files("L", "TT")[0]).parent / "asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz"
-    lef = kit.lef("L")
-    flow = tmp_path / "flow" / "platforms" / "asap7"
-    (flow / "lib" / "NLDM").mkdir(parents=True)
-    (flow / "lef").mkdir()
-    (flow / "lib" / "NLDM" / shipped.name).symlink_to(shipped)
-    (flow / "lef" / lef.name).symlink_to(lef)
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
-
 
 @pytest.mark.spice
 def test_ctrl_c_during_characterise(tmp_path, small_flow):
