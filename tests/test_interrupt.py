@@ -47,6 +47,18 @@ def loops(count):
     return [Job(f"loop {index}", LOOP, (), ("half",)) for index in range(count)]
 
 
+@pytest.fixture
+def interruptible():
+    # a shell that starts this run in the background sets SIGINT to be ignored, so the usual handler is put back
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)
+
+
+def _default_sigint():
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def kept_nothing(build):
     return not (build / "failed").exists() and not list((build / "cache").rglob("*.json"))
 
@@ -54,7 +66,7 @@ def kept_nothing(build):
 # interrupt of the main thread
 
 @pytest.mark.spice
-def test_interrupt_ends_every_run_and_starts_no_more(tmp_path, started):
+def test_interrupt_ends_every_run_and_starts_no_more(tmp_path, started, interruptible):
     runs = Runner(tmp_path, 2, progress=False)
     once_started(started, 2, lambda: os.kill(os.getpid(), signal.SIGINT))
     with pytest.raises(KeyboardInterrupt):
@@ -81,7 +93,7 @@ def test_interrupt_is_one_line_and_exit_130(tmp_path, capsys, monkeypatch):
 
 @pytest.mark.spice
 @pytest.mark.parametrize("sent", ["SIGINT", "SIGTERM", "SIGHUP"])
-def test_run_ended_by_a_signal_leaves_no_log(tmp_path, started, sent):
+def test_run_ended_by_a_signal_leaves_no_log(tmp_path, started, sent, interruptible):
     once_started(started, 1, lambda: started[0].send_signal(getattr(signal, sent)))
     with pytest.raises(RunError, match=f"loop 0: ngspice ended by {sent}"):
         Runner(tmp_path, 1, progress=False).run(loops(1))
@@ -107,7 +119,7 @@ def test_ctrl_c_during_characterise(tmp_path, small_flow):
                "--cells", str(listing), "--flavour", "L", "-o", str(tmp_path / "out")]
     with log.open("w") as stderr:
         child = subprocess.Popen(command, stderr=stderr, env=dict(os.environ, PYTHONPATH=str(SOURCE)),
-                                 start_new_session=True)
+                                 start_new_session=True, preexec_fn=_default_sigint)
 
         # the arc runs have begun once both workers have a deck
         for attempt in range(6000):
