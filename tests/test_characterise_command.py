@@ -7,6 +7,7 @@ import pytest
 from shallowsupply import cli
 from shallowsupply.cells import characterise, shipped, write
 from shallowsupply.cells.characterise import CharacteriseError, read_cell_list
+from shallowsupply.liberty.parser import LibertyError
 from shallowsupply.spice import runner
 
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -88,7 +89,7 @@ def test_make_missing_at_the_end_leaves_no_report(tmp_path, monkeypatch, counted
     output.mkdir()
     (output / "report.md").write_text("report of an earlier library\n")
     monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
-    with pytest.raises(CharacteriseError, match=f"make is not on PATH, so the cell files in {output} cannot be joined"):
+    with pytest.raises(LibertyError, match=f"make is not on PATH, so the cell files in {output} cannot be joined"):
         characterise.write_library(counted, [], output)
     assert not (output / "report.md").exists()
     assert not (output / f"{write.library_name('L', 'TT')}.lib").exists()
@@ -97,6 +98,6 @@ def test_make_missing_at_the_end_leaves_no_report(tmp_path, monkeypatch, counted
 def test_failing_make_leaves_no_report(tmp_path, counted):
     output = tmp_path / "out"
     (output / f"{write.library_name('L', 'TT')}.lib").mkdir(parents=True)
-    with pytest.raises(CharacteriseError, match=f"make in {output} exited 2"):
+    with pytest.raises(LibertyError, match=f"make in {output} exited 2"):
         characterise.write_library(counted, [], output)
     assert not (output / "report.md").exists()

@@ -1,5 +1,4 @@
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -337,15 +336,6 @@ class Characteriser:
         return found
 
 
-def make(folder):
-    try:
-        done = subprocess.run(["make", "-s", "-C", str(folder)])
-    except FileNotFoundError:
-        raise CharacteriseError(f"make is not on PATH, so the cell files in {folder} cannot be joined") from None
-    if done.returncode != 0:
-        raise CharacteriseError(f"make in {folder} exited {done.returncode}")
-
-
 def write_library(characteriser, results, output):
     """Writes the split library and joins it. report.md is removed first and written only after make succeeds,
     so that it never stands beside a library that was not made."""
@@ -353,7 +343,7 @@ def write_library(characteriser, results, output):
     (output / "report.md").unlink(missing_ok=True)
     library = write.build(characteriser, results)
     merged = liberty_library.split(library, output, library.name)
-    make(output)
+    liberty_library.join(output)
     (output / "report.md").write_text(write.report(characteriser, results))
     return merged
 

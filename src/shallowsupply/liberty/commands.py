@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 from .. import files
@@ -27,13 +26,6 @@ def library_file(path):
     return joined
 
 
-def _make(folder):
-    try:
-        subprocess.run(["make", "-s", "-C", str(folder)], check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise LibertyError(f"make in {folder} failed: {error}") from None
-
-
 def write(args):
     source = library_file(args.library)
     tree = read_library(source)
@@ -54,7 +46,7 @@ def merge(args):
     trees = [read_library(library_file(path)) for path in args.libraries]
     merged = library.merge(trees, args.name)
     path = library.split(merged, Path(args.output), args.name)
-    _make(args.output)
+    library.join(args.output)
     print(path)
     return 0
 
@@ -77,7 +69,7 @@ def edit(args):
     # a split folder edited in place is split again, so its parts and its joined library agree
     if folder is not None and not args.output:
         path = library.split(tree, folder, source.name.removesuffix(".lib"))
-        _make(folder)
+        library.join(folder)
         print(path)
         return 0
     print(files.replace(args.output or source, dumps(tree)))

@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 from .check import check_edit, check_library
@@ -18,6 +19,16 @@ CELLS := $(sort $(wildcard cells/*.lib))
 
 def _is_cell(item):
     return isinstance(item, Group) and item.kind == "cell"
+
+
+def join(folder):
+    """Runs make in a split folder to join its parts into the library."""
+    try:
+        done = subprocess.run(["make", "-s", "-C", str(folder)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LibertyError(f"make is not on PATH, so the cell files in {folder} cannot be joined") from None
+    if done.returncode != 0:
+        raise LibertyError(f"make in {folder} exited {done.returncode}: {done.stderr.strip()}")
 
 
 def split(library, folder, name):

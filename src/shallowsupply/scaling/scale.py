@@ -1,5 +1,4 @@
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -205,7 +204,7 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
         library.set("comment", Quoted(outside))
     output = Path(output)
     merged = liberty_library.split(library, output, name)
-    subprocess.run(["make", "-s", "-C", str(output)], check=True)
+    liberty_library.join(output)
     record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": fits["flavours"][flavour]["v_th"],
               "stretch": stretch, "rule": arcs["rule"], "left_out": left_out, "outside_span": outside, "library": merged.name, "base": str(source), "cells": cells}
     (output / "scale.json").write_text(json.dumps(record, indent=1) + "\n")

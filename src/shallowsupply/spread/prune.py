@@ -1,10 +1,9 @@
 import json
 import shutil
-import subprocess
 from dataclasses import dataclass
 
 from .. import kit
-from ..liberty import split
+from ..liberty.library import join, split
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import SpreadError
 from .validate import digest, worst
@@ -69,9 +68,9 @@ def write_library(folder, source, library, corner_out):
         (folder.path / "Makefile").unlink()
         return None
 
-    made = subprocess.run(["make", "-s", "-C", str(folder.path)], capture_output=True, text=True)
-    if made.returncode or not folder.merged.is_file():
-        raise SpreadError(f"make -C {folder.path} did not make {folder.merged.name}: {made.stderr.strip()}")
+    join(folder.path)
+    if not folder.merged.is_file():
+        raise SpreadError(f"make -C {folder.path} did not make {folder.merged.name}")
     return folder.merged
 
 
