@@ -11,21 +11,47 @@ LOW = low/$(FLAVOUR)/a$(shell printf %.2f $(ALPHA))
 LOW_BASE = build/low_base/$(FLAVOUR)
 SS = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.cli -j $(JOBS)
 MERGED = shallowsupply_$(CORNER)_base
+MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners
+	refit check-arcs check-left-out check-corners corners map
 
+FLOW = flow/$(FLAVOUR)
+FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
+
+# the whole chain for every cell of CELLS in one flavour, ending with the validated library at ALPHA
 flow: fit
-	$(SS) characterise --cells $(CELLS) --flavour $(FLAVOUR) --corner $(CORNER) -o base/$(FLAVOUR)
+	$(SS) characterise --cells $(CELLS) --flavour $(FLAVOUR) --corner $(CORNER) -o $(FLOW)/base
+	$(SS) fit-arcs $(FLOW)/base --corner $(CORNER)
+	$(SS) scale $(FLOW)/base --alpha $(ALPHA) --corner $(CORNER) -o $(FLOW_LOW)
+	$(SS) spread $(FLOW_LOW) --vs-spice
+	@echo "flow: base library $(FLOW)/base/$(MERGED_FLAVOUR).lib"
+	@echo "flow: scaled library $(FLOW_LOW)/shallowsupply_$(FLAVOUR)_$(CORNER)_a$(shell printf %.2f $(ALPHA)).lib, report $(FLOW_LOW)/spread/report.md"
 
-# every cell of the specification in every flavour, merged, then signed off
+# every cell of the specification in every flavour, merged, then FLAVOUR scaled to each release alpha,
+# validated, and all of it signed off
+RELEASE_ALPHAS := 0.4 0.85
+RELEASE_LOW = $(foreach alpha,$(RELEASE_ALPHAS),release/low/$(FLAVOUR)/a$(shell printf %.2f $(alpha)))
+RELEASE_CONFIGS = signoff/release.toml \
+	$(foreach alpha,$(RELEASE_ALPHAS),signoff/release_low_$(FLAVOUR)_a$(subst .,p,$(shell printf %.2f $(alpha))).toml)
+
 release: fit
 	for flavour in $(FLAVOURS); do \
 	  $(SS) characterise --cells $(CELLS) --flavour $$flavour --corner $(CORNER) -o release/$$flavour || exit 1; \
 	done
 	$(SS) merge $(foreach flavour,$(FLAVOURS),release/$(flavour)) -o release/all --name $(MERGED)
-	signoff run signoff/release.toml; status=$$?; \
-	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.release -o doc/release_$(CORNER).md && exit $$status
+	$(SS) fit-arcs release/$(FLAVOUR) --corner $(CORNER)
+	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER)
+	for alpha in $(RELEASE_ALPHAS); do \
+	  folder=release/low/$(FLAVOUR)/a$$(printf %.2f $$alpha); \
+	  $(SS) scale release/$(FLAVOUR) --alpha $$alpha --corner $(CORNER) -o $$folder || exit 1; \
+	  $(SS) spread $$folder --vs-spice || exit 1; \
+	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || exit 1; \
+	  $(SS) corners --release --flavour $(FLAVOUR) --alpha $$alpha --corner $(CORNER) --cells $(CELLS) || exit 1; \
+	done
+	status=0; for config in $(RELEASE_CONFIGS); do signoff run $$config || status=1; done; \
+	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.release -o doc/release_$(CORNER).md \
+	    $(foreach folder,$(RELEASE_LOW),--low $(folder)) && exit $$status
 
 fit:
 	$(SS) fit-devices --flavours $(FLAVOURS) --corner $(CORNER)
@@ -72,6 +98,10 @@ check-arcs:
 check-left-out:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $(LOW)
 
+# ABC fails on a library it cannot map with, so the scaled library must map an adder
+map:
+	$(SS) map $(LOW) --design tests/cases/mapping/adder4.v --top adder4 --work build/map/$(FLAVOUR)
+
 unit:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
 
@@ -81,7 +111,7 @@ check-devices: fit
 pending-gate:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.pending signoff/pending
 
-TEST_STEPS := pending-gate unit sample check-devices low check-arcs check-left-out check-corners
+TEST_STEPS := pending-gate unit sample check-devices low check-arcs check-left-out check-corners map
 
 # each step is timed, so that every CI log carries the figures of the budget
 test:
@@ -95,4 +125,4 @@ signoff:
 	signoff run signoff/low_L.toml
 
 clean:
-	rm -rf build base low release
+	rm -rf build base low release flow

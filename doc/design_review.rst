@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again after the changes of the scaling step (rows DR12 to DR17). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R5 come from a reading of the plan in which nothing was simulated, and rows R6 onward from runs and probes of the built flow.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and again after the changes of the scaling step (rows DR12 to DR17, in the order they were answered). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R5 come from a reading of the plan in which nothing was simulated, and rows R6 onward from runs and probes of the built flow.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,18 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - ``scale`` refuses a supply at or below V_TH, and an alpha outside the training span unless asked to extrapolate, which the library and report then say. Slew limits follow the stretch of the slew index, and capacitance limits the kept load index.
      - ``tests/test_scaling.py`` (supply after rounding, span just past each end, limits on a small library)
+   * - DR12
+     - The smallest scaling sample that covers every arc kind in every flavour costs about 137 minutes on two cores at the rates measured before (scaling 155 s an arc and side state), against a CI limit of 60.
+     - high
+     - CI scales a fixed L sample that holds the mapping cells (INVx1, NAND2xp33, BUFx8) and NAND3xp33, and maps a 4-bit adder onto it. The release run scales and signs off every cell of the specification at alpha 0.4 and 0.85, and a part that it signs off counts as built.
+     - ``doc/budget.md`` (two-core figures); the release report
+   * - DR14
+     - With BUFx8 marked dont_use, ABC's default ``&nf`` mapping fails with status B, and with INVx1 and NAND2xp33 alone it refuses a library of two cell classes, so a library whose buffer misses cannot be mapped.
+     - medium
+     - INVx1, NAND2xp33 and BUFx8 are one list of mapping cells. A miss of any of them in validation leaves the corner out and listed, and in the leave-one-out gate stops ``scale``. BUFx8 is in the CI sample, and CI maps an adder onto the scaled library and fails when ABC fails.
+     - ``tests/test_mapping.py`` (no buffer, BUFx8 dont_use, two cell classes); ``tests/test_spread.py`` (a miss of any mapping cell leaves the corner out); ``make map``
+   * - R18
+     - The arc model took the first side state's network and a single stage, while a table entry keeps the slowest state, so AOI22xp5 rising (one of two parallel pmos on in two of its three states) and MAJIxp5 (a pulling path that changes with the state) were modelled in a state that need not set the entry, and BUFx8 and XNOR2xp5 positive unate, whose inner net switches, could not be scaled at all.
+     - high
+     - Every side state is modelled and each point takes the largest delay and transition. Inner nets get their levels from a switch-level pass before and after the edge, and an arc whose inner net switches is a chain of two stages, the first loaded by the inner net's gate fins. A cell whose arc switches two inner nets would break the form, and stops the fit.
+     - ``tests/test_scaling_stages.py``; the leave-one-out gate and ``spread`` of the release run on all eight cells

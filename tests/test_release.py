@@ -126,3 +126,43 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         release.write(CASES / "release.toml", broken, tmp_path / "out.md", "abc")
     with pytest.raises(release.ReleaseError, match="no arcs check"):
         release.cell_results({"checks": {}}, ["INVx1_ASAP7_75t_L"])
+
+
+def _row(cell, pin, edge, quantity, error_pct, error_ps, bound_ps=2.0):
+    return {"cell": cell, "pin": pin, "output": "Y", "sense": "negative_unate", "edge": edge, "quantity": quantity,
+            "kind": "grid", "error_pct": error_pct, "error_ps": error_ps, "bound_ps": bound_ps}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_low_cells_take_the_error_furthest_from_zero(order):
+    rows = [_row("INVx1_ASAP7_75t_L", "A", "rise", "delay", -3.0, -1.5),
+            _row("INVx1_ASAP7_75t_L", "A", "fall", "delay", 2.0, 1.0),
+            _row("INVx1_ASAP7_75t_L", "A", "rise", "transition", 1.0, 0.5),
+            _row("INVx1_ASAP7_75t_L", "A", "fall", "transition", 4.0, 1.9)][::order]
+    assert release.low_cells(rows) == {"INVx1_ASAP7_75t_L": (2, 2, -3.0, 4.0)}
+
+
+def test_low_cells_count_an_edge_just_past_the_bound_as_missed():
+    rows = [_row("BUFx8_ASAP7_75t_L", "A", "rise", "delay", 5.01, 2.001),
+            _row("BUFx8_ASAP7_75t_L", "A", "fall", "delay", 4.99, 2.0)]
+    assert release.low_cells(rows)["BUFx8_ASAP7_75t_L"][:2] == (1, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_cells_take_the_worst_of_the_chosen_rule(order):
+    details = [{"alpha": 0.5, "arc": "NAND2xp33_ASAP7_75t_L A/Y/negative_unate fall", "rule": "shift-blend", "worst": 0.4},
+               {"alpha": 0.7, "arc": "NAND2xp33_ASAP7_75t_L B/Y/negative_unate rise", "rule": "shift-blend", "worst": 0.9},
+               {"alpha": 0.7, "arc": "NAND2xp33_ASAP7_75t_L B/Y/negative_unate rise", "rule": "ratio-blend", "worst": 9.0}]
+    found = release.gate_cells({"rule": "shift-blend", "leave_one_out": details[::order]})
+    assert found == {"NAND2xp33_ASAP7_75t_L": pytest.approx(0.9)}
+
+
+def test_gate_cells_without_figures_fail():
+    with pytest.raises(release.ReleaseError, match="no leave-one-out figure"):
+        release.gate_cells({"rule": "shift-blend", "leave_one_out": []})
+
+
+def test_low_section_without_a_validation_fails(tmp_path):
+    (tmp_path / "scale.json").write_text("{}")
+    with pytest.raises(release.ReleaseError, match="errors.csv not found"):
+        release.low_section(tmp_path, "signoff/x.toml", tmp_path / "report.json", {})

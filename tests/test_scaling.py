@@ -643,8 +643,9 @@ POINT = {"score": 2.0, "alpha": 0.5, "quantity": "delay", "slew": 20.0, "load": 
          "percent": 10.0, "bound_ps": 5.0}
 
 
-def _gate_result(left_out):
+def _gate_result(left_out, cells=("INVx1_ASAP7_75t_L", "NAND2xp33_ASAP7_75t_L")):
     return {"flavour": "L", "rule": "shift-blend", "left_out": left_out,
+            "arcs": {f"{cell} A/Y/negative_unate {edge}": {} for cell in cells for edge in ("rise", "fall")},
             "scores": {"shift-blend": {"kept": 3, "arcs": 3 + len(left_out), "worst_kept": 0.7, "worst": 2.0}}}
 
 
@@ -672,6 +673,15 @@ def test_gate_row_for_a_kept_arc_fails(tmp_path):
     rows = _rows(tmp_path, "left_out:L/leave_one_out:INVx1_ASAP7_75t_L/A-Y/fall  worst +10.0% at alpha 0.5\n")
     stream = io.StringIO()
     assert fit.check_left_out(_gate_result({}), rows, stream) == 1
+    assert "stands for an arc that the gate keeps" in stream.getvalue()
+
+
+def test_gate_row_for_a_cell_outside_the_fit_is_left_to_its_own_run(tmp_path):
+    # the release fits every cell and the CI sample a few, and both read one pending list
+    rows = _rows(tmp_path, "left_out:L/leave_one_out:AOI22xp5_ASAP7_75t_L/A1-Y/fall  worst +9.0% at alpha 0.7\n")
+    assert fit.check_left_out(_gate_result({}), rows, io.StringIO()) == 0
+    stream = io.StringIO()
+    assert fit.check_left_out(_gate_result({}, ("INVx1_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_L")), rows, stream) == 1
     assert "stands for an arc that the gate keeps" in stream.getvalue()
 
 
@@ -849,6 +859,15 @@ def test_check_arcs_just_past_zero(tmp_path, monkeypatch, capsys, r_sd, passes):
     out = capsys.readouterr().out
     assert status == (0 if passes else 1)
     assert f"own:arc_terms:L/{CELL}/A-Y-negative_unate/fall: {'pass' if passes else 'FAIL'}" in out
+
+
+@pytest.mark.parametrize("c_int, passes", [(0.01, True), (-0.01, False)])
+def test_check_arcs_lists_a_c_int_held_at_zero(tmp_path, monkeypatch, capsys, c_int, passes):
+    status = _check_arcs(tmp_path, monkeypatch, {"r_sd": 10.0, "r_ch1": 900.0, "c_int": c_int})
+    out = capsys.readouterr().out
+    assert status == (0 if passes else 1)
+    assert f"c_int {c_int:.3g} fF" in out
+    assert ("held at zero: c_int" in out) is not passes
 
 
 def test_check_arcs_negative_term_listed_is_open(tmp_path, monkeypatch, capsys):

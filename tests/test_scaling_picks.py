@@ -133,10 +133,9 @@ def test_c_int_recovers_the_intrinsic_load_of_the_table(c_int):
     assert value == pytest.approx(c_int, rel=0.02)
 
 
-def test_c_int_below_zero_fails():
+def test_c_int_below_zero_is_returned_to_be_held():
     record = _record()
-    with pytest.raises(ScaleError, match="INVx1 fall: fitted c_int is negative"):
-        fit.fit_c_int("INVx1 fall", record, HEADER, _nominal(record, 0.0, shift=-0.3))
+    assert fit.fit_c_int("INVx1 fall", record, HEADER, _nominal(record, 0.0, shift=-0.3)) == pytest.approx(-0.3, rel=0.05)
 
 
 # deepest series path

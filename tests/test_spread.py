@@ -242,6 +242,15 @@ def test_corner_left_out_when_inverter_misses(tmp_path, monkeypatch):
     assert "no merged library is written" in (path / "spread" / "report.md").read_text()
 
 
+@pytest.mark.parametrize("missed, out", [("BUFx8", ["BUFx8"]), ("NAND2xp33", ["NAND2xp33"]), ("NAND3xp33", []),
+                                         ("XNOR2xp5", [])])
+def test_corner_goes_with_any_mapping_cell(missed, out):
+    # ABC crashes with no buffer and refuses two cell classes, so the buffer is a mapping cell like the inverter
+    arc_edges = [SimpleNamespace(base=base, kept=base != missed) for base in ("INVx1", "NAND2xp33", "NAND3xp33", "BUFx8",
+                                                                              "XNOR2xp5")]
+    assert prune.corner_misses(arc_edges) == out
+
+
 def test_second_run_starts_from_the_unpruned_library(tmp_path, monkeypatch):
     path = folder_copy(tmp_path)
     misses = {("INVx1_ASAP7_75t_L", "A", "rise", "delay", 40, 2): 10.0}
@@ -412,6 +421,13 @@ def test_listing_stale_row(tmp_path):
     status, text = listed(tmp_path, "left_out.txt", "pending_stale.txt")
     assert status == 1
     assert re.search(r"NAND2xp33_ASAP7_75t_L/A-Y/fall: FAIL \(.*pending_stale.txt:3 stands for an arc that is no longer", text)
+
+
+def test_listing_row_of_a_cell_outside_the_library_is_left_to_its_own_run(tmp_path):
+    # the release's row for a cell that the CI sample does not scale
+    status, text = listed(tmp_path, "left_out.txt", "pending_other_cell.txt")
+    assert status == 0
+    assert "AOI22xp5" not in text
 
 
 def test_listing_missing_file(tmp_path):

@@ -65,6 +65,11 @@ def _edit(args):
     return commands.edit(args)
 
 
+def _map(args):
+    from .mapping import check
+    return check.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="shallowsupply")
     top.add_argument("--kit", default=kit.KIT)
@@ -102,12 +107,14 @@ def parser():
                        help="scale at an alpha outside the span of the training alphas, and say so in the library")
     scale.set_defaults(run=_scale)
 
-    corners = commands.add_parser("corners", help="write or check signoff/low_FLAVOUR.toml from the device fit")
+    corners = commands.add_parser("corners", help="write or check the signoff configuration of a scaled library from the device fit")
     corners.add_argument("--flavour", required=True)
     corners.add_argument("--alpha", type=float, required=True)
     corners.add_argument("--corner", default="TT")
     corners.add_argument("--cells", required=True, help="cell list of the scaled library")
     corners.add_argument("--check", action="store_true", help="compare with the committed file instead")
+    corners.add_argument("--release", action="store_true",
+                         help="the release's library under release/low and signoff/release_low_FLAVOUR_CORNER.toml")
     corners.set_defaults(run=_corners)
 
     check_arcs = commands.add_parser("check-arcs", help="judge the arc fit's terms against the pending list")
@@ -143,6 +150,13 @@ def parser():
     edit.add_argument("expressions", nargs="+", metavar="PATH=VALUE", help="an empty value removes the attribute")
     edit.add_argument("-o", "--output", help="edited copy (default: edit in place)")
     edit.set_defaults(run=_edit)
+
+    mapping = commands.add_parser("map", help="map a design onto a library with yosys and abc, and prove it")
+    mapping.add_argument("library", help="Liberty file or split library folder")
+    mapping.add_argument("--design", required=True, help="Verilog of the design")
+    mapping.add_argument("--top", required=True)
+    mapping.add_argument("--work", help="folder for the scripts, logs and mapped netlist (default: a temporary one)")
+    mapping.set_defaults(run=_map)
     return top
 
 
@@ -159,7 +173,7 @@ def main(argv=None):
     except Exception as error:
         if os.environ.get("SHALLOWSUPPLY_TRACE"):
             raise
-        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError", "ScaleError", "SpreadError")
+        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError", "ScaleError", "SpreadError", "MappingError")
         if type(error).__name__ not in known:
             raise
         print(f"shallowsupply: error: {error}", file=sys.stderr)

@@ -57,6 +57,19 @@ def matches(row, key):
     return fnmatch.fnmatchcase(key, row.key)
 
 
+def scoped(rows, prefix, cells):
+    """Rows under prefix that can name one of the cells judged; a row of another library's cell is left to
+    the run that judges that library, so the CI sample and the release can share one list."""
+    found = []
+    for row in rows:
+        if not row.key.startswith(prefix):
+            continue
+        pattern = row.key[len(prefix):].split("/", 1)[0]
+        if "/" not in row.key[len(prefix):] or any(fnmatch.fnmatchcase(cell, pattern) for cell in cells):
+            found.append(row)
+    return found
+
+
 def judge(check, items, rows=None, stream=None):
     """Prints each item of an own check; returns 0 when every failing item is listed and every listed one still fails."""
     stream = sys.stdout if stream is None else stream

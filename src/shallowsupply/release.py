@@ -158,15 +158,90 @@ def write(config_path, report_path, output, commit):
     return output
 
 
+def _read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ReleaseError(f"{path}: {error}") from None
+
+
+def low_cells(rows):
+    """For each cell of a validation's errors: arcs and edges kept and judged, and the worst delay and
+    transition error in percent, each the one furthest from zero."""
+    found = {}
+    for row in rows:
+        cell = found.setdefault(row["cell"], {"arcs": {}, "delay": None, "transition": None})
+        key = (row["pin"], row["sense"], row["edge"])
+        cell["arcs"][key] = cell["arcs"].get(key, True) and abs(row["error_ps"]) <= row["bound_ps"]
+        worst = cell[row["quantity"]]
+        if worst is None or abs(row["error_pct"]) > abs(worst):
+            cell[row["quantity"]] = row["error_pct"]
+    return {name: (sum(cell["arcs"].values()), len(cell["arcs"]), cell["delay"], cell["transition"])
+            for name, cell in sorted(found.items())}
+
+
+def gate_cells(arc_fit):
+    """The leave-one-out worst of each cell under the chosen rule, as a share of the bound."""
+    worst = {}
+    for detail in arc_fit.get("leave_one_out", []):
+        if detail.get("rule") != arc_fit["rule"]:
+            continue
+        cell = detail["arc"].split()[0]
+        worst[cell] = max(worst.get(cell, 0.0), float(detail["worst"]))
+    if not worst:
+        raise ReleaseError("the arc fit holds no leave-one-out figure of its rule")
+    return worst
+
+
+def low_section(folder, config, report_path, gate):
+    """Lines of the release report for one scaled library: the signoff verdict of its configuration and,
+    for each cell, the validation's figures and the leave-one-out worst."""
+    from .spread.report import read_errors
+    from .spread import SpreadError
+
+    folder = Path(folder)
+    report_path = Path(report_path)
+    try:
+        rows = read_errors(folder / "spread" / "errors.csv")
+        scale = json.loads((folder / "scale.json").read_text())
+        verdict = json.loads(report_path.read_text())["verdict"]
+    except (SpreadError, OSError, ValueError, KeyError, TypeError) as error:
+        raise ReleaseError(f"{folder}: {error}") from None
+    cells = low_cells(rows)
+    lines = [f"## {scale['flavour']} at alpha {scale['alpha']:g} ({scale['vdd']:g} V)", "",
+             f"`shallowsupply scale` wrote `{folder}`, `spread --vs-spice` compared every grid entry and midpoint with "
+             f"direct ngspice runs, and `signoff run {config}` gave the verdict {verdict}. The bound is 5% or 2 ps; the "
+             "leave-one-out worst is a share of it, over the inner training alphas.", "",
+             "| cell | arcs and edges kept | worst delay error (%) | worst transition error (%) | leave-one-out worst |",
+             "|---|---|---|---|---|"]
+    for cell, (kept, judged, delay, transition) in cells.items():
+        figure = f"{gate[cell]:.2f}" if cell in gate else "not fitted"
+        lines.append(f"| {cell} | {kept} of {judged} | {delay:+.1f} | {transition:+.1f} | {figure} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shallowsupply.release")
     parser.add_argument("--config", default="signoff/release.toml")
     parser.add_argument("--report", default="build/signoff/release/report.json")
     parser.add_argument("-o", "--output", default="doc/release_TT.md")
+    parser.add_argument("--low", action="append", default=[], help="a scaled library folder of the release")
+    parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     try:
-        print(write(args.config, args.report, args.output, commit or "unknown"))
+        output = write(args.config, args.report, args.output, commit or "unknown")
+        lines = []
+        for folder in args.low:
+            scale = _read_json(Path(folder) / "scale.json")
+            name = f"release_low_{scale['flavour']}_a{scale['alpha']:.2f}".replace(".", "p")
+            arc_fit = _read_json(Path(args.build) / "arcs" / f"{scale['flavour']}_{scale['corner']}.json")
+            lines += [""] + low_section(folder, f"signoff/{name}.toml", Path(args.build) / "signoff" / name / "report.json",
+                                        gate_cells(arc_fit))
+        if lines:
+            with open(output, "a") as stream:
+                stream.write("\n".join(lines) + "\n")
+        print(output)
     except ReleaseError as error:
         print(f"release: {error}", file=sys.stderr)
         return 1

@@ -20,12 +20,19 @@ def corner_name(alpha):
     return f"a{alpha:.2f}".replace(".", "p")
 
 
-def folder(flavour, alpha):
-    return Path("low") / flavour / f"a{alpha:.2f}"
+def folder(flavour, alpha, release=False):
+    return Path("release/low" if release else "low") / flavour / f"a{alpha:.2f}"
 
 
-def text(flavour, corner, alpha, vdd, cells, left_out_corner):
-    library = folder(flavour, alpha) / f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}.lib"
+def target(flavour, alpha, release=False):
+    """CI's configuration of a flavour, or the release's of a flavour and alpha."""
+    if release:
+        return Path("signoff") / f"release_low_{flavour}_{corner_name(alpha)}.toml"
+    return Path("signoff") / f"low_{flavour}.toml"
+
+
+def text(flavour, corner, alpha, vdd, cells, left_out_corner, release=False):
+    library = folder(flavour, alpha, release) / f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}.lib"
     lines = [HEAD, 'kind = "models"', 'kit = "asap7"', "", "[[corner]]", f'name = "{corner_name(alpha)}"',
              f'process = "{corner.lower()}"', f"vdd = {vdd:g}", f"temp = {kit.NOMINAL[corner][1]:g}",
              f'unlike_kit = "V_DD = V_TH(1 + {alpha:g}) = {vdd:g} V for flavour {flavour}, a supply the kit ships no '
@@ -33,25 +40,26 @@ def text(flavour, corner, alpha, vdd, cells, left_out_corner):
     if not left_out_corner:
         lines.append(f'lib = ["{library}"]')
     lines += ["", "[library]", "cells = [" + ", ".join(f'"{kit.cell_name(cell, flavour)}"' for cell in cells) + "]"]
-    if flavour in FAULT_SAYS:
+    if flavour in FAULT_SAYS and not release:
         lines += ["", "[[fault]]", 'patch = "tests/faults/rch_uses_vdd.patch"', f'command = "make refit FLAVOUR={flavour}"',
                   f'says = "{FAULT_SAYS[flavour]}"']
     return "\n".join(lines) + "\n"
 
 
-def _corner_left_out(flavour, alpha):
-    listing = folder(flavour, alpha) / "left_out.txt"
+def _corner_left_out(flavour, alpha, release=False):
+    listing = folder(flavour, alpha, release) / "left_out.txt"
     if not listing.is_file():
-        raise ScaleError(f"{listing} not found; run shallowsupply spread {folder(flavour, alpha)} --vs-spice first")
+        raise ScaleError(f"{listing} not found; run shallowsupply spread {listing.parent} --vs-spice first")
     return any(line.split()[0].endswith(":corner") for line in listing.read_text().splitlines() if line.strip())
 
 
-def generate(flavour, corner, alpha, cells_file, build):
+def generate(flavour, corner, alpha, cells_file, build, release=False):
     fit = device_checks.load_fit(build, corner)
     if flavour not in fit["flavours"]:
         raise ScaleError(f"the device fit has no flavour {flavour}")
     vdd = supply(fit["flavours"][flavour], alpha, fit["nominal_supply"])
-    return vdd, text(flavour, corner, alpha, vdd, read_cell_list(cells_file), _corner_left_out(flavour, alpha))
+    return vdd, text(flavour, corner, alpha, vdd, read_cell_list(cells_file), _corner_left_out(flavour, alpha, release),
+                     release)
 
 
 def committed_vdd(path, name):
@@ -87,10 +95,10 @@ def compare(path, fresh_text, fresh_vdd, name, stream=None):
 
 
 def command(args):
-    vdd, fresh = generate(args.flavour, args.corner, args.alpha, args.cells, args.build)
-    target = Path("signoff") / f"low_{args.flavour}.toml"
+    vdd, fresh = generate(args.flavour, args.corner, args.alpha, args.cells, args.build, args.release)
+    path = target(args.flavour, args.alpha, args.release)
     if args.check:
-        return compare(target, fresh, vdd, corner_name(args.alpha))
-    target.write_text(fresh)
-    print(target)
+        return compare(path, fresh, vdd, corner_name(args.alpha))
+    path.write_text(fresh)
+    print(path)
     return 0

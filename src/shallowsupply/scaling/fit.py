@@ -15,7 +15,7 @@ from ..liberty.table import Table
 from ..spice import netlist
 from . import ScaleError, anchors, model, network
 
-FORMAT = 2
+FORMAT = 3
 TERMS = ("r_sd", "r_ch1", "c_int")
 CHECK_LIMIT = 1e-3
 RULES = ("ratio-nearest", "ratio-blend", "shift-nearest", "shift-blend")
@@ -29,30 +29,66 @@ def input_edge(sense, output_edge):
     return output_edge if sense == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
 
 
+def _stage_arc(stage, factors, c_int, thresholds):
+    terms = {name: factors[name] * stage["units"] * stage["device_terms"][name] for name in ("r_sat", "r_sd", "r_ch1")}
+    return model.Arc(v_th=stage["v_th"], terms=terms, c_int=c_int, oppose_v_th=stage["oppose_v_th"],
+                     oppose_terms=stage["oppose_terms"], thresholds=thresholds)
+
+
 def arc_model(record, terms, header):
-    return model.Arc(v_th=record["v_th"], terms={"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]},
-                     c_int=terms["c_int"] * 1e-15, oppose_v_th=record["oppose_v_th"], oppose_terms=record["oppose_terms"],
-                     thresholds=measure.Thresholds(**header))
+    """The arc model of one arc and edge. R_sd and R_ch1 are fitted for the record's own pulling network (the
+    output stage of the first side state), and every other network takes them as the same multiple of its
+    device terms. C_int loads the output stage, and a first stage drives the inner net's estimated load."""
+    thresholds = measure.Thresholds(**header)
+    primary = {"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]}
+    if "states" not in record:
+        return model.Arc(v_th=record["v_th"], terms=primary, c_int=terms["c_int"] * 1e-15, oppose_v_th=record["oppose_v_th"],
+                         oppose_terms=record["oppose_terms"], thresholds=thresholds)
+    factors = {name: np.asarray(value, float) / (record["units"] * record["device_terms"][name])
+               for name, value in primary.items()}
+    found = []
+    for state in record["states"]:
+        arcs = [_stage_arc(stage, factors, 0.0, thresholds) for stage in state["stages"][:-1]]
+        arcs.append(_stage_arc(state["stages"][-1], factors, terms["c_int"] * 1e-15, thresholds))
+        found.append(arcs[0] if len(arcs) == 1 else model.Chain(arcs[0], arcs[1], state["inner"] * 1e-15))
+    return found[0] if len(found) == 1 else model.Slowest(tuple(found))
+
+
+def _stage(stage, devices):
+    one, other = devices[stage.pull.polarity], devices[stage.oppose.polarity]
+    return {"node": stage.node, "pull": stage.pull.polarity, "units": stage.pull.units, "stack": stage.pull.stack,
+            "oppose_units": stage.oppose.units, "v_th": one["v_th_sat"], "device_terms": one["terms"],
+            "oppose_v_th": other["v_th_sat"],
+            "oppose_terms": {name: value * stage.oppose.units for name, value in other["terms"].items()}}
 
 
 def _networks(flavour, cell_name, cell, key, output_edge, fit):
+    """Every side state's stages, each with its pulling and opposing networks and their device terms. A
+    first stage's load is the inner net's gate fins times the arc's input pin capacitance a fin, which the
+    base library gives at the nominal supply."""
     pin, output, sense = key.split("/")
     spice = netlist.cell(flavour, cell["base"])
-    state = tuple(tuple(pair) for pair in cell["states"][key][0])
-    arc = logic.Arc(pin, output, sense, (state,))
+    arc = logic.Arc(pin, output, sense, tuple(tuple(tuple(pair) for pair in state) for state in cell["states"][key]))
     edge = input_edge(sense, output_edge)
-    rises = output_edge == "rise"
-    pull = network.network(spice, arc, state, edge, rises)
-    oppose = network.network(spice, arc, state, edge, rises, opposing=True)
-    if pull.stages != 1 or oppose.stages != 1:
-        raise ScaleError(f"{cell_name} {key} {output_edge}: two-stage arcs are not modelled yet")
     devices = fit["flavours"][flavour]["devices"]
-    one, other = devices[pull.polarity], devices[oppose.polarity]
-    return {"pull": pull.polarity, "units": pull.units, "stack": pull.stack, "oppose_units": oppose.units,
-            "v_th": one["v_th_sat"], "r_sat": pull.units * one["terms"]["r_sat"],
-            "device_terms": one["terms"], "oppose_v_th": other["v_th_sat"],
-            "oppose_terms": {name: value * oppose.units for name, value in other["terms"].items()},
-            "state": [list(pair) for pair in state]}
+    states = []
+    for state in arc.states:
+        found = network.stages(spice, arc, state, edge)
+        if (found[-1].pull.polarity == "p") != (output_edge == "rise"):
+            raise ScaleError(f"{cell_name} {key} {output_edge}: the output stage pulls the other way")
+        inner = None
+        if len(found) > 1:
+            inner = float(np.mean(cell["capacitance"][nominal_label(cell)][pin])) / network.fins(spice, pin) \
+                * network.fins(spice, found[0].node)
+        states.append({"state": [list(pair) for pair in state], "stages": [_stage(stage, devices) for stage in found],
+                       "inner": inner})
+    primary = states[0]["stages"][-1]
+    return dict(primary, r_sat=primary["units"] * primary["device_terms"]["r_sat"], state=states[0]["state"],
+                states=states)
+
+
+def nominal_label(cell):
+    return max(cell["capacitance"], key=float)
 
 
 def _points(found, key_alphas, record, edge, middle_only=True):
@@ -77,7 +113,8 @@ def _intercept(loads, delays):
 
 def fit_c_int(label, record, header, nominal):
     """Intrinsic load from the base table's delay against load at the smallest slew, less what the
-    arc model with no intrinsic load shows there, so that the ramp is not counted as load."""
+    arc model with no intrinsic load shows there, so that the ramp is not counted as load. The value may
+    come out below zero, where the caller holds it at zero."""
     loads = np.asarray(nominal["loads"][:3], float)
     measured = np.asarray(nominal["delay"][0][:3], float)
     start = {"r_sd": record["units"] * record["device_terms"]["r_sd"],
@@ -85,8 +122,8 @@ def fit_c_int(label, record, header, nominal):
     modelled, _ = model.evaluate(arc_model(record, start, header), nominal["vdd"], nominal["slews"][0] * 1e-12,
                                  loads * 1e-15)
     value = _intercept(loads, measured) - _intercept(loads, modelled * 1e12)
-    if not np.isfinite(value) or value < 0:
-        raise ScaleError(f"{label}: fitted c_int is negative ({value:.4g} fF)")
+    if not np.isfinite(value):
+        raise ScaleError(f"{label}: fitted c_int is not a number ({value})")
     return float(value)
 
 
@@ -177,7 +214,11 @@ def fit_library(found, fit, header, leave_out=None, jobs=1, start=None):
                 record = _networks(found["flavour"], cell_name, cell, key, edge, fit)
                 nominal = next(supply for supply in found["supplies"] if supply["nominal"])
                 c_int = fit_c_int(label, record, header, dict(by_alpha[f"{nominal['alpha']:.4g}"][edge], vdd=nominal["vdd"]))
-                tasks.append((label, record, header, _points(found, labels, by_alpha, edge), c_int,
+
+                # a two-stage arc's intercept also holds the first stage's delay, and C_int can come out below
+                # zero there; it is held at zero like a negative R term, and check-arcs lists the arc
+                record["free_c_int"] = c_int
+                tasks.append((label, record, header, _points(found, labels, by_alpha, edge), max(c_int, 0.0),
                               (start or {}).get(label)))
 
     # arcs are fitted apart, so they are spread over the workers
@@ -190,6 +231,7 @@ def fit_library(found, fit, header, leave_out=None, jobs=1, start=None):
 
     arcs = {}
     for (label, record, _, data, _, _), (terms, free, worst, delay) in zip(tasks, fitted):
+        free = dict(free, c_int=record.pop("free_c_int"))
         record.update(terms=terms, free_terms=free, worst_residual=worst,
                       recorded=[[*row[:3].tolist(), float(value)] for row, value in zip(data, delay)])
         arcs[label] = record
@@ -404,7 +446,7 @@ def check_left_out(result, rows, stream=None):
     """Every arc that the leave-one-out gate left out must stand in the pending list with the gate's
     prefix, and no such row may stand for an arc that the gate keeps."""
     stream = sys.stdout if stream is None else stream
-    mine = [row for row in rows if row.key.startswith(prefix(result["flavour"]))]
+    mine = pending.scoped(rows, prefix(result["flavour"]), cells_of(result))
     status, hit = 0, set()
     for item, point in result["left_out"].items():
         key = prefix(result["flavour"]) + item
@@ -423,6 +465,10 @@ def check_left_out(result, rows, stream=None):
     return int(status)
 
 
+def cells_of(result):
+    return sorted({label.split()[0] for label in result["arcs"]})
+
+
 def check_command(args):
     result = load(args.build, args.flavour, args.corner)
     items = {}
@@ -430,10 +476,13 @@ def check_command(args):
         cell, key, edge = label.split()
         free = record["free_terms"]
         negative = {name: value for name, value in free.items() if value < 0}
-        text = ", ".join(f"{name} {value:.0f} Ohm" for name, value in free.items())
+        text = ", ".join(f"{name} {value:.3g} fF" if name == "c_int" else f"{name} {value:.0f} Ohm"
+                         for name, value in free.items())
         if negative:
             text += "; held at zero: " + ", ".join(negative)
         items[f"{args.flavour}/{cell}/{key.replace('/', '-')}/{edge}"] = (not negative, f"free fit {text}")
     rows = pending.read()
-    status = pending.judge("arc_terms", items, rows)
+    terms = f"own:arc_terms:{args.flavour}/"
+    judged = [row for row in rows if not row.key.startswith(terms)] + pending.scoped(rows, terms, cells_of(result))
+    status = pending.judge("arc_terms", items, judged)
     return status | check_left_out(result, rows)

@@ -23,12 +23,35 @@ class Arc:
     thresholds: Thresholds = Thresholds()
 
 
+@dataclass
+class Chain:
+    """Two stages: the first drives the inner net, loaded by inner (F), and its output edge, taken as a
+    straight ramp of its own transition, is the second stage's input edge."""
+
+    first: Arc
+    second: Arc
+    inner: float
+
+
+@dataclass
+class Slowest:
+    """Every side state of an arc; each point takes the largest delay and the largest transition, as the
+    table entries do."""
+
+    states: tuple
+
+
 def ramp_time(arc, slew):
     return arc.thresholds.ramp_time(np.asarray(slew, float))
 
 
 def offset(arc, vdd, slew):
-    """Time from the input's delay threshold to its crossing of the pulling device's V_TH."""
+    """Time from the input's delay threshold to its crossing of the pulling device's V_TH (of the first
+    stage, in the first side state)."""
+    if isinstance(arc, Slowest):
+        return offset(arc.states[0], vdd, slew)
+    if isinstance(arc, Chain):
+        return offset(arc.first, vdd, slew)
     return (arc.v_th / vdd - arc.thresholds.delay) * ramp_time(arc, slew)
 
 
@@ -46,6 +69,19 @@ def _linear(v_ds, reciprocal):
 
 def evaluate(arc, vdd, slew, load):
     """Delay and output transition (s) of a linear input ramp of 10-90% time slew (s) into load (F)."""
+    if isinstance(arc, Slowest):
+        found = [evaluate(state, vdd, slew, load) for state in arc.states]
+        return np.max([each[0] for each in found], axis=0), np.max([each[1] for each in found], axis=0)
+    if isinstance(arc, Chain):
+        inner = np.broadcast_to(np.asarray(arc.inner, float), np.broadcast(np.asarray(vdd), np.asarray(slew),
+                                                                               np.asarray(load)).shape)
+        first_delay, first_transition = evaluate(arc.first, vdd, slew, inner)
+        second_delay, transition = evaluate(arc.second, vdd, first_transition, load)
+        return first_delay + second_delay, transition
+    return _single(arc, vdd, slew, load)
+
+
+def _single(arc, vdd, slew, load):
     vdd, slew, load = np.broadcast_arrays(np.asarray(vdd, float), np.asarray(slew, float), np.asarray(load, float))
     shape = vdd.shape
     vdd, slew, load = vdd.ravel(), slew.ravel(), load.ravel()

@@ -65,6 +65,84 @@ def _depth(edges, start, end):
     return best
 
 
+def _conducts(polarity, level):
+    return level == (1 if polarity == "n" else 0)
+
+
+def levels(cell, inputs, outputs=()):
+    """Logic level of every gate net and of the outputs given for an input vector, inner nets found stage by
+    stage from the rails."""
+    known = dict(inputs)
+    inner = sorted(({_net(cell, device.gate) for device in cell.devices} | set(outputs)) - set(known))
+    while True:
+        found = {}
+        for net in inner:
+            if net in known:
+                continue
+            # devices whose gate is still unknown are taken as off, so a net is set only by known paths
+            reach = {}
+            for polarity in ("n", "p"):
+                edges = [(_net(cell, device.drain), _net(cell, device.source), 1.0) for device in cell.devices
+                         if device.model.startswith(f"{polarity}mos") and _net(cell, device.gate) in known
+                         and _conducts(polarity, known[_net(cell, device.gate)])]
+                reach[polarity] = bool(edges) and _resistance(edges, net, RAILS[polarity]) is not None
+            if reach["n"] and reach["p"]:
+                raise ScaleError(f"{cell.name}: inner net {net} is driven to both rails for {inputs}")
+            if reach["n"] or reach["p"]:
+                found[net] = 1 if reach["p"] else 0
+        if not found:
+            break
+        known.update(found)
+    left = [net for net in inner if net not in known]
+    if left:
+        raise ScaleError(f"{cell.name}: no level found for inner nets {', '.join(left)} at {inputs}")
+    return known
+
+
+def _pulling(cell, known, node, polarity):
+    devices = [device for device in cell.devices if device.model.startswith(f"{polarity}mos")]
+    edges = [(_net(cell, device.drain), _net(cell, device.source), float(device.nfin)) for device in devices
+             if _conducts(polarity, known[_net(cell, device.gate)])]
+    rail = RAILS[polarity]
+    units = _resistance(edges, node, rail) if edges else None
+    if units is None or not np.isfinite(units) or units <= 0:
+        raise ScaleError(f"{cell.name}: no conducting {polarity}mos path from {node} to {rail}")
+    return Network(polarity, units, _depth(edges, node, rail), 1)
+
+
+@dataclass(frozen=True)
+class Stage:
+    node: str
+    pull: Network
+    oppose: Network
+
+
+def stages(cell, arc, state, edge):
+    """The stages of an arc in one side state and input edge, input first: each stage's driven net, the
+    network that moves it to its new level and the network that held it at the old one. A stage whose
+    net keeps its level is no stage, so an inner inverter that holds still leaves a single stage."""
+    before = dict(state, **{arc.pin: 0 if edge == "rise" else 1})
+    after = dict(state, **{arc.pin: 1 if edge == "rise" else 0})
+    old, new = levels(cell, before, (arc.output,)), levels(cell, after, (arc.output,))
+    if old[arc.output] == new[arc.output]:
+        raise ScaleError(f"{cell.name} {arc.label}: output {arc.output} does not switch")
+    moved = [net for net in sorted(new) if net not in after and net != arc.output and old[net] != new[net]]
+    if len(moved) > 1:
+        raise ScaleError(f"{cell.name} {arc.label}: inner nets {', '.join(moved)} all switch; one inner stage is modelled")
+    found = []
+    for node in moved + [arc.output]:
+        rises = new[node] == 1
+        pull = _pulling(cell, new, node, "p" if rises else "n")
+        oppose = _pulling(cell, old, node, "n" if rises else "p")
+        found.append(Stage(node, pull, oppose))
+    return found
+
+
+def fins(cell, net):
+    """Fins whose gate is the net."""
+    return sum(device.nfin for device in cell.devices if _net(cell, device.gate) == net)
+
+
 def network(cell, arc, state, edge, output_rises, opposing=False):
     """The devices that move the output toward its new rail (or, with opposing, hold it at the old one)."""
     pulls_up = output_rises != opposing
@@ -76,13 +154,4 @@ def network(cell, arc, state, edge, output_rises, opposing=False):
     internal = sorted(gate for gate in gates if gate not in levels)
     if internal:
         return Network(polarity, float("nan"), 0, 2)
-    edges = []
-    for device in devices:
-        gate = _net(cell, device.gate)
-        if levels[gate] == (1 if polarity == "n" else 0):
-            edges.append((_net(cell, device.drain), _net(cell, device.source), float(device.nfin)))
-    rail = RAILS[polarity]
-    units = _resistance(edges, arc.output, rail) if edges else None
-    if units is None or not np.isfinite(units) or units <= 0:
-        raise ScaleError(f"{cell.name} {arc.label}: no conducting {polarity}mos path from {arc.output} to {rail}")
-    return Network(polarity, units, _depth(edges, arc.output, rail), 1)
+    return _pulling(cell, levels, arc.output, polarity)

@@ -1,4 +1,5 @@
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -34,6 +35,15 @@ def read_left_out(folder):
     return keys
 
 
+def cells(folder):
+    """Cells that the folder's library was scaled from."""
+    path = folder.path / "scale.json"
+    try:
+        return sorted(json.loads(path.read_text())["cells"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SpreadError(f"{path} names no cells: {error}") from None
+
+
 def check(paths, pending_path=pending.PATH, stream=None):
     """Every arc left out must stand in the pending list, and no row there may stand for an arc that passes."""
     stream = sys.stdout if stream is None else stream
@@ -42,7 +52,7 @@ def check(paths, pending_path=pending.PATH, stream=None):
     for each in paths:
         folder = open_folder(each)
         keys = read_left_out(folder)
-        mine = [row for row in rows if row.key.startswith(folder.prefix)]
+        mine = pending.scoped(rows, folder.prefix, cells(folder))
         hit = set()
         for key in keys:
             listed = [row for row in mine if pending.matches(row, key)]

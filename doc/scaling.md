@@ -19,6 +19,23 @@ Each arc and output edge is a linear input ramp into the pulling network, the de
 
 C_int comes from the base table's delay against load at the smallest slew, less the intercept that the model shows there with no intrinsic load, so that the ramp is not counted as load. R_sd and R_ch1 are fitted by least squares in log delay at the middle slew of each training supply and every load. A term that the free fit puts below zero is held at zero, the other is refitted, and `check-arcs` lists the arc. Arcs are fitted in parallel over the `-j` workers.
 
+## Side states and stages
+
+Each table entry keeps the slowest side state at that point, so the model runs every side state of an arc and takes, point by point, the largest delay and the largest transition, as the entries do. Each state has its own pulling and opposing networks, found from the netlist under that state's input levels. A parallel pair of which only one device conducts (AOI22xp5 rising) and a pulling path whose shape changes with the state (MAJIxp5) are therefore modelled in the state where they occur.
+
+The levels of the inner nets come from a switch-level pass over the netlist, once for the inputs before the edge and once after it. When only the output changes, the arc is one stage and the inner nets are held at their levels, as on the negative unate arcs of XNOR2xp5, whose inner NAND stays high. When an inner net changes as well, the arc is a chain. The first stage drives the inner net, the second stage takes the inner net's edge as a straight ramp of the first stage's transition, and the two delays add. BUFx8 and the positive unate arcs of XNOR2xp5 are chains. An arc on which more than one inner net switches stops the fit, because no cell of the specification has one.
+
+R_sd and R_ch1 are fitted for the output stage of the first side state, and every other network of the arc takes the same multiples of its own device terms times its units. The inner net's load is its gate fins times the arc's input pin capacitance a fin in the base library (BUFx8 L: 48 fins at 0.871 fF over 8 fins, 5.22 fF). C_int loads the output stage only. For a chain, the intercept of delay against load also holds the first stage's delay, so C_int can come out below zero. It is then held at zero, and `check-arcs` lists the arc as for a negative R term.
+
+| cell | arcs and senses | side states an arc | stages | form |
+|---|---|---|---|---|
+| INVx1, NAND2xp33, NAND3xp33 | 1, 2, 3 | 1 | 1 | one network |
+| AOI22xp5 | 4 | 3 | 1 | slowest state |
+| OAI211xp5 | 4 | 2 | 1 | slowest state |
+| MAJIxp5 | 3 | 2 | 1 | slowest state, networks differ by state |
+| XNOR2xp5 | 2 pins, each positive and negative unate | 1 | 2 positive, 1 negative | chain, or one network |
+| BUFx8 | 1 | 1 | 2 | chain |
+
 ## Anchors and entries
 
 At each training supply every arc, side state and edge is run at every slew and load of the base grid, with the slews stretched by the ratio of V_DD/I_Dsat (nmos plus pmos) to its nominal value. The stretch takes the I_Dsat that `fit-devices` measured at that supply, never the fitted R_TOT form, so the anchor decks do not move when the form changes. At a supply that the device fit did not measure, such as alpha 0.4, the log of the stretch is interpolated linearly in log alpha between the measured supplies. Each table entry keeps the slowest side state.
