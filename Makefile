@@ -48,7 +48,9 @@ release: fit
 	  $(SS) spread $$folder --vs-spice || exit 1; \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || exit 1; \
 	  $(SS) corners --release --flavour $(FLAVOUR) --alpha $$alpha --corner $(CORNER) --cells $(CELLS) || exit 1; \
+	  $(SS) map $$folder $(ADDER) --work build/map/release_$$(basename $$folder) || exit 1; \
 	done
+	$(SS) map release/$(FLAVOUR) $(ADDER) --work build/map/release_base
 	status=0; for config in $(RELEASE_CONFIGS); do signoff run $$config || status=1; done; \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.release -o doc/release_$(CORNER).md \
 	    $(foreach folder,$(RELEASE_LOW),--low $(folder)) && exit $$status
@@ -99,8 +101,11 @@ check-left-out:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $(LOW)
 
 # ABC fails on a library it cannot map with, so the scaled library must map an adder
+ADDER = --design tests/cases/mapping/adder4.v --top adder4
+
 map:
-	$(SS) map $(LOW) --design tests/cases/mapping/adder4.v --top adder4 --work build/map/$(FLAVOUR)
+	$(SS) map base/$(FLAVOUR) $(ADDER) --work build/map/base_$(FLAVOUR)
+	$(SS) map $(LOW) $(ADDER) --work build/map/$(FLAVOUR)
 
 unit:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
