@@ -28,22 +28,23 @@ def _scaled(terms, units):
 # levels and stages
 
 def test_inner_net_of_a_buffer_follows_the_input():
-    assert network.levels(buffer(), {"A": 0})["n4"] == 1
-    assert network.levels(buffer(), {"A": 1})["n4"] == 0
+    assert network.levels(buffer(), {"A": 0}, {"n4", "Y"})["n4"] == 1
+    assert network.levels(buffer(), {"A": 1}, {"n4", "Y"})["n4"] == 0
 
 
 def test_inner_net_driven_to_both_rails_fails():
-    cell = buffer()
-    cell.devices.append(Device("MP9", "n4", "B", "VDD", "VDD", "pmos_lvt", 1))
-    with pytest.raises(ScaleError, match="driven to both rails"):
-        network.levels(cell, {"A": 1, "B": 0})
+    cell = Cell("BUFx8_ASAP7_75t_L", "L", ["A", "B", "Y", "VDD", "VSS"], "", buffer().devices
+                + [Device("MP9", "n4", "B", "VDD", "VDD", "pmos_lvt", 1)], {})
+    arc = logic.Arc("A", "Y", "positive_unate", ((("B", 0),),))
+    with pytest.raises(ScaleError, match="no level for Y, n4 .* driven to both rails or to none"):
+        network.stages(cell, arc, (("B", 0),), "rise")
 
 
 def test_inner_net_with_no_path_fails():
     cell = buffer()
     cell.devices[:] = [device for device in cell.devices if device.name != "MP1"]
-    with pytest.raises(ScaleError, match="no level found for inner nets n4"):
-        network.levels(cell, {"A": 0})
+    with pytest.raises(ScaleError, match="no level for Y, n4"):
+        network.levels(cell, {"A": 0}, {"n4", "Y"})
 
 
 def test_buffer_has_two_stages():

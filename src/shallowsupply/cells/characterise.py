@@ -1,3 +1,4 @@
+import math
 import shutil
 import sys
 from dataclasses import dataclass, field
@@ -6,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..devices import FitError
+from ..devices import checks as device_checks
 from ..liberty import library as liberty_library
 from ..liberty.table import Table
 from ..spice import netlist, runner
@@ -14,6 +17,9 @@ from . import logic, measure, shipped, write
 MIDPOINT_MISS = 0.025
 MIDPOINT_FLOOR_PS = 1.0
 MOST_ADDED = 3
+NOMINAL_TOLERANCE_V = 1e-6
+PILOT_SETTLE_PS = 200.0
+UNIT_GRID_LOAD_FF = 46.08
 
 
 class CharacteriseError(Exception):
@@ -80,6 +86,19 @@ def worst_of(states):
     return merged, chosen
 
 
+def pilot_stop(setup, slew, loads, stretch, grid_load):
+    """Stop time (s) of the first pilot, which has no run to go by: 200 ps at the nominal supply and 200 ps more
+    for every 5 fF of load, times the stretch of the gate delay at this supply. A run that has not settled by
+    then is run again with a later stop."""
+    if not grid_load > 0:
+        raise CharacteriseError(f"largest load of the shipped grid is {grid_load} fF")
+
+    # the kit sizes each load grid to its cell's drive, so a strong cell's load counts as the same share of the
+    # 46.08 fF that the grid of a unit-drive cell ends on
+    load = max(loads) * min(1.0, UNIT_GRID_LOAD_FF / grid_load)
+    return measure.START + measure.ramp_time(setup, slew * 1e-12) + PILOT_SETTLE_PS * 1e-12 * stretch * (1 + load / 5)
+
+
 def midpoint_misses(slews, loads, table):
     """Midpoints of every interval where bilinear interpolation misses the direct run: (axis, value, miss)."""
     found = []
@@ -121,6 +140,27 @@ class Characteriser:
             values["vdd"] = vdd
         return measure.Setup(netlist=str(path), inputs=(self.model, kit.osdi(), path), **values)
 
+    def stretch(self, vdd):
+        """Ratio of a gate's switching time at vdd to that at the library's supply, from the device fit. The
+        library's own supply needs no fit."""
+        if math.isclose(vdd, self.header.vdd, rel_tol=0.0, abs_tol=NOMINAL_TOLERANCE_V):
+            return 1.0
+
+        # imported here, because the anchors import this module
+        from ..scaling import ScaleError, anchors
+
+        lead = f"{vdd:g} V is not the library's {self.header.vdd:g} V, so the first runs need the device fit"
+        source = device_checks.path(self.build, self.corner)
+        try:
+            fit = device_checks.load_fit(self.build, self.corner)
+            if self.flavour not in fit["flavours"]:
+                raise CharacteriseError(f"{lead}, and {source} has no flavour {self.flavour}")
+            return anchors.stretch(fit, self.flavour, vdd)
+        except (FitError, ScaleError) as error:
+            raise CharacteriseError(f"{lead}: {error}") from None
+        except (KeyError, IndexError, TypeError) as error:
+            raise CharacteriseError(f"{lead}, and {source} is garbled ({error!r})") from None
+
     def look_up(self, bases):
         """Finds every cell in the kit netlist, the shipped Liberty and the LEF, so that a bad name stops the
         command before the first run."""
@@ -138,6 +178,7 @@ class Characteriser:
         shipped_cell = self.library.cell(name)
         path = netlist.write(spice, self.build).resolve()
         setup = self.setup(path, vdd)
+        stretch = self.stretch(setup.vdd)
         self.log(f"{name}: truth table at {setup.vdd:g} V")
         inputs, outputs = spice.inputs, spice.outputs
         deck = logic.truth_deck(spice, inputs, outputs, setup.model, setup.netlist, setup.vdd, setup.temp)
@@ -157,7 +198,7 @@ class Characteriser:
                 slews, loads = grids[arc_key(arc)]
             groups.append(Group(arc, sorted(slews), sorted(loads)))
         self.log(f"{name}: {len(arcs)} arcs, {sum(len(arc.states) for arc in arcs)} side states")
-        self._measure(setup, spice, groups, midpoints, refine)
+        self._measure(setup, spice, groups, stretch, max(shipped_cell.grid()[1]), midpoints, refine)
         found = self._capacitance(setup, spice, groups) if capacitance else {}
         return CellResult(name, base, self.library.area(name), inputs, functions, found, groups)
 
@@ -191,19 +232,16 @@ class Characteriser:
         raise runner.RunError(f"{result.label}: {result.reason} after {measure.RETRIES} retries with a later stop or a shorter step "
                               f"(slews {', '.join(f'{s:g}' for s in specs[k][3])} ps; deck and log in {result.log})")
 
-    def _measure(self, setup, spice, groups, with_midpoints=True, refine=True):
+    def _measure(self, setup, spice, groups, stretch, grid_load, with_midpoints=True, refine=True):
         full = {id(group): (sorted(set(group.slews) | set(midpoints(group.slews) if with_midpoints else ())),
                             sorted(set(group.loads) | set(midpoints(group.loads) if with_midpoints else ())))
                 for group in groups}
         pilots = {}
 
-        # pilot at the smallest slew, with a step a tenth of the ramp and a stop time that
-        # grows steeply as the supply falls, because the first run has nothing to go by
-        slow = (self.header.vdd / setup.vdd) ** 4
+        # pilot at the smallest slew, with a step a tenth of the ramp
         specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][:1], full[id(group)][1])]
         steps = [[measure.ramp_time(setup, spec[3][0] * 1e-12) / 10] for spec in specs]
-        stops = [[measure.START + measure.ramp_time(setup, spec[3][0] * 1e-12) + 200e-12 * slow * (1 + max(spec[4]) / 5)]
-                 for spec in specs]
+        stops = [[pilot_stop(setup, spec[3][0], spec[4], stretch, grid_load)] for spec in specs]
         self._keep(spice, specs, self._run(setup, spice, specs, steps, stops), pilots)
 
         # pilot at the largest slew, timed from the first

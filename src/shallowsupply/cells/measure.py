@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..spice import runner
+from ..spice import netlist, runner
 
 START = 1e-12
 RETRIES = 4
@@ -61,6 +61,59 @@ def _nodes(cell, pin, state, outputs):
     return " ".join(nodes)
 
 
+def _conducts(device, gate):
+    kind = device.model.split("_", 1)[0].lower()
+    if kind not in ("nmos", "pmos"):
+        raise netlist.NetlistError(f"device {device.name} of model {device.model} is neither nmos nor pmos")
+    return gate == (1 if kind == "nmos" else 0)
+
+
+def levels(cell, inputs):
+    """Logic level of every net of the cell that the rails and the input levels fix, switch by switch: an nmos
+    conducts with its gate at 1 and a pmos with its gate at 0, and a net joined through conducting devices to
+    one level takes it. A net that reaches both levels or none has no level, and no net has one where the levels
+    do not settle. The rails and inputs are left out."""
+    def net(node):
+        return cell.nets.get(node, node)
+
+    fixed = {"VDD": 1, "VSS": 0} | {net(port): level for port, level in inputs.items()}
+    nets = {net(node) for device in cell.devices for node in (device.drain, device.gate, device.source)} - set(fixed)
+    known, found = dict(fixed), None
+
+    # a pass a stage and one to confirm, so levels still changing after that come from a loop
+    for _ in range(len(nets) + 2):
+        parent = {name: name for name in nets | set(fixed)}
+
+        def root(name):
+            while parent[name] != name:
+                name = parent[name]
+            return name
+
+        for device in cell.devices:
+            if _conducts(device, known.get(net(device.gate))):
+                ends = root(net(device.drain)), root(net(device.source))
+                parent[ends[0]] = ends[1]
+        reached = {}
+        for name, level in fixed.items():
+            reached.setdefault(root(name), set()).add(level)
+        before, found = found, {name: min(reached[root(name)]) for name in nets if len(reached.get(root(name), ())) == 1}
+        if found == before:
+            return found
+        known = fixed | found
+    return {}
+
+
+def _nodeset(cell, arc, state, found, index, vdd):
+    """Nodeset of copy index: every output and inner node that has a level in found."""
+    deck = dict(zip(cell.ports, _nodes(cell, arc.pin, state, {arc.output: f"y{index}"}).split()))
+    nodes = {deck[port]: port for port in cell.outputs}
+    nodes |= {f"x{index}.{node.lower()}": node for device in cell.devices
+              for node in (device.drain, device.gate, device.source) if node not in cell.ports}
+    values = [f"v({name})={found[cell.nets.get(node, node)] * vdd:g}" for name, node in sorted(nodes.items())
+              if cell.nets.get(node, node) in found]
+    return ".nodeset " + " ".join(values) if values else ""
+
+
 def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops):
     state = arc.states[state_index]
     rises = output_rises(arc, edge)
@@ -68,10 +121,20 @@ def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops):
     middle = setup.thresholds.delay * vdd
     out_edge = "rise" if rises else "fall"
     first, second = (setup.thresholds.lower, setup.thresholds.upper) if rises else (setup.thresholds.upper, setup.thresholds.lower)
-    copies, lines, expect = [], [], []
+
+    # every node that the inputs fix is given its level as a nodeset, so that the operating point of each tran
+    # converges in direct Newton. Without it, direct Newton fails on the nodes that an on nmos holds a few
+    # microvolts above ground, and ngspice falls back on gmin stepping
+    found = levels(cell, dict(state) | {arc.pin: 0 if edge == "rise" else 1})
+    if found.get(cell.nets.get(arc.output, arc.output), int(not rises)) != int(not rises):
+        raise netlist.NetlistError(f"{cell.name}: switch levels put {arc.output} at {int(rises)} before input {arc.pin} "
+                                   f"{edge}s with {dict(state)}, where the arc has it at {int(not rises)}")
+
+    copies, nodesets, lines, expect = [], [], [], []
     for index, load in enumerate(loads):
         copies.append(f"x{index} {_nodes(cell, arc.pin, state, {arc.output: f'y{index}'})} {cell.name}")
         copies.append(f"c{index} y{index} 0 {load:.6g}f")
+        nodesets.append(_nodeset(cell, arc, state, found, index, vdd))
     for row, (slew, step, stop) in enumerate(zip(slews, steps, stops)):
         lines.append(f"alter @vin[pwl] = [ {_ramp(setup, slew * 1e-12, edge == 'rise')} ]")
         lines.append(f"tran {step:.4g} {stop:.6g}")
@@ -88,7 +151,7 @@ def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops):
     deck = runner.render("arc.sp", cell=cell.name, arc=arc.label, state=state_text, edge=edge,
                          model=setup.model, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{vdd:g}",
                          ramp=_ramp(setup, slews[0] * 1e-12, edge == "rise"), sides=sides,
-                         copies="\n".join(copies), steps="\n".join(lines))
+                         copies="\n".join(copies + [line for line in nodesets if line]), steps="\n".join(lines))
     rail = vdd if rises else 0.0
 
     def settled(result):

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..cells import measure
 from . import ScaleError
 
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -69,34 +70,13 @@ def _conducts(polarity, level):
     return level == (1 if polarity == "n" else 0)
 
 
-def levels(cell, inputs, outputs=()):
-    """Logic level of every gate net and of the outputs given for an input vector, inner nets found stage by
-    stage from the rails."""
-    known = dict(inputs)
-    inner = sorted(({_net(cell, device.gate) for device in cell.devices} | set(outputs)) - set(known))
-    while True:
-        found = {}
-        for net in inner:
-            if net in known:
-                continue
-            # devices whose gate is still unknown are taken as off, so a net is set only by known paths
-            reach = {}
-            for polarity in ("n", "p"):
-                edges = [(_net(cell, device.drain), _net(cell, device.source), 1.0) for device in cell.devices
-                         if device.model.startswith(f"{polarity}mos") and _net(cell, device.gate) in known
-                         and _conducts(polarity, known[_net(cell, device.gate)])]
-                reach[polarity] = bool(edges) and _resistance(edges, net, RAILS[polarity]) is not None
-            if reach["n"] and reach["p"]:
-                raise ScaleError(f"{cell.name}: inner net {net} is driven to both rails for {inputs}")
-            if reach["n"] or reach["p"]:
-                found[net] = 1 if reach["p"] else 0
-        if not found:
-            break
-        known.update(found)
-    left = [net for net in inner if net not in known]
-    if left:
-        raise ScaleError(f"{cell.name}: no level found for inner nets {', '.join(left)} at {inputs}")
-    return known
+def levels(cell, inputs, nets):
+    """Levels of the inputs and of every net of the cell that the inputs fix; each of nets must have one."""
+    found = measure.levels(cell, inputs)
+    missing = sorted(net for net in nets if net not in found and net not in inputs)
+    if missing:
+        raise ScaleError(f"{cell.name}: no level for {', '.join(missing)} at {dict(inputs)}, driven to both rails or to none")
+    return dict(inputs) | found
 
 
 def _pulling(cell, known, node, polarity):
@@ -123,10 +103,11 @@ def stages(cell, arc, state, edge):
     net keeps its level is no stage, so an inner inverter that holds still leaves a single stage."""
     before = dict(state, **{arc.pin: 0 if edge == "rise" else 1})
     after = dict(state, **{arc.pin: 1 if edge == "rise" else 0})
-    old, new = levels(cell, before, (arc.output,)), levels(cell, after, (arc.output,))
+    gates = {_net(cell, device.gate) for device in cell.devices} - set(after)
+    old, new = levels(cell, before, gates | {arc.output}), levels(cell, after, gates | {arc.output})
     if old[arc.output] == new[arc.output]:
         raise ScaleError(f"{cell.name} {arc.label}: output {arc.output} does not switch")
-    moved = [net for net in sorted(new) if net not in after and net != arc.output and old[net] != new[net]]
+    moved = [net for net in sorted(gates) if net != arc.output and old[net] != new[net]]
     if len(moved) > 1:
         raise ScaleError(f"{cell.name} {arc.label}: inner nets {', '.join(moved)} all switch; one inner stage is modelled")
     found = []

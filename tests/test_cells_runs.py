@@ -1,0 +1,234 @@
+import json
+import re
+import subprocess
+from types import SimpleNamespace
+
+import pytest
+
+from shallowsupply import kit
+from shallowsupply.cells import characterise, logic, measure
+from shallowsupply.cells.characterise import CharacteriseError, Characteriser
+from shallowsupply.spice import netlist, runner
+from shallowsupply.spice.netlist import Cell, Device
+
+from netlists import nand2
+
+VDD = 0.7
+LOW = 0.271
+SETUP = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
+
+
+def inverter(index, gate, drain):
+    return [Device(f"MN{index}", drain, gate, "VSS", "VSS", "nmos_lvt", 2),
+            Device(f"MP{index}", drain, gate, "VDD", "VDD", "pmos_lvt", 2)]
+
+
+def chain(stages):
+    """Inverters in a row from A to Y, the inner nets named n1, n2 and on."""
+    names = ["A"] + [f"n{index}" for index in range(1, stages)] + ["Y"]
+    devices = [device for index, (gate, drain) in enumerate(zip(names, names[1:])) for device in inverter(index, gate, drain)]
+    return Cell("CHAINx1_ASAP7_75t_L", "L", ["A", "Y", "VDD", "VSS"], "", devices, {})
+
+
+# switch levels
+
+@pytest.mark.parametrize("a, b, expected", [
+    (1, 1, {"Y": 0, "n1": 0}),
+    (0, 1, {"Y": 1, "n1": 0}),
+    (1, 0, {"Y": 1, "n1": 1}),
+    (0, 0, {"Y": 1}),
+])
+def test_nand2_levels(a, b, expected):
+    assert measure.levels(nand2(), {"A": a, "B": b}) == expected
+
+
+@pytest.mark.parametrize("stages", [1, 2, 5])
+def test_every_stage_of_a_chain_takes_a_level(stages):
+    found = measure.levels(chain(stages), {"A": 0})
+    assert found == {name: (index + 1) % 2 for index, name in enumerate([f"n{k}" for k in range(1, stages)] + ["Y"])}
+
+
+def test_kit_buffer_inner_stage():
+    cell = netlist.cell("L", "BUFx8")
+    assert measure.levels(cell, {"A": 1}) == {"Y": 1, "4": 0}
+    assert measure.levels(cell, {"A": 0}) == {"Y": 0, "4": 1}
+
+
+def test_loop_that_fights_its_input_gives_no_level():
+    # three inverters in a ring, whose n1 an nmos also ties to A while EN is high
+    devices = inverter(1, "n1", "n2") + inverter(2, "n2", "n3") + inverter(3, "n3", "n1")
+    devices.append(Device("MPASS", "n1", "EN", "A", "VSS", "nmos_lvt", 2))
+    cell = Cell("RINGx1_ASAP7_75t_L", "L", ["A", "EN", "Y", "VDD", "VSS"], "", devices, {})
+    assert measure.levels(cell, {"A": 0, "EN": 1}) == {}
+    assert measure.levels(cell, {"A": 0, "EN": 0}) == {}
+
+
+def test_device_of_another_kind_is_refused():
+    cell = nand2()
+    cell.devices[0] = Device("MN1", "Y", "A", "n1", "VSS", "res_lvt", 3)
+    with pytest.raises(netlist.NetlistError, match="device MN1 of model res_lvt is neither nmos nor pmos"):
+        measure.levels(cell, {"A": 1, "B": 1})
+
+
+# nodesets of an arc deck
+
+def _arc_deck(sense, edge, loads=(0.72, 2.88)):
+    arc = logic.Arc("A", "Y", sense, ((("B", 1),),))
+    return measure.arc_job(SETUP, nand2(), arc, 0, edge, [20.0], list(loads), [0.2e-12], [300e-12]).deck
+
+
+@pytest.mark.parametrize("edge, line", [("fall", "v(x{0}.n1)=0 v(y{0})=0"), ("rise", "v(x{0}.n1)=0 v(y{0})=0.7")])
+def test_arc_deck_sets_every_fixed_node_of_every_copy(edge, line):
+    deck = _arc_deck("negative_unate", edge)
+    for index in (0, 1):
+        assert f".nodeset {line.format(index)}\n" in deck
+    assert deck.index(".nodeset") < deck.index(".control")
+
+
+def test_arc_whose_start_disagrees_with_the_switch_levels_fails():
+    with pytest.raises(netlist.NetlistError, match="switch levels put Y at 0 before input A falls"):
+        _arc_deck("positive_unate", "fall")
+
+
+# stop time of the first pilot
+
+def test_first_stop_at_the_nominal_supply_is_as_before():
+    stop = characterise.pilot_stop(SETUP, 20.0, [0.72, 5.76], 1.0, 23.04)
+    assert stop == pytest.approx(measure.START + 25e-12 + 200e-12 * (1 + 5.76 / 5))
+
+
+def test_first_stop_grows_with_the_stretch():
+    setup = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=LOW, temp=25.0)
+    stop = characterise.pilot_stop(setup, 200.0, [0.72, 5.76], 10.0, 23.04)
+    assert stop == pytest.approx(measure.START + 250e-12 + 2000e-12 * (1 + 5.76 / 5))
+
+
+@pytest.mark.parametrize("grid_load, counted", [(46.08, 46.08), (46.09, 46.08 * 46.08 / 46.09), (368.64, 5.76)])
+def test_load_of_a_strong_cell_counts_as_its_share_of_the_grid(grid_load, counted):
+    stop = characterise.pilot_stop(SETUP, 20.0, [0.72, 46.08], 1.0, grid_load)
+    assert stop == pytest.approx(measure.START + 25e-12 + 200e-12 * (1 + counted / 5))
+
+
+@pytest.mark.parametrize("grid_load", [0.0, -1.0, float("nan")])
+def test_grid_without_a_positive_load_is_refused(grid_load):
+    with pytest.raises(CharacteriseError, match="largest load of the shipped grid"):
+        characterise.pilot_stop(SETUP, 20.0, [0.72, 46.08], 1.0, grid_load)
+
+
+# stretch from the device fit
+
+def device_fit(build, flavours=("L",), supplies=((LOW, 2e-6, 1e-6), (VDD, 60e-6, 40e-6))):
+    """A device fit that passes the loader's checks: per supply, the nmos and pmos I_Dsat."""
+    def device(currents):
+        return {"width": 1e-7, "l_eff": 2e-8, "target_current": 1e-7, "v_th_sat": 0.2, "v_th_lin": 0.22,
+                "terms": {"r_sat": 1.0, "r_sd": 1.0, "r_ch1": 1.0},
+                "points": [{"v_dd": vdd, "overdrive": vdd - 0.2, "i_dsat": current, "i_dsat_intrinsic": current,
+                            "i_dsat_model": current, "residual": 0.0} for vdd, current in currents],
+                "checks": {"threshold": {"current": 1e-7, "target": 1e-7, "error": 0.0, "limit": 0.02},
+                           "series": {"r_sd": 1.0, "hand": 1.0, "limit": 1.5, "ratio": 1.0}}}
+
+    record = {"v_th": 0.2086, "supplies": [{"v_dd": vdd} for vdd, _, _ in supplies],
+              "devices": {"n": device([(vdd, n) for vdd, n, _ in supplies]),
+                          "p": device([(vdd, p) for vdd, _, p in supplies])}}
+    path = build / "devices" / "TT.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corner": "TT", "nominal_supply": VDD,
+                                "flavours": {flavour: record for flavour in flavours}}))
+    return path
+
+
+def bare(build):
+    found = Characteriser.__new__(Characteriser)
+    found.flavour, found.corner, found.build = "L", "TT", build
+    found.header = SimpleNamespace(vdd=VDD)
+    return found
+
+
+@pytest.mark.parametrize("offset, nominal", [(0.0, True), (0.9e-6, True), (-0.9e-6, True), (1.1e-6, False),
+                                             (-1.1e-6, False)])
+def test_library_supply_needs_no_device_fit(tmp_path, offset, nominal):
+    if nominal:
+        assert bare(tmp_path).stretch(VDD + offset) == 1.0
+    else:
+        with pytest.raises(CharacteriseError, match="run shallowsupply fit-devices --corner TT"):
+            bare(tmp_path).stretch(VDD + offset)
+
+
+def test_stretch_from_the_device_fit(tmp_path):
+    device_fit(tmp_path)
+    expected = (LOW / 2e-6 + LOW / 1e-6) / (VDD / 60e-6 + VDD / 40e-6)
+    assert bare(tmp_path).stretch(LOW) == pytest.approx(expected)
+
+
+def test_low_supply_without_a_device_fit_fails(tmp_path):
+    message = (f"0.271 V is not the library's 0.7 V, so the first runs need the device fit: no device fit for TT at "
+               f"{tmp_path / 'devices' / 'TT.json'}; run shallowsupply fit-devices --corner TT")
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        bare(tmp_path).stretch(LOW)
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"corner": "TT"}'])
+def test_garbled_device_fit_fails(tmp_path, text):
+    path = device_fit(tmp_path)
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match="garbled"):
+        bare(tmp_path).stretch(LOW)
+
+
+def test_device_fit_without_the_points_of_a_supply_fails(tmp_path):
+    path = device_fit(tmp_path)
+    fit = json.loads(path.read_text())
+    fit["flavours"]["L"]["devices"]["p"]["points"].pop()
+    path.write_text(json.dumps(fit))
+    with pytest.raises(CharacteriseError, match="garbled"):
+        bare(tmp_path).stretch(LOW)
+
+
+def test_device_fit_of_another_flavour_fails(tmp_path):
+    device_fit(tmp_path, flavours=("R",))
+    with pytest.raises(CharacteriseError, match="has no flavour L"):
+        bare(tmp_path).stretch(LOW)
+
+
+@pytest.mark.parametrize("vdd, refused", [(0.2086, True), (0.2087, False)])
+def test_supply_at_the_threshold_is_refused(tmp_path, vdd, refused):
+    device_fit(tmp_path)
+    if refused:
+        with pytest.raises(CharacteriseError, match="is not above V_TH 0.2086 V"):
+            bare(tmp_path).stretch(vdd)
+    else:
+        assert bare(tmp_path).stretch(vdd) > bare(tmp_path).stretch(LOW)
+
+
+def test_low_supply_without_a_device_fit_fails_before_any_run(tmp_path, small_flow, monkeypatch):
+    monkeypatch.setattr(runner.Runner, "run", lambda *args: pytest.fail("no run may start"))
+    characteriser = Characteriser("L", "TT", tmp_path, 1, progress=False)
+    with pytest.raises(CharacteriseError, match="run shallowsupply fit-devices"):
+        characteriser.cell("INVx1", vdd=LOW)
+
+
+# against ngspice
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_buffer_operating_point_converges_in_direct_newton(tmp_path, edge):
+    spice = netlist.cell("L", "BUFx8")
+    path = netlist.write(spice, tmp_path).resolve()
+    model = kit.model_card("TT")
+    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(), vdd=LOW, temp=25.0)
+    arc = logic.Arc("A", "Y", "positive_unate", ((),))
+    deck = measure.arc_job(setup, spice, arc, 0, edge, [100.0], [2.88], [5e-12], [3e-9]).deck
+    found = {}
+    for name, text in (("nodeset", deck), ("plain", "\n".join(line for line in deck.splitlines()
+                                                                 if not line.startswith(".nodeset")))):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "deck.sp").write_text(text)
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi()}\n")
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
+        found[name] = (done.stdout + done.stderr, runner.parse(done.stdout))
+
+    assert "gmin stepping" not in found["nodeset"][0]
+    assert "gmin stepping" in found["plain"][0]
+    for measured in ("d_0_0", "t_0_0"):
+        assert found["nodeset"][1][measured] == pytest.approx(found["plain"][1][measured], rel=1e-5)

@@ -17,3 +17,21 @@ The figures below come from `.ci/run` on a fresh clone of commit f226080 with an
 | `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 314, of which the fault took 312 |
 
 The R_ch fault is the largest change against the run on commit bca047c (33 min 9 s in all, 5 s for the fault). Its copy makes the device fit, the arc fit and the rule choice afresh from the cached anchors, once clean and once under the patch, and signoff runs each with one worker (2 min 0 s and 2 min 32 s when run alone on the same build). `make low` took 743 s against 929 s on bca047c.
+
+## Transients
+
+Nearly all of the characterisation time goes into the `tran` analyses of the arc decks, one for each slew that a deck holds. Each is bound by its maximum step, and BSIM-CMG evaluation takes most of the time of an accepted point, so the step and the solver options are left as they are. Two changes make the transients cheaper.
+
+The first pilot of a cell, which has no run to go by, stops after 200 ps and 40 ps for every femtofarad of its largest load, times the stretch of the device fit at the supply. The stretch is 1 at the library's own supply, which needs no device fit. Because the kit sizes each load grid to its cell's drive, a load counts only as its share of the 46.08 fF that a unit-drive grid ends on. The stop used to grow as (0.7 V/V_DD)^4, which is 44.5 at 0.271 V against a stretch of 12.7, and BUFx8 counted its 368.64 fF in full, so its first pilots ran 16 times as long as its outputs took to settle at 0.7 V. A run whose output has not settled by its stop is run again with a later one, as before.
+
+The operating point at the start of each `tran` now converges in direct Newton. Without a guess, direct Newton does not converge on the nodes that an on nmos holds a few microvolts above ground (not within 500 iterations either), so ngspice went on to dynamic gmin stepping, 129 iterations in all for each `tran`. Every node whose level the inputs fix is now given that level as a `.nodeset`, found switch by switch from the cell's transistors, and the operating point takes 5 to 10 iterations. This cuts the Newton iterations of the NAND3xp33 base decks by 11%.
+
+| step | what runs | transients | core-seconds before | core-seconds after | transients per core-second before | transients per core-second after |
+|---|---|---|---|---|---|---|
+| base library | `characterise` of INVx1, NAND2xp33, NAND3xp33 and XNOR2xp5 L at 0.7 V | 1246 | 330 | 309 | 3.8 | 4.0 |
+| anchors | `fit-arcs` of INVx1, NAND2xp33 and NAND3xp33 L at alphas 0.3, 0.5, 0.7, 1.0 and 1.3 | 1260 | 476 | 307 | 2.6 | 4.1 |
+| validation | `spread --vs-spice` of the same three cells scaled to alpha 0.4 (0.2916 V) | 564 | 256 | 177 | 2.2 | 3.2 |
+
+The figures before come from commit 093ba7e, and those after from 093ba7e with the changes to `cells/characterise.py` and `cells/measure.py` that this section describes, which land in the commit that adds it. Each step ran as the Makefile runs it (`characterise --flavour L` on a list of the four cells, then `subset`, `fit-arcs`, `scale --alpha 0.4` and `spread --vs-spice`), with `-j 3` under `taskset -c 5-7`, in a fresh build folder with an empty cache, while other runs held the other five cores. A transient is one `tran` of a deck that ran, and a core-second is a second of user and system time of the ngspice runs. Each figure is the mean of three or four runs, which spread by up to 30% on the shared machine, so the 6% of the base step is within that spread. Neither side had a run that failed or was run again. In single runs of BUFx8, which none of these steps holds, the base characterisation went from 370 to 92 core-seconds and the alpha 0.3 anchor grid from 531 to 65 core-seconds, with the same 71 and 15 transients.
+
+The results were held against reference runs with a quarter of the step and reltol 1e-4, for INVx1, NAND3xp33 and BUFx8 L at 0.7 V (the base characterisation with its midpoints and added points) and on the alpha 0.3 anchor grid at 0.271 V. The largest move of a delay from the reference is 0.10 to 0.35% and that of a transition 0.69 to 1.60%, the same before and after to the third digit. The stop of the first pilot changes no value. The nodesets move single NAND3xp33 values by up to 0.05% either way, which took its largest transition move at 0.271 V from 1.5995% to 1.6040%.
