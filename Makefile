@@ -18,6 +18,7 @@ MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 FLOW = flow/$(FLAVOUR)
 FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
+FLOW_LIBRARY = $(FLOW_LOW)/shallowsupply_$(FLAVOUR)_$(CORNER)_a$(shell printf %.2f $(ALPHA)).lib
 
 # the whole chain for every cell of CELLS in one flavour, ending with the validated library at ALPHA
 flow: fit
@@ -26,7 +27,8 @@ flow: fit
 	$(SS) scale $(FLOW)/base --alpha $(ALPHA) --corner $(CORNER) -o $(FLOW_LOW)
 	$(SS) spread $(FLOW_LOW) --vs-spice
 	@echo "flow: base library $(FLOW)/base/$(MERGED_FLAVOUR).lib"
-	@echo "flow: scaled library $(FLOW_LOW)/shallowsupply_$(FLAVOUR)_$(CORNER)_a$(shell printf %.2f $(ALPHA)).lib, report $(FLOW_LOW)/spread/report.md"
+	@test -f $(FLOW_LIBRARY) || { echo "flow: the corner was left out, see $(FLOW_LOW)/left_out.txt" >&2; exit 1; }
+	@echo "flow: validated scaled library $(FLOW_LIBRARY), report $(FLOW_LOW)/spread/report.md"
 
 # every cell of the specification in every flavour, merged, then FLAVOUR scaled to each release alpha,
 # validated, and all of it signed off

@@ -56,12 +56,12 @@ A left-out supply is one that the fit did not see, so the leave-one-out error is
 
 | rule | arcs and edges kept | worst error, share of the bound |
 |---|---|---|
-| ratio-nearest | 0 of 12 | 7.4 |
-| ratio-blend | 0 of 12 | 99 |
-| shift-nearest | 4 of 12 | 1.70 |
-| shift-blend | 12 of 12 | 0.62 |
+| ratio-nearest | 0 of 40 | 7.4 |
+| ratio-blend | 2 of 40 | 202 |
+| shift-nearest | 8 of 40 | 1.96 |
+| shift-blend | 40 of 40 | 0.62 |
 
-These figures come from the `fit-arcs` run of `.ci/run` on a fresh clone of commit c99b116, on INVx1, NAND2xp33 and NAND3xp33 L. The worst of the chosen rule is NAND3xp33 C to Y fall, and no arc is left out. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold.
+These figures come from `fit-arcs` in the release run of commit 2026a57, on all eight cells of the specification in L. The two senses of a non-unate XNOR2xp5 input count as one item, so 44 arcs and edges make 40. The worst of the chosen rule is NAND3xp33 C to Y fall, and no arc is left out. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold. On INVx1, NAND2xp33 and NAND3xp33 alone (CI run of commit c99b116) the scores were 0, 0, 4 and 12 of 12, with the same worst of 0.62.
 
 ## Delay split
 
@@ -98,6 +98,7 @@ The model's drop is 3.47 times its own tau_Rsd of 2.93 ps, close to V_DD/(V_DD -
 | `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply | 5% or 2 ps |
 | `signoff run signoff/low_L.toml` | arcs on and between grid points, liberty, logic, the R_ch fault | signoff's own |
 | `corners --check` | the committed corner vdd against the fresh fit | 1 mV |
+| `map` (`make map`) | a 4-bit ripple adder mapped by Yosys's default `abc -liberty` onto the base and the scaled library, with a SAT proof that the netlist adds | ABC must not fail, and the netlist holds only library cells that are not dont_use |
 
 An arc and edge that misses in `spread` is left out of the library, its cell gets `dont_use`, and it must stand in `signoff/pending` with its worst error. If INVx1, NAND2xp33 or BUFx8 misses, the whole corner is left out.
 
@@ -117,4 +118,17 @@ Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C 
 
 ## Results
 
-At alpha 0.4 for flavour L (V_DD 0.292 V, slews stretched 8.644 times), all 12 arcs and edges of INVx1, NAND2xp33 and NAND3xp33 were kept, over 2136 grid entries and 5528 midpoints. The worst errors were -2.9% in delay (NAND3xp33 C to Y fall) and +3.6% in transition (INVx1 A to Y fall), both between grid points. These come from the `spread` run of `.ci/run` on a fresh clone of commit c99b116, whose report, Validation of L at alpha 0.40, is kept in `doc/`. Alpha 0.85 is not built yet.
+The release run of commit 2026a57 (`make release`, report in Release run at tt) scaled all eight cells of the specification in L to alpha 0.4 and 0.85 and compared every grid entry and every interval midpoint with direct ngspice runs. Every arc and edge was kept at both supplies, and `signoff run` passed on both libraries. The leave-one-out worst is a share of the bound over the inner training alphas, under the chosen rule.
+
+| cell | kept at 0.4 | worst delay, transition at 0.4 (%) | kept at 0.85 | worst delay, transition at 0.85 (%) | leave-one-out worst |
+|---|---|---|---|---|---|
+| INVx1 | 2 of 2 | -2.5, +3.6 | 2 of 2 | -2.5, +2.5 | 0.45 |
+| NAND2xp33 | 4 of 4 | -2.3, +3.1 | 4 of 4 | -2.3, +2.5 | 0.41 |
+| NAND3xp33 | 6 of 6 | -2.9, +3.1 | 6 of 6 | -2.6, +2.3 | 0.62 |
+| AOI22xp5 | 8 of 8 | -2.8, +2.8 | 8 of 8 | -2.5, -2.4 | 0.46 |
+| OAI211xp5 | 8 of 8 | -2.8, +2.6 | 8 of 8 | -2.6, -2.4 | 0.51 |
+| MAJIxp5 | 6 of 6 | -2.7, +3.8 | 6 of 6 | -2.4, +2.6 | 0.50 |
+| XNOR2xp5 | 8 of 8 | -2.6, +2.4 | 8 of 8 | -2.3, +2.4 | 0.55 |
+| BUFx8 | 2 of 2 | -1.3, +3.5 | 2 of 2 | -1.4, +2.9 | 0.45 |
+
+Alpha 0.4 served as the development check, and the eight cells were run there once before the release run, with the same result. Alpha 0.85 had not been run before the release run, and no fit, rule or table saw it. The two-stage arcs (BUFx8 and XNOR2xp5 positive unate) and the side-state cells miss by no more than the single-stage ones. The worst delay error of every cell is negative, and at alpha 0.4 it lies between grid points, mostly at the largest slews, which points to a bias of the correction that every cell kind shares.
