@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R10
      - A leave-one-out miss only chose the rule, so under the R_ch fault the flow wrote a library after the chosen rule had missed the bound by a factor of two at a supply its fit had not seen.
      - high
-     - The leave-one-out error is held to the validation bound. An arc and edge that misses is left out of every scaled library of the flavour and must stand in the pending list, and ``scale`` stops when it belongs to INVx1, NAND2xp33 or BUFx8.
-     - ``tests/test_scaling.py`` (gate just past the bound, listed and unlisted arcs, a stale row, the mapping stop, dropped tables); ``make check-arcs``
+     - The leave-one-out error is held to the validation bound. An arc and edge that misses is left out of every scaled library of the flavour and must stand in the pending list, and ``scale`` leaves the corner out when it belongs to INVx1, NAND2xp33 or BUFx8.
+     - ``tests/test_scaling.py`` (gate just past the bound, listed and unlisted arcs, a stale row, the corner left out for a mapping cell, dropped tables); ``make check-arcs``
    * - R11
      - The ngspice cache key held the absolute paths of the netlist and cards, so a copy of the build folder (such as signoff's copy for a fault) missed every entry and reran every transient.
      - high
@@ -175,8 +175,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR14
      - With BUFx8 marked dont_use, ABC's default ``&nf`` mapping fails with status B, and with INVx1 and NAND2xp33 alone it refuses a library of two cell classes, so a library whose buffer misses cannot be mapped.
      - medium
-     - INVx1, NAND2xp33 and BUFx8 are one list of mapping cells. A miss of any of them in validation leaves the corner out and listed, and in the leave-one-out gate stops ``scale``. BUFx8 is in the CI sample, and CI maps an adder onto the scaled library and fails when ABC fails.
-     - ``tests/test_mapping.py`` (no buffer, BUFx8 dont_use, two cell classes); ``tests/test_spread.py`` (a miss of any mapping cell leaves the corner out); ``make map``
+     - INVx1, NAND2xp33 and BUFx8 are one list of mapping cells. A miss of any of them, in validation or in the leave-one-out gate, leaves the corner out, and its corner line must stand in the pending list. BUFx8 is in the CI sample, and CI maps an adder onto the scaled library and fails when ABC fails.
+     - ``tests/test_mapping.py`` (no buffer, BUFx8 dont_use, two cell classes); ``tests/test_spread.py`` and ``tests/test_scaling.py`` (a miss of any mapping cell leaves the corner out); ``make map``
    * - R18
      - The arc model took the first side state's network and a single stage, while a table entry keeps the slowest state, so AOI22xp5 rising (one of two parallel pmos on in two of its three states) and MAJIxp5 (a pulling path that changes with the state) were modelled in a state that need not set the entry, and BUFx8 and XNOR2xp5 positive unate, whose inner net switches, could not be scaled at all.
      - high

@@ -164,5 +164,13 @@ def test_gate_cells_without_figures_fail():
 
 def test_low_section_without_a_validation_fails(tmp_path):
     (tmp_path / "scale.json").write_text("{}")
+    (tmp_path / "report.json").write_text('{"verdict": "PASS"}')
     with pytest.raises(release.ReleaseError, match="errors.csv not found"):
         release.low_section(tmp_path, "signoff/x.toml", tmp_path / "report.json", {})
+
+
+def test_low_section_of_a_corner_left_out_says_why(tmp_path):
+    (tmp_path / "scale.json").write_text('{"flavour": "L", "alpha": 0.85, "vdd": 0.385, "corner_out": "BUFx8 misses"}')
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN"}')
+    lines = release.low_section(tmp_path, "signoff/x.toml", tmp_path / "report.json", {})
+    assert "because BUFx8 misses, so the corner is left out" in lines[2] and "OPEN" in lines[2]

@@ -698,11 +698,30 @@ def _arc_fit(build, left_out, rule="shift-blend"):
     (build / "arcs" / "L_TT.json").write_text(json.dumps(result))
 
 
-def test_scale_stops_when_the_gate_leaves_out_a_mapping_cell(tmp_path):
+@pytest.mark.parametrize("missed", ["INVx1", "NAND2xp33", "BUFx8"])
+def test_corner_left_out_when_the_gate_leaves_out_a_mapping_cell(tmp_path, capsys, missed):
     build = _build(tmp_path)
-    _arc_fit(build, {"INVx1_ASAP7_75t_L/A-Y/fall": POINT})
-    with pytest.raises(ScaleError, match=r"leave-one-out gate: INVx1_ASAP7_75t_L/A-Y/fall worst \+10.0% .* at alpha 0.5"):
-        scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", build)
+    _arc_fit(build, {f"{missed}_ASAP7_75t_L/A-Y/fall": POINT, "NAND3xp33_ASAP7_75t_L/A-Y/fall": POINT})
+    output = tmp_path / "out"
+    output.mkdir()
+    (output / "shallowsupply_L_TT_a0.40.lib").write_text("stale")
+    assert scale.scale(_library(tmp_path, "L"), 0.4, output, build) is None
+    assert not (output / "shallowsupply_L_TT_a0.40.lib").exists()
+    line = (output / "left_out.txt").read_text()
+    assert line.startswith(f"left_out:L/a0.40:corner  {missed} misses the leave-one-out gate")
+    assert line.rstrip().endswith("so the corner is left out")
+    assert "worst +10.0% (+10.00 ps) at alpha 0.5" in (output / "report.md").read_text()
+
+    # validation says why it runs nothing, and the listing reads the line as validation writes it
+    assert cli.main(["--build", str(build), "spread", str(output), "--vs-spice"]) == 0
+    assert "not validated, because" in capsys.readouterr().out
+    from shallowsupply.spread import listing
+    from shallowsupply.spread.folder import open_folder
+    assert listing.read_left_out(open_folder(output)) == ["left_out:L/a0.40:corner"]
+
+
+def test_gate_miss_of_another_cell_does_not_leave_the_corner_out():
+    assert fit.mapping_misses({"NAND3xp33_ASAP7_75t_L/A-Y/fall": POINT, "XNOR2xp5_ASAP7_75t_L/A-Y/rise": POINT}) == []
 
 
 @pytest.mark.parametrize("score", [1.0, 0.5, "high"])

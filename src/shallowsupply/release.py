@@ -202,9 +202,13 @@ def low_section(folder, config, report_path, gate):
     folder = Path(folder)
     report_path = Path(report_path)
     try:
-        rows = read_errors(folder / "spread" / "errors.csv")
         scale = json.loads((folder / "scale.json").read_text())
         verdict = json.loads(report_path.read_text())["verdict"]
+        if scale.get("corner_out"):
+            return [f"## {scale['flavour']} at alpha {scale['alpha']:g} ({scale['vdd']:g} V)", "",
+                    f"No library was written, because {scale['corner_out']}, so the corner is left out. "
+                    f"`signoff run {config}` gave the verdict {verdict}."]
+        rows = read_errors(folder / "spread" / "errors.csv")
     except (SpreadError, OSError, ValueError, KeyError, TypeError) as error:
         raise ReleaseError(f"{folder}: {error}") from None
     cells = low_cells(rows)

@@ -137,8 +137,7 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
     left_out = arcs["left_out"]
     missing = fit.mapping_misses(left_out)
     if missing:
-        raise ScaleError("leave-one-out gate: " + "; ".join(f"{item} {fit.left_out_text(left_out[item])}" for item in missing)
-                         + f"; a design cannot be mapped without {', '.join(kit.MAPPING_CELLS)}, so {flavour} is not scaled")
+        return corner_out(Path(output), flavour, corner, alpha, vdd, fits["flavours"][flavour]["v_th"], left_out, missing)
 
     stretch = anchors.stretch(fits, flavour, vdd)
     grids = {}
@@ -212,6 +211,28 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
     return merged
 
 
+def corner_out(output, flavour, corner, alpha, vdd, v_th, left_out, missing):
+    """The folder of a corner that the leave-one-out gate leaves out, because a mapping cell missed: no library,
+    and a left-out list whose corner line the pending list must hold, as validation writes it."""
+    name = f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}"
+    output.mkdir(parents=True, exist_ok=True)
+    for stale in (output / f"{name}.lib", output / "Makefile"):
+        stale.unlink(missing_ok=True)
+    cells = sorted({item.split("/")[0].split("_ASAP7_75t_")[0] for item in missing})
+    verb = "misses" if len(cells) == 1 else "miss"
+    reason = (f"{' and '.join(cells)} {verb} the leave-one-out gate, and a design cannot be mapped without "
+              f"{', '.join(kit.MAPPING_CELLS)}")
+    record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": v_th, "library": f"{name}.lib",
+              "cells": {}, "left_out": left_out, "corner_out": reason}
+    (output / "scale.json").write_text(json.dumps(record, indent=1) + "\n")
+    (output / "left_out.txt").write_text(f"left_out:{flavour}/a{alpha:.2f}:corner  {reason}, so the corner is left out\n")
+    (output / "report.md").write_text(f"# Scaled library, {flavour} at alpha {alpha:g}\n\nNo library is written: "
+                                      + "; ".join(f"{item} {fit.left_out_text(left_out[item])}" for item in missing)
+                                      + f". {reason}, so the corner is left out.\n")
+    print(f"scale: {reason}, so the corner is left out and {output} holds no library", file=sys.stderr)
+    return None
+
+
 def report(record):
     alpha, vdd, v_th = record["alpha"], record["vdd"], record["v_th"]
     lines = [f"# Scaled library, {record['flavour']} at alpha {alpha:g}", "",
@@ -241,7 +262,7 @@ def report(record):
 
 def command(args):
     merged = scale(args.base, args.alpha, args.output, args.build, args.corner, args.extrapolate)
-    print(merged)
+    print(merged if merged is not None else f"{args.output}: corner left out")
     return 0
 
 

@@ -19,7 +19,14 @@ def command(args):
     paths = [Path(each) for each in args.folders]
     if not paths:
         raise SpreadError("no folder given")
+    held = []
     for path in paths:
+        reason = open_folder(path).scale.get("corner_out")
+        if reason:
+            # a corner that the leave-one-out gate left out has no library to run
+            print(f"{path}: not validated, because {reason}, so the corner is left out")
+            continue
+        held.append(path)
         if args.vs_spice:
             validation, pruned = judge(path, args.build, args.jobs)
             kept = sum(arc_edge.kept for arc_edge in validation.arc_edges)
@@ -29,6 +36,9 @@ def command(args):
             print(plots.delay_histogram(open_folder(path)))
 
     # plots across folders go beside them
+    paths = held
+    if not paths:
+        return 0
     common = Path(os.path.commonpath([path.resolve() for path in paths])) / "spread"
     print(plots.spread_flavours(paths, common / "spread_flavours.png"))
     by_flavour = {}

@@ -52,7 +52,7 @@ The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the 
 
 `fit-arcs` leaves each inner training alpha (0.5, 0.7, 1.0) out in turn, repeats the arc fit without it, and predicts its anchors from the others by each of the four rules. An arc and edge scores its worst error over the three left-out supplies, in delay or transition, as a share of the bound (5% of the run or 2 ps, whichever is larger). The rule that keeps the most arcs and edges within the bound is chosen, and a tie goes to the smaller worst error among those kept, so an arc that misses under every rule does not decide the rule for the others. The choice is written into the arc fit before the scaled library exists.
 
-A left-out supply is one that the fit did not see, so the leave-one-out error is held to the same bound as validation. An arc and edge that still misses under the chosen rule is left out of every scaled library of the flavour: `scale` drops its tables and marks the cell `dont_use`, and `check-arcs` fails unless it stands in `signoff/pending` as `left_out:FLAVOUR/leave_one_out:CELL/PIN-OUTPUT/EDGE` with its error. If it belongs to INVx1, NAND2xp33 or BUFx8, `scale` stops, because a design cannot be mapped without them.
+A left-out supply is one that the fit did not see, so the leave-one-out error is held to the same bound as validation. An arc and edge that still misses under the chosen rule is left out of every scaled library of the flavour: `scale` drops its tables and marks the cell `dont_use`, and `check-arcs` fails unless it stands in `signoff/pending` as `left_out:FLAVOUR/leave_one_out:CELL/PIN-OUTPUT/EDGE` with its error. If it belongs to INVx1, NAND2xp33 or BUFx8, the corner is left out as in validation, because a design cannot be mapped without them. `scale` then writes no library, only `scale.json`, its report and a `left_out.txt` whose corner line the pending list must hold, and `spread` says that it has nothing to run.
 
 | rule | arcs and edges kept | worst error, share of the bound |
 |---|---|---|
@@ -114,7 +114,7 @@ The planted fault evaluates R_ch at V_DD instead of V_GS - V_TH in the shared R_
 | worst leave-one-out error of INVx1 A to Y fall, share of the bound | 0.45 | 1.12, +5.6% (+16.29 ps) at alpha 1.0, delay at 23.8 ps and 46.08 fF |
 | `make refit` in signoff's copy, which runs it with one worker | 2 min 0 s | 2 min 32 s |
 
-Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C to Y fall miss, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also stop. These figures come from `signoff run signoff/low_L.toml --only faults` on the CI build of commit c99b116, with the source of the commit that adds this section. On two cores (`taskset -c 0,1`, `JOBS=2`) the clean `make refit` took 1 min 30 s.
+Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C to Y fall miss, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also leave the corner out. These figures come from `signoff run signoff/low_L.toml --only faults` on the CI build of commit c99b116, with the source of the commit that adds this section. On two cores (`taskset -c 0,1`, `JOBS=2`) the clean `make refit` took 1 min 30 s.
 
 ## Results
 
