@@ -535,28 +535,29 @@ def _aoi21():
 def test_series_stack_of_a_nand():
     state = (("B", 1),)
     arc = logic.Arc("A", "Y", "negative_unate", (state,))
-    pull = network.network(nand2(), arc, state, "rise", False)
-    assert (pull.polarity, pull.stack, pull.stages) == ("n", 2, 1)
-    assert pull.units == pytest.approx(1 / 3 + 1 / 3)
-    hold = network.network(nand2(), arc, state, "rise", False, opposing=True)
-    assert (hold.polarity, hold.stack) == ("p", 1)
-    assert hold.units == pytest.approx(1 / 2)
+    (only,) = network.stages(nand2(), arc, state, "rise")
+    assert (only.pull.polarity, only.pull.stack) == ("n", 2)
+    assert only.pull.units == pytest.approx(1 / 3 + 1 / 3)
+    assert (only.oppose.polarity, only.oppose.stack) == ("p", 1)
+    assert only.oppose.units == pytest.approx(1 / 2)
 
 
 @pytest.mark.parametrize("state, units", [((("A1", 0), ("A2", 0)), 1 / (2 + 2) + 1),
                                           ((("A1", 0), ("A2", 1)), 1 / 2 + 1)])
 def test_parallel_pull_up_in_series(state, units):
     arc = logic.Arc("B", "Y", "negative_unate", (state,))
-    pull = network.network(_aoi21(), arc, state, "fall", True)
-    assert (pull.polarity, pull.stack) == ("p", 2)
-    assert pull.units == pytest.approx(units)
+    (only,) = network.stages(_aoi21(), arc, state, "fall")
+    assert (only.pull.polarity, only.pull.stack) == ("p", 2)
+    assert only.pull.units == pytest.approx(units)
 
 
 def test_network_without_a_path_fails():
-    state = (("B", 0),)
+    cell = nand2()
+    cell.devices[:] = [device for device in cell.devices if device.name != "MN2"]
+    state = (("B", 1),)
     arc = logic.Arc("A", "Y", "negative_unate", (state,))
-    with pytest.raises(ScaleError, match="no conducting nmos path from Y to VSS"):
-        network.network(nand2(), arc, state, "rise", False)
+    with pytest.raises(ScaleError, match="no level for Y"):
+        network.stages(cell, arc, state, "rise")
 
 
 # delay split

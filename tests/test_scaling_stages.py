@@ -71,14 +71,6 @@ def test_xnor_stages_follow_the_side_state():
     assert only.pull.units == pytest.approx(2 / 3)
 
 
-def test_single_stage_matches_the_old_network():
-    state = (("B", 1),)
-    arc = logic.Arc("A", "Y", "negative_unate", (state,))
-    (only,) = network.stages(nand2(), arc, state, "rise")
-    assert only.pull == network.network(nand2(), arc, state, "rise", False)
-    assert only.oppose == network.network(nand2(), arc, state, "rise", False, opposing=True)
-
-
 def test_output_that_does_not_switch_fails():
     arc = logic.Arc("A", "Y", "negative_unate", ((("B", 0),),))
     with pytest.raises(ScaleError, match="does not switch"):

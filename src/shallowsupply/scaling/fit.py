@@ -78,17 +78,14 @@ def _networks(flavour, cell_name, cell, key, output_edge, fit):
             raise ScaleError(f"{cell_name} {key} {output_edge}: the output stage pulls the other way")
         inner = None
         if len(found) > 1:
-            inner = float(np.mean(cell["capacitance"][nominal_label(cell)][pin])) / network.fins(spice, pin) \
-                * network.fins(spice, found[0].node)
+            # the nominal supply has the largest alpha
+            nominal = cell["capacitance"][max(cell["capacitance"], key=float)]
+            inner = float(np.mean(nominal[pin])) / network.fins(spice, pin) * network.fins(spice, found[0].node)
         states.append({"state": [list(pair) for pair in state], "stages": [_stage(stage, devices) for stage in found],
                        "inner": inner})
     primary = states[0]["stages"][-1]
     return dict(primary, r_sat=primary["units"] * primary["device_terms"]["r_sat"], state=states[0]["state"],
                 states=states)
-
-
-def nominal_label(cell):
-    return max(cell["capacitance"], key=float)
 
 
 def _points(found, key_alphas, record, edge, middle_only=True):

@@ -123,8 +123,3 @@ def _single(arc, vdd, slew, load):
     delay = crossing(levels.delay) - levels.delay * ramp
     transition = crossing(levels.upper) - crossing(levels.lower)
     return delay.reshape(shape), transition.reshape(shape)
-
-
-def remainder(arc, vdd, slew, load):
-    delay, transition = evaluate(arc, vdd, slew, load)
-    return delay - offset(arc, vdd, slew), transition

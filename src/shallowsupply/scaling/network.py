@@ -13,7 +13,6 @@ class Network:
     polarity: str
     units: float
     stack: int
-    stages: int
 
 
 def _net(cell, node):
@@ -87,7 +86,7 @@ def _pulling(cell, known, node, polarity):
     units = _resistance(edges, node, rail) if edges else None
     if units is None or not np.isfinite(units) or units <= 0:
         raise ScaleError(f"{cell.name}: no conducting {polarity}mos path from {node} to {rail}")
-    return Network(polarity, units, _depth(edges, node, rail), 1)
+    return Network(polarity, units, _depth(edges, node, rail))
 
 
 @dataclass(frozen=True)
@@ -122,17 +121,3 @@ def stages(cell, arc, state, edge):
 def fins(cell, net):
     """Fins whose gate is the net."""
     return sum(device.nfin for device in cell.devices if _net(cell, device.gate) == net)
-
-
-def network(cell, arc, state, edge, output_rises, opposing=False):
-    """The devices that move the output toward its new rail (or, with opposing, hold it at the old one)."""
-    pulls_up = output_rises != opposing
-    polarity = "p" if pulls_up else "n"
-    levels = dict(state)
-    levels[arc.pin] = (1 if edge == "rise" else 0) if not opposing else (0 if edge == "rise" else 1)
-    devices = [device for device in cell.devices if device.model.startswith(f"{polarity}mos")]
-    gates = {_net(cell, device.gate) for device in devices}
-    internal = sorted(gate for gate in gates if gate not in levels)
-    if internal:
-        return Network(polarity, float("nan"), 0, 2)
-    return _pulling(cell, levels, arc.output, polarity)
