@@ -174,3 +174,28 @@ def test_pin_capacitance_is_interpolated_in_alpha(order, alpha, rise, fall):
     found = scale._capacitance(_charges(order), CELL, alpha)
     assert found["A"] == pytest.approx([rise, fall], abs=1e-4)
     assert found["B"] == pytest.approx([rise + 0.1, fall + 0.1], abs=1e-4)
+
+
+# least squares near terms where the model does not settle
+
+def _bowl(centre, wall):
+    """Residuals of a bowl at centre whose model cannot run below wall, as the arc model cannot where the
+    output never reaches its upper threshold."""
+    def residual(vectors):
+        if np.any(vectors[:, 0] < wall):
+            if len(vectors) == 1:
+                return np.full((1, 2), np.inf)
+            return np.vstack([residual(vectors[k:k + 1]) for k in range(len(vectors))])
+        return np.stack([vectors[:, 0] - centre, 0.1 * (vectors[:, 1] - 1.0)], axis=1)
+    return residual
+
+
+def test_least_squares_refuses_steps_where_the_model_does_not_run():
+    vector, current = fit._least_squares(_bowl(0.2, 0.5), np.array([2.0, 3.0]))
+    assert np.all(np.isfinite(current))
+    assert 0.5 <= vector[0] < 0.6
+
+
+def test_least_squares_finds_the_centre_inside_the_wall():
+    vector, _ = fit._least_squares(_bowl(0.8, 0.5), np.array([2.0, 3.0]))
+    assert vector[0] == pytest.approx(0.8, abs=1e-3) and vector[1] == pytest.approx(1.0, abs=1e-2)

@@ -131,6 +131,8 @@ def _least_squares(residual, vector):
     for _ in range(30):
         moved = vector + 1e-4 * np.eye(len(vector))
         jacobian = ((residual(moved) - current) / 1e-4).T
+        if not np.all(np.isfinite(jacobian)):
+            break
         normal = jacobian.T @ jacobian
         trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), jacobian.T @ current)
         after = residual(trial[None, :])[0]
@@ -164,8 +166,15 @@ def fit_terms(label, record, header, data, c_int, start=None):
             count = len(vectors)
             terms = {"r_sd": np.repeat(full[:, 0] * scale[0], len(vdd)), "r_ch1": np.repeat(full[:, 1] * scale[1], len(vdd)),
                      "c_int": c_int}
-            delay, _ = model.evaluate(arc_model(record, terms, header), np.tile(vdd, count), np.tile(slew, count),
-                                      np.tile(load, count))
+            try:
+                delay, _ = model.evaluate(arc_model(record, terms, header), np.tile(vdd, count), np.tile(slew, count),
+                                          np.tile(load, count))
+            except ArithmeticError:
+                # a trial step can take the terms where the output never settles; such a vector scores as
+                # infinitely far, so the step is refused
+                if count == 1:
+                    return np.full((1, len(vdd)), np.inf)
+                return np.vstack([residual(vectors[k:k + 1]) for k in range(count)])
             return np.log(np.maximum(delay, 1e-18) / np.tile(measured, count)).reshape(count, len(vdd))
         return residual
 
@@ -182,6 +191,8 @@ def fit_terms(label, record, header, data, c_int, start=None):
         values[kept] = float(vector[0] * scale[kept])
     else:
         values = [free["r_sd"], free["r_ch1"]]
+    if not np.all(np.isfinite(current)):
+        raise ScaleError(f"{label}: the arc model's output does not settle at the terms of the fit ({free})")
     terms = {"r_sd": values[0], "r_ch1": values[1], "c_int": c_int}
     for name, value in terms.items():
         if not np.isfinite(value) or value < 0:
