@@ -67,3 +67,13 @@ def test_subset():
 def test_subset_unknown_cell():
     with pytest.raises(LibertyError, match="no cell nokit_cell"):
         subset(read_library(CASES / "tiny.lib"), ["BUFx1_tiny", "nokit_cell"])
+
+
+def test_join_under_a_make_that_sets_cells(tmp_path, monkeypatch):
+    # make flow CELLS=lists/low.txt passes CELLS down to every make below it, where the join uses the name too
+    from shallowsupply.liberty.library import join
+    split(read_library(CASES / "tiny.lib"), tmp_path / "tiny", "tiny")
+    monkeypatch.setenv("MAKEFLAGS", " -- CELLS=lists/low.txt")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    join(tmp_path / "tiny")
+    assert read_library(tmp_path / "tiny" / "tiny.lib").cells()

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -23,8 +24,11 @@ def _is_cell(item):
 
 def join(folder):
     """Runs make in a split folder to join its parts into the library."""
+    # a make that calls this passes its command-line variables down (make flow CELLS=...), and they would
+    # override the folder's own, so the join runs without them
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     try:
-        done = subprocess.run(["make", "-s", "-C", str(folder)], capture_output=True, text=True)
+        done = subprocess.run(["make", "-s", "-C", str(folder)], capture_output=True, text=True, env=environment)
     except FileNotFoundError:
         raise LibertyError(f"make is not on PATH, so the cell files in {folder} cannot be joined") from None
     if done.returncode != 0:
