@@ -17,6 +17,8 @@ The figures below come from `.ci/run` on a fresh clone with an empty HOME and an
 | `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 55 | 42 |
 | `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 314, of which the fault took 312 | 443, of which the fault took 440 |
 
+A second two-core run, of commit 9a725a0 (the same sample, with the corner left out by the gate and the fit's refusal of steps where the model does not settle), took 33 min 34 s while a four-core CI run and other runs held the other six cores. Its steps were slower by 28 to 56% (`make unit` 42 s, `make sample` 767 s, `make low` 573 s, the fault 572 s), so the spread between runs on this shared machine is about as large as the saving, and the margin to 45 minutes is about 11 minutes at the slower figure.
+
 The signoff figures are the sums of the times that its checks print. The R_ch fault is now the largest single step, because signoff runs its `make refit` with one worker and the chain of BUFx8 doubles that arc's model runs in the rule choice. It took the same 440 s on six cores, so it does not shrink with more workers.
 
 ## Transients
