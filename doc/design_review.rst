@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR4
      - CI built alpha 0.4 only while the low-supply checks named 0.85.
      - high
-     - CI uses alpha 0.4 for every low-supply check, and 0.85 is for the release. The 0.85 corners are not built yet.
-     - ``signoff run signoff/low_L.toml`` at alpha 0.4; ``plan:scale:alpha_0.85``
+     - CI uses alpha 0.4 for every low-supply check, and 0.85 is for the release, which builds, validates and signs off both.
+     - ``signoff run signoff/low_L.toml`` at alpha 0.4; the release run of commit 2026a57 (``release_low_L_a0p40.toml``, ``release_low_L_a0p85.toml``)
    * - DR5
      - A design mapped with the merged library mixes flavours that sit at different supplies at one alpha, so no single supply fits the netlist.
      - high
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR8
      - A left-out INVx1 or NAND2xp33 makes a library unmappable, and OpenSTA then times fewer paths without a word.
      - medium
-     - ``spread`` leaves such a corner out whole (no merged library, no Makefile) and writes it as a corner line that must stand in the pending list. The mapping and path checks that would show the loss are not built yet.
-     - ``tests/test_spread.py`` (a missed INVx1 leaves the corner out); ``plan:checks:mapping``
+     - ``spread`` leaves such a corner out whole (no merged library, no Makefile) and writes it as a corner line that must stand in the pending list. ``make map`` maps an adder onto the CI libraries and fails when ABC fails. The path checks that would show the loss are not built yet.
+     - ``tests/test_spread.py`` (a missed INVx1 leaves the corner out); ``make map``; ``plan:checks:timed_paths``
    * - DR9
      - The arc R_sat of a stack ignores the fin count, so R_sd of NAND3xp33 comes out negative.
      - medium
@@ -60,13 +60,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR10
      - BUFx8 reads as 60 fF of intrinsic load in a one-stage model, and the arc fit adds the ramp twice.
      - medium
-     - The arc fit inverts the same model that the entry rule evaluates. Two-stage arcs are not modelled yet and stand in the pending list.
-     - ``tests/test_scaling.py`` (fit returns its anchors); ``plan:scale:two_stage``
+     - The arc fit inverts the same model that the entry rule evaluates. BUFx8 is modelled as a chain of two stages (row R18), whose output stage alone carries C_int.
+     - ``tests/test_scaling.py`` (fit returns its anchors); ``tests/test_scaling_stages.py``
    * - DR11
      - Anchored at one point, NAND3xp33 R at alpha 0.4 missed by -7.0 to +15.9% in delay, because the nominal table holds contention that vanishes below V_TH,n + V_TH,p.
      - high
      - Anchors at every slew and load of the base grid at each training alpha, and an arc model with the output's linear region and the opposing network.
-     - ``spread`` at alpha 0.4: all 12 arcs and edges of INVx1, NAND2xp33 and NAND3xp33 L kept
+     - ``spread`` at alpha 0.4: all 14 arcs and edges of the CI sample kept, and all 44 of the eight cells in the release run
    * - R1
      - The held-out alphas choose between the nearest-anchor and the blended entry rule, and then judge the same rule, so no unseen supply is left to judge it.
      - high
@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R9
      - The R_ch fault was caught only because ``scale`` replayed a device fit that clean code had cached. A bug present from the start records fits that agree with themselves, and the replay passes.
      - high
-     - The fault's copy makes the device fit, the arc fit and the rule choice afresh (``make refit``) and is caught by the leave-one-out gate: 8 of 12 arcs and edges kept against 12 of 12 clean, INVx1 A to Y fall at 1.12 of the bound at alpha 1.0. The replay stays as a cache check and is not counted as a catch.
-     - the ``[[fault]]`` of ``low_L.toml`` in ``signoff run``, 2 min 32 s with one worker
+     - The fault's copy makes the device fit, the arc fit and the rule choice afresh (``make refit``) and is caught by the leave-one-out gate: 10 of 14 arcs and edges kept against 14 of 14 clean, INVx1 A to Y fall at 1.12 of the bound at alpha 1.0. The replay stays as a cache check and is not counted as a catch.
+     - the ``[[fault]]`` of ``low_L.toml`` in ``signoff run``, 440 s clean and patched with one worker (CI run of 696387a)
    * - R10
      - A leave-one-out miss only chose the rule, so under the R_ch fault the flow wrote a library after the chosen rule had missed the bound by a factor of two at a supply its fit had not seen.
      - high
