@@ -14,7 +14,7 @@ MERGED = shallowsupply_$(CORNER)_base
 MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners map
+	refit check-arcs check-left-out check-corners corners map release-low
 
 FLOW = flow/$(FLAVOUR)
 FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
@@ -30,32 +30,45 @@ flow: fit
 	@test -f $(FLOW_LIBRARY) || { echo "flow: the corner was left out, see $(FLOW_LOW)/left_out.txt" >&2; exit 1; }
 	@echo "flow: validated scaled library $(FLOW_LIBRARY), report $(FLOW_LOW)/spread/report.md"
 
-# every cell of the specification in every flavour, merged, then FLAVOUR scaled to each release alpha,
+# every cell of the specification in every flavour, merged, then each flavour scaled to each release alpha,
 # validated, and all of it signed off
 RELEASE_ALPHAS := 0.4 0.85
-RELEASE_LOW = $(foreach alpha,$(RELEASE_ALPHAS),release/low/$(FLAVOUR)/a$(shell printf %.2f $(alpha)))
-RELEASE_CONFIGS = signoff/release.toml \
-	$(foreach alpha,$(RELEASE_ALPHAS),signoff/release_low_$(FLAVOUR)_a$(subst .,p,$(shell printf %.2f $(alpha))).toml)
+COMMIT = $(shell git rev-parse --short=12 HEAD)
+RELEASE_RUN = make release on $(COMMIT)
+RELEASE_LOW = $(foreach flavour,$(FLAVOURS),$(foreach alpha,$(RELEASE_ALPHAS),release/low/$(flavour)/a$(shell printf %.2f $(alpha))))
+RELEASE_CONFIGS = signoff/release.toml $(foreach flavour,$(FLAVOURS),$(foreach alpha,$(RELEASE_ALPHAS),\
+	signoff/release_low_$(flavour)_a$(subst .,p,$(shell printf %.2f $(alpha))).toml))
 
 release: fit
 	for flavour in $(FLAVOURS); do \
 	  $(SS) characterise --cells $(CELLS) --flavour $$flavour --corner $(CORNER) -o release/$$flavour || exit 1; \
 	done
 	$(SS) merge $(foreach flavour,$(FLAVOURS),release/$(flavour)) -o release/all --name $(MERGED)
+	status=0; \
+	for flavour in $(FLAVOURS); do $(MAKE) --no-print-directory release-low FLAVOUR=$$flavour || status=1; done; \
+	$(SS) spread $(RELEASE_LOW) --run "$(RELEASE_RUN)" || status=1; \
+	for config in $(RELEASE_CONFIGS); do signoff run $$config || status=1; done; \
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.release -o doc/release_$(CORNER).md --commit $(COMMIT) \
+	  $(foreach folder,$(RELEASE_LOW),--low $(folder)) --spread release/low/spread || status=1; \
+	exit $$status
+
+# one flavour of the release: the arc fit, and each alpha scaled, validated and mapped; the checks against
+# the pending list come last, so that a missing row does not stop the run
+release-low:
 	$(SS) fit-arcs release/$(FLAVOUR) --corner $(CORNER)
-	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER)
 	for alpha in $(RELEASE_ALPHAS); do \
 	  folder=release/low/$(FLAVOUR)/a$$(printf %.2f $$alpha); \
 	  $(SS) scale release/$(FLAVOUR) --alpha $$alpha --corner $(CORNER) -o $$folder || exit 1; \
-	  $(SS) spread $$folder --vs-spice || exit 1; \
-	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || exit 1; \
+	  $(SS) spread $$folder --vs-spice --run "$(RELEASE_RUN)" || exit 1; \
 	  $(SS) corners --release --flavour $(FLAVOUR) --alpha $$alpha --corner $(CORNER) --cells $(CELLS) || exit 1; \
-	  $(SS) map $$folder $(ADDER) --work build/map/release_$$(basename $$folder) || exit 1; \
+	  if grep -qs ':corner ' $$folder/left_out.txt; then echo "map: $$folder holds no library, the corner is left out"; \
+	  else $(SS) map $$folder $(ADDER) --work build/map/release_$(FLAVOUR)_$$(basename $$folder) || exit 1; fi; \
 	done
-	$(SS) map release/$(FLAVOUR) $(ADDER) --work build/map/release_base
-	status=0; for config in $(RELEASE_CONFIGS); do signoff run $$config || status=1; done; \
-	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.release -o doc/release_$(CORNER).md \
-	    $(foreach folder,$(RELEASE_LOW),--low $(folder)) && exit $$status
+	$(SS) map release/$(FLAVOUR) $(ADDER) --work build/map/release_base_$(FLAVOUR)
+	status=0; $(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
+	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
+	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || status=1; \
+	done; exit $$status
 
 fit:
 	$(SS) fit-devices --flavours $(FLAVOURS) --corner $(CORNER)

@@ -2,6 +2,7 @@ import argparse
 import csv
 import json
 import math
+import shutil
 import statistics
 import subprocess
 import sys
@@ -224,6 +225,44 @@ def low_section(folder, config, report_path, gate):
     return lines
 
 
+def spread_section(spread, folders, output):
+    """The formula-alone tables of each flavour and the delays across flavours, which spread wrote into the
+    folder spread, and every plot of spread, copied into a folder beside the report and listed."""
+    spread = Path(spread)
+    flavours = []
+    for folder in folders:
+        flavour = _read_json(Path(folder) / "scale.json")["flavour"]
+        if flavour not in flavours:
+            flavours.append(flavour)
+    wanted = [spread / f"formula_{flavour}.md" for flavour in kit.FLAVOURS if flavour in flavours]
+    if len(flavours) > 1:
+        wanted.append(spread / "delay_flavours.md")
+    lines = []
+    for path in wanted:
+        if not path.is_file():
+            raise ReleaseError(f"{path} not found; run shallowsupply spread on every scaled folder of the release")
+        lines += [""] + path.read_text().rstrip("\n").splitlines()
+
+    # plots, renamed by flavour and alpha where spread keeps one a folder
+    plots = Path(output).with_suffix("")
+    plots.mkdir(parents=True, exist_ok=True)
+    copied = []
+    for path in sorted(spread.glob("*.png")):
+        copied.append(("every folder", shutil.copy(path, plots / path.name)))
+    for folder in folders:
+        scale = _read_json(Path(folder) / "scale.json")
+        tag = f"{scale['flavour']}_a{scale['alpha']:.2f}"
+        for path in sorted((Path(folder) / "spread").glob("*.png")):
+            copied.append((f"{scale['flavour']} at alpha {scale['alpha']:g}",
+                           shutil.copy(path, plots / f"{path.stem}_{tag}.png")))
+    if not copied:
+        raise ReleaseError(f"no plot in {spread} or the folders' spread folders")
+    lines += ["", "## Plots", "", "| plot | of |", "|---|---|"]
+    for what, path in copied:
+        lines.append(f"| [{Path(path).name}]({plots.name}/{Path(path).name}) | {what} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shallowsupply.release")
     parser.add_argument("--config", default="signoff/release.toml")
@@ -231,8 +270,11 @@ def main(argv=None):
     parser.add_argument("-o", "--output", default="doc/release_TT.md")
     parser.add_argument("--low", action="append", default=[], help="a scaled library folder of the release")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--spread", help="the folder where spread wrote its tables and plots across the --low folders")
+    parser.add_argument("--commit", help="the commit of the release run (default: HEAD)")
     args = parser.parse_args(argv)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                           text=True).stdout.strip()
     try:
         output = write(args.config, args.report, args.output, commit or "unknown")
         lines = []
@@ -242,6 +284,8 @@ def main(argv=None):
             arc_fit = _read_json(Path(args.build) / "arcs" / f"{scale['flavour']}_{scale['corner']}.json")
             lines += [""] + low_section(folder, f"signoff/{name}.toml", Path(args.build) / "signoff" / name / "report.json",
                                         gate_cells(arc_fit))
+        if args.spread:
+            lines += spread_section(args.spread, args.low, output)
         if lines:
             with open(output, "a") as stream:
                 stream.write("\n".join(lines) + "\n")

@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from . import SpreadError, plots, prune, report, validate
+from . import SpreadError, formula, plots, prune, report, validate
 from .folder import open_folder
 
 
@@ -13,6 +13,13 @@ def judge(path, build, jobs):
     (folder.spread / "report.md").write_text(report.markdown(validation, pruned))
     plots.delay_histogram(folder)
     return validation, pruned
+
+
+def run_name(args):
+    if args.run:
+        return args.run
+    revision = report.commit()
+    return f"the run of commit {revision}" if revision else "a run whose commit was not found"
 
 
 def command(args):
@@ -46,4 +53,11 @@ def command(args):
         by_flavour.setdefault(open_folder(path).flavour, []).append(path)
     for flavour, group in by_flavour.items():
         print(plots.delay_split(group, common / f"delay_split_{flavour}.png"))
+        corners = {open_folder(path).corner for path in group}
+        if len(corners) != 1:
+            raise SpreadError(f"the {flavour} folders are of corners {', '.join(sorted(corners))}")
+        table, unseen = formula.errors(args.build, flavour, corners.pop(), group)
+        target = common / f"formula_{flavour}.md"
+        target.write_text(formula.markdown(table, unseen, flavour, run_name(args)))
+        print(target)
     return 0
