@@ -5,6 +5,7 @@ FLAVOUR ?= L
 CELLS ?= lists/hot.txt
 SAMPLE := lists/ci.txt
 LOW_CELLS := lists/low.txt
+OTHER_CELLS := lists/mapping.txt
 ALPHA ?= 0.4
 FLAVOURS := R L SL
 LOW = low/$(FLAVOUR)/a$(shell printf %.2f $(ALPHA))
@@ -14,7 +15,7 @@ MERGED = shallowsupply_$(CORNER)_base
 MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners map release-low
+	refit check-arcs check-left-out check-corners corners map release-low low-R low-SL
 
 FLOW = flow/$(FLAVOUR)
 FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
@@ -131,7 +132,11 @@ check-devices: fit
 pending-gate:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.pending signoff/pending
 
-TEST_STEPS := pending-gate unit sample check-devices low check-arcs check-left-out check-corners map
+# R and SL scale only the mapping cells in CI, to stay within the budget
+low-R low-SL:
+	$(MAKE) --no-print-directory low check-arcs check-left-out check-corners map FLAVOUR=$(@:low-%=%) LOW_CELLS=$(OTHER_CELLS)
+
+TEST_STEPS := pending-gate unit sample check-devices low check-arcs check-left-out check-corners map low-R low-SL
 
 # each step is timed, so that every CI log carries the figures of the budget
 test:
@@ -143,6 +148,8 @@ test:
 signoff:
 	signoff run signoff/base.toml
 	signoff run signoff/low_L.toml
+	signoff run signoff/low_R.toml
+	signoff run signoff/low_SL.toml
 
 clean:
 	rm -rf build base low release flow

@@ -896,6 +896,13 @@ def test_check_arcs_negative_term_listed_is_open(tmp_path, monkeypatch, capsys):
     assert status == 0 and "open (pending)" in capsys.readouterr().out
 
 
+def test_check_arcs_leaves_another_flavours_rows_to_its_own_run(tmp_path, monkeypatch, capsys):
+    status = _check_arcs(tmp_path, monkeypatch, {"r_sd": 5.0, "r_ch1": 900.0},
+                         pending_text="own:arc_terms:SL/*/*/fall  held at zero\nown:arc_terms:R/*/*/*  held at zero\n")
+    out = capsys.readouterr().out
+    assert status == 0 and "matches no item" not in out
+
+
 def test_check_arcs_missing_or_garbled_fit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()

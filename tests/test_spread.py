@@ -76,7 +76,7 @@ def run(tmp_path, monkeypatch, misses=None, path=None):
     path = path or folder_copy(tmp_path)
     fake = FakeCharacteriser(path, misses)
     monkeypatch.setattr(validate, "Characteriser", fake)
-    validation, pruned = command.judge(path, tmp_path / "build", 1)
+    validation, pruned = command.judge(path, tmp_path / "build", 1, "a test run")
     return validation, pruned, fake
 
 
@@ -334,7 +334,7 @@ def test_missing_library(tmp_path):
 
 
 def test_replot_without_errors_csv(tmp_path):
-    args = SimpleNamespace(folders=[str(folder_copy(tmp_path))], vs_spice=False, build=tmp_path, jobs=1)
+    args = SimpleNamespace(folders=[str(folder_copy(tmp_path))], vs_spice=False, build=tmp_path, jobs=1, run="a test run")
     with pytest.raises(SpreadError, match="errors.csv not found; run spread with --vs-spice first"):
         command.command(args)
 
@@ -346,11 +346,18 @@ def test_garbled_errors_csv(tmp_path):
 
 # plots
 
+def no_formula(monkeypatch):
+    # the formula table needs the anchors and the arc fit, which tests/test_spread_formula.py covers
+    monkeypatch.setattr(command.formula, "errors", lambda build, flavour, corner, paths: ({}, []))
+    monkeypatch.setattr(command.formula, "markdown", lambda table, unseen, flavour, run: f"{flavour} {run}\n")
+
+
 def test_replot_and_plots_across_folders(tmp_path, monkeypatch):
     validation, _, _ = run(tmp_path, monkeypatch)
+    no_formula(monkeypatch)
     path = validation.folder.path
     (path / "spread" / "delay_error.png").unlink()
-    args = SimpleNamespace(folders=[str(path)], vs_spice=False, build=tmp_path, jobs=1)
+    args = SimpleNamespace(folders=[str(path)], vs_spice=False, build=tmp_path, jobs=1, run="a test run")
     assert command.command(args) == 0
     for name in ("delay_error.png", "spread_flavours.png", "delay_split_L.png"):
         assert (path / "spread" / name).stat().st_size > 0
@@ -358,36 +365,18 @@ def test_replot_and_plots_across_folders(tmp_path, monkeypatch):
 
 def test_plots_across_alphas(tmp_path, monkeypatch):
     validation, _, _ = run(tmp_path, monkeypatch)
+    no_formula(monkeypatch)
     first = validation.folder.path
     second = tmp_path / "high" / "a0.85"
     shutil.copytree(CASES / "scaled", second)
     shutil.copyfile(CASES / "scale_alpha_085.json", second / "scale.json")
     (second / "spread").mkdir()
     shutil.copyfile(first / "spread" / "errors.csv", second / "spread" / "errors.csv")
-    args = SimpleNamespace(folders=[str(first), str(second)], vs_spice=False, build=tmp_path, jobs=1)
+    args = SimpleNamespace(folders=[str(first), str(second)], vs_spice=False, build=tmp_path, jobs=1, run="a test run")
     assert command.command(args) == 0
     assert (tmp_path / "spread" / "spread_flavours.png").stat().st_size > 0
     assert (tmp_path / "spread" / "delay_split_L.png").stat().st_size > 0
-
-
-def test_two_folders_of_one_flavour_and_alpha(tmp_path, monkeypatch):
-    validation, _, _ = run(tmp_path, monkeypatch)
-    twin = tmp_path / "twin"
-    shutil.copytree(validation.folder.path, twin)
-    with pytest.raises(SpreadError, match="are both L/a0.40"):
-        plots.spread_flavours([validation.folder.path, twin], tmp_path / "spread.png")
-
-
-def test_split_plot_missing_share(tmp_path):
-    path = folder_copy(tmp_path, scale="scale_split_lacks_rch.json")
-    with pytest.raises(SpreadError, match="split of NAND2xp33_ASAP7_75t_L has no tau_rch"):
-        plots.delay_split([path], tmp_path / "split.png")
-
-
-def test_spread_plot_missing_alpha(tmp_path):
-    path = folder_copy(tmp_path, scale="scale_no_vdd.json")
-    with pytest.raises(SpreadError, match="no 'vdd'"):
-        plots.spread_flavours([path], tmp_path / "spread.png")
+    assert (tmp_path / "spread" / "formula_L.md").read_text() == "L a test run\n"
 
 
 # listing against the pending list

@@ -491,6 +491,6 @@ def check_command(args):
         items[f"{args.flavour}/{cell}/{key.replace('/', '-')}/{edge}"] = (not negative, f"free fit {text}")
     rows = pending.read()
     terms = f"own:arc_terms:{args.flavour}/"
-    judged = [row for row in rows if not row.key.startswith(terms)] + pending.scoped(rows, terms, cells_of(result))
+    judged = [row for row in rows if not row.key.startswith("own:arc_terms:")] + pending.scoped(rows, terms, cells_of(result))
     status = pending.judge("arc_terms", items, judged)
     return status | check_left_out(result, rows)
