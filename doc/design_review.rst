@@ -182,3 +182,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Every side state is modelled and each point takes the largest delay and transition. Inner nets get their levels from a switch-level pass before and after the edge, and an arc whose inner net switches is a chain of two stages, the first loaded by the inner net's gate fins. A cell whose arc switches two inner nets would break the form, and stops the fit.
      - ``tests/test_scaling_stages.py``; the leave-one-out gate and ``spread`` of the release run on all eight cells
+   * - R19
+     - ``check-arcs --flavour R`` judged the L rows of ``own:arc_terms`` as well, found no R arc under them and failed, so no second flavour could be checked against a list that holds the first.
+     - medium
+     - ``check-arcs`` judges only the rows of its own flavour, and of those only the rows that can name a cell of its library.
+     - ``tests/test_scaling.py`` (rows of R and SL beside an L fit)

@@ -49,10 +49,12 @@ def loops(count):
 
 @pytest.fixture
 def interruptible():
-    # a shell that starts this run in the background sets SIGINT to be ignored, so the usual handler is put back
-    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    # a shell that starts this run in the background sets SIGINT to be ignored, and nohup SIGHUP, which ngspice
+    # would inherit, so the usual dispositions are put back
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler), signal.signal(signal.SIGHUP, signal.SIG_DFL)
     yield
-    signal.signal(signal.SIGINT, previous)
+    signal.signal(signal.SIGINT, previous[0])
+    signal.signal(signal.SIGHUP, previous[1])
 
 
 def _default_sigint():

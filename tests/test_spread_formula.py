@@ -111,6 +111,7 @@ def test_errors_by_hand(tmp_path, monkeypatch):
     assert formula.breakdown(by_alpha) == pytest.approx(0.4 + 2 / 3 * 2.0)
     text = formula.markdown(table, unseen, "L", "a test")
     assert "| INVx1_ASAP7_75t_L | A Y negative_unate | fall | 0.50 | 3.00 | 0.00 | 1.73 |" in text
+    assert "misses at every supply on 0 of 1 arcs and edges. At the validation supplies its worst error runs from 3.00 to 3.00" in text
 
 
 def test_errors_point_without_transition_fails(tmp_path, monkeypatch):

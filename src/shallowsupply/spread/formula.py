@@ -137,4 +137,9 @@ def markdown(table, unseen, flavour, run):
         text = "never" if where is None else "every alpha" if math.isinf(where) else f"{where:.2f}"
         figures = [f"{by_alpha[alpha]['score']:.2f}" if alpha in by_alpha else "" for alpha in alphas]
         lines.append(f"| {cell} | {key.replace('/', ' ')} | {edge} | " + " | ".join(figures) + f" | {text} |")
+    everywhere = sum(all(point["score"] > 1.0 for point in by_alpha.values()) for by_alpha in table.values())
+    lines += ["", f"The formula alone misses at every supply on {everywhere} of {len(table)} arcs and edges."]
+    shares = [by_alpha[alpha]["score"] for by_alpha in table.values() for alpha in unseen if alpha in by_alpha]
+    if shares:
+        lines[-1] += f" At the validation supplies its worst error runs from {min(shares):.2f} to {max(shares):.2f} of the bound."
     return "\n".join(lines) + "\n"

@@ -8,10 +8,10 @@ Both commands below do all the set-up on a fresh machine (a Python 3.11 virtual 
 
 | command | does |
 |---|---|
-| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample at alpha 0.4 and its validation, the own checks, the mapping of a 4-bit adder onto the scaled library, and `signoff run` on each configuration |
+| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample and the mapping cells of R and SL at alpha 0.4 with their validation, the own checks, the mapping of a 4-bit adder onto each base and scaled library, and `signoff run` on each configuration |
 | `bash .ci/run flow` | the set-up, then `make flow`: the whole chain for every cell in `lists/hot.txt`, flavour L, corner TT, alpha 0.4 |
 
-After the set-up, `make flow` and `make test` can be called directly. `make flow` runs the device fit, the base library (`flow/L/base/`), the arc fit, `scale` and `spread --vs-spice`, and ends by printing where the validated scaled library (`flow/L/a0.40/`) and its report are. `FLAVOUR`, `ALPHA` and `CELLS` choose another flavour, supply or cell list. `make release` characterises every cell of `lists/hot.txt` in R, L and SL and merges them, scales L to alpha 0.4 and 0.85 and validates both, maps a 4-bit adder onto the base and scaled L libraries, signs all of it off with `signoff/release.toml` and the two `signoff/release_low_L_*.toml` that `shallowsupply corners --release` writes, and writes the short report `doc/release_TT.md` to commit; it is meant for eight cores. `JOBS` sets the number of ngspice workers (default: `nproc`).
+After the set-up, `make flow` and `make test` can be called directly. `make flow` runs the device fit, the base library (`flow/L/base/`), the arc fit, `scale` and `spread --vs-spice`, and ends by printing where the validated scaled library (`flow/L/a0.40/`) and its report are. `FLAVOUR`, `ALPHA` and `CELLS` choose another flavour, supply or cell list. `make release` characterises every cell of `lists/hot.txt` in R, L and SL and merges them, scales each flavour to alpha 0.4 and 0.85 and validates them, maps a 4-bit adder onto every base and scaled library, signs all of it off with `signoff/release.toml` and the six `signoff/release_low_*.toml` that `shallowsupply corners --release` writes, and writes the short report `doc/release_TT.md` with its plots in `doc/release_TT/` to commit; it is meant for eight cores. `JOBS` sets the number of ngspice workers (default: `nproc`).
 
 The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder, for the shipped Liberty and LEF). ngspice 45 with OSDI support must be on `PATH`.
 
@@ -25,7 +25,7 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 | `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit, the chosen entry rule and the arcs that the leave-one-out gate leaves out, in `build/arcs/` |
 | `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero, and arcs left out by the leave-one-out gate, each against the pending list |
 | `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given, and when the leave-one-out gate left out an arc of INVx1, NAND2xp33 or BUFx8 no library is written and `left_out.txt` says the corner is left out |
-| `shallowsupply spread low/L/a0.40 --vs-spice` | the scaled library | direct runs at its supply, `spread/report.md`, `spread/errors.csv`, plots, `left_out.txt`, and the library without the arcs that miss |
+| `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); `--run` names the run on every plot and table |
 | `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt [--release]` | the device fit, `left_out.txt` | `signoff/low_L.toml`, or with `--release` `signoff/release_low_L_a0p40.toml` for `release/low/L/a0.40` (`--check` compares it with the committed file) |
 | `shallowsupply map low/L/a0.40 --design tests/cases/mapping/adder4.v --top adder4` | a Liberty file or split folder, a Verilog design | Yosys `synth` and `abc -liberty` with its default script, then a SAT proof that the netlist computes the design; fails when ABC fails or the netlist holds a cell that is foreign or dont_use |
 | `shallowsupply subset LIB --cells C... -o OUT.lib` | a Liberty file or split folder | the named cells with the header |
@@ -37,7 +37,7 @@ Progress goes to stderr. One build folder may serve several processes at once, b
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the L library at alpha 0.4. CI runs `signoff run` whole on each, on what it has just built. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
+The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample, and `signoff/low_L.toml`, `low_R.toml` and `low_SL.toml`, which `shallowsupply corners` writes, for the scaled libraries at alpha 0.4. CI runs `signoff run` whole on each, on what it has just built. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
 
 ## Layout
 
@@ -51,7 +51,7 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `src/shallowsupply/scaling/` | pulling networks, the arc model, anchors, the arc fit, entry rules, the scale and corners commands |
 | `src/shallowsupply/spread/` | validation against direct runs, pruning, reports and plots |
 | `src/shallowsupply/mapping/` | Yosys scripts for the mapping check and its SAT proof |
-| `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `hot.txt` (the specification's cells) |
+| `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `mapping.txt` (the scaling sample of CI in R and SL), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
 | `doc/` | design review, the scaling method, the CI budget, the validation report of the last CI run that was kept |
