@@ -19,9 +19,10 @@ MISS = {0.3: -4.0, 0.5: 6.0, 0.7: 15.0}
 
 def _record(c_int=0.6):
     units = 1 / 3
-    return {"units": units, "stack": 1, "v_th": V_TH_N, "r_sat": units * N_TERMS["r_sat"], "device_terms": N_TERMS,
-            "oppose_v_th": V_TH_P, "oppose_terms": {name: value * units for name, value in P_TERMS.items()},
-            "terms": {"r_sd": 1500.0, "r_ch1": 800.0, "c_int": c_int}}
+    stage = {"units": units, "stack": 1, "v_th": V_TH_N, "device_terms": N_TERMS, "oppose_v_th": V_TH_P,
+             "oppose_terms": {name: value * units for name, value in P_TERMS.items()}}
+    return dict(stage, r_sat=units * N_TERMS["r_sat"], terms={"r_sd": 1500.0, "r_ch1": 800.0, "c_int": c_int},
+                states=[{"state": [], "stages": [stage], "inner": None}])
 
 
 def _delays(record, vdd, slews, loads):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from shallowsupply.cells import logic
+from shallowsupply.cells import logic, measure
 from shallowsupply.scaling import ScaleError, fit, model, network
 from shallowsupply.spice.netlist import Cell, Device
 
@@ -154,8 +154,9 @@ def test_fitted_multiples_reach_every_state(monkeypatch):
     assert arc.terms["r_sd"] == pytest.approx(terms["r_sd"])
     assert arc.terms["r_ch1"] == pytest.approx(terms["r_ch1"])
 
-    # the record of one state gives the delays of the single-network form
-    plain = dict(record)
-    del plain["states"]
-    assert model.evaluate(arc, 0.3, SLEWS, LOADS)[0] == pytest.approx(
-        model.evaluate(fit.arc_model(plain, terms, HEADER), 0.3, SLEWS, LOADS)[0], rel=1e-12)
+    # the record of one state gives the delays of its own network with the fitted terms
+    plain = model.Arc(v_th=record["v_th"], terms={"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]},
+                      c_int=0.3e-15, oppose_v_th=record["oppose_v_th"], oppose_terms=record["oppose_terms"],
+                      thresholds=measure.Thresholds(**HEADER))
+    assert model.evaluate(arc, 0.3, SLEWS, LOADS)[0] == pytest.approx(model.evaluate(plain, 0.3, SLEWS, LOADS)[0],
+                                                                      rel=1e-12)

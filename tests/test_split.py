@@ -16,9 +16,10 @@ P_TERMS = {"r_sat": 2914.0, "r_sd": 5448.9, "r_ch1": 3658.8}
 
 # INVx1 L, A to Y with the output falling: one 3-fin nmos pulls down against one 3-fin pmos. The arc fit of
 # the CI run held its R_sd at zero, with R_ch1 1,058 Ohm and C_int 0.570 fF; the split takes only C_int from it
-INVERTER_FALL = {"units": 1 / 3, "v_th": V_TH_N, "r_sat": N_TERMS["r_sat"] / 3, "device_terms": N_TERMS,
-                 "oppose_v_th": V_TH_P, "oppose_terms": {name: value / 3 for name, value in P_TERMS.items()},
-                 "terms": {"r_sd": 0.0, "r_ch1": 1058.0, "c_int": 0.570}}
+STAGE = {"units": 1 / 3, "v_th": V_TH_N, "device_terms": N_TERMS, "oppose_v_th": V_TH_P,
+         "oppose_terms": {name: value / 3 for name, value in P_TERMS.items()}}
+INVERTER_FALL = dict(STAGE, r_sat=N_TERMS["r_sat"] / 3, terms={"r_sd": 0.0, "r_ch1": 1058.0, "c_int": 0.570},
+                     states=[{"state": [], "stages": [STAGE], "inner": None}])
 
 # alpha 0.4: V_DD = 0.20832 x 1.4 = 0.292 V; the base grid's smallest slew, 5 ps, times the stretch of 8.644
 # that the device fit's currents give at 0.292 V, and its load of 2.88 fF

@@ -168,7 +168,7 @@ def test_spread_plot_and_table(tmp_path):
     assert [(row["alpha"], row["source"]) for row in rows] == [(0.3, "anchors"), (0.4, "validation"), (0.5, "anchors")]
     assert is_png(plots.delay_spread(rows, tmp_path / "spread" / "delay_spread.png", RUN))
     text = plots.delay_spread_markdown(rows, RUN)
-    assert f"Run: {RUN}" in text
+    assert f"From {RUN}." in text
     assert text.count("\n| INVx1 |") == 3
 
 

@@ -41,9 +41,6 @@ def arc_model(record, terms, header):
     device terms. C_int loads the output stage, and a first stage drives the inner net's estimated load."""
     thresholds = measure.Thresholds(**header)
     primary = {"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]}
-    if "states" not in record:
-        return model.Arc(v_th=record["v_th"], terms=primary, c_int=terms["c_int"] * 1e-15, oppose_v_th=record["oppose_v_th"],
-                         oppose_terms=record["oppose_terms"], thresholds=thresholds)
     factors = {name: np.asarray(value, float) / (record["units"] * record["device_terms"][name])
                for name, value in primary.items()}
     found = []

@@ -490,15 +490,14 @@ def _cell(value, form):
 def delay_spread_markdown(rows, run):
     """The rows of delay_rows as a markdown table, with a short account of how they were taken."""
     _check_run(run)
-    lines = ["# Delay across flavours", "",
-             "The delay of a cell is the mean over its arcs and output edges of a direct ngspice run at the middle "
+    lines = ["## Delays across flavours", "",
+             f"From {run}. The delay of a cell is the mean over its arcs and output edges of a direct ngspice run at the middle "
              "slew and middle load. At a training alpha the run is the anchor table's middle entry, and at the "
              "alpha of a validated folder it is the grid point of errors.csv nearest the stretched middle of the "
              "base grid. The measured ratio to L sums the delays of the arcs and edges that both flavours hold. "
              "The model ratio weights the R_TOT ratio of each edge's pulling device (pmos for a rising output, "
              "nmos for a falling one) at V_DD = V_TH(1 + alpha) by the L delay of that arc and edge. "
              "A blank entry was not measured.", "",
-             f"Run: {run}", "",
              "| cell | alpha | from | R (ps) | L (ps) | SL (ps) | R/L | R/L model | SL/L | SL/L model |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
