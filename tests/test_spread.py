@@ -334,7 +334,7 @@ def test_missing_library(tmp_path):
 
 
 def test_replot_without_errors_csv(tmp_path):
-    args = SimpleNamespace(folders=[str(folder_copy(tmp_path))], vs_spice=False, build=tmp_path, jobs=1, run="a test run")
+    args = SimpleNamespace(folders=[str(folder_copy(tmp_path))], vs_spice=False, build=tmp_path, jobs=1, run_name="a test run")
     with pytest.raises(SpreadError, match="errors.csv not found; run spread with --vs-spice first"):
         command.command(args)
 
@@ -357,7 +357,7 @@ def test_replot_and_plots_across_folders(tmp_path, monkeypatch):
     no_formula(monkeypatch)
     path = validation.folder.path
     (path / "spread" / "delay_error.png").unlink()
-    args = SimpleNamespace(folders=[str(path)], vs_spice=False, build=tmp_path, jobs=1, run="a test run")
+    args = SimpleNamespace(folders=[str(path)], vs_spice=False, build=tmp_path, jobs=1, run_name="a test run")
     assert command.command(args) == 0
     for name in ("delay_error.png", "spread_flavours.png", "delay_split_L.png"):
         assert (path / "spread" / name).stat().st_size > 0
@@ -372,7 +372,7 @@ def test_plots_across_alphas(tmp_path, monkeypatch):
     shutil.copyfile(CASES / "scale_alpha_085.json", second / "scale.json")
     (second / "spread").mkdir()
     shutil.copyfile(first / "spread" / "errors.csv", second / "spread" / "errors.csv")
-    args = SimpleNamespace(folders=[str(first), str(second)], vs_spice=False, build=tmp_path, jobs=1, run="a test run")
+    args = SimpleNamespace(folders=[str(first), str(second)], vs_spice=False, build=tmp_path, jobs=1, run_name="a test run")
     assert command.command(args) == 0
     assert (tmp_path / "spread" / "spread_flavours.png").stat().st_size > 0
     assert (tmp_path / "spread" / "delay_split_L.png").stat().st_size > 0
@@ -486,3 +486,11 @@ def test_spread_given_a_library_file_says_it_is_not_a_folder(tmp_path):
         open_folder(path)
     with pytest.raises(SpreadError, match="folder not found"):
         open_folder(tmp_path / "nokit")
+
+
+@pytest.mark.parametrize("given, named", [([], None), (["--run", "make release on 0123abc"], "make release on 0123abc")])
+def test_run_option_leaves_the_command_in_place(given, named):
+    from shallowsupply import cli
+
+    args = cli.parser().parse_args(["spread", "low/L/a0.40", *given])
+    assert args.run is cli._spread and args.run_name == named

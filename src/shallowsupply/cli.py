@@ -125,7 +125,7 @@ def parser():
     spread = commands.add_parser("spread", help="hold scaled libraries against direct ngspice runs")
     spread.add_argument("folders", nargs="+")
     spread.add_argument("--vs-spice", action="store_true", help="run ngspice at the library's supply")
-    spread.add_argument("--run", help="the run named on the plots and tables (default: the commit)")
+    spread.add_argument("--run", dest="run_name", help="the run named on the plots and tables (default: the commit)")
     spread.set_defaults(run=_spread)
 
     write = commands.add_parser("write", help="split a library into a header, one file a cell and a Makefile")

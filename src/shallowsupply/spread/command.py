@@ -16,8 +16,8 @@ def judge(path, build, jobs, run):
 
 
 def run_name(args):
-    if args.run:
-        return args.run
+    if args.run_name:
+        return args.run_name
     revision = report.commit()
     return f"the run of commit {revision}" if revision else "a run whose commit was not found"
 
