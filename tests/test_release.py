@@ -174,3 +174,48 @@ def test_low_section_of_a_corner_left_out_says_why(tmp_path):
     (tmp_path / "report.json").write_text('{"verdict": "OPEN"}')
     lines = release.low_section(tmp_path, "signoff/x.toml", tmp_path / "report.json", {})
     assert "because BUFx8 misses, so the corner is left out" in lines[2] and "OPEN" in lines[2]
+
+
+def _spread_folders(tmp_path, flavours):
+    spread = tmp_path / "low" / "spread"
+    spread.mkdir(parents=True)
+    folders = []
+    for flavour in flavours:
+        folder = tmp_path / "low" / flavour / "a0.40"
+        (folder / "spread").mkdir(parents=True)
+        (folder / "scale.json").write_text(json.dumps({"flavour": flavour, "alpha": 0.4}))
+        for name in ("delay_error.png", "transition_error.png", "delay_split_L.png"):
+            (folder / "spread" / name).write_bytes(b"png")
+        (spread / f"formula_{flavour}.md").write_text(f"## The formula alone, {flavour}\n\ntable\n")
+        folders.append(folder)
+    (spread / "delay_flavours.png").write_bytes(b"png")
+    return spread, folders
+
+
+def test_spread_section_takes_every_table_and_plot(tmp_path):
+    spread, folders = _spread_folders(tmp_path, ["SL", "R"])
+    (spread / "delay_flavours.md").write_text("## Delays across flavours\n")
+    lines = release.spread_section(spread, folders, tmp_path / "doc" / "release_TT.md")
+    text = "\n".join(lines)
+
+    # flavours in the kit's order, then the delays across them
+    assert text.index("formula alone, R") < text.index("formula alone, SL") < text.index("Delays across flavours")
+    assert "| [delay_error_SL_a0.40.png](release_TT/delay_error_SL_a0.40.png) | SL at alpha 0.4 |" in lines
+    assert "| [delay_flavours.png](release_TT/delay_flavours.png) | every folder |" in lines
+    assert sorted(path.name for path in (tmp_path / "doc" / "release_TT").iterdir()) == [
+        "delay_error_R_a0.40.png", "delay_error_SL_a0.40.png", "delay_flavours.png", "transition_error_R_a0.40.png",
+        "transition_error_SL_a0.40.png"]
+
+
+def test_spread_section_without_the_delays_across_flavours_fails(tmp_path):
+    spread, folders = _spread_folders(tmp_path, ["R", "L"])
+    with pytest.raises(release.ReleaseError, match="delay_flavours.md not found"):
+        release.spread_section(spread, folders, tmp_path / "release_TT.md")
+
+
+def test_spread_section_of_one_flavour_needs_its_formula_alone(tmp_path):
+    spread, folders = _spread_folders(tmp_path, ["L"])
+    assert "## The formula alone, L" in release.spread_section(spread, folders, tmp_path / "release_TT.md")
+    (spread / "formula_L.md").unlink()
+    with pytest.raises(release.ReleaseError, match="formula_L.md not found"):
+        release.spread_section(spread, folders, tmp_path / "release_TT.md")

@@ -252,7 +252,7 @@ def spread_section(spread, folders, output):
     for folder in folders:
         scale = _read_json(Path(folder) / "scale.json")
         tag = f"{scale['flavour']}_a{scale['alpha']:.2f}"
-        for path in sorted((Path(folder) / "spread").glob("*.png")):
+        for path in sorted((Path(folder) / "spread").glob("*_error.png")):
             copied.append((f"{scale['flavour']} at alpha {scale['alpha']:g}",
                            shutil.copy(path, plots / f"{path.stem}_{tag}.png")))
     if not copied:

@@ -97,8 +97,9 @@ The model's drop is 3.47 times its own tau_Rsd of 2.93 ps, close to V_DD/(V_DD -
 | leave-one-out gate in `fit-arcs`, judged by `check-arcs` | each arc and edge at each left-out training alpha, every grid entry | 5% or 2 ps |
 | `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply | 5% or 2 ps |
 | `signoff run signoff/low_L.toml` | arcs on and between grid points, liberty, logic, the R_ch fault | signoff's own |
+| `signoff run signoff/low_R.toml`, `low_SL.toml` | arcs on and between grid points, liberty and logic of the mapping cells in R and SL | signoff's own |
 | `corners --check` | the committed corner vdd against the fresh fit | 1 mV |
-| `map` (`make map`) | a 4-bit ripple adder mapped by Yosys's default `abc -liberty` onto the base and the scaled library, with a SAT proof that the netlist adds | ABC must not fail, and the netlist holds only library cells that are not dont_use |
+| `map` (`make map`) | a 4-bit ripple adder mapped by Yosys's default `abc -liberty` onto the base and the scaled library of each flavour, with a SAT proof that the netlist adds | ABC must not fail, and the netlist holds only library cells that are not dont_use |
 
 An arc and edge that misses in `spread` is left out of the library, its cell gets `dont_use`, and it must stand in `signoff/pending` with its worst error. If INVx1, NAND2xp33 or BUFx8 misses, the whole corner is left out.
 
