@@ -1,5 +1,6 @@
 PYTHON ?= .venv/bin/python
-JOBS ?= $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its tools, so the CPUs are counted without it
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 CORNER ?= TT
 FLAVOUR ?= L
 CELLS ?= lists/hot.txt

@@ -25,6 +25,7 @@ def started(monkeypatch):
     class Kept(subprocess.Popen):
         def __init__(self, *args, **options):
             super().__init__(*args, **options)
+            self.environment = options.get("env")
             processes.append(self)
 
     monkeypatch.setattr(runner.subprocess, "Popen", Kept)
@@ -138,3 +139,12 @@ def test_ctrl_c_during_characterise(tmp_path, small_flow):
     assert not (tmp_path / "out").exists()
     with pytest.raises(ProcessLookupError):
         os.killpg(child.pid, 0)
+
+
+@pytest.mark.spice
+def test_each_run_is_one_thread(tmp_path, started, monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    once_started(started, 1, lambda: started[0].kill())
+    with pytest.raises(RunError, match="ended by SIGKILL"):
+        Runner(tmp_path, 1, progress=False).run(loops(1))
+    assert started[0].environment["OMP_NUM_THREADS"] == "1"

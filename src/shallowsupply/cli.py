@@ -74,7 +74,7 @@ def parser():
     top = argparse.ArgumentParser(prog="shallowsupply")
     top.add_argument("--kit", default=kit.KIT)
     top.add_argument("--build", default="build", help="build folder for runs, cache and fits")
-    top.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice workers")
+    top.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice workers")
     commands = top.add_subparsers(dest="command", required=True)
 
     fit = commands.add_parser("fit-devices", help="fit the gate-drive model to each flavour's devices")

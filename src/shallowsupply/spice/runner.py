@@ -193,12 +193,13 @@ class Runner:
     def _ngspice(self, job, folder, stop):
         (folder / "deck.sp").write_text(job.deck)
 
-        # started under the lock that _stop holds, so that no run starts after the others were ended
+        # started under the lock that _stop holds, so that no run starts after the others were ended; each run
+        # is one thread, because the workers already fill the CPUs
         with self.lock:
             if stop.is_set():
                 raise RunError(f"{job.label}: not started, the runs were stopped")
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                                       stderr=subprocess.PIPE, text=True)
+                                       stderr=subprocess.PIPE, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
             self.live.add(process)
         try:
             stdout, stderr = process.communicate()
