@@ -38,6 +38,10 @@ def test_report_names_the_commit_and_each_cell(tmp_path):
     output = release.write(CASES / "release.toml", CASES / "report.json", tmp_path / "release.md", "abc1234")
     text = Path(output).read_text()
     assert "commit abc1234" in text and "| INVx1_ASAP7_75t_R | 0 of 1 | 10.00 |" in text
+    assert "shallowsupply.release` of commit abc1234." in text
+    text = Path(release.write(CASES / "release.toml", CASES / "report.json", tmp_path / "release.md", "abc1234",
+                              "def5678")).read_text()
+    assert "`make release` on commit abc1234" in text and "shallowsupply.release` of commit def5678." in text
 
 
 def test_corner_comes_from_the_configuration(tmp_path):

@@ -119,7 +119,7 @@ def _and(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def write(config_path, report_path, output, commit):
+def write(config_path, report_path, output, commit, writer=None):
     """The release report from a signoff run of config_path, whose report.json is report_path. The reference
     tables are read from the models folder beside it, one a corner, as signoff writes them."""
     judged = corners(config_path)
@@ -145,7 +145,9 @@ def write(config_path, report_path, output, commit):
     conditions = _and([f"{name} ({vdd:g} V, {temp:g} C)" for name, vdd, temp in judged])
     lines = [f"# Release run at {_and(names)}", "",
              f"`make release` on commit {commit} characterised every cell of the specification in R, L and SL, "
-             f"merged them, and ran `signoff run {config_path}` at {conditions}, whose verdict was {verdict}.", "",
+             f"merged them, and ran `signoff run {config_path}` at {conditions}, whose verdict was {verdict}. "
+             f"This report was written from the run's outputs by `python -m shallowsupply.release` of commit "
+             f"{writer or commit}.", "",
              "| kit median error (%) | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for flavour in kit.FLAVOURS:
         if any(flavour in medians[name] for name in names):
@@ -273,10 +275,10 @@ def main(argv=None):
     parser.add_argument("--spread", help="the folder where spread wrote its tables and plots across the --low folders")
     parser.add_argument("--commit", help="the commit of the release run (default: HEAD)")
     args = parser.parse_args(argv)
-    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                           text=True).stdout.strip()
+    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = args.commit or head
     try:
-        output = write(args.config, args.report, args.output, commit or "unknown")
+        output = write(args.config, args.report, args.output, commit or "unknown", head or "unknown")
         lines = []
         for folder in args.low:
             scale = _read_json(Path(folder) / "scale.json")
