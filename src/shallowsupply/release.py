@@ -275,10 +275,13 @@ def main(argv=None):
     parser.add_argument("--spread", help="the folder where spread wrote its tables and plots across the --low folders")
     parser.add_argument("--commit", help="the commit of the release run (default: HEAD)")
     args = parser.parse_args(argv)
+    # the run's commit is the working tree's, and the writer's the one this module comes from
     head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True).stdout.strip()
+    writer = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                            cwd=Path(__file__).resolve().parent).stdout.strip()
     commit = args.commit or head
     try:
-        output = write(args.config, args.report, args.output, commit or "unknown", head or "unknown")
+        output = write(args.config, args.report, args.output, commit or "unknown", writer or "unknown")
         lines = []
         for folder in args.low:
             scale = _read_json(Path(folder) / "scale.json")
