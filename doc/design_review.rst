@@ -187,3 +187,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - ``check-arcs`` judges only the rows of its own flavour, and of those only the rows that can name a cell of its library.
      - ``tests/test_scaling.py`` (rows of R and SL beside an L fit)
+   * - DR17
+     - The arc model with no correction from the anchors, held against every direct run of the release run of commit 3b200e3, misses the bound at every supply on all 44 arcs and edges of each flavour, by 2.1 to 20.3 times at the validation supplies, while the corrected tables hold within 0.54 to 0.75 of it. Naming the arcs where the formula breaks down would name every arc.
+     - low
+     - The arcs named and left out are those whose scaled tables miss. The formula's own error is a table per flavour at every supply with direct runs (the anchors of the training alphas, the nominal base table and each validation alpha), with the alpha below which it misses. It leaves nothing out.
+     - ``tests/test_spread_formula.py`` (a hand calculation at one point, the crossing between two supplies); the release report

@@ -54,4 +54,4 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `mapping.txt` (the scaling sample of CI in R and SL), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
-| `doc/` | design review, the scaling method, the CI budget, the validation report of the last CI run that was kept |
+| `doc/` | design review, the scaling method, the CI budget, the release report with its plots (`release_TT.md`, `release_TT/`), the validation report of the last CI run that was kept |

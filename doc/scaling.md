@@ -118,17 +118,36 @@ Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C 
 
 ## Results
 
-The release run of commit 2026a57 (`make release`, report in Release run at tt) scaled all eight cells of the specification in L to alpha 0.4 and 0.85 and compared every grid entry and every interval midpoint with direct ngspice runs. Every arc and edge was kept at both supplies, and `signoff run` passed on both libraries. The leave-one-out worst is a share of the bound over the inner training alphas, under the chosen rule.
+The release run of commit 3b200e3 (`make release`, report in Release run at tt) scaled all eight cells of the specification in R, L and SL to alpha 0.4 and 0.85 and compared every grid entry and every interval midpoint with direct ngspice runs. R and SL took the method as it stands for L, and none of its parts needed a change. Every arc and edge was kept at both supplies in every flavour, `signoff run` passed on all six libraries, and the adder mapped onto each of them. The leave-one-out worst is a share of the bound over the inner training alphas, under the chosen rule (shift-blend in every flavour).
 
-| cell | kept at 0.4 | worst delay, transition at 0.4 (%) | kept at 0.85 | worst delay, transition at 0.85 (%) | leave-one-out worst |
-|---|---|---|---|---|---|
-| INVx1 | 2 of 2 | -2.5, +3.6 | 2 of 2 | -2.5, +2.5 | 0.45 |
-| NAND2xp33 | 4 of 4 | -2.3, +3.1 | 4 of 4 | -2.3, +2.5 | 0.41 |
-| NAND3xp33 | 6 of 6 | -2.9, +3.1 | 6 of 6 | -2.6, +2.3 | 0.62 |
-| AOI22xp5 | 8 of 8 | -2.8, +2.8 | 8 of 8 | -2.5, -2.4 | 0.46 |
-| OAI211xp5 | 8 of 8 | -2.8, +2.6 | 8 of 8 | -2.6, -2.4 | 0.51 |
-| MAJIxp5 | 6 of 6 | -2.7, +3.8 | 6 of 6 | -2.4, +2.6 | 0.50 |
-| XNOR2xp5 | 8 of 8 | -2.6, +2.4 | 8 of 8 | -2.3, +2.4 | 0.55 |
-| BUFx8 | 2 of 2 | -1.3, +3.5 | 2 of 2 | -1.4, +2.9 | 0.45 |
+| flavour | alpha | V_DD (V) | arcs and edges kept | worst delay error (%) | worst transition error (%) | leave-one-out worst |
+|---|---|---|---|---|---|---|
+| R | 0.4 | 0.387 | 44 of 44 | -2.0 (AOI22xp5) | +3.3 (MAJIxp5) | 0.75 |
+| R | 0.85 | 0.512 | 44 of 44 | -2.2 (INVx1) | +2.6 (MAJIxp5) | 0.75 |
+| L | 0.4 | 0.292 | 44 of 44 | -2.9 (NAND3xp33) | +3.8 (MAJIxp5) | 0.62 |
+| L | 0.85 | 0.385 | 44 of 44 | -2.6 (NAND3xp33) | +2.9 (BUFx8) | 0.62 |
+| SL | 0.4 | 0.204 | 44 of 44 | -4.4 (NAND3xp33) | +4.1 (BUFx8) | 0.54 |
+| SL | 0.85 | 0.270 | 44 of 44 | -4.2 (NAND3xp33) | +3.9 (BUFx8) | 0.54 |
 
-Alpha 0.4 served as the development check, and the eight cells were run there once before the release run, with the same result. Alpha 0.85 had not been run before the release run, and no fit, rule or table saw it. The two-stage arcs (BUFx8 and XNOR2xp5 positive unate) and the side-state cells miss by no more than the single-stage ones. The worst delay error of every cell is negative, and at alpha 0.4 it lies between grid points, mostly at the largest slews, which points to a bias of the correction that every cell kind shares.
+Alpha 0.4 served as the development check in L, and the L cells had been run there before. R and SL had been run only on INVx1, NAND2xp33, NAND3xp33 and BUFx8 at alpha 0.4 before the release run, and alpha 0.85 had not been run in R or SL, so no fit, rule or table saw it. The worst delay error is negative in every flavour and lies between grid points at the largest slews, which points to a bias of the correction that every cell kind shares. SL comes closest to the bound, with NAND3xp33 at -4.4% of its delay. The free arc fit puts R_sd below zero on 34 of 44 SL arcs and edges, against 10 in R and 24 in L (each listed in `signoff/pending`), so the constant part of the SL device fit already exceeds what the cells show.
+
+## Delays across flavours
+
+At equal alpha the gate-drive model makes the delays of two flavours differ by their R_TOT, here taken per fin for the pulling device of each edge at V_GS = V_TH(1 + alpha). That ratio runs from 0.77 to 0.80 for R/L and from 1.23 to 1.45 for SL/L over alpha 0.3 to 1.3. The measured ratio is that of the cell delays at the middle slew and load, from the anchors and the validation runs of the release run of commit 3b200e3.
+
+| cell | R/L, measured against the model | SL/L, measured against the model |
+|---|---|---|
+| INVx1 | 22 to 27% below | 3% below to 9% above |
+| NAND2xp33 | 20 to 26% below | 5% below to 7% above |
+| BUFx8 | 0 to 10% below | within 5% |
+| AOI22xp5 | 8 to 14% below | 0 to 11% below |
+| OAI211xp5 | 2% below to 5% above | 8 to 19% below |
+| MAJIxp5 | 9 to 16% below | 15 to 25% below |
+| NAND3xp33 | 4 to 10% below | 21 to 30% below |
+| XNOR2xp5 | 3 to 11% below | 5 to 18% above |
+
+For SL against L the per-fin ratio holds within 10% on INVx1, NAND2xp33 and BUFx8, and SL is 8 to 30% faster than it says on the stacked networks of NAND3xp33, MAJIxp5 and OAI211xp5. For R against L it holds within 16% on the other six cells, and R is 20 to 27% faster than it says on INVx1 and NAND2xp33. A single device's R_TOT therefore does not carry a cell from one flavour to another, which the anchors of each flavour's own cells avoid. The tables and plots of the release report give every supply.
+
+## The formula alone
+
+The arc model alone, with its fitted terms and no correction from the anchors, is held against every direct run that exists: the anchors of the training alphas, the nominal base table and both validation supplies. The figure is the worst error over delay and transition at that supply as a share of the bound. In the release run of commit 3b200e3 it misses at every supply on every arc and edge of every flavour. At the validation supplies it runs from 2.11 to 17.80 times the bound in R, 2.45 to 15.18 in L and 4.38 to 20.31 in SL, while the corrected tables hold within 0.54 to 0.75 of it. The anchors therefore carry the accuracy, and the formula sets only how an anchor's correction moves between supplies. The arcs that the report names and leaves out are those whose scaled tables miss, and the formula's own error leaves nothing out (design review DR17).
