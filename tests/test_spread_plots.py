@@ -142,20 +142,15 @@ def test_two_folders_of_one_flavour_and_alpha(tmp_path):
         plots.spread_flavours([first, twin], tmp_path / "spread.png", RUN)
 
 
-def test_split_plot_missing_share(tmp_path):
+@pytest.mark.parametrize("scale, draw, message", [
+    ("scale_split_lacks_rch.json", plots.delay_split, "split of NAND2xp33_ASAP7_75t_L has no tau_rch"),
+    ("scale_no_vdd.json", plots.spread_flavours, "no 'vdd'")])
+def test_plot_of_a_garbled_scale_json_fails(tmp_path, scale, draw, message):
     path = tmp_path / "a0.40"
     shutil.copytree(CASES / "scaled", path)
-    shutil.copyfile(CASES / "scale_split_lacks_rch.json", path / "scale.json")
-    with pytest.raises(SpreadError, match="split of NAND2xp33_ASAP7_75t_L has no tau_rch"):
-        plots.delay_split([path], tmp_path / "split.png", RUN)
-
-
-def test_spread_plot_missing_alpha(tmp_path):
-    path = tmp_path / "a0.40"
-    shutil.copytree(CASES / "scaled", path)
-    shutil.copyfile(CASES / "scale_no_vdd.json", path / "scale.json")
-    with pytest.raises(SpreadError, match="no 'vdd'"):
-        plots.spread_flavours([path], tmp_path / "spread.png", RUN)
+    shutil.copyfile(CASES / scale, path / "scale.json")
+    with pytest.raises(SpreadError, match=message):
+        draw([path], tmp_path / "plot.png", RUN)
 
 
 # delay across flavours
