@@ -2,24 +2,26 @@
 
 CI must finish within 45 minutes on two cores, which leaves a margin to the 60-minute limit. `make test` prints the time of each of its steps, so every CI log carries the current figures.
 
-The figures below come from `.ci/run` on a fresh clone with an empty HOME and an empty ngspice cache, under `taskset -c 0,1` (so `JOBS` is 2), of commit f226080 (before) and of commit 696387a (after), which added BUFx8 to both samples, the mapping check, the chains and side states of the scaling step and the cheaper transients below. The whole run took 35 min 40 s before and 24 min 52 s after. In the run of 696387a the other six cores were busy with a second CI run.
+The figures below come from `.ci/run` on a fresh clone with an empty HOME and an empty ngspice cache, under `taskset -c 0,1` (so `JOBS` is 2). The run of commit 696387a added BUFx8 to both samples, the mapping check, the chains and side states of the scaling step and the cheaper transients below, and took 24 min 52 s while a second CI run held the other six cores. The run of commit 8e7e8d6 added the scaling of R and SL on the mapping cells (INVx1, NAND2xp33 and BUFx8), their validation, mapping and signoff, and took 40 min 50 s with the other cores idle.
 
-| target | what runs | seconds before | seconds after |
+| target | what runs | 696387a (s) | 8e7e8d6 (s) |
 |---|---|---|---|
-| set-up | `python3 -m venv` and `pip install -e '.[test]'` | 31 | 16 |
+| set-up | `python3 -m venv` and `pip install -e '.[test]'` | 16 | 26 |
 | `make pending-gate` | accuracy-gate rows in `signoff/pending` | 0 | 0 |
-| `make unit` | pytest, ngspice tests included | 55 | 27 |
-| `make sample` | `fit-devices` on R, L and SL, then the base library of the CI sample in each flavour, merged (after: BUFx8 added to INVx1, NAND2xp33, NAND3xp33 and XNOR2xp5) | 954 | 525 |
-| `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 0 |
-| `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of the L sample, `scale` to alpha 0.4, `spread --vs-spice` (after: BUFx8 added to INVx1, NAND2xp33 and NAND3xp33, 2424 grid entries and 6260 midpoints) | 743 | 446 |
-| `make check-arcs`, `check-left-out`, `check-corners` | own checks | 1 | 0 |
-| `make map` | a 4-bit adder mapped by Yosys and ABC onto the base and the scaled L library, with a SAT proof | | 1 |
-| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 55 | 42 |
-| `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 314, of which the fault took 312 | 443, of which the fault took 440 |
+| `make unit` | pytest, ngspice tests included | 27 | 61 |
+| `make sample` | `fit-devices` on R, L and SL, then the base library of INVx1, NAND2xp33, NAND3xp33, XNOR2xp5 and BUFx8 in each flavour, merged | 525 | 782 |
+| `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 1 |
+| `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L, `scale` to alpha 0.4, `spread --vs-spice` (2424 grid entries and 6260 midpoints) | 446 | 553 |
+| `make check-arcs`, `check-left-out`, `check-corners` | own checks | 0 | 1 |
+| `make map` | a 4-bit adder mapped by Yosys and ABC onto the base and the scaled L library, with a SAT proof | 1 | 1 |
+| `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 |
+| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 |
+| `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 443, of which the fault took 440 | 131, of which the fault took 129 |
+| `signoff run signoff/low_R.toml`, `low_SL.toml` | liberty, logic and arcs | | 2, 2 |
 
-A second two-core run, of commit 9a725a0 (the same sample, with the corner left out by the gate and the fit's refusal of steps where the model does not settle), took 33 min 34 s while a four-core CI run and other runs held the other six cores. Its steps were slower by 28 to 56% (`make unit` 42 s, `make sample` 767 s, `make low` 573 s, the fault 572 s), so the spread between runs on this shared machine is about as large as the saving, and the margin to 45 minutes is about 11 minutes at the slower figure.
+The margin to 45 minutes is about 4 minutes. Runs on this machine differ by up to 50% from one to the next with no change of the work: `make sample` took 525 s, 767 s and 782 s in the last three two-core runs, and a one-cell characterisation on two idle cores took 46 to 63 s in four repeats. NAND3xp33 stays out of the R and SL samples, and every other cell of the specification in R and SL is scaled, validated and signed off by the release run alone (release run of commit 3b200e3, 61 minutes on six cores for all three flavours).
 
-The signoff figures are the sums of the times that its checks print. The R_ch fault is now the largest single step, because signoff runs its `make refit` with one worker and the chain of BUFx8 doubles that arc's model runs in the rule choice. It took the same 440 s on six cores, so it does not shrink with more workers.
+The signoff figures are the sums of the times that its checks print. signoff sets OMP_NUM_THREADS to 1 for the command of a fault (a probe printed it in the fault's clean run), and `nproc` follows that variable, so `make refit` under the R_ch fault used to run with one worker (440 s in the run of 696387a). `JOBS` now counts the CPUs that the process may use without it, and each ngspice run is held to one thread by the runner itself, so the fault's refit runs with two workers (129 s).
 
 ## Transients
 

@@ -114,7 +114,7 @@ The planted fault evaluates R_ch at V_DD instead of V_GS - V_TH in the shared R_
 | arcs and edges within the leave-one-out bound (shift-blend) | 14 of 14 | 10 of 14 |
 | worst leave-one-out error of INVx1 A to Y fall, share of the bound | 0.45 | 1.12, +5.6% (+16.29 ps) at alpha 1.0, delay at 23.8 ps and 46.08 fF |
 
-Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C to Y fall miss, BUFx8 is kept, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also leave the corner out. These figures come from the fault's run in `signoff run signoff/low_L.toml` of the CI run of commit 696387a, on the sample of INVx1, NAND2xp33, NAND3xp33 and BUFx8. signoff runs `make refit` with one worker, clean and under the patch, which took 440 s in all there.
+Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C to Y fall miss, BUFx8 is kept, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also leave the corner out. These figures come from the fault's run in `signoff run signoff/low_L.toml` of the CI run of commit 696387a, on the sample of INVx1, NAND2xp33, NAND3xp33 and BUFx8. signoff runs `make refit` clean and under the patch, which took 440 s in all there with one worker, and 129 s with two in the CI run of commit 8e7e8d6, where the figures above came out the same.
 
 ## Results
 

@@ -1,8 +1,8 @@
-This report was written by `shallowsupply spread low/L/a0.40 --vs-spice` in the run of `.ci/run` on a fresh clone of commit 696387a, and copied here unchanged below this line.
+This report was written by `shallowsupply spread low/L/a0.40 --vs-spice` in the run of `.ci/run` on a fresh clone of commit 8e7e8d6, and copied here unchanged below this line.
 
 # Validation of L at alpha 0.40
 
-Run on 2026-12-20 13:03 from commit 696387a55175.
+Run on 2026-12-20 18:05 from commit 8e7e8d640eab.
 The scaled library shallowsupply_L_TT_a0.40.lib (V_DD 0.292 V, V_TH 0.2083 V, alpha 0.40, corner TT) was compared with direct ngspice runs at the same supply, at 2424 grid entries and at 6260 midpoints between them, where the table is interpolated. The error is scaled minus simulated, and its bound is 5% of the simulated value or 2 ps, whichever is larger. An arc and edge whose worst point misses is left out. Only the delay and transition tables are compared, and pin capacitance is not.
 
 ## Arcs
