@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shallowsupply.liberty import (Attr, Group, LibertyError, Quoted, Table, dumps,
+from shallowsupply.liberty import (Attr, Group, LibertyError, Quoted, Table, dumps, parse,
                                    read_library, write_library)
+from shallowsupply.liberty.parser import Comment
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -28,6 +29,8 @@ def entries(group, path=()):
     for item in group.items:
         if isinstance(item, Group):
             yield from entries(item, here)
+        elif isinstance(item, Comment):
+            yield here, item.place, item.text
         elif isinstance(item, Attr):
             yield here, item.name, item.value, isinstance(item.value, Quoted)
         else:
@@ -78,12 +81,63 @@ def test_tiny_library_reads():
     ("unknown_token.lib", 4, "unknown token '='"),
     ("open_string.lib", 5, "string is not closed"),
     ("bad_values.lib", 7, "expected ',' or ')'"),
+    ("comment_open.lib", 5, "comment is never closed"),
+    ("bus_open.lib", 5, "expected ',' or ')', found ':'"),
+    ("function_stray.lib", 6, "function: unknown token '#'"),
+    ("function_product.lib", 6, "starts with a name and '*', quote it"),
 ])
 def test_garbled_file_names_file_and_line(name, line, words):
     with pytest.raises(LibertyError, match=f"{name}:{line}: ") as caught:
         read_library(CASES / name)
     assert caught.value.line == line
     assert words in str(caught.value)
+
+
+def test_forms_write_back_as_read(tmp_path):
+    first = read_library(CASES / "forms.lib")
+    write_library(first, tmp_path / "copy.lib")
+    assert (tmp_path / "copy.lib").read_text() == (CASES / "forms.lib").read_text()
+    assert read_library(tmp_path / "copy.lib") == first
+
+
+@pytest.mark.parametrize("cell, function", [("NAND2x1_forms", "!(A&B)"), ("NAND2x2_forms", "(A*B)'"),
+                                            ("AND2x1_forms", "A&B"), ("BUF4x1_forms", Quoted("D"))])
+def test_unquoted_functions(cell, function):
+    pins = read_library(CASES / "forms.lib").group("cell", cell).groups()
+    value = pins[-1].get("function")
+    assert value == function and isinstance(value, Quoted) == isinstance(function, Quoted)
+
+
+def test_bus_pin_name():
+    cell = read_library(CASES / "forms.lib").group("cell", "BUF4x1_forms")
+    assert cell.group("bus", "D").group("pin").name == "D[3:0]"
+    assert "      pin (D[3:0]) {" in dumps(cell, depth=1).splitlines()
+
+
+def test_comments_in_place():
+    library = read_library(CASES / "forms.lib")
+    cell = library.group("cell", "NAND2x1_forms")
+    assert library.items[:2] == [Comment("\nhand written, small numbers only\n", "head"),
+                                 Comment(" units as in the shipped files ")]
+    assert library.items[-1] == Comment(" end of forms ", "tail")
+    assert cell.items[0] == Comment(" function left unquoted ")
+    assert cell.group("pin", "Y").items[1] == Comment(' same as "!(A*B)" ')
+
+
+def test_comments_are_not_attributes():
+    library = read_library(CASES / "forms.lib")
+    pin = library.group("cell", "NAND2x1_forms").group("pin", "Y")
+    library.set("nom_voltage", 0.7)
+    pin.set("max_capacitance", 46.08)
+    pin.remove("function")
+    assert [getattr(item, "name", None) for item in pin.items] == ["direction", None, "max_capacitance"]
+    assert parse(dumps(library)) == library
+
+
+def test_comment_that_would_end_early():
+    group = Group("library", ["nokit"], [Comment(" a */ b ")])
+    with pytest.raises(LibertyError, match="would end early"):
+        dumps(group)
 
 
 def test_missing_file(tmp_path):

@@ -19,7 +19,9 @@ class Quoted(str):
 
 
 _MISSING = object()
-WORD = re.compile(r"[A-Za-z0-9_.+\-\[\]]+")
+
+# a bracket may hold a bus range, as in pin (D[3:0])
+WORD = re.compile(r"(?:[A-Za-z0-9_.+\-\]]++|\[(?:[0-9]++:[0-9]++\])?+)++")
 
 
 def number_text(value):
@@ -55,6 +57,20 @@ class Complex:
 
     def copy(self):
         return Complex(self.name, list(self.values))
+
+
+@dataclass(slots=True)
+class Comment:
+    """Text between /* and */. Place is "head" or "tail" for a comment before or after the library group."""
+
+    text: str
+    place: str = None
+
+    # consumers look items up by name, and no attribute has this one
+    name = None
+
+    def copy(self):
+        return Comment(self.text, self.place)
 
 
 @dataclass(slots=True, repr=False)
@@ -154,7 +170,7 @@ class Group:
             self.items[self.items.index(old)] = item
             return item
         place = len(self.items)
-        while place and isinstance(self.items[place - 1], Group):
+        while place and _follows_attributes(self.items[place - 1]):
             place -= 1
         self.items.insert(place, item)
         return item
@@ -166,36 +182,165 @@ class Group:
         self.items[:] = kept
 
 
+def _follows_attributes(item):
+    return isinstance(item, Group) or (isinstance(item, Comment) and item.place != "head")
+
+
 # tokens
 
 # the blank and string patterns are unrolled loops, which sre runs far faster
 # than an alternation tried at every character
 _TOKEN = re.compile(r"""
-    \s* (?: (?: \\[ \t]*\r?\n | /\*.*?\*/ ) \s* )*
+    \s* (?: \\[ \t]*\r?\n \s* )*
     (?:
         (?P<string>"[^"\\\n]*(?:\\.[^"\\\n]*)*")
       | (?P<punct>[{}():;,])
       | (?P<word>WORD)
+      | (?P<comment>/\*.*?\*/)
+      | (?P<op>[!&*|'])
       | (?P<end>\Z)
       | (?P<bad>.)
     )""".replace("WORD", WORD.pattern), re.S | re.X)
+
+_UNUSUAL = frozenset(("comment", "bad"))
+
+
+# unquoted boolean values, such as function : !(A&B);
+_PIECE = re.compile(r"""
+    \s* (?: \\[ \t]*\r?\n \s* )*
+    (?:
+        (?P<comment>/\*.*?\*/)
+      | (?P<name>[A-Za-z_][A-Za-z0-9_.\[\]]*)
+      | (?P<sign>[!&*|+'()])
+      | (?P<stop>[{};:,"]|\Z)
+      | (?P<word>[0-9.+\-\[\]][A-Za-z0-9_.+\-\[\]]*)
+      | (?P<bad>.)
+    )""", re.S | re.X)
+
+_OPERATORS = "&*|+"
+
+
+class _Refused(Exception):
+    def __init__(self, message, offset):
+        super().__init__(message)
+        self.offset = offset
+
+
+class _Expression:
+    """Reads the grammar that OpenSTA takes for an unquoted value, and nothing wider."""
+
+    def __init__(self, text, start):
+        self.text = text
+        self.pieces = _PIECE.finditer(text, start)
+        self.comments = []
+        self.value = []
+        self.last_end = start
+        self.advance()
+
+    def advance(self):
+        # blanks before a comment are dropped with it
+        self.gap = self.last_end
+        match = next(self.pieces)
+        while match.lastgroup == "comment":
+            self.comments.append((match.start("comment"), Comment(match.group("comment")[2:-2])))
+            self.gap = match.end()
+            match = next(self.pieces)
+        kind = match.lastgroup
+        self.ahead = kind, match.group(kind), match.start(kind), match.end()
+
+    def take(self):
+        kind, text, start, end = self.ahead
+        if self.value:
+            self.value.append(self.text[self.gap:start])
+        self.value.append(text)
+        self.last_end = end
+        self.advance()
+
+    def refuse(self, wanted):
+        kind, text, start, _ = self.ahead
+        if kind == "bad":
+            raise _Refused(f"unknown token {text!r}", start)
+        raise _Refused(f"expected {wanted}, found {_shown(kind, text)}", start)
+
+    def expression(self, depth=0):
+        bare = self.operand()
+        first = True
+        while self.ahead[0] == "sign" and self.ahead[1] in _OPERATORS:
+            # OpenSTA parses a name and '*' or '+' at the start of a value as a voltage expression
+            if depth == 0 and first and bare and self.ahead[1] in "*+":
+                raise _Refused(f"OpenSTA refuses an unquoted value that starts with a name and "
+                               f"'{self.ahead[1]}', quote it", self.ahead[2])
+            first = False
+            self.take()
+            self.operand()
+
+    def operand(self):
+        """True for a bare name, which is all that can start a voltage expression."""
+        if self.ahead[1] == "!" and self.ahead[0] == "sign":
+            self.take()
+            self.primary()
+            return False
+        bare = self.primary()
+        if self.ahead[1] == "'" and self.ahead[0] == "sign":
+            self.take()
+            return False
+        return bare
+
+    def primary(self):
+        kind, text, _, _ = self.ahead
+        if kind == "name":
+            self.take()
+            return True
+        if kind == "sign" and text == "(":
+            self.take()
+            self.expression(depth=1)
+            if self.ahead[1] != ")":
+                self.refuse("an operator or ')'")
+            self.take()
+            return False
+        self.refuse("a name, '!' or '('")
+
+
+def read_expression(text, start=0):
+    """Value, end offset and inner comments of the unquoted expression at start."""
+    expression = _Expression(text, start)
+    expression.expression()
+
+    # the statement goes on past the expression only on a new line
+    kind, _, after, _ = expression.ahead
+    if kind != "stop" and "\n" not in text[expression.last_end:after]:
+        expression.refuse("an operator or ';'")
+    comments = [comment for offset, comment in expression.comments if offset < expression.last_end]
+    return "".join(expression.value), expression.last_end, comments
+
+
+def is_expression(text):
+    try:
+        value, _, comments = read_expression(text)
+    except _Refused:
+        return False
+    return value == text and not comments
 
 
 class _Reader:
     def __init__(self, text, filename):
         self.text = text
         self.filename = filename
+        self.comments = []
         self.matches = _TOKEN.finditer(text)
         self.last_end = 0
-        self.ahead = self._scan()
+        self.ahead = self._scan(next(self.matches))
 
-    def _scan(self):
-        match = next(self.matches)
+    def _scan(self, match):
         kind = match.lastgroup
-        start = match.start(kind)
-        if kind == "bad":
-            self._bad(start)
-        return kind, match.group(kind), start, match.end()
+        while kind in _UNUSUAL:
+            if kind == "bad":
+                self._bad(match.start(kind))
+            self.comments.append(Comment(match.group(kind)[2:-2]))
+            match = next(self.matches)
+            kind = match.lastgroup
+        start, end = match.span(kind)
+        return kind, self.text[start:end], start, end
 
     def _bad(self, start):
         text = self.text
@@ -218,7 +363,14 @@ class _Reader:
         token = self.ahead
         self.last_end = token[3]
         if token[0] != "end":
-            self.ahead = self._scan()
+            # the usual token is unpacked here and not in _scan, because a call per token is a fair part of the parse
+            match = next(self.matches)
+            kind = match.lastgroup
+            if kind in _UNUSUAL:
+                self.ahead = self._scan(match)
+            else:
+                start, end = match.span(kind)
+                self.ahead = kind, self.text[start:end], start, end
         return token
 
     def value(self):
@@ -228,6 +380,17 @@ class _Reader:
         if kind == "word":
             return text
         self.fail(f"expected a value, found {_shown(kind, text)}", start)
+
+    def expression(self, start, name):
+        try:
+            value, end, comments = read_expression(self.text, start)
+        except _Refused as error:
+            raise LibertyError(f"{name}: {error}", self.filename, self.line(error.offset)) from None
+        self.comments += comments
+        self.matches = _TOKEN.finditer(self.text, end)
+        self.last_end = end
+        self.ahead = self._scan(next(self.matches))
+        return value
 
     def end_attribute(self, name):
         kind, text, start, _ = self.ahead
@@ -245,7 +408,7 @@ class _Reader:
 
 
 def _shown(kind, text):
-    return "end of file" if kind == "end" else repr(text)
+    return repr(text) if text else "end of file"
 
 
 # grammar
@@ -264,14 +427,30 @@ def _values(reader):
             reader.fail(f"expected ',' or ')', found {_shown(kind, text)}", start)
 
 
+def _simple(reader, parent, name, start):
+    kept = len(reader.comments)
+    kind, text, where, _ = reader.take()
+    if kind == "word" or kind == "string":
+        if reader.ahead[0] != "op":
+            parent.items.append(Attr(name, text if kind == "word" else Quoted(text[1:-1]), start))
+            reader.end_attribute(name)
+            return
+    elif kind != "op" and (kind != "punct" or text != "("):
+        reader.fail(f"expected a value, found {_shown(kind, text)}", where)
+
+    # the value is read again from its start, and comments already seen past it would stand twice
+    del reader.comments[kept:]
+    parent.items.append(Attr(name, reader.expression(where, name), start))
+    reader.end_attribute(name)
+
+
 def _statement(reader, parent):
     kind, name, start, _ = reader.take()
     if kind != "word":
         reader.fail(f"expected an attribute or group, found {_shown(kind, name)}", start)
     kind, text, where, _ = reader.take()
     if kind == "punct" and text == ":":
-        parent.items.append(Attr(name, reader.value(), start))
-        reader.end_attribute(name)
+        _simple(reader, parent, name, start)
         return
     if kind != "punct" or text != "(":
         reader.fail(f"expected ':' or '(' after {name}, found {_shown(kind, text)}", where)
@@ -285,6 +464,9 @@ def _statement(reader, parent):
     reader.take()
     group = parent.add(Group(name, args, offset=start))
     while True:
+        if reader.comments:
+            group.items += reader.comments
+            reader.comments.clear()
         kind, text, _, _ = reader.peek()
         if kind == "punct" and text == "}":
             reader.take()
@@ -347,6 +529,8 @@ def _never_closed(reader, group):
 
 def parse(text, filename="<text>"):
     reader = _Reader(text, filename)
+    head = reader.comments
+    reader.comments = []
     holder = Group("file", [])
     _statement(reader, holder)
     top = holder.items[0]
@@ -356,6 +540,14 @@ def parse(text, filename="<text>"):
     kind, text, start, _ = reader.peek()
     if kind != "end":
         reader.fail(f"{_shown(kind, text)} after the end of {top.label}", start)
+
+    # comments outside the library group are held at the ends of its items
+    for comment in head:
+        comment.place = "head"
+    for comment in reader.comments:
+        comment.place = "tail"
+    top.items[:0] = head
+    top.items += reader.comments
     return top
 
 
