@@ -35,8 +35,37 @@ def join(folder):
         raise LibertyError(f"make in {folder} exited {done.returncode}: {done.stderr.strip()}")
 
 
+_OPENS = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]* \(.*\) \{$")
+
+
+def parts(cell_name, text):
+    """The text of a cell cut into pieces under CELL_LIMIT bytes, each cut made before a line that opens a
+    group, so that the pieces joined in order give the text back."""
+    pieces, current = [], []
+    for line in text.splitlines(keepends=True):
+        if current and _OPENS.match(line):
+            pieces.append("".join(current))
+            current = []
+        current.append(line)
+    pieces.append("".join(current))
+
+    found, part = [], ""
+    for piece in pieces:
+        size = len(piece.encode("utf-8"))
+        if size >= CELL_LIMIT:
+            raise LibertyError(f"cell {cell_name} holds {size} bytes between two group starts, and a part of "
+                               f"a cell file must stay under {CELL_LIMIT}")
+        if part and len(part.encode("utf-8")) + size >= CELL_LIMIT:
+            found.append(part)
+            part = ""
+        part += piece
+    found.append(part)
+    return [piece.encode("utf-8") for piece in found]
+
+
 def split(library, folder, name):
-    """Write header, one file per cell, footer and a Makefile that joins them."""
+    """Write header, one file per cell, footer and a Makefile that joins them. A cell of CELL_LIMIT bytes or
+    more is written in numbered parts, which the Makefile's sorted list joins in order."""
     folder = Path(folder)
     if not _FILE_NAME.fullmatch(name):
         raise LibertyError(f"library name {name!r} is not usable as a file name")
@@ -45,14 +74,19 @@ def split(library, folder, name):
 
     # check the tree and render every cell before anything is written
     check_library(library)
-    texts = {}
+    texts, seen = {}, set()
     for cell in library.cells():
-        if not _FILE_NAME.fullmatch(cell.name) or cell.name in texts:
+        if not _FILE_NAME.fullmatch(cell.name) or cell.name in seen:
             raise LibertyError(f"{cell.path}: cell name is not a unique file name")
-        text = dumps(cell, depth=1).encode("utf-8")
-        if len(text) >= CELL_LIMIT:
-            raise LibertyError(f"cell {cell.name} is {len(text)} bytes, cell files must stay under {CELL_LIMIT}")
-        texts[cell.name] = text
+        seen.add(cell.name)
+        if ".part" in cell.name:
+            raise LibertyError(f"{cell.path}: a cell name holding .part would mix with the parts of another cell")
+        text = dumps(cell, depth=1)
+        if len(text.encode("utf-8")) < CELL_LIMIT:
+            texts[cell.name] = text.encode("utf-8")
+            continue
+        for number, part in enumerate(parts(cell.name, text), 1):
+            texts[f"{cell.name}.part{number:03d}"] = part
 
     cells = folder / "cells"
     cells.mkdir(parents=True, exist_ok=True)

@@ -33,6 +33,8 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 | `shallowsupply edit LIB cell:X/pin:A/capacitance=0.5 [-o OUT]` | a Liberty file | the file with the attribute set, or removed when the value is empty |
 | `shallowsupply write LIB -o DIR` | a Liberty file | `DIR/`: the same split layout |
 
+A library in the split layout is a folder with `header.lib`, one file a cell under `cells/`, `footer.lib` and a Makefile whose `make` joins them, cells in sorted file-name order, into the library. Every file but the joined library stays under 51,200 bytes, so a larger cell is written as `cells/NAME.part001.lib`, `part002` and so on, each cut before a line that opens a group. A cell name may not hold `.part`.
+
 Progress goes to stderr. One build folder may serve several processes at once, because each process runs ngspice in run folders of its own under `build/runs/`, and the cache under `build/cache/` keeps an entry only with a digest of its result. An entry that does not parse or match its digest is named, removed and run again. Ctrl-C ends every ngspice run and exits with status 130. The global options `-j N` (ngspice workers), `--build DIR` (runs, cache and fits, default `build`) and `--kit` (only `asap7`) come before the command.
 
 ## Sign-off
