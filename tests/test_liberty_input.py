@@ -88,6 +88,26 @@ def test_row_number_must_be_finite(tmp_path, value):
         read_library(probe_with(tmp_path, '"13, 21, 40" \\', f'"13, {value}, 40" \\'))
 
 
+@pytest.mark.parametrize("value, good", [
+    ("1" + "0" * 400, False),
+    ("-" + "9" * 400, False),
+    ("9" * 200 + ".5e99", True),
+    ("-" + "9" * 200 + "e99", True),
+    ("1" + "0" * 300, True),
+    ("1e-400", True),
+    ("3E+05", True),
+    ("+3", True),
+    (".5", True),
+])
+def test_long_numbers_in_rows(tmp_path, value, good):
+    path = probe_with(tmp_path, '"13, 21, 40" \\', f'"13, {value}, 40" \\')
+    if good:
+        assert read_library(path)
+    else:
+        with pytest.raises(LibertyError, match="values row 2 holds .*, which is not a finite number"):
+            read_library(path)
+
+
 def test_scalar_table(tmp_path):
     one = 'rise_power (passive_3) {\n          values ("1, 2, 3");'
     assert read_library(probe_with(tmp_path, one, 'rise_power (scalar) {\n          values ("1");'))

@@ -1,4 +1,3 @@
-import os
 import subprocess
 from pathlib import Path
 
@@ -6,15 +5,9 @@ import pytest
 
 from shallowsupply.liberty import (CELL_LIMIT, Group, LibertyError, Quoted, dumps, read_library,
                                    split, subset)
+from shipped_liberty import shipped
 
 CASES = Path(__file__).parent / "cases" / "liberty"
-
-
-def shipped(name):
-    if not os.environ.get("FLOW_HOME"):
-        pytest.fail("FLOW_HOME is not set, so the shipped Liberty that this test reads cannot be found; "
-                    "set it to OpenROAD-flow-scripts' flow folder")
-    return Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "lib" / "NLDM" / name
 
 
 def test_split_without_flow_home_fails(monkeypatch):

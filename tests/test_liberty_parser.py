@@ -1,4 +1,5 @@
-import os
+import gzip
+import re
 from pathlib import Path
 
 import numpy as np
@@ -7,15 +8,9 @@ import pytest
 from shallowsupply.liberty import (Attr, Group, LibertyError, Quoted, Table, dumps, parse,
                                    read_library, write_library)
 from shallowsupply.liberty.parser import Comment
+from shipped_liberty import shipped
 
 CASES = Path(__file__).parent / "cases" / "liberty"
-
-
-def shipped(name):
-    if not os.environ.get("FLOW_HOME"):
-        pytest.fail("FLOW_HOME is not set, so the shipped Liberty that this test reads cannot be found; "
-                    "set it to OpenROAD-flow-scripts' flow folder")
-    return Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "lib" / "NLDM" / name
 
 
 def test_round_trip_without_flow_home_fails(monkeypatch):
@@ -85,6 +80,7 @@ def test_tiny_library_reads():
     ("bus_open.lib", 5, "expected ',' or ')', found ':'"),
     ("function_stray.lib", 6, "function: unknown token '#'"),
     ("function_product.lib", 6, "starts with a name and '*', quote it"),
+    ("function_sum.lib", 12, "function: OpenSTA refuses an unquoted value that starts with a name and '+'"),
 ])
 def test_garbled_file_names_file_and_line(name, line, words):
     with pytest.raises(LibertyError, match=f"{name}:{line}: ") as caught:
@@ -106,6 +102,87 @@ def test_unquoted_functions(cell, function):
     pins = read_library(CASES / "forms.lib").group("cell", cell).groups()
     value = pins[-1].get("function")
     assert value == function and isinstance(value, Quoted) == isinstance(function, Quoted)
+
+
+# OpenSTA 3.1.0 (read_liberty, then report_lib_cell) on function_sum.lib with each form in
+# place of A+B: every unquoted form below gave "Error: 164 function_sum.lib line 12, syntax
+# error", and the forms that it reads gave function=A+B, A+B, !A+B and (A+B)+A
+
+def sum_case(tmp_path, form):
+    path = tmp_path / "sum.lib"
+    path.write_text((CASES / "function_sum.lib").read_text().replace("A+B;", f"{form};"))
+    return path
+
+
+@pytest.mark.parametrize("form", ["A+B", "A + B", "A +B", "A+ B", "A+B+A", "A+1", "+A"])
+def test_unquoted_sum_is_refused(tmp_path, form):
+    with pytest.raises(LibertyError, match="sum.lib:12: function: ") as caught:
+        read_library(sum_case(tmp_path, form))
+    assert caught.value.line == 12
+
+
+@pytest.mark.parametrize("form, function", [('"A+B"', Quoted("A+B")), ("(A+B)", "(A+B)"), ("!A+B", "!A+B"),
+                                            ("A|B+A", "A|B+A")])
+def test_sum_that_opensta_reads(tmp_path, form, function):
+    value = read_library(sum_case(tmp_path, form)).group("cell").group("pin", "Y").get("function")
+    assert value == function and isinstance(value, Quoted) == isinstance(function, Quoted)
+
+
+# OpenSTA 3.1.0 reads every one of these, in a simple and in a complex attribute
+@pytest.mark.parametrize("value", ["1.5e-3", "1.5e+3", "1e+06", "+1", "-1", "VDD-1", "A-B", ".5"])
+def test_words_with_signs_still_read(value):
+    library = parse(f"library (signs) {{\n  nom_voltage : {value};\n  pin (P) {{\n"
+                    f"    level ({value}, {value});\n  }}\n}}\n")
+    assert library.get("nom_voltage") == value and not isinstance(library.get("nom_voltage"), Quoted)
+    assert library.group("pin").get("level") == [value, value]
+
+
+def test_sum_is_written_quoted():
+    pin = parse('pin (Y) {\n  function : "A";\n}\n')
+    pin.items[0] = Attr("function", "A+B")
+    text = dumps(pin)
+    assert 'function : "A+B";' in text
+    assert parse(text).get("function") == Quoted("A+B")
+
+
+# reading
+
+def names_and_offsets(group):
+    yield group.kind, group.offset
+    for item in group.items:
+        if isinstance(item, Group):
+            yield from names_and_offsets(item)
+        elif not isinstance(item, Comment):
+            yield item.name, item.offset
+
+
+def typed(group):
+    """Every text of the tree with its type, group arguments included."""
+    yield group.kind, [(type(arg), arg) for arg in group.args], len(group.items)
+    for item in group.items:
+        if isinstance(item, Group):
+            yield from typed(item)
+        elif isinstance(item, Comment):
+            yield item.place, item.text
+        elif isinstance(item, Attr):
+            yield item.name, type(item.value), item.value
+        else:
+            yield item.name, [(type(value), value) for value in item.values]
+
+
+@pytest.mark.parametrize("name", ["asap7sc7p5t_INVBUF_LVT_TT_nldm_220122.lib.gz", "forms.lib", "tiny.lib"])
+def test_whole_statements_read_as_tokens_do(name):
+    path = CASES / name if name.endswith(".lib") else shipped(name)
+    data = path.read_bytes()
+    text = (gzip.decompress(data) if data[:2] == b"\x1f\x8b" else data).decode()
+    first = parse(text)
+    for kind, offset in names_and_offsets(first):
+        assert text.startswith(kind, offset)
+
+    # a joined line after every statement sends the next one to the token reader
+    joined = re.sub(r"([;{}])\n", r"\1 \\\n", text)
+    assert joined.count("\\\n") > text.count("\\\n") + 10
+    assert list(typed(parse(joined))) == list(typed(first))
 
 
 def test_bus_pin_name():

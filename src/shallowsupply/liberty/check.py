@@ -1,3 +1,4 @@
+import functools
 import math
 import re
 from itertools import chain
@@ -28,6 +29,19 @@ LIMITS = {
     **dict.fromkeys(("nom_temperature", "temperature", "nom_process", "process", "slew_derate_from_library",
                      "cell_leakage_power"), _ANY),
 }
+
+
+# a table whose rows all look like "0.5, -1.25, 3e-05" passes without a float being
+# made, and the digit counts keep every such number finite. Any other table takes
+# the slower path, which parts its rows as OpenSTA does
+_NUMBER = r"-?[0-9]{1,200}+(?:\.[0-9]*+)?+(?:[Ee][-+]?[0-9]{1,2}+)?+"
+
+
+@functools.cache
+def _plain_rows(length):
+    """Rows of length numbers each, joined by double quotes."""
+    row = ", ".join([_NUMBER] * length)
+    return re.compile(f'{row}(?:"{row})*+').fullmatch
 
 
 def _count(number, noun):
@@ -144,6 +158,8 @@ class _Check:
 
         # whole table at once, and row by row only to name what is wrong
         if len(rows) == row_count:
+            if _plain_rows(row_length)('"'.join(rows)):
+                return
             split = [row.replace(",", " ").split() for row in rows]
             if set(map(len, split)) == {row_length} and "_" not in "".join(rows):
                 try:

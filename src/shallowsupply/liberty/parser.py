@@ -1,5 +1,7 @@
+import gc
 import gzip
 import re
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,8 +22,10 @@ class Quoted(str):
 
 _MISSING = object()
 
-# a bracket may hold a bus range, as in pin (D[3:0])
-WORD = re.compile(r"(?:[A-Za-z0-9_.+\-\]]++|\[(?:[0-9]++:[0-9]++\])?+)++")
+# a bracket may hold a bus range, as in pin (D[3:0]). OpenSTA lexes '+' as an
+# operator unless it signs a number or its exponent, so A+B is three tokens there.
+WORD = re.compile(r"(?>[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[Ee][-+]?[0-9]+)?(?![A-Za-z0-9_.+\-\[\]])"
+                  r"|(?:[A-Za-z0-9_.\-\]]++|\[(?:[0-9]++:[0-9]++\])?+)++)")
 
 
 def number_text(value):
@@ -197,12 +201,41 @@ _TOKEN = re.compile(r"""
       | (?P<punct>[{}():;,])
       | (?P<word>WORD)
       | (?P<comment>/\*.*?\*/)
-      | (?P<op>[!&*|'])
+      | (?P<op>[!&*|'+])
       | (?P<end>\Z)
       | (?P<bad>.)
     )""".replace("WORD", WORD.pattern), re.S | re.X)
 
 _UNUSUAL = frozenset(("comment", "bad"))
+
+# a whole statement in a usual form, which the token reader would read the same
+# way: no comment inside, no line joined outside parentheses, words without
+# brackets or '+', strings of printable ascii without backslashes, and ';' after
+# every attribute. A table group of index strings and values is taken whole.
+# Anything else matches the empty group at the end and goes to the token reader.
+_STATEMENT = re.compile(r"""
+    \s*+
+    (?:
+        (?P<table>NAME) \s*+ \( \s*+ (?P<template>NAME) \s*+ \) \s*+ { \s*+
+        (?: (?P<index_1>index_1) \s*+ \( BLANK "(?P<first>TEXT)" BLANK \) \s*+ ; \s*+ )?
+        (?: (?P<index_2>index_2) \s*+ \( BLANK "(?P<second>TEXT)" BLANK \) \s*+ ; \s*+ )?
+        (?P<values>values) \s*+ \( BLANK (?P<rows>STRING (?: BLANK , BLANK STRING )*+) BLANK \) \s*+ ; \s*+ }
+      | (?P<name>NAME) \s*+
+        (?:
+            : \s*+ (?: (?P<word>NAME) | "(?P<string>TEXT)" ) \s*+ ;
+          | \( BLANK
+            (?: (?P<arg_word>NAME) | "(?P<arg_string>TEXT)" | (?P<arg_strings>STRING (?: BLANK , BLANK STRING )++)
+              | (?P<args>(?: VALUE (?: BLANK , BLANK VALUE )*+ )?) )
+            BLANK \) \s*+ (?P<open>[{;])
+        )
+      | (?P<close>})
+      | (?P<other>)
+    )""".replace("VALUE", "(?:STRING|NAME)").replace("STRING", '"TEXT"')
+    .replace("TEXT", r"[ -!#-\[\]-~]*+").replace("BLANK", r"\s*+(?:\\[ \t]*+\r?\n\s*+)*+")
+    .replace("NAME", r"[A-Za-z0-9_.\-]++"), re.S | re.X)
+
+_ROW = re.compile(r'"([ -!#-\[\]-~]*+)"')
+_VALUE = re.compile(r'"([ -!#-\[\]-~]*+)"|([A-Za-z0-9_.\-]++)')
 
 
 # unquoted boolean values, such as function : !(A&B);
@@ -322,10 +355,24 @@ def is_expression(text):
     return value == text and not comments
 
 
+class _Shared(dict):
+    """One object for each text, so that names and index strings that repeat are held once."""
+
+    def __init__(self, make):
+        super().__init__()
+        self.make = make
+
+    def __missing__(self, text):
+        value = self[text] = self.make(text)
+        return value
+
+
 class _Reader:
     def __init__(self, text, filename):
         self.text = text
         self.filename = filename
+        self.plain = _Shared(str)
+        self.quoted = _Shared(Quoted)
         self.comments = []
         self.matches = _TOKEN.finditer(text)
         self.last_end = 0
@@ -349,6 +396,11 @@ class _Reader:
         if text[start] == '"':
             self.fail("string is not closed on its line", start)
         self.fail(f"unknown token {text[start]!r}", start)
+
+    def seek(self, offset):
+        self.matches = _TOKEN.finditer(self.text, offset)
+        self.last_end = offset
+        self.ahead = self._scan(next(self.matches))
 
     def line(self, offset):
         return self.text.count("\n", 0, offset) + 1
@@ -387,9 +439,7 @@ class _Reader:
         except _Refused as error:
             raise LibertyError(f"{name}: {error}", self.filename, self.line(error.offset)) from None
         self.comments += comments
-        self.matches = _TOKEN.finditer(self.text, end)
-        self.last_end = end
-        self.ahead = self._scan(next(self.matches))
+        self.seek(end)
         return value
 
     def end_attribute(self, name):
@@ -431,7 +481,9 @@ def _simple(reader, parent, name, start):
     kept = len(reader.comments)
     kind, text, where, _ = reader.take()
     if kind == "word" or kind == "string":
-        if reader.ahead[0] != "op":
+        # a signed number right after the value is OpenSTA's '+' as well, as in A+1
+        after, word = reader.ahead[:2]
+        if after != "op" and not (after == "word" and word.startswith("+")):
             parent.items.append(Attr(name, text if kind == "word" else Quoted(text[1:-1]), start))
             reader.end_attribute(name)
             return
@@ -463,17 +515,87 @@ def _statement(reader, parent):
 
     reader.take()
     group = parent.add(Group(name, args, offset=start))
+    end = _body(reader, group, reader.last_end)
+    if reader.last_end != end:
+        reader.seek(end)
+
+
+def _body(reader, group, start):
+    """Reads the items of group from start, and gives the offset past its '}'."""
+    text = reader.text
+    plain = reader.plain
+    quoted = reader.quoted
+    rows = _ROW.findall
+    split = _VALUE.findall
+    items = group.items
+    parents = []
+    end = start
     while True:
+        # comments that the reader has seen so far stand before what comes next
         if reader.comments:
-            group.items += reader.comments
+            items += reader.comments
             reader.comments.clear()
-        kind, text, _, _ = reader.peek()
-        if kind == "punct" and text == "}":
+
+        for match in _STATEMENT.finditer(text, end):
+            kind = match.lastgroup
+            if kind == "close":
+                if not parents:
+                    return match.end()
+                group = parents.pop()
+                items = group.items
+            elif kind == "word":
+                items.append(Attr(plain[match["name"]], plain[match["word"]], match.start("name")))
+            elif kind == "string":
+                items.append(Attr(plain[match["name"]], quoted[match["string"]], match.start("name")))
+            elif kind == "rows":
+                name, template, first, second, table = match.group("table", "template", "first", "second", "rows")
+                parts = []
+                if first is not None:
+                    parts.append(Complex("index_1", [quoted[first]], match.start("index_1")))
+                if second is not None:
+                    parts.append(Complex("index_2", [quoted[second]], match.start("index_2")))
+                parts.append(Complex("values", list(map(Quoted, rows(table))), match.start("values")))
+                items.append(Group(plain[name], [plain[template]], parts, group, match.start("table")))
+            elif kind == "open":
+                name, word, string, strings, args = match.group("name", "arg_word", "arg_string", "arg_strings",
+                                                                "args")
+                if word is not None:
+                    values = [plain[word]]
+                elif string is not None:
+                    values = [quoted[string]]
+                elif strings is not None:
+                    values = list(map(Quoted, rows(strings)))
+                else:
+                    values = [word or Quoted(string) for string, word in split(args)]
+                if match["open"] == ";":
+                    items.append(Complex(plain[name], values, match.start("name")))
+                else:
+                    parents.append(group)
+                    group = Group(plain[name], values, [], group, match.start("name"))
+                    items.append(group)
+                    items = group.items
+            else:
+                end = match.start()
+                break
+
+        # the reader stands at end already when it read the last statement itself
+        if reader.last_end != end:
+            reader.seek(end)
+            if reader.comments:
+                items += reader.comments
+                reader.comments.clear()
+        kind, word, _, _ = reader.peek()
+        if kind == "punct" and word == "}":
             reader.take()
-            return
-        if kind == "end":
+            if not parents:
+                return reader.last_end
+            group = parents.pop()
+            items = group.items
+        elif kind == "end":
             _never_closed(reader, group)
-        _statement(reader, group)
+        else:
+            _statement(reader, group)
+        end = reader.last_end
 
 
 def _indent(text, offset):
@@ -527,7 +649,25 @@ def _never_closed(reader, group):
     reader.fail(f"{group.label} from line {reader.line(group.offset)} is never closed", reader.last_end)
 
 
+@contextmanager
+def _collector_paused():
+    # every pass of the collector would walk the whole tree built so far, none
+    # of which is garbage, so collection waits until the tree stands
+    collecting = gc.isenabled()
+    gc.disable()
+    try:
+        yield
+    finally:
+        if collecting:
+            gc.enable()
+
+
 def parse(text, filename="<text>"):
+    with _collector_paused():
+        return _parse(text, filename)
+
+
+def _parse(text, filename):
     reader = _Reader(text, filename)
     head = reader.comments
     reader.comments = []
@@ -570,4 +710,5 @@ def read_library(path):
 
     # imported here because the check module builds on this one
     from .check import check_library
-    return check_library(parse(text, str(path)), text, str(path))
+    with _collector_paused():
+        return check_library(parse(text, str(path)), text, str(path))

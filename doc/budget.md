@@ -40,3 +40,18 @@ The operating point at the start of each `tran` now converges in direct Newton. 
 The figures before come from commit 093ba7e, and those after from 093ba7e with the changes to `cells/characterise.py` and `cells/measure.py` that this section describes, which land in the commit that adds it. Each step ran as the Makefile runs it (`characterise --flavour L` on a list of the four cells, then `subset`, `fit-arcs`, `scale --alpha 0.4` and `spread --vs-spice`), with `-j 3` under `taskset -c 5-7`, in a fresh build folder with an empty cache, while other runs held the other five cores. A transient is one `tran` of a deck that ran, and a core-second is a second of user and system time of the ngspice runs. Each figure is the mean of three or four runs, which spread by up to 30% on the shared machine, so the 6% of the base step is within that spread. Neither side had a run that failed or was run again. In single runs of BUFx8, which none of these steps holds, the base characterisation went from 370 to 92 core-seconds and the alpha 0.3 anchor grid from 531 to 65 core-seconds, with the same 71 and 15 transients.
 
 The results were held against reference runs with a quarter of the step and reltol 1e-4, for INVx1, NAND3xp33 and BUFx8 L at 0.7 V (the base characterisation with its midpoints and added points) and on the alpha 0.3 anchor grid at 0.271 V. The largest move of a delay from the reference is 0.10 to 0.35% and that of a transition 0.69 to 1.60%, the same before and after to the third digit. The stop of the first pilot changes no value. The nodesets move single NAND3xp33 values by up to 0.05% either way, which took its largest transition move at 0.271 V from 1.5995% to 1.6040%.
+
+## Parser
+
+`read_library` must read and check the largest shipped file, asap7sc7p5t_AO_LVT_TT_nldm_211120.lib.gz (22 MB unzipped), in at most 1.5 times the CPU time that OpenSTA 3.1.0 takes for `read_liberty` of the same file. Both are timed from outside as whole processes, so Python's start-up, the imports and the freeing of the tree at exit count in full. The two commands ran in turn on core 7 alone, nine times each after one warm-up run, and the ratio is the median of the nine pairs. Every time is the median of user plus system seconds. The in-process time is that of the `read_library` call alone, the median of seven fresh processes on the same core. The figures before come from commit cfc001c, and those after from the working tree of commit cfc001c with the parser change that this section describes, which lands in the commit that adds it.
+
+| what runs | before (s) | after (s) |
+|---|---|---|
+| `sta -no_splash -exit` on a script of one `read_liberty` | 2.05 | 2.09 |
+| Python on a script that imports `read_library` and reads the file | 5.16 | 2.78 |
+| ratio of the two | 2.52 | 1.31 |
+| `read_library` in process | 5.30 | 2.07 |
+
+Most statements of a Liberty file come in a few plain forms, and each of them is now read whole by one regular expression instead of token by token. A table group that holds only index_1, index_2 and values is a single match. Any other statement, such as an unquoted function or one with a comment inside, a line joined outside parentheses, a bracket or '+' in a word, a backslash or a character outside printable ASCII in a string, or a newline in place of ';', goes to the token reader as before, so the tree and the error messages do not change. The trees of the 24 shipped TT NLDM files of R, L and SL are the same before and after, down to the quoting of every value and the offset of every statement. The garbage collector is held off while the tree is built and checked, because each of its passes walked the whole tree, which cost about 0.9 s of the parse. Names and the strings that repeat, such as index strings, are held once. `check_library` passes a table whose rows are plain decimal numbers with one pattern match and makes no float for it.
+
+Of the 2.78 s, about 0.3 s is the start-up with its imports (numpy among them, through the package), about 0.2 s the unzipping and about 0.6 s the freeing of the tree at exit. The machine is shared, and the median of OpenSTA alone ranged from 1.65 to 2.26 s over seven such calls on the same day, so only the ratio of paired runs is worth comparing.
