@@ -16,7 +16,7 @@ MERGED = shallowsupply_$(CORNER)_base
 MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners map release-low low-R low-SL
+	refit check-arcs check-left-out check-corners corners map map-one release-low low-R low-SL round-trip
 
 FLOW = flow/$(FLAVOUR)
 FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
@@ -64,9 +64,10 @@ release-low:
 	  $(SS) spread $$folder --vs-spice --run "$(RELEASE_RUN)" || exit 1; \
 	  $(SS) corners --release --flavour $(FLAVOUR) --alpha $$alpha --corner $(CORNER) --cells $(CELLS) || exit 1; \
 	  if grep -qs ':corner ' $$folder/left_out.txt; then echo "map: $$folder holds no library, the corner is left out"; \
-	  else $(SS) map $$folder $(ADDER) --work build/map/release_$(FLAVOUR)_$$(basename $$folder) || exit 1; fi; \
+	  else $(MAKE) --no-print-directory map-one LIBRARY=$$folder WORK=build/map/release_$(FLAVOUR)_$$(basename $$folder) \
+	    || exit 1; fi; \
 	done
-	$(SS) map release/$(FLAVOUR) $(ADDER) --work build/map/release_base_$(FLAVOUR)
+	$(MAKE) --no-print-directory map-one LIBRARY=release/$(FLAVOUR) WORK=build/map/release_base_$(FLAVOUR)
 	status=0; $(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
 	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || status=1; \
@@ -117,12 +118,24 @@ check-arcs:
 check-left-out:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $(LOW)
 
-# ABC fails on a library it cannot map with, so the scaled library must map an adder
-ADDER = --design tests/cases/mapping/adder4.v --top adder4
+# ABC fails on a library it cannot map with, so every library must map each design, and OpenSTA must time
+# every output of each
+DESIGNS := adder4 cmpmux4
+
+map-one:
+	for design in $(DESIGNS); do \
+	  $(SS) map $(LIBRARY) --design tests/cases/paths/$$design.v --top $$design --work $(WORK)/$$design || exit 1; \
+	done
 
 map:
-	$(SS) map base/$(FLAVOUR) $(ADDER) --work build/map/base_$(FLAVOUR)
-	$(SS) map $(LOW) $(ADDER) --work build/map/$(FLAVOUR)
+	$(MAKE) --no-print-directory map-one LIBRARY=base/$(FLAVOUR) WORK=build/map/base_$(FLAVOUR)
+	$(MAKE) --no-print-directory map-one LIBRARY=$(LOW) WORK=build/map/$(FLAVOUR)
+
+# every shipped file of R, L and SL at the corner through the split layout and back, and the designs timed by
+# OpenSTA with the shipped L files and with their copies
+round-trip:
+	$(SS) round-trip --flavours $(FLAVOURS) --corner $(CORNER) --timing L --work build/roundtrip \
+	  $(foreach design,$(DESIGNS),--design tests/cases/paths/$(design).v:$(design))
 
 unit:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
@@ -137,7 +150,7 @@ pending-gate:
 low-R low-SL:
 	$(MAKE) --no-print-directory low check-arcs check-left-out check-corners map FLAVOUR=$(@:low-%=%) LOW_CELLS=$(OTHER_CELLS)
 
-TEST_STEPS := pending-gate unit sample check-devices low check-arcs check-left-out check-corners map low-R low-SL
+TEST_STEPS := pending-gate unit round-trip sample check-devices low check-arcs check-left-out check-corners map low-R low-SL
 
 # each step is timed, so that every CI log carries the figures of the budget
 test:

@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR8
      - A left-out INVx1 or NAND2xp33 makes a library unmappable, and OpenSTA then times fewer paths without a word.
      - medium
-     - ``spread`` leaves such a corner out whole (no merged library, no Makefile) and writes it as a corner line that must stand in the pending list. ``make map`` maps an adder onto the CI libraries and fails when ABC fails. The path checks that would show the loss are not built yet.
+     - ``spread`` leaves such a corner out whole (no merged library, no Makefile) and writes it as a corner line that must stand in the pending list. ``make map`` maps an adder and a nibble comparator onto the CI libraries, fails when ABC fails, and has OpenSTA time every output of each. The timed-path check that would show fewer paths against nominal is not built yet.
      - ``tests/test_spread.py`` (a missed INVx1 leaves the corner out); ``make map``; ``plan:checks:timed_paths``
    * - DR9
      - The arc R_sat of a stack ignores the fin count, so R_sd of NAND3xp33 comes out negative.
@@ -170,12 +170,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR12
      - The smallest scaling sample that covers every arc kind in every flavour costs about 137 minutes on two cores at the rates measured before (scaling 155 s an arc and side state), against a CI limit of 60.
      - high
-     - CI scales a fixed L sample that holds the mapping cells (INVx1, NAND2xp33, BUFx8) and NAND3xp33, and maps a 4-bit adder onto it. XNOR2xp5 was tried in it and left out, because the R_ch fault's refit, which then ran with one worker, took 1165 s against 440 s without it (CI run of f577318 on six cores). R and SL scale the mapping cells alone in CI (INVx1, NAND2xp33 and BUFx8), which keeps the library mappable within the budget. The release run scales and signs off every cell of the specification in every flavour at alpha 0.4 and 0.85, and a part that it signs off counts as built.
+     - CI scales a fixed L sample that holds the mapping cells (INVx1, NAND2xp33, BUFx8) and NAND3xp33, and maps a 4-bit adder and a nibble comparator onto it. XNOR2xp5 was tried in it and left out, because the R_ch fault's refit, which then ran with one worker, took 1165 s against 440 s without it (CI run of f577318 on six cores). R and SL scale the mapping cells alone in CI (INVx1, NAND2xp33 and BUFx8), which keeps the library mappable within the budget. The release run scales and signs off every cell of the specification in every flavour at alpha 0.4 and 0.85, and a part that it signs off counts as built.
      - ``doc/budget.md`` (two-core figures); the release report
    * - DR14
      - With BUFx8 marked dont_use, ABC's default ``&nf`` mapping fails with status B, and with INVx1 and NAND2xp33 alone it refuses a library of two cell classes, so a library whose buffer misses cannot be mapped.
      - medium
-     - INVx1, NAND2xp33 and BUFx8 are one list of mapping cells. A miss of any of them, in validation or in the leave-one-out gate, leaves the corner out, and its corner line must stand in the pending list. BUFx8 is in the CI sample, and CI maps an adder onto the scaled library and fails when ABC fails.
+     - INVx1, NAND2xp33 and BUFx8 are one list of mapping cells. A miss of any of them, in validation or in the leave-one-out gate, leaves the corner out, and its corner line must stand in the pending list. BUFx8 is in the CI sample, and CI maps an adder and a nibble comparator onto the scaled library and fails when ABC fails.
      - ``tests/test_mapping.py`` (no buffer, BUFx8 dont_use, two cell classes); ``tests/test_spread.py`` and ``tests/test_scaling.py`` (a miss of any mapping cell leaves the corner out); ``make map``
    * - R18
      - The arc model took the first side state's network and a single stage, while a table entry keeps the slowest state, so AOI22xp5 rising (one of two parallel pmos on in two of its three states) and MAJIxp5 (a pulling path that changes with the state) were modelled in a state that need not set the entry, and BUFx8 and XNOR2xp5 positive unate, whose inner net switches, could not be scaled at all.

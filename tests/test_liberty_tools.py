@@ -9,6 +9,7 @@ import pytest
 from shallowsupply import cli
 from shallowsupply.liberty import Attr, Group, LibertyError, Table, dumps, lookup_template, read_library
 from shallowsupply.liberty.library import edit, merge
+from shallowsupply.liberty.parser import Comment
 from shallowsupply.liberty.writer import is_table
 
 ROOT = Path(__file__).parent.parent
@@ -64,6 +65,14 @@ def test_colliding_templates_are_renamed_and_tables_follow():
     tables = merged.group("cell", "INVx1_ASAP7_75t_R").group("pin", "Y").group("timing").groups()
     assert [table.name for table in tables] == ["delay_template_2x2_1"] * 2
     assert sl.group("lu_table_template", "delay_template_2x2_1").name == "delay_template_2x2_1"
+
+
+def test_templates_that_differ_by_a_comment_are_one():
+    r, sl = flavours()
+    sl.group("lu_table_template", "delay_template_2x3_2").items.insert(1, Comment(" slews in ps "))
+    merged = merge([r, sl], "shallowsupply_TT_base")
+    templates = [group.name for group in merged.groups("lu_table_template")]
+    assert templates == ["delay_template_2x2_1", "delay_template_2x3_2", "delay_template_2x2_1_2"]
 
 
 @pytest.mark.parametrize("path, attribute, value", [
@@ -154,6 +163,12 @@ def test_edit_missing_path_fails(expression):
     r, _ = flavours()
     with pytest.raises(LibertyError, match=expression.split("=")[0]):
         edit(r, expression)
+
+
+def test_edit_value_with_a_comment_fails():
+    r, _ = flavours()
+    with pytest.raises(LibertyError, match="holds a comment"):
+        edit(r, "cell:INVx1_ASAP7_75t_R/area=0.5 /* from the LEF */")
 
 
 def test_edit_in_place_from_the_command_line(tmp_path, capsys):

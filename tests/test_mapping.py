@@ -9,11 +9,12 @@ import pytest
 
 from shallowsupply import cli
 from shallowsupply.mapping import MappingError
+from shallowsupply.mapping import check
 from shallowsupply.mapping.check import check_netlist, library_cells, map_design, netlist_counts, prove
 
 CASES = Path(__file__).parent / "cases" / "mapping"
 LIBRARY = Path(__file__).parent / "fixtures" / "mapping" / "shallowsupply_L_TT_kit.lib"
-ADDER = CASES / "adder4.v"
+ADDER = Path(__file__).parent / "cases" / "paths" / "adder4.v"
 INV, NAND2, NAND3, BUF = (f"{base}_ASAP7_75t_L" for base in ("INVx1", "NAND2xp33", "NAND3xp33", "BUFx8"))
 
 
@@ -48,6 +49,8 @@ def test_adder_maps_onto_the_kit_cells(capsys):
     assert {name for name, _ in rows} <= {INV, NAND2, NAND3, BUF}
     assert sum(int(count) for _, count in rows) == int(summary[1]) > 0
     assert "adder4: mapped netlist proved equivalent" in output.out
+    assert re.search(r"^adder4: OpenSTA timed all 5 outputs, 20 max and 20 min paths, latest arrival [0-9.]+ ps",
+                     output.out, re.M)
 
 
 def test_mapped_adder_adds_every_input(mapped):
@@ -126,6 +129,19 @@ def test_design_without_cells_fails(capsys):
     assert "holds no cell of the library" in capsys.readouterr().err
 
 
+def test_long_work_path_without_term_maps(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setattr(check, "YOSYS_SECONDS", 60)
+    work = tmp_path / ("x" * 120) / ("y" * 100)
+    assert map_design(LIBRARY, ADDER, "adder4", work).timing.paths == {"max": 20, "min": 20}
+
+
+def test_yosys_past_its_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(check, "YOSYS_SECONDS", 0.01)
+    with pytest.raises(MappingError, match="yosys did not finish map.ys in 0.01 s"):
+        map_design(LIBRARY, ADDER, "adder4", tmp_path)
+
+
 def test_missing_yosys_fails(monkeypatch, capsys):
     monkeypatch.setenv("PATH", "/nonexistent")
     status, output = map_adder(LIBRARY, capsys)
@@ -174,10 +190,10 @@ def test_netlist_that_does_not_add_fails(mapped, tmp_path):
     start = text.index(".A(", first) + 3
     end = text.index(")", start)
     wrong = "b[3]" if text[start:end] != "b[3]" else "a[3]"
-    for name in ("library.lib", "mapped.v"):
+    for name in ("library1.lib", "mapped.v"):
         shutil.copy(work / name, tmp_path / name)
     (tmp_path / "mapped.v").write_text(text[:start] + wrong + text[end:])
 
     assert "vectors 512 errors 0" not in simulate(tmp_path / "mapped.v", tmp_path)
     with pytest.raises(MappingError, match="does not compute adder4 .* sat found a counterexample"):
-        prove(ADDER, "adder4", "mapped.v", "library.lib", tmp_path)
+        prove(ADDER, "adder4", "mapped.v", ["library1.lib"], tmp_path)

@@ -65,6 +65,11 @@ def _edit(args):
     return commands.edit(args)
 
 
+def _round_trip(args):
+    from .liberty import commands
+    return commands.round_trip(args)
+
+
 def _map(args):
     from .mapping import check
     return check.command(args)
@@ -152,11 +157,25 @@ def parser():
     edit.add_argument("-o", "--output", help="edited copy (default: edit in place)")
     edit.set_defaults(run=_edit)
 
-    mapping = commands.add_parser("map", help="map a design onto a library with yosys and abc, and prove it")
-    mapping.add_argument("library", help="Liberty file or split library folder")
+    trip = commands.add_parser("round-trip", help="write Liberty in the split layout, join it with make, read it "
+                                                  "back and compare it entry by entry")
+    trip.add_argument("libraries", nargs="*",
+                      help="Liberty files (default: every shipped NLDM file of the flavours at the corner)")
+    trip.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
+    trip.add_argument("--corner", default="TT")
+    trip.add_argument("--work", default="build/roundtrip", help="folder for the copies and the timing runs")
+    trip.add_argument("--design", action="append", default=[], metavar="FILE:TOP",
+                      help="a design that OpenSTA times with the shipped files and with their copies")
+    trip.add_argument("--timing", nargs="+", default=["L"], metavar="FLAVOUR",
+                      help="flavours whose combinational files time each design (default: L)")
+    trip.set_defaults(run=_round_trip)
+
+    mapping = commands.add_parser("map", help="map a design onto libraries with yosys and abc, prove it and time it")
+    mapping.add_argument("library", nargs="+", help="Liberty files or split library folders, mapped onto together")
     mapping.add_argument("--design", required=True, help="Verilog of the design")
     mapping.add_argument("--top", required=True)
     mapping.add_argument("--work", help="folder for the scripts, logs and mapped netlist (default: a temporary one)")
+    mapping.add_argument("--paths", type=int, default=20, help="max and min paths that OpenSTA must report")
     mapping.set_defaults(run=_map)
     return top
 

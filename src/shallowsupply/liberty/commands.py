@@ -1,6 +1,7 @@
+from collections import Counter
 from pathlib import Path
 
-from .. import files
+from .. import files, kit
 from . import library
 from .parser import LibertyError, read_library
 from .writer import dumps
@@ -74,3 +75,50 @@ def edit(args):
         return 0
     print(files.replace(args.output or source, dumps(tree)))
     return 0
+
+
+def round_trip(args):
+    from . import roundtrip
+
+    sources = [Path(path) for path in args.libraries] or roundtrip.shipped(args.flavours, args.corner)
+    work = Path(args.work)
+    trips = roundtrip.trip_all(sources, work / "copies", args.jobs)
+
+    width = max(len(trip.source.name) for trip in trips)
+    print(f"{'file':<{width}} {'cells':>6} {'files':>6} {'tables':>7} {'entries':>9}  result")
+    for trip in trips:
+        result = trip.difference or "equal"
+        print(f"{trip.source.name:<{width}} {trip.cells:>6} {trip.files:>6} {trip.tables:>7} {trip.entries:>9}  {result}")
+    failed = [trip for trip in trips if trip.difference]
+    print(f"round trip: {len(trips) - len(failed)} of {len(trips)} files equal entry by entry")
+    if failed:
+        return 1
+
+    # each design mapped onto the shipped files and timed with them and with their copies
+    if not args.design:
+        print("timing: no design given, so OpenSTA was not run")
+        return 0
+    copies = {trip.source: trip.copy for trip in trips}
+    tasks = []
+    for flavour in args.timing:
+        shipped = [path for path in kit.liberty_files(flavour, args.corner)
+                   if path.name.split("_")[1] in roundtrip.TIMED_KINDS]
+        missing = [path.name for path in shipped if path not in copies]
+        if missing:
+            raise LibertyError(f"timing of {flavour} needs the round trip of {', '.join(missing)}")
+        for design in args.design:
+            file, _, top = design.rpartition(":")
+            tasks.append((shipped, [copies[path] for path in shipped], file, top,
+                          work / "timing" / f"{flavour}_{top}", flavour))
+
+    status = 0
+    for timed in roundtrip.time_all(tasks, args.jobs):
+        if timed.failure:
+            print(f"timing: {timed.top} on {timed.flavour} failed: {timed.failure}")
+            status = 1
+            continue
+        print(f"timing: {timed.top} on {timed.flavour}, {timed.paths} paths, OpenSTA reports from shipped and "
+              f"copied files are identical ({timed.report})")
+        for line, count in Counter(timed.complaints).items():
+            print(f"timing: OpenSTA said {count} times, of the shipped files and of their copies alike: {line}")
+    return status

@@ -4,8 +4,8 @@ import subprocess
 from pathlib import Path
 
 from .check import check_edit, check_library
-from .parser import WORD, Complex, Group, LibertyError, parse
-from .writer import dumps, is_table, lines
+from .parser import WORD, Comment, Complex, Group, LibertyError, parse
+from .writer import comment_text, dumps, is_table, lines
 
 CELL_LIMIT = 51200
 _FILE_NAME = re.compile(r"[A-Za-z0-9_.\-]+")
@@ -49,18 +49,40 @@ def parts(cell_name, text):
         current.append(line)
     pieces.append("".join(current))
 
-    found, part = [], ""
+    found, part, used = [], [], 0
     for piece in pieces:
-        size = len(piece.encode("utf-8"))
-        if size >= CELL_LIMIT:
-            raise LibertyError(f"cell {cell_name} holds {size} bytes between two group starts, and a part of "
+        data = piece.encode("utf-8")
+        if len(data) >= CELL_LIMIT:
+            raise LibertyError(f"cell {cell_name} holds {len(data)} bytes between two group starts, and a part of "
                                f"a cell file must stay under {CELL_LIMIT}")
-        if part and len(part.encode("utf-8")) + size >= CELL_LIMIT:
-            found.append(part)
-            part = ""
-        part += piece
-    found.append(part)
-    return [piece.encode("utf-8") for piece in found]
+        if part and used + len(data) >= CELL_LIMIT:
+            found.append(b"".join(part))
+            part, used = [], 0
+        part.append(data)
+        used += len(data)
+    found.append(b"".join(part))
+    return found
+
+
+def cell_blocks(library):
+    """Items of the header, each cell with the comments that stand right before it, and the comments after the
+    last cell. A cell's comments travel with it into its file, because make joins cells in file name order."""
+    others, blocks, waiting = [], [], []
+    for item in library.items:
+        if isinstance(item, Comment) and item.place == "tail":
+            continue
+        if isinstance(item, Comment) and item.place is None:
+            waiting.append(item)
+        elif _is_cell(item):
+            blocks.append((waiting, item))
+            waiting = []
+        else:
+            others += waiting + [item]
+            waiting = []
+    tail = [item for item in library.items if isinstance(item, Comment) and item.place == "tail"]
+    if not blocks:
+        return others + waiting + tail, blocks, []
+    return others + tail, blocks, waiting
 
 
 def split(library, folder, name):
@@ -69,19 +91,22 @@ def split(library, folder, name):
     folder = Path(folder)
     if not _FILE_NAME.fullmatch(name):
         raise LibertyError(f"library name {name!r} is not usable as a file name")
-    shell = Group(library.kind, library.args, [item for item in library.items if not _is_cell(item)])
-    header = "\n".join(lines(shell)[:-1]) + "\n"
+    others, blocks, trailing = cell_blocks(library)
+    header = "\n".join(lines(Group(library.kind, library.args, others))[:-1]) + "\n"
+    footer = "\n".join([f"  {comment_text(item)}" for item in trailing] + ["}"]
+                       + [comment_text(item) for item in library.items
+                          if isinstance(item, Comment) and item.place == "tail"]) + "\n"
 
     # check the tree and render every cell before anything is written
     check_library(library)
     texts, seen = {}, set()
-    for cell in library.cells():
+    for comments, cell in blocks:
         if not _FILE_NAME.fullmatch(cell.name) or cell.name in seen:
             raise LibertyError(f"{cell.path}: cell name is not a unique file name")
         seen.add(cell.name)
         if ".part" in cell.name:
             raise LibertyError(f"{cell.path}: a cell name holding .part would mix with the parts of another cell")
-        text = dumps(cell, depth=1)
+        text = "".join(f"  {comment_text(item)}\n" for item in comments) + dumps(cell, depth=1)
         if len(text.encode("utf-8")) < CELL_LIMIT:
             texts[cell.name] = text.encode("utf-8")
             continue
@@ -98,7 +123,7 @@ def split(library, folder, name):
     for cell_name, text in texts.items():
         (cells / f"{cell_name}.lib").write_bytes(text)
     (folder / "header.lib").write_text(header, encoding="utf-8")
-    (folder / "footer.lib").write_text("}\n", encoding="utf-8")
+    (folder / "footer.lib").write_text(footer, encoding="utf-8")
     (folder / "Makefile").write_text(_MAKEFILE.format(name=name), encoding="utf-8")
     return folder / f"{name}.lib"
 
@@ -169,6 +194,11 @@ def _is_template(item):
     return isinstance(item, Group) and item.kind.endswith("_template")
 
 
+def _without_comments(template, name=None):
+    return Group(template.kind, [name or template.name],
+                 [item for item in template.items if not isinstance(item, Comment)])
+
+
 def _take_templates(library, kept, origins, taken):
     """Add the library's templates to kept and return the renames its tables need."""
     renamed = {}
@@ -179,8 +209,9 @@ def _take_templates(library, kept, origins, taken):
             raise LibertyError(f"template {name} stands twice in library {library.name}")
         seen.add(name)
 
+        # a comment inside a template changes nothing that a table reads
         twins = [new for new, old in origins.items()
-                 if old == name and kept[new] == Group(template.kind, [new], template.items)]
+                 if old == name and _without_comments(kept[new]) == _without_comments(template, new)]
         if twins:
             if twins[0] != name:
                 renamed[name] = twins[0]
@@ -253,6 +284,8 @@ def _edit_item(attribute, value, path):
         items = parse(f"edit () {{\n{statement}\n}}").items
     except LibertyError as error:
         raise LibertyError(f"{path}: {value} is not a Liberty value ({error})") from None
+    if any(isinstance(item, Comment) for item in items):
+        raise LibertyError(f"{path}: {value} holds a comment, which edit cannot place; give the value alone")
     if len(items) != 1 or isinstance(items[0], Group):
         raise LibertyError(f"{path}: {value} is not a Liberty value")
     return items[0]

@@ -1,8 +1,10 @@
+import contextlib
 import gzip
 import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 from collections import Counter
@@ -12,18 +14,19 @@ from pathlib import Path
 from ..liberty import read_library
 from ..liberty.commands import library_file
 from . import MappingError
+from .timing import PATHS, first_difference, time_netlist
 
 TEMPLATES = Path(__file__).resolve().parent
 FIELD = re.compile(r"\{([a-z_]+)\}")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 ABC_FAILED = re.compile(r"ABC failed|ABC script did not complete|ABC: Error")
 PROVED = "SAT proof finished - no model found: SUCCESS!"
+YOSYS_SECONDS = 600
 
-LIBRARY = "library.lib"
 NETLIST = "mapped.v"
 NETLIST_JSON = "mapped.json"
 STAT = "stat.json"
-OUTPUTS = (LIBRARY, NETLIST, NETLIST_JSON, STAT, "map.ys", "map.log", "equiv.ys", "equiv.log")
+OUTPUTS = (NETLIST, NETLIST_JSON, STAT, "map.ys", "map.log", "equiv.ys", "equiv.log")
 
 
 @dataclass
@@ -39,6 +42,8 @@ class Mapping:
     counts: dict
     area: float
     netlist: Path
+    libraries: list
+    timing: object = None
 
 
 def _is_buffer(cell):
@@ -48,13 +53,17 @@ def _is_buffer(cell):
     return len(inputs) == 1 and any(function.strip("() ") == inputs[0] for function in functions)
 
 
-def library_cells(path):
-    tree = read_library(path)
+def library_cells(*paths):
     cells = {}
-    for cell in tree.cells():
-        dont_use = str(cell.get("dont_use", "false")).strip().lower() == "true"
-        cells[cell.name] = Cell(cell.name, dont_use, _is_buffer(cell))
+    for path in paths:
+        for cell in read_library(path).cells():
+            dont_use = str(cell.get("dont_use", "false")).strip().lower() == "true"
+            cells[cell.name] = Cell(cell.name, dont_use, _is_buffer(cell))
     return cells
+
+
+def _listed(libraries):
+    return [libraries] if isinstance(libraries, (str, Path)) else list(libraries)
 
 
 def netlist_counts(path):
@@ -98,13 +107,30 @@ def _yosys(work, template, **values):
     shutil.rmtree(scratch, ignore_errors=True)
     scratch.mkdir()
     environment = dict(os.environ, TMPDIR=str(scratch))
+
+    # yosys 0.69 hangs in ABC when TERM is unset or dumb and the work path is long, so such a TERM is replaced,
+    # and the time limit turns any other hang into an error
+    if environment.get("TERM", "dumb") == "dumb":
+        environment["TERM"] = "xterm"
     try:
-        done = subprocess.run(["yosys", "-q", "-l", log.name, "-s", template], cwd=work, env=environment,
-                              capture_output=True, text=True)
+        process = subprocess.Popen(["yosys", "-q", "-l", log.name, "-s", template], cwd=work, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                   start_new_session=True)
     except FileNotFoundError:
         raise MappingError("yosys is not on PATH") from None
+
+    # yosys runs in a session of its own, so its ABC is ended with it
+    try:
+        stdout, stderr = process.communicate(timeout=YOSYS_SECONDS)
+    except BaseException as error:
+        with contextlib.suppress(ProcessLookupError):
+            os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        if isinstance(error, subprocess.TimeoutExpired):
+            raise MappingError(f"yosys did not finish {template} in {YOSYS_SECONDS} s, see {log}") from None
+        raise
     text = log.read_text(errors="replace") if log.is_file() else ""
-    return done.returncode, text, done.stdout + done.stderr
+    return process.returncode, text, stdout + stderr
 
 
 def _reason(log, output):
@@ -124,11 +150,11 @@ def _path_text(path, what):
     return text
 
 
-def prove(design, top, netlist, library, work):
-    """Proves by SAT that the mapped netlist, with the library's cell functions, computes the RTL's outputs."""
+def prove(design, top, netlist, libraries, work):
+    """Proves by SAT that the mapped netlist, with the libraries' cell functions, computes the RTL's outputs."""
     work = Path(work)
     status, log, output = _yosys(work, "equiv.ys", design=_path_text(design, "design"), top=top,
-                                 library=library, netlist=netlist)
+                                 libraries=" ".join(_listed(libraries)), netlist=netlist)
     if status != 0:
         reason = _reason(log, output)
         if "proof did fail" in reason:
@@ -139,32 +165,41 @@ def prove(design, top, netlist, library, work):
         raise MappingError(f"the equivalence run of {top} reported no sat proof")
 
 
-def map_design(library, design, top, work):
-    source = library_file(library)
-    cells = library_cells(source)
+def map_netlist(libraries, design, top, work):
+    """Maps the design onto the libraries with yosys and ABC, checks the cells and proves the netlist by SAT."""
+    sources = [library_file(library) for library in _listed(libraries)]
+    if not sources:
+        raise MappingError("no library to map onto")
+    cells = library_cells(*sources)
     design = Path(design)
     if not design.is_file():
         raise MappingError(f"no design at {design}")
     if not IDENTIFIER.fullmatch(top):
         raise MappingError(f"top {top!r} is not a Verilog identifier")
 
-    # yosys is given a plain copy of the library, because ABC reads gzip data only under a .gz name
+    # yosys is given plain copies, because ABC reads gzip data only under a .gz name
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for name in OUTPUTS:
         (work / name).unlink(missing_ok=True)
-    data = source.read_bytes()
-    (work / LIBRARY).write_bytes(gzip.decompress(data) if data[:2] == b"\x1f\x8b" else data)
+    for old in work.glob("library*.lib"):
+        old.unlink()
+    names = [f"library{number}.lib" for number in range(1, len(sources) + 1)]
+    for source, name in zip(sources, names):
+        data = source.read_bytes()
+        (work / name).write_bytes(gzip.decompress(data) if data[:2] == b"\x1f\x8b" else data)
+    liberty = " ".join(f"-liberty {name}" for name in names)
+    where = sources[0] if len(sources) == 1 else f"{len(sources)} libraries ({', '.join(map(str, sources))})"
 
     # mapping
-    status, log, output = _yosys(work, "map.ys", design=_path_text(design, "design"), top=top, library=LIBRARY,
+    status, log, output = _yosys(work, "map.ys", design=_path_text(design, "design"), top=top, liberty=liberty,
                                  stat=STAT, netlist=NETLIST, netlist_json=NETLIST_JSON)
     if status != 0 or ABC_FAILED.search(log):
         reason = _reason(log, output)
         crashed = "ABC failed with status" in reason
         if crashed and not any(cell.buffer and not cell.dont_use for cell in cells.values()):
             reason += "; the library has no buffer that is not dont_use, and ABC's &nf crashes without one"
-        raise MappingError(f"yosys exited {status} mapping {top} onto {source}: {reason}")
+        raise MappingError(f"yosys exited {status} mapping {top} onto {where}: {reason}")
     for name in (NETLIST, NETLIST_JSON, STAT):
         if not (work / name).is_file():
             raise MappingError(f"yosys exited 0 but wrote no {name} in {work}")
@@ -180,22 +215,59 @@ def map_design(library, design, top, work):
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise MappingError(f"stat of yosys in {work / STAT} is garbled: {error}") from None
 
-    prove(design, top, NETLIST, LIBRARY, work)
-    return Mapping(top, counts, area, work / NETLIST)
+    prove(design, top, NETLIST, names, work)
+    return Mapping(top, counts, area, work / NETLIST, [work / name for name in names])
+
+
+def map_design(libraries, design, top, work, paths=PATHS):
+    """Maps and proves the design, then times the netlist with OpenSTA on the same libraries."""
+    mapping = map_netlist(libraries, design, top, work)
+    mapping.timing = time_netlist(mapping.libraries, mapping.netlist, top, work, paths)
+    return mapping
+
+
+def compare_timing(shipped, copies, design, top, work, paths=PATHS):
+    """Times the netlist mapped onto the shipped libraries with them and with their copies, and fails unless
+    the two reports and the two sets of warnings agree line for line. Returns the report of the copies, its number
+    of paths and the warnings that both gave."""
+    shipped = [library_file(library) for library in _listed(shipped)]
+    copies = [library_file(library) for library in _listed(copies)]
+    if not shipped or len(shipped) != len(copies):
+        raise MappingError(f"{len(shipped)} shipped libraries against {len(copies)} copies")
+
+    # the kit's own files may make OpenSTA warn, and their copies must make it warn in the same words
+    work = Path(work)
+    mapping = map_netlist(shipped, design, top, work / "map")
+    first = time_netlist(shipped, mapping.netlist, top, work / "shipped", paths, expected=None)
+    second = time_netlist(copies, mapping.netlist, top, work / "copies", paths, expected=first.complaints)
+
+    named = {str(path) for path in [*shipped, *copies, mapping.netlist]}
+    named |= {str(Path(path).resolve()) for path in named}
+    difference = first_difference(first.report, second.report, named)
+    if difference:
+        (line, text), (other, copied) = difference
+        raise MappingError(f"timing of {top} differs between the shipped libraries and their copies: "
+                           f"{first.report} line {line} {text.strip()!r}, {second.report} line {other} "
+                           f"{copied.strip()!r}")
+    return second.report, sum(second.paths.values()), second.complaints
 
 
 def command(args):
     if args.work:
-        mapping = map_design(args.library, args.design, args.top, args.work)
+        mapping = map_design(args.library, args.design, args.top, args.work, args.paths)
     else:
         with tempfile.TemporaryDirectory(prefix="shallowsupply-map-") as work:
-            mapping = map_design(args.library, args.design, args.top, work)
+            mapping = map_design(args.library, args.design, args.top, work, args.paths)
 
     width = max((len(kind) for kind in mapping.counts), default=0)
     print(f"{mapping.top}: {sum(mapping.counts.values())} cells, area {mapping.area:.6g}")
     for kind, count in sorted(mapping.counts.items()):
         print(f"  {kind:<{width}} {count:>5}")
     print(f"{mapping.top}: mapped netlist proved equivalent to {args.design}")
+    timing = mapping.timing
+    print(f"{mapping.top}: OpenSTA timed all {len(timing.outputs)} outputs, {timing.paths['max']} max and "
+          f"{timing.paths['min']} min paths, latest arrival {timing.worst['max']:.4f} ps, "
+          f"earliest {timing.worst['min']:.4f} ps")
     if args.work:
         print(mapping.netlist)
     return 0

@@ -1,0 +1,27 @@
+if {![info exists linked]} {
+  source [file join [file dirname [info script]] design.tcl]
+}
+if {![info exists report]} {
+  set report timing.rpt
+}
+if {![info exists paths]} {
+  set paths 20
+}
+if {![info exists digits]} {
+  set digits 4
+}
+
+# settings
+set stream [open $report w]
+puts $stream "input transition $transition ps"
+puts $stream "output load $load fF"
+puts $stream "paths $paths"
+close $stream
+
+# paths
+# the block has no clock, and -unconstrained gives every input-to-output path with no made-up clock period
+foreach delay {max min} {
+  report_checks -path_delay $delay -unconstrained \
+    -group_path_count $paths -endpoint_path_count $paths -unique_paths_to_endpoint \
+    -fields {slew cap input_pin} -digits $digits >> $report
+}

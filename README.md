@@ -8,7 +8,7 @@ Both commands below do all the set-up on a fresh machine (a Python 3.11 virtual 
 
 | command | does |
 |---|---|
-| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample and the mapping cells of R and SL at alpha 0.4 with their validation, the own checks, the mapping of a 4-bit adder onto each base and scaled library, and `signoff run` on each configuration |
+| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample and the mapping cells of R and SL at alpha 0.4 with their validation, the round trip of the shipped Liberty with its OpenSTA comparison, the own checks, the mapping of a 4-bit adder and a nibble comparator onto each base and scaled library with OpenSTA timing every output, and `signoff run` on each configuration |
 | `bash .ci/run flow` | the set-up, then `make flow`: the whole chain for every cell in `lists/hot.txt`, flavour L, corner TT, alpha 0.4 |
 
 After the set-up, `make flow` and `make test` can be called directly. `make flow` runs the device fit, the base library (`flow/L/base/`), the arc fit, `scale` and `spread --vs-spice`, and ends by printing where the validated scaled library (`flow/L/a0.40/`) and its report are. `FLAVOUR`, `ALPHA` and `CELLS` choose another flavour, supply or cell list. `make release` characterises every cell of `lists/hot.txt` in R, L and SL and merges them, scales each flavour to alpha 0.4 and 0.85 and validates them, maps a 4-bit adder onto every base and scaled library, signs all of it off with `signoff/release.toml` and the six `signoff/release_low_*.toml` that `shallowsupply corners --release` writes, and writes the short report `doc/release_TT.md` with its plots in `doc/release_TT/` to commit; it is meant for eight cores. `JOBS` sets the number of ngspice workers (default: `nproc`).
@@ -27,13 +27,14 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 | `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given, and when the leave-one-out gate left out an arc of INVx1, NAND2xp33 or BUFx8 no library is written and `left_out.txt` says the corner is left out |
 | `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); `--run` names the run on every plot and table |
 | `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt [--release]` | the device fit, `left_out.txt` | `signoff/low_L.toml`, or with `--release` `signoff/release_low_L_a0p40.toml` for `release/low/L/a0.40` (`--check` compares it with the committed file) |
-| `shallowsupply map low/L/a0.40 --design tests/cases/mapping/adder4.v --top adder4` | a Liberty file or split folder, a Verilog design | Yosys `synth` and `abc -liberty` with its default script, then a SAT proof that the netlist computes the design; fails when ABC fails or the netlist holds a cell that is foreign or dont_use |
+| `shallowsupply map low/L/a0.40 --design tests/cases/paths/adder4.v --top adder4` | Liberty files or split folders, mapped onto together, and a Verilog design | Yosys `synth` and `abc -liberty` with its default script, a SAT proof that the netlist computes the design, then OpenSTA timing of the netlist with the same libraries (`sta/`, 20 ps input transition, 2.88 fF output load, the 20 latest and 20 earliest paths by default); fails when ABC fails, the netlist holds a cell that is foreign or dont_use, OpenSTA warns, or an output has no timed max or min path |
 | `shallowsupply subset LIB --cells C... -o OUT.lib` | a Liberty file or split folder | the named cells with the header |
 | `shallowsupply merge LIB... -o DIR --name NAME` | libraries whose units, thresholds, supply and temperature agree | `DIR/` in the split layout; a disagreement stops with the attribute named |
 | `shallowsupply edit LIB cell:X/pin:A/capacitance=0.5 [-o OUT]` | a Liberty file | the file with the attribute set, or removed when the value is empty |
 | `shallowsupply write LIB -o DIR` | a Liberty file | `DIR/`: the same split layout |
+| `shallowsupply round-trip [LIB...] --design FILE:TOP [--timing L]` | every shipped NLDM file of R, L and SL at the corner, or the files given | each file written in the split layout under `build/roundtrip/copies/`, joined by make, read back and compared with the original entry by entry (every group, attribute, comment, quoting and table number); then each design mapped by Yosys onto the shipped combinational files (SIMPLE, INVBUF, AO and OA) of each `--timing` flavour and timed by OpenSTA with the shipped files and with the copies, whose reports must be identical and whose warnings must be those of the shipped files (each shipped SIMPLE file gives warning 1212 ten times, for timing groups of FAx1 and HAxp5 related to an output pin); any difference fails |
 
-A library in the split layout is a folder with `header.lib`, one file a cell under `cells/`, `footer.lib` and a Makefile whose `make` joins them, cells in sorted file-name order, into the library. Every file but the joined library stays under 51,200 bytes, so a larger cell is written as `cells/NAME.part001.lib`, `part002` and so on, each cut before a line that opens a group. A cell name may not hold `.part`.
+A library in the split layout is a folder with `header.lib`, one file a cell under `cells/`, `footer.lib` and a Makefile whose `make` joins them, cells in sorted file-name order, into the library. Every file but the joined library stays under 51,200 bytes, so a larger cell is written as `cells/NAME.part001.lib`, `part002` and so on, each cut before a line that opens a group. A cell name may not hold `.part`. Comments are kept where they stand: a comment between cells goes into the file of the cell that follows it, one after the last cell and one after the library group into `footer.lib`.
 
 Progress goes to stderr. One build folder may serve several processes at once, because each process runs ngspice in run folders of its own under `build/runs/`, and the cache under `build/cache/` keeps an entry only with a digest of its result. An entry that does not parse or match its digest is named, removed and run again. Ctrl-C ends every ngspice run and exits with status 130. The global options `-j N` (ngspice workers), `--build DIR` (runs, cache and fits, default `build`) and `--kit` (only `asap7`) come before the command.
 
@@ -52,7 +53,8 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `src/shallowsupply/cells/` | truth tables, arcs, characterisation, the base library writer |
 | `src/shallowsupply/scaling/` | pulling networks, the arc model, anchors, the arc fit, entry rules, the scale and corners commands |
 | `src/shallowsupply/spread/` | validation against direct runs, pruning, reports and plots |
-| `src/shallowsupply/mapping/` | Yosys scripts for the mapping check and its SAT proof |
+| `src/shallowsupply/mapping/` | Yosys scripts for the mapping check and its SAT proof, and the OpenSTA runs |
+| `sta/` | OpenSTA scripts that time a mapped netlist and list the outputs that its paths reach |
 | `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `mapping.txt` (the scaling sample of CI in R and SL), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
