@@ -137,6 +137,15 @@ def test_words_with_signs_still_read(value):
     assert library.group("pin").get("level") == [value, value]
 
 
+# OpenSTA 3.1.0 reads these voltage expressions as well
+@pytest.mark.xfail(strict=True, reason="listed miss: voltage expressions are refused, see own:liberty:voltage_expressions "
+                                       "in signoff/pending")
+@pytest.mark.parametrize("value", ["VDD * 0.3", "0.3 * VDD", "1e-3 + A"])
+def test_voltage_expressions_read(value):
+    library = parse(f"library (volts) {{\n  input_voltage (cmos) {{\n    vih : {value};\n  }}\n}}\n")
+    assert library.group("input_voltage").get("vih") == value
+
+
 def test_sum_is_written_quoted():
     pin = parse('pin (Y) {\n  function : "A";\n}\n')
     pin.items[0] = Attr("function", "A+B")
