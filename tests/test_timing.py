@@ -176,12 +176,14 @@ def looped(folder, name="looped.lib"):
     return library
 
 
-def test_copy_that_warns_as_the_shipped_file_passes(tmp_path):
+def test_copy_that_warns_as_the_shipped_file_passes(tmp_path, monkeypatch):
+    # the copy is named by a relative path, as make round-trip names it
+    monkeypatch.chdir(tmp_path)
     shipped = looped(tmp_path)
-    copy = tmp_path / "copy" / "looped.lib"
+    copy = Path("copy") / "looped.lib"
     copy.parent.mkdir()
     copy.write_text("\n" + shipped.read_text())
-    _, count, complaints = compare_timing([shipped], [copy], CASES / "adder4.v", "adder4", tmp_path / "trip")
+    _, count, complaints = compare_timing([shipped], [copy], CASES / "adder4.v", "adder4", Path("trip"))
     assert count == 40
     assert complaints == ["Warning 1212: <library 1> line, timing group from output port."]
 

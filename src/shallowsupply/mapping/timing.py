@@ -123,7 +123,7 @@ def complaints_of(log, libraries):
     for line in log.splitlines():
         if COMPLAINT.search(line):
             for number, library in enumerate(libraries, 1):
-                for name in {str(library), str(Path(library).resolve())}:
+                for name in sorted({str(library), str(Path(library).resolve())}, key=len, reverse=True):
                     line = line.replace(name, f"<library {number}>")
             found.append(LINE_NUMBER.sub("line", line.strip()))
     return found
