@@ -1,7 +1,11 @@
+import contextlib
 import json
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,7 +13,6 @@ import pytest
 
 from shallowsupply import cli
 from shallowsupply.mapping import MappingError
-from shallowsupply.mapping import check
 from shallowsupply.mapping.check import check_netlist, library_cells, map_design, netlist_counts, prove
 
 CASES = Path(__file__).parent / "cases" / "mapping"
@@ -129,17 +132,27 @@ def test_design_without_cells_fails(capsys):
     assert "holds no cell of the library" in capsys.readouterr().err
 
 
-def test_long_work_path_without_term_maps(tmp_path, monkeypatch):
-    monkeypatch.delenv("TERM", raising=False)
-    monkeypatch.setattr(check, "YOSYS_SECONDS", 60)
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_long_work_path_without_term_maps(tmp_path, term):
+    # a deadlock has no count to bound, so this test alone runs the mapping in a child and bounds it at about a
+    # hundred times its usual second
     work = tmp_path / ("x" * 120) / ("y" * 100)
-    assert map_design(LIBRARY, ADDER, "adder4", work).timing.paths == {"max": 20, "min": 20}
-
-
-def test_yosys_past_its_time_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(check, "YOSYS_SECONDS", 0.01)
-    with pytest.raises(MappingError, match="yosys did not finish map.ys in 0.01 s"):
-        map_design(LIBRARY, ADDER, "adder4", tmp_path)
+    environment = {name: value for name, value in os.environ.items() if name not in ("TERM", "COLUMNS")}
+    if term:
+        environment["TERM"] = term
+    try:
+        done = subprocess.run([sys.executable, "-m", "shallowsupply.cli", "map", str(LIBRARY), "--design",
+                               str(ADDER), "--top", "adder4", "--work", str(work)], capture_output=True, text=True,
+                              timeout=150, env=environment)
+    except subprocess.TimeoutExpired:
+        # yosys and its ABC run in a session of their own and outlive the child, so they are ended by folder
+        for process in Path("/proc").glob("[0-9]*"):
+            with contextlib.suppress(OSError):
+                if Path(os.readlink(process / "cwd")).is_relative_to(work):
+                    os.kill(int(process.name), signal.SIGKILL)
+        raise
+    assert done.returncode == 0, done.stderr
+    assert "adder4: OpenSTA timed all 5 outputs" in done.stdout
 
 
 def test_missing_yosys_fails(monkeypatch, capsys):

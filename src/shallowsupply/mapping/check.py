@@ -21,7 +21,6 @@ FIELD = re.compile(r"\{([a-z_]+)\}")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 ABC_FAILED = re.compile(r"ABC failed|ABC script did not complete|ABC: Error")
 PROVED = "SAT proof finished - no model found: SUCCESS!"
-YOSYS_SECONDS = 600
 
 NETLIST = "mapped.v"
 NETLIST_JSON = "mapped.json"
@@ -108,10 +107,10 @@ def _yosys(work, template, **values):
     scratch.mkdir()
     environment = dict(os.environ, TMPDIR=str(scratch))
 
-    # yosys 0.69 hangs in ABC when TERM is unset or dumb and the work path is long, so such a TERM is replaced,
-    # and the time limit turns any other hang into an error
-    if environment.get("TERM", "dumb") == "dumb":
-        environment["TERM"] = "xterm"
+    # yosys 0.69 drives ABC through readline, which wraps a script line longer than the terminal and then
+    # never sees the marker after it, so both wait for ever; every run gets a terminal wider than its paths
+    environment["TERM"] = "xterm"
+    environment["COLUMNS"] = str(max(1000, 4 * len(str(scratch))))
     try:
         process = subprocess.Popen(["yosys", "-q", "-l", log.name, "-s", template], cwd=work, env=environment,
                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
@@ -119,15 +118,13 @@ def _yosys(work, template, **values):
     except FileNotFoundError:
         raise MappingError("yosys is not on PATH") from None
 
-    # yosys runs in a session of its own, so its ABC is ended with it
+    # yosys runs in a session of its own, so an interrupt ends its ABC with it
     try:
-        stdout, stderr = process.communicate(timeout=YOSYS_SECONDS)
-    except BaseException as error:
+        stdout, stderr = process.communicate()
+    except BaseException:
         with contextlib.suppress(ProcessLookupError):
             os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
-        if isinstance(error, subprocess.TimeoutExpired):
-            raise MappingError(f"yosys did not finish {template} in {YOSYS_SECONDS} s, see {log}") from None
         raise
     text = log.read_text(errors="replace") if log.is_file() else ""
     return process.returncode, text, stdout + stderr

@@ -10,7 +10,6 @@ from . import MappingError
 SCRIPTS = Path(__file__).resolve().parents[3] / "sta"
 PATHS = 20
 DIGITS = 4
-STA_SECONDS = 600
 
 WRAPPER = "sta.tcl"
 LOG = "sta.log"
@@ -155,11 +154,8 @@ def time_netlist(libraries, netlist, top, work, paths=PATHS, expected=()):
         (work / name).unlink(missing_ok=True)
     (work / WRAPPER).write_text(wrapper(libraries, netlist, top, paths))
 
-    try:
-        done = subprocess.run([program, "-no_init", "-no_splash", "-exit", WRAPPER], cwd=work,
-                              capture_output=True, text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"sta did not finish timing {top} in {STA_SECONDS} s") from None
+    done = subprocess.run([program, "-no_init", "-no_splash", "-exit", WRAPPER], cwd=work, capture_output=True,
+                          text=True)
     log = done.stdout + done.stderr
     (work / LOG).write_text(log)
     complaints = complaints_of(log, libraries)
