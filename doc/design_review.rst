@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR12
      - The smallest scaling sample that covers every arc kind in every flavour costs about 137 minutes on two cores at the rates measured before (scaling 155 s an arc and side state), against a CI limit of 60.
      - high
-     - CI scales a fixed L sample that holds the mapping cells (INVx1, NAND2xp33, BUFx8) and NAND3xp33, and maps a 4-bit adder and a nibble comparator onto it. XNOR2xp5 was tried in it and left out, because the R_ch fault's refit, which then ran with one worker, took 1165 s against 440 s without it (CI run of f577318 on six cores). R and SL scale the mapping cells alone in CI (INVx1, NAND2xp33 and BUFx8), which keeps the library mappable within the budget. The release run scales and signs off every cell of the specification in every flavour at alpha 0.4 and 0.85, and a part that it signs off counts as built.
+     - CI scales a fixed L sample that holds the mapping cells (INVx1, NAND2xp33, BUFx8) and NAND3xp33, and maps a 4-bit adder and a nibble comparator onto it. XNOR2xp5 was tried in it and left out, because the R_ch fault's refit, which then ran with one worker, took 1165 s against 440 s without it (CI run of f577318 on six cores). R and SL scaled the mapping cells alone in CI (INVx1, NAND2xp33 and BUFx8) until the two-core run of commit f343246, which took 79 min 48 s on a day when the same steps ran 1.9 to 2.0 times as long as in the run of commit 8e7e8d6; they then left CI, first in the order that the budget gives, and `make low-R` and `make low-SL` keep them for a developer. The release run scales and signs off every cell of the specification in every flavour at alpha 0.4 and 0.85, and a part that it signs off counts as built.
      - ``doc/budget.md`` (two-core figures); the release report
    * - DR14
      - With BUFx8 marked dont_use, ABC's default ``&nf`` mapping fails with status B, and with INVx1 and NAND2xp33 alone it refuses a library of two cell classes, so a library whose buffer misses cannot be mapped.

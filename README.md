@@ -8,7 +8,7 @@ Both commands below do all the set-up on a fresh machine (a Python 3.11 virtual 
 
 | command | does |
 |---|---|
-| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample and the mapping cells of R and SL at alpha 0.4 with their validation, the round trip of the shipped Liberty with its OpenSTA comparison, the own checks, the mapping of a 4-bit adder and a nibble comparator onto each base and scaled library with OpenSTA timing every output, and `signoff run` on each configuration |
+| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample at alpha 0.4 with its validation, the round trip of the shipped Liberty with its OpenSTA comparison, the own checks, the mapping of a 4-bit adder and a nibble comparator onto each base and scaled library with OpenSTA timing every output, and `signoff run` on each configuration |
 | `bash .ci/run flow` | the set-up, then `make flow`: the whole chain for every cell in `lists/hot.txt`, flavour L, corner TT, alpha 0.4 |
 
 After the set-up, `make flow` and `make test` can be called directly. `make flow` runs the device fit, the base library (`flow/L/base/`), the arc fit, `scale` and `spread --vs-spice`, and ends by printing where the validated scaled library (`flow/L/a0.40/`) and its report are. `FLAVOUR`, `ALPHA` and `CELLS` choose another flavour, supply or cell list. `make release` characterises every cell of `lists/hot.txt` in R, L and SL and merges them, scales each flavour to alpha 0.4 and 0.85 and validates them, maps a 4-bit adder onto every base and scaled library, signs all of it off with `signoff/release.toml` and the six `signoff/release_low_*.toml` that `shallowsupply corners --release` writes, and writes the short report `doc/release_TT.md` with its plots in `doc/release_TT/` to commit; it is meant for eight cores. `JOBS` sets the number of ngspice workers (default: `nproc`).
@@ -40,7 +40,7 @@ Progress goes to stderr. One build folder may serve several processes at once, b
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample, and `signoff/low_L.toml`, `low_R.toml` and `low_SL.toml`, which `shallowsupply corners` writes, for the scaled libraries at alpha 0.4. CI runs `signoff run` whole on each, on what it has just built. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
+The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample, and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the scaled L library at alpha 0.4. CI runs `signoff run` whole on both, on what it has just built. `make low-R` and `make low-SL` scale the mapping cells of R and SL and write `signoff/low_R.toml` and `low_SL.toml` for them; they left CI for the budget (`doc/budget.md`), and the release run scales and signs off every cell of R and SL. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
 
 ## Layout
 
@@ -55,7 +55,7 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `src/shallowsupply/spread/` | validation against direct runs, pruning, reports and plots |
 | `src/shallowsupply/mapping/` | Yosys scripts for the mapping check and its SAT proof, and the OpenSTA runs |
 | `sta/` | OpenSTA scripts that time a mapped netlist and list the outputs that its paths reach |
-| `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `mapping.txt` (the scaling sample of CI in R and SL), `hot.txt` (the specification's cells) |
+| `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `mapping.txt` (the scaling sample of `make low-R` and `make low-SL`), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
 | `doc/` | design review, the scaling method, the CI budget, the release report with its plots (`release_TT.md`, `release_TT/`), the validation report of the last CI run that was kept |
