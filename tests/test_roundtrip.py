@@ -133,8 +133,9 @@ def test_missing_file_fails(tmp_path):
         trip_all([tmp_path / "nokit.lib"], tmp_path / "work", 1)
 
 
-def test_two_files_of_one_name_fail(tmp_path):
+@pytest.mark.parametrize("other", ["comments.lib", "comments.lib.gz"])
+def test_two_files_of_one_name_fail(tmp_path, other):
     (tmp_path / "other").mkdir()
-    shutil.copy(COMMENTS, tmp_path / "other" / "comments.lib")
+    shutil.copy(COMMENTS, tmp_path / "other" / other)
     with pytest.raises(LibertyError, match="share a file name"):
-        trip_all([COMMENTS, tmp_path / "other" / "comments.lib"], tmp_path / "work", 1)
+        trip_all([COMMENTS, tmp_path / "other" / other], tmp_path / "work", 1)

@@ -102,13 +102,16 @@ def _tables(group):
     return sum(is_table(item) + _tables(item) for item in group.groups())
 
 
+def _stem(source):
+    return re.sub(r"\.lib(\.gz)?$", "", Path(source).name)
+
+
 def round_trip(source, folder):
     """Reads source, writes it in the split layout under folder, joins it with make, reads the joined copy and
     compares the two entry by entry."""
     source, folder = Path(source), Path(folder)
     original = read_library(source)
-    name = re.sub(r"\.lib(\.gz)?$", "", source.name)
-    copy_path = split(original, folder, name)
+    copy_path = split(original, folder, _stem(source))
     join(folder)
     copy = read_library(copy_path)
     count, difference = compare(original, copy)
@@ -163,10 +166,10 @@ def trip_all(sources, work, jobs):
     absent = [str(source) for source in sources if not Path(source).is_file()]
     if absent:
         raise LibertyError(f"no Liberty file at {', '.join(absent)}")
-    tasks = [(source, work / re.sub(r"\.lib(\.gz)?$", "", Path(source).name)) for source in sources]
-    names = [Path(source).name for source, _ in tasks]
+    tasks = [(source, work / _stem(source)) for source in sources]
+    names = [_stem(source) for source in sources]
     if len(set(names)) != len(names):
-        raise LibertyError("two sources of the round trip share a file name")
+        raise LibertyError("two sources of the round trip share a file name, so their copies would share a folder")
     tasks.sort(key=lambda task: -Path(task[0]).stat().st_size)
     trips = _pool(_trip, tasks, jobs)
     order = {Path(source).name: number for number, source in enumerate(sources)}

@@ -2,24 +2,27 @@
 
 CI must finish within 45 minutes on two cores, which leaves a margin to the 60-minute limit. `make test` prints the time of each of its steps, so every CI log carries the current figures.
 
-The figures below come from `.ci/run` on a fresh clone with an empty HOME and an empty ngspice cache, under `taskset -c 0,1` (so `JOBS` is 2). The run of commit 696387a added BUFx8 to both samples, the mapping check, the chains and side states of the scaling step and the cheaper transients below, and took 24 min 52 s while a second CI run held the other six cores. The run of commit 8e7e8d6 added the scaling of R and SL on the mapping cells (INVx1, NAND2xp33 and BUFx8), their validation, mapping and signoff, and took 40 min 50 s with the other cores idle.
+The figures below come from `.ci/run` on a fresh clone with an empty HOME and an empty ngspice cache (the runs of f343246 and aab096c also with TERM unset), under `taskset -c 0,1` (so `JOBS` is 2). The run of commit 696387a added BUFx8 to both samples, the mapping check, the chains and side states of the scaling step and the cheaper transients below, and took 24 min 52 s while a second CI run held the other six cores. The run of commit 8e7e8d6 added the scaling of R and SL on the mapping cells (INVx1, NAND2xp33 and BUFx8), their validation, mapping and signoff, and took 40 min 50 s with the other cores idle. The run of commit f343246 added the round trip of the shipped Liberty, the comparator beside the adder and OpenSTA's timing of both, and took 79 min 48 s, of which its first 24 minutes shared the machine with a five-core CI run. The run of commit aab096c, in which the R and SL scaling samples had left CI, took 47 min 48 s on the same day with the other cores idle.
 
-| target | what runs | 696387a (s) | 8e7e8d6 (s) |
-|---|---|---|---|
-| set-up | `python3 -m venv` and `pip install -e '.[test]'` | 16 | 26 |
-| `make pending-gate` | accuracy-gate rows in `signoff/pending` | 0 | 0 |
-| `make unit` | pytest, ngspice tests included | 27 | 61 |
-| `make sample` | `fit-devices` on R, L and SL, then the base library of INVx1, NAND2xp33, NAND3xp33, XNOR2xp5 and BUFx8 in each flavour, merged | 525 | 782 |
-| `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 1 |
-| `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L, `scale` to alpha 0.4, `spread --vs-spice` (2424 grid entries and 6260 midpoints) | 446 | 553 |
-| `make check-arcs`, `check-left-out`, `check-corners` | own checks | 0 | 1 |
-| `make map` | a 4-bit adder mapped by Yosys and ABC onto the base and the scaled L library, with a SAT proof | 1 | 1 |
-| `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 |
-| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 |
-| `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 443, of which the fault took 440 | 131, of which the fault took 129 |
-| `signoff run signoff/low_R.toml`, `low_SL.toml` | liberty, logic and arcs | | 2, 2 |
+| target | what runs | 696387a (s) | 8e7e8d6 (s) | f343246 (s) | aab096c (s) |
+|---|---|---|---|---|---|
+| set-up | `python3 -m venv` and `pip install -e '.[test]'` | 16 | 26 | 52 | 39 |
+| `make pending-gate` | accuracy-gate rows in `signoff/pending` | 0 | 0 | 0 | 0 |
+| `make unit` | pytest, ngspice tests included | 27 | 61 | 134 | 109 |
+| `make round-trip` | the 24 shipped TT files of R, L and SL through the split layout and back, then the adder and the comparator mapped onto the shipped L files and timed by OpenSTA with them and with their copies | | | 61 | 50 |
+| `make sample` | `fit-devices` on R, L and SL, then the base library of INVx1, NAND2xp33, NAND3xp33, XNOR2xp5 and BUFx8 in each flavour, merged | 525 | 782 | 1498 | 1297 |
+| `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 1 | 1 | 1 |
+| `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L, `scale` to alpha 0.4, `spread --vs-spice` (2424 grid entries and 6260 midpoints) | 446 | 553 | 1074 | 1010 |
+| `make check-arcs`, `check-left-out`, `check-corners` | own checks | 0 | 1 | 2 | 1 |
+| `make map` | the adder (and from f343246 the comparator) mapped by Yosys and ABC onto the base and the scaled L library, with a SAT proof (and from f343246 OpenSTA timing every output) | 1 | 1 | 5 | 5 |
+| `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 | 793, 805 | left CI |
+| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 | 83 | 72 |
+| `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 443, of which the fault took 440 | 131, of which the fault took 129 | 290, of which the fault took 286 | 297, of which the fault took 294 |
+| `signoff run signoff/low_R.toml`, `low_SL.toml` | liberty, logic and arcs | | 2, 2 | 3, 3 | left CI |
 
-The margin to 45 minutes is about 4 minutes. Runs on this machine differ by up to 50% from one to the next with no change of the work: `make sample` took 525 s, 767 s and 782 s in the last three two-core runs, and a one-cell characterisation on two idle cores took 46 to 63 s in four repeats. NAND3xp33 stays out of the R and SL samples, and every other cell of the specification in R and SL is scaled, validated and signed off by the release run alone (release run of commit 3b200e3, 61 minutes on six cores for all three flavours).
+The runs of f343246 and aab096c were made on a day when the machine ran the same work 1.7 to 1.9 times as long as in the run of 8e7e8d6 (`make low` 1010 s against 553 s, `make low-R` 793 s against 408 s, `make sample` 1297 s against 782 s), so that 8e7e8d6's work alone would have taken about 78 minutes. The round trip and OpenSTA's runs add about a minute and a half that day. On such a day the 45 minutes do not hold, so the R and SL scaling samples left CI first, in the order that the plan gives, which brought the run to 47 min 48 s, within the 60-minute limit. By the same ratio it would take about 27 minutes on the day of 8e7e8d6. `make low-R` and `make low-SL` still scale the mapping cells of R and SL with their own signoff configurations for a developer, and the release run scales, validates and signs off every cell of the specification in R and SL (release run of commit 3b200e3, 61 minutes on six cores for all three flavours). Runs on this machine also differ by up to 50% from one to the next with no change of the work: `make sample` took 525 s, 767 s and 782 s in three two-core runs before these, and a one-cell characterisation on two idle cores took 46 to 63 s in four repeats.
+
+The R_ch fault's refit took 286 and 294 s on that day, over the three minutes that the plan sets for it, and 129 s in the run of 8e7e8d6.
 
 The signoff figures are the sums of the times that its checks print. signoff sets OMP_NUM_THREADS to 1 for the command of a fault (a probe printed it in the fault's clean run), and `nproc` follows that variable, so `make refit` under the R_ch fault used to run with one worker (440 s in the run of 696387a). `JOBS` now counts the CPUs that the process may use without it, and each ngspice run is held to one thread by the runner itself, so the fault's refit runs with two workers (129 s).
 
