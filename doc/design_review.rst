@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR12
      - The smallest scaling sample that covers every arc kind in every flavour costs about 137 minutes on two cores at the rates measured before (scaling 155 s an arc and side state), against a CI limit of 60.
      - high
-     - CI scales a fixed L sample that holds the mapping cells (INVx1, NAND2xp33, BUFx8) and NAND3xp33, and maps a 4-bit adder and a nibble comparator onto it. XNOR2xp5 was tried in it and left out, because the R_ch fault's refit, which then ran with one worker, took 1165 s against 440 s without it (CI run of f577318 on six cores). R and SL scaled the mapping cells alone in CI (INVx1, NAND2xp33 and BUFx8) until the two-core run of commit f343246, which took 79 min 48 s on a day when the same steps ran 1.9 to 2.0 times as long as in the run of commit 8e7e8d6; they then left CI, first in the order that the budget gives, and `make low-R` and `make low-SL` keep them for a developer. The release run scales and signs off every cell of the specification in every flavour at alpha 0.4 and 0.85, and a part that it signs off counts as built.
+     - CI scales a fixed L sample that holds the mapping cells (INVx1, NAND2xp33, BUFx8) and NAND3xp33, and maps a 4-bit adder and a nibble comparator onto it. XNOR2xp5 was tried in it and left out, because the R_ch fault's refit, which then ran with one worker, took 1165 s against 440 s without it (CI run of f577318 on six cores). R and SL scaled the mapping cells alone in CI (INVx1, NAND2xp33 and BUFx8) until the two-core run of commit f343246, which took 79 min 48 s on a day when the same steps ran about 1.9 times as long as in the run of commit 8e7e8d6; they then left CI, first in the order that the budget gives, and `make low-R` and `make low-SL` keep them for a developer. The release run scales and signs off every cell of the specification in every flavour at alpha 0.4 and 0.85, and a part that it signs off counts as built.
      - ``doc/budget.md`` (two-core figures); the release report
    * - DR14
      - With BUFx8 marked dont_use, ABC's default ``&nf`` mapping fails with status B, and with INVx1 and NAND2xp33 alone it refuses a library of two cell classes, so a library whose buffer misses cannot be mapped.
@@ -187,6 +187,16 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - ``check-arcs`` judges only the rows of its own flavour, and of those only the rows that can name a cell of its library.
      - ``tests/test_scaling.py`` (rows of R and SL beside an L fit)
+   * - R20
+     - Yosys 0.69 drives ABC through readline, and with TERM unset or ``dumb`` a script line longer than the terminal wraps, so the marker after it is never seen and Yosys and ABC wait on each other for ever. The mapping tests hung so from a long work folder without a terminal.
+     - high
+     - Every Yosys run gets TERM=xterm and a COLUMNS wider than four times its scratch path, whatever the caller gave. No mapping or timing run has a time limit, and only the test of this case bounds its child, at about a hundred times its usual second.
+     - ``tests/test_mapping.py`` (a 220-character work folder with TERM unset and with ``dumb``, in a child; the same test without the fix ran into its bound)
+   * - R21
+     - OpenSTA 3.1.0 warns ten times on each shipped SIMPLE file (warning 1212, timing groups of FAx1 and HAxp5 related to an output pin), and ABC cannot map onto the shipped files without SIMPLE, so a round trip that allowed no warning could never pass on the kit's own files.
+     - medium
+     - The round trip takes OpenSTA's warnings on the shipped files as they are and requires exactly the same warnings on the copies, with library paths and line numbers left out of the comparison. Every library that the project writes is still mapped and timed with no warning allowed.
+     - ``tests/test_timing.py`` (a copy that warns as its original passes; a copy that warns where its original does not, and the reverse, fail); ``make round-trip``
    * - DR17
      - The arc model with no correction from the anchors, held against every direct run of the release run of commit 3b200e3, misses the bound at every supply on all 44 arcs and edges of each flavour, by 2.1 to 20.3 times at the validation supplies, while the corrected tables hold within 0.54 to 0.75 of it. Naming the arcs where the formula breaks down would name every arc.
      - low
