@@ -16,7 +16,7 @@ MERGED = shallowsupply_$(CORNER)_base
 MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners map map-one release-low low-R low-SL round-trip
+	refit check-arcs check-left-out check-corners corners map map-base map-one release-low low-R low-SL round-trip
 
 FLOW = flow/$(FLAVOUR)
 FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
@@ -127,8 +127,13 @@ map-one:
 	  $(SS) map $(LIBRARY) --design tests/cases/paths/$$design.v --top $$design --work $(WORK)/$$design || exit 1; \
 	done
 
+# the base library of every flavour, one at a time, because a library that mixes flavours is no design's
+map-base:
+	for flavour in $(FLAVOURS); do \
+	  $(MAKE) --no-print-directory map-one LIBRARY=base/$$flavour WORK=build/map/base_$$flavour || exit 1; \
+	done
+
 map:
-	$(MAKE) --no-print-directory map-one LIBRARY=base/$(FLAVOUR) WORK=build/map/base_$(FLAVOUR)
 	$(MAKE) --no-print-directory map-one LIBRARY=$(LOW) WORK=build/map/$(FLAVOUR)
 
 # every shipped file of R, L and SL at the corner through the split layout and back, and the designs timed by
@@ -148,9 +153,10 @@ pending-gate:
 
 # R and SL on the mapping cells alone; they left CI for the budget, and the release run signs them off
 low-R low-SL:
-	$(MAKE) --no-print-directory low check-arcs check-left-out check-corners map FLAVOUR=$(@:low-%=%) LOW_CELLS=$(OTHER_CELLS)
+	$(MAKE) --no-print-directory low check-arcs check-left-out check-corners map-base map FLAVOUR=$(@:low-%=%) \
+	  LOW_CELLS=$(OTHER_CELLS)
 
-TEST_STEPS := pending-gate unit round-trip sample check-devices low check-arcs check-left-out check-corners map
+TEST_STEPS := pending-gate unit round-trip sample check-devices map-base low check-arcs check-left-out check-corners map
 
 # each step is timed, so that every CI log carries the figures of the budget
 test:

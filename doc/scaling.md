@@ -99,7 +99,7 @@ The model's drop is 3.47 times its own tau_Rsd of 2.93 ps, close to V_DD/(V_DD -
 | `signoff run signoff/low_L.toml` | arcs on and between grid points, liberty, logic, the R_ch fault | signoff's own |
 | `signoff run signoff/low_R.toml`, `low_SL.toml` (after `make low-R`, `make low-SL`, outside CI) | arcs on and between grid points, liberty and logic of the mapping cells in R and SL | signoff's own |
 | `corners --check` | the committed corner vdd against the fresh fit | 1 mV |
-| `map` (`make map`) | a 4-bit ripple adder and a nibble comparator (`tests/cases/paths/`) mapped by Yosys's default `abc -liberty` onto the base and the scaled library of each flavour, with a SAT proof that the netlist computes the design, then timed by OpenSTA with the same library | ABC must not fail, the netlist holds only library cells that are not dont_use, OpenSTA reads the library and netlist with no warning, and every output ends a max and a min path |
+| `map` (`make map-base`, `make map`) | a 4-bit ripple adder and a nibble comparator (`tests/cases/paths/`) mapped by Yosys's default `abc -liberty` onto the base library of each flavour and onto the scaled library (L in CI, R and SL in `make low-R` and `make low-SL`), with a SAT proof that the netlist computes the design, then timed by OpenSTA with the same library | ABC must not fail, the netlist holds only library cells that are not dont_use, OpenSTA reads the library and netlist with no warning, and every output ends a max and a min path |
 | `round-trip` (`make round-trip`) | every shipped TT NLDM file of R, L and SL written in the split layout, joined by make and read back; both designs mapped onto the shipped SIMPLE, INVBUF, AO and OA files of L and timed by OpenSTA with those files and with their copies | every group, attribute, comment, quoting and table number equal; the two OpenSTA reports (20 max and 20 min paths) identical, and OpenSTA's warnings on the copies the same as on the shipped files |
 
 An arc and edge that misses in `spread` is left out of the library, its cell gets `dont_use`, and it must stand in `signoff/pending` with its worst error. If INVx1, NAND2xp33 or BUFx8 misses, the whole corner is left out.
