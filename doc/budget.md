@@ -14,7 +14,7 @@ The figures below come from `.ci/run` on a fresh clone with an empty HOME and an
 | `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 1 | 1 | 1 |
 | `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L, `scale` to alpha 0.4, `spread --vs-spice` (2424 grid entries and 6260 midpoints) | 446 | 553 | 1074 | 1010 |
 | `make check-arcs`, `check-left-out`, `check-corners` | own checks | 0 | 1 | 2 | 1 |
-| `make map-base` | both designs mapped onto the base library of R, L and SL, one flavour at a time, with the proof and OpenSTA (added after aab096c, whose CI mapped the base library of L alone once R and SL had left) | | | | |
+| `make map-base` | both designs mapped onto the base library of R, L and SL, one flavour at a time, with the proof and OpenSTA (added after aab096c, whose CI mapped the base library of L alone once R and SL had left; 6 s alone on two cores on the build of 070564a) | | | | |
 | `make map` | the adder (and from f343246 the comparator) mapped by Yosys and ABC onto the base and the scaled L library (after aab096c the scaled one alone), with a SAT proof (and from f343246 OpenSTA timing every output) | 1 | 1 | 5 | 5 |
 | `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 | 793, 805 | left CI |
 | `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 | 83 | 72 |
