@@ -64,6 +64,10 @@ def parts(cell_name, text):
     return found
 
 
+def tail_comments(library):
+    return [item for item in library.items if isinstance(item, Comment) and item.place == "tail"]
+
+
 def cell_blocks(library):
     """Items of the header, each cell with the comments that stand right before it, and the comments after the
     last cell. A cell's comments travel with it into its file, because make joins cells in file name order."""
@@ -79,7 +83,7 @@ def cell_blocks(library):
         else:
             others += waiting + [item]
             waiting = []
-    tail = [item for item in library.items if isinstance(item, Comment) and item.place == "tail"]
+    tail = tail_comments(library)
     if not blocks:
         return others + waiting + tail, blocks, []
     return others + tail, blocks, waiting
@@ -94,8 +98,7 @@ def split(library, folder, name):
     others, blocks, trailing = cell_blocks(library)
     header = "\n".join(lines(Group(library.kind, library.args, others))[:-1]) + "\n"
     footer = "\n".join([f"  {comment_text(item)}" for item in trailing] + ["}"]
-                       + [comment_text(item) for item in library.items
-                          if isinstance(item, Comment) and item.place == "tail"]) + "\n"
+                       + [comment_text(item) for item in tail_comments(library)]) + "\n"
 
     # check the tree and render every cell before anything is written
     check_library(library)

@@ -1,11 +1,9 @@
-import multiprocessing
 import re
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from itertools import zip_longest
 from pathlib import Path
 
-from .. import kit
+from .. import kit, workers
 from .library import cell_blocks, join, split
 from .parser import Attr, Comment, Group, LibertyError, Quoted, read_library
 from .writer import is_table
@@ -131,14 +129,6 @@ def shipped(flavours, corner):
     return [path for flavour in flavours for path in kit.liberty_files(flavour, corner)]
 
 
-def _pool(function, tasks, jobs):
-    if jobs <= 1 or len(tasks) <= 1:
-        return [function(task) for task in tasks]
-    context = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), mp_context=context) as pool:
-        return list(pool.map(function, tasks))
-
-
 def _time(task):
     from ..mapping import MappingError
     from ..mapping.check import compare_timing
@@ -157,7 +147,7 @@ def _time(task):
 
 def time_all(tasks, jobs):
     """compare_timing of each task (shipped, copies, design, top, work, flavour), in jobs processes."""
-    return _pool(_time, tasks, jobs)
+    return workers.spread(_time, tasks, jobs)
 
 
 def trip_all(sources, work, jobs):
@@ -171,6 +161,6 @@ def trip_all(sources, work, jobs):
     if len(set(names)) != len(names):
         raise LibertyError("two sources of the round trip share a file name, so their copies would share a folder")
     tasks.sort(key=lambda task: -Path(task[0]).stat().st_size)
-    trips = _pool(_trip, tasks, jobs)
+    trips = workers.spread(_trip, tasks, jobs)
     order = {Path(source).name: number for number, source in enumerate(sources)}
     return sorted(trips, key=lambda trip: order[trip.source.name])

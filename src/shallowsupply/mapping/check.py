@@ -14,7 +14,7 @@ from pathlib import Path
 from ..liberty import read_library
 from ..liberty.commands import library_file
 from . import MappingError
-from .timing import PATHS, first_difference, time_netlist
+from .timing import PATHS, first_difference, listed, time_netlist
 
 TEMPLATES = Path(__file__).resolve().parent
 FIELD = re.compile(r"\{([a-z_]+)\}")
@@ -61,10 +61,6 @@ def library_cells(*paths):
     return cells
 
 
-def _listed(libraries):
-    return [libraries] if isinstance(libraries, (str, Path)) else list(libraries)
-
-
 def netlist_counts(path):
     """Cell types of a netlist that yosys wrote as JSON, leaving out instances of the design's own modules."""
     try:
@@ -78,12 +74,12 @@ def netlist_counts(path):
 def check_netlist(counts, cells, where):
     foreign = sorted(kind for kind in counts if kind not in cells)
     if foreign:
-        listed = ", ".join(f"{kind} ({counts[kind]})" for kind in foreign)
-        raise MappingError(f"{where} holds cells that are not in the library: {listed}")
+        shown = ", ".join(f"{kind} ({counts[kind]})" for kind in foreign)
+        raise MappingError(f"{where} holds cells that are not in the library: {shown}")
     banned = sorted(kind for kind in counts if cells[kind].dont_use)
     if banned:
-        listed = ", ".join(f"{kind} ({counts[kind]})" for kind in banned)
-        raise MappingError(f"{where} holds cells marked dont_use in the library: {listed}")
+        shown = ", ".join(f"{kind} ({counts[kind]})" for kind in banned)
+        raise MappingError(f"{where} holds cells marked dont_use in the library: {shown}")
     if sum(counts.values()) == 0:
         raise MappingError(f"{where} holds no cell of the library")
 
@@ -151,7 +147,7 @@ def prove(design, top, netlist, libraries, work):
     """Proves by SAT that the mapped netlist, with the libraries' cell functions, computes the RTL's outputs."""
     work = Path(work)
     status, log, output = _yosys(work, "equiv.ys", design=_path_text(design, "design"), top=top,
-                                 libraries=" ".join(_listed(libraries)), netlist=netlist)
+                                 libraries=" ".join(listed(libraries)), netlist=netlist)
     if status != 0:
         reason = _reason(log, output)
         if "proof did fail" in reason:
@@ -164,7 +160,7 @@ def prove(design, top, netlist, libraries, work):
 
 def map_netlist(libraries, design, top, work):
     """Maps the design onto the libraries with yosys and ABC, checks the cells and proves the netlist by SAT."""
-    sources = [library_file(library) for library in _listed(libraries)]
+    sources = [library_file(library) for library in listed(libraries)]
     if not sources:
         raise MappingError("no library to map onto")
     cells = library_cells(*sources)
@@ -227,8 +223,8 @@ def compare_timing(shipped, copies, design, top, work, paths=PATHS):
     """Times the netlist mapped onto the shipped libraries with them and with their copies, and fails unless
     the two reports and the two sets of warnings agree line for line. Returns the report of the copies, its number
     of paths and the warnings that both gave."""
-    shipped = [library_file(library) for library in _listed(shipped)]
-    copies = [library_file(library) for library in _listed(copies)]
+    shipped = [library_file(library) for library in listed(shipped)]
+    copies = [library_file(library) for library in listed(copies)]
     if not shipped or len(shipped) != len(copies):
         raise MappingError(f"{len(shipped)} shipped libraries against {len(copies)} copies")
 

@@ -115,6 +115,11 @@ def read_outputs(path, top):
     return ports
 
 
+def listed(libraries):
+    """One library or several, as a list."""
+    return [libraries] if isinstance(libraries, (str, Path)) else list(libraries)
+
+
 def complaints_of(log, libraries):
     """Error and warning lines of an OpenSTA log, each library path replaced by its place in the list. Line
     numbers are left out, because a copy that is written again lays its lines out in its own way."""
@@ -135,8 +140,7 @@ def time_netlist(libraries, netlist, top, work, paths=PATHS, expected=()):
     program = shutil.which("sta")
     if program is None:
         raise MappingError("sta (OpenSTA) is not on PATH")
-    if isinstance(libraries, (str, Path)):
-        libraries = [libraries]
+    libraries = listed(libraries)
     if not libraries:
         raise MappingError("no library to time with")
     if paths < 1:

@@ -1,13 +1,11 @@
 import dataclasses
 import hashlib
-import multiprocessing
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import bound, files, kit, pending
+from .. import bound, files, kit, pending, workers
 from ..cells import logic, measure, shipped
 from ..devices import checks as device_checks
 from ..liberty.parser import read_library
@@ -227,12 +225,7 @@ def fit_library(found, fit, header, leave_out=None, jobs=1, start=None):
                               (start or {}).get(label)))
 
     # arcs are fitted apart, so they are spread over the workers
-    if jobs > 1 and len(tasks) > 1:
-        context = multiprocessing.get_context("fork")
-        with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), mp_context=context) as pool:
-            fitted = list(pool.map(_fit_arc, tasks))
-    else:
-        fitted = [_fit_arc(task) for task in tasks]
+    fitted = workers.spread(_fit_arc, tasks, jobs)
 
     arcs = {}
     for (label, record, _, data, _, _), (terms, free, worst, delay) in zip(tasks, fitted):
