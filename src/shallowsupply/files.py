@@ -1,5 +1,6 @@
 import json
 import os
+import tempfile
 from pathlib import Path
 
 
@@ -28,3 +29,29 @@ def read_json(path, error, what, hint, validate):
     except (ValueError, KeyError, TypeError, AttributeError) as problem:
         raise error(f"{what} {path} is garbled: {problem}") from None
     return data
+
+
+def check_output(path, error, inputs=()):
+    """Refuses, before any run, an output folder that is one of the inputs or lies inside one, lies under a
+    file, or cannot be written. Nothing is left behind by the check."""
+    path = Path(path).resolve()
+    for source in inputs:
+        source = Path(source).resolve()
+        if path == source or source in path.parents:
+            raise error(f"output {path} is the input {source} or lies inside it; give another folder")
+    existing = path
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if existing == path and not path.is_dir():
+        raise error(f"output {path} is a file, not a folder")
+    if not existing.is_dir():
+        raise error(f"output {path} lies under {existing}, which is not a folder")
+
+    # os.access answers yes to root on a read-only mount, so a file is made and removed instead
+    try:
+        handle, probe = tempfile.mkstemp(dir=existing, prefix=".write-check-")
+    except OSError as problem:
+        raise error(f"output {path} cannot be written: {problem.strerror} in {existing}") from None
+    os.close(handle)
+    os.unlink(probe)
+    return path
