@@ -216,3 +216,74 @@ def test_missing_model_card_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
     with pytest.raises(kit.KitError, match="model card not found"):
         fit.command(_args(tmp_path))
+
+
+# an old fit stays until a new one is finished
+
+def _synthetic_fit():
+    case = json.loads((CASES / "large_residual.json").read_text())
+    device = _synthetic_device()
+    supplies = extract.supplies(case["v_th"], kit.TRAINING_ALPHAS, case["nominal_supply"])
+    overdrives = [supply["v_dd"] - case["v_th"] for supply in supplies]
+    results = {
+        "full": {f"idsat_{k}": od / r for k, (od, r) in enumerate(zip(overdrives, case["r_tot"]))},
+        "intrinsic": {f"idsat_{k}": od / r for k, (od, r) in enumerate(zip(overdrives, case["r_tot_intrinsic"]))},
+        "threshold": {"ids": device.geometry.target_current()},
+    }
+    record, _ = fit._fit_device(device, (case["v_th"], case["v_th"] + 0.02), supplies, results)
+    return {"format": fit.FORMAT, "corner": "TT", "temperature": 25.0, "nominal_supply": 0.7, "linear_drain": 0.05,
+            "training_alphas": list(kit.TRAINING_ALPHAS), "card": {"name": "card.pm"},
+            "intrinsic_card": {"zeroed": ["rdsw", "rdswmin"]},
+            "flavours": {"L": {"v_th": case["v_th"], "limiting_device": "n", "supplies": supplies,
+                               "devices": {"n": record, "p": json.loads(json.dumps(record))}}}}
+
+
+def _old_fit(build):
+    folder = build / "devices"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "checked.json", folder / "TT.json")
+    (folder / "TT.md").write_text("# Device fit at TT\n")
+    return {name: (folder / name).read_bytes() for name in ("TT.json", "TT.md")}
+
+
+def _fit_files(build):
+    folder = build / "devices"
+    return {path.name: path.read_bytes() for path in folder.iterdir() if path.name != "cards"}
+
+
+def test_missing_pdk_root_leaves_the_old_fit(tmp_path, monkeypatch, capsys):
+    before = _old_fit(tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert cli.main(["--build", str(tmp_path), "fit-devices"]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert _fit_files(tmp_path) == before
+
+
+def test_finished_fit_replaces_the_old(tmp_path):
+    _old_fit(tmp_path)
+    whole = _synthetic_fit()
+    fit._write(tmp_path / "devices", "TT", whole, ["a check that failed"])
+    assert sorted(_fit_files(tmp_path)) == ["TT.json", "TT.md"]
+    assert checks.load_fit(tmp_path, "TT") == json.loads(json.dumps(whole))
+    assert "- a check that failed" in (tmp_path / "devices" / "TT.md").read_text()
+
+
+def test_fit_that_fails_its_replay_leaves_the_old(tmp_path):
+    before = _old_fit(tmp_path)
+    whole = _synthetic_fit()
+    whole["flavours"]["L"]["devices"]["p"]["terms"]["r_ch1"] *= 1.1
+    with pytest.raises(FitError, match="L pmos"):
+        fit._write(tmp_path / "devices", "TT", whole)
+    assert _fit_files(tmp_path) == before
+
+
+def test_fit_that_stops_leaves_the_old(tmp_path, monkeypatch, capsys):
+    before = _old_fit(tmp_path)
+
+    def stopped(*args):
+        raise FitError("L nmos (nmos_lvt): r_sd is negative")
+
+    monkeypatch.setattr(fit, "fit_corner", stopped)
+    assert cli.main(["--build", str(tmp_path), "fit-devices"]) == 1
+    assert "r_sd is negative" in capsys.readouterr().err
+    assert _fit_files(tmp_path) == before

@@ -148,3 +148,51 @@ def test_each_run_is_one_thread(tmp_path, started, monkeypatch):
     with pytest.raises(RunError, match="ended by SIGKILL"):
         Runner(tmp_path, 1, progress=False).run(loops(1))
     assert started[0].environment["OMP_NUM_THREADS"] == "1"
+
+
+def test_interrupt_of_fit_devices_leaves_the_old_fit(tmp_path, monkeypatch, capsys):
+    from shallowsupply.devices import fit
+
+    folder = tmp_path / "devices"
+    folder.mkdir()
+    for name in ("TT.json", "TT.md"):
+        (folder / name).write_text(f"{name} of an earlier fit\n")
+
+    # the interrupt comes once the card is read and the first runs are asked for
+    def interrupted(self, jobs):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(fit.Runner, "run_all", interrupted)
+    assert cli.main(["--build", str(tmp_path), "fit-devices"]) == 130
+    assert capsys.readouterr().err.endswith("shallowsupply: interrupted\n")
+    assert sorted(path.name for path in folder.iterdir()) == ["TT.json", "TT.md", "cards"]
+    for name in ("TT.json", "TT.md"):
+        assert (folder / name).read_text() == f"{name} of an earlier fit\n"
+
+
+@pytest.mark.spice
+def test_ctrl_c_during_fit_devices(tmp_path):
+    build, log = tmp_path / "build", tmp_path / "stderr.txt"
+    folder = build / "devices"
+    folder.mkdir(parents=True)
+    for name in ("TT.json", "TT.md"):
+        (folder / name).write_text(f"{name} of an earlier fit\n")
+    command = [sys.executable, "-m", "shallowsupply.cli", "--build", str(build), "-j", "2", "fit-devices"]
+    with log.open("w") as stderr:
+        child = subprocess.Popen(command, stderr=stderr, env=dict(os.environ, PYTHONPATH=str(SOURCE)),
+                                 start_new_session=True, preexec_fn=_default_sigint)
+
+        # the threshold sweeps have begun once both workers have a deck
+        for attempt in range(6000):
+            if len(list(build.glob("runs/*/w*/deck.sp"))) == 2 or child.poll() is not None:
+                break
+            time.sleep(0.01)
+        os.killpg(child.pid, signal.SIGINT)
+        child.wait()
+
+    text = log.read_text()
+    assert child.returncode == 130, text
+    assert text.splitlines()[-1] == "shallowsupply: interrupted" and "Traceback" not in text
+    assert sorted(path.name for path in folder.iterdir()) == ["TT.json", "TT.md", "cards"]
+    for name in ("TT.json", "TT.md"):
+        assert (folder / name).read_text() == f"{name} of an earlier fit\n"

@@ -194,6 +194,46 @@ def test_numeric_attribute(tmp_path, old, new, words):
             read_library(path)
 
 
+# groups and pins
+
+def test_file_without_a_library_group_is_refused(tmp_path, capsys):
+    source = CASES / "no_library.lib"
+    with pytest.raises(LibertyError) as caught:
+        read_library(source)
+    assert str(caught.value).startswith(f"{source}:2: cell (INVx1_probe): the outer group is cell, not library")
+    assert cli.main(["write", str(source), "-o", str(tmp_path / "out")]) == 1
+    assert f"{source}:2: " in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_pin_without_direction_is_refused(tmp_path, capsys):
+    source = CASES / "pin_direction.lib"
+    with pytest.raises(LibertyError) as caught:
+        read_library(source)
+    assert str(caught.value).startswith(f"{source}:23: library (probe)/cell (INVx1_probe)/pin (A): no direction")
+    output = tmp_path / "small.lib"
+    assert cli.main(["subset", str(source), "--cells", "INVx1_probe", "-o", str(output)]) == 1
+    assert f"{source}:23: " in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_pin_of_a_bundle_takes_the_bundle_direction(tmp_path):
+    source = CASES / "bundle_direction.lib"
+    with pytest.raises(LibertyError) as caught:
+        read_library(source)
+    assert str(caught.value).startswith(f"{source}:27: library (bundles)/cell (DFFx2_bundles)/bundle (Q)/pin (Q1): "
+                                        "no direction")
+    given = tmp_path / "bundles.lib"
+    given.write_text(source.read_text().replace("    bundle (Q) {\n", "    bundle (Q) {\n      direction : output;\n"))
+    assert len(read_library(given).group("cell").groups("bundle")) == 2
+
+
+def test_pg_pin_needs_no_direction(tmp_path):
+    path = probe_with(tmp_path, "    area : 0.04;\n", "    area : 0.04;\n    pg_pin (VDD) {\n      voltage_name : VDD;\n"
+                                                      "      pg_type : primary_power;\n    }\n")
+    assert read_library(path).group("cell").group("pg_pin").find("direction") is None
+
+
 # edit
 
 @pytest.mark.parametrize("expression, words", [
@@ -210,6 +250,8 @@ def test_numeric_attribute(tmp_path, old, new, words):
      "cell_rise (delay_2x3): index_1 is not strictly increasing: 20, 5"),
     ('lu_table_template:delay_2x3/index_2=("0.5, 1")',
      "cell_rise (delay_2x3): values row 1 of 2 has 3 numbers, index_2 has 2"),
+    ("cell:INVx1_probe/pin:A/direction=", "pin (A): no direction"),
+    ("cell:INVx1_probe/pin:A/direction=sideways", "pin (A): direction is sideways, not input, output"),
 ])
 def test_edit_is_checked(expression, words):
     library = read_library(PROBE)
@@ -288,7 +330,6 @@ def test_garbled_gzip_fails(tmp_path):
 
 def split_probe(folder):
     assert cli.main(["write", str(PROBE), "-o", str(folder)]) == 0
-    subprocess.run(["make", "-s", "-C", str(folder)], check=True)
     return folder / "probe.lib"
 
 

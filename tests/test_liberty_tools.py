@@ -8,7 +8,8 @@ import pytest
 
 from shallowsupply import cli
 from shallowsupply.liberty import Attr, Group, LibertyError, Table, dumps, lookup_template, read_library
-from shallowsupply.liberty.library import edit, merge
+from shallowsupply.liberty.commands import library_file
+from shallowsupply.liberty.library import edit, merge, subset
 from shallowsupply.liberty.parser import Comment
 from shallowsupply.liberty.writer import is_table
 
@@ -185,3 +186,67 @@ def test_subset_unknown_cell_fails(tmp_path, capsys):
     assert cli.main(["subset", str(CASES / "r.lib"), "--cells", "INVx4_ASAP7_75t_R", "-o", str(output)]) == 1
     assert "no cell INVx4_ASAP7_75t_R" in capsys.readouterr().err
     assert not output.exists()
+
+
+@pytest.mark.parametrize("command", [
+    ["subset", "{input}", "--cells", "INVx1_ASAP7_75t_R", "-o", "{output}/small.lib"],
+    ["subset", "{input}", "--cells", "NAND2xp33_ASAP7_75t_R", "-o", "{output}/small.lib"],
+    ["write", "{input}", "-o", "{output}"],
+    ["merge", "{input}", str(CASES / "sl.lib"), "-o", "{output}", "--name", "merged"],
+])
+def test_duplicated_cell_is_refused(tmp_path, capsys, command):
+    source = CASES / "r_twice.lib"
+    output = tmp_path / "out"
+    assert cli.main([part.format(input=source, output=output) for part in command]) == 1
+    error = capsys.readouterr().err
+    assert f"{source}:106: library (shallowsupply_R_TT_base)/cell (INVx1_ASAP7_75t_R): " in error
+    assert "first at line 42" in error
+    assert not output.exists()
+
+
+def test_subset_of_a_tree_with_a_duplicated_cell_stops():
+    r, _ = flavours()
+    r.add(r.group("cell", "INVx1_ASAP7_75t_R").copy())
+    with pytest.raises(LibertyError, match="cell INVx1_ASAP7_75t_R stands 2 times"):
+        subset(r, ["INVx1_ASAP7_75t_R"])
+
+
+# split folders written again
+
+def test_write_over_an_older_split_folder(tmp_path, capsys):
+    folder = tmp_path / "lib"
+    assert cli.main(["write", str(CASES / "r.lib"), "-o", str(folder)]) == 0
+    subprocess.run(["make", "-s", "-C", str(folder)], check=True)
+    (folder / "report.md").write_text("characterised\n")
+    (folder / "scale.json").write_text("{}\n")
+    (folder / "spread").mkdir()
+    (folder / "spread" / "errors.csv").write_text("cell\n")
+    (folder / "cells" / "notes.txt").write_text("kept\n")
+
+    assert cli.main(["write", str(CASES / "sl.lib"), "-o", str(folder)]) == 0
+    assert sorted(path.name for path in folder.glob("*.lib")) == ["footer.lib", "header.lib", "sl.lib"]
+    _, sl = flavours()
+    assert sorted(path.stem for path in (folder / "cells").glob("*.lib")) == sorted(cell.name for cell in sl.cells())
+    assert read_library(library_file(folder)) == sl
+    assert (folder / "report.md").read_text() == "characterised\n"
+    assert (folder / "spread" / "errors.csv").is_file() and (folder / "scale.json").is_file()
+    assert (folder / "cells" / "notes.txt").is_file()
+
+    # the folder reads after another make as well
+    subprocess.run(["make", "-s", "-C", str(folder)], check=True)
+    assert cli.main(["subset", str(folder), "--cells", "INVx1_ASAP7_75t_SL", "-o", str(tmp_path / "x.lib")]) == 0
+
+
+@pytest.mark.parametrize("name, text, words", [
+    ("Makefile", "all:\n\techo flow\n", "is not the Makefile of a split library"),
+    ("other.lib", "library (other) {\n}\n", "is no part of the split layout"),
+])
+def test_write_leaves_a_folder_it_does_not_own(tmp_path, capsys, name, text, words):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    (folder / name).write_text(text)
+    assert cli.main(["write", str(CASES / "r.lib"), "-o", str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert f"{folder / name} {words}" in error and len(error.splitlines()) == 1
+    assert sorted(path.name for path in folder.iterdir()) == [name]
+    assert (folder / name).read_text() == text

@@ -1,5 +1,8 @@
 import hashlib
 import json
+import os
+import shutil
+import signal
 import sys
 from pathlib import Path
 
@@ -23,9 +26,9 @@ def command(args):
     for flavour in args.flavours:
         kit.check_flavour(flavour)
     folder = Path(args.build) / "devices"
-    for stale in (checks.path(args.build, corner), folder / f"{corner}.md"):
-        stale.unlink(missing_ok=True)
+    files.check_output(folder, FitError)
 
+    # the fit and report of an earlier run stand until _write replaces them with finished ones
     fit, failures = fit_corner(corner, args.flavours, args.build, args.jobs)
     _write(folder, corner, fit, failures)
     for failure in failures:
@@ -164,13 +167,25 @@ def _fit_device(device, thresholds, supplies, results):
 
 
 def _write(folder, corner, fit, failures=()):
-    files.replace(folder / f"{corner}.md", report.markdown(fit, list(failures)))
-    files.replace(folder / f"{corner}.json", json.dumps(fit, indent=1) + "\n")
-
-    # read back through the loader so that a file later steps cannot use does not stand
+    """Writes the report and the fit into a build folder of their own beside the old ones, reads the fit back
+    there through the loader, and only then renames both over the old ones."""
+    folder = Path(folder)
+    aside = folder / f".{corner}.{os.getpid()}.part"
+    shutil.rmtree(aside, ignore_errors=True)
+    written = aside / "devices"
+    written.mkdir(parents=True)
+    names = (f"{corner}.md", f"{corner}.json")
     try:
-        checks.replay(checks.load_fit(folder.parent, corner))
-    except FitError:
-        for name in (f"{corner}.md", f"{corner}.json"):
-            (folder / name).unlink(missing_ok=True)
-        raise
+        (written / names[0]).write_text(report.markdown(fit, list(failures)))
+        (written / names[1]).write_text(json.dumps(fit, indent=1) + "\n")
+        checks.replay(checks.load_fit(aside, corner))
+
+        # a Ctrl-C between the renames would pair the new report with the old fit, so SIGINT waits for both
+        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+        try:
+            for name in names:
+                os.replace(written / name, folder / name)
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+    finally:
+        shutil.rmtree(aside, ignore_errors=True)

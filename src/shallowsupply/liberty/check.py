@@ -31,6 +31,8 @@ LIMITS = {
 }
 
 
+DIRECTIONS = ("input", "output", "inout", "internal")
+
 # a table whose rows all look like "0.5, -1.25, 3e-05" passes without a float being
 # made, and the digit counts keep every such number finite. Any other table takes
 # the slower path, which parts its rows as OpenSTA does
@@ -64,10 +66,7 @@ class _Check:
         self.templates = {group.name: group for group in library.groups() if group.kind.endswith("_template")}
 
     def fail(self, group, message, offset):
-        line = None
-        if self.text is not None and offset is not None:
-            line = self.text.count("\n", 0, offset) + 1
-        raise LibertyError(f"{group.path}: {message}", self.filename, line)
+        raise LibertyError(f"{group.path}: {message}", self.filename, self.line(offset))
 
     def row_offset(self, values, row):
         """Offset of one row of a values attribute, found again in the text."""
@@ -227,6 +226,31 @@ class _Check:
 
     # groups
 
+    def pin(self, group):
+        # a pin of a bus or bundle may take its direction from that group, as the pins of the shipped bundles do
+        item = group.find("direction")
+        if item is None and group.parent is not None and group.parent.kind in ("bus", "bundle"):
+            item = group.parent.find("direction")
+        if item is None:
+            self.fail(group, "no direction; give direction : input, output, inout or internal", group.offset)
+        if type(item) is not Attr or item.value not in DIRECTIONS:
+            shown = item.value if type(item) is Attr else f"({', '.join(item.values)})"
+            self.fail(group, f"direction is {shown}, not input, output, inout or internal", item.offset)
+
+    def unique_cells(self):
+        seen = {}
+        for cell in self.library.cells():
+            if cell.name in seen:
+                first = self.line(seen[cell.name].offset)
+                where = f", first at line {first}" if first is not None else ""
+                self.fail(cell, f"the cell stands twice{where}; keep one of them", cell.offset)
+            seen[cell.name] = cell
+
+    def line(self, offset):
+        if self.text is None or offset is None:
+            return None
+        return self.text.count("\n", 0, offset) + 1
+
     def walk(self, group):
         values = None
         for item in group.items:
@@ -234,8 +258,12 @@ class _Check:
             if kind is Group:
                 if item.kind.endswith("_template"):
                     self.axes(item)
-                else:
-                    self.walk(item)
+                    continue
+
+                # pg_pin groups are left alone, because most shipped ones have no direction
+                if item.kind == "pin":
+                    self.pin(item)
+                self.walk(item)
             elif item.name in LIMITS:
                 if kind is Attr:
                     self.attribute(group, item)
@@ -246,8 +274,13 @@ class _Check:
 
 
 def check_library(library, text=None, filename=None):
-    """Stops at the first table, unit or number that OpenSTA would warn about or misread."""
+    """Stops at the first table, unit, number, pin direction or cell that OpenSTA would warn about or misread,
+    and at a file whose outer group is not a library."""
     check = _Check(library, text, filename)
+    if library.kind != "library":
+        check.fail(library, f"the outer group is {library.kind}, not library; put the cells inside "
+                            f"library (NAME) {{ ... }}", library.offset)
+    check.unique_cells()
     for item in filter(_is_unit, library.items):
         check.unit(item)
     check.walk(library)
@@ -262,5 +295,8 @@ def check_edit(library, group, name):
             if item.name == name:
                 check.unit(item)
 
-    # a template reaches every table that names it
+    if group.kind == "pin":
+        check.pin(group)
+
+    # a template reaches every table that names it, and a bus or bundle every pin in it
     check.walk(library if group.kind.endswith("_template") else group)

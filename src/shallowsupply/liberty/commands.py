@@ -28,10 +28,12 @@ def library_file(path):
 
 
 def write(args):
+    files.check_output(args.output, LibertyError, [args.library])
     source = library_file(args.library)
     tree = read_library(source)
     name = args.name or source.name.split(".")[0]
     path = library.split(tree, Path(args.output), name)
+    library.join(args.output)
     print(path)
     return 0
 
@@ -44,6 +46,7 @@ def subset(args):
 
 
 def merge(args):
+    files.check_output(args.output, LibertyError, args.libraries)
     trees = [read_library(library_file(path)) for path in args.libraries]
     merged = library.merge(trees, args.name)
     path = library.split(merged, Path(args.output), args.name)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 from .check import check_edit, check_library
@@ -10,12 +11,17 @@ from .writer import comment_text, dumps, is_table, lines
 CELL_LIMIT = 51200
 _FILE_NAME = re.compile(r"[A-Za-z0-9_.\-]+")
 
+# the split layout owns header.lib, footer.lib, every cells/*.lib, the Makefile below and the library that this
+# Makefile joins. split removes exactly these before it writes, and anything else in the folder is left alone
+# (report.md, scale.json, spread/).
+_PARTS = ("header.lib", "footer.lib")
 _MAKEFILE = """\
 CELLS := $(sort $(wildcard cells/*.lib))
 
 {name}.lib: header.lib $(CELLS) footer.lib
 \tcat header.lib $(CELLS) footer.lib > $@
 """
+_MADE = re.compile(re.escape(_MAKEFILE).replace(re.escape("{name}"), f"(?P<name>{_FILE_NAME.pattern})"))
 
 
 def _is_cell(item):
@@ -89,6 +95,35 @@ def cell_blocks(library):
     return others + tail, blocks, waiting
 
 
+def owned(folder):
+    """The files of the split layout in folder. A Makefile of another kind, or a library at the top that the
+    Makefile does not make, stops the split before anything is removed."""
+    folder = Path(folder)
+    found = [folder / part for part in _PARTS if (folder / part).is_file()]
+    found += sorted((folder / "cells").glob("*.lib"))
+
+    joined = None
+    makefile = folder / "Makefile"
+    if makefile.exists():
+        try:
+            match = _MADE.fullmatch(makefile.read_bytes().decode("utf-8", "replace"))
+        except OSError as error:
+            raise LibertyError(f"{makefile} cannot be read ({error.strerror}); give another folder") from None
+        if match is None:
+            raise LibertyError(f"{makefile} is not the Makefile of a split library; give another folder")
+        joined = f"{match['name']}.lib"
+        found.append(makefile)
+
+    for path in sorted(folder.glob("*.lib")):
+        if path.name in _PARTS:
+            continue
+        if path.name != joined:
+            raise LibertyError(f"{path} is no part of the split layout, and a second library there would stop "
+                               f"the folder being read; move it away or give another folder")
+        found.append(path)
+    return found
+
+
 def split(library, folder, name):
     """Write header, one file per cell, footer and a Makefile that joins them. A cell of CELL_LIMIT bytes or
     more is written in numbered parts, which the Makefile's sorted list joins in order."""
@@ -116,13 +151,13 @@ def split(library, folder, name):
         for number, part in enumerate(parts(cell.name, text), 1):
             texts[f"{cell.name}.part{number:03d}"] = part
 
-    cells = folder / "cells"
-    cells.mkdir(parents=True, exist_ok=True)
-
-    # a cell file left by an earlier split would be picked up by the wildcard
-    for stale in cells.glob("*.lib"):
+    # a cell file left by an earlier split would be picked up by the wildcard, and a joined library of
+    # another name would stand beside the new one
+    for stale in owned(folder):
         stale.unlink()
 
+    cells = folder / "cells"
+    cells.mkdir(parents=True, exist_ok=True)
     for cell_name, text in texts.items():
         (cells / f"{cell_name}.lib").write_bytes(text)
     (folder / "header.lib").write_text(header, encoding="utf-8")
@@ -135,9 +170,13 @@ def subset(library, cell_names):
     if isinstance(cell_names, str):
         cell_names = [cell_names]
     wanted = set(cell_names)
-    missing = sorted(wanted - {cell.name for cell in library.cells()})
+    counts = Counter(cell.name for cell in library.cells())
+    missing = sorted(wanted - set(counts))
     if missing:
         raise LibertyError(f"{library.path}: no cell {', '.join(missing)}")
+    twice = sorted(name for name in wanted if counts[name] > 1)
+    if twice:
+        raise LibertyError(f"{library.path}: cell {twice[0]} stands {counts[twice[0]]} times; keep one of them")
     copy = Group(library.kind, list(library.args))
     for item in library.items:
         if not _is_cell(item) or item.name in wanted:
