@@ -1,3 +1,4 @@
+import hashlib
 import json
 import shutil
 from pathlib import Path
@@ -28,8 +29,8 @@ def test_kit_median_per_flavour_by_hand():
 def test_largest_miss_in_both_orders():
     report = json.loads((CASES / "report.json").read_text())
     found = release.cell_results(report, ["INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_R"])
-    assert found["INVx1_ASAP7_75t_L"] == [3, 3, pytest.approx(5.0)]
-    assert found["INVx1_ASAP7_75t_R"] == [0, 1, pytest.approx(10.0)]
+    assert found["INVx1_ASAP7_75t_L"] == [3, 3, pytest.approx(5.0), 0]
+    assert found["INVx1_ASAP7_75t_R"] == [0, 1, pytest.approx(10.0), 0]
     report["checks"]["arcs"]["items"][:2] = report["checks"]["arcs"]["items"][1::-1]
     assert release.cell_results(report, ["INVx1_ASAP7_75t_L"])["INVx1_ASAP7_75t_L"][2] == pytest.approx(5.0)
 
@@ -117,6 +118,52 @@ def test_cell_without_arcs_fails():
         release.cell_results(report, ["NAND2xp33_ASAP7_75t_L"])
 
 
+@pytest.mark.parametrize("cell", ["NAND2xp33_ASAP7_75t_L", "INVx1_ASAP7_75t_R"])
+def test_cell_with_nothing_measured_fails(cell):
+    report = json.loads((CASES / "unmeasured.json").read_text())
+    with pytest.raises(release.ReleaseError, match=f"no ngspice value for any table of {cell}"):
+        release.cell_results(report, ["INVx1_ASAP7_75t_L", cell])
+
+
+def test_table_without_an_ngspice_value_is_counted():
+    report = json.loads((CASES / "unmeasured.json").read_text())
+    found = release.cell_results(report, ["INVx1_ASAP7_75t_L"])
+    assert found["INVx1_ASAP7_75t_L"] == [1, 2, pytest.approx(2.0), 1]
+
+
+def test_report_with_a_cell_unmeasured_is_not_written(tmp_path):
+    report = _signoff_folder(tmp_path, {"kit_median_error_tt_plain_pct": 7.41})
+    unmeasured = json.loads((CASES / "unmeasured.json").read_text())
+    written = json.loads(report.read_text())
+    written["checks"]["arcs"] = unmeasured["checks"]["arcs"]
+    report.write_text(json.dumps(written))
+    with pytest.raises(release.ReleaseError, match="INVx1_ASAP7_75t_R"):
+        release.write(CASES / "release.toml", report, tmp_path / "release.md", "abc")
+    assert not (tmp_path / "release.md").exists()
+
+
+def test_report_names_the_tables_without_an_ngspice_value(tmp_path):
+    report = _signoff_folder(tmp_path, {"kit_median_error_tt_plain_pct": 7.41})
+    written = json.loads(report.read_text())
+    written["checks"]["arcs"]["items"].append({"name": "INVx1_ASAP7_75t_L/tt/delay/A-Y/rise", "status": "fail",
+                                               "table_ps": 12.0, "ngspice_ps": []})
+    report.write_text(json.dumps(written))
+    text = Path(release.write(CASES / "release.toml", report, tmp_path / "release.md", "abc")).read_text()
+    assert "| INVx1_ASAP7_75t_L | 3 of 4 | 5.00 (1 table without an ngspice value) |" in text
+    assert "| INVx1_ASAP7_75t_R | 0 of 1 | 10.00 |" in text
+
+
+@pytest.mark.parametrize("item", [
+    {"name": "INVx1_ASAP7_75t_L/tt/delay/A-Y/fall", "status": "pass", "table_ps": 10.2, "ngspice_ps": [0.0, 0.0]},
+    {"name": "INVx1_ASAP7_75t_L/tt/delay/A-Y/fall", "status": "pass", "table_ps": "10.2", "ngspice_ps": [8.0]},
+    {"name": "INVx1_ASAP7_75t_L/tt/delay/A-Y/fall", "table_ps": 10.2, "ngspice_ps": [8.0]},
+])
+def test_garbled_arcs_item_fails(item):
+    report = {"checks": {"arcs": {"items": [item]}}}
+    with pytest.raises(release.ReleaseError, match="arcs item"):
+        release.cell_results(report, ["INVx1_ASAP7_75t_L"])
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(release.ReleaseError, match="not found"):
         release.kit_medians(tmp_path / "none.csv")
@@ -167,9 +214,20 @@ def test_gate_cells_without_figures_fail():
 
 
 def test_low_section_without_a_validation_fails(tmp_path):
-    (tmp_path / "scale.json").write_text("{}")
+    shutil.copy(CASES.parent / "corners" / "scale.json", tmp_path / "scale.json")
     (tmp_path / "report.json").write_text('{"verdict": "PASS"}')
     with pytest.raises(release.ReleaseError, match="errors.csv not found"):
+        release.low_section(tmp_path, "signoff/x.toml", tmp_path / "report.json", {})
+
+
+def test_low_section_of_errors_measured_on_another_library_fails(tmp_path):
+    shutil.copy(CASES.parent / "corners" / "scale.json", tmp_path / "scale.json")
+    (tmp_path / "report.json").write_text('{"verdict": "PASS"}')
+    (tmp_path / "spread").mkdir()
+    (tmp_path / "spread" / "errors.csv").write_text("cell\n")
+    digest = hashlib.sha256((tmp_path / "spread" / "errors.csv").read_bytes()).hexdigest()
+    (tmp_path / "spread" / "record.json").write_text(json.dumps({"scale_sha256": "0" * 64, "errors_sha256": digest}))
+    with pytest.raises(release.ReleaseError, match="was not measured on the library"):
         release.low_section(tmp_path, "signoff/x.toml", tmp_path / "report.json", {})
 
 

@@ -87,26 +87,52 @@ def signoff_median(report, corner):
     return value
 
 
+def _miss(item):
+    """Miss in percent of the table entry of an arcs item against the top of its ngspice_ps range, or None where
+    ngspice gave no value (signoff's output never crossed the thresholds)."""
+    table, times = item["table_ps"], item.get("ngspice_ps")
+    if times is None or times == []:
+        return None
+    if (not _number(table) or not isinstance(times, list) or not all(map(_number, times))
+            or not max(times) > 0):
+        raise ReleaseError(f"arcs item {item['name']} of the signoff report holds table_ps {table!r} and ngspice_ps "
+                           f"{times!r}, which are not numbers or have no time above zero; run signoff again")
+    return abs(table / max(times) - 1) * 100
+
+
 def cell_results(report, cells):
-    """For each cell: arcs items passed, items judged, and the largest miss in percent of a table entry against
-    the slowest side state that signoff simulated there (the top of its ngspice_ps range)."""
+    """For each cell: arcs items passed, items judged, the largest miss in percent of a table entry against
+    the slowest side state that signoff simulated there (the top of its ngspice_ps range), and the count of
+    table entries that ngspice gave no value for. A cell with no value from ngspice at all has no largest miss,
+    so it stops the report."""
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
         raise ReleaseError("the signoff report has no arcs check") from None
-    found = {cell: [0, 0, 0.0] for cell in cells}
+    found = {cell: [0, 0, None, 0] for cell in cells}
     for item in items:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or "status" not in item:
+            raise ReleaseError(f"arcs item {item!r} of the signoff report has no name or status; run signoff again")
         cell = item["name"].split("/", 1)[0]
         if cell not in found:
             continue
-        found[cell][1] += 1
-        found[cell][0] += item["status"] == "pass"
-        if "table_ps" in item and item.get("ngspice_ps"):
-            miss = abs(item["table_ps"] / max(item["ngspice_ps"]) - 1) * 100
-            found[cell][2] = max(found[cell][2], miss)
-    missing = [cell for cell, (_, judged, _) in found.items() if not judged]
+        result = found[cell]
+        result[1] += 1
+        result[0] += item["status"] == "pass"
+        if "table_ps" not in item:
+            continue
+        miss = _miss(item)
+        if miss is None:
+            result[3] += 1
+        else:
+            result[2] = miss if result[2] is None else max(result[2], miss)
+    missing = [cell for cell, result in found.items() if not result[1]]
     if missing:
         raise ReleaseError(f"the signoff report judged no arc of {', '.join(missing)}")
+    unmeasured = [cell for cell, result in found.items() if result[2] is None]
+    if unmeasured:
+        raise ReleaseError(f"the signoff report holds no ngspice value for any table of {', '.join(unmeasured)}, "
+                           f"so there is no miss to report; see its arcs items")
     return found
 
 
@@ -155,8 +181,10 @@ def write(config_path, report_path, output, commit, writer=None):
             lines.append(f"| {flavour} | " + " | ".join(values) + " |")
     lines.append("| all cells, from signoff | " + " | ".join(f"{quoted[name]:.2f}" for name in names) + " |")
     lines += ["", "| cell | arcs items passed | largest miss against ngspice (%) |", "|---|---|---|"]
-    for cell, (passed, count, miss) in results.items():
-        lines.append(f"| {cell} | {passed} of {count} | {miss:.2f} |")
+    for cell, (passed, count, miss, unmeasured) in results.items():
+        tables = "table" if unmeasured == 1 else "tables"
+        note = f" ({unmeasured} {tables} without an ngspice value)" if unmeasured else ""
+        lines.append(f"| {cell} | {passed} of {count} | {miss:.2f}{note} |")
     Path(output).write_text("\n".join(lines) + "\n")
     return output
 
@@ -199,8 +227,8 @@ def gate_cells(arc_fit):
 def low_section(folder, config, report_path, gate):
     """Lines of the release report for one scaled library: the signoff verdict of its configuration and,
     for each cell, the validation's figures and the leave-one-out worst."""
-    from .spread.report import read_errors
     from .spread import SpreadError
+    from .spread.folder import open_folder
 
     folder = Path(folder)
     report_path = Path(report_path)
@@ -211,7 +239,7 @@ def low_section(folder, config, report_path, gate):
             return [f"## {scale['flavour']} at alpha {scale['alpha']:g} ({scale['vdd']:g} V)", "",
                     f"No library was written, because {scale['corner_out']}, so the corner is left out. "
                     f"`signoff run {config}` gave the verdict {verdict}."]
-        rows = read_errors(folder / "spread" / "errors.csv")
+        rows = open_folder(folder).errors()
     except (SpreadError, OSError, ValueError, KeyError, TypeError) as error:
         raise ReleaseError(f"{folder}: {error}") from None
     cells = low_cells(rows)
