@@ -1,4 +1,5 @@
 import io
+import json
 import shutil
 from pathlib import Path
 
@@ -6,16 +7,21 @@ import pytest
 
 from shallowsupply import cli
 from shallowsupply.scaling import ScaleError, corners
+from shallowsupply.spread.folder import Folder
 
 CASES = Path(__file__).parent / "cases"
 COMMITTED = CASES / "corners" / "low_L.toml"
 CELLS = ["INVx1", "NAND2xp33", "NAND3xp33"]
 
 
+def _scaled(path="low/L/a0.40"):
+    return Folder(Path(path), json.loads((CASES / "corners" / "scale.json").read_text()))
+
+
 def _compare(path, cells=CELLS):
     """compare against what corners writes from a fit that gives 0.292 V."""
     stream = io.StringIO()
-    status = corners.compare(path, corners.text("L", "TT", 0.4, 0.292, cells, False), 0.292, "a0p40", stream)
+    status = corners.compare(path, corners.text(_scaled(), 0.292, cells, False), 0.292, "a0p40", stream)
     return status, stream.getvalue()
 
 
@@ -87,6 +93,7 @@ def tree(tmp_path, monkeypatch):
     shutil.copy(CASES / "corners" / "TT.json", tmp_path / "build" / "devices" / "TT.json")
     (tmp_path / "low" / "L" / "a0.40").mkdir(parents=True)
     shutil.copy(CASES / "corners" / "left_out.txt", tmp_path / "low" / "L" / "a0.40" / "left_out.txt")
+    shutil.copy(CASES / "corners" / "scale.json", tmp_path / "low" / "L" / "a0.40" / "scale.json")
     (tmp_path / "signoff").mkdir()
     shutil.copy(COMMITTED, tmp_path / "signoff" / "low_L.toml")
     (tmp_path / "low.txt").write_text("".join(cell + "\n" for cell in CELLS))
@@ -94,8 +101,9 @@ def tree(tmp_path, monkeypatch):
     return tmp_path
 
 
-def _check():
-    return cli.main(["--build", "build", "corners", "--flavour", "L", "--alpha", "0.4", "--cells", "low.txt", "--check"])
+def _check(*given):
+    return cli.main(["--build", "build", "corners", "--flavour", "L", "--alpha", "0.4", "--cells", "low.txt", *given,
+                     "--check"])
 
 
 def test_check_passes_on_the_committed_file(tree, capsys):
@@ -131,3 +139,77 @@ def test_check_with_a_missing_file_fails(tree, capsys, missing, message):
     (tree / missing).unlink()
     assert _check() == 1
     assert message in capsys.readouterr().err
+
+
+# the scaled folder it reads
+
+def _generate(path, alpha=0.4):
+    return corners.generate("L", "TT", alpha, "low.txt", "build", path=path)
+
+
+def _moved(tree, alpha=0.4, vdd=0.292):
+    """The folder as make flow leaves it, under flow/ and not low/."""
+    shutil.move(tree / "low", tree / "flow")
+    if alpha != 0.4:
+        scale = json.loads((CASES / "corners" / "scale.json").read_text())
+        shutil.move(tree / "flow" / "L" / "a0.40", tree / "flow" / "L" / f"a{alpha:.2f}")
+        (tree / "flow" / "L" / f"a{alpha:.2f}" / "scale.json").write_text(json.dumps(dict(scale, alpha=alpha, vdd=vdd)))
+
+
+def test_corners_reads_the_folder_it_is_given(tree):
+    _moved(tree)
+    vdd, written = _generate("flow/L/a0.40")
+    assert vdd == 0.292
+    assert written == COMMITTED.read_text().replace("low/L/a0.40", "flow/L/a0.40")
+
+
+def test_corners_names_the_folder_it_looked_in(tree):
+    _moved(tree, 0.6, 0.333)
+    (tree / "flow" / "L" / "a0.60" / "left_out.txt").unlink()
+    with pytest.raises(ScaleError, match="^flow/L/a0.60/left_out.txt not found; run shallowsupply spread flow/L/a0.60 "
+                                         "--vs-spice first$"):
+        _generate("flow/L/a0.60", 0.6)
+    with pytest.raises(ScaleError, match="^no scaled library at low/L/a0.60: folder not found; run shallowsupply scale "
+                                         "-o low/L/a0.60 first$"):
+        _generate(None, 0.6)
+
+
+def test_corners_refuses_a_folder_of_another_alpha(tree):
+    _moved(tree, 0.6, 0.333)
+    with pytest.raises(ScaleError, match=r"flow/L/a0.60/scale.json is L TT at alpha 0.6, not L TT at alpha 0.4"):
+        _generate("flow/L/a0.60")
+
+
+def test_corners_refuses_a_folder_scaled_with_another_device_fit(tree, capsys):
+    scale = json.loads((CASES / "corners" / "scale.json").read_text())
+    (tree / "low" / "L" / "a0.40" / "scale.json").write_text(json.dumps(dict(scale, vdd=0.35)))
+    assert _check() == 1
+    assert ("low/L/a0.40/scale.json: vdd 0.35 V, and the device fit gives 0.292 V at alpha 0.4; run shallowsupply "
+            "scale again" in capsys.readouterr().err)
+
+
+def test_corners_refuses_a_list_of_other_cells(tree, capsys):
+    (tree / "low.txt").write_text("INVx1\nNAND2xp33\n")
+    assert _check() == 1
+    assert "low.txt names other cells than low/L/a0.40/scale.json" in capsys.readouterr().err
+
+
+def test_corners_command_takes_the_folder(tree, capsys):
+    _moved(tree)
+    status = _check("--folder", "flow/L/a0.40")
+    assert status == 1 and "differs from what shallowsupply corners writes now" in capsys.readouterr().out
+
+
+def test_corners_writes_where_it_is_told(tree):
+    _moved(tree)
+    committed = (tree / "signoff" / "low_L.toml").read_text()
+    assert cli.main(["--build", "build", "corners", "--flavour", "L", "--alpha", "0.4", "--cells", "low.txt",
+                     "--folder", "flow/L/a0.40", "-o", "flow/L/low_L.toml"]) == 0
+    assert (tree / "flow" / "L" / "low_L.toml").read_text() == committed.replace("low/L/a0.40", "flow/L/a0.40")
+    assert (tree / "signoff" / "low_L.toml").read_text() == committed
+
+
+@pytest.mark.parametrize("cells, fault", [(CELLS, True), (["NAND2xp33", "NAND3xp33"], False)])
+def test_fault_entry_only_for_a_list_that_holds_its_cell(cells, fault):
+    assert ("[[fault]]" in corners.text(_scaled(), 0.292, cells, False)) is fault
+    assert "[[fault]]" not in corners.text(_scaled("release/low/L/a0.40"), 0.292, cells, False, release=True)

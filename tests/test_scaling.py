@@ -1,3 +1,4 @@
+import hashlib
 import io
 import json
 from pathlib import Path
@@ -450,20 +451,21 @@ def _device_fit(flavours):
     return {"format": 1, "corner": "TT", "nominal_supply": 0.7, "flavours": {flavour: record for flavour in flavours}}
 
 
-def _build(tmp_path, flavours=("L",), anchors=None):
+def _build(tmp_path, flavours=("L",), holding=None):
     build = tmp_path / "build"
     if flavours:
         (build / "devices").mkdir(parents=True)
         (build / "devices" / "TT.json").write_text(json.dumps(_device_fit(flavours)))
-    for flavour, holds in (anchors or {}).items():
+    for flavour, holds in (holding or {}).items():
         (build / "arcs").mkdir(parents=True, exist_ok=True)
-        found = {"format": 1, "flavour": holds, "corner": "TT", "cells": {}}
+        found = {"format": anchors.FORMAT, "flavour": holds, "corner": "TT", "device_fit_sha256": "0" * 64, "cells": {}}
         (build / "arcs" / f"{flavour}_TT_anchors.json").write_text(json.dumps(found))
     return build
 
 
 def _library(tmp_path, flavour):
     text = (CASES / "other_flavour.lib").read_text().replace("_ASAP7_75t_R", f"_ASAP7_75t_{flavour}")
+    text = text.replace("  voltage_map (VDD, 0.7);", "  nom_voltage : 0.7;\n  voltage_map (VDD, 0.7);")
     target = tmp_path / f"base_{flavour}.lib"
     target.write_text(text)
     return target
@@ -481,18 +483,18 @@ def test_scale_without_anchors_fails(tmp_path):
 
 def test_scale_without_an_arc_fit_fails(tmp_path):
     with pytest.raises(ScaleError, match="no arc fit for L TT"):
-        scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", _build(tmp_path, anchors={"L": "L"}))
+        scale.scale(_library(tmp_path, "L"), 0.4, tmp_path / "out", _build(tmp_path, holding={"L": "L"}))
 
 
 def test_scale_of_another_flavour_fails(tmp_path):
     with pytest.raises(ScaleError, match="the device fit has no flavour R"):
-        scale.scale(CASES / "other_flavour.lib", 0.4, tmp_path / "out", _build(tmp_path, anchors={"L": "L"}))
+        scale.scale(CASES / "other_flavour.lib", 0.4, tmp_path / "out", _build(tmp_path, holding={"L": "L"}))
 
 
 def test_scale_with_anchors_of_another_flavour_fails(tmp_path):
-    build = _build(tmp_path / "both", flavours=("R", "L"), anchors={"R": "L"})
+    build = _build(tmp_path / "both", flavours=("R", "L"), holding={"R": "L"})
     with pytest.raises(ScaleError, match="anchor file .* is garbled: it is for another flavour"):
-        scale.scale(CASES / "other_flavour.lib", 0.4, tmp_path / "out", build)
+        scale.scale(_library(tmp_path, "R"), 0.4, tmp_path / "out", build)
 
 
 # refinement of predicted tables
@@ -693,10 +695,11 @@ def test_gate_with_nothing_left_out_passes(tmp_path):
 
 def _arc_fit(build, left_out, rule="shift-blend"):
     (build / "arcs").mkdir(parents=True, exist_ok=True)
-    (build / "arcs" / "L_TT_anchors.json").write_text(json.dumps({"format": 1, "flavour": "L", "corner": "TT",
-                                                                    "cells": {}}))
+    digest = hashlib.sha256((build / "devices" / "TT.json").read_bytes()).hexdigest()
+    (build / "arcs" / "L_TT_anchors.json").write_text(json.dumps({"format": anchors.FORMAT, "flavour": "L", "corner": "TT",
+                                                                    "device_fit_sha256": digest, "cells": {}}))
     result = {"format": fit.FORMAT, "flavour": "L", "corner": "TT", "header": HEADER, "rule": rule, "scores": {},
-              "left_out": left_out, "arcs": {}}
+              "left_out": left_out, "arcs": {}, "device_fit_sha256": digest}
     (build / "arcs" / "L_TT.json").write_text(json.dumps(result))
 
 
@@ -706,6 +709,7 @@ def test_corner_left_out_when_the_gate_leaves_out_a_mapping_cell(tmp_path, capsy
     _arc_fit(build, {f"{missed}_ASAP7_75t_L/A-Y/fall": POINT, "NAND3xp33_ASAP7_75t_L/A-Y/fall": POINT})
     output = tmp_path / "out"
     output.mkdir()
+    (output / "scale.json").write_text("{}\n")
     (output / "shallowsupply_L_TT_a0.40.lib").write_text("stale")
     assert scale.scale(_library(tmp_path, "L"), 0.4, output, build) is None
     assert not (output / "shallowsupply_L_TT_a0.40.lib").exists()
@@ -785,6 +789,7 @@ def _one_arc_build(tmp_path, left_out):
                 for supply in supplies}
     capacitance = {f"{supply['alpha']:.4g}": {"A": [0.5, 0.52]} for supply in supplies}
     found = {"format": anchors.FORMAT, "flavour": "L", "corner": "TT", "supplies": supplies,
+             "device_fit_sha256": hashlib.sha256((build / "devices" / "TT.json").read_bytes()).hexdigest(),
              "cells": {ONE_ARC: {"base": "INVxp67", "capacitance": capacitance, "arcs": {KEY: by_alpha},
                                  "states": {KEY: [[]]}}}}
     (build / "arcs").mkdir(parents=True, exist_ok=True)
@@ -796,7 +801,7 @@ def _one_arc_build(tmp_path, left_out):
     recorded = [[training["vdd"], slew * 1e-12, load * 1e-15, value * 1e-12] for load, value in zip(loads, delay)]
     arcs = {f"{ONE_ARC} {KEY} {edge}": dict(record, recorded=recorded) for edge in ("rise", "fall")}
     result = {"format": fit.FORMAT, "flavour": "L", "corner": "TT", "header": HEADER, "rule": "shift-blend",
-              "scores": {}, "left_out": left_out, "arcs": arcs}
+              "scores": {}, "left_out": left_out, "arcs": arcs, "device_fit_sha256": found["device_fit_sha256"]}
     (build / "arcs" / "L_TT.json").write_text(json.dumps(result))
     return build
 

@@ -372,11 +372,42 @@ def test_plots_across_alphas(tmp_path, monkeypatch):
     shutil.copyfile(CASES / "scale_alpha_085.json", second / "scale.json")
     (second / "spread").mkdir()
     shutil.copyfile(first / "spread" / "errors.csv", second / "spread" / "errors.csv")
+    prune.record(open_folder(second), None)
     args = SimpleNamespace(folders=[str(first), str(second)], vs_spice=False, build=tmp_path, jobs=1, run_name="a test run")
     assert command.command(args) == 0
     assert (tmp_path / "spread" / "spread_flavours.png").stat().st_size > 0
     assert (tmp_path / "spread" / "delay_split_L.png").stat().st_size > 0
     assert (tmp_path / "spread" / "formula_L.md").read_text() == "L a test run\n"
+
+
+def test_errors_of_another_library_are_not_drawn(tmp_path, monkeypatch):
+    validation, _, _ = run(tmp_path, monkeypatch)
+    no_formula(monkeypatch)
+    path = validation.folder.path
+
+    # the folder scaled again at another supply over the errors of the first library
+    shutil.copyfile(CASES / "scale_alpha_085.json", path / "scale.json")
+    (path / "spread" / "delay_error.png").unlink()
+    args = SimpleNamespace(folders=[str(path)], vs_spice=False, build=tmp_path, jobs=1, run_name="a test run")
+    with pytest.raises(SpreadError, match=re.escape(f"{path / 'spread' / 'errors.csv'} was not measured on the library "
+                                                    f"that {path / 'scale.json'} describes")):
+        command.command(args)
+    assert not (path / "spread" / "delay_error.png").exists()
+
+
+def test_errors_replaced_after_the_validation_are_not_drawn(tmp_path, monkeypatch):
+    validation, _, _ = run(tmp_path, monkeypatch)
+    errors = validation.folder.spread / "errors.csv"
+    errors.write_text(errors.read_text().replace(",grid,", ",between,", 1))
+    with pytest.raises(SpreadError, match="errors.csv is not the one that .*record.json holds; run shallowsupply spread"):
+        plots.error_histograms(open_folder(validation.folder.path), "a test run")
+
+
+def test_errors_without_a_record_are_not_drawn(tmp_path, monkeypatch):
+    validation, _, _ = run(tmp_path, monkeypatch)
+    (validation.folder.spread / "record.json").unlink()
+    with pytest.raises(SpreadError, match="record.json not found; run shallowsupply spread .* --vs-spice"):
+        plots.error_histograms(open_folder(validation.folder.path), "a test run")
 
 
 # listing against the pending list

@@ -4,8 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from shallowsupply.spread import SpreadError, formula
+from shallowsupply.spread import SpreadError, formula, prune
 from shallowsupply.spread import report as spread_report
+from shallowsupply.spread.folder import open_folder
 
 KEY = "A/Y/negative_unate"
 
@@ -93,6 +94,7 @@ def write_errors(folder, rows):
     for kind, quantity, load, simulated in rows:
         lines.append(f"INVx1_ASAP7_75t_L,A,Y,negative_unate,fall,{quantity},{kind},30,{load},0,{simulated},0,0,2")
     (folder / "spread" / "errors.csv").write_text("\n".join(lines) + "\n")
+    prune.record(open_folder(folder), None)
 
 
 def test_errors_by_hand(tmp_path, monkeypatch):
@@ -114,6 +116,15 @@ def test_errors_by_hand(tmp_path, monkeypatch):
     assert "misses at every supply on 0 of 1 arcs and edges. At the validation supplies its worst error runs from 3.00 to 3.00" in text
 
 
+def test_errors_of_another_library_fail(tmp_path, monkeypatch):
+    folder = setup(tmp_path, monkeypatch)
+    write_errors(folder, [("grid", "delay", 4, 20), ("grid", "transition", 4, 28)])
+    scale = json.loads((folder / "scale.json").read_text())
+    (folder / "scale.json").write_text(json.dumps(dict(scale, alpha=1.3, vdd=0.479)))
+    with pytest.raises(SpreadError, match="was not measured on the library that"):
+        formula.errors("build", "L", "TT", [folder])
+
+
 def test_errors_point_without_transition_fails(tmp_path, monkeypatch):
     folder = setup(tmp_path, monkeypatch)
     write_errors(folder, [("grid", "delay", 4, 20), ("grid", "transition", 4, 28), ("between", "delay", 1, 11)])
@@ -133,6 +144,7 @@ def test_errors_arc_missing_from_the_fit_fails(tmp_path, monkeypatch):
     (folder / "spread" / "errors.csv").write_text(",".join(spread_report.COLUMNS) + "\n"
                                                    "NAND2xp33_ASAP7_75t_L,A,Y,negative_unate,fall,delay,grid,30,4,0,20,0,0,2\n"
                                                    "NAND2xp33_ASAP7_75t_L,A,Y,negative_unate,fall,transition,grid,30,4,0,20,0,0,2\n")
+    prune.record(open_folder(folder), None)
     with pytest.raises(SpreadError, match="has no NAND2xp33"):
         formula.errors("build", "L", "TT", [folder])
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from shallowsupply.spread import SpreadError, plots
+from shallowsupply.spread import SpreadError, plots, prune
 from shallowsupply.spread.folder import open_folder
 from shallowsupply.spread.report import COLUMNS
 
@@ -74,6 +74,7 @@ def folder(root, flavour, alpha, rows=None, stretch=1.5, cells=("INVx1",)):
             writer = csv.writer(stream)
             writer.writerow(COLUMNS)
             writer.writerows(rows)
+        prune.record(open_folder(path), None)
     return path
 
 

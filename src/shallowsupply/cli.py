@@ -117,6 +117,10 @@ def parser():
     corners.add_argument("--alpha", type=float, required=True)
     corners.add_argument("--corner", default="TT")
     corners.add_argument("--cells", required=True, help="cell list of the scaled library")
+    corners.add_argument("--folder", help="the scaled library's folder (default: low/FLAVOUR/aALPHA, or "
+                                          "release/low/FLAVOUR/aALPHA with --release)")
+    corners.add_argument("-o", "--output", help="configuration file (default: signoff/low_FLAVOUR.toml, or "
+                                                "signoff/release_low_FLAVOUR_aALPHA.toml with --release)")
     corners.add_argument("--check", action="store_true", help="compare with the committed file instead")
     corners.add_argument("--release", action="store_true",
                          help="the release's library under release/low and signoff/release_low_FLAVOUR_CORNER.toml")

@@ -1,3 +1,4 @@
+import hashlib
 import re
 import sys
 from pathlib import Path
@@ -7,11 +8,12 @@ import numpy as np
 from .. import files, kit
 from ..cells import characterise, measure
 from ..devices import checks as device_checks
-from ..liberty.parser import read_library
+from ..liberty.parser import LibertyError, read_library
 from ..liberty.table import EDGE_TABLES, Table
 from . import ScaleError
 
-FORMAT = 1
+FORMAT = 2
+SUPPLY_TOLERANCE = 0.0005
 
 
 def base_name(cell, flavour):
@@ -26,6 +28,24 @@ def library_flavour(library):
     if len(found) != 1 or not found <= set(kit.FLAVOURS):
         raise ScaleError(f"{library.path}: cells of flavours {sorted(found)}; one flavour a library")
     return found.pop()
+
+
+def device_fit(build, corner):
+    """The device fit, and the SHA-256 of the file it was read from."""
+    fit = device_checks.load_fit(build, corner)
+    return fit, hashlib.sha256(device_checks.path(build, corner).read_bytes()).hexdigest()
+
+
+def check_base(library, source, fit, corner):
+    """The nominal anchor is the base table itself, so only a library at the nominal supply can be a base."""
+    nominal = fit["nominal_supply"]
+    try:
+        voltage = library.number("nom_voltage")
+    except LibertyError as error:
+        raise ScaleError(f"{error}; give the base library that shallowsupply characterise wrote") from None
+    if abs(voltage - nominal) > SUPPLY_TOLERANCE:
+        raise ScaleError(f"{source}: nom_voltage {voltage:g} V, not the nominal {nominal:g} V of corner {corner}, so it "
+                         "is not a base library; give the one that shallowsupply characterise wrote")
 
 
 def stretch(fit, flavour, vdd):
@@ -110,12 +130,13 @@ def base_anchor(cell, key):
 def run(base_library, corner, build, jobs, progress=True):
     library = read_library(base_library)
     flavour = library_flavour(library)
-    fit = device_checks.load_fit(build, corner)
+    fit, digest = device_fit(build, corner)
     if flavour not in fit["flavours"]:
         raise ScaleError(f"device fit {device_checks.path(build, corner)} has no flavour {flavour}")
+    check_base(library, base_library, fit, corner)
     characteriser = characterise.Characteriser(flavour, corner, build, jobs, progress)
     found = {"format": FORMAT, "flavour": flavour, "corner": corner, "base": str(base_library),
-             "v_th": fit["flavours"][flavour]["v_th"], "supplies": [], "cells": {}}
+             "device_fit_sha256": digest, "v_th": fit["flavours"][flavour]["v_th"], "supplies": [], "cells": {}}
     for alpha, vdd, nominal in supplies(fit, flavour):
         found["supplies"].append({"alpha": alpha, "vdd": vdd, "nominal": nominal, "stretch": stretch(fit, flavour, vdd)})
     for cell in library.cells():
@@ -163,8 +184,18 @@ def write(found, build):
 def load(build, flavour, corner):
     def validate(found):
         if found["format"] != FORMAT or found["flavour"] != flavour or found["corner"] != corner:
-            raise ValueError("it is for another flavour, corner or format")
+            raise ValueError("it is for another flavour, corner or format; run shallowsupply fit-arcs again")
+        check_digest(found)
         found["cells"].items()
 
     return files.read_json(path(build, flavour, corner), ScaleError, f"anchor file for {flavour} {corner}",
                            "run shallowsupply fit-arcs", validate)
+
+
+def check_digest(record):
+    """The anchors must name the device fit they were run with, by its SHA-256."""
+    digest = record.get("device_fit_sha256")
+    if digest is None:
+        raise ValueError("it does not say which device fit it was made with; run shallowsupply fit-arcs again")
+    if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]{64}", digest):
+        raise ValueError(f"device_fit_sha256 {digest!r} is not a SHA-256; run shallowsupply fit-arcs again")

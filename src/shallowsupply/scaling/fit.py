@@ -1,5 +1,4 @@
 import dataclasses
-import hashlib
 import sys
 from pathlib import Path
 
@@ -371,10 +370,17 @@ def mapping_misses(left_out):
     return sorted(item for item in left_out if item.split("/")[0].split("_ASAP7_75t_")[0] in kit.MAPPING_CELLS)
 
 
+def _unchanged(found, build, corner):
+    fit, digest = anchors.device_fit(build, corner)
+    if digest != found["device_fit_sha256"]:
+        raise ScaleError(f"{device_checks.path(build, corner)} changed while fit-arcs ran; run it again")
+    return fit
+
+
 def run(base_library, corner, build, jobs):
     found = anchors.run(base_library, corner, build, jobs)
     anchors.write(found, build)
-    fit = device_checks.load_fit(build, corner)
+    fit = _unchanged(found, build, corner)
     header = header_of(base_library)
     _say("fitting arcs")
     arcs = fit_library(found, fit, header, jobs=jobs)
@@ -386,14 +392,11 @@ def run(base_library, corner, build, jobs):
          f"worst kept {score['worst_kept']:.2f} of it")
     for item, point in left_out.items():
         _say(f"left out of every scaled {found['flavour']} library: {item} {left_out_text(point)}")
+    _unchanged(found, build, corner)
     result = {"format": FORMAT, "flavour": found["flavour"], "corner": corner, "header": header, "rule": rule,
               "scores": scores, "leave_one_out": details, "left_out": left_out, "arcs": arcs,
-              "device_fit_sha256": _sha(device_checks.path(build, corner))}
+              "device_fit_sha256": found["device_fit_sha256"]}
     return write(result, build)
-
-
-def _sha(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def path(build, flavour, corner):

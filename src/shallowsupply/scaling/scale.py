@@ -1,10 +1,10 @@
-import json
+import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import files, kit
 from ..devices import FitError
 from ..devices import checks as device_checks
 from ..liberty import library as liberty_library
@@ -16,11 +16,50 @@ from . import ScaleError, anchors, fit, split
 
 POWER = ("leakage_power", "internal_power", "cell_leakage_power")
 
+# what scale and spread write in a scaled folder; scale removes all of it before it writes there again, so no
+# validation, pruned copy or left-out list of another supply stays beside the new library
+# beside the split layout, whose files liberty.library.owned lists
+OWNED = ("scale.json", "report.md", "left_out.txt", "spread", "shallowsupply_*_a[0-9]*.lib",
+         "shallowsupply_*_a[0-9]*.lib.unpruned")
+
 
 def base_file(base):
     if not Path(base).exists():
         raise ScaleError(f"base library not found: {base}")
     return library_file(base)
+
+
+def check_output(output, base):
+    """An output folder must lie outside the input, and be new, empty or a folder that scale wrote."""
+    files.check_output(output, ScaleError, inputs=[base])
+    output, base = Path(output), Path(base)
+    if base.is_file() and output.resolve() == base.resolve().parent:
+        raise ScaleError(f"output {output} holds the input {base}; give another folder")
+    if output.is_dir() and any(output.iterdir()) and not (output / "scale.json").is_file():
+        raise ScaleError(f"output {output} is not empty and has no scale.json, so scale did not write it; give an "
+                         "empty folder or the folder of a scaled library")
+
+
+def clear(output):
+    for pattern in OWNED:
+        for path in sorted(output.glob(pattern)):
+            if path.is_dir() and not path.is_symlink():
+                shutil.rmtree(path)
+            else:
+                path.unlink()
+    for path in liberty_library.owned(output):
+        path.unlink()
+    cells = output / "cells"
+    if cells.is_dir() and not any(cells.iterdir()):
+        cells.rmdir()
+
+
+def same_device_fit(record, path, digest, build, base, corner):
+    made = record.get("device_fit_sha256")
+    if made != digest:
+        was = f"device fit {made[:12]}" if isinstance(made, str) else "a device fit it does not name"
+        raise ScaleError(f"{path} was made with {was}, and {device_checks.path(build, corner)} is now {digest[:12]}; "
+                         f"run shallowsupply fit-arcs {base} --corner {corner} again")
 
 
 def supply(fit_record, alpha, nominal):
@@ -114,11 +153,14 @@ def leave_out(cell, timing, key, left_out):
 
 def scale(base, alpha, output, build, corner="TT", extrapolate=False):
     source = base_file(base)
+    output = Path(output)
+    check_output(output, base)
     library = read_library(source)
     flavour = anchors.library_flavour(library)
-    fits = device_checks.load_fit(build, corner)
+    fits, digest = anchors.device_fit(build, corner)
     if flavour not in fits["flavours"]:
         raise ScaleError(f"the device fit has no flavour {flavour}")
+    anchors.check_base(library, source, fits, corner)
     nominal = fits["nominal_supply"]
     vdd = supply(fits["flavours"][flavour], alpha, nominal)
     outside = outside_span(alpha)
@@ -132,12 +174,14 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
         raise ScaleError(f"device fit check: {error}") from None
     found = anchors.load(build, flavour, corner)
     arcs = fit.load(build, flavour, corner)
+    same_device_fit(found, anchors.path(build, flavour, corner), digest, build, base, corner)
+    same_device_fit(arcs, fit.path(build, flavour, corner), digest, build, base, corner)
     header = arcs["header"]
     fit.check(arcs, header)
     left_out = arcs["left_out"]
     missing = fit.mapping_misses(left_out)
     if missing:
-        return corner_out(Path(output), flavour, corner, alpha, vdd, fits["flavours"][flavour]["v_th"], left_out, missing)
+        return corner_out(output, flavour, corner, alpha, vdd, fits["flavours"][flavour]["v_th"], left_out, missing)
 
     stretch = anchors.stretch(fits, flavour, vdd)
     grids = {}
@@ -201,12 +245,15 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
     stretch_limits(library, stretch)
     if outside:
         library.set("comment", Quoted(outside))
-    output = Path(output)
+    record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": fits["flavours"][flavour]["v_th"],
+              "stretch": stretch, "rule": arcs["rule"], "left_out": left_out, "outside_span": outside,
+              "library": f"{name}.lib", "base": str(source), "device_fit_sha256": digest, "cells": cells}
+
+    # scale.json goes first, so that a run that stops halfway leaves a folder that the next run may clear
+    clear(output)
+    files.write_json(output / "scale.json", record)
     merged = liberty_library.split(library, output, name)
     liberty_library.join(output)
-    record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": fits["flavours"][flavour]["v_th"],
-              "stretch": stretch, "rule": arcs["rule"], "left_out": left_out, "outside_span": outside, "library": merged.name, "base": str(source), "cells": cells}
-    (output / "scale.json").write_text(json.dumps(record, indent=1) + "\n")
     (output / "report.md").write_text(report(record))
     return merged
 
@@ -215,16 +262,14 @@ def corner_out(output, flavour, corner, alpha, vdd, v_th, left_out, missing):
     """The folder of a corner that the leave-one-out gate leaves out, because a mapping cell missed: no library,
     and a left-out list whose corner line the pending list must hold, as validation writes it."""
     name = f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}"
-    output.mkdir(parents=True, exist_ok=True)
-    for stale in (output / f"{name}.lib", output / "Makefile"):
-        stale.unlink(missing_ok=True)
+    clear(output)
     cells = sorted({item.split("/")[0].split("_ASAP7_75t_")[0] for item in missing})
     verb = "misses" if len(cells) == 1 else "miss"
     reason = (f"{' and '.join(cells)} {verb} the leave-one-out gate, and a design cannot be mapped without "
               f"{', '.join(kit.MAPPING_CELLS)}")
     record = {"flavour": flavour, "corner": corner, "alpha": alpha, "vdd": vdd, "v_th": v_th, "library": f"{name}.lib",
               "cells": {}, "left_out": left_out, "corner_out": reason}
-    (output / "scale.json").write_text(json.dumps(record, indent=1) + "\n")
+    files.write_json(output / "scale.json", record)
     (output / "left_out.txt").write_text(f"left_out:{flavour}/a{alpha:.2f}:corner  {reason}, so the corner is left out\n")
     (output / "report.md").write_text(f"# Scaled library, {flavour} at alpha {alpha:g}\n\nNo library is written: "
                                       + "; ".join(f"{item} {fit.left_out_text(left_out[item])}" for item in missing)

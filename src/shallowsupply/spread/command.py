@@ -8,8 +8,8 @@ from .folder import open_folder
 def judge(path, build, jobs, run):
     validation = validate.validate(path, build, jobs)
     folder = validation.folder
-    pruned = prune.apply(validation)
     report.write_errors(folder.spread / "errors.csv", validation.arc_edges)
+    pruned = prune.apply(validation)
     (folder.spread / "report.md").write_text(report.markdown(validation, pruned))
     plots.error_histograms(folder, run)
     return validation, pruned

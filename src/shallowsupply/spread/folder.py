@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 from dataclasses import dataclass
@@ -5,6 +6,7 @@ from pathlib import Path
 
 from .. import kit
 from . import SpreadError
+from .report import read_errors
 
 REQUIRED = ("flavour", "corner", "alpha", "vdd", "v_th", "library", "cells")
 
@@ -57,6 +59,35 @@ class Folder:
     @property
     def left_out(self):
         return self.path / "left_out.txt"
+
+    @property
+    def record(self):
+        return self.spread / "record.json"
+
+    def errors(self):
+        """The rows of errors.csv, once record.json shows that they were measured on the library of this
+        scale.json, so a folder scaled again over an old validation is never drawn under the new supply."""
+        path = self.spread / "errors.csv"
+        rerun = f"run shallowsupply spread {self.path} --vs-spice"
+        if not path.is_file():
+            raise SpreadError(f"{path} not found; run spread with --vs-spice first")
+        if not self.record.is_file():
+            raise SpreadError(f"{self.record} not found; {rerun}")
+        try:
+            record = json.loads(self.record.read_text())
+            scale, errors = record["scale_sha256"], record["errors_sha256"]
+        except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+            raise SpreadError(f"{self.record}: garbled ({error}); {rerun}") from None
+        if scale != digest(self.path / "scale.json"):
+            raise SpreadError(f"{path} was not measured on the library that {self.path / 'scale.json'} describes; "
+                              f"{rerun}")
+        if errors != digest(path):
+            raise SpreadError(f"{path} is not the one that {self.record} holds; {rerun}")
+        return read_errors(path)
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def open_folder(path):

@@ -6,7 +6,6 @@ from .. import bound
 from ..scaling import ScaleError, anchors, fit, model
 from . import SpreadError
 from .folder import open_folder
-from .report import read_errors
 
 
 def worst_point(predicted, measured):
@@ -37,7 +36,7 @@ def _evaluate(arc, vdd, slews, loads):
 def _validation_points(folder):
     """Per arc key and output edge, the slews, loads and simulated delay and transition of every compared point."""
     pairs = {}
-    for row in read_errors(folder.spread / "errors.csv"):
+    for row in folder.errors():
         name = (row["cell"], anchors.arc_name(row["pin"], row["output"], row["sense"]), row["edge"])
         pairs.setdefault(name, {}).setdefault((row["kind"], row["slew_ps"], row["load_ff"]), {})[row["quantity"]] = \
             row["simulated_ps"]

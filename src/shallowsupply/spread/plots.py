@@ -7,7 +7,6 @@ from ..devices.model import TERMS, r_tot
 from ..scaling import ScaleError, anchors
 from . import SpreadError
 from .folder import open_folder
-from .report import read_errors
 
 SHARES = ("tau_pd1", "tau_rsat", "tau_rsd", "tau_rch")
 SHARE_LABELS = {"tau_pd1": "tau_pd1 (V_TH charging)", "tau_rsat": "tau_Rsat", "tau_rsd": "tau_Rsd", "tau_rch": "tau_Rch"}
@@ -48,7 +47,7 @@ def _save(pyplot, figure, path, run):
 # error histograms
 
 def quantity_errors(folder, quantity):
-    rows = read_errors(folder.spread / "errors.csv")
+    rows = folder.errors()
     found = [row for row in rows if row["quantity"] == quantity]
     if not found:
         raise SpreadError(f"{folder.spread / 'errors.csv'}: no {quantity} point")
@@ -326,7 +325,7 @@ def validation_delays(folder, found):
         raise SpreadError(f"{folder.path / 'scale.json'}: stretch is {stretch!r}, not a positive number")
 
     grids = {}
-    for row in read_errors(path):
+    for row in folder.errors():
         if row["kind"] != "grid" or row["quantity"] != "delay":
             continue
         if row["cell"] not in names:

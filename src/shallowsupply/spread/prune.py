@@ -1,12 +1,12 @@
-import json
 import shutil
 from dataclasses import dataclass
 
-from .. import kit
+from .. import files, kit
 from ..liberty.library import join, split
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import SpreadError
-from .validate import digest, worst
+from .folder import digest
+from .validate import worst
 
 
 
@@ -75,10 +75,12 @@ def write_library(folder, source, library, corner_out):
 
 
 def record(folder, written):
+    """Ties the library written and errors.csv to scale.json; errors.csv must be written before."""
     folder.spread.mkdir(parents=True, exist_ok=True)
     state = {"scale_sha256": digest(folder.path / "scale.json"),
-             "written_sha256": None if written is None else digest(written)}
-    (folder.spread / "record.json").write_text(json.dumps(state, indent=1) + "\n")
+             "written_sha256": None if written is None else digest(written),
+             "errors_sha256": digest(folder.spread / "errors.csv")}
+    files.write_json(folder.record, state)
 
 
 def apply(validation):

@@ -1,4 +1,3 @@
-import hashlib
 import json
 import math
 from dataclasses import dataclass, field
@@ -9,7 +8,7 @@ from ..cells.measure import output_rises
 from ..liberty import LibertyError, Table, lookup_template, read_library
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import SpreadError
-from .folder import open_folder
+from .folder import digest, open_folder
 
 VDD_TOLERANCE = 0.0005
 
@@ -93,10 +92,6 @@ class Timing:
     @property
     def key(self):
         return (self.pin, self.output, self.sense)
-
-
-def digest(path):
-    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def source_library(folder):
