@@ -202,3 +202,93 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - low
      - The arcs named and left out are those whose scaled tables miss. The formula's own error is a table per flavour at every supply with direct runs (the anchors of the training alphas, the nominal base table and each validation alpha), with the alpha below which it misses. It leaves nothing out.
      - ``tests/test_spread_formula.py`` (a hand calculation at one point, the crossing between two supplies); the release report
+   * - R22
+     - The pin capacitance deck of NOR3xp33 L started from gmin stepping, landed near 1e17 V on the inner nodes and stalled with a time step too small, which stopped ``characterise`` after all arcs of the cell (409 s) with no more than ``ngspice exited 1``. The truth table deck also started from gmin stepping.
+     - high
+     - The truth table (one deck a vector) and pin capacitance decks set every node that the switch levels fix as a nodeset, as the arc decks do. An operating point that fails every other way comes from a power-up of 2 ns, stretched with the gate delay, in place of ngspice's pseudo-transient of 10 us, which ran past 60 s on 12 of the 72 hard vectors of the kit's L cells. The truth tables and pin capacitances of the whole list run before any arc. The capacitance window starts at what a first pilot waits at the largest load of the grid, so it needs no arc result, and is doubled while the charge of its second half exceeds 0.5%. A failed run names the last error line of ngspice up to the abandoned analysis beside its deck and log. NOR3xp33 L now characterises in 225 s at ``-j 3`` from an empty build folder, and 159 combinational L cells outside the lists pass their truth tables (against the shipped functions) and pin capacitances.
+     - ``tests/test_pincap.py`` (NOR3xp33 pins A to C converge); ``tests/test_cells_runs.py`` (nodesets of both decks, the power-up, NAND4xp25 and AND3x1 vectors, NOR3xp33 and AOI33xp33 truth tables); ``tests/test_cells_capacitance.py`` (window without arc results, doubling, failures); ``tests/test_runner.py`` (last error of five logs); ``tests/test_characterise_command.py`` (a later cell's failing pin run stops before any arc)
+   * - R23
+     - A cell named twice in the cell list was found only after every run, when the library was split, and by then ``report.md`` of the output folder had been removed, so ``-o`` onto a good ``base/`` lost its report.
+     - medium
+     - The cell list is refused when it is read, with the file, the line of the second name and the line of the first, before any run and before the output folder is touched.
+     - ``tests/test_characterise_command.py`` (the list alone; ``characterise`` onto a good folder leaves its report and library as they were, with no run)
+   * - R24
+     - An output folder that cannot be written, or a path under a file, gave a Python traceback when the library was written, after every run.
+     - medium
+     - ``files.check_output`` refuses such an output, and one that is the cell list, before any run. A write that still fails later is one line that names the path.
+     - ``tests/test_characterise_command.py`` (an output under ``/proc/self``, under a file, onto the cell list, all with no run; a file in the way of ``cells/``)
+   * - R25
+     - The arc deck of NAND4xp25 L for D rising with C, B and A high starts from an operating point that Newton, gmin and source stepping all miss, and ngspice's own pseudo-transient of 10 us then ran for more than a minute without an end. The truth table of this cell had run 23 minutes in the old deck without finishing.
+     - medium
+     - The arc deck carries the same power-up as the truth table and pin capacitance decks. It engages only after the other three methods fail, so an arc that converged before gives the same figures.
+     - ``tests/test_cells_runs.py`` (the NAND4xp25 arc in ngspice, which ran past 60 s without the power-up; a NAND2xp33 arc with and without it gives the same measures)
+   * - R26
+     - ``scale`` given a folder that it had already scaled exited 0 and stretched the slews a second time (index up to 13.4 ns). ``fit-arcs`` would take such a library as its nominal anchor in the same way.
+     - high
+     - ``scale`` and ``fit-arcs`` read ``nom_voltage`` of the input and refuse a library more than 0.5 mV from the nominal supply of the device fit (0.7 V at TT), before any table is predicted or any ngspice run starts. The message names the file and asks for the library that ``characterise`` wrote.
+     - ``tests/test_scaling_folders.py`` (one_arc.lib scaled to 0.4, then the scaled folder given to ``scale`` and the command line, and the scaled file to ``fit-arcs`` with runs forbidden)
+   * - R27
+     - ``scale base/L -o base/L`` exited 0 and replaced the cell files and report of the base library.
+     - high
+     - ``files.check_output`` is called with the base as input before anything is read, so an output equal to the input or inside it is refused. A base given as a file may not have its own folder as output either.
+     - ``tests/test_scaling_folders.py`` (split base folder as output, a folder inside it, and the folder of the merged file; the base files are compared byte for byte afterwards)
+   * - R28
+     - ``scale --alpha 1.3 -o low/`` over a validated 0.5 library exited 0 and left the old library, its ``.unpruned`` copy and ``spread/`` beside the new one.
+     - high
+     - A folder that holds ``scale.json`` is emptied of the names in ``scale.OWNED`` (``scale.json``, ``report.md``, ``left_out.txt``, ``spread/``, the scaled library and its ``.unpruned`` copy) and of the files of the split layout just before the new library is written, and any other file stays. A folder that is not empty and has no ``scale.json`` is refused, so a base folder or a parent of scaled folders is never emptied. Clearing was chosen over refusing a folder of another supply because a rerun at the same supply after a new fit, which is what ``make low`` does, leaves the same stale validation behind, and a refusal would ask for a manual delete on every rerun. The clear comes after the tables are predicted, so a scale that fails leaves the folder as it was.
+     - ``tests/test_scaling_folders.py`` (0.5 then 1.3 into one folder, a corner left out over a validated library, a failed scale, and a base folder given as output)
+   * - R29
+     - ``spread low/`` without ``--vs-spice`` after that drew the 0.5 errors titled "alpha 1.30, V_DD 0.479 V", and ``formula_L.md`` filled a "1.30 (validation)" column from the same runs.
+     - high
+     - ``spread/record.json`` now also holds the SHA-256 of ``errors.csv``, which is written before the record. Every reader of ``errors.csv`` (the histograms, the spread across flavours, the formula table and the delay spread) goes through ``Folder.errors``, which refuses errors with no record or whose record holds another digest of ``scale.json`` or of ``errors.csv``, and asks for ``spread --vs-spice`` again.
+     - ``tests/test_spread.py`` (validated folder given another ``scale.json``, an edited ``errors.csv``, a missing record), ``tests/test_spread_formula.py`` (formula table of a folder scaled again)
+   * - R30
+     - With V_TH of L edited in the device fit from 0.208 to 0.25 V, ``scale`` built a library at 0.375 V on anchors that had been run at the old supplies.
+     - high
+     - ``fit-arcs`` records the SHA-256 of ``build/devices/<corner>.json`` in the anchors (format 2) and in the arc fit, and writes no arc fit when the file changed while it ran. ``scale`` compares both digests with the device fit it reads and refuses one that differs, naming the file and asking for ``fit-arcs`` again.
+     - ``tests/test_scaling_folders.py`` (device fit edited after ``fit-arcs``, an arc fit of another digest, anchors with none, the digest that ``fit-arcs`` writes, and a device fit changed during ``fit-arcs``)
+   * - R31
+     - ``corners`` after ``make flow`` failed with ``low/L/a0.60/left_out.txt not found``, because it read only ``low/<flavour>/aX.XX`` while the flow writes ``flow/<flavour>/aX.XX``. It also wrote the R_ch ``[[fault]]`` entry for any cell list.
+     - medium
+     - ``corners`` reads the scaled folder it is given (by default ``low/`` or ``release/low/``), refuses one whose ``scale.json`` is of another flavour, corner or alpha, whose vdd the device fit no longer gives, or whose cells are not those of the list, and names that folder in every message. The ``lib`` path of the configuration is that folder. The ``[[fault]]`` entry is written only for a list that holds INVx1, the cell that the fault names. ``--folder`` gives the folder and ``-o`` the configuration file, so a flow's configuration does not replace CI's.
+     - ``tests/test_corners.py`` (a folder under ``flow/``, a folder of another alpha, a missing ``left_out.txt``, a stale vdd, another cell list, the fault entry with and without INVx1, and the command line with ``--folder`` and ``-o``)
+   * - R32
+     - ``fit-devices`` removed ``TT.json`` and ``TT.md`` before it ran, so a Ctrl-C during the runs, or an unset ``PDK_ROOT``, left the build with no device fit at all where a good one had stood.
+     - high
+     - Nothing is removed before the runs. The new fit and report are written into a hidden folder beside the old ones and read back there through the loader, and only then are both renamed over the old ones, with SIGINT held off between the two renames. An error before the runs touches nothing.
+     - ``tests/test_devices.py`` (``PDK_ROOT`` unset, a fit that stops, a fit that fails its replay, a finished fit); ``tests/test_interrupt.py`` (an interrupt at the first runs, and Ctrl-C of the process group during real threshold sweeps)
+   * - R33
+     - ``write`` into a folder that held a split library of another name exited 0 without running make and left the old joined library there, so the next read said to run make and still failed after make, because the folder then held two joined libraries.
+     - medium
+     - ``split`` removes exactly what the split layout owns (``header.lib``, ``footer.lib``, ``cells/*.lib``, the Makefile and the library that this Makefile joins), named once in ``liberty/library.py``, and leaves every other file. ``write`` now joins the folder with make, as ``merge`` does.
+     - ``tests/test_liberty_tools.py`` (R written and made, then SL written over it beside ``report.md``, ``scale.json`` and ``spread/``); ``make round-trip`` (24 of 24 files equal)
+   * - R34
+     - ``subset`` of a library that held one cell twice exited 0 and wrote both copies, where ``write`` and ``merge`` refuse such a library.
+     - medium
+     - Every read of a Liberty file refuses a cell that stands twice, with the file, the line of the second copy and the line of the first, so every command stops before it writes. ``subset`` on a tree in memory refuses it too.
+     - ``tests/test_liberty_tools.py`` (``subset`` of either cell, ``write`` and ``merge`` of a library with INVx1 twice)
+   * - R35
+     - A Liberty file whose outer group was a cell, with no library group, was read, and ``write`` gave a ``header.lib`` that opened with ``cell (X) {``.
+     - medium
+     - The read refuses a file whose outer group is not ``library``, with the file and the line of that group.
+     - ``tests/test_liberty_input.py`` (a file that holds only a cell, read and written)
+   * - R36
+     - A pin with no ``direction`` was read and written as it stood.
+     - medium
+     - A ``pin`` group must have a direction of input, output, inout or internal, or stand in a bus or bundle that has one, as the pins of the 54 bundles in the shipped DFFHQN files do. The read names the file, the line and the pin, and an edit that removes a direction is refused. A ``pg_pin`` needs none, because 708 shipped ones have none.
+     - ``tests/test_liberty_input.py`` (a pin without a direction, a bundle pin with and without one from its bundle, a pg_pin, the edits); ``make round-trip``
+   * - R37
+     - ``release.cell_results`` started the largest miss of every cell at 0.0, so a cell with no ngspice value for any table printed a miss of 0.00. A table that never crossed in ngspice was passed over, and a garbled arcs item stopped the report with a traceback.
+     - medium
+     - A cell with no ngspice value stops the report with the cell named. A table without an ngspice value is counted and shown beside the cell's largest miss. An arcs item without a name or status, or whose times are not numbers with a top above zero, stops the report with the item named.
+     - ``tests/test_release.py`` (a cell with only a capacitance item, a cell whose only table never crossed, a cell with one table of two unmeasured, three garbled items)
+   * - R38
+     - ``split`` wrote its Makefile over whatever Makefile the output folder held, so ``write LIB -o .`` in the project folder would have replaced the project's own Makefile.
+     - medium
+     - A Makefile that is not the split layout's own, or a library at the top of the folder that this Makefile does not make, stops the split before anything is removed or written. ``write`` and ``merge`` also check their output folder before they read.
+     - ``tests/test_liberty_tools.py`` (a folder with a foreign Makefile, and one with a stray library, are both left as they were)
+   * - R39
+     - The ngspice cache key held the deck, the ngspice version and the inputs, but not the start-up file that the runner writes beside each deck, so a change there (threads, behaviour, the OSDI model) would have mixed old and new results in one library.
+     - low
+     - The start-up file's text is part of the key.
+     - ``tests/test_runner.py`` (another start-up file gives another key)

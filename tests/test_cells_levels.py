@@ -65,9 +65,9 @@ def test_arc_output_at_the_other_rail_has_not_settled():
 
 # settling of a pin capacitance run
 
-def _pin_check(vrise, vfall):
+def _pin_check(vrise, vfall, hrise=-1e-16, hfall=1e-16):
     job = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12)
-    return job.check({"qrise": -1e-16, "qfall": 1e-16, "vrise": vrise, "vfall": vfall})
+    return job.check({"qrise": -1e-16, "qfall": 1e-16, "vrise": vrise, "vfall": vfall, "hrise": hrise, "hfall": hfall})
 
 
 @pytest.mark.parametrize("level, settled", [(0.0099, True), (0.0101, False), (0.9901, True), (0.9899, False)])
@@ -83,3 +83,18 @@ def test_pin_run_output_within_one_percent_of_a_rail(level, settled):
 def test_pin_run_output_beyond_a_rail_has_not_settled(level):
     assert _pin_check(level * VDD, VDD) is not None
     assert _pin_check(0.0, level * VDD) is not None
+
+
+@pytest.mark.parametrize("share, settled", [(0.996, True), (1.004, True), (0.994, False), (1.006, False)])
+def test_pin_run_charge_at_half_the_window_within_half_a_percent(share, settled):
+    for hrise, hfall, window in ((-1e-16 * share, 1e-16, "rise"), (-1e-16, 1e-16 * share, "fall")):
+        reason = _pin_check(0.0, VDD, hrise, hfall)
+        assert (reason is None) == settled, reason
+        if not settled:
+            assert f"charge of the {window} window not settled by its half" in reason
+
+
+def test_pin_deck_measures_the_charge_at_half_of_each_window():
+    deck = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12).deck
+    assert "meas tran hrise integ i(vin) from=0 to=1.76e-10\n" in deck
+    assert "meas tran hfall integ i(vin) from=3.26e-10 to=5.01e-10\n" in deck

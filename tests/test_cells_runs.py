@@ -85,9 +85,45 @@ def test_arc_deck_sets_every_fixed_node_of_every_copy(edge, line):
     assert deck.index(".nodeset") < deck.index(".control")
 
 
+def test_arc_deck_powers_up_where_its_operating_point_fails():
+    assert "\noptran 1 1 1 1e-12 2e-09 1e-09\n" in _arc_deck("negative_unate", "rise")
+
+
 def test_arc_whose_start_disagrees_with_the_switch_levels_fails():
     with pytest.raises(netlist.NetlistError, match="switch levels put Y at 0 before input A falls"):
         _arc_deck("positive_unate", "fall")
+
+
+# nodesets of the pin capacitance and truth table decks
+
+def test_pin_deck_sets_every_fixed_node_before_the_input_rises():
+    deck = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12).deck
+    assert ".nodeset v(out)=0.7 v(x0.n1)=0\n" in deck
+    assert deck.index(".nodeset") < deck.index(".control")
+
+
+def test_truth_deck_has_a_copy_with_its_nodeset_for_every_vector():
+    deck = logic.truth_deck(nand2(), ["A", "B"], ["Y"], "card.pm", "cell.sp", VDD, 25.0)
+    for line in ("x0 lo lo o0_y vdd vss NAND2xp33_ASAP7_75t_L", "x3 hi hi o3_y vdd vss NAND2xp33_ASAP7_75t_L",
+                 ".nodeset v(o0_y)=0.7", ".nodeset v(o1_y)=0.7 v(x1.n1)=0", ".nodeset v(o2_y)=0.7 v(x2.n1)=0.7",
+                 ".nodeset v(o3_y)=0 v(x3.n1)=0", "let o_2_y = v(o2_y)"):
+        assert f"{line}\n" in deck
+    assert deck.count("\nop\n") == 1
+    assert deck.index(".nodeset") < deck.index(".control")
+
+
+@pytest.mark.parametrize("stretch, line", [(1.0, "optran 1 1 1 1e-12 2e-09 1e-09"), (12.5, "optran 1 1 1 1.25e-11 2.5e-08 1.25e-08")])
+def test_power_up_of_both_decks_stretches_with_the_gate_delay(stretch, line):
+    truth = logic.truth_deck(nand2(), ["A", "B"], ["Y"], "card.pm", "cell.sp", VDD, 25.0, stretch=stretch)
+    pin = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12, stretch).deck
+    for deck in (truth, pin):
+        assert f"\n{line}\n" in deck
+        assert deck.index(line) < deck.index("\nop\n" if deck is truth else "\ntran ")
+
+
+def test_truth_deck_holds_the_vectors_asked_for():
+    deck = logic.truth_deck(nand2(), ["A", "B"], ["Y"], "card.pm", "cell.sp", VDD, 25.0, range(2, 4))
+    assert "x2 hi lo o2_y" in deck and "x3 hi hi o3_y" in deck and "x1 " not in deck and "o_1_y" not in deck
 
 
 # stop time of the first pilot
@@ -210,6 +246,41 @@ def test_low_supply_without_a_device_fit_fails_before_any_run(tmp_path, small_fl
 # against ngspice
 
 @pytest.mark.spice
+@pytest.mark.parametrize("base, rule", [
+    ("NOR3xp33", lambda a, b, c: not (a or b or c)),
+    ("AOI33xp33", lambda a1, a2, a3, b1, b2, b3: not (a1 and a2 and a3 or b1 and b2 and b3)),
+])
+def test_truth_table_of_a_cell_outside_the_lists(tmp_path, base, rule):
+    spice = netlist.cell("L", base)
+    path = netlist.write(spice, tmp_path).resolve()
+    model = kit.model_card("TT")
+    jobs = [runner.Job(f"{base} vector {index}", logic.truth_deck(spice, spice.inputs, spice.outputs, str(model), str(path),
+                                                                   VDD, 25.0, [index]),
+                       (model, kit.osdi(), path), (f"o_{index}_y",)) for index in range(2 ** len(spice.inputs))]
+    found = {}
+    for result in runner.Runner(tmp_path, 2, progress=False).run_all(jobs):
+        found.update(result)
+    table = logic.truth_table(found, spice.inputs, spice.outputs, VDD, spice.name)
+    assert table == {bits: {"Y": int(rule(*bits))} for bits in table} and len(table) == 2 ** len(spice.inputs)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("base, index, level", [("NAND4xp25", 7, 1), ("AND3x1", 0, 0)])
+def test_operating_point_that_fails_every_other_way_comes_from_a_power_up(tmp_path, base, index, level):
+    # NAND4xp25 at D=0 C=1 B=1 A=1 fails Newton, gmin and source stepping with or without its nodeset, and
+    # ngspice's own pseudo-transient of 10 us ran 23 minutes on it without an end
+    spice = netlist.cell("L", base)
+    path = netlist.write(spice, tmp_path).resolve()
+    deck = logic.truth_deck(spice, spice.inputs, spice.outputs, str(kit.model_card("TT")), str(path), VDD, 25.0, [index])
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(f"set ngbehavior=hs\nset num_threads=1\nosdi {kit.osdi()}\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    assert "source stepping failed" in done.stdout + done.stderr
+    assert "Transient op finished successfully" in done.stdout + done.stderr
+    assert runner.parse(done.stdout)[f"o_{index}_y"] == pytest.approx(level * VDD, abs=0.01 * VDD)
+
+
+@pytest.mark.spice
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_buffer_operating_point_converges_in_direct_newton(tmp_path, edge):
     spice = netlist.cell("L", "BUFx8")
@@ -232,3 +303,36 @@ def test_buffer_operating_point_converges_in_direct_newton(tmp_path, edge):
     assert "gmin stepping" in found["plain"][0]
     for measured in ("d_0_0", "t_0_0"):
         assert found["nodeset"][1][measured] == pytest.approx(found["plain"][1][measured], rel=1e-5)
+
+
+def _run_deck(folder, text):
+    folder.mkdir()
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(f"set ngbehavior=hs\nset num_threads=1\nosdi {kit.osdi()}\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return done.stdout + done.stderr, runner.parse(done.stdout)
+
+
+@pytest.mark.spice
+def test_arc_whose_operating_point_fails_every_other_way_powers_up(tmp_path):
+    # the truth table's hard vector of NAND4xp25, as the start of the arc of D rising
+    spice = netlist.cell("L", "NAND4xp25")
+    path = netlist.write(spice, tmp_path).resolve()
+    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path), inputs=(), vdd=VDD, temp=25.0)
+    arc = logic.Arc("D", "Y", "negative_unate", ((("A", 1), ("B", 1), ("C", 1)),))
+    deck = measure.arc_job(setup, spice, arc, 0, "rise", [20.0], [2.88], [0.5e-12], [400e-12]).deck
+    log, found = _run_deck(tmp_path / "arc", deck)
+    assert "Transient op finished successfully" in log
+    assert 5.0 < found["d_0_0"] * 1e12 < 100.0 and abs(found["f_0_0"]) < 0.01 * VDD
+
+
+@pytest.mark.spice
+def test_power_up_leaves_an_arc_that_converged_before_as_it_was(tmp_path):
+    spice = netlist.cell("L", "NAND2xp33")
+    path = netlist.write(spice, tmp_path).resolve()
+    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path), inputs=(), vdd=VDD, temp=25.0)
+    arc = logic.Arc("A", "Y", "negative_unate", ((("B", 1),),))
+    deck = measure.arc_job(setup, spice, arc, 0, "rise", [20.0], [2.88], [0.5e-12], [400e-12]).deck
+    _, powered = _run_deck(tmp_path / "powered", deck)
+    _, plain = _run_deck(tmp_path / "plain", "\n".join(line for line in deck.splitlines() if not line.startswith("optran")))
+    assert powered == plain

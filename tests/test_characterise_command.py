@@ -60,6 +60,77 @@ def test_unknown_name_stops_before_any_run(tmp_path, capsys, small_flow, no_runs
     assert not (tmp_path / "out").exists()
 
 
+# duplicate names and the output folder, before the first run
+
+def test_duplicate_name_is_refused():
+    message = f"cell list {CASES / 'duplicate.txt'}:3: INVx1 is named again (first on line 1); remove one of them"
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        read_cell_list(CASES / "duplicate.txt")
+
+
+def test_duplicate_name_leaves_a_good_output_alone(tmp_path, capsys, small_flow, no_runs):
+    output = tmp_path / "out"
+    output.mkdir()
+    for name in ("report.md", f"{write.library_name('L', 'TT')}.lib"):
+        (output / name).write_text(f"{name} of an earlier library\n")
+    assert characterise_list(tmp_path, CASES / "duplicate.txt") == 1
+    assert capsys.readouterr().err == (f"shallowsupply: error: cell list {CASES / 'duplicate.txt'}:3: INVx1 is named "
+                                       f"again (first on line 1); remove one of them\n")
+    assert sorted(path.name for path in output.iterdir()) == sorted(["report.md", f"{write.library_name('L', 'TT')}.lib"])
+    assert (output / "report.md").read_text() == "report.md of an earlier library\n"
+
+
+def characterise_into(tmp_path, output, listing=CASES / "inverter.txt"):
+    return cli.main(["--build", str(tmp_path / "build"), "-j", "2", "characterise", "--cells", str(listing),
+                     "--flavour", "L", "-o", str(output)])
+
+
+def test_output_that_cannot_be_written_stops_before_any_run(tmp_path, capsys, small_flow, no_runs):
+    # a process folder takes no new entry even from root, as a read-only mount would
+    assert characterise_into(tmp_path, "/proc/self/shallowsupply") == 1
+    err = capsys.readouterr().err
+    assert re.fullmatch(r"shallowsupply: error: output /proc/\d+/shallowsupply cannot be written: .+\n", err), err
+
+
+def test_output_under_a_file_stops_before_any_run(tmp_path, capsys, small_flow, no_runs):
+    (tmp_path / "plain").write_text("x")
+    assert characterise_into(tmp_path, tmp_path / "plain" / "out") == 1
+    assert capsys.readouterr().err == (f"shallowsupply: error: output {tmp_path / 'plain' / 'out'} lies under "
+                                       f"{tmp_path / 'plain'}, which is not a folder\n")
+
+
+def test_output_onto_the_cell_list_stops_before_any_run(tmp_path, capsys, small_flow, no_runs):
+    listing = tmp_path / "cells.txt"
+    listing.write_text("INVx1\n")
+    assert characterise_into(tmp_path, listing, listing) == 1
+    assert "is the input" in capsys.readouterr().err
+    assert listing.read_text() == "INVx1\n"
+
+
+# truth tables and pin capacitances of the whole list ahead of any arc
+
+@pytest.mark.spice
+def test_failing_pin_run_of_a_later_cell_stops_before_any_arc(tmp_path, capsys, small_flow, monkeypatch):
+    labels, real = [], runner.Runner.run
+
+    def run(self, jobs):
+        jobs = list(jobs)
+        labels.extend(job.label for job in jobs)
+        if any("->" in job.label or "BUFx8" in job.label and "capacitance" in job.label for job in jobs):
+            return [runner.Failure(job.label, 'ngspice exited 1, last error "made up"', tmp_path / "x.log") for job in jobs]
+        return real(self, jobs)
+
+    monkeypatch.setattr(runner.Runner, "run", run)
+    (tmp_path / "x.log").write_text("* made up\n")
+    listing = tmp_path / "cells.txt"
+    listing.write_text("INVx1\nBUFx8\n")
+    assert characterise_into(tmp_path, tmp_path / "out", listing) == 1
+    assert "BUFx8_ASAP7_75t_L pin A capacitance: ngspice exited 1" in capsys.readouterr().err
+    assert labels == [f"{cell}_ASAP7_75t_L {run}" for cell in ("INVx1", "BUFx8")
+                      for run in ("truth table at A=0", "truth table at A=1", "pin A capacitance")]
+    assert not (tmp_path / "out").exists()
+
+
 # make
 
 def test_make_missing_stops_before_any_run(tmp_path, capsys, monkeypatch, no_runs):
@@ -84,6 +155,15 @@ def test_report_after_make_with_both_counts(tmp_path, counted):
     assert "New ngspice runs: 12. Cache hits: 8." in text
 
 
+def test_folder_in_the_way_of_the_cell_files_is_one_line(tmp_path, counted):
+    output = tmp_path / "out"
+    output.mkdir()
+    (output / "cells").write_text("a file where the cell folder goes\n")
+    message = f"{output / 'cells'} cannot be written (File exists), so the library in {output} is not made"
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        characterise.write_library(counted, [], output)
+
+
 def test_make_missing_at_the_end_leaves_no_report(tmp_path, monkeypatch, counted):
     output = tmp_path / "out"
     output.mkdir()
@@ -95,9 +175,13 @@ def test_make_missing_at_the_end_leaves_no_report(tmp_path, monkeypatch, counted
     assert not (output / f"{write.library_name('L', 'TT')}.lib").exists()
 
 
-def test_failing_make_leaves_no_report(tmp_path, counted):
+def test_failing_make_leaves_no_report(tmp_path, monkeypatch, counted):
     output = tmp_path / "out"
-    (output / f"{write.library_name('L', 'TT')}.lib").mkdir(parents=True)
+    stand_in = tmp_path / "bin" / "make"
+    stand_in.parent.mkdir()
+    stand_in.write_text("#!/bin/sh\nexit 2\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", str(stand_in.parent))
     with pytest.raises(LibertyError, match=f"make in {output} exited 2"):
         characterise.write_library(counted, [], output)
     assert not (output / "report.md").exists()

@@ -46,3 +46,16 @@ def test_pin_capacitance_against_a_second_deck(inverter):
     for edge in ("rise", "fall"):
         assert 0.3 < abs(second[edge]) < 2.0
         assert abs(product[edge] / second[edge] - 1) < 0.03
+
+
+def test_nor3_pins_converge_from_the_switch_levels(tmp_path):
+    # without nodesets the operating point of pin A lands near 1e17 V and the transient stalls
+    spice = netlist.cell("L", "NOR3xp33")
+    path = netlist.write(spice, tmp_path).resolve()
+    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
+                          inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
+    jobs = [measure.pincap_job(setup, spice, pin, tuple((other, 0) for other in spice.inputs if other != pin), 20, 0.72,
+                               460e-12) for pin in spice.inputs]
+    for pin, result in zip(spice.inputs, runner.Runner(tmp_path, 3, progress=False).run_all(jobs)):
+        for edge in ("rise", "fall"):
+            assert 0.2 < abs(result[f"q{edge}"]) / 0.7 * 1e15 < 1.0, (pin, edge)

@@ -73,7 +73,7 @@ def test_render_refuses_a_missing_field():
 
 
 def test_render_fills_every_field():
-    fields = ("cell", "arc", "state", "edge", "model", "netlist", "temp", "vdd", "ramp", "sides", "copies", "steps")
+    fields = ("cell", "arc", "state", "edge", "model", "netlist", "temp", "vdd", "ramp", "sides", "copies", "power_up", "steps")
     text = runner.render("arc.sp", **{name: f"<{name}>" for name in fields})
     assert "{" not in text and "<netlist>" in text
 
@@ -98,6 +98,12 @@ def test_key_follows_the_deck_and_the_inputs(tmp_path):
     first = runner.key(Job("a", DIVIDER, (card,)))
     assert runner.key(Job("b", DIVIDER, (card,))) == first
     assert runner.key(Job("a", DIVIDER + "* changed\n", (card,))) != first
+    assert runner.key(Job("a", DIVIDER)) != first
+
+
+def test_key_follows_the_start_up_file(monkeypatch):
+    first = runner.key(Job("a", DIVIDER))
+    monkeypatch.setattr(runner, "spiceinit", lambda: "set ngbehavior=hs\nset num_threads=2\n")
     assert runner.key(Job("a", DIVIDER)) != first
 
 
@@ -153,7 +159,7 @@ def test_ngspice_error_keeps_the_log_and_caches_nothing(tmp_path, ngspice_calls)
     for attempt in range(2):
         found = Runner(tmp_path, 1, progress=False).run([job])[0]
         assert isinstance(found, Failure)
-        assert found.reason.startswith("ngspice exited")
+        assert found.reason.startswith("ngspice exited") and not found.checked
         assert "unknown subckt" in found.log.read_text()
     assert cached(tmp_path) == []
     assert len([call for call in ngspice_calls if "-b" in call]) == 2
@@ -164,7 +170,7 @@ def test_failed_check_is_not_cached(tmp_path, ngspice_calls):
     job = Job("divider", DIVIDER, (), ("half",), lambda result: "output not settled" if result["half"] < 1 else None)
     for attempt in range(2):
         found = Runner(tmp_path, 1, progress=False).run([job])[0]
-        assert isinstance(found, Failure) and found.reason == "output not settled"
+        assert isinstance(found, Failure) and found.reason == "output not settled" and found.checked
         assert "half = 5.000000e-01" in found.log.read_text()
     assert cached(tmp_path) == []
     assert len([call for call in ngspice_calls if "-b" in call]) == 2
@@ -178,11 +184,31 @@ def test_missing_measure_fails(tmp_path):
 
 
 @pytest.mark.spice
-def test_run_all_names_the_failed_job_and_its_log(tmp_path):
+def test_run_all_names_the_failed_job_its_last_error_and_its_log(tmp_path):
     jobs = [Job("divider", DIVIDER, (), ("half",)), Job("broken deck", BROKEN, (), ("half",))]
-    with pytest.raises(RunError, match=r"broken deck: ngspice exited 1 \(deck and log in .*failed.*\.log\); 1 run"):
+    message = (r'broken deck: ngspice exited 1, last error "Error: unknown subckt: x1 b 0 nosuch" '
+               r"\(deck and log in .*failed.*\.log\); 1 run")
+    with pytest.raises(RunError, match=message):
         Runner(tmp_path, 2, progress=False).run_all(jobs)
     assert len(cached(tmp_path)) == 1
+
+
+# ngspice's own error line, on logs kept as ngspice wrote them for decks of earlier versions
+
+@pytest.mark.parametrize("case, line", [
+    ("stalled.txt", 'doAnalyses: TRAN: Timestep too small; time = 5.0471e-14, timestep = 1.11519e-23: '
+                    'trouble with node "x0.n_c_4"'),
+    ("missing_include.txt", "Error: Could not find include file build/netlists/L/NOPExp33_ASAP7_75t_L.sp"),
+    ("unknown_model.txt", "Error on line 4 or its substitute: q1 a b c foo"),
+    ("no_operating_point.txt", "doAnalyses: Too many iterations without convergence"),
+    ("truth_without_operating_point.txt", "doAnalyses: Too many iterations without convergence"),
+])
+def test_last_error_is_the_cause_and_not_what_follows_it(case, line):
+    assert runner.last_error((CASES / case).read_text()) == line
+
+
+def test_log_without_an_error_line_has_none():
+    assert runner.last_error("Note: Compatibility modes selected: hs\nhalf = 5.000000e-01\n") is None
 
 
 @pytest.mark.spice

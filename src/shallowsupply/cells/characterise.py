@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import files, kit
 from ..devices import FitError
 from ..devices import checks as device_checks
 from ..liberty import library as liberty_library
@@ -47,6 +47,15 @@ class CellResult:
     groups: list
 
 
+@dataclass
+class Prepared:
+    result: CellResult
+    spice: object
+    setup: object
+    stretch: float
+    grid_load: float
+
+
 def arc_key(arc):
     return (arc.pin, arc.output, arc.sense)
 
@@ -61,14 +70,20 @@ def read_cell_list(path):
         text = path.read_text(encoding="utf-8-sig")
     except UnicodeDecodeError:
         raise CharacteriseError(f"cell list {path} is not UTF-8 text") from None
-    names = [line.split("#", 1)[0].strip() for line in text.splitlines()]
-    names = [name for name in names if name]
-    if not names:
-        raise CharacteriseError(f"cell list {path} names no cell")
-    for name in names:
+    lines = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        name = line.split("#", 1)[0].strip()
+        if not name:
+            continue
         if not (name.isascii() and name.replace("_", "").isalnum()):
             raise CharacteriseError(f"cell list {path}: {ascii(name)} is not a cell name")
-    return names
+        if name in lines:
+            raise CharacteriseError(f"cell list {path}:{number}: {name} is named again (first on line {lines[name]}); "
+                                    f"remove one of them")
+        lines[name] = number
+    if not lines:
+        raise CharacteriseError(f"cell list {path} names no cell")
+    return list(lines)
 
 
 def midpoints(values):
@@ -86,17 +101,21 @@ def worst_of(states):
     return merged, chosen
 
 
-def pilot_stop(setup, slew, loads, stretch, grid_load):
-    """Stop time (s) of the first pilot, which has no run to go by: 200 ps at the nominal supply and 200 ps more
-    for every 5 fF of load, times the stretch of the gate delay at this supply. A run that has not settled by
-    then is run again with a later stop."""
+def pilot_settle(loads, stretch, grid_load):
+    """Time (s) that a run with no run to go by waits after its input ramp: 200 ps at the nominal supply and
+    200 ps more for every 5 fF of load, times the stretch of the gate delay at this supply."""
     if not grid_load > 0:
         raise CharacteriseError(f"largest load of the shipped grid is {grid_load} fF")
 
     # the kit sizes each load grid to its cell's drive, so a strong cell's load counts as the same share of the
     # 46.08 fF that the grid of a unit-drive cell ends on
     load = max(loads) * min(1.0, UNIT_GRID_LOAD_FF / grid_load)
-    return measure.START + measure.ramp_time(setup, slew * 1e-12) + PILOT_SETTLE_PS * 1e-12 * stretch * (1 + load / 5)
+    return PILOT_SETTLE_PS * 1e-12 * stretch * (1 + load / 5)
+
+
+def pilot_stop(setup, slew, loads, stretch, grid_load):
+    """Stop time (s) of the first pilot. A run that has not settled by then is run again with a later stop."""
+    return measure.START + measure.ramp_time(setup, slew * 1e-12) + pilot_settle(loads, stretch, grid_load)
 
 
 def midpoint_misses(slews, loads, table):
@@ -173,6 +192,10 @@ class Characteriser:
     def cell(self, base, vdd=None, grids=None, midpoints=True, refine=True, capacitance=True):
         """Characterises one cell. vdd overrides the library's supply; grids maps an arc's
         (pin, output, sense) to its (slews, loads), the shipped grid being the default."""
+        return self.arcs(self.prepare(base, vdd, grids, capacitance), midpoints, refine)
+
+    def prepare(self, base, vdd=None, grids=None, capacitance=True):
+        """The runs of a cell that need no arc: its truth table, its arcs and grids, and its pin capacitance."""
         name = kit.cell_name(base, self.flavour)
         spice = netlist.cell(self.flavour, base)
         shipped_cell = self.library.cell(name)
@@ -181,10 +204,7 @@ class Characteriser:
         stretch = self.stretch(setup.vdd)
         self.log(f"{name}: truth table at {setup.vdd:g} V")
         inputs, outputs = spice.inputs, spice.outputs
-        deck = logic.truth_deck(spice, inputs, outputs, setup.model, setup.netlist, setup.vdd, setup.temp)
-        expect = tuple(f"o_{index}_{pin.lower()}" for index in range(2 ** len(inputs)) for pin in outputs)
-        result = self.runner.run_all([runner.Job(f"{name} truth table", deck, setup.inputs, expect)])[0]
-        table = logic.truth_table(result, inputs, outputs, setup.vdd, name)
+        table = logic.truth_table(self._truth(name, spice, setup, stretch), inputs, outputs, setup.vdd, name)
         arcs = logic.arcs(table, inputs, outputs)
         if not arcs:
             raise CharacteriseError(f"{name}: no input moves an output")
@@ -197,10 +217,32 @@ class Characteriser:
                     raise CharacteriseError(f"{name}: no grid given for arc {arc.label}")
                 slews, loads = grids[arc_key(arc)]
             groups.append(Group(arc, sorted(slews), sorted(loads)))
-        self.log(f"{name}: {len(arcs)} arcs, {sum(len(arc.states) for arc in arcs)} side states")
-        self._measure(setup, spice, groups, stretch, max(shipped_cell.grid()[1]), midpoints, refine)
-        found = self._capacitance(setup, spice, groups) if capacitance else {}
-        return CellResult(name, base, self.library.area(name), inputs, functions, found, groups)
+        grid_load = max(shipped_cell.grid()[1])
+        found = self._capacitance(setup, spice, groups, stretch, grid_load) if capacitance else {}
+        return Prepared(CellResult(name, base, self.library.area(name), inputs, functions, found, groups),
+                        spice, setup, stretch, grid_load)
+
+    def arcs(self, prepared, midpoints=True, refine=True):
+        result, groups = prepared.result, prepared.result.groups
+        arcs = [group.arc for group in groups]
+        self.log(f"{result.name}: {len(arcs)} arcs, {sum(len(arc.states) for arc in arcs)} side states")
+        self._measure(prepared.setup, prepared.spice, groups, prepared.stretch, prepared.grid_load, midpoints, refine)
+        return result
+
+    def _truth(self, name, spice, setup, stretch):
+        """Every input vector in a deck of its own, so that a vector whose operating point needs gmin stepping
+        slows no other."""
+        jobs = []
+        for index, vector in enumerate(logic.vectors(spice.inputs)):
+            deck = logic.truth_deck(spice, spice.inputs, spice.outputs, setup.model, setup.netlist, setup.vdd,
+                                    setup.temp, [index], stretch)
+            label = " ".join(f"{pin}={bit}" for pin, bit in vector.items())
+            expect = tuple(f"o_{index}_{pin.lower()}" for pin in spice.outputs)
+            jobs.append(runner.Job(f"{name} truth table" + (f" at {label}" if label else ""), deck, setup.inputs, expect))
+        merged = {}
+        for result in self.runner.run_all(jobs):
+            merged.update(result)
+        return merged
 
     def _specs(self, group, slews, loads):
         return [(group, state, edge, slews, loads) for state in range(len(group.arc.states)) for edge in ("rise", "fall")]
@@ -209,9 +251,10 @@ class Characteriser:
         jobs_left = list(range(len(specs)))
         stops = [list(each) for each in stops]
         found = [None] * len(specs)
+        stretch = self.stretch(setup.vdd)
         for attempt in range(measure.RETRIES + 1):
             jobs = [measure.arc_job(setup, spice, specs[k][0].arc, specs[k][1], specs[k][2], specs[k][3], specs[k][4],
-                                    steps[k], stops[k]) for k in jobs_left]
+                                    steps[k], stops[k], stretch) for k in jobs_left]
             results = self.runner.run(jobs)
             failed = []
             for k, result in zip(jobs_left, results):
@@ -358,40 +401,65 @@ class Characteriser:
                      + self._specs(group, have_slews, fresh_loads))
             self._extend(setup, spice, specs, pilots)
 
-    def _capacitance(self, setup, spice, groups):
-        found = {}
+    def _capacitance(self, setup, spice, groups, stretch, grid_load):
+        """Rise and fall capacitance (fF) of every input, at the middle slew and the smallest load of the first
+        arc's grid. The window after each edge is doubled while the output has not reached a rail or the charge
+        of its second half is not negligible."""
         slew = groups[0].slews[len(groups[0].slews) // 2]
         load = min(groups[0].loads)
-        settle = max(scale_value for group in groups for scale_value in
-                     [max(delay + transition for delay, transition in points.values()) for points in group.points.values()])
-        jobs = []
-        for pin in spice.inputs:
-            group = next(group for group in groups if group.arc.pin == pin)
-            jobs.append(measure.pincap_job(setup, spice, pin, group.arc.states[0], slew, load, 4 * settle * 1e-12))
-        for pin, result in zip(spice.inputs, self.runner.run_all(jobs)):
-            rise, fall = abs(result["qrise"]) / setup.vdd * 1e15, abs(result["qfall"]) / setup.vdd * 1e15
-            found[pin] = (rise, fall)
-        return found
+
+        # the window starts as long as a first pilot waits at the largest load, not the smallest, because the
+        # charge of a pin above a stack creeps on for nanoseconds and a short window reads it about 1% low
+        window = pilot_settle(groups[0].loads, stretch, grid_load)
+        states = {pin: next(group for group in groups if group.arc.pin == pin).arc.states[0] for pin in spice.inputs}
+        windows = dict.fromkeys(spice.inputs, window)
+        found, left = {}, list(spice.inputs)
+        for attempt in range(measure.RETRIES + 1):
+            jobs = [measure.pincap_job(setup, spice, pin, states[pin], slew, load, windows[pin], stretch) for pin in left]
+            failed = []
+            for pin, result in zip(left, self.runner.run(jobs)):
+                if not isinstance(result, runner.Failure):
+                    found[pin] = (abs(result["qrise"]) / setup.vdd * 1e15, abs(result["qfall"]) / setup.vdd * 1e15)
+                elif not result.checked:
+                    raise runner.RunError(f"{result.label}: {result.reason} (deck and log in {result.log})")
+                else:
+                    failed.append((pin, result))
+            if not failed:
+                return {pin: found[pin] for pin in spice.inputs}
+            left = [pin for pin, _ in failed]
+            windows = {pin: 2 * windows[pin] for pin in windows}
+        pin, result = failed[0]
+        raise runner.RunError(f"{result.label}: {result.reason} after {measure.RETRIES} retries with a longer window "
+                              f"(deck and log in {result.log})")
 
 
 def write_library(characteriser, results, output):
     """Writes the split library and joins it. report.md is removed first and written only after make succeeds,
     so that it never stands beside a library that was not made."""
     output = Path(output)
-    (output / "report.md").unlink(missing_ok=True)
-    library = write.build(characteriser, results)
-    merged = liberty_library.split(library, output, library.name)
-    liberty_library.join(output)
-    (output / "report.md").write_text(write.report(characteriser, results))
+    try:
+        (output / "report.md").unlink(missing_ok=True)
+        library = write.build(characteriser, results)
+        merged = liberty_library.split(library, output, library.name)
+        liberty_library.join(output)
+        (output / "report.md").write_text(write.report(characteriser, results))
+    except OSError as error:
+        raise CharacteriseError(f"{error.filename or output} cannot be written ({error.strerror}), so the library "
+                                f"in {output} is not made; give another folder") from None
     return merged
 
 
 def command(args):
     names = read_cell_list(args.cells)
+    files.check_output(args.output, CharacteriseError, inputs=[args.cells])
     if shutil.which("make") is None:
         raise CharacteriseError("make is not on PATH, and it is needed to join the library")
     characteriser = Characteriser(args.flavour, args.corner, args.build, args.jobs)
     characteriser.look_up(names)
-    results = [characteriser.cell(name) for name in names]
+
+    # truth tables and pin capacitances of the whole list first, because they take seconds and a cell that
+    # fails there would otherwise stop the command only after the arcs of every cell before it
+    prepared = [characteriser.prepare(name) for name in names]
+    results = [characteriser.arcs(each) for each in prepared]
     write_library(characteriser, results, args.output)
     return 0

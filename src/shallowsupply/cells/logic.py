@@ -2,6 +2,7 @@ import itertools
 from dataclasses import dataclass
 
 from ..spice import runner
+from . import measure
 
 
 class LogicError(Exception):
@@ -24,17 +25,23 @@ def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def truth_deck(cell, inputs, outputs, model, netlist, vdd, temp):
-    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 0" for pin in inputs)
-    steps = []
-    for index, vector in enumerate(vectors(inputs)):
-        steps += [f"alter v{pin.lower()} dc = {vdd * bit:g}" for pin, bit in vector.items()]
-        steps.append("op")
-        steps += [f"let o_{index}_{pin.lower()} = v({pin.lower()})" for pin in outputs]
+def truth_deck(cell, inputs, outputs, model, netlist, vdd, temp, indices=None, stretch=1.0):
+    """One operating point of a copy of the cell for every input vector in indices (all by default), the inputs
+    tied to the rails and each copy started from the levels that its vector fixes."""
+    every = vectors(inputs)
+    copies, steps = [], ["op"]
+    for index in range(len(every)) if indices is None else indices:
+        vector = every[index]
+        ports = {port: port.lower() for port in ("VDD", "VSS")}
+        ports |= {pin: "hi" if bit else "lo" for pin, bit in vector.items()}
+        ports |= {pin: f"o{index}_{pin.lower()}" for pin in outputs}
+        copies.append(f"x{index} {' '.join(ports[port] for port in cell.ports)} {cell.name}")
+        copies.append(measure.nodeset(cell, ports, f"x{index}", measure.levels(cell, vector), vdd))
+        steps += [f"let o_{index}_{pin.lower()} = v(o{index}_{pin.lower()})" for pin in outputs]
         steps += [f"print o_{index}_{pin.lower()}" for pin in outputs]
-    ports = " ".join(port.lower() for port in cell.ports)
     return runner.render("truth.sp", cell=cell.name, model=model, netlist=netlist, temp=temp, vdd=vdd,
-                         sources=sources, ports=ports, steps="\n".join(steps))
+                         copies="\n".join(line for line in copies if line), power_up=measure.power_up(stretch),
+                         steps="\n".join(steps))
 
 
 def truth_table(result, inputs, outputs, vdd, cell_name):

@@ -5,6 +5,13 @@ from ..spice import netlist, runner
 START = 1e-12
 RETRIES = 4
 
+# share of a window's charge that may still come in over its second half
+CHARGE_SETTLED = 0.005
+
+# step, end and supply ramp (s) of the power-up that stands in for an operating point that fails every other
+# way, at the library's supply
+POWER_UP = (1e-12, 2e-9, 1e-9)
+
 
 @dataclass(frozen=True)
 class Thresholds:
@@ -32,6 +39,12 @@ class Setup:
 
 def ramp_time(setup, slew):
     return setup.thresholds.ramp_time(slew)
+
+
+def power_up(stretch):
+    """Arguments of ngspice's optran: direct Newton, gmin and source stepping first, then a power-up of the
+    supplies, all times stretched as the gate delay is at this supply."""
+    return "1 1 1 " + " ".join(f"{value * stretch:.4g}" for value in POWER_UP)
 
 
 def _ramp(setup, slew, rising):
@@ -103,18 +116,23 @@ def levels(cell, inputs):
     return {}
 
 
-def _nodeset(cell, arc, state, found, index, vdd):
-    """Nodeset of copy index: every output and inner node that has a level in found."""
-    deck = dict(zip(cell.ports, _nodes(cell, arc.pin, state, {arc.output: f"y{index}"}).split()))
-    nodes = {deck[port]: port for port in cell.outputs}
-    nodes |= {f"x{index}.{node.lower()}": node for device in cell.devices
+def nodeset(cell, ports, instance, found, vdd):
+    """Nodeset of one instance of cell, whose ports are joined to the deck's nodes as ports maps them: every
+    output and inner node that has a level in found."""
+    nodes = {ports[port]: port for port in cell.outputs}
+    nodes |= {f"{instance}.{node.lower()}": node for device in cell.devices
               for node in (device.drain, device.gate, device.source) if node not in cell.ports}
     values = [f"v({name})={found[cell.nets.get(node, node)] * vdd:g}" for name, node in sorted(nodes.items())
               if cell.nets.get(node, node) in found]
     return ".nodeset " + " ".join(values) if values else ""
 
 
-def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops):
+def _nodeset(cell, arc, state, found, index, vdd):
+    ports = dict(zip(cell.ports, _nodes(cell, arc.pin, state, {arc.output: f"y{index}"}).split()))
+    return nodeset(cell, ports, f"x{index}", found, vdd)
+
+
+def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops, stretch=1.0):
     state = arc.states[state_index]
     rises = output_rises(arc, edge)
     vdd = setup.vdd
@@ -151,7 +169,8 @@ def arc_job(setup, cell, arc, state_index, edge, slews, loads, steps, stops):
     deck = runner.render("arc.sp", cell=cell.name, arc=arc.label, state=state_text, edge=edge,
                          model=setup.model, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{vdd:g}",
                          ramp=_ramp(setup, slews[0] * 1e-12, edge == "rise"), sides=sides,
-                         copies="\n".join(copies + [line for line in nodesets if line]), steps="\n".join(lines))
+                         copies="\n".join(copies + [line for line in nodesets if line]), power_up=power_up(stretch),
+                         steps="\n".join(lines))
     rail = vdd if rises else 0.0
 
     def settled(result):
@@ -174,7 +193,8 @@ def unpack(result, slews, loads):
     return points
 
 
-def pincap_job(setup, cell, pin, state, slew, load, stop_after):
+def pincap_job(setup, cell, pin, state, slew, load, stop_after, stretch=1.0):
+    """Charge drawn through the input pin over a rising and a falling edge, each followed by stop_after (s)."""
     ramp = ramp_time(setup, slew * 1e-12)
     rise_at = START
     fall_at = START + ramp + stop_after
@@ -182,17 +202,30 @@ def pincap_job(setup, cell, pin, state, slew, load, stop_after):
     wave = f"0 0 {rise_at:g} 0 {rise_at + ramp:.6g} {setup.vdd:g} {fall_at:.6g} {setup.vdd:g} {fall_at + ramp:.6g} 0"
     output = cell.outputs[0]
     nodes = _nodes(cell, pin, state, {output: "out"})
+
+    # the input starts low, and the levels that it and the side inputs fix are the starting point, because gmin
+    # stepping can land some cells (NOR3xp33) near 1e17 V, after which the transient stalls
+    found = levels(cell, dict(state) | {pin: 0})
+    start = nodeset(cell, dict(zip(cell.ports, nodes.split())), "x0", found, setup.vdd)
     deck = runner.render("pincap.sp", cell=cell.name, pin=pin, state=" ".join(f"{p}={v}" for p, v in state),
                          model=setup.model, netlist=setup.netlist, temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}",
-                         ramp=wave, sides=f"vhi hi 0 {setup.vdd:g}\nvlo lo 0 0", ports=nodes,
+                         ramp=wave, sides=f"vhi hi 0 {setup.vdd:g}\nvlo lo 0 0", ports=nodes, nodeset=start,
+                         power_up=power_up(stretch),
                          load=f"{load:.6g}f", step=f"{ramp / 20:.4g}", stop=f"{end + ramp:.6g}",
                          rise_from="0", rise_to=f"{fall_at:.6g}", fall_from=f"{fall_at:.6g}", fall_to=f"{end:.6g}",
+                         rise_half=f"{rise_at + ramp + stop_after / 2:.6g}",
+                         fall_half=f"{fall_at + ramp + stop_after / 2:.6g}",
                          rise_end=f"{fall_at:.6g}", fall_end=f"{end:.6g}")
 
     def settled(result):
         for name in ("vrise", "vfall"):
             if min(abs(result[name]), abs(setup.vdd - result[name])) > 0.01 * setup.vdd:
                 return f"output not settled before the {name[1:]} window ends ({result[name]:.4g} V)"
+        for edge in ("rise", "fall"):
+            whole, half = result[f"q{edge}"], result[f"h{edge}"]
+            if abs(half - whole) > CHARGE_SETTLED * abs(whole):
+                return f"charge of the {edge} window not settled by its half ({half:.4g} C of {whole:.4g} C)"
         return None
 
-    return runner.Job(f"{cell.name} pin {pin} capacitance", deck, setup.inputs, ("qrise", "qfall", "vrise", "vfall"), settled)
+    return runner.Job(f"{cell.name} pin {pin} capacitance", deck, setup.inputs,
+                      ("qrise", "qfall", "vrise", "vfall", "hrise", "hfall"), settled)

@@ -8,6 +8,8 @@ vin in 0 pwl({ramp})
 {sides}
 {copies}
 .control
+* the power-up stands in for ngspice's own last resort, a pseudo-transient of 10 us that can run for many minutes
+optran {power_up}
 {steps}
 .endc
 .end

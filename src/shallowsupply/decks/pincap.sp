@@ -8,10 +8,15 @@ vin in 0 pwl({ramp})
 {sides}
 x0 {ports} {cell}
 cload out 0 {load}
+{nodeset}
 .control
+* the power-up stands in for ngspice's own last resort, a pseudo-transient of 10 us that can run for many minutes
+optran {power_up}
 tran {step} {stop}
 meas tran qrise integ i(vin) from={rise_from} to={rise_to}
 meas tran qfall integ i(vin) from={fall_from} to={fall_to}
+meas tran hrise integ i(vin) from={rise_from} to={rise_half}
+meas tran hfall integ i(vin) from={fall_from} to={fall_half}
 meas tran vrise find v(out) at={rise_end}
 meas tran vfall find v(out) at={fall_end}
 .endc

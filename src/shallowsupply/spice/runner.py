@@ -23,6 +23,10 @@ FIELD = re.compile(r"\{([a-z_][a-z0-9_]*)\}")
 # a run ended by one of these signals is neither a result nor a failure of its deck
 ENDING = {signal.SIGINT, signal.SIGTERM, signal.SIGHUP, signal.SIGQUIT, signal.SIGKILL}
 
+ERROR_LINE = re.compile(r"^(error\b|doanalyses:)", re.IGNORECASE)
+ABANDONED = re.compile(r"^doanalyses:", re.IGNORECASE)
+CLOSING = re.compile(r"^error: (incomplete or empty netlist|fatal error in ngspice)", re.IGNORECASE)
+
 
 class RunError(Exception):
     pass
@@ -40,9 +44,11 @@ class Job:
 
 @dataclass
 class Failure:
+    """A run that gave no result. checked is set where ngspice finished and the job's check refused the result."""
     label: str
     reason: str
     log: Path
+    checked: bool = False
 
 
 def render(template, **values):
@@ -76,13 +82,13 @@ def digest(path):
 
 
 def key(job):
-    """Cache key of a job: its deck, the ngspice version and the contents of its input files. The inputs'
-    paths are taken out of the deck, so that a copy of the build folder elsewhere keeps its cache."""
+    """Cache key of a job: its deck, the ngspice version, the start-up file and the contents of its input
+    files. The inputs' paths are taken out of the deck, so that a copy of the build folder elsewhere keeps its cache."""
     deck = job.deck
     names = {(str(form), index) for index, path in enumerate(job.inputs) for form in (path, Path(path).resolve())}
     for name, index in sorted(names, key=lambda pair: -len(pair[0])):
         deck = deck.replace(name, f"{{input {index}}}")
-    text = deck + "\n" + ngspice_version() + "\n" + "\n".join(digest(path) for path in job.inputs)
+    text = deck + "\n" + ngspice_version() + "\n" + spiceinit() + "\n" + "\n".join(digest(path) for path in job.inputs)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -100,8 +106,31 @@ def parse(text):
     return found
 
 
+def last_error(text):
+    """The last line of an ngspice log that reports an error, up to the line where ngspice abandons an analysis
+    and leaving out its closing complaint of an empty netlist; a line ending in a colon takes the next line with
+    it. None where no line reports an error."""
+    lines = [" ".join(line.split()) for line in text.splitlines()]
+
+    # after an abandoned analysis every measure and vector fails too, and those lines never name the cause
+    end = next((index for index, line in enumerate(lines) if ABANDONED.match(line)), len(lines) - 1)
+    found = [index for index, line in enumerate(lines[:end + 1]) if ERROR_LINE.match(line)]
+    if not found:
+        return None
+    causes = [index for index in found if not CLOSING.match(lines[index])]
+    index = (causes or found)[-1]
+    line = lines[index]
+    if line.endswith(":"):
+        line = " ".join([line] + [following for following in lines[index + 1:] if following][:1])
+    return line
+
+
+def spiceinit():
+    return f"set ngbehavior=hs\nset num_threads=1\nosdi {kit.osdi()}\n"
+
+
 def _spiceinit(folder):
-    (folder / ".spiceinit").write_text(f"set ngbehavior=hs\nset num_threads=1\nosdi {kit.osdi()}\n")
+    (folder / ".spiceinit").write_text(spiceinit())
 
 
 class Runner:
@@ -230,7 +259,9 @@ class Runner:
             self._show()
         kept = self.build / "failed" / f"{name[:16]}.log"
         if code != 0:
-            return self._fail(job, f"ngspice exited {code}", text, kept)
+            line = last_error(text)
+            reason = f'ngspice exited {code}, last error "{line}"' if line else f"ngspice exited {code}"
+            return self._fail(job, reason, text, kept)
         result = parse(stdout)
         missing = [measure for measure in job.expect if measure not in result]
         if missing:
@@ -238,14 +269,14 @@ class Runner:
         if job.check:
             reason = job.check(result)
             if reason:
-                return self._fail(job, reason, text, kept)
+                return self._fail(job, reason, text, kept, checked=True)
         self._store(name, result)
         return result
 
-    def _fail(self, job, reason, text, kept):
+    def _fail(self, job, reason, text, kept, checked=False):
         kept.parent.mkdir(parents=True, exist_ok=True)
         kept.write_text(job.deck + "\n* ---- log ----\n" + text)
-        return Failure(job.label, reason, kept)
+        return Failure(job.label, reason, kept, checked)
 
     def _stop(self, stop):
         with self.lock:

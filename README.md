@@ -19,22 +19,22 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 
 | command | reads | writes |
 |---|---|---|
-| `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md` |
+| `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md`, which replace the earlier ones only once both are written and read back |
 | `shallowsupply check-devices --corner TT` | the device fit, `signoff/pending` | pass or fail of the V_TH and R_sd checks |
-| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md` |
+| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md`; the truth table and pin capacitances of every cell run before any arc, and a list that names a cell twice or an output that cannot be written is refused before any run |
 | `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit, the chosen entry rule and the arcs that the leave-one-out gate leaves out, in `build/arcs/` |
 | `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero, and arcs left out by the leave-one-out gate, each against the pending list |
-| `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given, and when the leave-one-out gate left out an arc of INVx1, NAND2xp33 or BUFx8 no library is written and `left_out.txt` says the corner is left out |
-| `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); `--run` names the run on every plot and table |
-| `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt [--release]` | the device fit, `left_out.txt` | `signoff/low_L.toml`, or with `--release` `signoff/release_low_L_a0p40.toml` for `release/low/L/a0.40` (`--check` compares it with the committed file) |
+| `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given, and when the leave-one-out gate left out an arc of INVx1, NAND2xp33 or BUFx8 no library is written and `left_out.txt` says the corner is left out; the input must be a base library at the nominal supply, the output may not be or lie in it, an arc fit of another device fit is refused, and an output folder that scale wrote before is first emptied of what scale and spread wrote there |
+| `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); `--run` names the run on every plot and table; errors are read only where `spread/record.json` holds the digests of the folder's `scale.json` and `errors.csv` |
+| `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt [--release] [--folder DIR] [-o FILE]` | the device fit, `scale.json` and `left_out.txt` of the scaled folder (default `low/L/a0.40`, or `release/low/L/a0.40` with `--release`) | `signoff/low_L.toml`, or with `--release` `signoff/release_low_L_a0p40.toml`, or `FILE` (`--check` compares it with the committed file); the `[[fault]]` entry only for a list that holds INVx1 |
 | `shallowsupply map low/L/a0.40 --design tests/cases/paths/adder4.v --top adder4` | Liberty files or split folders, mapped onto together, and a Verilog design | Yosys `synth` and `abc -liberty` with its default script, a SAT proof that the netlist computes the design, then OpenSTA timing of the netlist with the same libraries (`sta/`, 20 ps input transition, 2.88 fF output load, the 20 latest and 20 earliest paths by default); fails when ABC fails, the netlist holds a cell that is foreign or dont_use, OpenSTA warns, or an output has no timed max or min path |
 | `shallowsupply subset LIB --cells C... -o OUT.lib` | a Liberty file or split folder | the named cells with the header |
 | `shallowsupply merge LIB... -o DIR --name NAME` | libraries whose units, thresholds, supply and temperature agree | `DIR/` in the split layout; a disagreement stops with the attribute named |
 | `shallowsupply edit LIB cell:X/pin:A/capacitance=0.5 [-o OUT]` | a Liberty file | the file with the attribute set, or removed when the value is empty |
-| `shallowsupply write LIB -o DIR` | a Liberty file | `DIR/`: the same split layout |
+| `shallowsupply write LIB -o DIR` | a Liberty file | `DIR/`: the same split layout, joined by make |
 | `shallowsupply round-trip [LIB...] --design FILE:TOP [--timing L]` | every shipped NLDM file of R, L and SL at the corner, or the files given | each file written in the split layout under `build/roundtrip/copies/`, joined by make, read back and compared with the original entry by entry (every group, attribute, comment, quoting and table number); then each design mapped by Yosys onto the shipped combinational files (SIMPLE, INVBUF, AO and OA) of each `--timing` flavour and timed by OpenSTA with the shipped files and with the copies, whose reports must be identical and whose warnings must be those of the shipped files (each shipped SIMPLE file gives warning 1212 ten times, for timing groups of FAx1 and HAxp5 related to an output pin); any difference fails |
 
-A library in the split layout is a folder with `header.lib`, one file a cell under `cells/`, `footer.lib` and a Makefile whose `make` joins them, cells in sorted file-name order, into the library. Every file but the joined library stays under 51,200 bytes, so a larger cell is written as `cells/NAME.part001.lib`, `part002` and so on, each cut before a line that opens a group. A cell name may not hold `.part`. Comments are kept where they stand: a comment between cells goes into the file of the cell that follows it, one after the last cell and one after the library group into `footer.lib`.
+A library in the split layout is a folder with `header.lib`, one file a cell under `cells/`, `footer.lib` and a Makefile whose `make` joins them, cells in sorted file-name order, into the library. Every file but the joined library stays under 51,200 bytes, so a larger cell is written as `cells/NAME.part001.lib`, `part002` and so on, each cut before a line that opens a group. A cell name may not hold `.part`. Comments are kept where they stand: a comment between cells goes into the file of the cell that follows it, one after the last cell and one after the library group into `footer.lib`. A command that writes a folder replaces only what the layout owns there (`header.lib`, `footer.lib`, `cells/*.lib`, the Makefile and the library it joins), and a Makefile of another kind or a second library at the top of the folder stops it before anything is touched. Every read refuses a file without a `library` group, a cell that stands twice and a `pin` without a direction of its own or of its bus or bundle.
 
 Progress goes to stderr. One build folder may serve several processes at once, because each process runs ngspice in run folders of its own under `build/runs/`, and the cache under `build/cache/` keeps an entry only with a digest of its result. An entry that does not parse or match its digest is named, removed and run again. Ctrl-C ends every ngspice run and exits with status 130. The global options `-j N` (ngspice workers), `--build DIR` (runs, cache and fits, default `build`) and `--kit` (only `asap7`) come before the command.
 
