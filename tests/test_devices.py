@@ -70,7 +70,8 @@ def _synthetic_device():
     return sweep.Device("L", "n", geometry)
 
 
-def test_large_residual_completes_and_is_reported():
+def _large_residual():
+    """The fitted record of the large residual case, its failures, the case and its supplies."""
     case = json.loads((CASES / "large_residual.json").read_text())
     device = _synthetic_device()
     supplies = extract.supplies(case["v_th"], kit.TRAINING_ALPHAS, case["nominal_supply"])
@@ -81,6 +82,11 @@ def test_large_residual_completes_and_is_reported():
         "threshold": {"ids": device.geometry.target_current()},
     }
     record, failures = fit._fit_device(device, (case["v_th"], case["v_th"] + 0.02), supplies, results)
+    return record, failures, case, supplies
+
+
+def test_large_residual_completes_and_is_reported():
+    record, failures, case, supplies = _large_residual()
 
     assert failures == []
     assert record["terms"]["r_sd"] == pytest.approx(3000.0, rel=1e-6)
@@ -221,16 +227,7 @@ def test_missing_model_card_fails(tmp_path, monkeypatch):
 # an old fit stays until a new one is finished
 
 def _synthetic_fit():
-    case = json.loads((CASES / "large_residual.json").read_text())
-    device = _synthetic_device()
-    supplies = extract.supplies(case["v_th"], kit.TRAINING_ALPHAS, case["nominal_supply"])
-    overdrives = [supply["v_dd"] - case["v_th"] for supply in supplies]
-    results = {
-        "full": {f"idsat_{k}": od / r for k, (od, r) in enumerate(zip(overdrives, case["r_tot"]))},
-        "intrinsic": {f"idsat_{k}": od / r for k, (od, r) in enumerate(zip(overdrives, case["r_tot_intrinsic"]))},
-        "threshold": {"ids": device.geometry.target_current()},
-    }
-    record, _ = fit._fit_device(device, (case["v_th"], case["v_th"] + 0.02), supplies, results)
+    record, _, case, supplies = _large_residual()
     return {"format": fit.FORMAT, "corner": "TT", "temperature": 25.0, "nominal_supply": 0.7, "linear_drain": 0.05,
             "training_alphas": list(kit.TRAINING_ALPHAS), "card": {"name": "card.pm"},
             "intrinsic_card": {"zeroed": ["rdsw", "rdswmin"]},

@@ -113,26 +113,29 @@ def test_crash_of_ngspice_is_a_failure_with_its_log(tmp_path, started):
 
 # Ctrl-C at a terminal, which signals the whole process group
 
-@pytest.mark.spice
-def test_ctrl_c_during_characterise(tmp_path, small_flow):
-    listing = tmp_path / "cells.txt"
-    listing.write_text("INVx1\n")
+def _interrupt_once_running(tmp_path, arguments):
+    """Starts the command on two workers and sends Ctrl-C to its process group once both workers have a deck."""
     build, log = tmp_path / "build", tmp_path / "stderr.txt"
-    command = [sys.executable, "-m", "shallowsupply.cli", "--build", str(build), "-j", "2", "characterise",
-               "--cells", str(listing), "--flavour", "L", "-o", str(tmp_path / "out")]
+    command = [sys.executable, "-m", "shallowsupply.cli", "--build", str(build), "-j", "2", *arguments]
     with log.open("w") as stderr:
         child = subprocess.Popen(command, stderr=stderr, env=dict(os.environ, PYTHONPATH=str(SOURCE)),
                                  start_new_session=True, preexec_fn=_default_sigint)
-
-        # the arc runs have begun once both workers have a deck
         for attempt in range(6000):
             if len(list(build.glob("runs/*/w*/deck.sp"))) == 2 or child.poll() is not None:
                 break
             time.sleep(0.01)
         os.killpg(child.pid, signal.SIGINT)
         child.wait()
+    return child, log.read_text()
 
-    text = log.read_text()
+
+@pytest.mark.spice
+def test_ctrl_c_during_characterise(tmp_path, small_flow):
+    listing = tmp_path / "cells.txt"
+    listing.write_text("INVx1\n")
+    build = tmp_path / "build"
+    child, text = _interrupt_once_running(tmp_path, ["characterise", "--cells", str(listing), "--flavour", "L",
+                                                     "-o", str(tmp_path / "out")])
     assert child.returncode == 130, text
     assert text.splitlines()[-1] == "shallowsupply: interrupted" and "Traceback" not in text
     assert not (build / "failed").exists()
@@ -172,25 +175,11 @@ def test_interrupt_of_fit_devices_leaves_the_old_fit(tmp_path, monkeypatch, caps
 
 @pytest.mark.spice
 def test_ctrl_c_during_fit_devices(tmp_path):
-    build, log = tmp_path / "build", tmp_path / "stderr.txt"
-    folder = build / "devices"
+    folder = tmp_path / "build" / "devices"
     folder.mkdir(parents=True)
     for name in ("TT.json", "TT.md"):
         (folder / name).write_text(f"{name} of an earlier fit\n")
-    command = [sys.executable, "-m", "shallowsupply.cli", "--build", str(build), "-j", "2", "fit-devices"]
-    with log.open("w") as stderr:
-        child = subprocess.Popen(command, stderr=stderr, env=dict(os.environ, PYTHONPATH=str(SOURCE)),
-                                 start_new_session=True, preexec_fn=_default_sigint)
-
-        # the threshold sweeps have begun once both workers have a deck
-        for attempt in range(6000):
-            if len(list(build.glob("runs/*/w*/deck.sp"))) == 2 or child.poll() is not None:
-                break
-            time.sleep(0.01)
-        os.killpg(child.pid, signal.SIGINT)
-        child.wait()
-
-    text = log.read_text()
+    child, text = _interrupt_once_running(tmp_path, ["fit-devices"])
     assert child.returncode == 130, text
     assert text.splitlines()[-1] == "shallowsupply: interrupted" and "Traceback" not in text
     assert sorted(path.name for path in folder.iterdir()) == ["TT.json", "TT.md", "cards"]
