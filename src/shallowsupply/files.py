@@ -1,3 +1,4 @@
+import hashlib
 import json
 import os
 import tempfile
@@ -55,3 +56,7 @@ def check_output(path, error, inputs=()):
     os.close(handle)
     os.unlink(probe)
     return path
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()

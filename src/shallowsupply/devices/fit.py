@@ -1,4 +1,3 @@
-import hashlib
 import json
 import os
 import shutil
@@ -84,7 +83,7 @@ def fit_corner(corner, flavours, build, jobs=None):
         "format": FORMAT, "corner": corner, "temperature": temperature, "nominal_supply": nominal,
         "linear_drain": sweep.LINEAR_DRAIN, "current_per_square": CURRENT_PER_SQUARE,
         "training_alphas": list(kit.TRAINING_ALPHAS),
-        "card": {"name": source.name, "sha256": hashlib.sha256(source.read_bytes()).hexdigest()},
+        "card": {"name": source.name, "sha256": files.sha256(source)},
         "intrinsic_card": {"zeroed": list(card.SERIES)},
         "flavours": {},
     }

@@ -1,4 +1,3 @@
-import hashlib
 import re
 import sys
 from pathlib import Path
@@ -33,7 +32,7 @@ def library_flavour(library):
 def device_fit(build, corner):
     """The device fit, and the SHA-256 of the file it was read from."""
     fit = device_checks.load_fit(build, corner)
-    return fit, hashlib.sha256(device_checks.path(build, corner).read_bytes()).hexdigest()
+    return fit, files.sha256(device_checks.path(build, corner))
 
 
 def check_base(library, source, fit, corner):

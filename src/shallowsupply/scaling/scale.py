@@ -16,9 +16,9 @@ from . import ScaleError, anchors, fit, split
 
 POWER = ("leakage_power", "internal_power", "cell_leakage_power")
 
-# what scale and spread write in a scaled folder; scale removes all of it before it writes there again, so no
-# validation, pruned copy or left-out list of another supply stays beside the new library
-# beside the split layout, whose files liberty.library.owned lists
+# what scale and spread write in a scaled folder beside the split layout (liberty.library.owned); scale removes
+# all of it before it writes there again, so no validation, pruned copy or left-out list of another supply stays
+# beside the new library
 OWNED = ("scale.json", "report.md", "left_out.txt", "spread", "shallowsupply_*_a[0-9]*.lib",
          "shallowsupply_*_a[0-9]*.lib.unpruned")
 

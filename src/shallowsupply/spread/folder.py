@@ -1,10 +1,9 @@
-import hashlib
 import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import files, kit
 from . import SpreadError
 from .report import read_errors
 
@@ -78,16 +77,12 @@ class Folder:
             scale, errors = record["scale_sha256"], record["errors_sha256"]
         except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
             raise SpreadError(f"{self.record}: garbled ({error}); {rerun}") from None
-        if scale != digest(self.path / "scale.json"):
+        if scale != files.sha256(self.path / "scale.json"):
             raise SpreadError(f"{path} was not measured on the library that {self.path / 'scale.json'} describes; "
                               f"{rerun}")
-        if errors != digest(path):
+        if errors != files.sha256(path):
             raise SpreadError(f"{path} is not the one that {self.record} holds; {rerun}")
         return read_errors(path)
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def open_folder(path):

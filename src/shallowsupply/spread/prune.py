@@ -5,7 +5,6 @@ from .. import files, kit
 from ..liberty.library import join, split
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import SpreadError
-from .folder import digest
 from .validate import worst
 
 
@@ -77,9 +76,9 @@ def write_library(folder, source, library, corner_out):
 def record(folder, written):
     """Ties the library written and errors.csv to scale.json; errors.csv must be written before."""
     folder.spread.mkdir(parents=True, exist_ok=True)
-    state = {"scale_sha256": digest(folder.path / "scale.json"),
-             "written_sha256": None if written is None else digest(written),
-             "errors_sha256": digest(folder.spread / "errors.csv")}
+    state = {"scale_sha256": files.sha256(folder.path / "scale.json"),
+             "written_sha256": None if written is None else files.sha256(written),
+             "errors_sha256": files.sha256(folder.spread / "errors.csv")}
     files.write_json(folder.record, state)
 
 

@@ -2,13 +2,13 @@ import json
 import math
 from dataclasses import dataclass, field
 
-from .. import bound, kit
+from .. import bound, files, kit
 from ..cells.characterise import Characteriser, midpoints
 from ..cells.measure import output_rises
 from ..liberty import LibertyError, Table, lookup_template, read_library
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
 from . import SpreadError
-from .folder import digest, open_folder
+from .folder import open_folder
 
 VDD_TOLERANCE = 0.0005
 
@@ -100,11 +100,11 @@ def source_library(folder):
     if record_path.is_file():
         try:
             record = json.loads(record_path.read_text())
-            same_scale = record["scale_sha256"] == digest(folder.path / "scale.json")
+            same_scale = record["scale_sha256"] == files.sha256(folder.path / "scale.json")
             written = record["written_sha256"]
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise SpreadError(f"{record_path}: garbled ({error}); remove it and run the scale step again") from None
-        if same_scale and (digest(folder.merged) == written if folder.merged.is_file() else written is None):
+        if same_scale and (files.sha256(folder.merged) == written if folder.merged.is_file() else written is None):
             if not folder.unpruned.is_file():
                 raise SpreadError(f"{folder.path}: {folder.unpruned.name} is gone, so the library as scaled is lost; "
                                   f"run the scale step again")

@@ -35,6 +35,8 @@ The first pilot of a cell, which has no run to go by, stops after 200 ps and 40 
 
 The operating point at the start of each `tran` now converges in direct Newton. Without a guess, direct Newton does not converge on the nodes that an on nmos holds a few microvolts above ground (not within 500 iterations either), so ngspice went on to dynamic gmin stepping, 129 iterations in all for each `tran`. Every node whose level the inputs fix is now given that level as a `.nodeset`, found switch by switch from the cell's transistors, and the operating point takes 5 to 10 iterations. This cuts the Newton iterations of the NAND3xp33 base decks by 11%.
 
+The truth table runs one deck a vector and the pin capacitance one deck a pin, and both start from the same nodesets. Some operating points fail direct Newton, gmin stepping and source stepping alike (72 vectors among the truth tables of the 161 combinational L cells outside the project's lists, run on the decks of commit 1bd33b0), and ngspice's own last resort, a pseudo-transient of 10 us, ran past 60 s on 12 of them. Every deck, the arc decks included, therefore sets `optran` to a power-up of 2 ns in 1 ps steps with a 1 ns supply ramp, stretched with the gate delay, which found all 72 in at most 5.8 s each. It is tried only after the other three, so an operating point that they find is unchanged.
+
 | step | what runs | transients | core-seconds before | core-seconds after | transients per core-second before | transients per core-second after |
 |---|---|---|---|---|---|---|
 | base library | `characterise` of INVx1, NAND2xp33, NAND3xp33 and XNOR2xp5 L at 0.7 V | 1246 | 330 | 309 | 3.8 | 4.0 |
