@@ -1,5 +1,7 @@
+import dataclasses
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -13,39 +15,62 @@ from netlists import nand2
 
 VDD = 0.7
 
-# charge (C) over each window of a pin's run: A draws more on its rising swing, B on its falling one
-CHARGES = {"A": (-0.49e-15, 0.35e-15), "B": (-0.28e-15, 0.42e-15)}
-CAPACITANCE = {"A": (0.7, 0.5), "B": (0.4, 0.6)}
+# levels (V) of the pin: at the start, when the output crosses on its rise, at the start of the fall window and
+# when the output crosses on its fall, so that the pin has moved 0.60 V by the rising crossing and 0.50 V by the
+# falling one
+LEVELS = {"pstart": 0.01, "prise": 0.61, "ptop": 0.69, "pfall": 0.19}
+
+# charge (C) to each crossing and over each whole window, A drawing more on its falling swing and B on its rising one
+CHARGES = {"A": {"qrise": 0.24e-15, "qfall": -0.30e-15, "wrise": 0.35e-15, "wfall": -0.455e-15},
+           "B": {"qrise": 0.33e-15, "qfall": -0.20e-15, "wrise": 0.434e-15, "wfall": -0.315e-15}}
+
+# charge to the crossing over the pin's change by then, and the whole window's charge over the supply (fF)
+CAPACITANCE = {"A": (0.4, 0.6), "B": (0.55, 0.4)}
+SWING = {"A": (0.5, 0.65), "B": (0.62, 0.45)}
+
+# window (ps) after each edge of the first run, as long as a first pilot waits at the largest load of 5.76 fF
+PILOT_WINDOW = 200.0 * (1 + 5.76 / 5)
 
 
-class ChargeRuns:
-    """Stands in for the ngspice runner and answers each pin's charge run from CHARGES, after the failures that
-    failing gives each pin."""
+def answer(pin):
+    charges = CHARGES[pin]
+    return {"trise": 30e-12, "tfall": 360e-12, "vrise": 0.0, "vfall": VDD, "hrise": charges["wrise"],
+            "hfall": charges["wfall"]} | LEVELS | charges
 
-    def __init__(self, failing=None):
-        self.jobs, self.labels, self.windows, self.failing = [], [], [], dict(failing or {})
+
+class PinRuns:
+    """Stands in for the ngspice runner. Each pin's run answers from CHARGES and LEVELS, with the measures that
+    changes gives it for that run, and the job's own check refuses it as ngspice's result would be refused. A
+    change that is a string is a failure of ngspice itself."""
+
+    def __init__(self, changes=None):
+        self.jobs, self.changes = [], {pin: list(runs) for pin, runs in (changes or {}).items()}
 
     def run(self, jobs):
         results = []
         for job in jobs:
             self.jobs.append(job)
-            self.labels.append(job.label)
             pin = job.label.split(" pin ")[1].split()[0]
-            self.windows.append((pin, window(job.deck)))
-            if self.failing.get(pin):
-                reason = self.failing[pin].pop(0)
-                results.append(Failure(job.label, reason, Path("failed.log"), not reason.startswith("ngspice")))
+            change = self.changes[pin].pop(0) if self.changes.get(pin) else {}
+            if isinstance(change, str):
+                results.append(Failure(job.label, change, Path("failed.log")))
                 continue
-            qrise, qfall = CHARGES[pin]
-            results.append({"qrise": qrise, "qfall": qfall, "vrise": 0.0, "vfall": VDD, "hrise": qrise, "hfall": qfall})
+            result = answer(pin) | change
+            assert set(result) == set(job.expect)
+            reason = job.check(result)
+            results.append(Failure(job.label, reason, Path("failed.log"), True) if reason else result)
         return results
 
 
+def pwl(deck):
+    """Times (s) and levels (V) of the driver's input, in turn."""
+    return [float(value) for value in re.search(r"^vin in 0 pwl\(([^)]*)\)$", deck, re.MULTILINE).group(1).split()]
+
+
 def window(deck):
-    """Time (ps) from the end of the rising ramp, 50 ps long at the middle slew of 40 ps, to the end of the rise
-    window."""
-    end = float(re.search(r"meas tran vrise find v\(out\) at=(\S+)", deck).group(1))
-    return (end - measure.START - 50e-12) * 1e12
+    """Time (ps) from the end of the driver's first ramp to the end of the rise window."""
+    end = float(re.search(r"^meas tran vrise find v\(out\) at=(\S+)$", deck, re.MULTILINE).group(1))
+    return (end - pwl(deck)[4]) * 1e12
 
 
 def _groups(points=True):
@@ -57,31 +82,63 @@ def _groups(points=True):
     return groups
 
 
-def _characteriser(failing=None):
+def _characteriser(build, changes=None, flavour="L"):
     characteriser = Characteriser.__new__(Characteriser)
-    characteriser.runner = ChargeRuns(failing)
+    characteriser.flavour, characteriser.build, characteriser.runner = flavour, Path(build), PinRuns(changes)
     return characteriser
 
 
-def _measured(failing=None, points=True):
-    characteriser = _characteriser(failing)
+def _measured(build, changes=None, points=True, stretch=1.0, grid_load=46.08, flavour="L", cell=None):
+    characteriser = _characteriser(build, changes, flavour)
     setup = Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
-    found = characteriser._capacitance(setup, nand2(), _groups(points), 1.0, 46.08)
-    return found, characteriser.runner.labels, characteriser.runner.windows
+    found = characteriser._capacitance(setup, cell or nand2(), _groups(points), stretch, grid_load)
+    return found, characteriser.runner.jobs
+
+
+def _windows(jobs):
+    return [(job.label.split(" pin ")[1].split()[0], window(job.deck)) for job in jobs]
 
 
 # rise and fall of one pin
 
-def test_charge_runs_give_rise_and_fall_in_that_order():
-    found, labels, _ = _measured()
-    assert labels == ["NAND2xp33_ASAP7_75t_L pin A capacitance", "NAND2xp33_ASAP7_75t_L pin B capacitance"]
+def test_pin_runs_give_rise_and_fall_in_that_order(tmp_path):
+    found, jobs = _measured(tmp_path)
+    assert [job.label for job in jobs] == ["NAND2xp33_ASAP7_75t_L pin A capacitance",
+                                           "NAND2xp33_ASAP7_75t_L pin B capacitance"]
+    assert list(found) == ["A", "B"]
     for pin in ("A", "B"):
-        assert found[pin] == pytest.approx(CAPACITANCE[pin], rel=1e-12)
+        driven, swing = found[pin]
+        assert driven == pytest.approx(CAPACITANCE[pin], rel=1e-12)
+        assert swing == pytest.approx(SWING[pin], rel=1e-12)
 
 
-def test_base_writer_keeps_rise_and_fall_apart():
-    found, _, _ = _measured()
-    result = CellResult("NAND2xp33_ASAP7_75t_L", "NAND2xp33", 0.1, ["A", "B"], {}, found, [])
+def test_capacitance_is_the_charge_to_the_crossing_over_the_pin_change():
+    driven, swing = measure.pin_capacitance(answer("B"), VDD)
+    assert driven == pytest.approx((0.33 / (0.61 - 0.01), 0.20 / (0.69 - 0.19)), rel=1e-12)
+    assert swing == pytest.approx((0.434 / VDD, 0.315 / VDD), rel=1e-12)
+
+
+def test_prepared_cell_keeps_the_driven_figure_as_its_capacitance(tmp_path, small_flow):
+    characteriser = Characteriser("L", "TT", tmp_path, 1, progress=False)
+    inverter = PinRuns()
+
+    def run(jobs):
+        jobs = list(jobs)
+        if "truth table" in jobs[0].label:
+            return [{name: VDD if name == "o_0_y" else 0.0 for name in job.expect} for job in jobs]
+        return inverter.run(jobs)
+
+    characteriser.runner = SimpleNamespace(run=run, run_all=run)
+    result = characteriser.prepare("INVx1").result
+    assert [job.label for job in inverter.jobs] == ["INVx1_ASAP7_75t_L pin A capacitance"]
+    assert result.capacitance == {"A": pytest.approx(CAPACITANCE["A"], rel=1e-12)}
+    assert result.swing == {"A": pytest.approx(SWING["A"], rel=1e-12)}
+
+
+def test_base_writer_keeps_rise_and_fall_apart(tmp_path):
+    found, _ = _measured(tmp_path)
+    result = CellResult("NAND2xp33_ASAP7_75t_L", "NAND2xp33", 0.1, ["A", "B"], {},
+                        {pin: pair[0] for pin, pair in found.items()}, [])
     cell = write._cell(None, result, {}, set())
     for pin in ("A", "B"):
         rise, fall = CAPACITANCE[pin]
@@ -91,45 +148,92 @@ def test_base_writer_keeps_rise_and_fall_apart():
         assert written.number("capacitance") == pytest.approx(max(rise, fall))
 
 
-# window of the charge runs
+def test_report_puts_the_full_swing_beside_the_driven_capacitance():
+    header = SimpleNamespace(vdd=VDD, temp=25.0, thresholds=measure.Thresholds())
+    characteriser = SimpleNamespace(flavour="L", corner="TT", header=header, runner=SimpleNamespace(made=2, hits=0))
+    result = CellResult("NAND2xp33_ASAP7_75t_L", "NAND2xp33", 0.1, ["A", "B"], {}, CAPACITANCE, [], SWING)
+    lines = write.report(characteriser, [result]).splitlines()
+    heading = "| cell | pin | rise capacitance (fF) | fall capacitance (fF) | rise, full swing (fF) | fall, full swing (fF) |"
+    assert heading in lines
+    assert "| NAND2xp33_ASAP7_75t_L | A | 0.4000 | 0.6000 | 0.5000 | 0.6500 |" in lines
+    assert "| NAND2xp33_ASAP7_75t_L | B | 0.5500 | 0.4000 | 0.6200 | 0.4500 |" in lines
 
-PILOT_WINDOW = 200.0 * (1 + 5.76 / 5)
+
+# the driver and the deck
+
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_pin_is_driven_by_the_unit_inverter_of_the_flavour(tmp_path, flavour):
+    cell = dataclasses.replace(nand2(), name=f"NAND2xp33_ASAP7_75t_{flavour}", flavour=flavour)
+    _, jobs = _measured(tmp_path, flavour=flavour, cell=cell)
+    driver = tmp_path / "netlists" / flavour / f"INVx1_ASAP7_75t_{flavour}.sp"
+    assert driver.is_file()
+    for job in jobs:
+        assert f"\n.include {driver.resolve()}\n" in job.deck
+        assert f"\nxd vss vdd in drive INVx1_ASAP7_75t_{flavour}\n" in job.deck
+        assert job.deck.startswith(f"* NAND2xp33_ASAP7_75t_{flavour} pin ")
+        assert job.deck.splitlines()[0].endswith(f", driven by INVx1_ASAP7_75t_{flavour}")
+        assert driver.resolve() in job.inputs
 
 
-def test_charge_runs_need_no_arc_results():
-    found, _, windows = _measured(points=False)
-    assert found == {pin: pytest.approx(CAPACITANCE[pin], rel=1e-12) for pin in CAPACITANCE}
-    assert windows == [("A", pytest.approx(PILOT_WINDOW)), ("B", pytest.approx(PILOT_WINDOW))]
+@pytest.mark.parametrize("stretch", [1.0, 2.0])
+def test_deck_drives_the_pin_through_a_zero_volt_source_from_a_ramp_of_20_ps(tmp_path, stretch):
+    _, jobs = _measured(tmp_path, stretch=stretch)
+    ramp = 25e-12 * stretch
+    fall_at = measure.START + ramp + PILOT_WINDOW * stretch * 1e-12
+    for job, sides in zip(jobs, ("pin hi", "hi pin")):
+        assert pwl(job.deck) == pytest.approx([0.0, VDD, measure.START, VDD, measure.START + ramp, 0.0,
+                                               fall_at, 0.0, fall_at + ramp, VDD], rel=1e-5, abs=1e-15)
+        assert "\nvpin drive pin 0\n" in job.deck
+        assert f"\nx0 {sides} out vdd vss NAND2xp33_ASAP7_75t_L\n" in job.deck
+        assert "\ncload out 0 0.72f\n" in job.deck
 
 
-def test_charge_run_drives_the_smallest_load_and_waits_as_long_as_the_largest_needs():
+# window of the pin runs
+
+def test_pin_runs_need_no_arc_results(tmp_path):
+    found, jobs = _measured(tmp_path, points=False)
+    assert {pin: pair[0] for pin, pair in found.items()} == {pin: pytest.approx(CAPACITANCE[pin], rel=1e-12)
+                                                             for pin in CAPACITANCE}
+    assert _windows(jobs) == [("A", pytest.approx(PILOT_WINDOW)), ("B", pytest.approx(PILOT_WINDOW))]
+
+
+def test_pin_run_drives_the_smallest_load_and_waits_as_long_as_the_largest_needs(tmp_path):
     # a stretch of 2 and a strong cell's grid, whose 5.76 fF counts as an eighth of that
-    characteriser = _characteriser()
-    setup = Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
-    characteriser._capacitance(setup, nand2(), _groups(), 2.0, 368.64)
-    jobs = characteriser.runner.jobs
+    _, jobs = _measured(tmp_path, stretch=2.0, grid_load=368.64)
     assert all("cload out 0 0.72f\n" in job.deck for job in jobs)
     assert [window(job.deck) for job in jobs] == pytest.approx([200.0 * 2.0 * (1 + 5.76 / 8 / 5)] * 2)
 
 
-def test_unsettled_charge_run_is_run_again_with_twice_the_window():
-    found, _, windows = _measured({"A": ["charge of the rise window not settled by its half"] * 2})
-    assert windows == [("A", pytest.approx(PILOT_WINDOW)), ("B", pytest.approx(PILOT_WINDOW)),
-                       ("A", pytest.approx(2 * PILOT_WINDOW)), ("A", pytest.approx(4 * PILOT_WINDOW))]
-    assert found["A"] == pytest.approx(CAPACITANCE["A"], rel=1e-12)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_unsettled_pin_run_is_run_again_with_twice_the_window(tmp_path, edge):
+    unsettled = {f"h{edge}": CHARGES["A"][f"w{edge}"] * 0.98}
+    found, jobs = _measured(tmp_path, {"A": [unsettled] * 2})
+    assert _windows(jobs) == [("A", pytest.approx(PILOT_WINDOW)), ("B", pytest.approx(PILOT_WINDOW)),
+                              ("A", pytest.approx(2 * PILOT_WINDOW)), ("A", pytest.approx(4 * PILOT_WINDOW))]
+    assert found["A"] == (pytest.approx(CAPACITANCE["A"], rel=1e-12), pytest.approx(SWING["A"], rel=1e-12))
 
 
-def test_charge_run_that_never_settles_fails():
-    reasons = ["output not settled before the fall window ends (0.3 V)"] * (measure.RETRIES + 1)
-    with pytest.raises(RunError, match=re.escape(f"NAND2xp33_ASAP7_75t_L pin B capacitance: {reasons[0]} after "
+def test_pin_run_that_never_settles_fails(tmp_path):
+    reason = "output not settled before the fall window ends (0.3 V)"
+    with pytest.raises(RunError, match=re.escape(f"NAND2xp33_ASAP7_75t_L pin B capacitance: {reason} after "
                                                  f"{measure.RETRIES} retries with a longer window (deck and log in")):
-        _measured({"B": reasons})
+        _measured(tmp_path, {"B": [{"vfall": 0.3}] * (measure.RETRIES + 1)})
 
 
-def test_charge_run_that_ngspice_fails_is_not_run_again():
+def test_pin_run_that_ngspice_fails_is_not_run_again(tmp_path):
     reason = 'ngspice exited 1, last error "doAnalyses: TRAN: Timestep too small"'
     with pytest.raises(RunError, match=re.escape(f"pin A capacitance: {reason} (deck and log in failed.log)")):
-        _measured({"A": [reason]})
+        _measured(tmp_path, {"A": [reason]})
+
+
+def test_pin_that_has_not_moved_by_the_crossing_is_not_run_again(tmp_path):
+    changes = {"A": [{"prise": 0.06}] * (measure.RETRIES + 1)}
+    characteriser = _characteriser(tmp_path, changes)
+    setup = Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
+    with pytest.raises(RunError, match=re.escape("pin A capacitance: output crossed before the pin had moved on "
+                                                 "its rise (0.05 V) (deck and log in")):
+        characteriser._capacitance(setup, nand2(), _groups(), 1.0, 46.08)
+    assert [window for pin, window in _windows(characteriser.runner.jobs) if pin == "A"] == [pytest.approx(PILOT_WINDOW)]
 
 
 # the larger edge as the pin's capacitance
@@ -149,3 +253,30 @@ def test_capacitance_replaces_the_old_values_in_place():
     write.input_capacitance(pin, 0.9, 0.4)
     assert [item.name for item in pin.items] == ["direction", "capacitance", "rise_capacitance", "fall_capacitance"]
     assert (pin.number("capacitance"), pin.number("rise_capacitance"), pin.number("fall_capacitance")) == (0.9, 0.9, 0.4)
+
+
+# side-state record
+
+def test_side_states_name_the_state_that_set_most_entries_on_the_grid():
+    arc = logic.Arc("A", "Y", "negative_unate", ((("B", 0),), (("B", 1),)))
+    grid = [(10.0, 0.72), (10.0, 5.76), (40.0, 0.72), (40.0, 5.76)]
+
+    # state 2 is slower at three grid points on the rising edge and at one on the falling edge; the midpoint,
+    # off the grid, is slower in state 1 and must not count
+    slow = {"rise": {(10.0, 5.76), (40.0, 0.72), (40.0, 5.76)}, "fall": {(40.0, 5.76)}}
+    points = {}
+    for state in (0, 1):
+        for edge in ("rise", "fall"):
+            found = {point: (20.0 if (state == 1) == (point in slow[edge]) else 10.0, 5.0) for point in grid}
+            found[(25.0, 3.24)] = (30.0 if state == 0 else 10.0, 5.0)
+            points[(state, edge)] = found
+    group = characterise.Group(arc, [10.0, 40.0], [0.72, 5.76], points)
+    characteriser = Characteriser.__new__(Characteriser)
+    characteriser.flavour, characteriser.corner = "L", "TT"
+    characteriser.header = type("Header", (), {"vdd": VDD})()
+    result = CellResult("NAND2xp33_ASAP7_75t_L", "NAND2xp33", 0.1, ["A", "B"], {}, {}, [group])
+    record = write.side_states(characteriser, [result])
+    (arc_record,) = record["cells"]["NAND2xp33_ASAP7_75t_L"]
+    assert arc_record["states"] == [[["B", 0]], [["B", 1]]]
+    assert arc_record["tables"]["rise"] == {"state": 1, "entries": [1, 3]}
+    assert arc_record["tables"]["fall"] == {"state": 0, "entries": [3, 1]}

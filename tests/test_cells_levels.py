@@ -3,6 +3,7 @@ import re
 import pytest
 
 from shallowsupply.cells import logic, measure
+from shallowsupply.spice import netlist
 
 from netlists import nand2
 
@@ -65,15 +66,31 @@ def test_arc_output_at_the_other_rail_has_not_settled():
 
 # settling of a pin capacitance run
 
-def _pin_check(vrise, vfall, hrise=-1e-16, hfall=1e-16):
-    job = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12)
-    return job.check({"qrise": -1e-16, "qfall": 1e-16, "vrise": vrise, "vfall": vfall, "hrise": hrise, "hfall": hfall})
+# a pin run that settled: the pin starts 0.01 V up, has moved 0.60 V by the rising crossing and 0.50 V by the
+# falling one, and has drawn a third of each window's charge more after its crossing
+SETTLED = {"trise": 30e-12, "tfall": 360e-12, "qrise": 0.6e-16, "qfall": -0.6e-16, "pstart": 0.01, "prise": 0.61,
+           "ptop": 0.69, "pfall": 0.19, "wrise": 0.9e-16, "wfall": -0.9e-16, "hrise": 0.9e-16, "hfall": -0.9e-16,
+           "vrise": 0.0, "vfall": VDD}
+
+
+def _pin_job():
+    driver = netlist.cell("L", measure.DRIVER)
+    return measure.pincap_job(SETUP, nand2(), (driver, "inv.sp"), "A", (("B", 1),), 0.72, 300e-12)
+
+
+def _pin_check(**changes):
+    return _pin_job().check(SETTLED | changes)
+
+
+def test_settled_pin_run_passes():
+    assert set(SETTLED) == set(_pin_job().expect)
+    assert _pin_check() is None
 
 
 @pytest.mark.parametrize("level, settled", [(0.0099, True), (0.0101, False), (0.9901, True), (0.9899, False)])
 def test_pin_run_output_within_one_percent_of_a_rail(level, settled):
-    for vrise, vfall, window in ((level * VDD, VDD, "rise"), (0.0, level * VDD, "fall")):
-        reason = _pin_check(vrise, vfall)
+    for changes, window in (({"vrise": level * VDD}, "rise"), ({"vfall": level * VDD}, "fall")):
+        reason = _pin_check(**changes)
         assert (reason is None) == settled, reason
         if not settled:
             assert f"before the {window} window ends" in reason
@@ -81,20 +98,31 @@ def test_pin_run_output_within_one_percent_of_a_rail(level, settled):
 
 @pytest.mark.parametrize("level", [-0.0101, 1.0101])
 def test_pin_run_output_beyond_a_rail_has_not_settled(level):
-    assert _pin_check(level * VDD, VDD) is not None
-    assert _pin_check(0.0, level * VDD) is not None
+    assert _pin_check(vrise=level * VDD) is not None
+    assert _pin_check(vfall=level * VDD) is not None
 
 
 @pytest.mark.parametrize("share, settled", [(0.996, True), (1.004, True), (0.994, False), (1.006, False)])
-def test_pin_run_charge_at_half_the_window_within_half_a_percent(share, settled):
-    for hrise, hfall, window in ((-1e-16 * share, 1e-16, "rise"), (-1e-16, 1e-16 * share, "fall")):
-        reason = _pin_check(0.0, VDD, hrise, hfall)
-        assert (reason is None) == settled, reason
-        if not settled:
-            assert f"charge of the {window} window not settled by its half" in reason
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_run_charge_at_half_the_window_within_half_a_percent(edge, share, settled):
+    # the charge to the crossing is two thirds of the window's, so it never stands in for the whole
+    reason = _pin_check(**{f"h{edge}": SETTLED[f"w{edge}"] * share})
+    assert (reason is None) == settled, reason
+    if not settled:
+        assert f"charge of the {edge} window not settled by its half" in reason
+
+
+@pytest.mark.parametrize("moved, settled", [(0.1001, True), (0.0999, False)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_moved_a_tenth_of_the_supply_by_the_crossing(edge, moved, settled):
+    level = {"rise": {"prise": SETTLED["pstart"] + moved * VDD}, "fall": {"pfall": SETTLED["ptop"] - moved * VDD}}
+    reason = _pin_check(**level[edge])
+    assert (reason is None) == settled, reason
+    if not settled:
+        assert f"output crossed before the pin had moved on its {edge} ({moved * VDD:.4g} V)" in reason
 
 
 def test_pin_deck_measures_the_charge_at_half_of_each_window():
-    deck = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12).deck
-    assert "meas tran hrise integ i(vin) from=0 to=1.76e-10\n" in deck
-    assert "meas tran hfall integ i(vin) from=3.26e-10 to=5.01e-10\n" in deck
+    deck = _pin_job().deck
+    assert "meas tran hrise integ i(vpin) from=0 to=1.76e-10\n" in deck
+    assert "meas tran hfall integ i(vpin) from=3.26e-10 to=5.01e-10\n" in deck

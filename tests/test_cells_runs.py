@@ -96,10 +96,30 @@ def test_arc_whose_start_disagrees_with_the_switch_levels_fails():
 
 # nodesets of the pin capacitance and truth table decks
 
+def _pin_deck(stretch=1.0):
+    driver = netlist.cell("L", measure.DRIVER)
+    return measure.pincap_job(SETUP, nand2(), (driver, "inv.sp"), "A", (("B", 1),), 0.72, 300e-12, stretch).deck
+
+
 def test_pin_deck_sets_every_fixed_node_before_the_input_rises():
-    deck = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12).deck
+    deck = _pin_deck()
     assert ".nodeset v(out)=0.7 v(x0.n1)=0\n" in deck
     assert deck.index(".nodeset") < deck.index(".control")
+
+
+def test_pin_deck_starts_the_driver_low_with_its_input_high():
+    deck = _pin_deck()
+    assert "\nvin in 0 pwl(0 0.7 1e-12 0.7 " in deck
+    assert ".nodeset v(drive)=0 v(xd.n_m0_d)=0 v(xd.n_m1_d)=0\n" in deck
+    assert deck.index(".nodeset v(drive)") < deck.index(".control")
+
+
+def test_unit_inverter_under_test_is_its_own_driver():
+    cell = netlist.cell("L", measure.DRIVER)
+    setup = measure.Setup(model="card.pm", netlist="inv.sp", inputs=(), vdd=VDD, temp=25.0)
+    deck = measure.pincap_job(setup, cell, (cell, "inv.sp"), "A", (), 0.72, 300e-12).deck
+    assert deck.count(".include inv.sp\n") == 1
+    assert "\nxd vss vdd in drive INVx1_ASAP7_75t_L\nvpin drive pin 0\nx0 vss vdd pin out INVx1_ASAP7_75t_L\n" in deck
 
 
 def test_truth_deck_has_a_copy_with_its_nodeset_for_every_vector():
@@ -115,7 +135,7 @@ def test_truth_deck_has_a_copy_with_its_nodeset_for_every_vector():
 @pytest.mark.parametrize("stretch, line", [(1.0, "optran 1 1 1 1e-12 2e-09 1e-09"), (12.5, "optran 1 1 1 1.25e-11 2.5e-08 1.25e-08")])
 def test_power_up_of_both_decks_stretches_with_the_gate_delay(stretch, line):
     truth = logic.truth_deck(nand2(), ["A", "B"], ["Y"], "card.pm", "cell.sp", VDD, 25.0, stretch=stretch)
-    pin = measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 20.0, 0.72, 300e-12, stretch).deck
+    pin = _pin_deck(stretch)
     for deck in (truth, pin):
         assert f"\n{line}\n" in deck
         assert deck.index(line) < deck.index("\nop\n" if deck is truth else "\ntran ")

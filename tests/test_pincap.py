@@ -11,51 +11,76 @@ pytestmark = pytest.mark.spice
 
 CASES = Path(__file__).parent / "cases" / "cells"
 
+# the product steps at a twentieth of the driver's ramp, which reads up to 0.4% high. The edges of NAND2xp33 B
+# are 8% apart, so a swapped edge or a factor of 2 falls well outside
+TOLERANCE = 0.01
+
 
 @pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
+def written(tmp_path_factory):
     build = tmp_path_factory.mktemp("pincap")
-    spice = netlist.cell("L", "INVx1")
-    path = netlist.write(spice, build).resolve()
-    return build, spice, path
+    cells = {base: netlist.cell("L", base) for base in ("INVx1", "NAND2xp33")}
+    return build, {base: (cell, netlist.write(cell, build).resolve()) for base, cell in cells.items()}
 
 
-def test_pin_capacitance_against_a_second_deck(inverter):
-    build, spice, path = inverter
+def _product(build, cells, base, pin, state):
+    cell, path = cells[base]
     setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
                           inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
-    job = measure.pincap_job(setup, spice, "A", (), 40, 0.72, 300e-12)
-    result = runner.Runner(build, 1, progress=False).run_all([job])[0]
+    job = measure.pincap_job(setup, cell, cells["INVx1"], pin, state, 0.72, 300e-12)
+    return measure.pin_capacitance(runner.Runner(build, 1, progress=False).run_all([job])[0], 0.7)
 
-    # charge over swing with its sign, because the two edges draw the same charge and only the sign tells them apart
-    product = {edge: result[f"q{edge}"] / 0.7 * 1e15 for edge in ("rise", "fall")}
 
-    deck = (CASES / "inv_pincap.sp").read_text().replace("{model}", str(kit.model_card("TT"))).replace("{netlist}", str(path))
-    folder = build / "second"
+def _second(build, cells, base, name):
+    deck = (CASES / name).read_text()
+    for field, path in (("{model}", kit.model_card("TT")), ("{netlist}", cells[base][1]),
+                        ("{driver}", cells["INVx1"][1])):
+        deck = deck.replace(field, str(path))
+    folder = build / name.removesuffix(".sp")
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(f"osdi {kit.osdi()}\n")
-    text = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
-    found = runner.parse(text)
-    second = {"rise": found["qrise"] / (found["v_top"] - found["v_start"]) * 1e15,
-              "fall": found["qfall"] / (found["v_top"] - found["v_end"]) * 1e15}
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    found = runner.parse(run.stdout)
+    assert run.returncode == 0 and {"c_rise", "c_fall", "s_rise", "s_fall"} <= set(found), run.stdout + run.stderr
+    return (found["c_rise"], found["c_fall"]), (found["s_rise"], found["s_fall"])
 
-    for edge in ("rise", "fall"):
-        print(f"pin A {edge}: product {product[edge]:.4f} fF, second deck {second[edge]:.4f} fF")
-    assert second["rise"] < 0 < second["fall"]
-    for edge in ("rise", "fall"):
-        assert 0.3 < abs(second[edge]) < 2.0
-        assert abs(product[edge] / second[edge] - 1) < 0.03
+
+def _compare(label, product, second):
+    for figure, ours, theirs in zip(("capacitance", "full swing"), product, second):
+        for edge, value, other in zip(("rise", "fall"), ours, theirs):
+            print(f"{label} {figure} {edge}: product {value:.4f} fF, second deck {other:.4f} fF")
+    for ours, theirs in zip(product, second):
+        assert ours == pytest.approx(theirs, rel=TOLERANCE)
+
+
+def test_inverter_pin_against_a_second_deck(written):
+    build, cells = written
+    product = _product(build, cells, "INVx1", "A", ())
+    second = _second(build, cells, "INVx1", "inv_pincap.sp")
+    _compare("INVx1 A", product, second)
+    assert all(0.4 < value < 0.8 for pair in second for value in pair)
+
+
+def test_nand2_pin_b_against_a_second_deck_keeps_its_edges_apart(written):
+    build, cells = written
+    product = _product(build, cells, "NAND2xp33", "B", (("A", 1),))
+    second = _second(build, cells, "NAND2xp33", "nand2_b_pincap.sp")
+    _compare("NAND2xp33 B", product, second)
+    rise, fall = second[0]
+    assert fall / rise - 1 > 4 * TOLERANCE
 
 
 def test_nor3_pins_converge_from_the_switch_levels(tmp_path):
     # without nodesets the operating point of pin A lands near 1e17 V and the transient stalls
     spice = netlist.cell("L", "NOR3xp33")
     path = netlist.write(spice, tmp_path).resolve()
+    driver = netlist.cell("L", measure.DRIVER)
+    driver = (driver, netlist.write(driver, tmp_path).resolve())
     setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
                           inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
-    jobs = [measure.pincap_job(setup, spice, pin, tuple((other, 0) for other in spice.inputs if other != pin), 20, 0.72,
-                               460e-12) for pin in spice.inputs]
-    for pin, result in zip(spice.inputs, runner.Runner(tmp_path, 3, progress=False).run_all(jobs)):
-        for edge in ("rise", "fall"):
-            assert 0.2 < abs(result[f"q{edge}"]) / 0.7 * 1e15 < 1.0, (pin, edge)
+    jobs = [measure.pincap_job(setup, spice, driver, pin, tuple((other, 0) for other in spice.inputs if other != pin),
+                               0.72, 460e-12) for pin in spice.inputs]
+    for pin, result in zip(spice.inputs, runner.Runner(tmp_path, 1, progress=False).run_all(jobs)):
+        for figure in measure.pin_capacitance(result, 0.7):
+            assert all(0.2 < value < 1.0 for value in figure), (pin, figure)

@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 import sys
@@ -20,6 +21,7 @@ MOST_ADDED = 3
 NOMINAL_TOLERANCE_V = 1e-6
 PILOT_SETTLE_PS = 200.0
 UNIT_GRID_LOAD_FF = 46.08
+STATES = "states.json"
 
 
 class CharacteriseError(Exception):
@@ -45,6 +47,7 @@ class CellResult:
     outputs: dict
     capacitance: dict
     groups: list
+    swing: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -219,8 +222,10 @@ class Characteriser:
             groups.append(Group(arc, sorted(slews), sorted(loads)))
         grid_load = max(shipped_cell.grid()[1])
         found = self._capacitance(setup, spice, groups, stretch, grid_load) if capacitance else {}
-        return Prepared(CellResult(name, base, self.library.area(name), inputs, functions, found, groups),
-                        spice, setup, stretch, grid_load)
+        result = CellResult(name, base, self.library.area(name), inputs, functions,
+                            {pin: pair[0] for pin, pair in found.items()}, groups,
+                            {pin: pair[1] for pin, pair in found.items()})
+        return Prepared(result, spice, setup, stretch, grid_load)
 
     def arcs(self, prepared, midpoints=True, refine=True):
         result, groups = prepared.result, prepared.result.groups
@@ -402,25 +407,28 @@ class Characteriser:
             self._extend(setup, spice, specs, pilots)
 
     def _capacitance(self, setup, spice, groups, stretch, grid_load):
-        """Rise and fall capacitance (fF) of every input, at the middle slew and the smallest load of the first
-        arc's grid. The window after each edge is doubled while the output has not reached a rail or the charge
-        of its second half is not negligible."""
-        slew = groups[0].slews[len(groups[0].slews) // 2]
+        """Rise and fall capacitance (fF) of every input, as a unit inverter of the flavour driving the pin sees it,
+        with the output at the smallest load of the first arc's grid; and the charge over a full swing beside it.
+        The window after each edge is doubled while the output has not reached a rail or the charge of its second
+        half is not negligible."""
         load = min(groups[0].loads)
+        driver = netlist.cell(self.flavour, measure.DRIVER)
+        driver = (driver, netlist.write(driver, self.build).resolve())
 
         # the window starts as long as a first pilot waits at the largest load, not the smallest, because the
         # charge of a pin above a stack creeps on for nanoseconds and a short window reads it about 1% low
         window = pilot_settle(groups[0].loads, stretch, grid_load)
-        states = {pin: next(group for group in groups if group.arc.pin == pin).arc.states[0] for pin in spice.inputs}
+        arcs = {pin: next(group for group in groups if group.arc.pin == pin).arc for pin in spice.inputs}
         windows = dict.fromkeys(spice.inputs, window)
         found, left = {}, list(spice.inputs)
         for attempt in range(measure.RETRIES + 1):
-            jobs = [measure.pincap_job(setup, spice, pin, states[pin], slew, load, windows[pin], stretch) for pin in left]
+            jobs = [measure.pincap_job(setup, spice, driver, pin, arcs[pin].states[0], load, windows[pin], stretch,
+                                       arcs[pin].output) for pin in left]
             failed = []
             for pin, result in zip(left, self.runner.run(jobs)):
                 if not isinstance(result, runner.Failure):
-                    found[pin] = (abs(result["qrise"]) / setup.vdd * 1e15, abs(result["qfall"]) / setup.vdd * 1e15)
-                elif not result.checked:
+                    found[pin] = measure.pin_capacitance(result, setup.vdd)
+                elif not result.checked or result.reason.startswith(measure.PIN_NOT_MOVED):
                     raise runner.RunError(f"{result.label}: {result.reason} (deck and log in {result.log})")
                 else:
                     failed.append((pin, result))
@@ -434,14 +442,16 @@ class Characteriser:
 
 
 def write_library(characteriser, results, output):
-    """Writes the split library and joins it. report.md is removed first and written only after make succeeds,
-    so that it never stands beside a library that was not made."""
+    """Writes the split library and joins it. report.md and the side-state record are removed first and written
+    only after make succeeds, so that neither stands beside a library that was not made."""
     output = Path(output)
     try:
-        (output / "report.md").unlink(missing_ok=True)
+        for name in ("report.md", STATES):
+            (output / name).unlink(missing_ok=True)
         library = write.build(characteriser, results)
         merged = liberty_library.split(library, output, library.name)
         liberty_library.join(output)
+        (output / STATES).write_text(json.dumps(write.side_states(characteriser, results), indent=1) + "\n")
         (output / "report.md").write_text(write.report(characteriser, results))
     except OSError as error:
         raise CharacteriseError(f"{error.filename or output} cannot be written ({error.strerror}), so the library "

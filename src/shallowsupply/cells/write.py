@@ -127,10 +127,38 @@ def report(characteriser, results):
             setting = ", ".join(f"state {index + 1}: {count}" for index, count in sorted(counts.items()))
             lines.append(f"| {result.name} | {group.arc.label} | {states} | {len(group.slews)}x{len(group.loads)} "
                          f"| {setting} | {', '.join(worst)} | {len(group.misses)} |")
-    lines += ["", "| cell | pin | rise capacitance (fF) | fall capacitance (fF) |", "|---|---|---|---|"]
+    lines += ["", f"Pin capacitance is the charge that {measure.DRIVER} of the flavour, its input ramping in "
+              f"{measure.DRIVER_SLEW * 1e12:g} ps, puts into the pin until the cell's output crosses its delay threshold, "
+              f"over the pin's swing by then. The charge over a full swing stands beside it.", "",
+              "| cell | pin | rise capacitance (fF) | fall capacitance (fF) | rise, full swing (fF) | fall, full swing (fF) |",
+              "|---|---|---|---|---|---|"]
     for result in results:
         for pin, (rise, fall) in result.capacitance.items():
-            lines.append(f"| {result.name} | {pin} | {rise:.4f} | {fall:.4f} |")
+            swing = result.swing.get(pin)
+            shown = f"{swing[0]:.4f} | {swing[1]:.4f}" if swing else " | "
+            lines.append(f"| {result.name} | {pin} | {rise:.4f} | {fall:.4f} | {shown} |")
     lines += ["", "Power groups are not characterised, so the library holds none."]
     return "\n".join(lines) + "\n"
 
+
+def side_states(characteriser, results):
+    """For each arc and input edge, the side state that set the most entries of its tables on the grid, with
+    the count of each state, as the timed-path check needs it."""
+    cells = {}
+    for result in results:
+        arcs = []
+        for group in result.groups:
+            tables = {}
+            for edge, (_, chosen) in characteriser.tables(group).items():
+                counts = [0] * len(group.arc.states)
+                for point, index in chosen.items():
+                    if point[0] in group.slews and point[1] in group.loads:
+                        counts[index] += 1
+                tables[edge] = {"state": max(range(len(counts)), key=lambda index: (counts[index], -index)),
+                                "entries": counts}
+            arcs.append({"pin": group.arc.pin, "output": group.arc.output, "sense": group.arc.sense,
+                         "states": [[[pin, level] for pin, level in state] for state in group.arc.states],
+                         "tables": tables})
+        cells[result.name] = arcs
+    return {"flavour": characteriser.flavour, "corner": characteriser.corner, "vdd": characteriser.header.vdd,
+            "cells": cells}

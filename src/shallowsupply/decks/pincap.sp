@@ -1,11 +1,13 @@
-* {cell} pin {pin} capacitance {state}
+* {cell} pin {pin} capacitance {state}, driven by {driver}
 .include {model}
-.include {netlist}
+{includes}
 .temp {temp}
 vdd vdd 0 {vdd}
 vss vss 0 0
 vin in 0 pwl({ramp})
 {sides}
+xd {driver_ports} {driver}
+vpin drive pin 0
 x0 {ports} {cell}
 cload out 0 {load}
 {nodeset}
@@ -13,10 +15,18 @@ cload out 0 {load}
 * the power-up stands in for ngspice's own last resort, a pseudo-transient of 10 us that can run for many minutes
 optran {power_up}
 tran {step} {stop}
-meas tran qrise integ i(vin) from={rise_from} to={rise_to}
-meas tran qfall integ i(vin) from={fall_from} to={fall_to}
-meas tran hrise integ i(vin) from={rise_from} to={rise_half}
-meas tran hfall integ i(vin) from={fall_from} to={fall_half}
+meas tran trise when v(out)={middle} cross=1
+meas tran tfall when v(out)={middle} cross=1 td={fall_from}
+meas tran qrise integ i(vpin) from=0 to=$&trise
+meas tran qfall integ i(vpin) from={fall_from} to=$&tfall
+meas tran prise find v(pin) at=$&trise
+meas tran pfall find v(pin) at=$&tfall
+meas tran pstart find v(pin) at=0
+meas tran ptop find v(pin) at={fall_from}
+meas tran wrise integ i(vpin) from=0 to={fall_from}
+meas tran wfall integ i(vpin) from={fall_from} to={fall_to}
+meas tran hrise integ i(vpin) from=0 to={rise_half}
+meas tran hfall integ i(vpin) from={fall_from} to={fall_half}
 meas tran vrise find v(out) at={rise_end}
 meas tran vfall find v(out) at={fall_end}
 .endc

@@ -1,18 +1,30 @@
-* INVx1_ASAP7_75t_L pin A charge over one rising and one falling swing, second deck for the pin capacitance
+* INVx1_ASAP7_75t_L pin A driven by INVx1_ASAP7_75t_L, second deck for the pin capacitance
 .include {model}
 .include {netlist}
 .temp 25
-vdd vdd 0 0.7
-vss vss 0 0
-va a 0 pwl(0 0 20p 0 32.5p 0.7 420p 0.7 432.5p 0)
-x1 vss vdd a y INVx1_ASAP7_75t_L
+vdrive vdrive 0 0.7
+vsupply vsupply 0 0.7
+vground vground 0 0
+vin in 0 pwl(0 0.7 10p 0.7 35p 0 335p 0 360p 0.7)
+xdriver 0 vdrive in a INVx1_ASAP7_75t_L
+xcell vground vsupply a y INVx1_ASAP7_75t_L
 cy y 0 0.72f
-.tran 0.05p 800p
+.control
+tran 0.1p 700p
 
-* source current is negative while va sources charge into the pin
-.meas tran qrise integ i(va) from=10p to=400p
-.meas tran qfall integ i(va) from=410p to=800p
-.meas tran v_start find v(a) at=10p
-.meas tran v_top find v(a) at=400p
-.meas tran v_end find v(a) at=800p
+* the cell's own rails return every charge that enters at the pin, less what the load takes
+let q = integ(i(vsupply) + i(vground)) + 0.72e-15 * (v(y) - v(y)[0])
+meas tran q_rise find q when v(y)=0.35 fall=1
+meas tran q_top find q at=335p
+meas tran q_fall find q when v(y)=0.35 rise=1
+meas tran q_end find q at=660p
+meas tran a_rise find v(a) when v(y)=0.35 fall=1
+meas tran a_top find v(a) at=335p
+meas tran a_fall find v(a) when v(y)=0.35 rise=1
+let c_rise = q_rise / (a_rise - v(a)[0]) * 1e15
+let c_fall = (q_top - q_fall) / (a_top - a_fall) * 1e15
+let s_rise = q_top / 0.7 * 1e15
+let s_fall = (q_top - q_end) / 0.7 * 1e15
+print c_rise c_fall s_rise s_fall
+.endc
 .end
