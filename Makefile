@@ -16,7 +16,7 @@ MERGED = shallowsupply_$(CORNER)_base
 MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners map map-base map-one release-low low-R low-SL round-trip
+	refit check-arcs check-left-out check-corners corners map map-base map-one release-low low-R low-SL round-trip paths
 
 FLOW = flow/$(FLAVOUR)
 FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
@@ -68,7 +68,13 @@ release-low:
 	    || exit 1; fi; \
 	done
 	$(MAKE) --no-print-directory map-one LIBRARY=release/$(FLAVOUR) WORK=build/map/release_base_$(FLAVOUR)
-	status=0; $(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
+	status=0; libraries=release/$(FLAVOUR); \
+	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
+	  grep -qs ':corner ' $$folder/left_out.txt || libraries="$$libraries $$folder"; \
+	done; \
+	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(PATH_DESIGNS) --every \
+	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR) --run "$(RELEASE_RUN)" || status=1; \
+	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
 	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || status=1; \
 	done; exit $$status
@@ -136,6 +142,15 @@ map-base:
 map:
 	$(MAKE) --no-print-directory map-one LIBRARY=$(LOW) WORK=build/map/$(FLAVOUR)
 
+# both designs mapped onto the base and the scaled library of the flavour, timed by OpenSTA and held to ngspice
+# runs of the whole netlist; CI keeps the worst driven path of each class, the release simulates every one
+PATH_DESIGNS = $(foreach design,$(DESIGNS),--design tests/cases/paths/$(design).v:$(design))
+RELEASE_PATHS := 5
+
+paths:
+	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(PATH_DESIGNS) \
+	  -o build/paths/$(FLAVOUR) --run "make paths on $(COMMIT)"
+
 # every shipped file of R, L and SL at the corner through the split layout and back, and the designs timed by
 # OpenSTA with the shipped L files and with their copies
 round-trip:
@@ -156,7 +171,7 @@ low-R low-SL:
 	$(MAKE) --no-print-directory low check-arcs check-left-out check-corners map-base map FLAVOUR=$(@:low-%=%) \
 	  LOW_CELLS=$(OTHER_CELLS)
 
-TEST_STEPS := pending-gate unit round-trip sample check-devices map-base low check-arcs check-left-out check-corners map
+TEST_STEPS := pending-gate unit round-trip sample check-devices map-base low check-arcs check-left-out check-corners map paths
 
 # each step is timed, so that every CI log carries the figures of the budget
 test:

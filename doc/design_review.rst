@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR5
      - A design mapped with the merged library mixes flavours that sit at different supplies at one alpha, so no single supply fits the netlist.
      - high
-     - Each flavour is mapped and timed alone. Not built yet.
-     - ``plan:checks:timed_paths``
+     - Each flavour is mapped and timed alone, and ``shallowsupply paths`` takes each library apart.
+     - ``make paths`` in ``make test`` (base L at 0.7 V and scaled L at alpha 0.4, each design mapped with one library)
    * - DR6
      - The CI came to 54 to 85 minutes on two cores.
      - high
@@ -202,6 +202,16 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - low
      - The arcs named and left out are those whose scaled tables miss. The formula's own error is a table per flavour at every supply with direct runs (the anchors of the training alphas, the nominal base table and each validation alpha), with the alpha below which it misses. It leaves nothing out.
      - ``tests/test_spread_formula.py`` (a hand calculation at one point, the crossing between two supplies); the release report
+   * - DR18
+     - CI took 41 of its 45 minutes on two cores before the checks that the plan added, and whole-design transients are costly (a ``cmpmux4`` run took 7 s at 0.7 V and 14 s at 0.292 V with a step of a tenth of the fastest stage).
+     - high
+     - The step of a path run is a quarter of the fastest stage delay, transition or input ramp, which moved no delay of four ``cmpmux4`` paths by more than 0.2 ps and halved their time. CI simulates only the worst driven path of each class, and ``make paths`` was timed on two cores and entered in ``doc/budget.md`` before it landed.
+     - ``doc/budget.md``
+   * - DR19
+     - Both designs have five outputs, so the worst path to each endpoint gives ten paths with max and min, and a floor of ten driven paths either fails every run or tests nothing.
+     - medium
+     - Paths fall into classes by endpoint, endpoint edge and max or min (20 a design), CI keeps the worst driven path of each class, and a design and supply fails when an output has no driven path or fewer than ten classes hold one.
+     - ``tests/test_paths_check.py`` (an output with no driven path, nine and ten classes); the class counts in the report of ``make paths``
    * - R22
      - The pin capacitance deck of NOR3xp33 L started from gmin stepping, landed near 1e17 V on the inner nodes and stalled with a time step too small, which stopped ``characterise`` after all arcs of the cell (409 s) with no more than ``ngspice exited 1``. The truth table deck also started from gmin stepping.
      - high
@@ -292,3 +302,28 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - low
      - The start-up file's text is part of the key.
      - ``tests/test_runner.py`` (another start-up file gives another key)
+   * - R40
+     - With one ``report_checks`` for max and one for min, ``-unique_paths_to_endpoint`` kept only the worse edge of each pin sequence, so every max path of the adder in L at 0.292 V ended on a rising ``co`` and half the classes held no path at all.
+     - medium
+     - ``sta/paths.tcl`` asks each endpoint edge apart with ``-rise_to`` and ``-fall_to``, marks each section and ends the report with a line of its own, so a report cut short is refused.
+     - ``tests/test_paths_check.py`` (a recorded report read; cut, garbled, out of order and missing sections refused); the class counts of ``make paths``
+   * - R41
+     - With the pin capacitance taken as the charge over a full swing, the slowest driven path of ``cmpmux4`` in L at 0.7 V (``b[3]`` rising to ``y[2]``) was +12.4% from ngspice, because each internal stage came out 1 to 4 ps slow (NAND3xp33 B to Y falling at 2.19 fF: 21.6 ps from the table and from a single-cell run, 17.4 ps with the real fan-out gates and the same ideal ramp). Most of a receiving cell's Miller charge comes after its output has moved.
+     - high
+     - The pin capacitance is the charge that INVx1 of the flavour, its input ramping in 20 ps times the stretch, puts into the pin until the cell's output crosses its delay threshold, over the pin's swing by then, at every supply that characterisation runs. Measured on library copies of the same tables, the charge to half the swing and the load that gives INVx1 the same delay bring 0.7 V within 7% but leave alpha 0.4 at -11 to -14%, because a real input waveform's slow tail makes a gate-driven stage 15 to 20% slower there than its table at the same slew. The driven value holds both, partly by offsetting that tail, which is said in ``doc/paths.md``. The full-swing figure stays in the base library's report.
+     - ``make paths`` (worst path of each class within 10% at 0.7 V and alpha 0.4); ``tests/test_cells_capacitance.py`` (measures, edges and limits of the run); ``tests/test_pincap.py`` (a second deck)
+   * - R42
+     - The endpoint of a min path was read at its last crossing of the delay threshold, so a glitch from the select side of ``cmpmux4`` made ``b[2]`` rising to ``y[2]`` read 102.5 ps against 58.8 ps from OpenSTA (-42.7%).
+     - high
+     - A max path ends at the last crossing of its endpoint and a min path at the first, and every stage's crossing is measured the same way (the path read +2.0% after the change).
+     - ``make paths``; ``tests/test_paths_check.py`` (the path run against single-cell runs)
+   * - R43
+     - ``paths.check.worse`` ranked a path of one endpoint or endpoint edge against another without complaint, and a scaled library given as its file was reported as nominal, because its ``scale.json`` was read only for a folder.
+     - low
+     - ``worse`` refuses two paths of different classes and names both, and the ``scale.json`` beside a file is read when it names that file.
+     - ``tests/test_paths_check.py`` (another endpoint, another edge, a scaled file)
+   * - R44
+     - A pin capacitance run whose pin had moved less than a tenth of the supply when the output crossed was refused and then run four more times with the window doubled, which cannot change the pin's level at the crossing, and the error blamed the window. The run also watched the cell's first output, not the output of the pin's arc.
+     - low
+     - Such a refusal stops at once with the deck and log named, and the run watches the output of the pin's first arc.
+     - ``tests/test_cells_capacitance.py`` (a pin that has not moved is run once)

@@ -30,12 +30,12 @@ def test_missing_pending_list(tmp_path):
 def test_rows_keep_key_reason_and_line():
     rows = pending.read(CASES / "gates.txt")
     assert rows[0] == Row("base:reference", "median against the shipped tables misses", 2)
-    assert len(rows) == 6
+    assert len(rows) == 7
 
 
 def test_gate_rows():
     flagged = [row.key for row in pending.gate_rows(pending.read(CASES / "gates.txt"))]
-    assert flagged == ["base:reference", "base:arcs:NAND3xp33_ASAP7_75t_L", "own:paths:adder"]
+    assert flagged == ["base:reference", "base:arcs:NAND3xp33_ASAP7_75t_L", "own:paths:adder", "plan:checks:timed_paths"]
 
 
 def test_main_refuses_a_list_with_gate_rows(capsys):
@@ -90,5 +90,7 @@ def test_rows_of_other_checks_are_ignored():
 
 def test_gate_rows_with_wildcards():
     rows = [Row("base:*", "any", 1), Row("base:ar*:X", "any", 2), Row("own:pa*:adder", "any", 3),
-            Row("plan:*", "any", 4), Row("own:devices:*", "any", 5)]
-    assert [row.key for row in pending.gate_rows(rows)] == ["base:*", "base:ar*:X", "own:pa*:adder"]
+            Row("plan:*", "any", 4), Row("own:devices:*", "any", 5), Row("plan:corners:*", "any", 6),
+            Row("plan:rules:path_*", "any", 7), Row("plan:checks:charlib", "any", 8)]
+    assert [row.key for row in pending.gate_rows(rows)] == ["base:*", "base:ar*:X", "own:pa*:adder", "plan:*",
+                                                            "plan:rules:path_*"]

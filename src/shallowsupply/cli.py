@@ -75,6 +75,11 @@ def _map(args):
     return check.command(args)
 
 
+def _paths(args):
+    from .paths import check
+    return check.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="shallowsupply")
     top.add_argument("--kit", default=kit.KIT)
@@ -181,6 +186,20 @@ def parser():
     mapping.add_argument("--work", help="folder for the scripts, logs and mapped netlist (default: a temporary one)")
     mapping.add_argument("--paths", type=int, default=20, help="max and min paths that OpenSTA must report")
     mapping.set_defaults(run=_map)
+
+    paths = commands.add_parser("paths", help="time mapped designs with OpenSTA and hold each driven path against "
+                                              "an ngspice run of the whole netlist")
+    paths.add_argument("libraries", nargs="+", help="library folders or files of one flavour, each timed apart")
+    paths.add_argument("--design", action="append", required=True, metavar="FILE:TOP", help="Verilog and its top")
+    paths.add_argument("--states", required=True,
+                       help="side-state record (states.json) of the flavour's base characterisation")
+    paths.add_argument("--corner", default="TT")
+    paths.add_argument("--every", action="store_true",
+                       help="simulate every driven path (default: the worst driven path of each class)")
+    paths.add_argument("--count", type=int, help="paths an endpoint and edge that OpenSTA reports (default 1000)")
+    paths.add_argument("--run", dest="run_name", help="the run named on the plot and report")
+    paths.add_argument("-o", "--output", required=True, help="folder for the report, the plot and the runs")
+    paths.set_defaults(run=_paths)
     return top
 
 
@@ -197,7 +216,7 @@ def main(argv=None):
     except Exception as error:
         if os.environ.get("SHALLOWSUPPLY_TRACE"):
             raise
-        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError", "ScaleError", "SpreadError", "MappingError")
+        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError", "ScaleError", "SpreadError", "MappingError", "PathError")
         if type(error).__name__ not in known:
             raise
         print(f"shallowsupply: error: {error}", file=sys.stderr)

@@ -11,6 +11,9 @@ CONFIGS = Path("signoff")
 GATE_CHECKS = {"reference", "arcs"}
 OWN_GATES = {"paths", "unseen", "kit_median"}
 
+# parts of the specification that are built and hold an accuracy gate, so no plan row may stand for them
+BUILT_GATES = {"checks:timed_paths", "rules:path_side_states"}
+
 
 class PendingError(Exception):
     pass
@@ -47,7 +50,11 @@ def gate_rows(rows):
     found = []
     for row in rows:
         name, check = row.key.split(":")[:2]
-        gates = OWN_GATES if name == "own" else set() if name == "plan" else GATE_CHECKS
+        if name == "plan":
+            if any(fnmatch.fnmatchcase(gate, row.key.split(":", 1)[1]) for gate in BUILT_GATES):
+                found.append(row)
+            continue
+        gates = OWN_GATES if name == "own" else GATE_CHECKS
         if any(fnmatch.fnmatchcase(gate, check) for gate in gates):
             found.append(row)
     return found

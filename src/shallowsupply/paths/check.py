@@ -1,0 +1,337 @@
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import files, kit
+from ..cells import measure, shipped
+from ..liberty import LibertyError, read_library
+from ..liberty.commands import library_file
+from ..mapping import MappingError
+from ..mapping.check import map_netlist
+from ..spice import runner
+from . import PathError, deck, function, netlist, sensitise, sta
+
+# the specification's bound on a timed path against the transistor-level run of the whole design
+LIMIT = 0.10
+CLASSES_NEEDED = 10
+CLASSES = 20
+CI_COUNT = 1000
+
+
+@dataclass
+class Timed:
+    path: object
+    drive: object = None
+    spice: float = None
+    kept: bool = False
+    arrivals: list = None
+
+    @property
+    def error(self):
+        return None if self.spice is None else (self.path.arrival - self.spice) / self.spice
+
+
+@dataclass
+class Corner:
+    design: str
+    library: Path
+    flavour: str
+    vdd: float
+    alpha: float
+    transition: float
+    load: float
+    outputs: list
+    timed: list = field(default_factory=list)
+    faults: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        supply = f"{self.vdd:g} V" + (f", alpha {self.alpha:g}" if self.alpha is not None else ", nominal")
+        return f"{self.design}, {self.flavour} at {supply}"
+
+
+def worse(first, second):
+    """True when first is the worse of two paths of one class: the later max or the earlier min arrival."""
+    if first.key != second.key:
+        raise PathError(f"paths {first.number} ({' '.join(first.key)}) and {second.number} ({' '.join(second.key)}) "
+                        f"are of different classes")
+    return first.arrival > second.arrival if first.delay == "max" else first.arrival < second.arrival
+
+
+def worst(paths):
+    found = None
+    for path in paths:
+        if found is None or worse(path, found):
+            found = path
+    return found
+
+
+def library_cells(library):
+    """Input pins and output functions of every cell of a library."""
+    cells = {}
+    for cell in library.cells():
+        inputs, outputs = [], {}
+        for pin in cell.groups("pin"):
+            direction = str(pin.get("direction", "")).strip('"')
+            if direction == "input":
+                inputs.append(pin.name)
+            elif direction == "output":
+                text = pin.get("function", None)
+                if text is None:
+                    raise PathError(f"output {pin.name} of {cell.name} has no function")
+                outputs[pin.name] = function.parse(str(text))
+        cells[cell.name] = (tuple(inputs), outputs)
+    return cells
+
+
+def scaled_alpha(library):
+    """Alpha of a scaled library, given as its folder or as the file that its scale.json names; None for a base
+    library."""
+    library = Path(library)
+    record = (library if library.is_dir() else library.parent) / "scale.json"
+    if not record.is_file():
+        return None
+    try:
+        found = json.loads(record.read_text())
+        if not library.is_dir() and found["library"] != library.name:
+            return None
+        return float(found["alpha"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PathError(f"{record} is garbled ({error})") from None
+
+
+def gate(corner):
+    """Faults of a design and corner: a driven path outside the bound, an output with no driven path, or too few
+    classes with one."""
+    faults = []
+    driven = [timed for timed in corner.timed if timed.drive is not None]
+    for timed in driven:
+        if timed.kept and timed.spice is None:
+            faults.append(f"path {timed.path.number} ({timed.path.label}) was kept but has no ngspice delay")
+        elif timed.kept and abs(timed.error) > LIMIT:
+            faults.append(f"path {timed.path.number} ({timed.path.label}, {timed.path.delay}) is {timed.error:+.2%} "
+                          f"from ngspice ({timed.path.arrival:.1f} ps against {timed.spice:.1f} ps)")
+    reached = {timed.path.endpoint for timed in driven}
+    for output in corner.outputs:
+        if output not in reached:
+            faults.append(f"output {output} has no driven path")
+    classes = {timed.path.key for timed in driven}
+    if len(classes) < CLASSES_NEEDED:
+        faults.append(f"{len(classes)} of {CLASSES} classes hold a driven path, at least {CLASSES_NEEDED} are needed")
+    if not any(timed.kept for timed in driven):
+        faults.append("no driven path was simulated")
+    return faults
+
+
+class Checker:
+    def __init__(self, states, corner, build, jobs, every, count):
+        self.states = sensitise.read_states(states)
+        self.corner = kit.check_corner(corner)
+        self.build = Path(build)
+        self.runner = runner.Runner(build, jobs, progress=False)
+        self.every = every
+        self.count = count
+
+    def log(self, text):
+        print(text, file=sys.stderr, flush=True)
+
+    def design(self, folder, source, top, work):
+        source_library = library_file(folder)
+        mapping = map_netlist([source_library], source, top, work / "map")
+        library = read_library(mapping.libraries[0])
+        flavours = {match[2] for name in mapping.counts if (match := deck.CELL_NAME.fullmatch(name))}
+        if len(flavours) != 1:
+            raise PathError(f"the cells of {top} mapped onto {source_library} are of flavours {sorted(flavours)}")
+        flavour = flavours.pop()
+        cells = library_cells(library)
+        design = netlist.read(mapping.netlist, top)
+        values = netlist.simulate(design, cells)
+
+        # boundary inside every used cell's grid
+        transition, load = sta.boundary(sta.grids(library, sorted(mapping.counts)))
+        report = sta.run(mapping.libraries, mapping.netlist, top, work / "sta", transition, load, self.count)
+        try:
+            vdd, temp = library.number("nom_voltage"), library.number("nom_temperature")
+            thresholds = shipped.read_thresholds(library, source_library)
+        except (LibertyError, ValueError, TypeError) as error:
+            raise PathError(f"{source_library}: {error}") from None
+        corner = Corner(top, source_library, flavour, vdd, scaled_alpha(folder), transition, load, list(design.outputs))
+
+        # sensitisation
+        sensitiser = sensitise.Sensitiser(design, values, cells, self.states)
+        corner.timed = [Timed(path, sensitiser.choose(path)) for path in report.paths]
+        classes = {}
+        for timed in corner.timed:
+            classes.setdefault(timed.path.key, []).append(timed)
+        for members in classes.values():
+            driven = [timed for timed in members if timed.drive is not None]
+            if self.every:
+                for timed in driven:
+                    timed.kept = True
+            elif driven:
+                chosen = worst([timed.path for timed in driven])
+                next(timed for timed in driven if timed.path is chosen).kept = True
+        self.log(f"{corner.name}: {len(report.paths)} paths, "
+                 f"{sum(timed.drive is not None for timed in corner.timed)} driven, "
+                 f"{sum(timed.kept for timed in corner.timed)} to simulate")
+
+        # transistor runs
+        setup = deck.Setup(str(kit.model_card(self.corner)), vdd, temp, thresholds, transition, load)
+        spice = deck.kit_cells(design, self.build)
+        kept = [timed for timed in corner.timed if timed.kept]
+        for timed in kept:
+            sensitiser.confirm(timed.path, timed.drive.before)
+        delays = self.simulate(setup, design, values, spice, kept)
+        for timed, arrivals in zip(kept, delays):
+            timed.arrivals = arrivals
+            timed.spice = arrivals[-1]
+        corner.faults = gate(corner)
+        return corner
+
+    def simulate(self, setup, design, values, spice, kept):
+        def canonical(net):
+            return sensitise.canonical(design, net)
+
+        plans = [list(deck.stop_and_step(setup, timed.path)) for timed in kept]
+        found = [None] * len(kept)
+        left = list(range(len(kept)))
+        for attempt in range(measure.RETRIES + 1):
+            jobs = [deck.job(setup, design, canonical, values, spice, kept[k].path, kept[k].drive.before,
+                             kept[k].drive.after, *plans[k]) for k in left]
+            failed = []
+            for k, result in zip(left, self.runner.run(jobs)):
+                if isinstance(result, runner.Failure):
+                    failed.append((k, result))
+                else:
+                    found[k] = [result[f"a{number}"] * 1e12 for number in range(len(kept[k].path.stages))]
+            if not failed:
+                return found
+            left = [k for k, _ in failed]
+
+            # ngspice giving up on a time step wants a shorter step, anything else a later stop
+            for k, result in failed:
+                stop, step = plans[k]
+                if "Timestep too small" in Path(result.log).read_text():
+                    plans[k] = [stop, step / 4]
+                else:
+                    plans[k] = [measure.START + 2 * (stop - measure.START), step]
+        k, result = failed[0]
+        raise runner.RunError(f"{result.label}: {result.reason} after {measure.RETRIES} retries with a later stop "
+                              f"or a shorter step (deck and log in {result.log})")
+
+
+def summary(corner):
+    """One line for the log: counts, the largest error with its path, and the verdict."""
+    driven = [timed for timed in corner.timed if timed.drive is not None]
+    simulated = [timed for timed in driven if timed.spice is not None]
+    line = (f"{corner.name}: {len(corner.timed)} paths, {len(driven)} driven, {len(simulated)} simulated, "
+            f"{len({timed.path.key for timed in driven})} of {CLASSES} classes driven")
+    if simulated:
+        largest = max(simulated, key=lambda timed: abs(timed.error))
+        line += (f", largest error {largest.error:+.2%} ({' '.join(largest.path.key)}, "
+                 f"{largest.path.arrival:.1f} against {largest.spice:.1f} ps)")
+    return line + ": " + ("; ".join(corner.faults) if corner.faults else "every driven path within 10%")
+
+
+def table(corner):
+    lines = [f"### {corner.name}", "",
+             f"Input transition {corner.transition:g} ps, output load {corner.load:g} fF, library "
+             f"`{corner.library.name}`.", "",
+             "| class | path | STA (ps) | ngspice (ps) | error | vectors | driving pairs | stages off their table's "
+             "side state |", "|---|---|---|---|---|---|---|---|"]
+    classes = {}
+    for timed in corner.timed:
+        classes.setdefault(timed.path.key, []).append(timed)
+    for key in sorted(classes):
+        members = classes[key]
+        kept = [timed for timed in members if timed.kept]
+        slowest = worst([timed.path for timed in kept]) if kept else None
+        shown = kept + [timed for timed in members if timed.drive is None
+                        and (slowest is None or worse(timed.path, slowest))]
+        for timed in sorted(shown, key=lambda timed: timed.path.number):
+            name = f"{key[0]} {key[1]} {key[2]}"
+            if timed.drive is None:
+                beside = f"false; slowest driven {slowest.arrival:.1f} ps" if slowest else "false; none driven"
+                lines.append(f"| {name} | {timed.path.label} | {timed.path.arrival:.1f} | | {beside} | | 0 | |")
+                continue
+            off = "; ".join(f"{stage.instance} ({stage.cell} {stage.input_pin}) "
+                            f"{' '.join(f'{p}={v}' for p, v in given.items())} against "
+                            f"{' '.join(f'{p}={v}' for p, v in wanted.items())}"
+                            for stage, given, wanted in timed.drive.off_state)
+            lines.append(f"| {name} | {timed.path.label} | {timed.path.arrival:.1f} | {timed.spice:.1f} | "
+                         f"{timed.error:+.2%} | {timed.drive.before} to {timed.drive.after} | {timed.drive.pairs} | "
+                         f"{off or 'none'} |")
+    driven = [timed for timed in corner.timed if timed.drive is not None]
+    simulated = [timed for timed in driven if timed.kept]
+    worst_error = max((abs(timed.error) for timed in simulated), default=None)
+    lines += ["", f"{len(corner.timed)} paths reported, {len(driven)} driven, {len(simulated)} simulated, "
+                  f"{len({timed.path.key for timed in driven})} of {CLASSES} classes driven, largest error "
+                  + (f"{worst_error:.2%}" if worst_error is not None else "none") + "."]
+    lines += [f"Fault: {fault}" for fault in corner.faults] or ["Every simulated driven path is within 10%."]
+    return "\n".join(lines) + "\n"
+
+
+def plot(corners, output, run, corner_name):
+    """One PNG a flavour: each simulated path's error against its ngspice delay, with the bound."""
+    from ..spread.plots import _pyplot
+    pyplot = _pyplot()
+    made = []
+    for flavour in sorted({corner.flavour for corner in corners}):
+        figure, axes = pyplot.subplots(figsize=(6.5, 4.5))
+        for corner in (corner for corner in corners if corner.flavour == flavour):
+            points = [(timed.spice, 100 * timed.error) for timed in corner.timed if timed.spice is not None]
+            if points:
+                axes.scatter(*zip(*points), s=14, label=corner.name)
+        for bound in (-100 * LIMIT, 100 * LIMIT):
+            axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
+        axes.axhline(0, color="black", linewidth=0.6)
+        axes.set_xscale("log")
+        axes.set_xlabel("ngspice path delay (ps)")
+        axes.set_ylabel("OpenSTA against ngspice (%)")
+        axes.set_title(f"Timed paths, {flavour} at {corner_name}, bound {LIMIT:.0%} dashed")
+        axes.legend(fontsize="small")
+        figure.text(0.01, 0.01, run, ha="left", va="bottom", fontsize="small", color="dimgrey")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        path = Path(output) / f"paths_{flavour}.png"
+        figure.savefig(path, dpi=120)
+        pyplot.close(figure)
+        made.append(path)
+    return made
+
+
+def command(args):
+    designs = []
+    for text in args.design:
+        source, _, top = text.rpartition(":")
+        if not source or not top:
+            raise PathError(f"--design {text} is not FILE:TOP")
+        designs.append((Path(source), top))
+    output = Path(args.output)
+    files.check_output(output, PathError, inputs=[*args.libraries, args.states, *[source for source, _ in designs]])
+    output.mkdir(parents=True, exist_ok=True)
+    (output / "report.md").unlink(missing_ok=True)
+
+    checker = Checker(args.states, args.corner, args.build, args.jobs, args.every, args.count or CI_COUNT)
+    corners = []
+    for folder in args.libraries:
+        for source, top in designs:
+            label = f"{Path(folder).name}_{top}"
+            try:
+                corners.append(checker.design(folder, source, top, output / label))
+            except (MappingError, LibertyError) as error:
+                raise PathError(f"{top} on {folder}: {error}") from None
+            print(summary(corners[-1]))
+    run = args.run_name or f"shallowsupply paths on {', '.join(map(str, args.libraries))}"
+    plot(corners, output, run, checker.corner)
+    kept = "every driven path" if args.every else "the worst driven path of each class"
+    text = ["# Timed paths", "", f"Run: {run}. OpenSTA's paths against ngspice runs of the whole mapped netlist, "
+            f"{kept} simulated; bound {LIMIT:.0%} of the ngspice delay.", ""]
+    text += [table(corner) for corner in corners]
+    (output / "report.md").write_text("\n".join(text))
+    faults = sum(len(corner.faults) for corner in corners)
+    print(f"paths: report {output / 'report.md'}")
+    if faults:
+        print(f"paths: FAIL, {faults} faults", file=sys.stderr)
+        return 1
+    return 0

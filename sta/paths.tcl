@@ -1,0 +1,32 @@
+if {![info exists linked]} {
+  source [file join [file dirname [info script]] design.tcl]
+}
+foreach name {report paths} {
+  if {![info exists $name]} {
+    error "set $name before sourcing [info script]"
+  }
+}
+
+# settings
+set stream [open $report w]
+puts $stream "input transition $transition ps"
+puts $stream "output load $load fF"
+puts $stream "paths $paths"
+close $stream
+
+# paths
+# each endpoint edge is asked for apart, because -unique_paths_to_endpoint keeps only the worse edge of a pin
+# sequence, which would leave some endpoint edges with no path at all
+foreach delay {max min} {
+  foreach edge {rise fall} {
+    set stream [open $report a]
+    puts $stream "section $delay $edge"
+    close $stream
+    report_checks -path_delay $delay -${edge}_to [all_outputs] -unconstrained \
+      -group_path_count $paths -endpoint_path_count $paths -unique_paths_to_endpoint \
+      -fields {slew cap input_pin} -digits 4 >> $report
+  }
+}
+set stream [open $report a]
+puts $stream "end of paths"
+close $stream

@@ -8,10 +8,10 @@ Both commands below do all the set-up on a fresh machine (a Python 3.11 virtual 
 
 | command | does |
 |---|---|
-| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample at alpha 0.4 with its validation, the round trip of the shipped Liberty with its OpenSTA comparison, the own checks, the mapping of a 4-bit adder and a nibble comparator onto each base and scaled library with OpenSTA timing every output, and `signoff run` on each configuration |
+| `bash .ci/run` | the set-up, then `make test`: unit tests, the device fit, the base library of the CI sample in R, L and SL merged into one file, the L scaling sample at alpha 0.4 with its validation, the round trip of the shipped Liberty with its OpenSTA comparison, the own checks, the mapping of a 4-bit adder and a nibble comparator onto each base and scaled library with OpenSTA timing every output, the timed paths of both designs in L at 0.7 V and at alpha 0.4 against ngspice runs of the whole netlists, and `signoff run` on each configuration |
 | `bash .ci/run flow` | the set-up, then `make flow`: the whole chain for every cell in `lists/hot.txt`, flavour L, corner TT, alpha 0.4 |
 
-After the set-up, `make flow` and `make test` can be called directly. `make flow` runs the device fit, the base library (`flow/L/base/`), the arc fit, `scale` and `spread --vs-spice`, and ends by printing where the validated scaled library (`flow/L/a0.40/`) and its report are. `FLAVOUR`, `ALPHA` and `CELLS` choose another flavour, supply or cell list. `make release` characterises every cell of `lists/hot.txt` in R, L and SL and merges them, scales each flavour to alpha 0.4 and 0.85 and validates them, maps a 4-bit adder onto every base and scaled library, signs all of it off with `signoff/release.toml` and the six `signoff/release_low_*.toml` that `shallowsupply corners --release` writes, and writes the short report `doc/release_TT.md` with its plots in `doc/release_TT/` to commit; it is meant for eight cores. `JOBS` sets the number of ngspice workers (default: `nproc`).
+After the set-up, `make flow` and `make test` can be called directly. `make flow` runs the device fit, the base library (`flow/L/base/`), the arc fit, `scale` and `spread --vs-spice`, and ends by printing where the validated scaled library (`flow/L/a0.40/`) and its report are. `FLAVOUR`, `ALPHA` and `CELLS` choose another flavour, supply or cell list. `make release` characterises every cell of `lists/hot.txt` in R, L and SL and merges them, scales each flavour to alpha 0.4 and 0.85 and validates them, maps a 4-bit adder and a nibble comparator onto every base and scaled library and holds their timed paths to ngspice, signs all of it off with `signoff/release.toml` and the six `signoff/release_low_*.toml` that `shallowsupply corners --release` writes, and writes the short report `doc/release_TT.md` with its plots in `doc/release_TT/` to commit; it is meant for eight cores. `JOBS` sets the number of ngspice workers (default: `nproc`).
 
 The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder, for the shipped Liberty and LEF). ngspice 45 with OSDI support must be on `PATH`.
 
@@ -21,13 +21,14 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 |---|---|---|
 | `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md`, which replace the earlier ones only once both are written and read back |
 | `shallowsupply check-devices --corner TT` | the device fit, `signoff/pending` | pass or fail of the V_TH and R_sd checks |
-| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library and `report.md`; the truth table and pin capacitances of every cell run before any arc, and a list that names a cell twice or an output that cannot be written is refused before any run |
+| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library, `report.md` and `states.json` (the side state that set each arc's tables, which `paths` reads); pin capacitance is the charge that INVx1 of the flavour puts into the pin until the cell's output crosses its delay threshold, over the pin's swing by then (`doc/paths.md`); the truth table and pin capacitances of every cell run before any arc, and a list that names a cell twice or an output that cannot be written is refused before any run |
 | `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit, the chosen entry rule and the arcs that the leave-one-out gate leaves out, in `build/arcs/` |
 | `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero, and arcs left out by the leave-one-out gate, each against the pending list |
 | `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given, and when the leave-one-out gate left out an arc of INVx1, NAND2xp33 or BUFx8 no library is written and `left_out.txt` says the corner is left out; the input must be a base library at the nominal supply, the output may not be or lie in it, an arc fit of another device fit is refused, and an output folder that scale wrote before is first emptied of what scale and spread wrote there |
 | `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); `--run` names the run on every plot and table; errors are read only where `spread/record.json` holds the digests of the folder's `scale.json` and `errors.csv` |
 | `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt [--release] [--folder DIR] [-o FILE]` | the device fit, `scale.json` and `left_out.txt` of the scaled folder (default `low/L/a0.40`, or `release/low/L/a0.40` with `--release`) | `signoff/low_L.toml`, or with `--release` `signoff/release_low_L_a0p40.toml`, or `FILE` (`--check` compares it with the committed file); the `[[fault]]` entry only for a list that holds INVx1 |
 | `shallowsupply map low/L/a0.40 --design tests/cases/paths/adder4.v --top adder4` | Liberty files or split folders, mapped onto together, and a Verilog design | Yosys `synth` and `abc -liberty` with its default script, a SAT proof that the netlist computes the design, then OpenSTA timing of the netlist with the same libraries (`sta/`, 20 ps input transition, 2.88 fF output load, the 20 latest and 20 earliest paths by default); fails when ABC fails, the netlist holds a cell that is foreign or dont_use, OpenSTA warns, or an output has no timed max or min path |
+| `shallowsupply paths base/L low/L/a0.40 --design FILE:TOP... --states base/L/states.json -o DIR [--every] [--count N]` | libraries of one flavour, each timed alone, Verilog designs, the side-state record | each design mapped and timed by OpenSTA (`sta/paths.tcl`, max and min for each endpoint edge), a driving vector pair for each reported path, ngspice runs of the whole mapped netlist, and `DIR/report.md` with a table for each design and library and `DIR/paths_L.png`; fails when a simulated driven path is more than 10% from ngspice, an output has no driven path or fewer than 10 of the 20 classes hold one; by default the worst driven path of each class is simulated, with `--every` each one (`doc/paths.md`) |
 | `shallowsupply subset LIB --cells C... -o OUT.lib` | a Liberty file or split folder | the named cells with the header |
 | `shallowsupply merge LIB... -o DIR --name NAME` | libraries whose units, thresholds, supply and temperature agree | `DIR/` in the split layout; a disagreement stops with the attribute named |
 | `shallowsupply edit LIB cell:X/pin:A/capacitance=0.5 [-o OUT]` | a Liberty file | the file with the attribute set, or removed when the value is empty |
@@ -54,8 +55,9 @@ The project needs the machine's `signoff` command (read `signoff help`). `signof
 | `src/shallowsupply/scaling/` | pulling networks, the arc model, anchors, the arc fit, entry rules, the scale and corners commands |
 | `src/shallowsupply/spread/` | validation against direct runs, pruning, reports and plots |
 | `src/shallowsupply/mapping/` | Yosys scripts for the mapping check and its SAT proof, and the OpenSTA runs |
-| `sta/` | OpenSTA scripts that time a mapped netlist and list the outputs that its paths reach |
+| `src/shallowsupply/paths/` | the timed-path check: the mapped netlist reader, Liberty functions, the OpenSTA report reader, sensitisation, the whole-netlist decks and the gate |
+| `sta/` | OpenSTA scripts that time a mapped netlist, list the outputs that its paths reach, and report the paths of the timed-path check |
 | `lists/` | cell lists: `ci.txt` (the base sample of CI, every flavour), `low.txt` (the scaling sample of CI, flavour L), `mapping.txt` (the scaling sample of `make low-R` and `make low-SL`), `hot.txt` (the specification's cells) |
 | `signoff/` | sign-off configurations and `pending` |
 | `tests/` | unit tests; `cases/` holds inputs the project wrote, `faults/` the planted faults |
-| `doc/` | design review, the scaling method, the CI budget, the release report with its plots (`release_TT.md`, `release_TT/`), the validation report of the last CI run that was kept |
+| `doc/` | design review, the scaling method, the timed paths, the CI budget, the release report with its plots (`release_TT.md`, `release_TT/`), the validation report of the last CI run that was kept |

@@ -17,11 +17,14 @@ The figures below come from `.ci/run` on a fresh clone with an empty HOME and an
 | `make map-base` | both designs mapped onto the base library of R, L and SL, one flavour at a time, with the proof and OpenSTA (added after aab096c, whose CI mapped the base library of L alone once R and SL had left; 6 s alone on two cores on the build of 070564a) | | | | |
 | `make map` | the adder (and from f343246 the comparator) mapped by Yosys and ABC onto the base and the scaled L library (after aab096c the scaled one alone), with a SAT proof (and from f343246 OpenSTA timing every output) | 1 | 1 | 5 | 5 |
 | `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 | 793, 805 | left CI |
+| `make paths` | both designs mapped onto the base L library and the scaled L library at alpha 0.4, timed by OpenSTA, and the worst driven path of each of the 20 classes of each design and library simulated in ngspice (80 whole-design runs) | | | | |
 | `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 | 83 | 72 |
 | `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 443, of which the fault took 440 | 131, of which the fault took 129 | 290, of which the fault took 286 | 297, of which the fault took 294 |
 | `signoff run signoff/low_R.toml`, `low_SL.toml` | liberty, logic and arcs | | 2, 2 | 3, 3 | left CI |
 
 The runs of f343246 and aab096c were made on a day when the machine ran the same work 1.7 to 1.9 times as long as in the run of 8e7e8d6 (`make low` 1010 s against 553 s, `make low-R` 793 s against 408 s, `make sample` 1297 s against 782 s), so that 8e7e8d6's work alone would have taken about 78 minutes. The round trip and OpenSTA's runs add about a minute and a half that day. On such a day the 45 minutes do not hold, so the R and SL scaling samples left CI first, in the order that the plan gives, which brought the run to 47 min 48 s, within the 60-minute limit. By the same ratio it would take about 27 minutes on the day of 8e7e8d6. `make low-R` and `make low-SL` still scale the mapping cells of R and SL with their own signoff configurations for a developer, and the release run scales, validates and signs off every cell of the specification in R and SL (release run of commit 3b200e3, 61 minutes on six cores for all three flavours). Runs on this machine also differ by up to 50% from one to the next with no change of the work: `make sample` took 525 s, 767 s and 782 s in three two-core runs before these, and a one-cell characterisation on two idle cores took 46 to 63 s in four repeats.
+
+`make paths` was timed alone before it joined CI, on two cores (`taskset -c 0,1`, `-j 2`) with an empty cache, on the libraries of a `make sample low` of the working tree that adds it: 160 s, while helpers' unit tests held other cores. A whole-design run takes about 3.5 s at 0.7 V and 7 s at 0.292 V after the step of a path run went from a tenth to a quarter of the fastest stage, which halved it and moved no delay of four `cmpmux4` paths by more than 0.2 ps.
 
 The R_ch fault's refit took 286 and 294 s on that day, over the three minutes that the plan sets for it, and 129 s in the run of 8e7e8d6.
 

@@ -1,0 +1,55 @@
+# Timed paths
+
+Whole paths are held to 10% of a transistor-level run of the same mapped design at the same supply. `shallowsupply paths` maps each design onto one flavour's library, times it with OpenSTA, finds a vector pair that drives each reported path, simulates the whole mapped netlist in ngspice under that pair and compares the two delays path by path. Each library given is timed alone, because a library of one flavour sits at one supply.
+
+| design | inputs | outputs | does |
+|---|---|---|---|
+| `tests/cases/paths/adder4.v` | `a[3:0]`, `b[3:0]`, `ci` | `s[3:0]`, `co` | 4-bit ripple-carry adder |
+| `tests/cases/paths/cmpmux4.v` | `a[3:0]`, `b[3:0]` | `y[3:0]`, `gt` | passes the larger nibble, `gt` set when `a` is larger |
+
+## Mapping and STA
+
+Each design is mapped by Yosys `synth` and `abc -liberty` with the library alone, as in the mapping check, and proved against its RTL by SAT. `sta/paths.tcl` reads the library and the netlist and sets one input transition on every input and one load on every output. Both lie at the geometric middle of the span that every used cell's tables share, so that no cell extrapolates at the boundary (L at 0.7 V: 40 ps and 4.073 fF; L at alpha 0.4, 0.292 V: 345.8 ps and 4.073 fF). No wire load is set. Max and min paths are reported for each endpoint edge apart, with `-group_path_count`, `-endpoint_path_count` and `-unique_paths_to_endpoint` at 1000 (5 in the release) and the fields slew, cap and input pins. The endpoint edges are asked apart because `-unique_paths_to_endpoint` keeps only the worse edge of a pin sequence, which left every max path of the adder ending on a rising `co`. The report ends each section with its name and the file with `end of paths`, so a report cut short is refused.
+
+## Sensitisation
+
+A reported path is a launch input and edge, the cell pins that it passes and the endpoint edge. Every input vector of the mapped netlist is simulated at once with each cell's Liberty function, and a vector pair drives the path when only the launch input toggles, every net of the path toggles with its reported edge and every side input of each stage holds its value. OpenSTA takes, for a timing group without `when`, the table of the slowest side state, which `characterise` records in `states.json` beside the base library (for each arc and input edge, the state that set the most entries on the grid). Among the driving pairs the one is chosen that puts the most stages in their table's state, the lowest vector first among equals, and a stage left in another state is named in the report. A path that no pair drives is false. It is reported with its STA delay beside the slowest driven path of its class and is not held to the bound.
+
+## Transistor run
+
+The whole mapped netlist becomes one deck a driving pair and path. Each instance calls the kit's subcircuit through the netlist reader that characterisation uses, the supply and temperature are the library's, the launch input is a ramp of the input transition between the library's slew thresholds, the other inputs sit at their rails, and every output carries the load. Every net starts from its switch level under the first vector. A max path ends where its endpoint last crosses the delay threshold and a min path where it first does, because a glitch of a side input can cross it more than once (a min path of `cmpmux4` read -42.7% at the last crossing and +2.0% at the first). The crossing of every stage's output is measured too, so that the report can be read stage by stage, and each stage's output must end at its rail. A run whose endpoint has not settled is run again with twice the time, and one that ngspice stops on a time step with a quarter of the step.
+
+## Bound
+
+Paths fall into classes by endpoint, endpoint edge and max or min, 20 for either design. CI keeps the worst driven path of each class, the latest max or the earliest min arrival, and the release simulates every driven path. A design and supply fails when a kept path is more than 10% from its ngspice delay, when an output has no driven path, when fewer than ten classes hold a driven path, or when the design cannot be mapped, timed or simulated.
+
+| run | designs | libraries | paths simulated |
+|---|---|---|---|
+| `make paths` in CI | adder4, cmpmux4 | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
+| `make release` | adder4, cmpmux4 | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
+
+## Figures
+
+| design | library | paths reported | driven | classes driven | largest error |
+|---|---|---|---|---|---|
+| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | +4.06% (`s[2]` rise, max) |
+| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | +5.53% (`y[1]` rise, max) |
+| adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -5.98% (`s[1]` fall, min) |
+| cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | +4.17% (`y[3]` fall, min) |
+
+These come from `make paths` on the libraries of `make sample low` of commit 25ae5db with the timed-path check added, which CI runs as it stands. The errors at 0.7 V lie between -2% and +5.5%, and those at 0.292 V between -6% and +4.2%.
+
+## Pin capacitance
+
+The load that a fan-out pin presents to its driver while the driver switches is well below the charge that the pin draws over a full swing, because most of the Miller charge of the receiving cell comes after its output has moved. With the full-swing charge as the pin capacitance, the internal stages of `cmpmux4` in L at 0.7 V came out 1 to 4 ps slow each (NAND3xp33 B to Y falling at 2.19 fF: 21.6 ps from the table, 17.4 ps with the real fan-out gates and the same ideal input ramp), and the slowest path to `y[2]` was +12.4% from ngspice. The pin capacitance is therefore measured as a path sees it. INVx1 of the flavour, its input an ideal ramp of 20 ps times the stretch of the supply, drives the pin through a 0 V source, with the cell's side inputs in the state of its first arc and its output at the smallest load of that arc's grid. The capacitance of each edge is the charge put into the pin until the cell's output crosses its delay threshold, over the pin's voltage change by then, and `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
+
+The driven value also offsets an error of the opposite sign at low supplies. There the receiving cells switch late in the slow tail of a real input waveform, which a ramp of the same 10 to 90% slew does not have, so a stage driven by a gate is 15 to 20% slower in ngspice than its table says at the same slew and load (L at alpha 0.4, adder4). Definitions of the pin capacitance that match the driver's delay alone (the charge to half the swing, or the load that gives INVx1 the same delay) bring 0.7 V within 7% but leave alpha 0.4 at -11 to -14%, while the driven value, which counts the charge until the receiving cell has switched, holds both.
+
+| pin capacitance, L, table copies of the same libraries | 0.7 V worst path | 0.292 V worst path |
+|---|---|---|
+| charge over a full swing | +12.4% | +6.9% |
+| charge to half the swing | -4.4% | -11.3% |
+| load giving INVx1 the same delay | -6.7% | -12.0% |
+| driven by INVx1 until the cell's output crosses | +5.6% | -6.0% |
+
+The figures of the table come from library copies whose pin capacitances were replaced, timed with the same tables and the same designs, before the method changed in `characterise`.
