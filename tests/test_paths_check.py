@@ -15,7 +15,7 @@ from shallowsupply.paths.netlist import Design, Instance
 from shallowsupply.spice import runner
 
 CASES = Path(__file__).parent / "cases" / "paths" / "checks"
-# cells.lib is base/L/shallowsupply_L_TT_base.lib of a CI run of make sample (shallowsupply characterise --cells
+# cells.lib is base/L/shallowsupply_L_TT_base.lib of make sample (shallowsupply characterise --cells
 # lists/ci.txt --flavour L --corner TT -o base/L), taken down to INVx1 and NAND2xp33 with shallowsupply subset and
 # its tables then cut to five slews and four loads; states.json is base/L/states.json of that run, cut to the two cells
 LIBRARY = CASES / "cells.lib"
@@ -450,3 +450,18 @@ def test_path_run_against_single_cell_runs(tmp_path, chain, cells, recorded):
     # measured -4.4% from the single cells and +17.3% from the other edges, so 10% tells the two apart
     assert abs(whole / alone - 1) < 0.10
     assert abs(whole / swapped - 1) > 0.10
+
+
+def test_wrapper_names_the_design_the_boundary_and_the_script(tmp_path):
+    text = sta.wrapper([tmp_path / "a.lib"], tmp_path / "n.v", "top", 40.0, 4.073, 5)
+    lines = text.splitlines()
+    assert lines[0] == f"set libraries [list {{{tmp_path.resolve() / 'a.lib'}}}]"
+    assert lines[1:8] == [f"set netlist {{{tmp_path.resolve() / 'n.v'}}}", "set top {top}", "set transition 40",
+                          "set load 4.073", "set paths 5", f"set report {sta.REPORT}",
+                          f"source {{{sta.SCRIPTS / 'paths.tcl'}}}"]
+
+
+def test_opensta_writes_the_recorded_report_again(tmp_path):
+    found = sta.run([LIBRARY], CASES / "chain.v", "chain", tmp_path, 40, 4.073, 2)
+    assert (tmp_path / sta.REPORT).read_text() == (CASES / "chain_paths.rpt").read_text()
+    assert [path.key for path in found.paths] == [path.key for path in report.read(CASES / "chain_paths.rpt").paths]

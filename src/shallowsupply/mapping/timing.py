@@ -38,12 +38,16 @@ def _tcl_word(text, what):
     return "{" + text + "}"
 
 
-def wrapper(libraries, netlist, top, paths, digits=DIGITS):
+def design_lines(libraries, netlist, top):
+    """Tcl lines that name the libraries, the netlist and the top for sta/design.tcl."""
     names = " ".join(_tcl_word(str(Path(library).resolve()), "library path") for library in libraries)
+    return [f"set libraries [list {names}]", f"set netlist {_tcl_word(str(Path(netlist).resolve()), 'netlist path')}",
+            f"set top {_tcl_word(top, 'top')}"]
+
+
+def wrapper(libraries, netlist, top, paths, digits=DIGITS):
     lines = [
-        f"set libraries [list {names}]",
-        f"set netlist {_tcl_word(str(Path(netlist).resolve()), 'netlist path')}",
-        f"set top {_tcl_word(top, 'top')}",
+        *design_lines(libraries, netlist, top),
         f"set paths {paths}",
         f"set digits {digits}",
         f"set report {REPORT}",
@@ -133,6 +137,15 @@ def complaints_of(log, libraries):
     return found
 
 
+def run_sta(program, work, script, log_name, libraries):
+    """Runs OpenSTA on a script in work and keeps its log; returns the exit status and the complaints."""
+    done = subprocess.run([program, "-no_init", "-no_splash", "-exit", script], cwd=work, capture_output=True,
+                          text=True)
+    log = done.stdout + done.stderr
+    (Path(work) / log_name).write_text(log)
+    return done.returncode, complaints_of(log, libraries)
+
+
 def time_netlist(libraries, netlist, top, work, paths=PATHS, expected=()):
     """Times every input-to-output path of a mapped netlist with OpenSTA and checks that every output is reached.
     OpenSTA may complain only with the lines of expected, in that order, as complaints_of gives them, or with any
@@ -158,14 +171,10 @@ def time_netlist(libraries, netlist, top, work, paths=PATHS, expected=()):
         (work / name).unlink(missing_ok=True)
     (work / WRAPPER).write_text(wrapper(libraries, netlist, top, paths))
 
-    done = subprocess.run([program, "-no_init", "-no_splash", "-exit", WRAPPER], cwd=work, capture_output=True,
-                          text=True)
-    log = done.stdout + done.stderr
-    (work / LOG).write_text(log)
-    complaints = complaints_of(log, libraries)
-    if done.returncode != 0:
+    status, complaints = run_sta(program, work, WRAPPER, LOG, libraries)
+    if status != 0:
         reason = complaints[0] if complaints else "no error given"
-        raise MappingError(f"sta exited {done.returncode} timing {top}: {reason}, see {work / LOG}")
+        raise MappingError(f"sta exited {status} timing {top}: {reason}, see {work / LOG}")
     if expected is not None and complaints != list(expected):
         expected = list(expected)
         if not expected:

@@ -184,6 +184,9 @@ class Checker:
             sensitiser.confirm(timed.path, timed.drive.before)
         delays = self.simulate(setup, design, values, spice, kept)
         for timed, arrivals in zip(kept, delays):
+            if not arrivals[-1] > 0:
+                raise PathError(f"path {timed.path.number} ({timed.path.label}) reaches its endpoint "
+                                f"{arrivals[-1]:.4g} ps after the launch in ngspice; see the deck of the run")
             timed.arrivals = arrivals
             timed.spice = arrivals[-1]
         corner.faults = gate(corner)

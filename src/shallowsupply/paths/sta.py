@@ -1,11 +1,10 @@
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 from ..liberty import LibertyError
 from ..liberty.table import Table, lookup_template
-from ..mapping.timing import SCRIPTS, _tcl_word, complaints_of
+from ..mapping.timing import SCRIPTS, _tcl_word, design_lines, run_sta
 from . import PathError, report
 
 WRAPPER = "paths_sta.tcl"
@@ -63,11 +62,8 @@ def boundary(ranges):
 
 
 def wrapper(libraries, netlist, top, transition, load, count):
-    names = " ".join(_tcl_word(str(Path(library).resolve()), "library path") for library in libraries)
     lines = [
-        f"set libraries [list {names}]",
-        f"set netlist {_tcl_word(str(Path(netlist).resolve()), 'netlist path')}",
-        f"set top {_tcl_word(top, 'top')}",
+        *design_lines(libraries, netlist, top),
         f"set transition {transition:g}",
         f"set load {load:g}",
         f"set paths {count}",
@@ -93,13 +89,9 @@ def run(libraries, netlist, top, work, transition, load, count):
     for name in (WRAPPER, LOG, REPORT):
         (work / name).unlink(missing_ok=True)
     (work / WRAPPER).write_text(wrapper(libraries, netlist, top, transition, load, count))
-    done = subprocess.run([program, "-no_init", "-no_splash", "-exit", WRAPPER], cwd=work, capture_output=True,
-                          text=True)
-    log = done.stdout + done.stderr
-    (work / LOG).write_text(log)
-    complaints = complaints_of(log, libraries)
-    if done.returncode != 0:
-        raise PathError(f"sta exited {done.returncode} timing {top}: "
+    status, complaints = run_sta(program, work, WRAPPER, LOG, libraries)
+    if status != 0:
+        raise PathError(f"sta exited {status} timing {top}: "
                         f"{complaints[0] if complaints else 'no error given'}, see {work / LOG}")
     if complaints:
         raise PathError(f"OpenSTA complained while timing {top}: {complaints[0]!r}, see {work / LOG}")
