@@ -39,6 +39,10 @@ A library in the split layout is a folder with `header.lib`, one file a cell und
 
 Progress goes to stderr. One build folder may serve several processes at once, because each process runs ngspice in run folders of its own under `build/runs/`, and the cache under `build/cache/` keeps an entry only with a digest of its result. An entry that does not parse or match its digest is named, removed and run again. Ctrl-C ends every ngspice run and exits with status 130. The global options `-j N` (ngspice workers), `--build DIR` (runs, cache and fits, default `build`) and `--kit` (only `asap7`) come before the command.
 
+## Timed paths
+
+`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist (`doc/paths.md`). In the CI run of commit 6710fed every class of both designs held a driven path, and the largest errors were +4.06% (adder) and +5.53% (comparator) at 0.7 V and -5.98% and +4.17% at alpha 0.4.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample, and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the scaled L library at alpha 0.4. CI runs `signoff run` whole on both, on what it has just built. `make low-R` and `make low-SL` scale the mapping cells of R and SL and write `signoff/low_R.toml` and `low_SL.toml` for them; they left CI for the budget (`doc/budget.md`), and the release run scales and signs off every cell of R and SL. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.

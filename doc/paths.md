@@ -37,7 +37,7 @@ Paths fall into classes by endpoint, endpoint edge and max or min, 20 for either
 | adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -5.98% (`s[1]` fall, min) |
 | cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | +4.17% (`y[3]` fall, min) |
 
-These come from `make paths` on the libraries of `make sample low` of commit 25ae5db with the timed-path check added, which CI runs as it stands. The errors at 0.7 V lie between -2% and +5.5%, and those at 0.292 V between -6% and +4.2%.
+These come from `make paths` in the CI run of commit 6710fed (`.ci/run` on a fresh clone, six cores), where it took 69 s. The errors at 0.7 V lie between -2% and +5.5%, and those at 0.292 V between -6% and +4.2%.
 
 ## Pin capacitance
 
