@@ -39,6 +39,21 @@ Paths fall into classes by endpoint, endpoint edge and max or min, 20 for either
 
 These come from `make paths` in the CI run of commit 6710fed (`.ci/run` on a fresh clone, six cores), where it took 69 s. The errors at 0.7 V lie between -2% and +5.5%, and those at 0.292 V between -6% and +4.2%.
 
+R and SL left CI with their scaling samples, and the release runs them. `make low-R`, `make low-SL` and `make paths FLAVOUR=R` and `FLAVOUR=SL` on the working tree of commit 61bfbe0, whose code differs from that CI run only in how OpenSTA is started, gave the figures below. Their scaled libraries hold the mapping cells alone (INVx1, NAND2xp33 and BUFx8), so the designs map differently there than onto the base libraries.
+
+| design | library | classes driven | largest error |
+|---|---|---|---|
+| adder4 | base R, 0.7 V | 20 of 20 | -5.28% (`s[2]` fall, min) |
+| cmpmux4 | base R, 0.7 V | 20 of 20 | +4.71% (`y[1]` rise, max) |
+| adder4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -8.05% (`s[1]` fall, min) |
+| cmpmux4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -4.73% (`gt` fall, min) |
+| adder4 | base SL, 0.7 V | 20 of 20 | +4.41% (`s[3]` fall, max) |
+| cmpmux4 | base SL, 0.7 V | 20 of 20 | +6.54% (`y[0]` rise, max) |
+| adder4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | -7.44% (`s[0]` fall, min) |
+| cmpmux4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | +5.17% (`y[3]` fall, min) |
+
+The cells of the CI sample have one side state an arc, so the side-state rule chooses nothing there. A base L library of every cell of `lists/hot.txt`, characterised by `characterise` on the same working tree, maps the adder onto MAJIxp5, XNOR2xp5 and INVx1 and the comparator onto OAI211xp5, AOI22xp5, MAJIxp5 and the NAND cells. At 0.7 V every class of both designs held a driven path, the largest errors were -3.56% (adder4, `s[2]` fall, min) and +6.58% (cmpmux4, `y[1]` rise, max), and three simulated comparator paths had a stage left out of its table's side state because no driving pair set it (two OAI211xp5 stages and a MAJIxp5 stage, each named in the report).
+
 ## Pin capacitance
 
 The load that a fan-out pin presents to its driver while the driver switches is well below the charge that the pin draws over a full swing, because most of the Miller charge of the receiving cell comes after its output has moved. With the full-swing charge as the pin capacitance, the internal stages of `cmpmux4` in L at 0.7 V came out 1 to 4 ps slow each (NAND3xp33 B to Y falling at 2.19 fF: 21.6 ps from the table, 17.4 ps with the real fan-out gates and the same ideal input ramp), and the slowest path to `y[2]` was +12.4% from ngspice. The pin capacitance is therefore measured as a path sees it. INVx1 of the flavour, its input an ideal ramp of 20 ps times the stretch of the supply, drives the pin through a 0 V source, with the cell's side inputs in the state of its first arc and its output at the smallest load of that arc's grid. The capacitance of each edge is the charge put into the pin until the cell's output crosses its delay threshold, over the pin's voltage change by then, and `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
