@@ -176,6 +176,8 @@ BROKEN = {
                              "path 1 stage delays do not add up to its arrival 76.7211"),
     "settings line": (lambda text: text.replace("input transition 40 ps", "input slew 40 ps"),
                       "line 'input slew 40 ps' should give the input transition"),
+    "last cell against endpoint": (lambda text: text.replace("75.7211 ^ _6_/Y", "75.7211 v _6_/Y", 1),
+                                   "leaves its last cell with a fall edge and reaches y with a rise edge"),
     "field header": (lambda text: text.replace("Cap      Slew", "Slew      Cap", 1),
                      "path 1 has the fields Slew Cap Delay Time Description, not Cap Slew Delay Time"),
 }

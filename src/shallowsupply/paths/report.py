@@ -127,6 +127,9 @@ def _block(block, number, where, delay, edge):
             raise PathError(f"{where}: path {number} reaches {stage.instance}/{stage.input_pin} with a "
                             f"{stage.input_edge} edge after a {previous} edge")
         previous = stage.output_edge
+    if previous != path.endpoint_edge:
+        raise PathError(f"{where}: path {number} leaves its last cell with a {previous} edge and reaches "
+                        f"{path.endpoint} with a {path.endpoint_edge} edge")
     if abs(sum(stage.delay for stage in path.stages) - arrival) > 1e-3 * max(1.0, abs(arrival)):
         raise PathError(f"{where}: path {number} stage delays do not add up to its arrival {arrival}")
     return path
