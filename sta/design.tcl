@@ -26,3 +26,12 @@ set_cmd_units -time ps -capacitance fF
 set_input_transition $transition [all_inputs]
 set_load $load [all_outputs]
 set linked $top
+
+# the settings that head every report, so that a reader can check them
+proc write_settings {report transition load paths} {
+  set stream [open $report w]
+  puts $stream "input transition $transition ps"
+  puts $stream "output load $load fF"
+  puts $stream "paths $paths"
+  close $stream
+}

@@ -7,12 +7,7 @@ foreach name {report paths} {
   }
 }
 
-# settings
-set stream [open $report w]
-puts $stream "input transition $transition ps"
-puts $stream "output load $load fF"
-puts $stream "paths $paths"
-close $stream
+write_settings $report $transition $load $paths
 
 # paths
 # each endpoint edge is asked for apart, because -unique_paths_to_endpoint keeps only the worse edge of a pin

@@ -11,12 +11,7 @@ if {![info exists digits]} {
   set digits 4
 }
 
-# settings
-set stream [open $report w]
-puts $stream "input transition $transition ps"
-puts $stream "output load $load fF"
-puts $stream "paths $paths"
-close $stream
+write_settings $report $transition $load $paths
 
 # paths
 # the block has no clock, and -unconstrained gives every input-to-output path with no made-up clock period

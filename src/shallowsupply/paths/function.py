@@ -1,3 +1,4 @@
+import operator
 import re
 
 from . import PathError
@@ -39,31 +40,25 @@ def _invert(operand):
     return lambda values, mask: ~operand(values, mask) & mask
 
 
-def _and(operands):
+def _fold(operands, start, combine):
     def evaluate(values, mask):
-        result = mask
+        result = start(mask)
         for operand in operands:
-            result &= operand(values, mask)
+            result = combine(result, operand(values, mask))
         return result
     return evaluate
+
+
+def _and(operands):
+    return _fold(operands, lambda mask: mask, operator.and_)
 
 
 def _or(operands):
-    def evaluate(values, mask):
-        result = 0
-        for operand in operands:
-            result |= operand(values, mask)
-        return result
-    return evaluate
+    return _fold(operands, lambda mask: 0, operator.or_)
 
 
 def _xor(operands):
-    def evaluate(values, mask):
-        result = 0
-        for operand in operands:
-            result ^= operand(values, mask)
-        return result
-    return evaluate
+    return _fold(operands, lambda mask: 0, operator.xor)
 
 
 class _Parser:

@@ -108,12 +108,12 @@ class Sensitiser:
 
     def _launch(self, path):
         """Masks of the vectors before the edge, and how a value after the edge is brought to its vector before."""
-        bit = self.design.inputs.index(path.launch)
-        step = 1 << bit
-        low = sum(1 << index for index in range(1 << self.width) if not index & step)
+        # the launch input's own value is the mask of the vectors that set it
+        step = 1 << self.design.inputs.index(path.launch)
+        high = self._value(path.launch)
         if path.launch_edge == "rise":
+            low = self.full & ~high
             return low, lambda value: (value >> step) & low, step
-        high = self.full & ~low
         return high, lambda value: (value << step) & high, -step
 
     def drivers(self, path):
