@@ -74,6 +74,8 @@ release-low:
 	done; \
 	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(PATH_DESIGNS) --every \
 	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR) --run "$(RELEASE_RUN)" || status=1; \
+	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(FANOUT_PATHS) --every \
+	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_fanout --run "$(RELEASE_RUN), fan-out" || status=1; \
 	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
 	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || status=1; \
@@ -146,10 +148,17 @@ map:
 # runs of the whole netlist; CI keeps the worst driven path of each class, the release simulates every one
 PATH_DESIGNS = $(foreach design,$(DESIGNS),--design tests/cases/paths/$(design).v:$(design))
 RELEASE_PATHS := 5
+# the second run ends every path on real INVx1 inputs in place of the lumped load, and runs even when the first
+# fails, so that CI shows both
+FANOUT_PATHS := --design tests/cases/paths/fanout2.v:fanout2 --fanout 4
 
 paths:
+	status=0; \
 	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(PATH_DESIGNS) \
-	  -o build/paths/$(FLAVOUR) --run "make paths on $(COMMIT)"
+	  -o build/paths/$(FLAVOUR) --run "make paths on $(COMMIT)" || status=1; \
+	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(FANOUT_PATHS) \
+	  -o build/paths/$(FLAVOUR)_fanout --run "make paths with fan-out on $(COMMIT)" || status=1; \
+	exit $$status
 
 # every shipped file of R, L and SL at the corner through the split layout and back, and the designs timed by
 # OpenSTA with the shipped L files and with their copies

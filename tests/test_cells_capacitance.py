@@ -15,14 +15,13 @@ from netlists import nand2
 
 VDD = 0.7
 
-# levels (V) of the pin: at the start, when the output crosses on its rise, at the start of the fall window and
-# when the output crosses on its fall, so that the pin has moved 0.60 V by the rising crossing and 0.50 V by the
-# falling one
-LEVELS = {"pstart": 0.01, "prise": 0.61, "ptop": 0.69, "pfall": 0.19}
+# levels (V) of the pin: at the start, at its rising crossing, at the start of the fall window and at its falling
+# crossing, so that it has moved 0.34 V by either crossing
+LEVELS = {"pstart": 0.01, "prise": 0.35, "ptop": 0.69, "pfall": 0.35}
 
 # charge (C) to each crossing and over each whole window, A drawing more on its falling swing and B on its rising one
-CHARGES = {"A": {"qrise": 0.24e-15, "qfall": -0.30e-15, "wrise": 0.35e-15, "wfall": -0.455e-15},
-           "B": {"qrise": 0.33e-15, "qfall": -0.20e-15, "wrise": 0.434e-15, "wfall": -0.315e-15}}
+CHARGES = {"A": {"qrise": 0.136e-15, "qfall": -0.204e-15, "wrise": 0.35e-15, "wfall": -0.455e-15},
+           "B": {"qrise": 0.187e-15, "qfall": -0.136e-15, "wrise": 0.434e-15, "wfall": -0.315e-15}}
 
 # charge to the crossing over the pin's change by then, and the whole window's charge over the supply (fF)
 CAPACITANCE = {"A": (0.4, 0.6), "B": (0.55, 0.4)}
@@ -63,12 +62,12 @@ class PinRuns:
 
 
 def pwl(deck):
-    """Times (s) and levels (V) of the driver's input, in turn."""
-    return [float(value) for value in re.search(r"^vin in 0 pwl\(([^)]*)\)$", deck, re.MULTILINE).group(1).split()]
+    """Times (s) and levels (V) of the pin's ramp, in turn."""
+    return [float(value) for value in re.search(r"^vin drive 0 pwl\(([^)]*)\)$", deck, re.MULTILINE).group(1).split()]
 
 
 def window(deck):
-    """Time (ps) from the end of the driver's first ramp to the end of the rise window."""
+    """Time (ps) from the end of the first ramp to the end of the rise window."""
     end = float(re.search(r"^meas tran vrise find v\(out\) at=(\S+)$", deck, re.MULTILINE).group(1))
     return (end - pwl(deck)[4]) * 1e12
 
@@ -107,14 +106,14 @@ def test_pin_runs_give_rise_and_fall_in_that_order(tmp_path):
                                            "NAND2xp33_ASAP7_75t_L pin B capacitance"]
     assert list(found) == ["A", "B"]
     for pin in ("A", "B"):
-        driven, swing = found[pin]
-        assert driven == pytest.approx(CAPACITANCE[pin], rel=1e-12)
+        crossing, swing = found[pin]
+        assert crossing == pytest.approx(CAPACITANCE[pin], rel=1e-12)
         assert swing == pytest.approx(SWING[pin], rel=1e-12)
 
 
 def test_capacitance_is_the_charge_to_the_crossing_over_the_pin_change():
-    driven, swing = measure.pin_capacitance(answer("B"), VDD)
-    assert driven == pytest.approx((0.33 / (0.61 - 0.01), 0.20 / (0.69 - 0.19)), rel=1e-12)
+    crossing, swing = measure.pin_capacitance(answer("B"), VDD)
+    assert crossing == pytest.approx((0.187 / (0.35 - 0.01), 0.136 / (0.69 - 0.35)), rel=1e-12)
     assert swing == pytest.approx((0.434 / VDD, 0.315 / VDD), rel=1e-12)
 
 
@@ -159,30 +158,30 @@ def test_report_puts_the_full_swing_beside_the_driven_capacitance():
     assert "| NAND2xp33_ASAP7_75t_L | B | 0.5500 | 0.4000 | 0.6200 | 0.4500 |" in lines
 
 
-# the driver and the deck
+# the ramp and the deck
 
 @pytest.mark.parametrize("flavour", ["L", "SL"])
-def test_pin_is_driven_by_the_unit_inverter_of_the_flavour(tmp_path, flavour):
+def test_pin_is_ramped_by_an_ideal_source_with_no_driver_cell(tmp_path, flavour):
     cell = dataclasses.replace(nand2(), name=f"NAND2xp33_ASAP7_75t_{flavour}", flavour=flavour)
     _, jobs = _measured(tmp_path, flavour=flavour, cell=cell)
-    driver = tmp_path / "netlists" / flavour / f"INVx1_ASAP7_75t_{flavour}.sp"
-    assert driver.is_file()
     for job in jobs:
-        assert f"\n.include {driver.resolve()}\n" in job.deck
-        assert f"\nxd vss vdd in drive INVx1_ASAP7_75t_{flavour}\n" in job.deck
-        assert job.deck.startswith(f"* NAND2xp33_ASAP7_75t_{flavour} pin ")
-        assert job.deck.splitlines()[0].endswith(f", driven by INVx1_ASAP7_75t_{flavour}")
-        assert driver.resolve() in job.inputs
+        assert job.deck.count(".include ") == 2
+        assert "\n.include cell.sp\n" in job.deck
+        assert "\nxd " not in job.deck
+        assert job.deck.splitlines()[0].endswith(", ramp of 20 ps")
+        assert job.inputs == ()
 
 
 @pytest.mark.parametrize("stretch", [1.0, 2.0])
-def test_deck_drives_the_pin_through_a_zero_volt_source_from_a_ramp_of_20_ps(tmp_path, stretch):
+def test_deck_ramps_the_pin_through_a_zero_volt_source_at_the_middle_of_the_slew_index(tmp_path, stretch):
+    # the first arc's index runs from 10 to 40 ps, whose geometric middle, 20 ps between 10 and 90%, is a full
+    # swing in 25 ps; the index is the supply's own, so the stretch lengthens only the window
     _, jobs = _measured(tmp_path, stretch=stretch)
-    ramp = 25e-12 * stretch
+    ramp = 25e-12
     fall_at = measure.START + ramp + PILOT_WINDOW * stretch * 1e-12
     for job, sides in zip(jobs, ("pin hi", "hi pin")):
-        assert pwl(job.deck) == pytest.approx([0.0, VDD, measure.START, VDD, measure.START + ramp, 0.0,
-                                               fall_at, 0.0, fall_at + ramp, VDD], rel=1e-5, abs=1e-15)
+        assert pwl(job.deck) == pytest.approx([0.0, 0.0, measure.START, 0.0, measure.START + ramp, VDD,
+                                               fall_at, VDD, fall_at + ramp, 0.0], rel=1e-5, abs=1e-15)
         assert "\nvpin drive pin 0\n" in job.deck
         assert f"\nx0 {sides} out vdd vss NAND2xp33_ASAP7_75t_L\n" in job.deck
         assert "\ncload out 0 0.72f\n" in job.deck
@@ -224,16 +223,6 @@ def test_pin_run_that_ngspice_fails_is_not_run_again(tmp_path):
     reason = 'ngspice exited 1, last error "doAnalyses: TRAN: Timestep too small"'
     with pytest.raises(RunError, match=re.escape(f"pin A capacitance: {reason} (deck and log in failed.log)")):
         _measured(tmp_path, {"A": [reason]})
-
-
-def test_pin_that_has_not_moved_by_the_crossing_is_not_run_again(tmp_path):
-    changes = {"A": [{"prise": 0.06}] * (measure.RETRIES + 1)}
-    characteriser = _characteriser(tmp_path, changes)
-    setup = Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
-    with pytest.raises(RunError, match=re.escape("pin A capacitance: output crossed before the pin had moved on "
-                                                 "its rise (0.05 V) (deck and log in")):
-        characteriser._capacitance(setup, nand2(), _groups(), 1.0, 46.08)
-    assert [window for pin, window in _windows(characteriser.runner.jobs) if pin == "A"] == [pytest.approx(PILOT_WINDOW)]
 
 
 # the larger edge as the pin's capacitance

@@ -74,8 +74,7 @@ SETTLED = {"trise": 30e-12, "tfall": 360e-12, "qrise": 0.6e-16, "qfall": -0.6e-1
 
 
 def _pin_job():
-    driver = netlist.cell("L", measure.DRIVER)
-    return measure.pincap_job(SETUP, nand2(), (driver, "inv.sp"), "A", (("B", 1),), 0.72, 300e-12)
+    return measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 0.72, 40e-12, 300e-12)
 
 
 def _pin_check(**changes):
@@ -112,17 +111,7 @@ def test_pin_run_charge_at_half_the_window_within_half_a_percent(edge, share, se
         assert f"charge of the {edge} window not settled by its half" in reason
 
 
-@pytest.mark.parametrize("moved, settled", [(0.1001, True), (0.0999, False)])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_pin_moved_a_tenth_of_the_supply_by_the_crossing(edge, moved, settled):
-    level = {"rise": {"prise": SETTLED["pstart"] + moved * VDD}, "fall": {"pfall": SETTLED["ptop"] - moved * VDD}}
-    reason = _pin_check(**level[edge])
-    assert (reason is None) == settled, reason
-    if not settled:
-        assert f"output crossed before the pin had moved on its {edge} ({moved * VDD:.4g} V)" in reason
-
-
 def test_pin_deck_measures_the_charge_at_half_of_each_window():
     deck = _pin_job().deck
-    assert "meas tran hrise integ i(vpin) from=0 to=1.76e-10\n" in deck
-    assert "meas tran hfall integ i(vpin) from=3.26e-10 to=5.01e-10\n" in deck
+    assert "meas tran hrise integ i(vpin) from=0 to=2.01e-10\n" in deck
+    assert "meas tran hfall integ i(vpin) from=3.51e-10 to=5.51e-10\n" in deck

@@ -97,8 +97,7 @@ def test_arc_whose_start_disagrees_with_the_switch_levels_fails():
 # nodesets of the pin capacitance and truth table decks
 
 def _pin_deck(stretch=1.0):
-    driver = netlist.cell("L", measure.DRIVER)
-    return measure.pincap_job(SETUP, nand2(), (driver, "inv.sp"), "A", (("B", 1),), 0.72, 300e-12, stretch).deck
+    return measure.pincap_job(SETUP, nand2(), "A", (("B", 1),), 0.72, 40e-12, 300e-12, stretch).deck
 
 
 def test_pin_deck_sets_every_fixed_node_before_the_input_rises():
@@ -107,19 +106,13 @@ def test_pin_deck_sets_every_fixed_node_before_the_input_rises():
     assert deck.index(".nodeset") < deck.index(".control")
 
 
-def test_pin_deck_starts_the_driver_low_with_its_input_high():
+def test_pin_deck_ramps_the_pin_up_then_down_in_the_slew_between_thresholds():
     deck = _pin_deck()
-    assert "\nvin in 0 pwl(0 0.7 1e-12 0.7 " in deck
-    assert ".nodeset v(drive)=0 v(xd.n_m0_d)=0 v(xd.n_m1_d)=0\n" in deck
-    assert deck.index(".nodeset v(drive)") < deck.index(".control")
-
-
-def test_unit_inverter_under_test_is_its_own_driver():
-    cell = netlist.cell("L", measure.DRIVER)
-    setup = measure.Setup(model="card.pm", netlist="inv.sp", inputs=(), vdd=VDD, temp=25.0)
-    deck = measure.pincap_job(setup, cell, (cell, "inv.sp"), "A", (), 0.72, 300e-12).deck
-    assert deck.count(".include inv.sp\n") == 1
-    assert "\nxd vss vdd in drive INVx1_ASAP7_75t_L\nvpin drive pin 0\nx0 vss vdd pin out INVx1_ASAP7_75t_L\n" in deck
+    # 40 ps between 10 and 90% is a full swing in 50 ps
+    assert "\nvin drive 0 pwl(0 0 1e-12 0 5.1e-11 0.7 3.51e-10 0.7 4.01e-10 0)\n" in deck
+    assert "\nvpin drive pin 0\nx0 pin hi out vdd vss NAND2xp33_ASAP7_75t_L\n" in deck
+    assert "meas tran trise when v(pin)=0.35 rise=1\n" in deck
+    assert "meas tran tfall when v(pin)=0.35 fall=1 td=3.51e-10\n" in deck
 
 
 def test_truth_deck_has_a_copy_with_its_nodeset_for_every_vector():

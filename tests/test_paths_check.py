@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from shallowsupply import kit
+from shallowsupply import cli, kit
 from shallowsupply.cells import measure, shipped
 from shallowsupply.cells.logic import Arc
 from shallowsupply.liberty import parse as parse_liberty
@@ -93,13 +93,29 @@ def test_gate_bound_is_ten_percent_either_way(arrival, shown):
 
 
 def test_gate_names_an_output_without_a_driven_path():
-    timed = within(KEYS[:10]) + [check.Timed(made_path("y5", "rise", "max", 120.0, 11))]
+    timed = within(KEYS) + [check.Timed(made_path("y5", "rise", "max", 120.0, 21))]
     assert check.gate(made_corner(timed, [*OUTPUTS, "y5"])) == ["output y5 has no driven path"]
 
 
-def test_gate_needs_ten_classes():
-    assert check.gate(made_corner(within(KEYS[:10]))) == []
-    assert check.gate(made_corner(within(KEYS[:9]))) == ["9 of 20 classes hold a driven path, at least 10 are needed"]
+@pytest.mark.parametrize("outputs, classes, needed", [(["y0"], 4, 2), (OUTPUTS, 20, 10)])
+def test_gate_needs_half_of_the_classes(outputs, classes, needed):
+    keys = [key for key in KEYS if key[0] in outputs]
+    # every output is reached first, so that the class count alone is short
+    keys.sort(key=lambda key: (key[1:] != ("rise", "max"), key))
+    assert (made_corner([], outputs).classes, made_corner([], outputs).classes_needed) == (classes, needed)
+    assert check.gate(made_corner(within(keys[:needed]), outputs)) == []
+    short = made_corner(within(keys[:needed - 1]), outputs)
+    short.faults = check.gate(short)
+    assert short.faults == [f"{needed - 1} of {classes} classes hold a driven path, at least {needed} are needed"]
+    assert f"{needed - 1} of {classes} classes driven" in check.summary(short)
+    assert f"{needed - 1} of {classes} classes driven, largest error" in check.table(short)
+
+
+def test_table_gives_the_load_or_the_fanout():
+    corner = made_corner(within(KEYS[:10]))
+    assert "Input transition 40 ps, output load 4.073 fF, library `made.lib`." in check.table(corner)
+    corner.load, corner.fanout = 0.0, 4
+    assert "Input transition 40 ps, output load 4 INVx1 inputs, library `made.lib`." in check.table(corner)
 
 
 def test_gate_wants_a_simulated_path():
@@ -452,6 +468,35 @@ def test_path_run_against_single_cell_runs(tmp_path, chain, cells, recorded):
     # measured -4.4% from the single cells and +17.3% from the other edges, so 10% tells the two apart
     assert abs(whole / alone - 1) < 0.10
     assert abs(whole / swapped - 1) > 0.10
+
+
+@pytest.mark.parametrize("load, capacitors", [(0.0, []), (4.073, ["cload0 n9 0 4.073f"])])
+def test_deck_with_fanout_gates(tmp_path, cells, recorded, load, capacitors):
+    target = netlist.add_fanout(NETLIST, "chain", 2, cells, "L", tmp_path / "fanout.v")
+    design = netlist.read(target, "chain")
+    values = netlist.simulate(design, cells)
+    path = recorded.paths[0]
+    drive = sensitise.Sensitiser(design, values, cells, sensitise.read_states(STATES)).choose(path)
+    library = read_library(LIBRARY)
+    setup = deck.Setup(str(kit.model_card("TT")), library.number("nom_voltage"), library.number("nom_temperature"),
+                       shipped.read_thresholds(library, LIBRARY), recorded.transition, load)
+    job = deck.job(setup, design, lambda net: sensitise.canonical(design, net), values,
+                   deck.kit_cells(design, tmp_path), path, drive.before, drive.after, *deck.stop_and_step(setup, path))
+    lines = job.deck.splitlines()
+
+    # the endpoint y is n9, and the open outputs of the fan-out gates n7 and n8
+    assert {"* n9 y", "* n7 fanout_0_0_y", "* n8 fanout_0_1_y"} <= set(lines)
+    assert [line for line in lines if line.startswith(("x4 ", "x5 "))] == [f"x4 vss vdd n9 n7 {INV}",
+                                                                          f"x5 vss vdd n9 n8 {INV}"]
+    assert [line for line in lines if line.startswith("c")] == capacitors
+
+
+def test_negative_fanout_is_refused_before_any_run(tmp_path):
+    args = cli.parser().parse_args(["paths", str(LIBRARY), "--design", f"{NETLIST}:chain", "--states", str(STATES),
+                                    "--fanout", "-2", "-o", str(tmp_path / "out")])
+    with pytest.raises(PathError, match="--fanout -2 is negative"):
+        check.command(args)
+    assert not (tmp_path / "out").exists()
 
 
 def test_wrapper_names_the_design_the_boundary_and_the_script(tmp_path):

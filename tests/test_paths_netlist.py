@@ -6,7 +6,7 @@ import pytest
 from shallowsupply.liberty import read_library
 from shallowsupply.paths import PathError
 from shallowsupply.paths.function import parse
-from shallowsupply.paths.netlist import Instance, index_of, read, simulate, vector_of
+from shallowsupply.paths.netlist import Instance, add_fanout, index_of, read, simulate, vector_of
 
 CASES = Path(__file__).parent / "cases" / "paths" / "netlists"
 # adder4_mapped.v is build/map/L/adder4/mapped.v of a CI run of make map FLAVOUR=L, which ran
@@ -166,3 +166,59 @@ def test_function_of_a_stored_state_is_refused(cells):
     flop = dict(cells, **{NAND2: (("A", "B"), {"Y": parse("IQN")})})
     with pytest.raises(PathError, match=f"the function of pin Y of cell {NAND2} reads IQN, which is no input"):
         simulate(design, flop)
+
+
+# fan-out gates on the outputs
+
+def test_fanout_on_a_bus_and_a_scalar_output(cells, tmp_path):
+    target = add_fanout(ADDER, "adder4", 2, cells, "L", tmp_path / "fanout.v")
+    text, original = target.read_text(), ADDER.read_text()
+    end = original.rindex("endmodule")
+    assert text[:end] == original[:end] and text.endswith(original[end:])
+    assert "  wire fanout_0_0_y;\n" in text and "  wire fanout_4_1_y;\n" in text
+    assert f"  {INV} fanout_0_1 (\n    .A(s[0]),\n    .Y(fanout_0_1_y)\n  );\n" in text
+    assert f"  {INV} fanout_4_1 (\n    .A(co),\n    .Y(fanout_4_1_y)\n  );\n" in text
+
+    design = read(target, "adder4")
+    assert design.outputs == [f"s[{bit}]" for bit in range(4)] + ["co"]
+    added = design.instances[41:]
+    assert [each.name for each in added] == [f"fanout_{bit}_{copy}" for bit in range(5) for copy in range(2)]
+    assert added[-1] == Instance("fanout_4_1", INV, {"A": "co", "Y": "fanout_4_1_y"})
+    values = simulate(design, cells)
+    mask = (1 << 512) - 1
+    assert all(values[f"fanout_{bit}_{copy}_y"] == ~values[net] & mask
+               for bit, net in enumerate(design.outputs) for copy in range(2))
+
+
+def test_fanout_goes_into_the_top_module_alone(cells, tmp_path):
+    target = add_fanout(CASES / "forms.v", "forms", 1, cells, "L", tmp_path / "fanout.v")
+    text = target.read_text()
+    assert text.count("fanout_5_0 (") == 1
+    assert text.index("fanout_5_0 (") < text.index("module ansi")
+    assert "    .A(\\out[0] ),\n" in text
+    assert read(target, "forms").instances[-1] == Instance("fanout_5_0", INV, {"A": "out[0]", "Y": "fanout_5_0_y"})
+    assert read(target, "ansi") == read(CASES / "forms.v", "ansi")
+
+
+def test_fanout_of_none_leaves_the_netlist(cells, tmp_path):
+    assert add_fanout(ADDER, "adder4", 0, cells, "L", tmp_path / "fanout.v").read_text() == ADDER.read_text()
+
+
+def test_fanout_needs_the_inverter(cells, tmp_path):
+    without = {name: cell for name, cell in cells.items() if name != INV}
+    with pytest.raises(PathError, match=f"{INV}, which the fan-out of adder4 is made of, is not in the library"):
+        add_fanout(ADDER, "adder4", 1, without, "L", tmp_path / "fanout.v")
+    with pytest.raises(PathError, match="INVx1_ASAP7_75t_SL, which the fan-out of adder4 is made of"):
+        add_fanout(ADDER, "adder4", 1, cells, "SL", tmp_path / "fanout.v")
+    assert not (tmp_path / "fanout.v").exists()
+
+
+def test_negative_fanout_is_refused(cells, tmp_path):
+    with pytest.raises(PathError, match="a fan-out of -1 INVx1 inputs cannot be built"):
+        add_fanout(ADDER, "adder4", -1, cells, "L", tmp_path / "fanout.v")
+    assert not (tmp_path / "fanout.v").exists()
+
+
+def test_fanout_of_a_garbled_netlist_fails(cells, tmp_path):
+    with pytest.raises(PathError, match="read_faults.v:.*unknown character '%'"):
+        add_fanout(CASES / "read_faults.v", "garbled", 1, cells, "L", tmp_path / "fanout.v")

@@ -94,3 +94,18 @@ def test_gate_rows_with_wildcards():
             Row("plan:rules:path_*", "any", 7), Row("plan:checks:charlib", "any", 8)]
     assert [row.key for row in pending.gate_rows(rows)] == ["base:*", "base:ar*:X", "own:pa*:adder", "plan:*",
                                                             "plan:rules:path_*"]
+
+
+@pytest.mark.parametrize("key, gate", [
+    ("low_L:arcs:INVx1_ASAP7_75t_L/a0p40/capacitance/A", False),
+    ("low_L:arcs:*/a0p40/capacitance/*", False),
+    ("low_L:arcs:INVx1_ASAP7_75t_L/a0p40/*/A", True),
+    ("low_L:arcs:INVx1_ASAP7_75t_L/a0p40/capacitanc*/A", True),
+    ("low_L:arcs:INVx1_ASAP7_75t_L/a0p40/delay/A", True),
+    ("low_L:arcs:INVx1_ASAP7_75t_L/capacitance/A", True),
+    ("low_L:arcs:INVx1_ASAP7_75t_L/a0p40/capacitance/A/rise", True),
+    ("low_L:reference:INVx1_ASAP7_75t_L/a0p40/capacitance/A", True),
+    ("low_L:arcs", True),
+])
+def test_only_a_capacitance_item_of_arcs_may_stand(key, gate):
+    assert [row.key for row in pending.gate_rows([Row(key, "tool: reason", 1)])] == ([key] if gate else [])

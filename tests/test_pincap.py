@@ -12,7 +12,7 @@ pytestmark = pytest.mark.spice
 CASES = Path(__file__).parent / "cases" / "cells"
 
 # the product steps at a twentieth of the driver's ramp, which reads up to 0.4% high. The edges of NAND2xp33 B
-# are 8% apart, so a swapped edge or a factor of 2 falls well outside
+# are 13% apart, so a swapped edge or a factor of 2 falls well outside
 TOLERANCE = 0.01
 
 
@@ -27,14 +27,13 @@ def _product(build, cells, base, pin, state):
     cell, path = cells[base]
     setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
                           inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
-    job = measure.pincap_job(setup, cell, cells["INVx1"], pin, state, 0.72, 300e-12)
+    job = measure.pincap_job(setup, cell, pin, state, 0.72, 40e-12, 300e-12)
     return measure.pin_capacitance(runner.Runner(build, 1, progress=False).run_all([job])[0], 0.7)
 
 
 def _second(build, cells, base, name):
     deck = (CASES / name).read_text()
-    for field, path in (("{model}", kit.model_card("TT")), ("{netlist}", cells[base][1]),
-                        ("{driver}", cells["INVx1"][1])):
+    for field, path in (("{model}", kit.model_card("TT")), ("{netlist}", cells[base][1])):
         deck = deck.replace(field, str(path))
     folder = build / name.removesuffix(".sp")
     folder.mkdir()
@@ -75,12 +74,10 @@ def test_nor3_pins_converge_from_the_switch_levels(tmp_path):
     # without nodesets the operating point of pin A lands near 1e17 V and the transient stalls
     spice = netlist.cell("L", "NOR3xp33")
     path = netlist.write(spice, tmp_path).resolve()
-    driver = netlist.cell("L", measure.DRIVER)
-    driver = (driver, netlist.write(driver, tmp_path).resolve())
     setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
                           inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
-    jobs = [measure.pincap_job(setup, spice, driver, pin, tuple((other, 0) for other in spice.inputs if other != pin),
-                               0.72, 460e-12) for pin in spice.inputs]
+    jobs = [measure.pincap_job(setup, spice, pin, tuple((other, 0) for other in spice.inputs if other != pin),
+                               0.72, 40e-12, 460e-12) for pin in spice.inputs]
     for pin, result in zip(spice.inputs, runner.Runner(tmp_path, 1, progress=False).run_all(jobs)):
         for figure in measure.pin_capacitance(result, 0.7):
             assert all(0.2 < value < 1.0 for value in figure), (pin, figure)

@@ -197,6 +197,8 @@ def parser():
     paths.add_argument("--every", action="store_true",
                        help="simulate every driven path (default: the worst driven path of each class)")
     paths.add_argument("--count", type=int, help="paths an endpoint and edge that OpenSTA reports (default 1000)")
+    paths.add_argument("--fanout", type=int, default=0, metavar="N",
+                       help="INVx1 inputs that every output bit drives in place of the lumped load (default 0)")
     paths.add_argument("--run", dest="run_name", help="the run named on the plot and report")
     paths.add_argument("-o", "--output", required=True, help="folder for the report, the plot and the runs")
     paths.set_defaults(run=_paths)

@@ -14,6 +14,10 @@ OWN_GATES = {"paths", "unseen", "kit_median"}
 # parts of the specification that are built and hold an accuracy gate, so no plan row may stand for them
 BUILT_GATES = {"checks:timed_paths", "rules:path_side_states"}
 
+# signoff's rough comparison of pin capacitance with the charge over a full swing, which is no accuracy gate;
+# a row is spared only when its item names the figure itself (CELL/CORNER/capacitance/PIN), with no wildcard
+ROUGH_FIGURE = "capacitance"
+
 
 class PendingError(Exception):
     pass
@@ -55,9 +59,17 @@ def gate_rows(rows):
                 found.append(row)
             continue
         gates = OWN_GATES if name == "own" else GATE_CHECKS
-        if any(fnmatch.fnmatchcase(gate, check) for gate in gates):
+        if any(fnmatch.fnmatchcase(gate, check) for gate in gates) and not _rough(row.key):
             found.append(row)
     return found
+
+
+def _rough(key):
+    parts = key.split(":")
+    if len(parts) != 3 or parts[0] in ("own", "plan") or parts[1] != "arcs":
+        return False
+    item = parts[2].split("/")
+    return len(item) == 4 and item[2] == ROUGH_FIGURE
 
 
 def matches(row, key):

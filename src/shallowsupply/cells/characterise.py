@@ -407,13 +407,12 @@ class Characteriser:
             self._extend(setup, spice, specs, pilots)
 
     def _capacitance(self, setup, spice, groups, stretch, grid_load):
-        """Rise and fall capacitance (fF) of every input, as a unit inverter of the flavour driving the pin sees it,
-        with the output at the smallest load of the first arc's grid; and the charge over a full swing beside it.
+        """Rise and fall capacitance (fF) of every input, for a ramp at the geometric middle of the first arc's
+        slew index, with the output at the smallest load of that grid; and the charge over a full swing beside it.
         The window after each edge is doubled while the output has not reached a rail or the charge of its second
         half is not negligible."""
         load = min(groups[0].loads)
-        driver = netlist.cell(self.flavour, measure.DRIVER)
-        driver = (driver, netlist.write(driver, self.build).resolve())
+        slew = math.sqrt(min(groups[0].slews) * max(groups[0].slews)) * 1e-12
 
         # the window starts as long as a first pilot waits at the largest load, not the smallest, because the
         # charge of a pin above a stack creeps on for nanoseconds and a short window reads it about 1% low
@@ -422,13 +421,13 @@ class Characteriser:
         windows = dict.fromkeys(spice.inputs, window)
         found, left = {}, list(spice.inputs)
         for attempt in range(measure.RETRIES + 1):
-            jobs = [measure.pincap_job(setup, spice, driver, pin, arcs[pin].states[0], load, windows[pin], stretch,
+            jobs = [measure.pincap_job(setup, spice, pin, arcs[pin].states[0], load, slew, windows[pin], stretch,
                                        arcs[pin].output) for pin in left]
             failed = []
             for pin, result in zip(left, self.runner.run(jobs)):
                 if not isinstance(result, runner.Failure):
                     found[pin] = measure.pin_capacitance(result, setup.vdd)
-                elif not result.checked or result.reason.startswith(measure.PIN_NOT_MOVED):
+                elif not result.checked:
                     raise runner.RunError(f"{result.label}: {result.reason} (deck and log in {result.log})")
                 else:
                     failed.append((pin, result))

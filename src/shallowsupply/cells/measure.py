@@ -8,12 +8,6 @@ RETRIES = 4
 # share of a window's charge that may still come in over its second half
 CHARGE_SETTLED = 0.005
 
-# slew (s) of the unit inverter's input in a pin capacitance run at the library's supply, about that of the nets
-# inside a mapped design, and the least share of the supply that the pin must have moved when the output crosses
-DRIVER_SLEW = 20e-12
-PIN_MOVED = 0.1
-DRIVER = "INVx1"
-PIN_NOT_MOVED = "output crossed before the pin had moved"
 
 # step, end and supply ramp (s) of the power-up that stands in for an operating point that fails every other
 # way, at the library's supply
@@ -200,38 +194,29 @@ def unpack(result, slews, loads):
     return points
 
 
-def pincap_job(setup, cell, driver, pin, state, load, stop_after, stretch=1.0, output=None):
-    """Charge that a unit inverter (driver: its cell and netlist path) puts into the input pin, rising and then
+def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, output=None):
+    """Charge that an ideal ramp of slew (s, lower to upper threshold) puts into the input pin, rising and then
     falling, each edge followed by stop_after (s). The pin's capacitance on an edge is the charge drawn until the
-    cell's output crosses its delay threshold over the pin's swing by then; the charge of the whole window over
-    the supply is the charge over a full swing."""
-    driver_cell, driver_path = driver
-    ramp = ramp_time(setup, DRIVER_SLEW * stretch)
+    pin crosses the delay threshold over the pin's swing by then, the load that its driver sees up to its own
+    delay crossing; the charge of the whole window over the supply is the charge over a full swing."""
+    ramp = ramp_time(setup, slew)
     rise_at = START
     fall_at = START + ramp + stop_after
     end = fall_at + ramp + stop_after
-    wave = f"0 {setup.vdd:g} {rise_at:g} {setup.vdd:g} {rise_at + ramp:.6g} 0 {fall_at:.6g} 0 {fall_at + ramp:.6g} {setup.vdd:g}"
+    wave = f"0 0 {rise_at:g} 0 {rise_at + ramp:.6g} {setup.vdd:g} {fall_at:.6g} {setup.vdd:g} {fall_at + ramp:.6g} 0"
     output = output or cell.outputs[0]
     ports = dict(zip(cell.ports, _nodes(cell, pin, state, {output: "out"}).split()))
     ports[pin] = "pin"
     nodes = " ".join(ports[port] for port in cell.ports)
-    driver_ports = {port: {"VDD": "vdd", "VSS": "vss"}.get(port, "in" if port in driver_cell.inputs else "drive")
-                    for port in driver_cell.ports}
 
     # the pin starts low, and the levels that it and the side inputs fix are the starting point, because gmin
     # stepping can land some cells (NOR3xp33) near 1e17 V, after which the transient stalls
     found = levels(cell, dict(state) | {pin: 0})
-    start = [nodeset(cell, ports, "x0", found, setup.vdd),
-             nodeset(driver_cell, driver_ports, "xd", levels(driver_cell, {driver_cell.inputs[0]: 1}), setup.vdd)]
-    includes = [f".include {setup.netlist}"]
-    if str(driver_path) != str(setup.netlist):
-        includes.append(f".include {driver_path}")
     deck = runner.render("pincap.sp", cell=cell.name, pin=pin, state=" ".join(f"{p}={v}" for p, v in state),
-                         driver=driver_cell.name, model=setup.model, includes="\n".join(includes),
+                         slew=f"{slew * 1e12:.4g}", model=setup.model, netlist=setup.netlist,
                          temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}", ramp=wave,
                          sides=f"vhi hi 0 {setup.vdd:g}\nvlo lo 0 0", ports=nodes,
-                         driver_ports=" ".join(driver_ports[port] for port in driver_cell.ports),
-                         nodeset="\n".join(line for line in start if line), power_up=power_up(stretch),
+                         nodeset=nodeset(cell, ports, "x0", found, setup.vdd), power_up=power_up(stretch),
                          load=f"{load:.6g}f", step=f"{ramp / 20:.4g}", stop=f"{end + ramp:.6g}",
                          middle=f"{setup.thresholds.delay * setup.vdd:.6g}", fall_from=f"{fall_at:.6g}",
                          fall_to=f"{end:.6g}", rise_half=f"{rise_at + ramp + stop_after / 2:.6g}",
@@ -246,19 +231,16 @@ def pincap_job(setup, cell, driver, pin, state, load, stop_after, stretch=1.0, o
             whole, half = result[f"w{edge}"], result[f"h{edge}"]
             if abs(half - whole) > CHARGE_SETTLED * abs(whole):
                 return f"charge of the {edge} window not settled by its half ({half:.4g} C of {whole:.4g} C)"
-        for edge, swing in (("rise", result["prise"] - result["pstart"]), ("fall", result["ptop"] - result["pfall"])):
-            if swing < PIN_MOVED * setup.vdd:
-                return f"{PIN_NOT_MOVED} on its {edge} ({swing:.4g} V)"
         return None
 
     measures = ("trise", "tfall", "qrise", "qfall", "prise", "pfall", "pstart", "ptop", "wrise", "wfall", "hrise",
                 "hfall", "vrise", "vfall")
-    return runner.Job(f"{cell.name} pin {pin} capacitance", deck, (*setup.inputs, driver_path), measures, settled)
+    return runner.Job(f"{cell.name} pin {pin} capacitance", deck, setup.inputs, measures, settled)
 
 
 def pin_capacitance(result, vdd):
     """Rise and fall capacitance (fF) of a pin's run, and the charge over a full swing of each edge."""
-    driven = (abs(result["qrise"]) / (result["prise"] - result["pstart"]) * 1e15,
-              abs(result["qfall"]) / (result["ptop"] - result["pfall"]) * 1e15)
+    crossing = (abs(result["qrise"]) / (result["prise"] - result["pstart"]) * 1e15,
+                abs(result["qfall"]) / (result["ptop"] - result["pfall"]) * 1e15)
     swing = (abs(result["wrise"]) / vdd * 1e15, abs(result["wfall"]) / vdd * 1e15)
-    return driven, swing
+    return crossing, swing

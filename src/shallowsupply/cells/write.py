@@ -127,9 +127,9 @@ def report(characteriser, results):
             setting = ", ".join(f"state {index + 1}: {count}" for index, count in sorted(counts.items()))
             lines.append(f"| {result.name} | {group.arc.label} | {states} | {len(group.slews)}x{len(group.loads)} "
                          f"| {setting} | {', '.join(worst)} | {len(group.misses)} |")
-    lines += ["", f"Pin capacitance is the charge that {measure.DRIVER} of the flavour, its input ramping in "
-              f"{measure.DRIVER_SLEW * 1e12:g} ps, puts into the pin until the cell's output crosses its delay threshold, "
-              f"over the pin's swing by then. The charge over a full swing stands beside it.", "",
+    lines += ["", "Pin capacitance is the charge that a ramp at the geometric middle of the first arc's slew index puts "
+              "into the pin until the pin crosses the delay threshold, over the pin's swing by then. The charge over a "
+              "full swing stands beside it.", "",
               "| cell | pin | rise capacitance (fF) | fall capacitance (fF) | rise, full swing (fF) | fall, full swing (fF) |",
               "|---|---|---|---|---|---|"]
     for result in results:

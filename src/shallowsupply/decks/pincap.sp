@@ -1,12 +1,11 @@
-* {cell} pin {pin} capacitance {state}, driven by {driver}
+* {cell} pin {pin} capacitance {state}, ramp of {slew} ps
 .include {model}
-{includes}
+.include {netlist}
 .temp {temp}
 vdd vdd 0 {vdd}
 vss vss 0 0
-vin in 0 pwl({ramp})
+vin drive 0 pwl({ramp})
 {sides}
-xd {driver_ports} {driver}
 vpin drive pin 0
 x0 {ports} {cell}
 cload out 0 {load}
@@ -15,8 +14,8 @@ cload out 0 {load}
 * the power-up stands in for ngspice's own last resort, a pseudo-transient of 10 us that can run for many minutes
 optran {power_up}
 tran {step} {stop}
-meas tran trise when v(out)={middle} cross=1
-meas tran tfall when v(out)={middle} cross=1 td={fall_from}
+meas tran trise when v(pin)={middle} rise=1
+meas tran tfall when v(pin)={middle} fall=1 td={fall_from}
 meas tran qrise integ i(vpin) from=0 to=$&trise
 meas tran qfall integ i(vpin) from={fall_from} to=$&tfall
 meas tran prise find v(pin) at=$&trise

@@ -14,8 +14,6 @@ from . import PathError, deck, function, netlist, sensitise, sta
 
 # the specification's bound on a timed path against the transistor-level run of the whole design
 LIMIT = 0.10
-CLASSES_NEEDED = 10
-CLASSES = 20
 CI_COUNT = 1000
 
 
@@ -44,6 +42,20 @@ class Corner:
     outputs: list
     timed: list = field(default_factory=list)
     faults: list = field(default_factory=list)
+    fanout: int = 0
+
+    # endpoint, edge, max or min
+    @property
+    def classes(self):
+        return 4 * len(self.outputs)
+
+    @property
+    def classes_needed(self):
+        return -(-self.classes // 2)
+
+    @property
+    def load_text(self):
+        return f"{self.fanout} INVx1 inputs" if self.fanout else f"{self.load:g} fF"
 
     @property
     def name(self):
@@ -117,21 +129,23 @@ def gate(corner):
         if output not in reached:
             faults.append(f"output {output} has no driven path")
     classes = {timed.path.key for timed in driven}
-    if len(classes) < CLASSES_NEEDED:
-        faults.append(f"{len(classes)} of {CLASSES} classes hold a driven path, at least {CLASSES_NEEDED} are needed")
+    if len(classes) < corner.classes_needed:
+        faults.append(f"{len(classes)} of {corner.classes} classes hold a driven path, at least "
+                      f"{corner.classes_needed} are needed")
     if not any(timed.kept for timed in driven):
         faults.append("no driven path was simulated")
     return faults
 
 
 class Checker:
-    def __init__(self, states, corner, build, jobs, every, count):
+    def __init__(self, states, corner, build, jobs, every, count, fanout=0):
         self.states = sensitise.read_states(states)
         self.corner = kit.check_corner(corner)
         self.build = Path(build)
         self.runner = runner.Runner(build, jobs, progress=False)
         self.every = every
         self.count = count
+        self.fanout = fanout
 
     def log(self, text):
         print(text, file=sys.stderr, flush=True)
@@ -145,18 +159,26 @@ class Checker:
             raise PathError(f"the cells of {top} mapped onto {source_library} are of flavours {sorted(flavours)}")
         flavour = flavours.pop()
         cells = library_cells(library)
-        design = netlist.read(mapping.netlist, top)
+
+        # fan-out copy, which OpenSTA and ngspice see in place of the proved netlist
+        timed_netlist = mapping.netlist
+        if self.fanout:
+            timed_netlist = netlist.add_fanout(mapping.netlist, top, self.fanout, cells, flavour, work / "fanout.v")
+        design = netlist.read(timed_netlist, top)
         values = netlist.simulate(design, cells)
 
         # boundary inside every used cell's grid
         transition, load = sta.boundary(sta.grids(library, sorted(mapping.counts)))
-        report = sta.run(mapping.libraries, mapping.netlist, top, work / "sta", transition, load, self.count)
+        if self.fanout:
+            load = 0.0
+        report = sta.run(mapping.libraries, timed_netlist, top, work / "sta", transition, load, self.count)
         try:
             vdd, temp = library.number("nom_voltage"), library.number("nom_temperature")
             thresholds = shipped.read_thresholds(library, source_library)
         except (LibertyError, ValueError, TypeError) as error:
             raise PathError(f"{source_library}: {error}") from None
-        corner = Corner(top, source_library, flavour, vdd, scaled_alpha(folder), transition, load, list(design.outputs))
+        corner = Corner(top, source_library, flavour, vdd, scaled_alpha(folder), transition, load, list(design.outputs),
+                        fanout=self.fanout)
 
         # sensitisation
         sensitiser = sensitise.Sensitiser(design, values, cells, self.states)
@@ -229,7 +251,7 @@ def summary(corner):
     driven = [timed for timed in corner.timed if timed.drive is not None]
     simulated = [timed for timed in driven if timed.spice is not None]
     line = (f"{corner.name}: {len(corner.timed)} paths, {len(driven)} driven, {len(simulated)} simulated, "
-            f"{len({timed.path.key for timed in driven})} of {CLASSES} classes driven")
+            f"{len({timed.path.key for timed in driven})} of {corner.classes} classes driven")
     if simulated:
         largest = max(simulated, key=lambda timed: abs(timed.error))
         line += (f", largest error {largest.error:+.2%} ({' '.join(largest.path.key)}, "
@@ -239,7 +261,7 @@ def summary(corner):
 
 def table(corner):
     lines = [f"### {corner.name}", "",
-             f"Input transition {corner.transition:g} ps, output load {corner.load:g} fF, library "
+             f"Input transition {corner.transition:g} ps, output load {corner.load_text}, library "
              f"`{corner.library.name}`.", "",
              "| class | path | STA (ps) | ngspice (ps) | error | vectors | driving pairs | stages off their table's "
              "side state |", "|---|---|---|---|---|---|---|---|"]
@@ -269,7 +291,7 @@ def table(corner):
     simulated = [timed for timed in driven if timed.kept]
     worst_error = max((abs(timed.error) for timed in simulated), default=None)
     lines += ["", f"{len(corner.timed)} paths reported, {len(driven)} driven, {len(simulated)} simulated, "
-                  f"{len({timed.path.key for timed in driven})} of {CLASSES} classes driven, largest error "
+                  f"{len({timed.path.key for timed in driven})} of {corner.classes} classes driven, largest error "
                   + (f"{worst_error:.2%}" if worst_error is not None else "none") + "."]
     lines += [f"Fault: {fault}" for fault in corner.faults] or ["Every simulated driven path is within 10%."]
     return "\n".join(lines) + "\n"
@@ -282,7 +304,9 @@ def plot(corners, output, run, corner_name):
     made = []
     for flavour in sorted({corner.flavour for corner in corners}):
         figure, axes = pyplot.subplots(figsize=(6.5, 4.5))
-        for corner in (corner for corner in corners if corner.flavour == flavour):
+        shown = [corner for corner in corners if corner.flavour == flavour]
+        fanouts = sorted({corner.load_text for corner in shown if corner.fanout})
+        for corner in shown:
             points = [(timed.spice, 100 * timed.error) for timed in corner.timed if timed.spice is not None]
             if points:
                 axes.scatter(*zip(*points), s=14, label=corner.name)
@@ -292,7 +316,8 @@ def plot(corners, output, run, corner_name):
         axes.set_xscale("log")
         axes.set_xlabel("ngspice path delay (ps)")
         axes.set_ylabel("OpenSTA against ngspice (%)")
-        axes.set_title(f"Timed paths, {flavour} at {corner_name}, bound {LIMIT:.0%} dashed")
+        load = f", output load {' and '.join(fanouts)}" if fanouts else ""
+        axes.set_title(f"Timed paths, {flavour} at {corner_name}{load}, bound {LIMIT:.0%} dashed")
         axes.legend(fontsize="small")
         figure.text(0.01, 0.01, run, ha="left", va="bottom", fontsize="small", color="dimgrey")
         figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -304,6 +329,9 @@ def plot(corners, output, run, corner_name):
 
 
 def command(args):
+    if args.fanout < 0:
+        raise PathError(f"--fanout {args.fanout} is negative; give the count of INVx1 inputs that every output "
+                        f"bit drives, or 0 for the lumped load")
     designs = []
     for text in args.design:
         source, _, top = text.rpartition(":")
@@ -315,7 +343,8 @@ def command(args):
     output.mkdir(parents=True, exist_ok=True)
     (output / "report.md").unlink(missing_ok=True)
 
-    checker = Checker(args.states, args.corner, args.build, args.jobs, args.every, args.count or CI_COUNT)
+    checker = Checker(args.states, args.corner, args.build, args.jobs, args.every, args.count or CI_COUNT,
+                      args.fanout)
     corners = []
     for folder in args.libraries:
         for source, top in designs:

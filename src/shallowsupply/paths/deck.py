@@ -67,7 +67,7 @@ def stop_and_step(setup, path):
 
 def job(setup, design, canonical, values, cells, path, before, after, stop, step, stretch=1.0):
     """One run of the whole mapped netlist: the launch input ramps from vector before to vector after, the
-    other inputs sit at their rails and every output carries the load."""
+    other inputs sit at their rails and every output carries the load, if it has one."""
     table = nodes(design, canonical)
     vdd = setup.vdd
     middle = setup.thresholds.delay * vdd
@@ -116,8 +116,9 @@ def job(setup, design, canonical, values, cells, path, before, after, stop, step
             sets.append(text)
 
     # loads
+    # a load of 0 stands for fan-out gates in the netlist, which carry the outputs alone
     loads = [f"cload{index} {table[canonical(net)]} 0 {setup.load:g}f" for index, net in enumerate(design.outputs)
-             if canonical(net) not in ("0", "1")]
+             if canonical(net) not in ("0", "1") and setup.load]
 
     # measures
     launch, end = table[canonical(path.launch)], table[canonical(path.endpoint)]

@@ -55,6 +55,7 @@ class _Token:
     kind: str
     text: str
     line: int
+    offset: int
 
     def word(self, *words):
         return self.kind == "name" and self.text in words
@@ -66,9 +67,9 @@ def _tokens(text):
         kind = match.lastgroup
         value = match.group()
         if kind not in ("newline", "space", "comment"):
-            found.append(_Token(kind, value[1:] if kind == "escaped" else value, line))
+            found.append(_Token(kind, value[1:] if kind == "escaped" else value, line, match.start()))
         line += value.count("\n")
-    found.append(_Token("end", "end of file", line))
+    found.append(_Token("end", "end of file", line, len(text)))
     return found
 
 
@@ -143,6 +144,7 @@ class _Module:
         self.instances = []
         self.instance_names = set()
         self.aliases = {}
+        self.end = None
 
     def fail(self, message, token):
         self.reader.fail(message, token)
@@ -336,6 +338,7 @@ class _Module:
         while True:
             token = reader.take()
             if token.word("endmodule"):
+                self.end = token
                 return
             if token.kind == "end":
                 self.fail(f"module {self.name} has no endmodule", start)
@@ -374,16 +377,24 @@ _KEYWORDS = {"always", "and", "assign", "buf", "casex", "casez", "defparam", "en
              "xnor", "xor"}
 
 
+def _indices(width):
+    left, right = width
+    step = 1 if left >= right else -1
+    return range(right, left + step, step)
+
+
 def _bits(name, width):
     if width is None:
         return [name]
-    left, right = width
-    step = 1 if left >= right else -1
-    return [f"{name}[{index}]" for index in range(right, left + step, step)]
+    return [f"{name}[{index}]" for index in _indices(width)]
 
 
 def read(path, top):
     """The module top of a structural Verilog netlist, with every net at bit level."""
+    return _read_module(path, top)[2]
+
+
+def _read_module(path, top):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -408,10 +419,51 @@ def read(path, top):
         module = _Module(reader, top)
         module.header()
         module.body(start)
-        found = module.design(start)
+        found = module, module.design(start)
     if not found:
         raise PathError(f"{path}: holds no module {top}; name the top module of the netlist")
-    return found
+    return (text, *found)
+
+
+def _output_texts(module):
+    """Each output bit as the netlist writes it, in the order of Design.outputs."""
+    texts = []
+    for name in module.ports:
+        if module.directions[name][0] != "output":
+            continue
+        plain = re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) and name not in (*_KEYWORDS, *_DIRECTIONS)
+        written = name if plain else f"\\{name} "
+        width = module.ranges[name]
+        if width is None:
+            texts.append(written)
+        else:
+            texts += [f"{written}[{index}]" for index in _indices(width)]
+    return texts
+
+
+def add_fanout(path, top, count, cells, flavour, target):
+    """Writes the netlist again with every output bit of top driving count INVx1 of the flavour, their outputs
+    left open."""
+    if count < 0:
+        raise PathError(f"a fan-out of {count} INVx1 inputs cannot be built; give 0 or more")
+    text, module, _ = _read_module(path, top)
+    target = Path(target)
+    if count == 0:
+        target.write_text(text)
+        return target
+    cell = f"INVx1_ASAP7_75t_{flavour}"
+    if cell not in cells:
+        raise PathError(f"{cell}, which the fan-out of {top} is made of, is not in the library")
+
+    wires, instances = [], []
+    for bit, net in enumerate(_output_texts(module)):
+        for copy in range(count):
+            name = f"fanout_{bit}_{copy}"
+            wires.append(f"  wire {name}_y;\n")
+            instances.append(f"  {cell} {name} (\n    .A({net}),\n    .Y({name}_y)\n  );\n")
+    end = module.end.offset
+    target.write_text(text[:end] + "".join(wires + instances) + text[end:])
+    return target
 
 
 def vector_of(design, index):

@@ -1,30 +1,25 @@
-* NAND2xp33_ASAP7_75t_L pin B with A high, driven by INVx1_ASAP7_75t_L, second deck for the pin capacitance
+* NAND2xp33_ASAP7_75t_L pin B with A high, ramp of 40 ps, second deck for the pin capacitance
 .include {model}
 .include {netlist}
-.include {driver}
 .temp 25
-vdrive vdrive 0 0.7
 vsupply vsupply 0 0.7
 vground vground 0 0
 va a 0 0.7
-vin in 0 pwl(0 0.7 10p 0.7 35p 0 335p 0 360p 0.7)
-xdriver 0 vdrive in b INVx1_ASAP7_75t_L
+vin b 0 pwl(0 0 10p 0 60p 0.7 360p 0.7 410p 0)
 xcell vground vsupply a b y NAND2xp33_ASAP7_75t_L
 cy y 0 0.72f
 .control
-tran 0.1p 700p
+tran 0.1p 760p
 
 * the cell's own rails and side input return every charge that enters at the pin, less what the load takes
 let q = integ(i(vsupply) + i(vground) + i(va)) + 0.72e-15 * (v(y) - v(y)[0])
-meas tran q_rise find q when v(y)=0.35 fall=1
-meas tran q_top find q at=335p
-meas tran q_fall find q when v(y)=0.35 rise=1
-meas tran q_end find q at=660p
-meas tran b_rise find v(b) when v(y)=0.35 fall=1
-meas tran b_top find v(b) at=335p
-meas tran b_fall find v(b) when v(y)=0.35 rise=1
-let c_rise = q_rise / (b_rise - v(b)[0]) * 1e15
-let c_fall = (q_top - q_fall) / (b_top - b_fall) * 1e15
+meas tran q_rise find q when v(b)=0.35 rise=1
+meas tran q_top find q at=360p
+meas tran q_fall find q when v(b)=0.35 fall=1
+meas tran q_end find q at=710p
+meas tran b_top find v(b) at=360p
+let c_rise = q_rise / (0.35 - v(b)[0]) * 1e15
+let c_fall = (q_top - q_fall) / (b_top - 0.35) * 1e15
 let s_rise = q_top / 0.7 * 1e15
 let s_fall = (q_top - q_end) / 0.7 * 1e15
 print c_rise c_fall s_rise s_fall

@@ -6,6 +6,9 @@ Whole paths are held to 10% of a transistor-level run of the same mapped design 
 |---|---|---|---|
 | `tests/cases/paths/adder4.v` | `a[3:0]`, `b[3:0]`, `ci` | `s[3:0]`, `co` | 4-bit ripple-carry adder |
 | `tests/cases/paths/cmpmux4.v` | `a[3:0]`, `b[3:0]` | `y[3:0]`, `gt` | passes the larger nibble, `gt` set when `a` is larger |
+| `tests/cases/paths/fanout2.v` | `a`, `b`, `c`, `d` | `y0`, `y1` | `y0 = ~(a & b)` in one NAND2 stage and `y1 = ~(~c & d)` in an inverter and a NAND2 stage |
+
+With `--fanout N` every output bit drives the inputs of N INVx1 of the design's flavour, their outputs left open, in place of the lumped load (OpenSTA is given 0 fF and the deck holds no output capacitor), and `make paths` and `make release` run `fanout2` this way with N = 4.
 
 ## Mapping and STA
 
@@ -17,16 +20,16 @@ A reported path is a launch input and edge, the cell pins that it passes and the
 
 ## Transistor run
 
-The whole mapped netlist becomes one deck a driving pair and path. Each instance calls the kit's subcircuit through the netlist reader that characterisation uses, the supply and temperature are the library's, the launch input is a ramp of the input transition between the library's slew thresholds, the other inputs sit at their rails, and every output carries the load. Every net starts from its switch level under the first vector. A max path ends where its endpoint last crosses the delay threshold and a min path where it first does, because a glitch of a side input can cross it more than once (a min path of `cmpmux4` read -42.7% at the last crossing and +2.0% at the first). The crossing of every stage's output is measured too, so that the report can be read stage by stage, and each stage's output must end at its rail. A run whose endpoint has not settled is run again with twice the time, and one that ngspice stops on a time step with a quarter of the step.
+The whole mapped netlist becomes one deck a driving pair and path. Each instance calls the kit's subcircuit through the netlist reader that characterisation uses, the supply and temperature are the library's, the launch input is a ramp of the input transition between the library's slew thresholds, the other inputs sit at their rails, and every output carries the load or its fan-out gates. Every net starts from its switch level under the first vector. A max path ends where its endpoint last crosses the delay threshold and a min path where it first does, because a glitch of a side input can cross it more than once (a min path of `cmpmux4` read -42.7% at the last crossing and +2.0% at the first). The crossing of every stage's output is measured too, so that the report can be read stage by stage, and each stage's output must end at its rail. A run whose endpoint has not settled is run again with twice the time, and one that ngspice stops on a time step with a quarter of the step.
 
 ## Bound
 
-Paths fall into classes by endpoint, endpoint edge and max or min, 20 for either design. CI keeps the worst driven path of each class, the latest max or the earliest min arrival, and the release simulates every driven path. A design and supply fails when a kept path is more than 10% from its ngspice delay, when an output has no driven path, when fewer than ten classes hold a driven path, or when the design cannot be mapped, timed or simulated.
+Paths fall into classes by endpoint, endpoint edge and max or min, four for each output bit (20 for adder4 and cmpmux4, 8 for fanout2). CI keeps the worst driven path of each class, the latest max or the earliest min arrival, and the release simulates every driven path. A design and supply fails when a kept path is more than 10% from its ngspice delay, when an output has no driven path, when fewer than half of its classes hold a driven path, or when the design cannot be mapped, timed or simulated.
 
 | run | designs | libraries | paths simulated |
 |---|---|---|---|
-| `make paths` in CI | adder4, cmpmux4 | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
-| `make release` | adder4, cmpmux4 | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
+| `make paths` in CI | adder4, cmpmux4; fanout2 with 4 INVx1 on each output | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
+| `make release` | adder4, cmpmux4; fanout2 with 4 INVx1 on each output | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
 
 ## Figures
 
@@ -56,15 +59,12 @@ The cells of the CI sample have one side state an arc, so the side-state rule ch
 
 ## Pin capacitance
 
-The load that a fan-out pin presents to its driver while the driver switches is well below the charge that the pin draws over a full swing, because most of the Miller charge of the receiving cell comes after its output has moved. With the full-swing charge as the pin capacitance, the internal stages of `cmpmux4` in L at 0.7 V came out 1 to 4 ps slow each (NAND3xp33 B to Y falling at 2.19 fF: 21.6 ps from the table, 17.4 ps with the real fan-out gates and the same ideal input ramp), and the slowest path to `y[2]` was +12.4% from ngspice. The pin capacitance is therefore measured as a path sees it. INVx1 of the flavour, its input an ideal ramp of 20 ps times the stretch of the supply, drives the pin through a 0 V source, with the cell's side inputs in the state of its first arc and its output at the smallest load of that arc's grid. The capacitance of each edge is the charge put into the pin until the cell's output crosses its delay threshold, over the pin's voltage change by then, and `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
+A fan-out pin loads its driver, up to the driver's own delay crossing, with less than the charge that the pin draws over a full swing, because much of a receiving cell's gate and Miller charge comes after the pin has passed its delay threshold. The pin capacitance is therefore the charge that the pin draws until it crosses the delay threshold, over its voltage change by then. An ideal ramp drives the pin through a 0 V source, with the slew at the geometric middle of the first arc's slew index at the supply of the run (40 ps for L at 0.7 V, 345.8 ps at alpha 0.4), the cell's side inputs in the state of that arc and its output at the smallest load of its grid. `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
 
-The driven value also offsets an error of the opposite sign at low supplies. There the receiving cells switch late in the slow tail of a real input waveform, which a ramp of the same 10 to 90% slew does not have, so a stage driven by a gate is 15 to 20% slower in ngspice than its table says at the same slew and load (L at alpha 0.4, adder4). Definitions of the pin capacitance that match the driver's delay alone (the charge to half the swing, or the load that gives INVx1 the same delay) bring 0.7 V within 7% but leave alpha 0.4 at -11 to -14%, while the driven value, which counts the charge until the receiving cell has switched, holds both.
+The value still depends on how fast the pin moves and on what the receiving cell drives, because a slower edge or a lighter output brings more Miller charge before the crossing (INVx1 L A rising at 0.7 V: 0.462 fF for a 10 ps edge, 0.496 fF at 40 ps and 0.532 fF at 160 ps). The middle of the index is the point that the bound of the timed paths is held at. A path whose last cell drives gates and a long path of gates whose fan-out is loaded are both within 10% with it, where the charge until the receiving cell's output crosses leaves the first at +14.2% at alpha 0.4, and the charge to the crossing behind a fast INVx1 edge leaves it at -10.8% at 0.7 V.
 
-| pin capacitance, L, table copies of the same libraries | 0.7 V worst path | 0.292 V worst path |
-|---|---|---|
-| charge over a full swing | +12.4% | +6.9% |
-| charge to half the swing | -4.4% | -11.3% |
-| load giving INVx1 the same delay | -6.7% | -12.0% |
-| driven by INVx1 until the cell's output crosses | +5.6% | -6.0% |
-
-The figures of the table come from library copies whose pin capacitances were replaced, timed with the same tables and the same designs, before the method changed in `characterise`.
+| pin capacitance, L, every cell of `lists/hot.txt` | fanout2, 4 INVx1, 0.7 V | fanout2, 4 INVx1, 0.292 V | adder4 and cmpmux4, 0.7 V | adder4 and cmpmux4, 0.292 V |
+|---|---|---|---|---|
+| charge until the receiving cell's output crosses, INVx1 driving the pin | +8.55% | +14.17% | +6.58% | +7.80% |
+| charge to the pin's crossing, INVx1 with a 20 ps input ramp driving it | -10.79% | +4.94% | -5.97% | -8.40% |
+| charge to the pin's crossing, ramp at the middle of the slew index | -6.99% | +6.28% | -4.66% | -7.91% |

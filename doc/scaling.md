@@ -25,7 +25,7 @@ Each table entry keeps the slowest side state at that point, so the model runs e
 
 The levels of the inner nets come from a switch-level pass over the netlist, once for the inputs before the edge and once after it. When only the output changes, the arc is one stage and the inner nets are held at their levels, as on the negative unate arcs of XNOR2xp5, whose inner NAND stays high. When an inner net changes as well, the arc is a chain. The first stage drives the inner net, the second stage takes the inner net's edge as a straight ramp of the first stage's transition, and the two delays add. BUFx8 and the positive unate arcs of XNOR2xp5 are chains. An arc on which more than one inner net switches stops the fit, because no cell of the specification has one.
 
-R_sd and R_ch1 are fitted for the output stage of the first side state, and every other network of the arc takes the same multiples of its own device terms times its units. The inner net's load is its gate fins times the arc's input pin capacitance a fin in the base library (BUFx8 L: 48 fins at 0.800 fF, the mean of its rise and fall capacitance, over 8 fins, 4.80 fF). C_int loads the output stage only. For a chain, the intercept of delay against load also holds the first stage's delay, so C_int can come out below zero. It is then held at zero, and `check-arcs` lists the arc as for a negative R term.
+R_sd and R_ch1 are fitted for the output stage of the first side state, and every other network of the arc takes the same multiples of its own device terms times its units. The inner net's load is its gate fins times the arc's input pin capacitance a fin in the base library (BUFx8 L: 48 fins at 0.664 fF, the mean of its rise and fall capacitance, over 8 fins, 3.99 fF). C_int loads the output stage only. For a chain, the intercept of delay against load also holds the first stage's delay, so C_int can come out below zero. It is then held at zero, and `check-arcs` lists the arc as for a negative R term.
 
 | cell | arcs and senses | side states an arc | stages | form |
 |---|---|---|---|---|
