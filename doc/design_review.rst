@@ -310,7 +310,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R41
      - With the pin capacitance taken as the charge over a full swing, the slowest driven path of ``cmpmux4`` in L at 0.7 V (``b[3]`` rising to ``y[2]``) was +12.4% from ngspice, because each internal stage came out 1 to 4 ps slow (NAND3xp33 B to Y falling at 2.19 fF: 21.6 ps from the table and from a single-cell run, 17.4 ps with the real fan-out gates and the same ideal ramp). Most of a receiving cell's Miller charge comes after its output has moved.
      - high
-     - The pin capacitance is the charge that the pin draws until it crosses the delay threshold, over its swing by then, for a ramp at the geometric middle of the slew index, at every supply that characterisation runs (R45). The full-swing figure stays in the base library's report.
+     - The pin capacitance is the charge that the pin draws until it crosses the delay threshold, over its swing by then, for a driver-waveform edge at the geometric middle of the slew index, at every supply that characterisation runs (R45). The full-swing figure stays in the base library's report.
      - ``make paths`` (worst path of each class within 10% at 0.7 V and alpha 0.4); ``tests/test_cells_capacitance.py`` (measures, edges and limits of the run); ``tests/test_pincap.py`` (a second deck)
    * - R42
      - The endpoint of a min path was read at its last crossing of the delay threshold, so a glitch from the select side of ``cmpmux4`` made ``b[2]`` rising to ``y[2]`` read 102.5 ps against 58.8 ps from OpenSTA (-42.7%).
@@ -328,7 +328,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The run watches the output of the pin's first arc. The capacitance is now read at the pin's own crossing (R45), so the pin always has half the swing behind it and the refusal is gone.
      - ``tests/test_cells_capacitance.py`` (the ramp, the deck and the window)
    * - R45
-     - Pin capacitance read at the receiving cell's output crossing overstated gate fan-out at endpoints (``fanout2``, four INVx1 an output, +14.2% at alpha 0.4).
+     - Pin capacitance read at the receiving cell's output crossing overstated endpoint fan-out (``fanout2`` +14.2% at alpha 0.4), and ramp tables timed gate-driven stages up to 24% fast.
      - high
-     - The charge is read at the pin's delay crossing, ramped at the middle of the slew index.
-     - ``make paths`` (``fanout2`` with ``--fanout 4``); ``tests/test_pincap.py`` (a second deck)
+     - Charge to the pin's own crossing; every edge is an FO4 driver waveform.
+     - ``make paths`` (``fanout2`` with ``--fanout 4``); ``tests/test_pincap.py``; ``tests/test_waveform.py``

@@ -11,6 +11,8 @@ from shallowsupply.cells.characterise import CharacteriseError, midpoint_misses,
 from shallowsupply.spice import netlist
 from shallowsupply.spice.runner import Job, Runner
 
+import edges
+
 CASES = Path(__file__).parent / "cases" / "cells"
 
 
@@ -236,9 +238,10 @@ def nand3_copy(tmp_path_factory):
     return build, spice, netlist.write(spice, build)
 
 
-def plain_run(folder, model, path, name="nand3_a_fall.sp"):
+def plain_run(folder, model, path, name="nand3_a_fall.sp", slew=20):
     folder.mkdir()
     deck = (CASES / name).read_text().replace("{model}", str(model)).replace("{netlist}", str(path))
+    deck = deck.replace("{edge}", edges.edge(slew, 0.0, 0.7, 10))
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi()}\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
@@ -284,6 +287,6 @@ def test_two_stage_buffer_agrees_with_a_plain_deck(tmp_path):
     result = Runner(tmp_path, 1, progress=False).run_all([job])[0]
     delay, transition = measure.unpack(result, [40], [23.04])[(40, 23.04)]
 
-    plain = plain_run(tmp_path / "plain", model, path, "bufx8_a_rise.sp")
+    plain = plain_run(tmp_path / "plain", model, path, "bufx8_a_rise.sp", 40)
     print(f"BUFx8 A rise at 40 ps, 23.04 fF: {delay:.3f} ps, {transition:.3f} ps; plain deck {plain}")
     assert (delay, transition) == pytest.approx(plain, rel=0.02)

@@ -11,6 +11,7 @@ from shallowsupply.cells.measure import Setup
 from shallowsupply.liberty.parser import Group
 from shallowsupply.spice.runner import Failure, RunError
 
+import edges
 from netlists import nand2
 
 VDD = 0.7
@@ -62,14 +63,16 @@ class PinRuns:
 
 
 def pwl(deck):
-    """Times (s) and levels (V) of the pin's ramp, in turn."""
+    """Times (s) and levels (V) of the pin's edges, in turn."""
     return [float(value) for value in re.search(r"^vin drive 0 pwl\(([^)]*)\)$", deck, re.MULTILINE).group(1).split()]
 
 
 def window(deck):
-    """Time (ps) from the end of the first ramp to the end of the rise window."""
+    """Time (ps) from the end of the rising edge to the end of the rise window."""
     end = float(re.search(r"^meas tran vrise find v\(out\) at=(\S+)$", deck, re.MULTILINE).group(1))
-    return (end - pwl(deck)[4]) * 1e12
+    wave = pwl(deck)
+    top = next(index for index in range(1, len(wave), 2) if wave[index] == VDD)
+    return (end - wave[top - 1]) * 1e12
 
 
 def _groups(points=True):
@@ -168,20 +171,22 @@ def test_pin_is_ramped_by_an_ideal_source_with_no_driver_cell(tmp_path, flavour)
         assert job.deck.count(".include ") == 2
         assert "\n.include cell.sp\n" in job.deck
         assert "\nxd " not in job.deck
-        assert job.deck.splitlines()[0].endswith(", ramp of 20 ps")
+        assert job.deck.splitlines()[0].endswith(", edge of 20 ps")
         assert job.inputs == ()
 
 
 @pytest.mark.parametrize("stretch", [1.0, 2.0])
-def test_deck_ramps_the_pin_through_a_zero_volt_source_at_the_middle_of_the_slew_index(tmp_path, stretch):
-    # the first arc's index runs from 10 to 40 ps, whose geometric middle, 20 ps between 10 and 90%, is a full
-    # swing in 25 ps; the index is the supply's own, so the stretch lengthens only the window
+def test_deck_drives_the_pin_through_a_zero_volt_source_at_the_middle_of_the_slew_index(tmp_path, stretch):
+    # the first arc's index runs from 10 to 40 ps, whose geometric middle is 20 ps between 10 and 90%; the index
+    # is the supply's own, so the stretch lengthens only the window
     _, jobs = _measured(tmp_path, stretch=stretch)
-    ramp = 25e-12
-    fall_at = measure.START + ramp + PILOT_WINDOW * stretch * 1e-12
+    edge = edges.duration(20e-12)
+    fall_at = measure.START + edge + PILOT_WINDOW * stretch * 1e-12
+    rise = [float(value) for value in edges.edge(20, 0.0, VDD, 1).replace("p ", "e-12 ").split()]
+    fall = [float(value) for value in edges.edge(20, VDD, 0.0, fall_at * 1e12,
+                                              pairs=False).replace("p ", "e-12 ").split()]
     for job, sides in zip(jobs, ("pin hi", "hi pin")):
-        assert pwl(job.deck) == pytest.approx([0.0, 0.0, measure.START, 0.0, measure.START + ramp, VDD,
-                                               fall_at, VDD, fall_at + ramp, 0.0], rel=1e-5, abs=1e-15)
+        assert pwl(job.deck) == pytest.approx(rise + fall, rel=1e-5, abs=1e-18)
         assert "\nvpin drive pin 0\n" in job.deck
         assert f"\nx0 {sides} out vdd vss NAND2xp33_ASAP7_75t_L\n" in job.deck
         assert "\ncload out 0 0.72f\n" in job.deck

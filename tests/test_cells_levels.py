@@ -5,6 +5,7 @@ import pytest
 from shallowsupply.cells import logic, measure
 from shallowsupply.spice import netlist
 
+import edges
 from netlists import nand2
 
 VDD = 0.7
@@ -113,5 +114,9 @@ def test_pin_run_charge_at_half_the_window_within_half_a_percent(edge, share, se
 
 def test_pin_deck_measures_the_charge_at_half_of_each_window():
     deck = _pin_job().deck
-    assert "meas tran hrise integ i(vpin) from=0 to=2.01e-10\n" in deck
-    assert "meas tran hfall integ i(vpin) from=3.51e-10 to=5.51e-10\n" in deck
+    edge = edges.duration(40e-12)
+    fall_at = 1e-12 + edge + 300e-12
+    rise = re.search(r"meas tran hrise integ i\(vpin\) from=0 to=(\S+)\n", deck)
+    fall = re.search(r"meas tran hfall integ i\(vpin\) from=(\S+) to=(\S+)\n", deck)
+    assert float(rise.group(1)) == pytest.approx(1e-12 + edge + 150e-12, rel=1e-5)
+    assert [float(value) for value in fall.groups()] == pytest.approx([fall_at, fall_at + edge + 150e-12], rel=1e-5)

@@ -11,6 +11,7 @@ from shallowsupply.cells.characterise import CharacteriseError, Characteriser
 from shallowsupply.spice import netlist, runner
 from shallowsupply.spice.netlist import Cell, Device
 
+import edges
 from netlists import nand2
 
 VDD = 0.7
@@ -106,13 +107,16 @@ def test_pin_deck_sets_every_fixed_node_before_the_input_rises():
     assert deck.index(".nodeset") < deck.index(".control")
 
 
-def test_pin_deck_ramps_the_pin_up_then_down_in_the_slew_between_thresholds():
+def test_pin_deck_drives_the_pin_up_then_down_with_the_driver_waveform():
     deck = _pin_deck()
-    # 40 ps between 10 and 90% is a full swing in 50 ps
-    assert "\nvin drive 0 pwl(0 0 1e-12 0 5.1e-11 0.7 3.51e-10 0.7 4.01e-10 0)\n" in deck
+    rise = edges.edge(40, 0.0, 0.7, 1).replace("p ", "e-12 ").split()
+    wave = re.search(r"\nvin drive 0 pwl\(([^)]*)\)\n", deck).group(1).split()
+    assert [float(value) for value in wave[:len(rise)]] == pytest.approx(
+        [float(value) for value in rise], rel=1e-5, abs=1e-18)
+    assert float(wave[len(rise) + 1]) == pytest.approx(0.7)
     assert "\nvpin drive pin 0\nx0 pin hi out vdd vss NAND2xp33_ASAP7_75t_L\n" in deck
     assert "meas tran trise when v(pin)=0.35 rise=1\n" in deck
-    assert "meas tran tfall when v(pin)=0.35 fall=1 td=3.51e-10\n" in deck
+    assert re.search(r"meas tran tfall when v\(pin\)=0.35 fall=1 td=\S+\n", deck)
 
 
 def test_truth_deck_has_a_copy_with_its_nodeset_for_every_vector():
@@ -141,21 +145,21 @@ def test_truth_deck_holds_the_vectors_asked_for():
 
 # stop time of the first pilot
 
-def test_first_stop_at_the_nominal_supply_is_as_before():
+def test_first_stop_waits_for_the_whole_input_edge():
     stop = characterise.pilot_stop(SETUP, 20.0, [0.72, 5.76], 1.0, 23.04)
-    assert stop == pytest.approx(measure.START + 25e-12 + 200e-12 * (1 + 5.76 / 5))
+    assert stop == pytest.approx(measure.START + edges.duration(20e-12) + 200e-12 * (1 + 5.76 / 5))
 
 
 def test_first_stop_grows_with_the_stretch():
     setup = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=LOW, temp=25.0)
     stop = characterise.pilot_stop(setup, 200.0, [0.72, 5.76], 10.0, 23.04)
-    assert stop == pytest.approx(measure.START + 250e-12 + 2000e-12 * (1 + 5.76 / 5))
+    assert stop == pytest.approx(measure.START + edges.duration(200e-12) + 2000e-12 * (1 + 5.76 / 5))
 
 
 @pytest.mark.parametrize("grid_load, counted", [(46.08, 46.08), (46.09, 46.08 * 46.08 / 46.09), (368.64, 5.76)])
 def test_load_of_a_strong_cell_counts_as_its_share_of_the_grid(grid_load, counted):
     stop = characterise.pilot_stop(SETUP, 20.0, [0.72, 46.08], 1.0, grid_load)
-    assert stop == pytest.approx(measure.START + 25e-12 + 200e-12 * (1 + counted / 5))
+    assert stop == pytest.approx(measure.START + edges.duration(20e-12) + 200e-12 * (1 + counted / 5))
 
 
 @pytest.mark.parametrize("grid_load", [0.0, -1.0, float("nan")])

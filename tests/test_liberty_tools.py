@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from shallowsupply import cli
+from shallowsupply.cells import measure, waveform
 from shallowsupply.liberty import Attr, Group, LibertyError, Table, dumps, lookup_template, read_library
 from shallowsupply.liberty.commands import library_file
 from shallowsupply.liberty.library import edit, merge, subset
@@ -106,6 +107,17 @@ def test_same_numbers_written_differently_agree():
     r, sl = flavours()
     sl.set("nom_voltage", "0.70")
     assert len(merge([r, sl], "merged").cells()) == 3
+
+
+def test_driver_waveforms_that_differ_stop_the_merge():
+    r, sl = flavours()
+    for library, slews in ((r, [5.0, 320.0]), (sl, [5.0, 640.0])):
+        waveform.put_in(library, measure.Thresholds(), slews)
+    for first, second in ((r, sl), (sl, r)):
+        with pytest.raises(LibertyError, match=r"normalized_driver_waveform \(driver_waveform_template\) index_1 is"):
+            merge([first, second], "merged")
+    waveform.put_in(sl, measure.Thresholds(), [5.0, 320.0])
+    assert len(merge([r, sl], "merged").groups("normalized_driver_waveform")) == 1
 
 
 def test_duplicate_cell_stops():

@@ -7,6 +7,8 @@ from shallowsupply import kit
 from shallowsupply.cells import measure
 from shallowsupply.spice import netlist, runner
 
+import edges
+
 pytestmark = pytest.mark.spice
 
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -35,6 +37,7 @@ def _second(build, cells, base, name):
     deck = (CASES / name).read_text()
     for field, path in (("{model}", kit.model_card("TT")), ("{netlist}", cells[base][1])):
         deck = deck.replace(field, str(path))
+    deck = deck.replace("{edge}", edges.edge(40, 0.0, 0.7, 10) + " " + edges.edge(40, 0.7, 0.0, 360, pairs=False))
     folder = build / name.removesuffix(".sp")
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)

@@ -15,6 +15,7 @@ from shallowsupply.liberty.parser import read_library
 from shallowsupply.scaling import ScaleError, anchors, fit, model, network, scale, split
 from shallowsupply.spice.netlist import Cell, Device
 
+import edges
 from netlists import nand2
 
 CASES = Path(__file__).parent / "cases" / "scaling"
@@ -241,7 +242,7 @@ def test_near_zero_anchor_is_shifted_not_multiplied():
 def test_offset_by_hand():
     arc = _arc(_record())
     for vdd, slew in ((0.7, 320e-12), (0.479, 576e-12), (0.271, 10e-12)):
-        assert float(model.offset(arc, vdd, slew)) == pytest.approx((V_TH_N / vdd - 0.5) * slew / 0.8, rel=1e-12)
+        assert float(model.offset(arc, vdd, slew)) == pytest.approx(edges.offset(V_TH_N / vdd, slew), rel=1e-9)
 
 
 # arc model
@@ -250,7 +251,7 @@ def test_model_delay_and_transition_are_sane():
     record = _record()
     slews, loads = np.meshgrid(BASE_SLEWS, LOADS, indexing="ij")
     delay, transition = _model(record, 0.354, slews, loads)
-    offset = (V_TH_N / 0.354 - 0.5) * slews / 0.8
+    offset = edges.offset(V_TH_N / 0.354, slews)
     assert (delay > 0).all() and (transition > 0).all()
     assert (np.diff(delay, axis=1) > 0).all() and (np.diff(transition, axis=1) > 0).all()
     assert (delay > offset).all()

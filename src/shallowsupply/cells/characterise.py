@@ -105,7 +105,7 @@ def worst_of(states):
 
 
 def pilot_settle(loads, stretch, grid_load):
-    """Time (s) that a run with no run to go by waits after its input ramp: 200 ps at the nominal supply and
+    """Time (s) that a run with no run to go by waits after its input edge: 200 ps at the nominal supply and
     200 ps more for every 5 fF of load, times the stretch of the gate delay at this supply."""
     if not grid_load > 0:
         raise CharacteriseError(f"largest load of the shipped grid is {grid_load} fF")
@@ -118,7 +118,7 @@ def pilot_settle(loads, stretch, grid_load):
 
 def pilot_stop(setup, slew, loads, stretch, grid_load):
     """Stop time (s) of the first pilot. A run that has not settled by then is run again with a later stop."""
-    return measure.START + measure.ramp_time(setup, slew * 1e-12) + pilot_settle(loads, stretch, grid_load)
+    return measure.START + measure.edge_time(setup, slew * 1e-12) + pilot_settle(loads, stretch, grid_load)
 
 
 def midpoint_misses(slews, loads, table):
@@ -354,7 +354,7 @@ class Characteriser:
             estimates = [self.expected(known, slew, spec[4]) for slew in spec[3]]
             # a step longer than a tenth of the input ramp can stall ngspice on a fast inner node
             steps.append([min(step, measure.ramp_time(setup, slew * 1e-12) / 10) for slew, (step, _) in zip(spec[3], estimates)])
-            stops.append([measure.START + measure.ramp_time(setup, slew * 1e-12) + settle
+            stops.append([measure.START + measure.edge_time(setup, slew * 1e-12) + settle
                           for slew, (_, settle) in zip(spec[3], estimates)])
         found = self._run(setup, spice, specs, steps, stops)
         for spec, points in zip(specs, found):
@@ -407,7 +407,7 @@ class Characteriser:
             self._extend(setup, spice, specs, pilots)
 
     def _capacitance(self, setup, spice, groups, stretch, grid_load):
-        """Rise and fall capacitance (fF) of every input, for a ramp at the geometric middle of the first arc's
+        """Rise and fall capacitance (fF) of every input, for an input edge at the geometric middle of the first arc's
         slew index, with the output at the smallest load of that grid; and the charge over a full swing beside it.
         The window after each edge is doubled while the output has not reached a rail or the charge of its second
         half is not negligible."""

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from ..spice import netlist, runner
+from . import waveform
 
 START = 1e-12
 RETRIES = 4
@@ -48,10 +49,14 @@ def power_up(stretch):
     return "1 1 1 " + " ".join(f"{value * stretch:.4g}" for value in POWER_UP)
 
 
+def edge_time(setup, slew):
+    """Time (s) that an input edge of slew takes from its start to the rail."""
+    return waveform.duration(setup.thresholds, slew)
+
+
 def _ramp(setup, slew, rising):
     low, high = (0.0, setup.vdd) if rising else (setup.vdd, 0.0)
-    end = START + ramp_time(setup, slew)
-    return f"0 {low:g} {START:g} {low:g} {end:.6g} {high:g}"
+    return waveform.pwl(setup.thresholds, slew, low, high, START)
 
 
 def output_rises(arc, edge):
@@ -195,15 +200,17 @@ def unpack(result, slews, loads):
 
 
 def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, output=None):
-    """Charge that an ideal ramp of slew (s, lower to upper threshold) puts into the input pin, rising and then
+    """Charge that an input edge of slew (s, lower to upper threshold) puts into the input pin, rising and then
     falling, each edge followed by stop_after (s). The pin's capacitance on an edge is the charge drawn until the
     pin crosses the delay threshold over the pin's swing by then, the load that its driver sees up to its own
     delay crossing; the charge of the whole window over the supply is the charge over a full swing."""
-    ramp = ramp_time(setup, slew)
+    ramp = edge_time(setup, slew)
     rise_at = START
     fall_at = START + ramp + stop_after
     end = fall_at + ramp + stop_after
-    wave = f"0 0 {rise_at:g} 0 {rise_at + ramp:.6g} {setup.vdd:g} {fall_at:.6g} {setup.vdd:g} {fall_at + ramp:.6g} 0"
+    rise = waveform.pwl(setup.thresholds, slew, 0.0, setup.vdd, rise_at)
+    fall = waveform.pwl(setup.thresholds, slew, setup.vdd, 0.0, fall_at).split(" ", 2)[2]
+    wave = f"{rise} {fall}"
     output = output or cell.outputs[0]
     ports = dict(zip(cell.ports, _nodes(cell, pin, state, {output: "out"}).split()))
     ports[pin] = "pin"
@@ -217,11 +224,11 @@ def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, out
                          temp=f"{setup.temp:g}", vdd=f"{setup.vdd:g}", ramp=wave,
                          sides=f"vhi hi 0 {setup.vdd:g}\nvlo lo 0 0", ports=nodes,
                          nodeset=nodeset(cell, ports, "x0", found, setup.vdd), power_up=power_up(stretch),
-                         load=f"{load:.6g}f", step=f"{ramp / 20:.4g}", stop=f"{end + ramp:.6g}",
-                         middle=f"{setup.thresholds.delay * setup.vdd:.6g}", fall_from=f"{fall_at:.6g}",
-                         fall_to=f"{end:.6g}", rise_half=f"{rise_at + ramp + stop_after / 2:.6g}",
-                         fall_half=f"{fall_at + ramp + stop_after / 2:.6g}", rise_end=f"{fall_at:.6g}",
-                         fall_end=f"{end:.6g}")
+                         load=f"{load:.6g}f", step=f"{ramp_time(setup, slew) / 20:.4g}", stop=f"{end + ramp:.9g}",
+                         middle=f"{setup.thresholds.delay * setup.vdd:.6g}", fall_from=f"{fall_at:.9g}",
+                         fall_to=f"{end:.9g}", rise_half=f"{rise_at + ramp + stop_after / 2:.9g}",
+                         fall_half=f"{fall_at + ramp + stop_after / 2:.9g}", rise_end=f"{fall_at:.9g}",
+                         fall_end=f"{end:.9g}")
 
     def settled(result):
         for name in ("vrise", "vfall"):

@@ -1,6 +1,6 @@
 from ..liberty.parser import Attr, Complex, Group, Quoted
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
-from . import measure
+from . import measure, waveform
 
 
 
@@ -41,6 +41,7 @@ def build(characteriser, results):
             grids.setdefault(key, f"delay_template_{len(group.slews)}x{len(group.loads)}_{len(grids) + 1}")
     for (slews, loads), label in grids.items():
         library.add(template(label, slews, loads))
+    waveform.put_in(library, characteriser.header.thresholds, [slew for slews, _ in grids for slew in slews])
     header_groups = {item.kind for item in characteriser.header.items if isinstance(item, Group)}
     for result in results:
         library.add(_cell(characteriser, result, grids, header_groups))

@@ -1,4 +1,4 @@
-* {cell} pin {pin} capacitance {state}, ramp of {slew} ps
+* {cell} pin {pin} capacitance {state}, edge of {slew} ps
 .include {model}
 .include {netlist}
 .temp {temp}

@@ -220,6 +220,10 @@ def _header_values(library):
     for item in library.items:
         if isinstance(item, Complex) and item.name == "voltage_map" and item.values:
             values[f"voltage_map {item.values[0]}"] = item.values[1:]
+    for group in library.groups("normalized_driver_waveform"):
+        for item in group.items:
+            if isinstance(item, Complex):
+                values[f"normalized_driver_waveform ({group.name}) {item.name}"] = [str(value) for value in item.values]
     return values
 
 

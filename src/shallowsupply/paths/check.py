@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import files, kit
-from ..cells import measure, shipped
+from ..cells import measure, shipped, waveform
 from ..liberty import LibertyError, read_library
 from ..liberty.commands import library_file
 from ..mapping import MappingError
@@ -177,6 +177,10 @@ class Checker:
             thresholds = shipped.read_thresholds(library, source_library)
         except (LibertyError, ValueError, TypeError) as error:
             raise PathError(f"{source_library}: {error}") from None
+        reason = waveform.differs(library, thresholds)
+        if reason:
+            raise PathError(f"{source_library} {reason}, so its launch edge would not be its tables' edge; "
+                            f"characterise it again")
         corner = Corner(top, source_library, flavour, vdd, scaled_alpha(folder), transition, load, list(design.outputs),
                         fanout=self.fanout)
 

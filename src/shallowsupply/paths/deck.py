@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from ..cells import measure
+from ..cells import measure, waveform
 from ..spice import netlist, runner
 from . import PathError
 
@@ -59,14 +59,15 @@ def stop_and_step(setup, path):
     arrival and two endpoint transitions; a quarter of the fastest stage delay, transition or input ramp."""
     ramp = setup.thresholds.ramp_time(setup.transition * 1e-12)
     end_slew = path.stages[-1].output_slew * 1e-12
-    stop = measure.START + setup.thresholds.delay * ramp + 1.5 * (max(path.arrival, 0.0) * 1e-12 + 2 * end_slew)
+    launch = waveform.to_delay(setup.thresholds, setup.transition * 1e-12)
+    stop = measure.START + launch + 1.5 * (max(path.arrival, 0.0) * 1e-12 + 2 * end_slew)
     quick = [value * 1e-12 for stage in path.stages for value in (stage.delay, stage.output_slew) if value > 0]
     step = max(min([ramp, *quick]) / STEPS, STEP_FLOOR)
     return stop, step
 
 
 def job(setup, design, canonical, values, cells, path, before, after, stop, step, stretch=1.0):
-    """One run of the whole mapped netlist: the launch input ramps from vector before to vector after, the
+    """One run of the whole mapped netlist: the launch input moves from vector before to vector after, the
     other inputs sit at their rails and every output carries the load, if it has one."""
     table = nodes(design, canonical)
     vdd = setup.vdd
@@ -79,14 +80,13 @@ def job(setup, design, canonical, values, cells, path, before, after, stop, step
         return values[net] >> vector & 1
 
     # sources
-    ramp = setup.thresholds.ramp_time(setup.transition * 1e-12)
     sources = []
     for index, net in enumerate(design.inputs):
         node = table[canonical(net)]
         low, high = level(net, before) * vdd, level(net, after) * vdd
         if net == path.launch:
-            sources.append(f"vlaunch {node} 0 pwl(0 {low:g} {measure.START:g} {low:g} "
-                           f"{measure.START + ramp:.6g} {high:g})")
+            edge = waveform.pwl(setup.thresholds, setup.transition * 1e-12, low, high, measure.START)
+            sources.append(f"vlaunch {node} 0 pwl({edge})")
         elif low != high:
             raise PathError(f"input {net} toggles between vectors {before} and {after}")
         else:

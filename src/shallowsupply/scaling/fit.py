@@ -97,22 +97,45 @@ def _points(found, key_alphas, record, edge, middle_only=True):
     return np.array(rows)
 
 
+# secant steps and their end (fF) of the intrinsic load's search
+SECANT_STEPS = 12
+C_INT_TOLERANCE = 1e-4
+
+
 def _intercept(loads, delays):
     slope, intercept = np.polyfit(loads, delays, 1)
     return intercept / slope
 
 
 def fit_c_int(label, record, header, nominal):
-    """Intrinsic load from the base table's delay against load at the smallest slew, less what the
-    arc model with no intrinsic load shows there, so that the ramp is not counted as load. The value may
-    come out below zero, where the caller holds it at zero."""
+    """Intrinsic load from the base table's delay against load at the smallest slew: the load that, added to
+    each of the three smallest loads, makes the arc model with the device's own terms give the table's mean
+    delay there, so that the input edge is not counted as load. The intercept of the two lines starts the
+    search. The value may come out below zero, where the caller holds it at zero."""
     loads = np.asarray(nominal["loads"][:3], float)
     measured = np.asarray(nominal["delay"][0][:3], float)
     start = {"r_sd": record["units"] * record["device_terms"]["r_sd"],
              "r_ch1": record["units"] * record["device_terms"]["r_ch1"], "c_int": 0.0}
-    modelled, _ = model.evaluate(arc_model(record, start, header), nominal["vdd"], nominal["slews"][0] * 1e-12,
-                                 loads * 1e-15)
-    value = _intercept(loads, measured) - _intercept(loads, modelled * 1e12)
+    arc = arc_model(record, start, header)
+
+    def miss(extra):
+        modelled, _ = model.evaluate(arc, nominal["vdd"], nominal["slews"][0] * 1e-12, (loads + extra) * 1e-15)
+        return float(np.mean(modelled * 1e12 - measured))
+
+    bare, _ = model.evaluate(arc, nominal["vdd"], nominal["slews"][0] * 1e-12, loads * 1e-15)
+    value = _intercept(loads, measured) - _intercept(loads, bare * 1e12)
+
+    # secant steps on the mean miss, kept above the smallest load's negative
+    floor = -0.99 * loads[0]
+    before, then = value, miss(value)
+    value = max(value + 0.01, floor)
+    for _ in range(SECANT_STEPS):
+        now = miss(value)
+        if not np.isfinite(now) or now == then:
+            break
+        before, then, value = value, now, max(value - now * (value - before) / (now - then), floor)
+        if abs(value - before) < C_INT_TOLERANCE:
+            break
     if not np.isfinite(value):
         raise ScaleError(f"{label}: fitted c_int is not a number ({value})")
     return float(value)

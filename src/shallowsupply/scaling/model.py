@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..cells import waveform
 from ..cells.measure import Thresholds
 from ..devices.model import r_tot
 
@@ -25,8 +26,8 @@ class Arc:
 
 @dataclass
 class Chain:
-    """Two stages: the first drives the inner net, loaded by inner (F), and its output edge, taken as a
-    straight ramp of its own transition, is the second stage's input edge."""
+    """Two stages: the first drives the inner net, loaded by inner (F), and its output edge, taken as the
+    driver waveform at its own transition, is the second stage's input edge."""
 
     first: Arc
     second: Arc
@@ -41,8 +42,13 @@ class Slowest:
     states: tuple
 
 
-def ramp_time(arc, slew):
-    return arc.thresholds.ramp_time(np.asarray(slew, float))
+def _unit(arc, slew):
+    """Seconds a unit of the driver waveform's time at each slew (s)."""
+    return waveform.scale(arc.thresholds, 1.0) * np.asarray(slew, float)
+
+
+def _time_at(share):
+    return np.interp(share, [each for each, _ in waveform.SHAPE], [time for _, time in waveform.SHAPE])
 
 
 def offset(arc, vdd, slew):
@@ -52,7 +58,8 @@ def offset(arc, vdd, slew):
         return offset(arc.states[0], vdd, slew)
     if isinstance(arc, Chain):
         return offset(arc.first, vdd, slew)
-    return (arc.v_th / vdd - arc.thresholds.delay) * ramp_time(arc, slew)
+    share = np.minimum(arc.v_th / np.asarray(vdd, float), 1.0)
+    return (_time_at(share) - _time_at(arc.thresholds.delay)) * _unit(arc, slew)
 
 
 def _saturated(terms, v_gs, v_th):
@@ -68,7 +75,7 @@ def _linear(v_ds, reciprocal):
 
 
 def evaluate(arc, vdd, slew, load):
-    """Delay and output transition (s) of a linear input ramp of 10-90% time slew (s) into load (F)."""
+    """Delay and output transition (s) of an input edge of the driver waveform at slew (s) into load (F)."""
     if isinstance(arc, Slowest):
         found = [evaluate(state, vdd, slew, load) for state in arc.states]
         return np.max([each[0] for each in found], axis=0), np.max([each[1] for each in found], axis=0)
@@ -85,7 +92,11 @@ def _single(arc, vdd, slew, load):
     vdd, slew, load = np.broadcast_arrays(np.asarray(vdd, float), np.asarray(slew, float), np.asarray(load, float))
     shape = vdd.shape
     vdd, slew, load = vdd.ravel(), slew.ravel(), load.ravel()
-    ramp = ramp_time(arc, slew)
+    unit = _unit(arc, slew)
+    times_of_shape = np.array([time for _, time in waveform.SHAPE])
+    shares_of_shape = np.array([share for share, _ in waveform.SHAPE])
+    times_of_shape = times_of_shape - times_of_shape[0]
+    ramp = times_of_shape[-1] * unit
     capacitance = load + arc.c_int
     full, _ = _saturated(arc.terms, vdd, arc.v_th)
     end = ramp + 6.0 * capacitance * vdd / np.maximum(full, 1e-30)
@@ -93,7 +104,7 @@ def _single(arc, vdd, slew, load):
 
     # gate drives depend on time only, so both networks' saturated currents are tabled first
     times = np.arange(STEPS + 1)[:, None] * step
-    share = np.minimum(times / ramp, 1.0)
+    share = np.interp((times / unit).ravel(), times_of_shape, shares_of_shape).reshape(times.shape)
     pull, pull_drive = _saturated(arc.terms, vdd * share, arc.v_th)
     hold, hold_drive = _saturated(arc.oppose_terms, vdd * (1.0 - share), arc.oppose_v_th)
     pull, hold = pull / capacitance, hold / capacitance
@@ -120,6 +131,6 @@ def _single(arc, vdd, slew, load):
         return (index - 1 + fraction) * step
 
     levels = arc.thresholds
-    delay = crossing(levels.delay) - levels.delay * ramp
+    delay = crossing(levels.delay) - (_time_at(levels.delay) - waveform.SHAPE[0][1]) * unit
     transition = crossing(levels.upper) - crossing(levels.lower)
     return delay.reshape(shape), transition.reshape(shape)

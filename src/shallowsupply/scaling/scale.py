@@ -11,7 +11,7 @@ from ..liberty import library as liberty_library
 from ..liberty.commands import library_file
 from ..liberty.parser import Attr, Complex, Quoted, read_library
 from ..liberty.table import TABLE_KINDS, Table
-from ..cells import characterise, write
+from ..cells import characterise, measure, waveform, write
 from . import ScaleError, anchors, fit, split
 
 POWER = ("leakage_power", "internal_power", "cell_leakage_power")
@@ -239,6 +239,7 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
     for (slews, loads), template in grids.items():
         library.items.insert(place, write.template(template, slews, loads))
         place += 1
+    waveform.put_in(library, measure.Thresholds(**header), [slew for slews, _ in grids for slew in slews])
 
     name = f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}"
     _rewrite_header(library, vdd, name)
@@ -291,7 +292,7 @@ def report(record):
              "slew of the base grid stretched to this supply and every load, and averaged over loads, arcs and edges. "
              "The delay that a term sets is its elasticity R dD/dR; tau_pd1 takes the V_TH/V_DD part of it (V_TH of the "
              "pulling device) and the term its own tau the rest. R_sat and R_sd enter the model only as their sum, so "
-             "they share its delay in proportion. The input ramp's time to reach V_TH is not shared out.",
+             "they share its delay in proportion. The input edge's time to reach V_TH is not shared out.",
              "", "| cell | tau_pd1 | tau_Rsat | tau_Rsd | tau_Rch |", "|---|---|---|---|---|"]
     if record.get("outside_span"):
         lines[2:2] = [f"Note that {record['outside_span']}.", ""]

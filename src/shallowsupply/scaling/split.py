@@ -25,7 +25,7 @@ def taus(record, header, vdd, slew, load):
     The delay that a term sets is its elasticity R dD/dR in the arc model. In the closed form of equation 9
     that is (C_L/2) R V_DD/(V_GS - V_TH), which equation 10 splits by V_DD = V_TH + (V_GS - V_TH): the
     V_TH/V_DD part of every term is tau_pd1 and the rest is the term's own tau. R_sat and R_sd enter the
-    model only as their sum, so they share that sum's delay in proportion. The input ramp's time to reach
+    model only as their sum, so they share that sum's delay in proportion. The input edge's time to reach
     V_TH depends on no term and is not shared out."""
     v_th = record["v_th"]
     if not vdd > v_th:

@@ -5,8 +5,8 @@ bufx8 L, input A rises, output rises through the inner inverter
 
 vdd vdd 0 0.7
 vss vss 0 0
-* 10-90% in 40 ps, so 0-100% in 50 ps
-va a 0 pwl(0 0 10p 0 60p 0.7)
+* the driver waveform, 10-90% in 40 ps, from 10 ps
+va a 0 pwl({edge})
 xcell vss vdd a y BUFx8_ASAP7_75t_L
 cload y 0 23.04f
 

@@ -4,7 +4,7 @@
 .temp 25
 vsupply vsupply 0 0.7
 vground vground 0 0
-vin a 0 pwl(0 0 10p 0 60p 0.7 360p 0.7 410p 0)
+vin a 0 pwl({edge})
 xcell vground vsupply a y INVx1_ASAP7_75t_L
 cy y 0 0.72f
 .control

@@ -1,11 +1,11 @@
-* NAND2xp33_ASAP7_75t_L pin B with A high, ramp of 40 ps, second deck for the pin capacitance
+* NAND2xp33_ASAP7_75t_L pin B with A high, driver waveform of 40 ps, second deck for the pin capacitance
 .include {model}
 .include {netlist}
 .temp 25
 vsupply vsupply 0 0.7
 vground vground 0 0
 va a 0 0.7
-vin b 0 pwl(0 0 10p 0 60p 0.7 360p 0.7 410p 0)
+vin b 0 pwl({edge})
 xcell vground vsupply a b y NAND2xp33_ASAP7_75t_L
 cy y 0 0.72f
 .control

@@ -7,8 +7,8 @@ vdd vdd 0 0.7
 vss vss 0 0
 vb b 0 0.7
 vc c 0 0.7
-* 10-90% in 20 ps, so 0-100% in 25 ps
-va a 0 pwl(0 0 10p 0 35p 0.7)
+* the driver waveform, 10-90% in 20 ps, from 10 ps
+va a 0 pwl({edge})
 xcell vss vdd a b c y NAND3xp33_ASAP7_75t_L
 cload y 0 2.88f
 

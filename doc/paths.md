@@ -20,7 +20,7 @@ A reported path is a launch input and edge, the cell pins that it passes and the
 
 ## Transistor run
 
-The whole mapped netlist becomes one deck a driving pair and path. Each instance calls the kit's subcircuit through the netlist reader that characterisation uses, the supply and temperature are the library's, the launch input is a ramp of the input transition between the library's slew thresholds, the other inputs sit at their rails, and every output carries the load or its fan-out gates. Every net starts from its switch level under the first vector. A max path ends where its endpoint last crosses the delay threshold and a min path where it first does, because a glitch of a side input can cross it more than once (a min path of `cmpmux4` read -42.7% at the last crossing and +2.0% at the first). The crossing of every stage's output is measured too, so that the report can be read stage by stage, and each stage's output must end at its rail. A run whose endpoint has not settled is run again with twice the time, and one that ngspice stops on a time step with a quarter of the step.
+The whole mapped netlist becomes one deck a driving pair and path. Each instance calls the kit's subcircuit through the netlist reader that characterisation uses, the supply and temperature are the library's, the launch input is the library's driver waveform at the input transition, the other inputs sit at their rails, and every output carries the load or its fan-out gates. Every net starts from its switch level under the first vector. A max path ends where its endpoint last crosses the delay threshold and a min path where it first does, because a glitch of a side input can cross it more than once (a min path of `cmpmux4` read -42.7% at the last crossing and +2.0% at the first). The crossing of every stage's output is measured too, so that the report can be read stage by stage, and each stage's output must end at its rail. A run whose endpoint has not settled is run again with twice the time, and one that ngspice stops on a time step with a quarter of the step.
 
 ## Bound
 
@@ -57,14 +57,28 @@ R and SL left CI with their scaling samples, and the release runs them. `make lo
 
 The cells of the CI sample have one side state an arc, so the side-state rule chooses nothing there. A base L library of every cell of `lists/hot.txt`, characterised by `characterise` on the same working tree, maps the adder onto MAJIxp5, XNOR2xp5 and INVx1 and the comparator onto OAI211xp5, AOI22xp5, MAJIxp5 and the NAND cells. At 0.7 V every class of both designs held a driven path, the largest errors were -3.56% (adder4, `s[2]` fall, min) and +6.58% (cmpmux4, `y[1]` rise, max), and three simulated comparator paths had a stage left out of its table's side state because no driving pair set it (two OAI211xp5 stages and a MAJIxp5 stage, each named in the report).
 
+## Input edge
+
+Every table, pin capacitance run, validation run and path launch drives its input with one edge, the library's `normalized_driver_waveform`, in place of a straight ramp. Near threshold a receiving stage switches late in the tail of a gate's edge, which a ramp of the same 10 to 90% time does not have. In L at alpha 0.4 an INVx1 behind a NAND2xp33 took 179.0 ps after the real edge and 155.4 ps after a ramp of the same slew, and with ramp tables every gate-driven stage of the adder came out 12 to 24% fast in OpenSTA.
+
+The edge is the input of the fourth INVx1 of a chain in which every stage drives three more, flavour L at 0.292 V (alpha 0.4), normalized to its 10 to 90% time and averaged over its two edges. `python -m shallowsupply.cells.waveform` writes it to `src/shallowsupply/decks/driver_waveform.txt`, and a test runs the chain again and compares. Each library carries it over its own slew range, and OpenSTA reads it with no warning, `signoff` drives its own runs with it, and `paths` refuses a library whose waveform is another.
+
+| share of the swing | 0.1% | 10% | 50% | 90% | 99% | 99.9% |
+|---|---|---|---|---|---|---|
+| time from the 50% point, in 10 to 90% times | -1.206 | -0.376 | 0 | 0.624 | 1.098 | 1.788 |
+| the same for a straight ramp | -0.624 | -0.5 | 0 | 0.5 | 0.613 | 0.624 |
+
 ## Pin capacitance
 
-A fan-out pin loads its driver, up to the driver's own delay crossing, with less than the charge that the pin draws over a full swing, because much of a receiving cell's gate and Miller charge comes after the pin has passed its delay threshold. The pin capacitance is therefore the charge that the pin draws until it crosses the delay threshold, over its voltage change by then. An ideal ramp drives the pin through a 0 V source, with the slew at the geometric middle of the first arc's slew index at the supply of the run (40 ps for L at 0.7 V, 345.8 ps at alpha 0.4), the cell's side inputs in the state of that arc and its output at the smallest load of its grid. `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
+A fan-out pin loads its driver, up to the driver's own delay crossing, with less than the charge that the pin draws over a full swing, because much of a receiving cell's gate and Miller charge comes after the pin has passed its delay threshold. The pin capacitance is therefore the charge that the pin draws until it crosses the delay threshold, over its voltage change by then. An edge of the driver waveform drives the pin through a 0 V source, with the slew at the geometric middle of the first arc's slew index at the supply of the run (40 ps for L at 0.7 V, 345.8 ps at alpha 0.4), the cell's side inputs in the state of that arc and its output at the smallest load of its grid. `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
 
-The value still depends on how fast the pin moves and on what the receiving cell drives, because a slower edge or a lighter output brings more Miller charge before the crossing (INVx1 L A rising at 0.7 V: 0.462 fF for a 10 ps edge, 0.496 fF at 40 ps and 0.532 fF at 160 ps). The middle of the index is the point that the bound of the timed paths is held at. A path whose last cell drives gates and a long path of gates whose fan-out is loaded are both within 10% with it, where the charge until the receiving cell's output crosses leaves the first at +14.2% at alpha 0.4, and the charge to the crossing behind a fast INVx1 edge leaves it at -10.8% at 0.7 V.
+The value still depends on how fast the pin moves and on what the receiving cell drives, because a slower edge or a lighter output brings more Miller charge before the crossing (INVx1 L A rising at 0.7 V, its output at 0.72 fF: 0.455 fF for a 10 ps edge, 0.482 fF at 40 ps and 0.515 fF at 160 ps). One Liberty capacitance cannot follow that, so a gate that drives fast-switching fan-out with a slow edge sees more load than the library gives it. In SL at 0.7 V, where the receiving INVx1 switches earliest, `fanout2` with four INVx1 came out -14.2% (`y0` rise, min) on the base library of `make sample`. With the output unloaded, or an edge of 160 ps, INVx1 SL A takes 6 or 18% more, but neither condition was adopted, because they were tried on these same designs and choosing by them would tune the capacitance on the check.
 
-| pin capacitance, L, every cell of `lists/hot.txt` | fanout2, 4 INVx1, 0.7 V | fanout2, 4 INVx1, 0.292 V | adder4 and cmpmux4, 0.7 V | adder4 and cmpmux4, 0.292 V |
-|---|---|---|---|---|
-| charge until the receiving cell's output crosses, INVx1 driving the pin | +8.55% | +14.17% | +6.58% | +7.80% |
-| charge to the pin's crossing, INVx1 with a 20 ps input ramp driving it | -10.79% | +4.94% | -5.97% | -8.40% |
-| charge to the pin's crossing, ramp at the middle of the slew index | -6.99% | +6.28% | -4.66% | -7.91% |
+| method, L | libraries | fanout2, 4 INVx1, 0.7 V | fanout2, 4 INVx1, 0.292 V | adder4 and cmpmux4, 0.7 V | adder4 and cmpmux4, 0.292 V |
+|---|---|---|---|---|---|
+| charge until the receiving cell's output crosses, INVx1 driving, ramp tables | `lists/hot.txt` | +8.55% | +14.17% | +6.58% | +7.80% |
+| charge to the pin's crossing, INVx1 with a 20 ps ramp driving, ramp tables | `lists/hot.txt` | -10.79% | +4.94% | -5.97% | -8.40% |
+| charge to the pin's crossing, ramp at the middle of the index, ramp tables | CI sample | -6.99% | +6.28% | -4.94% | -11.70% |
+| charge to the pin's crossing, driver-waveform edge at the middle of the index, driver-waveform tables and arc model | CI sample | -9.19% | +7.90% | -4.92% | -9.49% |
+
+The last row is the method in use. The rows on `lists/hot.txt` come from `make flow` libraries (the first from commit 79fc87c, the second from copies of its libraries with the capacitances replaced), the third from the CI run of commit d93f01e, where the adder's gate-driven stages at alpha 0.4 came out 12 to 24% fast, and the last from `make sample`, `make low` and `make paths` on the working tree of the commit that brought in the driver waveform.

@@ -15,15 +15,15 @@ V_TH of a flavour is the larger of its nmos and pmos thresholds from `fit-device
 
 ## Arc model
 
-Each arc and output edge is a linear input ramp into the pulling network, the devices that join the output to the rail it moves toward under the arc's side state. The network's resistance in one-fin units comes from the netlist, so a stack of three 3-fin devices is 1.0 and an inverter's 3-fin device is 1/3. Its saturated current is the gate drive over R_TOT(drive) = R_sat + R_sd + R_ch1/drive, evaluated by the one R_TOT function that the device fit also uses. R_sat is one fin's R_sat from the device fit times the network's units. R_sd and R_ch1 are fitted per arc. The drive is smoothed over 40 mV around V_TH so that the device conducts near its threshold current there. The current falls in the linear region as V_DS drops below the drive. While the input lies between the two thresholds, the opposing network's current is subtracted. The output node carries the load plus an intrinsic C_int. The model is integrated in 400 steps, and gives the delay at the library's 50% points and the 10 to 90% transition.
+Each arc and output edge is an input edge of the driver waveform at the table's slew (`doc/paths.md`, section Input edge) into the pulling network, the devices that join the output to the rail it moves toward under the arc's side state. The network's resistance in one-fin units comes from the netlist, so a stack of three 3-fin devices is 1.0 and an inverter's 3-fin device is 1/3. Its saturated current is the gate drive over R_TOT(drive) = R_sat + R_sd + R_ch1/drive, evaluated by the one R_TOT function that the device fit also uses. R_sat is one fin's R_sat from the device fit times the network's units. R_sd and R_ch1 are fitted per arc. The drive is smoothed over 40 mV around V_TH so that the device conducts near its threshold current there. The current falls in the linear region as V_DS drops below the drive. While the input lies between the two thresholds, the opposing network's current is subtracted. The output node carries the load plus an intrinsic C_int. The model is integrated in 400 steps, and gives the delay at the library's 50% points and the 10 to 90% transition.
 
-C_int comes from the base table's delay against load at the smallest slew, less the intercept that the model shows there with no intrinsic load, so that the ramp is not counted as load. R_sd and R_ch1 are fitted by least squares in log delay at the middle slew of each training supply and every load. A term that the free fit puts below zero is held at zero, the other is refitted, and `check-arcs` lists the arc. Arcs are fitted in parallel over the `-j` workers.
+C_int comes from the base table's delay against load at the smallest slew. It is the load that, added to each of the three smallest loads, gives the model with the device's own terms the table's mean delay there, so that the input edge is not counted as load. R_sd and R_ch1 are fitted by least squares in log delay at the middle slew of each training supply and every load. A term that the free fit puts below zero is held at zero, the other is refitted, and `check-arcs` lists the arc. Arcs are fitted in parallel over the `-j` workers.
 
 ## Side states and stages
 
 Each table entry keeps the slowest side state at that point, so the model runs every side state of an arc and takes, point by point, the largest delay and the largest transition, as the entries do. Each state has its own pulling and opposing networks, found from the netlist under that state's input levels. A parallel pair of which only one device conducts (AOI22xp5 rising) and a pulling path whose shape changes with the state (MAJIxp5) are therefore modelled in the state where they occur.
 
-The levels of the inner nets come from a switch-level pass over the netlist, once for the inputs before the edge and once after it. When only the output changes, the arc is one stage and the inner nets are held at their levels, as on the negative unate arcs of XNOR2xp5, whose inner NAND stays high. When an inner net changes as well, the arc is a chain. The first stage drives the inner net, the second stage takes the inner net's edge as a straight ramp of the first stage's transition, and the two delays add. BUFx8 and the positive unate arcs of XNOR2xp5 are chains. An arc on which more than one inner net switches stops the fit, because no cell of the specification has one.
+The levels of the inner nets come from a switch-level pass over the netlist, once for the inputs before the edge and once after it. When only the output changes, the arc is one stage and the inner nets are held at their levels, as on the negative unate arcs of XNOR2xp5, whose inner NAND stays high. When an inner net changes as well, the arc is a chain. The first stage drives the inner net, the second stage takes the inner net's edge as a driver-waveform edge of the first stage's transition, and the two delays add. BUFx8 and the positive unate arcs of XNOR2xp5 are chains. An arc on which more than one inner net switches stops the fit, because no cell of the specification has one.
 
 R_sd and R_ch1 are fitted for the output stage of the first side state, and every other network of the arc takes the same multiples of its own device terms times its units. The inner net's load is its gate fins times the arc's input pin capacitance a fin in the base library (BUFx8 L: 48 fins at 0.664 fF, the mean of its rise and fall capacitance, over 8 fins, 3.99 fF). C_int loads the output stage only. For a chain, the intercept of delay against load also holds the first stage's delay, so C_int can come out below zero. It is then held at zero, and `check-arcs` lists the arc as for a negative R term.
 
@@ -40,7 +40,7 @@ R_sd and R_ch1 are fitted for the output stage of the first side state, and ever
 
 At each training supply every arc, side state and edge is run at every slew and load of the base grid, with the slews stretched by the ratio of V_DD/I_Dsat (nmos plus pmos) to its nominal value. The stretch takes the I_Dsat that `fit-devices` measured at that supply, never the fitted R_TOT form, so the anchor decks do not move when the form changes. At a supply that the device fit did not measure, such as alpha 0.4, the log of the stretch is interpolated linearly in log alpha between the measured supplies. Each table entry keeps the slowest side state.
 
-An entry at the new supply is the arc model there plus a correction taken from the anchors. The correction is the anchor's miss of the model, either as a difference divided by that supply's stretch (shift) or as a ratio of remainders after the ramp offset (V_TH/V_DD - 1/2) s/0.8 is removed (ratio). It is interpolated in log slew, on the slew axis divided by the stretch, and linearly in load. It is taken from the nearest training supply (nearest) or from the two that bracket the new one, weighted by distance in alpha (blend).
+An entry at the new supply is the arc model there plus a correction taken from the anchors. The correction is the anchor's miss of the model, either as a difference divided by that supply's stretch (shift) or as a ratio of remainders after the edge's offset, the time from its 50% point to its crossing of V_TH, is removed (ratio). It is interpolated in log slew, on the slew axis divided by the stretch, and linearly in load. It is taken from the nearest training supply (nearest) or from the two that bracket the new one, weighted by distance in alpha (blend).
 
 The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Every limit follows the index that it bounds, so `default_max_transition` and each pin's `max_transition` are multiplied by the stretch and `max_capacitance` is kept. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between charge runs at the training supplies. Power groups are left out, because the model does not predict them.
 
@@ -61,13 +61,13 @@ A left-out supply is one that the fit did not see, so the leave-one-out error is
 | shift-nearest | 8 of 40 | 1.96 |
 | shift-blend | 40 of 40 | 0.62 |
 
-These figures come from `fit-arcs` in the release run of commit 2026a57, on all eight cells of the specification in L. The two senses of a non-unate XNOR2xp5 input count as one item, so 44 arcs and edges make 40. The worst of the chosen rule is NAND3xp33 C to Y fall, and no arc is left out. The ratio rules blow up where the remainder after the ramp offset comes near zero, at large slews near threshold. On INVx1, NAND2xp33 and NAND3xp33 alone (CI run of commit c99b116) the scores were 0, 0, 4 and 12 of 12, with the same worst of 0.62.
+These figures come from `fit-arcs` in the release run of commit 2026a57, on all eight cells of the specification in L. The two senses of a non-unate XNOR2xp5 input count as one item, so 44 arcs and edges make 40. The worst of the chosen rule is NAND3xp33 C to Y fall, and no arc is left out. The ratio rules blow up where the remainder after the edge's offset comes near zero, at large slews near threshold. On INVx1, NAND2xp33 and NAND3xp33 alone (CI run of commit c99b116) the scores were 0, 0, 4 and 12 of 12, with the same worst of 0.62.
 
 ## Delay split
 
 The report of `scale` gives, per cell and alpha, tau_pd1 and tau_pd2 as tau_Rsat, tau_Rsd and tau_Rch (equations 10 and 11) as shares of the delay. They come from the device fit, not from the arc fit, which holds R_sd at zero on every L falling arc. R_sat and R_sd are both constant in R_TOT, so delay data cannot tell them apart, and R_sd is the device's own, the card against its copy with RDSW and RDSWMIN at zero.
 
-One fin's R_sat, R_sd and R_ch1 times the network's units are run through the arc model with the arc's C_int and opposing network, at the middle slew of the base grid stretched to the supply and at every load. The delay that a term sets is its elasticity R dD/dR in the model. In the closed form that is (C_L/2) R V_DD/(V_GS - V_TH), which equation 10 splits by V_DD = V_TH + (V_GS - V_TH). The tau_pd1 share is therefore V_TH/V_DD of the pulling device by the form of the model, and each tau_R takes the rest of its term. R_sat and R_sd enter the model only as their sum and share its delay in the device's proportion. The time the input ramp takes to reach V_TH depends on no term and is not shared out.
+One fin's R_sat, R_sd and R_ch1 times the network's units are run through the arc model with the arc's C_int and opposing network, at the middle slew of the base grid stretched to the supply and at every load. The delay that a term sets is its elasticity R dD/dR in the model. In the closed form that is (C_L/2) R V_DD/(V_GS - V_TH), which equation 10 splits by V_DD = V_TH + (V_GS - V_TH). The tau_pd1 share is therefore V_TH/V_DD of the pulling device by the form of the model, and each tau_R takes the rest of its term. R_sat and R_sd enter the model only as their sum and share its delay in the device's proportion. The time the input edge takes to reach V_TH depends on no term and is not shared out.
 
 Cells differ only in how tau_pd2 divides between R_ch and the series terms, because a slow ramp or a small load keeps the device at low drive for more of the delay, where R_ch1/(V_GS - V_TH) weighs more. At L alpha 0.4 the single-stage cells come out alike, within 0.004 in every share.
 
@@ -112,10 +112,10 @@ The planted fault evaluates R_ch at V_DD instead of V_GS - V_TH in the shared R_
 
 | figure | clean | under the fault |
 |---|---|---|
-| arcs and edges within the leave-one-out bound (shift-blend) | 14 of 14 | 10 of 14 |
-| worst leave-one-out error of INVx1 A to Y fall, share of the bound | 0.45 | 1.12, +5.6% (+16.29 ps) at alpha 1.0, delay at 23.8 ps and 46.08 fF |
+| arcs and edges within the leave-one-out bound (shift-blend) | 14 of 14 | 7 of 14 |
+| worst leave-one-out error of INVx1 A to Y fall, share of the bound | 0.43 | 1.08, +5.4% (+15.50 ps) at alpha 1.0, delay at 11.9 ps and 46.08 fF |
 
-Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall and NAND3xp33 C to Y fall miss, BUFx8 is kept, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also leave the corner out. These figures come from the fault's run in `signoff run signoff/low_L.toml` of the CI run of commit 696387a, on the sample of INVx1, NAND2xp33, NAND3xp33 and BUFx8. signoff runs `make refit` clean and under the patch, which took 440 s in all there with one worker, and 129 s with two in the CI run of commit 8e7e8d6, where the figures above came out the same.
+Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall, NAND3xp33 A, B and C to Y fall and BUFx8 A to Y rise miss, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also leave the corner out. These figures come from the fault's run in `signoff run signoff/low_L.toml` on the working tree of the commit that brought in the driver waveform, on the sample of INVx1, NAND2xp33, NAND3xp33 and BUFx8. signoff runs `make refit` clean and under the patch, which took 107 s in all there on six cores.
 
 ## Results
 
