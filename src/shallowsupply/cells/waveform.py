@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 from .. import kit
+from ..liberty.parser import Attr, Complex, Group, Quoted
 from ..spice import netlist, runner
 
 DATA = Path(__file__).resolve().parent.parent / "decks" / "driver_waveform.txt"
@@ -101,8 +102,6 @@ TEMPLATE = "driver_waveform_template"
 def liberty_groups(thresholds, slews, shape=SHAPE):
     """The template and the normalized_driver_waveform group (times in ps) for edges from the smallest to the
     largest slew (ps) of a library; the times are proportional to the slew, so two rows hold every slew between."""
-    from ..liberty.parser import Attr, Complex, Group, Quoted
-
     def row(values):
         return Quoted(", ".join(f"{value:.6g}" for value in values))
 
@@ -124,7 +123,6 @@ def liberty_groups(thresholds, slews, shape=SHAPE):
 def put_in(library, thresholds, slews):
     """Replaces the library's driver waveform with one for its slews, after its last table template; a library
     with no table gets none."""
-    from ..liberty.parser import Group
     library.items[:] = [item for item in library.items if not (
         isinstance(item, Group) and (item.kind == "normalized_driver_waveform"
                                      or (item.kind == "lu_table_template" and item.name == TEMPLATE)))]

@@ -41,7 +41,7 @@ Progress goes to stderr. One build folder may serve several processes at once, b
 
 ## Timed paths
 
-`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist (`doc/paths.md`). In the CI run of commit 6710fed every class of both designs held a driven path, and the largest errors were +4.06% (adder) and +5.53% (comparator) at 0.7 V and -5.98% and +4.17% at alpha 0.4.
+`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist. It then does the same for `fanout2`, whose outputs drive four INVx1 each in place of a lumped load (`doc/paths.md`). In the CI run of commit 3407db3 every class held a driven path, and the largest errors were -4.53% (adder), -4.92% (comparator) and -9.19% (`fanout2`) at 0.7 V and -9.49%, -7.01% and +7.90% at alpha 0.4. A gate that drives fast-switching gates with a slow edge is timed fast, because one Liberty capacitance cannot follow the Miller charge that such fan-out draws before the crossing, and in SL at 0.7 V `fanout2` fails at -14.2% (a run outside CI).
 
 ## Sign-off
 

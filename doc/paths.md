@@ -35,27 +35,33 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 
 | design | library | paths reported | driven | classes driven | largest error |
 |---|---|---|---|---|---|
-| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | +4.06% (`s[2]` rise, max) |
-| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | +5.53% (`y[1]` rise, max) |
-| adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -5.98% (`s[1]` fall, min) |
-| cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | +4.17% (`y[3]` fall, min) |
+| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | -4.53% (`co` fall, max) |
+| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | -4.92% (`gt` fall, max) |
+| fanout2, 4 INVx1 | base L, 0.7 V | 16 | 16 | 8 of 8 | -9.19% (`y0` rise, min) |
+| adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -9.49% (`s[1]` fall, min) |
+| cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | -7.01% (`gt` fall, min) |
+| fanout2, 4 INVx1 | scaled L, alpha 0.4, 0.292 V | 16 | 16 | 8 of 8 | +7.90% (`y1` rise, min) |
 
-These come from `make paths` in the CI run of commit 6710fed (`.ci/run` on a fresh clone, six cores), where it took 69 s. The errors at 0.7 V lie between -2% and +5.5%, and those at 0.292 V between -6% and +4.2%.
+These come from `make paths` in the CI run of commit 3407db3 (`.ci/run` on a fresh clone, six cores), where it took 35 s. Most paths come out fast, by up to 9.5% at alpha 0.4, because a receiving stage's table still takes one edge shape for every driver (section Input edge).
 
-R and SL left CI with their scaling samples, and the release runs them. `make low-R`, `make low-SL` and `make paths FLAVOUR=R` and `FLAVOUR=SL` on the working tree of commit 61bfbe0, whose code differs from that CI run only in how OpenSTA is started, gave the figures below. Their scaled libraries hold the mapping cells alone (INVx1, NAND2xp33 and BUFx8), so the designs map differently there than onto the base libraries.
+R and SL left CI with their scaling samples, and the release runs them. `make low` with `LOW_CELLS=lists/mapping.txt` and `make paths` for `FLAVOUR=R` and `FLAVOUR=SL` on the base libraries of `make sample`, on the working tree of commit 3407db3, gave the figures below. Their scaled libraries hold the mapping cells alone (INVx1, NAND2xp33 and BUFx8), so the designs map differently there than onto the base libraries. Two SL cases fail the bound: `fanout2` at 0.7 V, where the receiving INVx1 switch early and draw their Miller charge before the crossing (section Pin capacitance), and a min path of the adder at alpha 0.4.
 
 | design | library | classes driven | largest error |
 |---|---|---|---|
-| adder4 | base R, 0.7 V | 20 of 20 | -5.28% (`s[2]` fall, min) |
-| cmpmux4 | base R, 0.7 V | 20 of 20 | +4.71% (`y[1]` rise, max) |
-| adder4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -8.05% (`s[1]` fall, min) |
-| cmpmux4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -4.73% (`gt` fall, min) |
-| adder4 | base SL, 0.7 V | 20 of 20 | +4.41% (`s[3]` fall, max) |
-| cmpmux4 | base SL, 0.7 V | 20 of 20 | +6.54% (`y[0]` rise, max) |
-| adder4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | -7.44% (`s[0]` fall, min) |
-| cmpmux4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | +5.17% (`y[3]` fall, min) |
+| adder4 | base R, 0.7 V | 20 of 20 | -9.01% (`s[1]` fall, min) |
+| cmpmux4 | base R, 0.7 V | 20 of 20 | -7.59% (`gt` fall, min) |
+| fanout2, 4 INVx1 | base R, 0.7 V | 8 of 8 | -3.64% (`y0` rise, min) |
+| adder4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -8.81% (`s[0]` rise, min) |
+| cmpmux4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -5.91% (`gt` fall, min) |
+| fanout2, 4 INVx1 | scaled R, alpha 0.4, 0.387 V | 8 of 8 | +9.14% (`y1` rise, max) |
+| adder4 | base SL, 0.7 V | 20 of 20 | -4.70% (`co` fall, max) |
+| cmpmux4 | base SL, 0.7 V | 20 of 20 | -4.16% (`gt` fall, max) |
+| fanout2, 4 INVx1 | base SL, 0.7 V | 8 of 8 | -14.24% (`y0` rise, min), fails |
+| adder4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | -11.16% (`s[0]` fall, min), fails |
+| cmpmux4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | -8.75% (`gt` fall, min) |
+| fanout2, 4 INVx1 | scaled SL, alpha 0.4, 0.204 V | 8 of 8 | +4.23% (`y1` rise, min) |
 
-The cells of the CI sample have one side state an arc, so the side-state rule chooses nothing there. A base L library of every cell of `lists/hot.txt`, characterised by `characterise` on the same working tree, maps the adder onto MAJIxp5, XNOR2xp5 and INVx1 and the comparator onto OAI211xp5, AOI22xp5, MAJIxp5 and the NAND cells. At 0.7 V every class of both designs held a driven path, the largest errors were -3.56% (adder4, `s[2]` fall, min) and +6.58% (cmpmux4, `y[1]` rise, max), and three simulated comparator paths had a stage left out of its table's side state because no driving pair set it (two OAI211xp5 stages and a MAJIxp5 stage, each named in the report).
+The cells of the CI sample have one side state an arc, so the side-state rule chooses nothing there. `make flow` on every cell of `lists/hot.txt`, on the working tree of commit 3407db3, maps the adder onto MAJIxp5, XNOR2xp5 and INVx1 and the comparator onto OAI211xp5, AOI22xp5, MAJIxp5 and the NAND cells. Every class of both designs held a driven path. The largest errors were -5.47% (adder4, `s[1]` fall, min) and -5.09% (cmpmux4, `gt` rise, min) at 0.7 V, and -9.62% (adder4, `s[1]` rise, min) and +6.29% (cmpmux4, `y[1]` rise, max) at alpha 0.4. Three simulated comparator paths at each supply had a stage left out of its table's side state, because no driving pair set it (OAI211xp5 and MAJIxp5 stages, each named in the report). `fanout2` maps onto the same cells as in the CI sample and gave the same figures.
 
 ## Input edge
 
@@ -72,7 +78,7 @@ The edge is the input of the fourth INVx1 of a chain in which every stage drives
 
 A fan-out pin loads its driver, up to the driver's own delay crossing, with less than the charge that the pin draws over a full swing, because much of a receiving cell's gate and Miller charge comes after the pin has passed its delay threshold. The pin capacitance is therefore the charge that the pin draws until it crosses the delay threshold, over its voltage change by then. An edge of the driver waveform drives the pin through a 0 V source, with the slew at the geometric middle of the first arc's slew index at the supply of the run (40 ps for L at 0.7 V, 345.8 ps at alpha 0.4), the cell's side inputs in the state of that arc and its output at the smallest load of its grid. `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
 
-The value still depends on how fast the pin moves and on what the receiving cell drives, because a slower edge or a lighter output brings more Miller charge before the crossing (INVx1 L A rising at 0.7 V, its output at 0.72 fF: 0.455 fF for a 10 ps edge, 0.482 fF at 40 ps and 0.515 fF at 160 ps). One Liberty capacitance cannot follow that, so a gate that drives fast-switching fan-out with a slow edge sees more load than the library gives it. In SL at 0.7 V, where the receiving INVx1 switches earliest, `fanout2` with four INVx1 came out -14.2% (`y0` rise, min) on the base library of `make sample`. With the output unloaded, or an edge of 160 ps, INVx1 SL A takes 6 or 18% more, but neither condition was adopted, because they were tried on these same designs and choosing by them would tune the capacitance on the check.
+The value still depends on how fast the pin moves and on what the receiving cell drives, because a slower edge or a lighter output brings more Miller charge before the crossing (INVx1 L A rising at 0.7 V, its output at 0.72 fF: 0.455 fF for a 10 ps edge, 0.482 fF at 40 ps and 0.515 fF at 160 ps). One Liberty capacitance cannot follow that, so a gate that drives fast-switching fan-out with a slow edge sees more load than the library gives it. In SL at 0.7 V, where the receiving INVx1 switches earliest, `fanout2` with four INVx1 came out -14.2% (`y0` rise, min) on the base library of `make sample`. With the output unloaded INVx1 SL A takes 6% more, and with the output unloaded and a 160 ps edge 18% more, which brought this case to -3.8% on a copy of the library. Neither condition was adopted, because they were tried on these same designs and choosing by them would tune the capacitance on the check.
 
 | method, L | libraries | fanout2, 4 INVx1, 0.7 V | fanout2, 4 INVx1, 0.292 V | adder4 and cmpmux4, 0.7 V | adder4 and cmpmux4, 0.292 V |
 |---|---|---|---|---|---|
@@ -81,4 +87,4 @@ The value still depends on how fast the pin moves and on what the receiving cell
 | charge to the pin's crossing, ramp at the middle of the index, ramp tables | CI sample | -6.99% | +6.28% | -4.94% | -11.70% |
 | charge to the pin's crossing, driver-waveform edge at the middle of the index, driver-waveform tables and arc model | CI sample | -9.19% | +7.90% | -4.92% | -9.49% |
 
-The last row is the method in use. The rows on `lists/hot.txt` come from `make flow` libraries (the first from commit 79fc87c, the second from copies of its libraries with the capacitances replaced), the third from the CI run of commit d93f01e, where the adder's gate-driven stages at alpha 0.4 came out 12 to 24% fast, and the last from `make sample`, `make low` and `make paths` on the working tree of the commit that brought in the driver waveform.
+The last row is the method in use. The first row comes from the `make flow` libraries of commit 79fc87c, the second from a `make flow` of that method for `fanout2` and from copies of the first row's libraries with the capacitances replaced for the long paths, the third from the CI run of commit d93f01e, where the adder's gate-driven stages at alpha 0.4 came out 12 to 24% fast, and the last from the CI run of commit 3407db3.
