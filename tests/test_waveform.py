@@ -18,8 +18,8 @@ def _file(tmp_path, text):
 def test_committed_waveform_runs_from_rail_to_rail_in_one_slew_between_10_and_90():
     shape = waveform.read()
     assert shape[0][0] == 0.0 and shape[-1][0] == 1.0
-    assert waveform._time_at(0.9) - waveform._time_at(0.1) == pytest.approx(1.0, abs=1e-4)
-    assert waveform._time_at(0.5) == pytest.approx(0.0, abs=1e-5)
+    assert waveform.time_at(0.9) - waveform.time_at(0.1) == pytest.approx(1.0, abs=1e-4)
+    assert waveform.time_at(0.5) == pytest.approx(0.0, abs=1e-5)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -43,13 +43,13 @@ def test_missing_waveform_is_refused(tmp_path):
 
 @pytest.mark.parametrize("share, time", [(0.0, -0.7), (0.3, -0.2), (0.7, 0.3), (0.95, 1.05), (1.0, 1.5)])
 def test_time_between_rows_is_linear_in_every_interval(share, time):
-    assert waveform._time_at(share, SHAPE) == pytest.approx(time)
+    assert waveform.time_at(share, SHAPE) == pytest.approx(time)
 
 
 @pytest.mark.parametrize("share", [-0.01, 1.01])
 def test_share_beyond_the_rails_is_refused(share):
     with pytest.raises(WaveformError, match="outside the waveform"):
-        waveform._time_at(share, SHAPE)
+        waveform.time_at(share, SHAPE)
 
 
 def test_points_put_one_slew_between_the_slew_thresholds():
@@ -65,11 +65,11 @@ def test_other_thresholds_and_a_derate_set_the_scale():
     thresholds = measure.Thresholds(delay=0.5, lower=0.2, upper=0.8, derate=0.5)
     unit = waveform.scale(thresholds, 40e-12, SHAPE)
     assert unit == pytest.approx(20e-12 / 0.75)
-    assert waveform._time_at(0.8, SHAPE) - waveform._time_at(0.2, SHAPE) == pytest.approx(0.75)
+    assert waveform.time_at(0.8, SHAPE) - waveform.time_at(0.2, SHAPE) == pytest.approx(0.75)
 
 
 def test_pwl_holds_the_start_level_then_follows_the_shape():
-    text = waveform.pwl(PLAIN, 40e-12, 0.7, 0.0, 1e-12)
+    text = waveform.pwl(waveform.pairs(PLAIN, 40e-12, 0.7, 0.0, 1e-12))
     values = [float(value) for value in text.split()]
     times, levels = values[0::2], values[1::2]
     assert times[:2] == [0.0, 1e-12]
@@ -150,3 +150,18 @@ def test_driver_waveform_of_other_levels_or_garbled_is_named():
     assert "other levels" in waveform.differs(library, PLAIN)
     library.group("normalized_driver_waveform").find("index_1").values[0] = Quoted("5, fast")
     assert "does not read" in waveform.differs(library, PLAIN)
+
+
+def test_shares_in_an_array_take_their_own_times():
+    assert waveform.time_at([0.3, 0.95], SHAPE) == pytest.approx([-0.2, 1.05])
+    with pytest.raises(WaveformError, match="outside the waveform"):
+        waveform.time_at([0.3, 1.01], SHAPE)
+
+
+def test_pwl_of_two_pieces_holds_one_start_and_keeps_both():
+    rise = waveform.pairs(PLAIN, 40e-12, 0.0, 0.7, 1e-12)
+    fall = waveform.pairs(PLAIN, 40e-12, 0.7, 0.0, 500e-12)
+    values = [float(value) for value in waveform.pwl(rise, fall).split()]
+    assert values[:2] == [0.0, 0.0]
+    assert len(values) == 2 * (1 + len(rise) + len(fall))
+    assert values[-1] == 0.0 and max(values[1::2]) == pytest.approx(0.7)

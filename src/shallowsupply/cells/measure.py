@@ -56,7 +56,7 @@ def edge_time(setup, slew):
 
 def _ramp(setup, slew, rising):
     low, high = (0.0, setup.vdd) if rising else (setup.vdd, 0.0)
-    return waveform.pwl(setup.thresholds, slew, low, high, START)
+    return waveform.pwl(waveform.pairs(setup.thresholds, slew, low, high, START))
 
 
 def output_rises(arc, edge):
@@ -208,9 +208,8 @@ def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, out
     rise_at = START
     fall_at = START + ramp + stop_after
     end = fall_at + ramp + stop_after
-    rise = waveform.pwl(setup.thresholds, slew, 0.0, setup.vdd, rise_at)
-    fall = waveform.pwl(setup.thresholds, slew, setup.vdd, 0.0, fall_at).split(" ", 2)[2]
-    wave = f"{rise} {fall}"
+    wave = waveform.pwl(waveform.pairs(setup.thresholds, slew, 0.0, setup.vdd, rise_at),
+                        waveform.pairs(setup.thresholds, slew, setup.vdd, 0.0, fall_at))
     output = output or cell.outputs[0]
     ports = dict(zip(cell.ports, _nodes(cell, pin, state, {output: "out"}).split()))
     ports[pin] = "pin"

@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .. import kit
 from ..liberty.parser import Attr, Complex, Group, Quoted
 from ..spice import netlist, runner
@@ -58,17 +60,19 @@ def read(path=DATA):
 SHAPE = read()
 
 
-def _time_at(share, shape=SHAPE):
-    for (low, early), (high, late) in zip(shape, shape[1:]):
-        if low <= share <= high:
-            return early + (share - low) / (high - low) * (late - early)
-    raise WaveformError(f"share {share:g} lies outside the waveform")
+def time_at(share, shape=SHAPE):
+    """Time of the shape (slews from its 50% point) at each share of the swing, linear between rows."""
+    share = np.asarray(share, float)
+    if np.any(share < shape[0][0]) or np.any(share > shape[-1][0]):
+        raise WaveformError(f"share {share} lies outside the waveform")
+    found = np.interp(share, [row[0] for row in shape], [row[1] for row in shape])
+    return float(found) if found.ndim == 0 else found
 
 
 def scale(thresholds, slew, shape=SHAPE):
     """Seconds a unit of the shape's time, so that the edge takes slew times the derate from the lower to the
     upper slew threshold."""
-    return slew * thresholds.derate / (_time_at(thresholds.upper, shape) - _time_at(thresholds.lower, shape))
+    return slew * thresholds.derate / (time_at(thresholds.upper, shape) - time_at(thresholds.lower, shape))
 
 
 def points(thresholds, slew, shape=SHAPE):
@@ -85,13 +89,18 @@ def duration(thresholds, slew, shape=SHAPE):
 
 def to_delay(thresholds, slew, shape=SHAPE):
     """Time (s) from the start of an edge to its delay threshold."""
-    return (_time_at(thresholds.delay, shape) - shape[0][1]) * scale(thresholds, slew, shape)
+    return (time_at(thresholds.delay, shape) - shape[0][1]) * scale(thresholds, slew, shape)
 
 
-def pwl(thresholds, slew, low, high, start):
-    """PWL pairs of an edge from level low to level high (V), starting at start (s)."""
-    pairs = [(0.0, low)] + [(start + time, low + share * (high - low)) for time, share in points(thresholds, slew)]
-    return " ".join(f"{time:.9g} {level:.6g}" for time, level in pairs)
+def pairs(thresholds, slew, low, high, start):
+    """(time, level) of an edge from level low to level high (V), starting at start (s)."""
+    return [(start + time, low + share * (high - low)) for time, share in points(thresholds, slew)]
+
+
+def pwl(*pieces):
+    """PWL text that holds the first piece's start level from time 0, then follows every piece of pairs."""
+    found = [(0.0, pieces[0][0][1])] + [pair for piece in pieces for pair in piece]
+    return " ".join(f"{time:.9g} {level:.6g}" for time, level in found)
 
 
 # Liberty

@@ -159,6 +159,15 @@ class Checker:
             raise PathError(f"the cells of {top} mapped onto {source_library} are of flavours {sorted(flavours)}")
         flavour = flavours.pop()
         cells = library_cells(library)
+        try:
+            vdd, temp = library.number("nom_voltage"), library.number("nom_temperature")
+            thresholds = shipped.read_thresholds(library, source_library)
+        except (LibertyError, ValueError, TypeError) as error:
+            raise PathError(f"{source_library}: {error}") from None
+        reason = waveform.differs(library, thresholds)
+        if reason:
+            raise PathError(f"{source_library} {reason}, so its launch edge would not be its tables' edge; "
+                            f"characterise it again")
 
         # fan-out copy, which OpenSTA and ngspice see in place of the proved netlist
         timed_netlist = mapping.netlist
@@ -172,15 +181,6 @@ class Checker:
         if self.fanout:
             load = 0.0
         report = sta.run(mapping.libraries, timed_netlist, top, work / "sta", transition, load, self.count)
-        try:
-            vdd, temp = library.number("nom_voltage"), library.number("nom_temperature")
-            thresholds = shipped.read_thresholds(library, source_library)
-        except (LibertyError, ValueError, TypeError) as error:
-            raise PathError(f"{source_library}: {error}") from None
-        reason = waveform.differs(library, thresholds)
-        if reason:
-            raise PathError(f"{source_library} {reason}, so its launch edge would not be its tables' edge; "
-                            f"characterise it again")
         corner = Corner(top, source_library, flavour, vdd, scaled_alpha(folder), transition, load, list(design.outputs),
                         fanout=self.fanout)
 

@@ -85,7 +85,7 @@ def job(setup, design, canonical, values, cells, path, before, after, stop, step
         node = table[canonical(net)]
         low, high = level(net, before) * vdd, level(net, after) * vdd
         if net == path.launch:
-            edge = waveform.pwl(setup.thresholds, setup.transition * 1e-12, low, high, measure.START)
+            edge = waveform.pwl(waveform.pairs(setup.thresholds, setup.transition * 1e-12, low, high, measure.START))
             sources.append(f"vlaunch {node} 0 pwl({edge})")
         elif low != high:
             raise PathError(f"input {net} toggles between vectors {before} and {after}")

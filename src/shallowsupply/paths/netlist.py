@@ -3,6 +3,7 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import kit
 from . import PathError
 
 INPUT_LIMIT = 16
@@ -451,7 +452,7 @@ def add_fanout(path, top, count, cells, flavour, target):
     if count == 0:
         target.write_text(text)
         return target
-    cell = f"INVx1_ASAP7_75t_{flavour}"
+    cell = kit.cell_name("INVx1", flavour)
     if cell not in cells:
         raise PathError(f"{cell}, which the fan-out of {top} is made of, is not in the library")
 

@@ -47,10 +47,6 @@ def _unit(arc, slew):
     return waveform.scale(arc.thresholds, 1.0) * np.asarray(slew, float)
 
 
-def _time_at(share):
-    return np.interp(share, [each for each, _ in waveform.SHAPE], [time for _, time in waveform.SHAPE])
-
-
 def offset(arc, vdd, slew):
     """Time from the input's delay threshold to its crossing of the pulling device's V_TH (of the first
     stage, in the first side state)."""
@@ -59,7 +55,7 @@ def offset(arc, vdd, slew):
     if isinstance(arc, Chain):
         return offset(arc.first, vdd, slew)
     share = np.minimum(arc.v_th / np.asarray(vdd, float), 1.0)
-    return (_time_at(share) - _time_at(arc.thresholds.delay)) * _unit(arc, slew)
+    return (waveform.time_at(share) - waveform.time_at(arc.thresholds.delay)) * _unit(arc, slew)
 
 
 def _saturated(terms, v_gs, v_th):
@@ -131,6 +127,6 @@ def _single(arc, vdd, slew, load):
         return (index - 1 + fraction) * step
 
     levels = arc.thresholds
-    delay = crossing(levels.delay) - (_time_at(levels.delay) - waveform.SHAPE[0][1]) * unit
+    delay = crossing(levels.delay) - (waveform.time_at(levels.delay) - waveform.SHAPE[0][1]) * unit
     transition = crossing(levels.upper) - crossing(levels.lower)
     return delay.reshape(shape), transition.reshape(shape)
