@@ -16,7 +16,8 @@ MERGED = shallowsupply_$(CORNER)_base
 MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners map map-base map-one release-low low-R low-SL round-trip paths
+	refit check-arcs check-left-out check-corners corners map map-base map-one release-low low-R low-SL round-trip paths \
+	states
 
 FLOW = flow/$(FLAVOUR)
 FLOW_LOW = $(FLOW)/a$(shell printf %.2f $(ALPHA))
@@ -76,6 +77,8 @@ release-low:
 	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR) --run "$(RELEASE_RUN)" || status=1; \
 	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(FANOUT_PATHS) --every \
 	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_fanout --run "$(RELEASE_RUN), fan-out" || status=1; \
+	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(RELEASE_STATE_PATHS) --every \
+	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_states --run "$(RELEASE_RUN), side states" || status=1; \
 	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
 	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || status=1; \
@@ -151,6 +154,10 @@ RELEASE_PATHS := 5
 # the second run ends every path on real INVx1 inputs in place of the lumped load, and runs even when the first
 # fails, so that CI shows both
 FANOUT_PATHS := --design tests/cases/paths/fanout2.v:fanout2 --fanout 4
+# a chain of cells of several side states, timed as it is written, whose min paths need each state's tables
+STATE_PATHS := --netlist tests/cases/paths/aoi21chain.v:aoi21chain --from a --delay min
+RELEASE_STATE_PATHS := --netlist tests/cases/paths/aoi22chain.v:aoi22chain --netlist tests/cases/paths/oai211chain.v:oai211chain \
+	--from a
 
 paths:
 	status=0; \
@@ -158,7 +165,30 @@ paths:
 	  -o build/paths/$(FLAVOUR) --run "make paths on $(COMMIT)" || status=1; \
 	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(FANOUT_PATHS) \
 	  -o build/paths/$(FLAVOUR)_fanout --run "make paths with fan-out on $(COMMIT)" || status=1; \
+	$(SS) paths $(STATE_BASE) $(STATE_LOW) --states $(STATE_BASE)/states.json --corner $(CORNER) $(STATE_PATHS) \
+	  -o build/paths/$(FLAVOUR)_states --run "make paths with side states on $(COMMIT)" || status=1; \
 	exit $$status
+
+# the cells of the side-state chain, characterised, fitted, scaled and validated apart from the CI sample, so that
+# the designs are not mapped onto them; the arc fit sits in a build folder of its own, which shares the ngspice
+# cache and the device fit, because an arc fit is kept for each flavour and corner
+STATE_CELLS := lists/states.txt
+STATE_BUILD := build/states
+STATE_BASE = base/$(FLAVOUR)_states
+STATE_LOW = low/$(FLAVOUR)_states/a$(shell printf %.2f $(ALPHA))
+SS_STATES = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.cli --build $(STATE_BUILD) -j $(JOBS)
+
+states:
+	mkdir -p $(STATE_BUILD)
+	rm -rf $(STATE_BUILD)/devices
+	cp -r build/devices $(STATE_BUILD)/devices
+	ln -sfn ../cache $(STATE_BUILD)/cache
+	$(SS) characterise --cells $(STATE_CELLS) --flavour $(FLAVOUR) --corner $(CORNER) -o $(STATE_BASE)
+	$(SS_STATES) fit-arcs $(STATE_BASE) --corner $(CORNER)
+	$(SS_STATES) check-arcs --flavour $(FLAVOUR) --corner $(CORNER)
+	$(SS_STATES) scale $(STATE_BASE) --alpha $(ALPHA) --corner $(CORNER) -o $(STATE_LOW)
+	$(SS_STATES) spread $(STATE_LOW) --vs-spice
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $(STATE_LOW)
 
 # every shipped file of R, L and SL at the corner through the split layout and back, and the designs timed by
 # OpenSTA with the shipped L files and with their copies
@@ -180,7 +210,7 @@ low-R low-SL:
 	$(MAKE) --no-print-directory low check-arcs check-left-out check-corners map-base map FLAVOUR=$(@:low-%=%) \
 	  LOW_CELLS=$(OTHER_CELLS)
 
-TEST_STEPS := pending-gate unit round-trip sample check-devices map-base low check-arcs check-left-out check-corners map paths
+TEST_STEPS := pending-gate unit round-trip sample check-devices map-base low check-arcs check-left-out check-corners map states paths
 
 # each step is timed, so that every CI log carries the figures of the budget
 test:

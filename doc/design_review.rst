@@ -332,3 +332,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Charge to the pin's own crossing; every edge is an FO4 driver waveform.
      - ``make paths`` (``fanout2`` with ``--fanout 4``); ``tests/test_pincap.py``; ``tests/test_waveform.py``
+   * - R46
+     - One timing group an arc held only the slowest side state, so min paths through AOI22xp5 and OAI211xp5 were 11 to 25% late.
+     - high
+     - A ``when`` group for each state beside the default.
+     - ``make paths`` (``aoi21chain``); ``tests/test_states.py``

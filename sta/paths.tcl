@@ -9,6 +9,12 @@ foreach name {report paths} {
 
 write_settings $report $transition $load $paths
 
+# launch inputs, when only some are asked for
+set from {}
+if {[info exists launches] && [llength $launches]} {
+  set from [list -from [get_ports $launches]]
+}
+
 # paths
 # each endpoint edge is asked for apart, because -unique_paths_to_endpoint keeps only the worse edge of a pin
 # sequence, which would leave some endpoint edges with no path at all
@@ -17,7 +23,7 @@ foreach delay {max min} {
     set stream [open $report a]
     puts $stream "section $delay $edge"
     close $stream
-    report_checks -path_delay $delay -${edge}_to [all_outputs] -unconstrained \
+    report_checks {*}$from -path_delay $delay -${edge}_to [all_outputs] -unconstrained \
       -group_path_count $paths -endpoint_path_count $paths -unique_paths_to_endpoint \
       -fields {slew cap input_pin} -digits 4 >> $report
   }

@@ -272,5 +272,19 @@ def test_side_states_name_the_state_that_set_most_entries_on_the_grid():
     record = write.side_states(characteriser, [result])
     (arc_record,) = record["cells"]["NAND2xp33_ASAP7_75t_L"]
     assert arc_record["states"] == [[["B", 0]], [["B", 1]]]
-    assert arc_record["tables"]["rise"] == {"state": 1, "entries": [1, 3]}
-    assert arc_record["tables"]["fall"] == {"state": 0, "entries": [3, 1]}
+    assert arc_record["tables"]["rise"] == {"state": 1, "entries": [1, 3], "fastest": 0, "fastest_entries": [3, 1]}
+    assert arc_record["tables"]["fall"] == {"state": 0, "entries": [3, 1], "fastest": 1, "fastest_entries": [1, 3]}
+
+
+def test_fastest_state_counts_the_least_delay_in_both_orders():
+    arc = logic.Arc("A", "Y", "negative_unate", ((("B", 0),), (("B", 1),), (("B", 2),)))
+    grid = [(10.0, 0.72), (10.0, 5.76), (40.0, 0.72)]
+    delays = {0: [30.0, 12.0, 30.0], 1: [20.0, 11.0, 25.0], 2: [25.0, 13.0, 22.0]}
+    for order in ((0, 1, 2), (2, 1, 0)):
+        points = {(slot, edge): {point: (delays[state][k], 1.0) for k, point in enumerate(grid)}
+                  for slot, state in enumerate(order) for edge in ("rise", "fall")}
+        group = characterise.Group(arc, [10.0, 40.0], [0.72, 5.76], points)
+        counts = write.fastest_counts(group, "rise", grid)
+        assert counts == [2 if order[slot] == 1 else 1 if order[slot] == 2 else 0 for slot in range(3)]
+        assert write.most(counts) == order.index(1)
+    assert write.most([2, 2, 1]) == 0

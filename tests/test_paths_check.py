@@ -17,7 +17,8 @@ from shallowsupply.spice import runner
 CASES = Path(__file__).parent / "cases" / "paths" / "checks"
 # cells.lib is base/L/shallowsupply_L_TT_base.lib of make sample (shallowsupply characterise --cells
 # lists/ci.txt --flavour L --corner TT -o base/L), taken down to INVx1 and NAND2xp33 with shallowsupply subset and
-# its tables then cut to five slews and four loads; states.json is base/L/states.json of that run, cut to the two cells
+# its tables then cut to five slews and four loads; states.json is base/L/states.json of that run, cut to the two cells,
+# with fastest and fastest_entries added afterwards as characterise writes them for an arc of one side state
 LIBRARY = CASES / "cells.lib"
 STATES = CASES / "states.json"
 # chain.v is a hand-made netlist in the form of yosys write_verilog -noattr, and chain_paths.rpt is the paths.rpt
@@ -285,7 +286,8 @@ def aoi_record(tmp_path, table_state):
     """States of the inverter from states.json and of AOI21 pin B, whose table state is given."""
     record = json.loads(STATES.read_text())
     states = [[["A1", 0], ["A2", 0]], [["A1", 0], ["A2", 1]], [["A1", 1], ["A2", 0]]]
-    tables = {edge: {"state": table_state, "entries": [0, 0, 0]} for edge in report.EDGES}
+    tables = {edge: {"state": table_state, "entries": [0, 0, 0], "fastest": 0, "fastest_entries": [0, 0, 0]}
+              for edge in report.EDGES}
     record["cells"][AOI21] = [{"pin": "B", "output": "Y", "sense": "negative_unate", "states": states,
                                "tables": tables}]
     path = tmp_path / "states.json"
@@ -324,8 +326,8 @@ def test_choose_takes_the_lowest_vector_among_equals_and_lists_the_stage_off_its
 
 def test_read_states_of_the_record():
     states = sensitise.read_states(STATES)
-    assert states[(NAND2, "B", "Y", "negative_unate")] == ([{"A": 1}], {"rise": 0, "fall": 0})
-    assert states[(INV, "A", "Y", "negative_unate")] == ([{}], {"rise": 0, "fall": 0})
+    assert states[(NAND2, "B", "Y", "negative_unate")] == ([{"A": 1}], {"rise": 0, "fall": 0}, {"rise": 0, "fall": 0})
+    assert states[(INV, "A", "Y", "negative_unate")] == ([{}], {"rise": 0, "fall": 0}, {"rise": 0, "fall": 0})
 
 
 def test_read_states_refuses_a_bad_record(tmp_path):
@@ -426,7 +428,7 @@ def test_scaled_alpha_of_a_library_file(tmp_path):
 def single_job(spice, states, model, library_setup, stage, edge):
     """One arc run of a stage's cell alone, at its reported input slew and load, in the side state of its table."""
     cell, path = spice[stage.cell]
-    found, tables = states[(stage.cell, stage.input_pin, stage.output_pin, stage.sense)]
+    found, tables, _ = states[(stage.cell, stage.input_pin, stage.output_pin, stage.sense)]
     arc = Arc(stage.input_pin, stage.output_pin, stage.sense, tuple(tuple(sorted(state.items())) for state in found))
     setup = measure.Setup(model, str(path), (model, kit.osdi(), path), *library_setup)
     ramp = measure.ramp_time(setup, stage.input_slew * 1e-12)
@@ -503,9 +505,19 @@ def test_wrapper_names_the_design_the_boundary_and_the_script(tmp_path):
     text = sta.wrapper([tmp_path / "a.lib"], tmp_path / "n.v", "top", 40.0, 4.073, 5)
     lines = text.splitlines()
     assert lines[0] == f"set libraries [list {{{tmp_path.resolve() / 'a.lib'}}}]"
-    assert lines[1:8] == [f"set netlist {{{tmp_path.resolve() / 'n.v'}}}", "set top {top}", "set transition 40",
-                          "set load 4.073", "set paths 5", f"set report {sta.REPORT}",
+    assert lines[1:9] == [f"set netlist {{{tmp_path.resolve() / 'n.v'}}}", "set top {top}", "set transition 40",
+                          "set load 4.073", "set paths 5", "set launches {}", f"set report {sta.REPORT}",
                           f"source {{{sta.SCRIPTS / 'paths.tcl'}}}"]
+    assert "set launches {{a} {b}}" in sta.wrapper([tmp_path / "a.lib"], tmp_path / "n.v", "top", 40.0, 4.073, 5,
+                                                   ("a", "b"))
+
+
+def test_opensta_reports_only_the_launch_inputs_asked_for(tmp_path):
+    found = sta.run([LIBRARY], CASES / "chain.v", "chain", tmp_path, 40, 4.073, 2, ("c",))
+    everything = report.read(CASES / "chain_paths.rpt").paths
+    assert {path.launch for path in found.paths} == {"c"}
+    assert {path.key for path in found.paths} <= {path.key for path in everything}
+    assert len(found.paths) < len(everything)
 
 
 def test_opensta_writes_the_recorded_report_again(tmp_path):

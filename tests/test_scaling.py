@@ -323,7 +323,7 @@ def _choice(monkeypatch, scores):
     found = {"supplies": supplies,
              "cells": {cell: {"arcs": {KEY: {f"{s['alpha']:.4g}": {EDGE: table} for s in supplies}}} for cell in scores}}
 
-    def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=()):
+    def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=(), state=None):
         # one score is one bound, 5 ps on a 100 ps delay, placed on the last entry
         delay = np.full((2, 2), 100.0)
         delay[1, 1] += 5.0 * scores[cell_name][rule][alpha]

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from shallowsupply import cli
+from shallowsupply.cells import characterise, logic
 from shallowsupply.liberty import library as liberty_library
 from shallowsupply.liberty.parser import read_library
 from shallowsupply.scaling import ScaleError, anchors, fit, scale
@@ -161,8 +162,15 @@ class NoRuns:
     def __init__(self, *args):
         pass
 
-    def cell(self, base, **given):
-        return SimpleNamespace(capacitance={"A": (0.5, 0.52)}, groups=[])
+    def cell(self, base, grids=None, **given):
+        groups = []
+        for (pin, output, sense), (slews, loads) in grids.items():
+            points = {(state, edge): {(slew, load): (10.0, 5.0) for slew in slews for load in loads}
+                      for state in (0,) for edge in ("rise", "fall")}
+            groups.append(characterise.Group(logic.Arc(pin, output, sense, ((),)), slews, loads, points))
+        return SimpleNamespace(capacitance={"A": (0.5, 0.52)}, groups=groups)
+
+    tables = staticmethod(characterise.Characteriser.tables)
 
 
 def _fit_without_runs(tmp_path, monkeypatch, during=None):

@@ -92,7 +92,7 @@ def setup(tmp_path, monkeypatch):
 def write_errors(folder, rows):
     lines = [",".join(spread_report.COLUMNS)]
     for kind, quantity, load, simulated in rows:
-        lines.append(f"INVx1_ASAP7_75t_L,A,Y,negative_unate,fall,{quantity},{kind},30,{load},0,{simulated},0,0,2")
+        lines.append(f"INVx1_ASAP7_75t_L,A,Y,negative_unate,default,fall,{quantity},{kind},30,{load},0,{simulated},0,0,2")
     (folder / "spread" / "errors.csv").write_text("\n".join(lines) + "\n")
     prune.record(open_folder(folder), None)
 
@@ -142,8 +142,8 @@ def test_errors_folder_of_another_flavour_fails(tmp_path, monkeypatch):
 def test_errors_arc_missing_from_the_fit_fails(tmp_path, monkeypatch):
     folder = setup(tmp_path, monkeypatch)
     (folder / "spread" / "errors.csv").write_text(",".join(spread_report.COLUMNS) + "\n"
-                                                   "NAND2xp33_ASAP7_75t_L,A,Y,negative_unate,fall,delay,grid,30,4,0,20,0,0,2\n"
-                                                   "NAND2xp33_ASAP7_75t_L,A,Y,negative_unate,fall,transition,grid,30,4,0,20,0,0,2\n")
+                                                   "NAND2xp33_ASAP7_75t_L,A,Y,negative_unate,default,fall,delay,grid,30,4,0,20,0,0,2\n"
+                                                   "NAND2xp33_ASAP7_75t_L,A,Y,negative_unate,default,fall,transition,grid,30,4,0,20,0,0,2\n")
     prune.record(open_folder(folder), None)
     with pytest.raises(SpreadError, match="has no NAND2xp33"):
         formula.errors("build", "L", "TT", [folder])

@@ -47,7 +47,7 @@ FIT = {"corner": "TT", "flavours": {
 
 
 def errors_row(cell, edge, slew, load, simulated, quantity="delay", kind="grid"):
-    return [cell, "A", "Y", "negative_unate", edge, quantity, kind, slew, load, simulated, simulated, 0.0, 0.0, 2.0]
+    return [cell, "A", "Y", "negative_unate", "default", edge, quantity, kind, slew, load, simulated, simulated, 0.0, 0.0, 2.0]
 
 
 def folder(root, flavour, alpha, rows=None, stretch=1.5, cells=("INVx1",)):

@@ -187,10 +187,14 @@ def parser():
     mapping.add_argument("--paths", type=int, default=20, help="max and min paths that OpenSTA must report")
     mapping.set_defaults(run=_map)
 
-    paths = commands.add_parser("paths", help="time mapped designs with OpenSTA and hold each driven path against "
-                                              "an ngspice run of the whole netlist")
+    paths = commands.add_parser("paths", help="time mapped designs or gate-level netlists with OpenSTA and hold "
+                                              "each driven path against an ngspice run of the whole netlist")
     paths.add_argument("libraries", nargs="+", help="library folders or files of one flavour, each timed apart")
-    paths.add_argument("--design", action="append", required=True, metavar="FILE:TOP", help="Verilog and its top")
+    paths.add_argument("--design", action="append", default=[], metavar="FILE:TOP",
+                       help="Verilog and its top, mapped onto the library")
+    paths.add_argument("--netlist", action="append", default=[], metavar="FILE:TOP",
+                       help="gate-level netlist of the library's own cells and its top, timed as it is; at least one "
+                            "--design or --netlist is needed")
     paths.add_argument("--states", required=True,
                        help="side-state record (states.json) of the flavour's base characterisation")
     paths.add_argument("--corner", default="TT")
@@ -199,6 +203,10 @@ def parser():
     paths.add_argument("--count", type=int, help="paths an endpoint and edge that OpenSTA reports (default 1000)")
     paths.add_argument("--fanout", type=int, default=0, metavar="N",
                        help="INVx1 inputs that every output bit drives in place of the lumped load (default 0)")
+    paths.add_argument("--from", dest="launches", action="append", metavar="INPUT",
+                       help="judge only the paths launched at this input (repeatable; default: every input)")
+    paths.add_argument("--delay", choices=("max", "min"),
+                       help="judge only max or only min paths (default: both)")
     paths.add_argument("--run", dest="run_name", help="the run named on the plot and report")
     paths.add_argument("-o", "--output", required=True, help="folder for the report, the plot and the runs")
     paths.set_defaults(run=_paths)

@@ -361,7 +361,8 @@ class Characteriser:
             spec[0].points.setdefault((spec[1], spec[2]), {}).update(points)
         return found
 
-    def tables(self, group):
+    @staticmethod
+    def tables(group):
         """Per input edge: the slowest side state's delay and transition, and which state set each entry."""
         merged = {}
         for edge in ("rise", "fall"):
@@ -369,12 +370,21 @@ class Characteriser:
             merged[edge] = worst_of(states)
         return merged
 
+    @staticmethod
+    def every_table(group):
+        """The tables that the library writes for an arc, per input edge: the slowest state's, and each state's
+        own when there is more than one."""
+        found = [(edge, table) for edge, (table, _) in Characteriser.tables(group).items()]
+        if len(group.arc.states) > 1:
+            found += [(edge, group.points[(state, edge)]) for state in range(len(group.arc.states))
+                      for edge in ("rise", "fall")]
+        return found
+
     def _refine(self, setup, spice, group, pilots):
         added = {"slew": 0, "load": 0}
         while True:
-            merged = self.tables(group)
             misses = []
-            for edge, (table, _) in merged.items():
+            for edge, table in self.every_table(group):
                 for kind in (0, 1):
                     values = {point: pair[kind] for point, pair in table.items()}
                     misses += [(edge, kind, *miss) for miss in midpoint_misses(group.slews, group.loads, values)]

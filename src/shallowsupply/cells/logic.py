@@ -1,4 +1,5 @@
 import itertools
+import re
 from dataclasses import dataclass
 
 from ..spice import runner
@@ -19,6 +20,34 @@ class Arc:
     @property
     def label(self):
         return f"{self.pin}->{self.output} {self.sense}"
+
+
+def when(state):
+    """Liberty `when` and `sdf_cond` of a side state, in the kit's forms: (A1 * !A2) and (A1 & ~A2)."""
+    if not state:
+        raise LogicError("a side state with no pin has no condition")
+    return ("(" + " * ".join(pin if level else f"!{pin}" for pin, level in state) + ")",
+            "(" + " & ".join(pin if level else f"~{pin}" for pin, level in state) + ")")
+
+
+_LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
+
+
+def state_of(text):
+    """The side state that a `when` of the form (A1 * !A2) names, as sorted (pin, level) pairs."""
+    body = str(text).strip()
+    if body.startswith("(") and body.endswith(")"):
+        body = body[1:-1]
+    found = {}
+    for literal in body.split("*"):
+        match = _LITERAL.fullmatch(literal.strip())
+        if match is None:
+            raise LogicError(f"when {text!r} is not a product of pins and inverted pins")
+        pin = match.group(2)
+        if pin in found:
+            raise LogicError(f"when {text!r} names {pin} twice")
+        found[pin] = 0 if match.group(1) else 1
+    return tuple(sorted(found.items()))
 
 
 def vectors(inputs):

@@ -1,6 +1,6 @@
 from ..liberty.parser import Attr, Complex, Group, Quoted
 from ..liberty.table import EDGE_TABLES, TABLE_KINDS
-from . import measure, waveform
+from . import logic, measure, waveform
 
 
 
@@ -66,7 +66,8 @@ def _cell(characteriser, result, grids, header_groups):
         groups = [group for group in result.groups if group.arc.output == output]
         pin.add(Attr("max_capacitance", f"{max(max(group.loads) for group in groups):.6g}"))
         for group in groups:
-            pin.add(_timing(characteriser, group, grids[(tuple(group.slews), tuple(group.loads))]))
+            for timing in _timings(characteriser, group, grids[(tuple(group.slews), tuple(group.loads))]):
+                pin.add(timing)
     for name in result.pins:
         rise, fall = result.capacitance[name]
         pin = cell.add(Group("pin", [name]))
@@ -85,16 +86,32 @@ def input_capacitance(pin, rise, fall):
         pin.set(name, f"{value:.6g}")
 
 
-def _timing(characteriser, group, template):
+def _timings(characteriser, group, template):
+    """The arc's default timing group, which holds the slowest side state entry by entry, and beside it, for an
+    arc of more than one side state, a group with `when` for each state, so that min analysis and case analysis
+    find the state's own tables."""
+    merged = characteriser.tables(group)
+    found = [_timing(group, template, {edge: merged[edge][0] for edge in merged})]
+    if len(group.arc.states) > 1:
+        for index, state in enumerate(group.arc.states):
+            condition, sdf = logic.when(state)
+            found.append(_timing(group, template, {edge: group.points[(index, edge)] for edge in merged}, condition, sdf))
+    return found
+
+
+def _timing(group, template, by_edge, condition=None, sdf=None):
     timing = Group("timing", [])
     timing.add(Attr("related_pin", Quoted(group.arc.pin)))
+    if sdf is not None:
+        timing.add(Attr("sdf_cond", Quoted(sdf)))
     timing.add(Attr("timing_sense", group.arc.sense))
     timing.add(Attr("timing_type", "combinational"))
-    merged = characteriser.tables(group)
+    if condition is not None:
+        timing.add(Attr("when", Quoted(condition)))
     for edge in ("rise", "fall"):
         output_edge = "rise" if measure.output_rises(group.arc, edge) else "fall"
         delay_kind, transition_kind = EDGE_TABLES[output_edge]
-        table = merged[edge][0]
+        table = by_edge[edge]
         timing.add(_table(delay_kind, template, group.slews, group.loads, {p: v[0] for p, v in table.items()}))
         timing.add(_table(transition_kind, template, group.slews, group.loads, {p: v[1] for p, v in table.items()}))
     order = tuple(TABLE_KINDS)
@@ -109,6 +126,9 @@ def report(characteriser, results):
              f"delay at {characteriser.header.thresholds.delay * 100:g}%, transition "
              f"{characteriser.header.thresholds.lower * 100:g} to {characteriser.header.thresholds.upper * 100:g}%. "
              f"New ngspice runs: {characteriser.runner.made}. Cache hits: {characteriser.runner.hits}.", "",
+             "The default timing group of an arc holds, entry by entry, its slowest side state. An arc of more than "
+             "one side state also has a timing group with `when` for each state, which holds that state's own "
+             "tables.", "",
              "| cell | arc | side states | grid | entries set by each state | worst entry set by | midpoints still missing |",
              "|---|---|---|---|---|---|---|"]
     for result in results:
@@ -142,21 +162,37 @@ def report(characteriser, results):
     return "\n".join(lines) + "\n"
 
 
+def most(counts):
+    """Index of the largest count, the first among equals."""
+    return max(range(len(counts)), key=lambda index: (counts[index], -index))
+
+
+def fastest_counts(group, edge, points):
+    """For each side state, the count of entries where its delay is the least, the first state among equals."""
+    counts = [0] * len(group.arc.states)
+    for point in points:
+        delays = [group.points[(index, edge)][point][0] for index in range(len(counts))]
+        counts[min(range(len(counts)), key=lambda index: delays[index])] += 1
+    return counts
+
+
 def side_states(characteriser, results):
-    """For each arc and input edge, the side state that set the most entries of its tables on the grid, with
-    the count of each state, as the timed-path check needs it."""
+    """For each arc and input edge, the side state that set the most entries of its default tables on the grid
+    and the state that is fastest at the most, with the count of each state, as the timed-path check needs
+    them."""
     cells = {}
     for result in results:
         arcs = []
         for group in result.groups:
             tables = {}
             for edge, (_, chosen) in characteriser.tables(group).items():
+                on_grid = [point for point in chosen if point[0] in group.slews and point[1] in group.loads]
                 counts = [0] * len(group.arc.states)
-                for point, index in chosen.items():
-                    if point[0] in group.slews and point[1] in group.loads:
-                        counts[index] += 1
-                tables[edge] = {"state": max(range(len(counts)), key=lambda index: (counts[index], -index)),
-                                "entries": counts}
+                for point in on_grid:
+                    counts[chosen[point]] += 1
+                fastest = fastest_counts(group, edge, on_grid)
+                tables[edge] = {"state": most(counts), "entries": counts, "fastest": most(fastest),
+                                "fastest_entries": fastest}
             arcs.append({"pin": group.arc.pin, "output": group.arc.output, "sense": group.arc.sense,
                          "states": [[[pin, level] for pin, level in state] for state in group.arc.states],
                          "tables": tables})

@@ -16,7 +16,8 @@ class Drive:
 
 def read_states(path):
     """The side-state record that characterise writes: (cell, pin, output, sense) -> the arc's side states and,
-    for each input edge, the index of the state that set its tables."""
+    for each input edge, the index of the state that set its tables and of the state that was fastest at the most
+    entries."""
     path = Path(path)
     try:
         record = json.loads(path.read_text())
@@ -24,13 +25,23 @@ def read_states(path):
         for cell, arcs in record["cells"].items():
             for arc in arcs:
                 states = [{pin: level for pin, level in state} for state in arc["states"]]
-                tables = {edge: arc["tables"][edge]["state"] for edge in ("rise", "fall")}
                 if any(level not in (0, 1) or type(level) is not int or not isinstance(pin, str)
                        for state in states for pin, level in state.items()):
                     raise ValueError(f"{cell} {arc['pin']}: a side level is not 0 or 1")
-                if not states or any(type(index) is not int or not 0 <= index < len(states) for index in tables.values()):
-                    raise ValueError(f"{cell} {arc['pin']}: table state out of range")
-                found[(cell, arc["pin"], arc["output"], arc["sense"])] = (states, tables)
+                if not states:
+                    raise ValueError(f"{cell} {arc['pin']}: no side state")
+                chosen = {"state": {}, "fastest": {}}
+                for name, what in (("state", "table"), ("fastest", "fastest")):
+                    for edge in ("rise", "fall"):
+                        if name not in arc["tables"][edge]:
+                            raise ValueError(f"{cell} {arc['pin']} {edge}: no {what} state")
+                        index = arc["tables"][edge][name]
+                        if type(index) is not int:
+                            raise ValueError(f"{cell} {arc['pin']} {edge}: {what} state {index!r} is not an integer")
+                        if not 0 <= index < len(states):
+                            raise ValueError(f"{cell} {arc['pin']}: {what} state out of range")
+                        chosen[name][edge] = index
+                found[(cell, arc["pin"], arc["output"], arc["sense"])] = (states, chosen["state"], chosen["fastest"])
     except OSError as error:
         raise PathError(f"side-state record {path} cannot be read ({error.strerror})") from None
     except (ValueError, KeyError, TypeError, AttributeError) as error:
@@ -132,25 +143,34 @@ class Sensitiser:
     def side_state(self, sides, vector):
         return {pin: (self._value(net) >> vector) & 1 for pin, net in sides.items()}
 
-    def table_state(self, stage):
+    def _arc(self, stage):
         key = (stage.cell, stage.input_pin, stage.output_pin, stage.sense)
         if key not in self.states:
             raise PathError(f"the side-state record has no arc {stage.input_pin}->{stage.output_pin} "
                             f"{stage.sense} of {stage.cell}")
-        states, tables = self.states[key]
+        return self.states[key]
+
+    def table_state(self, stage):
+        states, tables, _ = self._arc(stage)
         return states[tables[stage.input_edge]]
 
-    def off_state(self, path, vector, nets=None):
-        """Stages whose side inputs are not in the state that set their table under the vector before the edge."""
+    def fastest_state(self, stage):
+        states, _, fastest = self._arc(stage)
+        return states[fastest[stage.input_edge]]
+
+    def off_state(self, path, vector, nets=None, wanted=None):
+        """Stages whose side inputs are not in the wanted state, by default the one that set their table, under
+        the vector before the edge."""
+        wanted = wanted or self.table_state
         found = []
         for (_, _, sides), stage in zip(nets or self.nets(path), path.stages):
-            given, wanted = self.side_state(sides, vector), self.table_state(stage)
-            if given != wanted:
-                found.append((stage, given, wanted))
+            given, state = self.side_state(sides, vector), wanted(stage)
+            if given != state:
+                found.append((stage, given, state))
         return found
 
-    def choose(self, path):
-        """The driving pair that puts the most stages in their table's side state, the lowest vector first among
+    def _pick(self, path, wanted):
+        """The driving pair that leaves the fewest stages off their wanted state, the lowest vector first among
         equals; None for a false path."""
         mask = self.drivers(path)
         if not mask:
@@ -161,10 +181,19 @@ class Sensitiser:
         for vector in range(1 << self.width):
             if not mask >> vector & 1:
                 continue
-            off = self.off_state(path, vector, nets)
+            off = self.off_state(path, vector, nets, wanted)
             if best is None or len(off) < len(best[1]):
                 best = (vector, off)
         return Drive(best[0], best[0] + step, bin(mask).count("1"), best[1])
+
+    def choose(self, path):
+        """The driving pair that puts the most stages in their table's side state."""
+        return self._pick(path, self.table_state)
+
+    def fastest(self, path):
+        """The driving pair that puts the most stages in the fastest side state of their arc and input edge, which
+        OpenSTA's min analysis takes from the timing groups with when."""
+        return self._pick(path, self.fastest_state)
 
     def confirm(self, path, before):
         """Refuses a vector pair that does not drive the path, naming the first net that fails."""

@@ -61,19 +61,20 @@ def boundary(ranges):
     return tuple(chosen)
 
 
-def wrapper(libraries, netlist, top, transition, load, count):
+def wrapper(libraries, netlist, top, transition, load, count, launches=()):
     lines = [
         *design_lines(libraries, netlist, top),
         f"set transition {transition:g}",
         f"set load {load:g}",
         f"set paths {count}",
+        f"set launches {{{' '.join(_tcl_word(name, 'input name') for name in launches)}}}",
         f"set report {REPORT}",
         f"source {_tcl_word(str(SCRIPTS / 'paths.tcl'), 'script path')}",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run(libraries, netlist, top, work, transition, load, count):
+def run(libraries, netlist, top, work, transition, load, count, launches=()):
     """Times the mapped netlist with sta/paths.tcl and reads its report. OpenSTA may not complain."""
     program = shutil.which("sta")
     if program is None:
@@ -88,7 +89,7 @@ def run(libraries, netlist, top, work, transition, load, count):
     work.mkdir(parents=True, exist_ok=True)
     for name in (WRAPPER, LOG, REPORT):
         (work / name).unlink(missing_ok=True)
-    (work / WRAPPER).write_text(wrapper(libraries, netlist, top, transition, load, count))
+    (work / WRAPPER).write_text(wrapper(libraries, netlist, top, transition, load, count, launches))
     status, complaints = run_sta(program, work, WRAPPER, LOG, libraries)
     if status != 0:
         raise PathError(f"sta exited {status} timing {top}: "

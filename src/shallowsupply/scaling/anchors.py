@@ -5,13 +5,13 @@ from pathlib import Path
 import numpy as np
 
 from .. import files, kit
-from ..cells import characterise, measure
+from ..cells import characterise, logic, measure
 from ..devices import checks as device_checks
 from ..liberty.parser import LibertyError, read_library
 from ..liberty.table import EDGE_TABLES, Table
 from . import ScaleError
 
-FORMAT = 2
+FORMAT = 3
 SUPPLY_TOLERANCE = 0.0005
 
 
@@ -96,6 +96,17 @@ def timing_groups(cell):
             yield pin.name, timing
 
 
+def condition(timing):
+    """The side state that a timing group's `when` names, or None for the default group."""
+    text = timing.get("when", None)
+    if text is None:
+        return None
+    try:
+        return logic.state_of(text)
+    except logic.LogicError as error:
+        raise ScaleError(f"{timing.path}: {error}") from None
+
+
 def arc_name(pin, output, sense):
     return f"{pin}/{output}/{sense}"
 
@@ -103,27 +114,62 @@ def arc_name(pin, output, sense):
 def base_grids(cell):
     grids = {}
     for output, timing in timing_groups(cell):
+        if condition(timing) is not None:
+            continue
         table = Table.from_group(next(iter(timing.groups())))
         key = (timing.get("related_pin"), output, timing.get("timing_sense"))
         grids[key] = (list(map(float, table.index_1)), list(map(float, table.index_2)))
     return grids
 
 
-def base_anchor(cell, key):
-    """The nominal point of the anchors: the base table itself at the anchor slews."""
+def _edge_tables(timing):
+    found = {}
+    for edge, (delay_kind, transition_kind) in EDGE_TABLES.items():
+        if not timing.groups(delay_kind):
+            continue
+        delay = Table.from_group(timing.group(delay_kind))
+        transition = Table.from_group(timing.group(transition_kind))
+        found[edge] = {"slews": list(map(float, delay.index_1)), "loads": list(map(float, delay.index_2)),
+                       "delay": delay.values.tolist(), "transition": transition.values.tolist()}
+    return found
+
+
+def base_anchor(cell, key, states):
+    """The nominal point of the anchors: the base table itself at the anchor slews, the default group's and, for
+    an arc of more than one side state, each state's `when` group in the order of states."""
+    default, by_state = None, {}
     for output, timing in timing_groups(cell):
         if (timing.get("related_pin"), output, timing.get("timing_sense")) != key:
             continue
-        found = {}
-        for edge, (delay_kind, transition_kind) in EDGE_TABLES.items():
-            if not timing.groups(delay_kind):
-                continue
-            delay = Table.from_group(timing.group(delay_kind))
-            transition = Table.from_group(timing.group(transition_kind))
-            found[edge] = {"slews": list(map(float, delay.index_1)), "loads": list(map(float, delay.index_2)),
-                           "delay": delay.values.tolist(), "transition": transition.values.tolist()}
-        return found
-    raise ScaleError(f"{cell.name}: no arc {key}")
+        state = condition(timing)
+        if state is None:
+            default = _edge_tables(timing)
+        elif state in by_state:
+            raise ScaleError(f"{cell.name}: two timing groups of arc {key} have when {timing.get('when')}")
+        else:
+            by_state[state] = _edge_tables(timing)
+    if default is None:
+        raise ScaleError(f"{cell.name}: no arc {key}")
+    wanted = [tuple(tuple(pair) for pair in state) for state in states] if len(states) > 1 else []
+    if set(by_state) != set(wanted):
+        raise ScaleError(f"{cell.name}: arc {key} has when groups for {sorted(by_state)}, and its side states are "
+                         f"{wanted or 'one'}; characterise the base library again")
+    for edge, table in default.items():
+        if wanted:
+            table["states"] = [{name: by_state[state][edge][name] for name in ("delay", "transition")}
+                               for state in wanted]
+    return default
+
+
+def state_table(table, state):
+    """One anchor table of an arc and edge: the default for state None, else that side state's own."""
+    if state is None:
+        return table
+    if "states" not in table:
+        if state == 0:
+            return table
+        raise ScaleError(f"the anchors hold one side state, not state {state + 1}")
+    return dict(table, **table["states"][state])
 
 
 def run(base_library, corner, build, jobs, progress=True):
@@ -142,11 +188,16 @@ def run(base_library, corner, build, jobs, progress=True):
         base = base_name(cell.name, flavour)
         record = found["cells"].setdefault(cell.name, {"base": base, "capacitance": {}, "arcs": {}, "states": {}})
         grids = base_grids(cell)
-        for supply in found["supplies"]:
+
+        # the nominal point last, because its when groups are put in the order of the states that the runs find
+        for supply in sorted(found["supplies"], key=lambda supply: supply["nominal"]):
             label = f"{supply['alpha']:.4g}"
             if supply["nominal"]:
                 for key in grids:
-                    record["arcs"].setdefault(arc_name(*key), {})[label] = base_anchor(cell, key)
+                    states = record["states"].get(arc_name(*key))
+                    if states is None:
+                        raise ScaleError(f"{cell.name}: no run at a training alpha found arc {key}")
+                    record["arcs"].setdefault(arc_name(*key), {})[label] = base_anchor(cell, key, states)
                 record["capacitance"][label] = {pin.name: [pin.number("rise_capacitance"), pin.number("fall_capacitance")]
                                                 for pin in cell.groups("pin") if pin.get("direction") == "input"}
                 continue
@@ -164,9 +215,16 @@ def run(base_library, corner, build, jobs, progress=True):
                     output_edge = "rise" if measure.output_rises(group.arc, edge) else "fall"
                     slews = sorted({slew for slew, _ in merged})
                     loads = sorted({load for _, load in merged})
-                    entry[output_edge] = {"slews": slews, "loads": loads,
-                                          "delay": [[merged[(s, c)][0] for c in loads] for s in slews],
-                                          "transition": [[merged[(s, c)][1] for c in loads] for s in slews]}
+
+                    def rows(points, index):
+                        return [[points[(s, c)][index] for c in loads] for s in slews]
+
+                    entry[output_edge] = {"slews": slews, "loads": loads, "delay": rows(merged, 0),
+                                          "transition": rows(merged, 1)}
+                    if len(group.arc.states) > 1:
+                        entry[output_edge]["states"] = [
+                            {"delay": rows(group.points[(state, edge)], 0), "transition": rows(group.points[(state, edge)], 1)}
+                            for state in range(len(group.arc.states))]
                 record["arcs"].setdefault(arc_name(*key), {})[label] = entry
                 record["states"][arc_name(*key)] = [list(map(list, state)) for state in group.arc.states]
     return found

@@ -12,7 +12,7 @@ from ..liberty.table import Table
 from ..spice import netlist
 from . import ScaleError, anchors, model, network
 
-FORMAT = 3
+FORMAT = 4
 TERMS = ("r_sd", "r_ch1", "c_int")
 CHECK_LIMIT = 1e-3
 RULES = ("ratio-nearest", "ratio-blend", "shift-nearest", "shift-blend")
@@ -32,19 +32,22 @@ def _stage_arc(stage, factors, c_int, thresholds):
                      oppose_terms=stage["oppose_terms"], thresholds=thresholds)
 
 
-def arc_model(record, terms, header):
-    """The arc model of one arc and edge. R_sd and R_ch1 are fitted for the record's own pulling network (the
-    output stage of the first side state), and every other network takes them as the same multiple of its
-    device terms. C_int loads the output stage, and a first stage drives the inner net's estimated load."""
+def arc_model(record, terms, header, state=None):
+    """The arc model of one arc and edge, the slowest of its side states, or one state's alone. R_sd and R_ch1
+    are fitted for the record's own pulling network (the output stage of the first side state), and every other
+    network takes them as the same multiple of its device terms. C_int loads the output stage, and a first stage
+    drives the inner net's estimated load."""
     thresholds = measure.Thresholds(**header)
     primary = {"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]}
     factors = {name: np.asarray(value, float) / (record["units"] * record["device_terms"][name])
                for name, value in primary.items()}
     found = []
-    for state in record["states"]:
-        arcs = [_stage_arc(stage, factors, 0.0, thresholds) for stage in state["stages"][:-1]]
-        arcs.append(_stage_arc(state["stages"][-1], factors, terms["c_int"] * 1e-15, thresholds))
-        found.append(arcs[0] if len(arcs) == 1 else model.Chain(arcs[0], arcs[1], state["inner"] * 1e-15))
+    for each in record["states"]:
+        arcs = [_stage_arc(stage, factors, 0.0, thresholds) for stage in each["stages"][:-1]]
+        arcs.append(_stage_arc(each["stages"][-1], factors, terms["c_int"] * 1e-15, thresholds))
+        found.append(arcs[0] if len(arcs) == 1 else model.Chain(arcs[0], arcs[1], each["inner"] * 1e-15))
+    if state is not None:
+        return found[state]
     return found[0] if len(found) == 1 else model.Slowest(tuple(found))
 
 
@@ -258,10 +261,11 @@ def fit_library(found, fit, header, leave_out=None, jobs=1, start=None):
     return arcs
 
 
-def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=()):
-    """Delay and transition (ps) of one arc and output edge at a supply, from the anchors and the arc model."""
+def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch, slews, loads, exclude=(), state=None):
+    """Delay and transition (ps) of one arc and output edge at a supply, from the anchors and the arc model: the
+    default tables' slowest side state, or one state's own from its own anchors."""
     record = arcs[f"{cell_name} {key} {edge}"]
-    arc = arc_model(record, record["terms"], header)
+    arc = arc_model(record, record["terms"], header, state)
     by_alpha = found["cells"][cell_name]["arcs"][key]
     correction, choice = rule.split("-")
 
@@ -280,7 +284,7 @@ def predict(found, arcs, header, cell_name, key, edge, rule, vdd, alpha, stretch
     # one model run for the entries and every anchor point used
     grid_slews = np.repeat(np.asarray(slews, float), len(loads))
     grid_loads = np.tile(np.asarray(loads, float), len(slews))
-    tables = [by_alpha[f"{supply['alpha']:.4g}"][edge] for supply, _ in used]
+    tables = [anchors.state_table(by_alpha[f"{supply['alpha']:.4g}"][edge], state) for supply, _ in used]
     points = [(np.full(len(grid_slews), vdd), grid_slews, grid_loads)]
     for (supply, _), table in zip(used, tables):
         anchor_slews, anchor_loads = np.asarray(table["slews"], float), np.asarray(table["loads"], float)
@@ -339,6 +343,18 @@ def worst_entry(alpha, table, predicted):
     return found
 
 
+def states_of(anchor):
+    """The tables that a scaled library writes for an arc and edge: the default (None), and each side state's
+    own when there is more than one."""
+    return [None, *range(len(anchor["states"]))] if "states" in anchor else [None]
+
+
+def state_label(cell, key, state):
+    if state is None:
+        return "default"
+    return logic.when([tuple(pair) for pair in cell["states"][key][state]])[0]
+
+
 def gate_item(cell_name, key, edge):
     """Pending item of an arc and output edge; the two senses of a non-unate input share one."""
     pin, output, _ = key.split("/")
@@ -364,16 +380,20 @@ def choose_rule(found, fit, header, jobs=1, start=None):
         arcs = fit_library(found, fit, header, leave_out=label, jobs=jobs, start=start)
         for cell_name, cell in found["cells"].items():
             for key, by_alpha in cell["arcs"].items():
-                for edge, table in by_alpha[label].items():
+                for edge, anchor in by_alpha[label].items():
                     item = gate_item(cell_name, key, edge)
-                    for rule in RULES:
-                        delay, transition = predict(found, arcs, header, cell_name, key, edge, rule, supply["vdd"], alpha,
-                                                    supply["stretch"], table["slews"], table["loads"], exclude=(label,))
-                        point = worst_entry(alpha, table, {"delay": delay, "transition": transition})
-                        details.append({"alpha": alpha, "arc": f"{cell_name} {key} {edge}", "rule": rule,
-                                        "worst": point["score"]})
-                        if item not in worst[rule] or point["score"] > worst[rule][item]["score"]:
-                            worst[rule][item] = point
+                    for state in states_of(anchor):
+                        table = anchors.state_table(anchor, state)
+                        for rule in RULES:
+                            delay, transition = predict(found, arcs, header, cell_name, key, edge, rule, supply["vdd"],
+                                                        alpha, supply["stretch"], table["slews"], table["loads"],
+                                                        exclude=(label,), state=state)
+                            point = dict(worst_entry(alpha, table, {"delay": delay, "transition": transition}),
+                                         state=state_label(cell, key, state))
+                            details.append({"alpha": alpha, "arc": f"{cell_name} {key} {edge}", "state": point["state"],
+                                            "rule": rule, "worst": point["score"]})
+                            if item not in worst[rule] or point["score"] > worst[rule][item]["score"]:
+                                worst[rule][item] = point
     if not any(worst.values()):
         raise ScaleError("the leave-one-out choice judged no arc")
     rule = min(RULES, key=lambda name: (*rank(worst[name]), RULES.index(name)))
@@ -385,7 +405,8 @@ def choose_rule(found, fit, header, jobs=1, start=None):
 
 
 def left_out_text(point):
-    return (f"worst {point['percent']:+.1f}% ({point['error_ps']:+.2f} ps) at alpha {point['alpha']:g}, "
+    state = "" if point.get("state", "default") == "default" else f"when {point['state']}, "
+    return (f"worst {point['percent']:+.1f}% ({point['error_ps']:+.2f} ps) at alpha {point['alpha']:g}, {state}"
             f"{point['quantity']}, slew {point['slew']:g} ps, load {point['load']:g} fF, bound {point['bound_ps']:.2f} ps")
 
 

@@ -139,6 +139,17 @@ def _rewrite_header(library, vdd, name):
             group.set(attribute, f"{vdd:g}")
 
 
+def state_index(record, key, state, timing):
+    """Index among the anchors' side states of the state that a when group names; None for the default group."""
+    if state is None:
+        return None
+    states = [tuple(tuple(pair) for pair in each) for each in record["states"].get(key, [])]
+    if len(states) < 2 or state not in states:
+        raise ScaleError(f"{timing.path}: when {timing.get('when')} is no side state of the anchors' arc {key}; run "
+                         f"shallowsupply fit-arcs on this base library")
+    return states.index(state)
+
+
 def leave_out(cell, timing, key, left_out):
     """Drops the tables of each output edge that the leave-one-out gate left out, and the timing group
     when none is left; the cell is then marked dont_use."""
@@ -196,6 +207,7 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
                 write.input_capacitance(pin, *capacitance[pin.name])
             for timing in pin.groups("timing"):
                 key = anchors.arc_name(timing.get("related_pin"), pin.name, timing.get("timing_sense"))
+                state = state_index(found["cells"][cell.name], key, anchors.condition(timing), timing)
                 tables = timing.groups()
                 for table in tables:
                     if table.kind not in TABLE_KINDS:
@@ -208,10 +220,11 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
                 predicted = {}
                 for edge in sorted({TABLE_KINDS[table.kind][0] for table in tables}):
                     delay, transition = fit.predict(found, arcs["arcs"], header, cell.name, key, edge, arcs["rule"],
-                                                    vdd, alpha, stretch, every_slew, every_load)
+                                                    vdd, alpha, stretch, every_slew, every_load, state=state)
                     predicted[edge] = [{(s, c): values[i][j] for i, s in enumerate(every_slew)
                                         for j, c in enumerate(every_load)} for values in (delay, transition)]
-                    parts.append(arcs["arcs"][f"{cell.name} {key} {edge}"])
+                    if state is None:
+                        parts.append(arcs["arcs"][f"{cell.name} {key} {edge}"])
                 slews, loads = refine(slews, loads, [table for pair in predicted.values() for table in pair])
                 template = grids.setdefault((tuple(slews), tuple(loads)),
                                             f"delay_template_{len(slews)}x{len(loads)}_{len(grids) + 1}")

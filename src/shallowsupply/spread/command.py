@@ -37,9 +37,9 @@ def command(args):
         held.append(path)
         if args.vs_spice:
             validation, pruned = judge(path, args.build, args.jobs, run)
-            kept = sum(arc_edge.kept for arc_edge in validation.arc_edges)
+            judged = validate.verdicts(validation.arc_edges)
             state = f"corner left out ({', '.join(pruned.corner_out)} missed)" if pruned.corner_out else str(pruned.written)
-            print(f"{path}: {kept} of {len(validation.arc_edges)} arcs and edges kept, {state}")
+            print(f"{path}: {sum(judged.values())} of {len(judged)} arcs and edges kept, {state}")
         else:
             for written in plots.error_histograms(open_folder(path), run):
                 print(written)

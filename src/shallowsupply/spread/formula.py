@@ -37,6 +37,9 @@ def _validation_points(folder):
     """Per arc key and output edge, the slews, loads and simulated delay and transition of every compared point."""
     pairs = {}
     for row in folder.errors():
+        # the arc model is the slowest state's, as the default group is
+        if row["when"] != "default":
+            continue
         name = (row["cell"], anchors.arc_name(row["pin"], row["output"], row["sense"]), row["edge"])
         pairs.setdefault(name, {}).setdefault((row["kind"], row["slew_ps"], row["load_ff"]), {})[row["quantity"]] = \
             row["simulated_ps"]

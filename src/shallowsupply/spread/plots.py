@@ -326,7 +326,7 @@ def validation_delays(folder, found):
 
     grids = {}
     for row in folder.errors():
-        if row["kind"] != "grid" or row["quantity"] != "delay":
+        if row["kind"] != "grid" or row["quantity"] != "delay" or row["when"] != "default":
             continue
         if row["cell"] not in names:
             raise SpreadError(f"{path}: cell {row['cell']} is not in scale.json, so the errors are not of this "

@@ -18,18 +18,22 @@ class Pruned:
 
 
 def prune(timings, arc_edges):
-    """Drops the two tables of every arc and edge that misses, and returns the cells made dont_use."""
-    groups = {(timing.cell, timing.key): timing.group for timing in timings}
+    """Drops the two tables of every arc and edge that misses, from its default group and from every when group
+    of the arc alike, so that no state's tables stand without the others; returns the cells made dont_use."""
+    groups = {}
+    for timing in timings:
+        groups.setdefault((timing.cell, timing.key), []).append(timing.group)
     dont_use = {}
     for arc_edge in arc_edges:
         if arc_edge.kept:
             continue
-        group = groups[(arc_edge.cell, (arc_edge.pin, arc_edge.output, arc_edge.sense))]
-        group.items[:] = [item for item in group.items if getattr(item, "kind", None) not in EDGE_TABLES[arc_edge.edge]]
-        pin = group.parent
-        if not any(table.kind in TABLE_KINDS for table in group.groups()):
-            pin.items[:] = [item for item in pin.items if item is not group]
-        pin.parent.set("dont_use", "true")
+        for group in groups[(arc_edge.cell, arc_edge.arc)]:
+            group.items[:] = [item for item in group.items
+                              if getattr(item, "kind", None) not in EDGE_TABLES[arc_edge.edge]]
+            pin = group.parent
+            if not any(table.kind in TABLE_KINDS for table in group.groups()):
+                pin.items[:] = [item for item in pin.items if item is not group]
+            pin.parent.set("dont_use", "true")
         dont_use.setdefault(arc_edge.cell, []).append(arc_edge)
     return dont_use
 

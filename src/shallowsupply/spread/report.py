@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import bound
 from . import SpreadError
 
-COLUMNS = ("cell", "pin", "output", "sense", "edge", "quantity", "kind", "slew_ps", "load_ff",
+COLUMNS = ("cell", "pin", "output", "sense", "when", "edge", "quantity", "kind", "slew_ps", "load_ff",
            "scaled_ps", "simulated_ps", "error_ps", "error_pct", "bound_ps")
 NUMBERS = ("slew_ps", "load_ff", "scaled_ps", "simulated_ps", "error_ps", "error_pct", "bound_ps")
 
@@ -19,7 +19,7 @@ def write_errors(path, arc_edges):
         writer.writerow(COLUMNS)
         for arc_edge in arc_edges:
             for point in arc_edge.points:
-                writer.writerow([arc_edge.cell, arc_edge.pin, arc_edge.output, arc_edge.sense, arc_edge.edge,
+                writer.writerow([arc_edge.cell, arc_edge.pin, arc_edge.output, arc_edge.sense, arc_edge.when, arc_edge.edge,
                                  point.quantity, point.kind] + [f"{value:.6g}" for value in (
                                      point.slew, point.load, point.scaled, point.simulated, point.error,
                                      point.percent, point.bound)])
@@ -79,8 +79,10 @@ def markdown(validation, pruned, when=None):
     revision = commit()
     points = [point for arc_edge in validation.arc_edges for point in arc_edge.points]
     grid = sum(point.kind == "grid" for point in points)
-    kept = sum(arc_edge.kept for arc_edge in validation.arc_edges)
-    total = len(validation.arc_edges)
+    from .validate import verdicts
+
+    judged = verdicts(validation.arc_edges)
+    kept, total = sum(judged.values()), len(judged)
 
     lines = [f"# Validation of {folder.flavour} at alpha {folder.alpha:.2f}", "",
              f"Run on {when} from commit {revision}." if revision else f"Run on {when}; the commit was not found.",
@@ -95,10 +97,13 @@ def markdown(validation, pruned, when=None):
              "|---|---|---|---|---|---|---|---|---|"]
     for arc_edge in validation.arc_edges:
         point = arc_edge.worst()
-        lines.append(f"| {arc_edge.cell} | {arc_edge.pin} to {arc_edge.output} {arc_edge.sense} | {arc_edge.edge} "
+        state = "" if arc_edge.when == "default" else f" when {arc_edge.when}"
+        lines.append(f"| {arc_edge.cell} | {arc_edge.pin} to {arc_edge.output} {arc_edge.sense}{state} | {arc_edge.edge} "
                      f"| {_percent(arc_edge.worst('delay'))} | {_percent(arc_edge.worst('transition'))} "
                      f"| {_where(point)} | {point.error:+.2f} | {point.bound:.2f} | {'kept' if arc_edge.kept else 'left out'} |")
-    lines += ["", f"{kept} of {total} arcs and edges are kept ({100 * kept / total:.0f}%)."]
+    lines += ["", f"{kept} of {total} arcs and edges are kept ({100 * kept / total:.0f}%). An arc of more than one "
+              "side state is compared in its default group, with the slowest state's run, and in each `when` group, "
+              "with that state's run. When one of them misses, the edge is left out of all of them."]
 
     lines += ["", "## Cells marked dont_use", ""]
     if pruned.dont_use:

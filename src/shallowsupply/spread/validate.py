@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 from .. import bound, files, kit
+from ..cells import logic
 from ..cells.characterise import Characteriser, midpoints
 from ..cells.measure import output_rises
 from ..liberty import LibertyError, Table, lookup_template, read_library
@@ -66,10 +67,15 @@ class ArcEdge:
     sense: str
     edge: str
     points: list = field(default_factory=list)
+    when: str = "default"
 
     @property
     def key(self):
         return f"{self.cell}/{self.pin}-{self.output}/{self.edge}"
+
+    @property
+    def arc(self):
+        return (self.pin, self.output, self.sense)
 
     def worst(self, quantity=None):
         return worst([point for point in self.points if quantity in (None, point.quantity)])
@@ -77,6 +83,15 @@ class ArcEdge:
     @property
     def kept(self):
         return not self.worst().misses
+
+
+def verdicts(arc_edges):
+    """Per cell, arc and output edge, whether it is kept: every one of its timing groups within the bound."""
+    found = {}
+    for arc_edge in arc_edges:
+        name = (arc_edge.cell, arc_edge.arc, arc_edge.edge)
+        found[name] = found.get(name, True) and arc_edge.kept
+    return found
 
 
 @dataclass
@@ -88,10 +103,15 @@ class Timing:
     sense: str
     group: object
     tables: dict
+    state: tuple = None
 
     @property
     def key(self):
         return (self.pin, self.output, self.sense)
+
+    @property
+    def when(self):
+        return "default" if self.state is None else logic.when(self.state)[0]
 
 
 def source_library(folder):
@@ -154,10 +174,15 @@ def timings(library, folder, source):
                 lacking = [kind for kind in TABLE_KINDS if kind not in tables and kind not in gated]
                 if lacking:
                     raise SpreadError(f"{group.path} ({related}, {sense}): no {', '.join(lacking)}")
-                timing = Timing(name, base, str(related), pin.name, str(sense), group, tables)
-                if timing.key in seen:
-                    raise SpreadError(f"{name}: two timing groups for {related} to {pin.name} {sense}")
-                seen.add(timing.key)
+                try:
+                    state = None if group.get("when", None) is None else logic.state_of(group.get("when"))
+                except logic.LogicError as error:
+                    raise SpreadError(f"{group.path}: {error}") from None
+                timing = Timing(name, base, str(related), pin.name, str(sense), group, tables, state)
+                if (timing.key, state) in seen:
+                    raise SpreadError(f"{name}: two timing groups for {related} to {pin.name} {sense} "
+                                      f"({timing.when})")
+                seen.add((timing.key, state))
                 found.append(timing)
     if not found:
         raise SpreadError(f"{source}: the library holds no timing group")
@@ -169,17 +194,21 @@ def grid(table):
 
 
 def grid_passes(cell_timings):
-    """Grids for the direct runs of one cell. An arc whose tables differ in grid needs a run for each."""
-    passes = []
+    """Grids for the direct runs of one cell. An arc whose tables differ in grid, in one timing group or between
+    its default and when groups, needs a run for each."""
+    distinct = {}
     for timing in cell_timings:
-        distinct = list(dict.fromkeys(grid(table) for table in timing.tables.values()))
-        for index, each in enumerate(distinct):
+        found = distinct.setdefault(timing.key, [])
+        found += [each for each in dict.fromkeys(grid(table) for table in timing.tables.values()) if each not in found]
+    passes = []
+    for key, grids in distinct.items():
+        for index, each in enumerate(grids):
             if len(passes) <= index:
                 passes.append({})
-            passes[index][timing.key] = each
+            passes[index][key] = each
     for later in passes[1:]:
-        for timing in cell_timings:
-            later.setdefault(timing.key, passes[0][timing.key])
+        for key, grids in distinct.items():
+            later.setdefault(key, grids[0])
     return passes
 
 
@@ -210,11 +239,12 @@ def compare_cell(characteriser, cell_timings, vdd):
 
     found = []
     for timing in cell_timings:
-        label = f"{timing.cell} {timing.pin}->{timing.output} {timing.sense}"
+        label = f"{timing.cell} {timing.pin}->{timing.output} {timing.sense}" + (
+            "" if timing.state is None else f" when {timing.when}")
         for edge, kinds in EDGE_TABLES.items():
             if not all(kind in timing.tables for kind in kinds):
                 continue
-            arc_edge = ArcEdge(timing.cell, timing.base, timing.pin, timing.output, timing.sense, edge)
+            arc_edge = ArcEdge(timing.cell, timing.base, timing.pin, timing.output, timing.sense, edge, when=timing.when)
             for kind in kinds:
                 table = timing.tables[kind]
                 grids, groups, merged = next(run for run in runs if run[0][timing.key] == grid(table))
@@ -224,7 +254,12 @@ def compare_cell(characteriser, cell_timings, vdd):
                 if timing.key not in merged:
                     merged[timing.key] = characteriser.tables(group)
                 input_edge = next(each for each in ("rise", "fall") if output_rises(group.arc, each) == (edge == "rise"))
-                values = merged[timing.key][input_edge][0]
+                if timing.state is None:
+                    values = merged[timing.key][input_edge][0]
+                elif len(group.arc.states) > 1 and timing.state in group.arc.states:
+                    values = group.points[(group.arc.states.index(timing.state), input_edge)]
+                else:
+                    raise SpreadError(f"{label}: the direct run finds no such side state of the arc")
                 quantity = TABLE_KINDS[kind][1]
                 index = 0 if quantity == "delay" else 1
                 direct = {point: pair[index] for point, pair in values.items()}

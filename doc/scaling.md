@@ -21,7 +21,7 @@ C_int comes from the base table's delay against load at the smallest slew. It is
 
 ## Side states and stages
 
-Each table entry keeps the slowest side state at that point, so the model runs every side state of an arc and takes, point by point, the largest delay and the largest transition, as the entries do. Each state has its own pulling and opposing networks, found from the netlist under that state's input levels. A parallel pair of which only one device conducts (AOI22xp5 rising) and a pulling path whose shape changes with the state (MAJIxp5) are therefore modelled in the state where they occur.
+An arc of more than one side state has a default timing group and a timing group with `when` for each state, as the kit's Liberty does. Each entry of the default group keeps the slowest side state at that point, so its model runs every side state of the arc and takes, point by point, the largest delay and the largest transition, as the entries do. The tables of a `when` group are predicted by the model of that state alone, corrected by that state's own anchors. OpenSTA's max analysis therefore finds the slowest state and its min analysis the fastest. Each state has its own pulling and opposing networks, found from the netlist under that state's input levels. A parallel pair of which only one device conducts (AOI22xp5 rising) and a pulling path whose shape changes with the state (MAJIxp5) are therefore modelled in the state where they occur.
 
 The levels of the inner nets come from a switch-level pass over the netlist, once for the inputs before the edge and once after it. When only the output changes, the arc is one stage and the inner nets are held at their levels, as on the negative unate arcs of XNOR2xp5, whose inner NAND stays high. When an inner net changes as well, the arc is a chain. The first stage drives the inner net, the second stage takes the inner net's edge as a driver-waveform edge of the first stage's transition, and the two delays add. BUFx8 and the positive unate arcs of XNOR2xp5 are chains. An arc on which more than one inner net switches stops the fit, because no cell of the specification has one.
 
@@ -30,15 +30,16 @@ R_sd and R_ch1 are fitted for the output stage of the first side state, and ever
 | cell | arcs and senses | side states an arc | stages | form |
 |---|---|---|---|---|
 | INVx1, NAND2xp33, NAND3xp33 | 1, 2, 3 | 1 | 1 | one network |
-| AOI22xp5 | 4 | 3 | 1 | slowest state |
-| OAI211xp5 | 4 | 2 | 1 | slowest state |
-| MAJIxp5 | 3 | 2 | 1 | slowest state, networks differ by state |
+| AOI21xp5 | 3 | 1 (A1, A2), 3 (B) | 1 | slowest state and each state |
+| AOI22xp5 | 4 | 3 | 1 | slowest state and each state |
+| OAI211xp5 | 4 | 1 (A1, A2), 3 (B, C) | 1 | slowest state and each state |
+| MAJIxp5 | 3 | 2 | 1 | slowest state and each state, networks differ by state |
 | XNOR2xp5 | 2 pins, each positive and negative unate | 1 | 2 positive, 1 negative | chain, or one network |
 | BUFx8 | 1 | 1 | 2 | chain |
 
 ## Anchors and entries
 
-At each training supply every arc, side state and edge is run at every slew and load of the base grid, with the slews stretched by the ratio of V_DD/I_Dsat (nmos plus pmos) to its nominal value. The stretch takes the I_Dsat that `fit-devices` measured at that supply, never the fitted R_TOT form, so the anchor decks do not move when the form changes. At a supply that the device fit did not measure, such as alpha 0.4, the log of the stretch is interpolated linearly in log alpha between the measured supplies. Each table entry keeps the slowest side state.
+At each training supply every arc, side state and edge is run at every slew and load of the base grid, with the slews stretched by the ratio of V_DD/I_Dsat (nmos plus pmos) to its nominal value. The stretch takes the I_Dsat that `fit-devices` measured at that supply, never the fitted R_TOT form, so the anchor decks do not move when the form changes. At a supply that the device fit did not measure, such as alpha 0.4, the log of the stretch is interpolated linearly in log alpha between the measured supplies. The anchors keep, for each arc and edge, the slowest side state entry by entry and, for an arc of more than one state, each state's own table. At the nominal supply they are read from the base library's default and `when` groups.
 
 An entry at the new supply is the arc model there plus a correction taken from the anchors. The correction is the anchor's miss of the model, either as a difference divided by that supply's stretch (shift) or as a ratio of remainders after the edge's offset, the time from its 50% point to its crossing of V_TH, is removed (ratio). It is interpolated in log slew, on the slew axis divided by the stretch, and linearly in load. It is taken from the nearest training supply (nearest) or from the two that bracket the new one, weighted by distance in alpha (blend).
 
@@ -50,7 +51,7 @@ The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the 
 
 ## Rule choice and the leave-one-out gate
 
-`fit-arcs` leaves each inner training alpha (0.5, 0.7, 1.0) out in turn, repeats the arc fit without it, and predicts its anchors from the others by each of the four rules. An arc and edge scores its worst error over the three left-out supplies, in delay or transition, as a share of the bound (5% of the run or 2 ps, whichever is larger). The rule that keeps the most arcs and edges within the bound is chosen, and a tie goes to the smaller worst error among those kept, so an arc that misses under every rule does not decide the rule for the others. The choice is written into the arc fit before the scaled library exists.
+`fit-arcs` leaves each inner training alpha (0.5, 0.7, 1.0) out in turn, repeats the arc fit without it, and predicts its anchors from the others by each of the four rules. An arc and edge scores its worst error over the three left-out supplies, in delay or transition and over its default table and each state's own, as a share of the bound (5% of the run or 2 ps, whichever is larger). The rule that keeps the most arcs and edges within the bound is chosen, and a tie goes to the smaller worst error among those kept, so an arc that misses under every rule does not decide the rule for the others. The choice is written into the arc fit before the scaled library exists.
 
 A left-out supply is one that the fit did not see, so the leave-one-out error is held to the same bound as validation. An arc and edge that still misses under the chosen rule is left out of every scaled library of the flavour: `scale` drops its tables and marks the cell `dont_use`, and `check-arcs` fails unless it stands in `signoff/pending` as `left_out:FLAVOUR/leave_one_out:CELL/PIN-OUTPUT/EDGE` with its error. If it belongs to INVx1, NAND2xp33 or BUFx8, the corner is left out as in validation, because a design cannot be mapped without them. `scale` then writes no library, only `scale.json`, its report and a `left_out.txt` whose corner line the pending list must hold, and `spread` says that it has nothing to run.
 
@@ -94,15 +95,15 @@ The model's drop is 3.47 times its own tau_Rsd of 2.93 ps, close to V_DD/(V_DD -
 | check | what | bound |
 |---|---|---|
 | cache check in `scale` | the cached device fit gives its recorded I_Dsat, and the cached arc fit its recorded delays, through the shared R_TOT function | 0.1% |
-| leave-one-out gate in `fit-arcs`, judged by `check-arcs` | each arc and edge at each left-out training alpha, every grid entry | 5% or 2 ps |
-| `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply | 5% or 2 ps |
+| leave-one-out gate in `fit-arcs`, judged by `check-arcs` | each arc and edge at each left-out training alpha, every grid entry of the default table and of each state's | 5% or 2 ps |
+| `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply, the default group against the slowest state and each `when` group against its own state | 5% or 2 ps |
 | `signoff run signoff/low_L.toml` | arcs on and between grid points, liberty, logic, the R_ch fault | signoff's own |
 | `signoff run signoff/low_R.toml`, `low_SL.toml` (after `make low-R`, `make low-SL`, outside CI) | arcs on and between grid points, liberty and logic of the mapping cells in R and SL | signoff's own |
 | `corners --check` | the committed corner vdd against the fresh fit | 1 mV |
 | `map` (`make map-base`, `make map`) | a 4-bit ripple adder and a nibble comparator (`tests/cases/paths/`) mapped by Yosys's default `abc -liberty` onto the base library of each flavour and onto the scaled library (L in CI, R and SL in `make low-R` and `make low-SL`), with a SAT proof that the netlist computes the design, then timed by OpenSTA with the same library | ABC must not fail, the netlist holds only library cells that are not dont_use, OpenSTA reads the library and netlist with no warning, and every output ends a max and a min path |
 | `round-trip` (`make round-trip`) | every shipped TT NLDM file of R, L and SL written in the split layout, joined by make and read back; both designs mapped onto the shipped SIMPLE, INVBUF, AO and OA files of L and timed by OpenSTA with those files and with their copies | every group, attribute, comment, quoting and table number equal; the two OpenSTA reports (20 max and 20 min paths) identical, and OpenSTA's warnings on the copies the same as on the shipped files |
 
-An arc and edge that misses in `spread` is left out of the library, its cell gets `dont_use`, and it must stand in `signoff/pending` with its worst error. If INVx1, NAND2xp33 or BUFx8 misses, the whole corner is left out.
+An arc and edge that misses in `spread`, in its default group or in any `when` group, is left out of all of them, its cell gets `dont_use`, and it must stand in `signoff/pending` with its worst error. If INVx1, NAND2xp33 or BUFx8 misses, the whole corner is left out.
 
 The cache check compares the cached fits with what they recorded. A fault that is present when the fits are made records fits that agree with themselves, so this check does not catch such a fault and is not counted as a check on the method.
 
