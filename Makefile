@@ -222,6 +222,8 @@ test:
 signoff:
 	signoff run signoff/base.toml
 	signoff run signoff/low_L.toml
+	signoff run signoff/states_L.toml
+	signoff run signoff/states_L_a0p40.toml
 
 clean:
 	rm -rf build base low release flow

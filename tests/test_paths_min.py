@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import re
 from pathlib import Path
@@ -228,3 +229,11 @@ def test_launch_input_that_the_netlist_lacks_is_refused(tmp_path):
     source = base_chain(tmp_path)
     with pytest.raises(PathError, match="--from q: no input of chain"):
         check.command(paths_args(tmp_path, "--netlist", f"{source}:chain", "--from", "q"))
+
+
+def test_chains_are_what_their_generator_writes():
+    spec = importlib.util.spec_from_file_location("chains", CASES / "chains.py")
+    chains = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(chains)
+    for name, (cell, sides, entry) in chains.CHAINS.items():
+        assert (CASES / f"{name}.v").read_text() == chains.chain(name, cell, sides, entry)

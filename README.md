@@ -45,7 +45,7 @@ Progress goes to stderr. One build folder may serve several processes at once, b
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample, and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the scaled L library at alpha 0.4. CI runs `signoff run` whole on both, on what it has just built. `make low-R` and `make low-SL` scale the mapping cells of R and SL and write `signoff/low_R.toml` and `low_SL.toml` for them; they left CI for the budget (`doc/budget.md`), and the release run scales and signs off every cell of R and SL. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
+The project needs the machine's `signoff` command (read `signoff help`). `signoff/base.toml` configures it for the merged base library of the CI sample, and `signoff/low_L.toml`, which `shallowsupply corners` writes, for the scaled L library at alpha 0.4. `signoff/states_L.toml` and `signoff/states_L_a0p40.toml` do the same for the side-state chain's library of `make states` at 0.7 V and at alpha 0.4, whose `when` groups signoff simulates state by state. CI runs `signoff run` whole on all four, on what it has just built. `make low-R` and `make low-SL` scale the mapping cells of R and SL and write `signoff/low_R.toml` and `low_SL.toml` for them; they left CI for the budget (`doc/budget.md`), and the release run scales and signs off every cell of R and SL. Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built yet stands in `signoff/pending`, which CI prints at the end. A row there may never stand for an accuracy gate (the kit median, points the fit never saw, timed paths), and `make pending-gate` fails CI when one does.
 
 ## Layout
 

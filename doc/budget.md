@@ -4,25 +4,28 @@ CI must finish within 45 minutes on two cores, which leaves a margin to the 60-m
 
 The figures below come from `.ci/run` on a fresh clone with an empty HOME and an empty ngspice cache (the runs of f343246 and aab096c also with TERM unset), under `taskset -c 0,1` (so `JOBS` is 2). The run of commit 696387a added BUFx8 to both samples, the mapping check, the chains and side states of the scaling step and the cheaper transients below, and took 24 min 52 s while a second CI run held the other six cores. The run of commit 8e7e8d6 added the scaling of R and SL on the mapping cells (INVx1, NAND2xp33 and BUFx8), their validation, mapping and signoff, and took 40 min 50 s with the other cores idle. The run of commit f343246 added the round trip of the shipped Liberty, the comparator beside the adder and OpenSTA's timing of both, and took 79 min 48 s, of which its first 24 minutes shared the machine with a five-core CI run. The run of commit aab096c, in which the R and SL scaling samples had left CI, took 47 min 48 s on the same day with the other cores idle.
 
-| target | what runs | 696387a (s) | 8e7e8d6 (s) | f343246 (s) | aab096c (s) | 6710fed (s) | 3407db3 (s) |
-|---|---|---|---|---|---|---|---|
-| set-up | `python3 -m venv` and `pip install -e '.[test]'` | 16 | 26 | 52 | 39 | 28 | 14 |
-| `make pending-gate` | accuracy-gate rows in `signoff/pending` | 0 | 0 | 0 | 0 | 0 | 0 |
-| `make unit` | pytest, ngspice tests included | 27 | 61 | 134 | 109 | 111 | 55 |
-| `make round-trip` | the 24 shipped TT files of R, L and SL through the split layout and back, then the adder and the comparator mapped onto the shipped L files and timed by OpenSTA with them and with their copies | | | 61 | 50 | 41 | 20 |
-| `make sample` | `fit-devices` on R, L and SL, then the base library of INVx1, NAND2xp33, NAND3xp33, XNOR2xp5 and BUFx8 in each flavour, merged | 525 | 782 | 1498 | 1297 | 959 | 502 |
-| `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 1 | 1 | 1 | 1 | 1 |
-| `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L, `scale` to alpha 0.4, `spread --vs-spice` (2424 grid entries and 6260 midpoints) | 446 | 553 | 1074 | 1010 | 923 | 400 |
-| `make check-arcs`, `check-left-out`, `check-corners` | own checks | 0 | 1 | 2 | 1 | 1 | 1 |
-| `make map-base` | both designs mapped onto the base library of R, L and SL, one flavour at a time, with the proof and OpenSTA (added after aab096c, whose CI mapped the base library of L alone once R and SL had left; 6 s alone on two cores on the build of 070564a) | | | | | 5 | 2 |
-| `make map` | the adder (and from f343246 the comparator) mapped by Yosys and ABC onto the base and the scaled L library (after aab096c the scaled one alone), with a SAT proof (and from f343246 OpenSTA timing every output) | 1 | 1 | 5 | 5 | 2 | 1 |
-| `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 | 793, 805 | left CI | left CI | left CI |
-| `make paths` | both designs mapped onto the base L library and the scaled L library at alpha 0.4, timed by OpenSTA, and the worst driven path of each of the 20 classes of each design and library simulated in ngspice (80 whole-design runs), then `fanout2` with four INVx1 on each output the same way (16 runs, from 3407db3) | | | | | 180 | 88 |
-| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 | 83 | 72 | 69 | 96 for both configurations |
-| `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 443, of which the fault took 440 | 131, of which the fault took 129 | 290, of which the fault took 286 | 297, of which the fault took 294 | 243, of which the fault took 240 | of which the fault took 73 |
-| `signoff run signoff/low_R.toml`, `low_SL.toml` | liberty, logic and arcs | | 2, 2 | 3, 3 | left CI | left CI | left CI |
+| target | what runs | 696387a (s) | 8e7e8d6 (s) | f343246 (s) | aab096c (s) | 6710fed (s) | 3407db3 (s) | 65d8e60 (s) |
+|---|---|---|---|---|---|---|---|---|
+| set-up | `python3 -m venv` and `pip install -e '.[test]'` | 16 | 26 | 52 | 39 | 28 | 14 | 14 |
+| `make pending-gate` | accuracy-gate rows in `signoff/pending` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `make unit` | pytest, ngspice tests included | 27 | 61 | 134 | 109 | 111 | 55 | 56 |
+| `make round-trip` | the 24 shipped TT files of R, L and SL through the split layout and back, then the adder and the comparator mapped onto the shipped L files and timed by OpenSTA with them and with their copies | | | 61 | 50 | 41 | 20 | 19 |
+| `make sample` | `fit-devices` on R, L and SL, then the base library of INVx1, NAND2xp33, NAND3xp33, XNOR2xp5 and BUFx8 in each flavour, merged | 525 | 782 | 1498 | 1297 | 959 | 502 | 583 |
+| `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L, `scale` to alpha 0.4, `spread --vs-spice` (2424 grid entries and 6260 midpoints) | 446 | 553 | 1074 | 1010 | 923 | 400 | 492 |
+| `make check-arcs`, `check-left-out`, `check-corners` | own checks | 0 | 1 | 2 | 1 | 1 | 1 | 1 |
+| `make map-base` | both designs mapped onto the base library of R, L and SL, one flavour at a time, with the proof and OpenSTA (added after aab096c, whose CI mapped the base library of L alone once R and SL had left; 6 s alone on two cores on the build of 070564a) | | | | | 5 | 2 | 2 |
+| `make map` | the adder (and from f343246 the comparator) mapped by Yosys and ABC onto the base and the scaled L library (after aab096c the scaled one alone), with a SAT proof (and from f343246 OpenSTA timing every output) | 1 | 1 | 5 | 5 | 2 | 1 | 2 |
+| `make states` | INVx1 and AOI21xp5 of `lists/states.txt` in L characterised, their anchors, arc fit, `check-arcs`, `scale` to alpha 0.4 and `spread --vs-spice` (added in 2e7ba88) | | | | | | | 328 |
+| `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 | 793, 805 | left CI | left CI | left CI | left CI |
+| `make paths` | both designs mapped onto the base L library and the scaled L library at alpha 0.4, timed by OpenSTA, and the worst driven path of each of the 20 classes of each design and library simulated in ngspice (80 whole-design runs), then `fanout2` with four INVx1 on each output the same way (16 runs, from 3407db3), then the min paths of `aoi21chain` on the library of `make states` (4 runs, from 65d8e60) | | | | | 180 | 88 | 102 |
+| `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 | 83 | 72 | 69 | 96 for both configurations | 34 |
+| `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 443, of which the fault took 440 | 131, of which the fault took 129 | 290, of which the fault took 286 | 297, of which the fault took 294 | 243, of which the fault took 240 | of which the fault took 73 | 87, of which the fault took 84 |
+| `signoff run signoff/low_R.toml`, `low_SL.toml` | liberty, logic and arcs | | 2, 2 | 3, 3 | left CI | left CI | left CI | left CI |
 
 The runs of f343246 and aab096c were made on a day when the machine ran the same work 1.7 to 1.9 times as long as in the run of 8e7e8d6 (`make low` 1010 s against 553 s, `make low-R` 793 s against 408 s, `make sample` 1297 s against 782 s), so that 8e7e8d6's work alone would have taken about 78 minutes. The round trip and OpenSTA's runs add about a minute and a half that day. On such a day the 45 minutes do not hold, so the R and SL scaling samples left CI first, in the order that the plan gives, which brought the run to 47 min 48 s, within the 60-minute limit. By the same ratio it would take about 27 minutes on the day of 8e7e8d6. `make low-R` and `make low-SL` still scale the mapping cells of R and SL with their own signoff configurations for a developer, and the release run scales, validates and signs off every cell of the specification in R and SL (release run of commit 3b200e3, 61 minutes on six cores for all three flavours). Runs on this machine also differ by up to 50% from one to the next with no change of the work: `make sample` took 525 s, 767 s and 782 s in three two-core runs before these, and a one-cell characterisation on two idle cores took 46 to 63 s in four repeats.
+
+The run of commit 65d8e60 added `make states` and the side-state chain of `make paths`, and took 28 min 34 s on two cores, its first 16 minutes beside a six-core CI run of the same commit that took 16 min 5 s. The two signoff configurations of the chain's library (`signoff/states_L.toml`, `states_L_a0p40.toml`) came after it and add a few seconds of checks.
 
 The run of commit 3407db3 added `fanout2`, the driver waveform and the pin capacitance to the pin's own crossing, and took 19 min 40 s on two cores, its first 11 minutes beside a six-core CI run of the same commit that took 11 min 34 s. The machine ran the same work about twice as fast as on the day of 6710fed, so the figures of the two runs are not a measure of the change.
 

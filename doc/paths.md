@@ -11,7 +11,7 @@ Whole paths are held to 10% of a transistor-level run of the same mapped design 
 | `tests/cases/paths/aoi22chain.v` | `a`, `a1_odd`, `a2_odd`, `b2_odd` and the same `_even` | `y` | INVx1, six AOI22xp5 each entered at B1, INVx1 |
 | `tests/cases/paths/oai211chain.v` | `a`, `a1_odd`, `a2_odd`, `c_odd` and the same `_even` | `y` | INVx1, six OAI211xp5 each entered at B, INVx1 |
 
-The chains are gate-level netlists whose cells are named by their base names (INVx1, AOI21xp5), and `--netlist FILE:TOP` times one as it is, with no mapping and no proof, each cell taken in the library's flavour. The side inputs of the first, third and fifth stage are one set of inputs and those of the others a second, so that every stage of a rising input can sit in one side state and every stage of a falling input in another. With `--from a` OpenSTA reports only the paths launched at `a`, because every side input starts a shorter min path to `y`. `make states` characterises INVx1 and AOI21xp5 of `lists/states.txt` into `base/L_states`, fits, scales and validates them apart from the CI sample, with an arc fit of their own in `build/states`, and `make paths` times `aoi21chain` on that base library and on its scaled library at alpha 0.4. The chain's cells are kept out of the CI sample, because the designs would then be mapped onto AOI21xp5 (section Figures).
+The chains are gate-level netlists whose cells are named by their base names (INVx1, AOI21xp5), and `--netlist FILE:TOP` times one as it is, with no mapping and no proof, each cell taken in the library's flavour. The side inputs of the first, third and fifth stage are one set of inputs and those of the others a second, so that every stage of a rising input can sit in one side state and every stage of a falling input in another. With `--from a` OpenSTA reports only the paths launched at `a`, because every side input starts a shorter min path to `y`. `make states` characterises INVx1 and AOI21xp5 of `lists/states.txt` into `base/L_states`, fits, scales and validates them apart from the CI sample, with an arc fit of their own in `build/states`, and `make paths` times `aoi21chain` on that base library and on its scaled library at alpha 0.4. The chain's cells are kept out of the CI sample, because the designs would then be mapped onto AOI21xp5 (section Side states).
 
 With `--fanout N` every output bit drives the inputs of N INVx1 of the design's flavour, their outputs left open, in place of the lumped load (OpenSTA is given 0 fF and the deck holds no output capacitor), and `make paths` and `make release` run `fanout2` this way with N = 4.
 

@@ -98,6 +98,7 @@ The model's drop is 3.47 times its own tau_Rsd of 2.93 ps, close to V_DD/(V_DD -
 | leave-one-out gate in `fit-arcs`, judged by `check-arcs` | each arc and edge at each left-out training alpha, every grid entry of the default table and of each state's | 5% or 2 ps |
 | `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply, the default group against the slowest state and each `when` group against its own state | 5% or 2 ps |
 | `signoff run signoff/low_L.toml` | arcs on and between grid points, liberty, logic, the R_ch fault | signoff's own |
+| `signoff run signoff/states_L.toml`, `states_L_a0p40.toml` | the library of `make states` (INVx1, AOI21xp5) at 0.7 V and alpha 0.4, each `when` group's arcs in its own side state, liberty, logic | signoff's own |
 | `signoff run signoff/low_R.toml`, `low_SL.toml` (after `make low-R`, `make low-SL`, outside CI) | arcs on and between grid points, liberty and logic of the mapping cells in R and SL | signoff's own |
 | `corners --check` | the committed corner vdd against the fresh fit | 1 mV |
 | `map` (`make map-base`, `make map`) | a 4-bit ripple adder and a nibble comparator (`tests/cases/paths/`) mapped by Yosys's default `abc -liberty` onto the base library of each flavour and onto the scaled library (L in CI, R and SL in `make low-R` and `make low-SL`), with a SAT proof that the netlist computes the design, then timed by OpenSTA with the same library | ABC must not fail, the netlist holds only library cells that are not dont_use, OpenSTA reads the library and netlist with no warning, and every output ends a max and a min path |
