@@ -154,8 +154,9 @@ RELEASE_PATHS := 5
 # the second run ends every path on real INVx1 inputs in place of the lumped load, and runs even when the first
 # fails, so that CI shows both
 FANOUT_PATHS := --design tests/cases/paths/fanout2.v:fanout2 --fanout 4
-# a chain of cells of several side states, timed as it is written, whose min paths need each state's tables
-STATE_PATHS := --netlist tests/cases/paths/aoi21chain.v:aoi21chain --from a --delay min
+# a chain of cells of several side states, timed as it is written from one input, whose min paths need each
+# state's tables
+STATE_PATHS := --netlist tests/cases/paths/aoi21chain.v:aoi21chain --from a
 RELEASE_STATE_PATHS := --netlist tests/cases/paths/aoi22chain.v:aoi22chain --netlist tests/cases/paths/oai211chain.v:oai211chain \
 	--from a
 

@@ -10,9 +10,16 @@ foreach name {report paths} {
 write_settings $report $transition $load $paths
 
 # launch inputs, when only some are asked for
+# the other inputs hold still in every run, yet OpenSTA would merge the slews of their arcs into every pin they
+# reach, so timing through the pins they drive is disabled
 set from {}
 if {[info exists launches] && [llength $launches]} {
   set from [list -from [get_ports $launches]]
+  foreach port [all_inputs] {
+    if {[lsearch -exact $launches [get_name $port]] < 0} {
+      set_disable_timing [get_pins -of_objects [get_nets [get_name $port]]]
+    }
+  }
 }
 
 # paths

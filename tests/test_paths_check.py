@@ -520,6 +520,21 @@ def test_opensta_reports_only_the_launch_inputs_asked_for(tmp_path):
     assert len(found.paths) < len(everything)
 
 
+def test_inputs_held_still_set_no_slew(tmp_path):
+    # with a slow edge on b, the NAND2 that a reaches through its other pin takes b's arc slew unless b is still
+    def stages(launches):
+        found = sta.run([LIBRARY], CASES / "chain.v", "chain", tmp_path / "".join(launches or ("all",)), 160, 4.073, 2,
+                        launches)
+        return {(path.delay, path.launch_edge): path for path in found.paths if path.launch == "a"}
+
+    every, alone = stages(()), stages(("a",))
+    merged, own = every[("max", "fall")].stages[1], alone[("max", "fall")].stages[1]
+    assert (merged.instance, own.instance) == ("_4_", "_4_")
+    assert own.output_slew < 0.5 * merged.output_slew
+    assert alone[("max", "fall")].arrival < every[("max", "fall")].arrival
+    assert alone[("min", "rise")].arrival == every[("min", "rise")].arrival
+
+
 def test_opensta_writes_the_recorded_report_again(tmp_path):
     found = sta.run([LIBRARY], CASES / "chain.v", "chain", tmp_path, 40, 4.073, 2)
     assert (tmp_path / sta.REPORT).read_text() == (CASES / "chain_paths.rpt").read_text()

@@ -212,19 +212,6 @@ def test_paths_needs_a_design_or_a_netlist(tmp_path):
 
 # launch inputs and analyses asked for
 
-def test_min_only_corner_has_two_classes_an_output():
-    corner = check.Corner("chain", Path("x.lib"), "L", 0.7, None, 40.0, 4.073, ["y", "z"], delays=("min",))
-    assert (corner.classes, corner.classes_needed) == (4, 2)
-    both = check.Corner("chain", Path("x.lib"), "L", 0.7, None, 40.0, 4.073, ["y", "z"])
-    assert (both.classes, both.classes_needed) == (8, 4)
-
-
-@pytest.mark.parametrize("delays", [(), ("late",), ("max", "early")])
-def test_unknown_analysis_is_refused(tmp_path, delays):
-    with pytest.raises(PathError, match="give max, min or both"):
-        check.Checker(STATES, "TT", tmp_path, 1, False, 5, delays=delays)
-
-
 def test_launch_input_that_the_netlist_lacks_is_refused(tmp_path):
     source = base_chain(tmp_path)
     with pytest.raises(PathError, match="--from q: no input of chain"):

@@ -204,9 +204,7 @@ def parser():
     paths.add_argument("--fanout", type=int, default=0, metavar="N",
                        help="INVx1 inputs that every output bit drives in place of the lumped load (default 0)")
     paths.add_argument("--from", dest="launches", action="append", metavar="INPUT",
-                       help="judge only the paths launched at this input (repeatable; default: every input)")
-    paths.add_argument("--delay", choices=("max", "min"),
-                       help="judge only max or only min paths (default: both)")
+                       help="time only the paths launched at this input, the others held still (repeatable; default: every input)")
     paths.add_argument("--run", dest="run_name", help="the run named on the plot and report")
     paths.add_argument("-o", "--output", required=True, help="folder for the report, the plot and the runs")
     paths.set_defaults(run=_paths)

@@ -72,12 +72,11 @@ class Corner:
     fanout: int = 0
     netlist: Path = None
     launches: tuple = ()
-    delays: tuple = ("max", "min")
 
     # endpoint, edge, max or min
     @property
     def classes(self):
-        return 2 * len(self.delays) * len(self.outputs)
+        return 4 * len(self.outputs)
 
     @property
     def classes_needed(self):
@@ -186,7 +185,7 @@ def flavoured(source, design, flavour, target):
 
 
 class Checker:
-    def __init__(self, states, corner, build, jobs, every, count, fanout=0, launches=(), delays=("max", "min")):
+    def __init__(self, states, corner, build, jobs, every, count, fanout=0, launches=()):
         self.states = sensitise.read_states(states)
         self.corner = kit.check_corner(corner)
         self.build = Path(build)
@@ -195,9 +194,6 @@ class Checker:
         self.count = count
         self.fanout = fanout
         self.launches = tuple(launches)
-        self.delays = tuple(delays)
-        if not self.delays or not set(self.delays) <= {"max", "min"}:
-            raise PathError(f"delays {', '.join(self.delays) or 'none'}: give max, min or both")
 
     def log(self, text):
         print(text, file=sys.stderr, flush=True)
@@ -280,7 +276,7 @@ class Checker:
         self.check_launches(design, top)
         report = sta.run(libraries, timed_netlist, top, work / "sta", transition, load, self.count, self.launches)
         corner = Corner(top, source_library, flavour, vdd, scaled_alpha(folder), transition, load, list(design.outputs),
-                        fanout=self.fanout, launches=self.launches, delays=self.delays)
+                        fanout=self.fanout, launches=self.launches)
 
         # OpenSTA was asked for the launch inputs alone, when some are given
         paths = report.paths
@@ -288,9 +284,6 @@ class Checker:
         if strays:
             raise PathError(f"OpenSTA reported paths launched at {', '.join(strays)}, where only "
                             f"{', '.join(self.launches)} were asked for")
-
-        # the analyses asked for; OpenSTA reports both
-        paths = [path for path in paths if path.delay in self.delays]
 
         # sensitisation
         sensitiser = sensitise.Sensitiser(design, values, cells, self.states)
@@ -398,9 +391,8 @@ def fastest_run(timed):
 def table(corner):
     given = f" Gate-level netlist `{corner.netlist.name}`, timed as given." if corner.netlist else ""
     if corner.launches:
-        given += f" Only the paths launched at {', '.join(corner.launches)} are judged."
-    if len(corner.delays) == 1:
-        given += f" Only {corner.delays[0]} paths are judged."
+        given += (f" Only the paths launched at {', '.join(corner.launches)} are timed, and timing through the pins "
+                  f"that the other inputs drive is disabled.")
     lines = [f"### {corner.name}", "",
              f"Input transition {corner.transition:g} ps, output load {corner.load_text}, library "
              f"`{corner.library.name}`.{given} A min path is held to the earlier of its run in its table's side "
@@ -498,7 +490,7 @@ def command(args):
     (output / "report.md").unlink(missing_ok=True)
 
     checker = Checker(args.states, args.corner, args.build, args.jobs, args.every, args.count or CI_COUNT,
-                      args.fanout, args.launches or (), (args.delay,) if args.delay else ("max", "min"))
+                      args.fanout, args.launches or ())
     corners = []
     for folder in args.libraries:
         for given, source, top in designs:

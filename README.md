@@ -28,7 +28,7 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 | `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); `--run` names the run on every plot and table; errors are read only where `spread/record.json` holds the digests of the folder's `scale.json` and `errors.csv` |
 | `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt [--release] [--folder DIR] [-o FILE]` | the device fit, `scale.json` and `left_out.txt` of the scaled folder (default `low/L/a0.40`, or `release/low/L/a0.40` with `--release`) | `signoff/low_L.toml`, or with `--release` `signoff/release_low_L_a0p40.toml`, or `FILE` (`--check` compares it with the committed file); the `[[fault]]` entry only for a list that holds INVx1 |
 | `shallowsupply map low/L/a0.40 --design tests/cases/paths/adder4.v --top adder4` | Liberty files or split folders, mapped onto together, and a Verilog design | Yosys `synth` and `abc -liberty` with its default script, a SAT proof that the netlist computes the design, then OpenSTA timing of the netlist with the same libraries (`sta/`, 20 ps input transition, 2.88 fF output load, the 20 latest and 20 earliest paths by default); fails when ABC fails, the netlist holds a cell that is foreign or dont_use, OpenSTA warns, or an output has no timed max or min path |
-| `shallowsupply paths base/L low/L/a0.40 --design FILE:TOP... [--netlist FILE:TOP...] --states base/L/states.json -o DIR [--every] [--count N] [--fanout N] [--from INPUT] [--delay max\|min]` | libraries of one flavour, each timed alone, Verilog designs or gate-level netlists of base cell names, the side-state record | each design mapped and timed by OpenSTA (`sta/paths.tcl`, max and min for each endpoint edge), a driving vector pair for each reported path, ngspice runs of the whole mapped netlist, and `DIR/report.md` with a table for each design and library and `DIR/paths_L.png`; fails when a simulated driven path is more than 10% from ngspice, an output has no driven path or fewer than half of the design's classes (four for each output bit) hold one; by default the worst driven path of each class is simulated, with `--every` each one; with `--fanout N` every output bit drives N INVx1 inputs of the flavour in place of the lumped output load; a min path is held to the earlier of its runs in its tables' side states and in its fastest states; `--netlist` times a netlist as it is, `--from` judges only the paths of one input and `--delay` only max or min paths (`doc/paths.md`) |
+| `shallowsupply paths base/L low/L/a0.40 --design FILE:TOP... [--netlist FILE:TOP...] --states base/L/states.json -o DIR [--every] [--count N] [--fanout N] [--from INPUT]` | libraries of one flavour, each timed alone, Verilog designs or gate-level netlists of base cell names, the side-state record | each design mapped and timed by OpenSTA (`sta/paths.tcl`, max and min for each endpoint edge), a driving vector pair for each reported path, ngspice runs of the whole mapped netlist, and `DIR/report.md` with a table for each design and library and `DIR/paths_L.png`; fails when a simulated driven path is more than 10% from ngspice, an output has no driven path or fewer than half of the design's classes (four for each output bit) hold one; by default the worst driven path of each class is simulated, with `--every` each one; with `--fanout N` every output bit drives N INVx1 inputs of the flavour in place of the lumped output load; a min path is held to the earlier of its runs in its tables' side states and in its fastest states; `--netlist` times a netlist as it is, and `--from` times only the paths of one input, with timing through the pins of the others disabled (`doc/paths.md`) |
 | `shallowsupply subset LIB --cells C... -o OUT.lib` | a Liberty file or split folder | the named cells with the header |
 | `shallowsupply merge LIB... -o DIR --name NAME` | libraries whose units, thresholds, supply and temperature agree | `DIR/` in the split layout; a disagreement stops with the attribute named |
 | `shallowsupply edit LIB cell:X/pin:A/capacitance=0.5 [-o OUT]` | a Liberty file | the file with the attribute set, or removed when the value is empty |
@@ -41,7 +41,7 @@ Progress goes to stderr. One build folder may serve several processes at once, b
 
 ## Timed paths
 
-`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist. It then does the same for `fanout2`, whose outputs drive four INVx1 each in place of a lumped load (`doc/paths.md`). In the CI run of commit 3407db3 every class held a driven path, and the largest errors were -4.53% (adder), -4.92% (comparator) and -9.19% (`fanout2`) at 0.7 V and -9.49%, -7.01% and +7.90% at alpha 0.4. A gate that drives fast-switching gates with a slow edge is timed fast, because one Liberty capacitance cannot follow the Miller charge that such fan-out draws before the crossing, and in SL at 0.7 V `fanout2` fails at -14.2% (a run outside CI). Last, `make paths` times the min paths of `aoi21chain` (INVx1, six AOI21xp5 entered at B, INVx1) from `a` on `base/L_states` and its scaled library, which `make states` builds apart from the sample. An arc of several side states carries a `when` group for each state, so OpenSTA's min path takes the fastest state, and `make paths` on the working tree of commit 2e7ba88 gave -4.45% at 0.7 V and -2.86% at alpha 0.4 against +14.77% and +12.52% with the `when` groups taken out. The max paths of such chains at alpha 0.4 miss by 15 to 24% (`doc/paths.md`, section Side states).
+`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist. It then does the same for `fanout2`, whose outputs drive four INVx1 each in place of a lumped load (`doc/paths.md`). In the CI run of commit 3407db3 every class held a driven path, and the largest errors were -4.53% (adder), -4.92% (comparator) and -9.19% (`fanout2`) at 0.7 V and -9.49%, -7.01% and +7.90% at alpha 0.4. A gate that drives fast-switching gates with a slow edge is timed fast, because one Liberty capacitance cannot follow the Miller charge that such fan-out draws before the crossing, and in SL at 0.7 V `fanout2` fails at -14.2% (a run outside CI). Last, `make paths` times the paths of `aoi21chain` (INVx1, six AOI21xp5 entered at B, INVx1) from `a` on `base/L_states` and its scaled library, which `make states` builds apart from the sample. An arc of several side states carries a `when` group for each state, so OpenSTA's min path takes the fastest state. In the CI run of commit 65d8e60 the chain's min paths came out -4.45% at 0.7 V and -2.86% at alpha 0.4. On the `make flow` libraries of `doc/paths.md` (section Side states) they were +14.77% and +12.52% with the `when` groups taken out, and the max paths -5.01% and -3.00%.
 
 ## Sign-off
 

@@ -18,7 +18,7 @@ The figures below come from `.ci/run` on a fresh clone with an empty HOME and an
 | `make map` | the adder (and from f343246 the comparator) mapped by Yosys and ABC onto the base and the scaled L library (after aab096c the scaled one alone), with a SAT proof (and from f343246 OpenSTA timing every output) | 1 | 1 | 5 | 5 | 2 | 1 | 2 |
 | `make states` | INVx1 and AOI21xp5 of `lists/states.txt` in L characterised, their anchors, arc fit, `check-arcs`, `scale` to alpha 0.4 and `spread --vs-spice` (added in 2e7ba88) | | | | | | | 328 |
 | `make low-R`, `make low-SL` | the same as `make low` to `make map` for INVx1, NAND2xp33 and BUFx8 in R and in SL | | 408, 452 | 793, 805 | left CI | left CI | left CI | left CI |
-| `make paths` | both designs mapped onto the base L library and the scaled L library at alpha 0.4, timed by OpenSTA, and the worst driven path of each of the 20 classes of each design and library simulated in ngspice (80 whole-design runs), then `fanout2` with four INVx1 on each output the same way (16 runs, from 3407db3), then the min paths of `aoi21chain` on the library of `make states` (4 runs, from 65d8e60) | | | | | 180 | 88 | 102 |
+| `make paths` | both designs mapped onto the base L library and the scaled L library at alpha 0.4, timed by OpenSTA, and the worst driven path of each of the 20 classes of each design and library simulated in ngspice (80 whole-design runs), then `fanout2` with four INVx1 on each output the same way (16 runs, from 3407db3), then `aoi21chain` from `a` on the library of `make states` (4 runs in 65d8e60, which judged its min paths alone, and 6 runs after it) | | | | | 180 | 88 | 102 |
 | `signoff run signoff/base.toml` | liberty, logic, arcs, reference and the writer and merge faults | 42 | 36 | 83 | 72 | 69 | 96 for both configurations | 34 |
 | `signoff run signoff/low_L.toml` | liberty, logic, arcs, and the R_ch fault, whose copy runs `make refit` clean and under the patch | 443, of which the fault took 440 | 131, of which the fault took 129 | 290, of which the fault took 286 | 297, of which the fault took 294 | 243, of which the fault took 240 | of which the fault took 73 | 87, of which the fault took 84 |
 | `signoff run signoff/low_R.toml`, `low_SL.toml` | liberty, logic and arcs | | 2, 2 | 3, 3 | left CI | left CI | left CI | left CI |

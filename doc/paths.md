@@ -11,7 +11,7 @@ Whole paths are held to 10% of a transistor-level run of the same mapped design 
 | `tests/cases/paths/aoi22chain.v` | `a`, `a1_odd`, `a2_odd`, `b2_odd` and the same `_even` | `y` | INVx1, six AOI22xp5 each entered at B1, INVx1 |
 | `tests/cases/paths/oai211chain.v` | `a`, `a1_odd`, `a2_odd`, `c_odd` and the same `_even` | `y` | INVx1, six OAI211xp5 each entered at B, INVx1 |
 
-The chains are gate-level netlists whose cells are named by their base names (INVx1, AOI21xp5), and `--netlist FILE:TOP` times one as it is, with no mapping and no proof, each cell taken in the library's flavour. The side inputs of the first, third and fifth stage are one set of inputs and those of the others a second, so that every stage of a rising input can sit in one side state and every stage of a falling input in another. With `--from a` OpenSTA reports only the paths launched at `a`, because every side input starts a shorter min path to `y`. `make states` characterises INVx1 and AOI21xp5 of `lists/states.txt` into `base/L_states`, fits, scales and validates them apart from the CI sample, with an arc fit of their own in `build/states`, and `make paths` times `aoi21chain` on that base library and on its scaled library at alpha 0.4. The chain's cells are kept out of the CI sample, because the designs would then be mapped onto AOI21xp5 (section Side states).
+The chains are gate-level netlists whose cells are named by their base names (INVx1, AOI21xp5), and `--netlist FILE:TOP` times one as it is, with no mapping and no proof, each cell taken in the library's flavour. The side inputs of the first, third and fifth stage are one set of inputs and those of the others a second, so that every stage of a rising input can sit in one side state and every stage of a falling input in another. With `--from a` OpenSTA reports only the paths launched at `a`, because every side input starts a shorter min path to `y`. The other inputs hold still in every run, so timing through the pins that they drive is disabled. OpenSTA would otherwise merge the slews of their arcs, at the boundary transition, into every pin that they reach, and every max path of the chains at alpha 0.4 came out 15 to 24% late that way (`aoi21chain` +15.01%, `oai211chain` +24.16%). `make states` characterises INVx1 and AOI21xp5 of `lists/states.txt` into `base/L_states`, fits, scales and validates them apart from the CI sample, with an arc fit of their own in `build/states`, and `make paths` times `aoi21chain` on that base library and on its scaled library at alpha 0.4. The chain's cells are kept out of the CI sample, because the designs would then be mapped onto AOI21xp5 (section Side states).
 
 With `--fanout N` every output bit drives the inputs of N INVx1 of the design's flavour, their outputs left open, in place of the lumped load (OpenSTA is given 0 fF and the deck holds no output capacitor), and `make paths` and `make release` run `fanout2` this way with N = 4.
 
@@ -29,12 +29,12 @@ The whole mapped netlist becomes one deck a driving pair and path. Each instance
 
 ## Bound
 
-Paths fall into classes by endpoint, endpoint edge and max or min, four for each output bit (20 for adder4 and cmpmux4, 8 for fanout2, 4 for a chain, 2 when only min paths are judged). CI keeps the worst driven path of each class, the latest max or the earliest min arrival, and the release simulates every driven path. A design and supply fails when a kept path is more than 10% from its ngspice delay, when an output has no driven path, when fewer than half of its classes hold a driven path, or when the design cannot be mapped, timed or simulated.
+Paths fall into classes by endpoint, endpoint edge and max or min, four for each output bit (20 for adder4 and cmpmux4, 8 for fanout2, 4 for a chain). CI keeps the worst driven path of each class, the latest max or the earliest min arrival, and the release simulates every driven path. A design and supply fails when a kept path is more than 10% from its ngspice delay, when an output has no driven path, when fewer than half of its classes hold a driven path, or when the design cannot be mapped, timed or simulated.
 
 | run | designs | libraries | paths simulated |
 |---|---|---|---|
 | `make paths` in CI | adder4, cmpmux4; fanout2 with 4 INVx1 on each output | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
-| `make paths` in CI | aoi21chain from `a`, min paths | `base/L_states` at 0.7 V and its scaled library at alpha 0.4 | the worst driven path of each class |
+| `make paths` in CI | aoi21chain from `a` | `base/L_states` at 0.7 V and its scaled library at alpha 0.4 | the worst driven path of each class |
 | `make release` | adder4, cmpmux4; fanout2 with 4 INVx1 on each output; aoi22chain and oai211chain from `a` | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
 
 ## Figures
@@ -71,18 +71,18 @@ R and SL left CI with their scaling samples, and the release runs them. `make lo
 
 ### Side states
 
-The chains below were timed from `a` on the libraries of a `make flow` of `lists/hot.txt` with AOI21xp5 added, on the working tree of commit 2e7ba88, and on copies of the same libraries with every `when` group taken out, which is what the base and scaled libraries held before. With one timing group an arc, OpenSTA's min path is as late as its max path and misses the fastest sensitisation. With a `when` group for each state the min paths are within 5%.
+The chains below were timed from `a` on the libraries of a `make flow` of `lists/hot.txt` with AOI21xp5 added, on the working tree of commit 2e7ba88, and on copies of the same libraries with every `when` group taken out, which is what the base and scaled libraries held before. With one timing group an arc, OpenSTA's min path is as late as its max path and misses the fastest sensitisation. With a `when` group for each state the min paths are within 5%. All of them were timed with the pins of the still inputs disabled.
 
 | chain | library | min, `when` groups taken out | min | max |
 |---|---|---|---|---|
-| aoi21chain | base L, 0.7 V | +14.77% | -4.45% | -1.02% |
-| aoi22chain | base L, 0.7 V | +13.94% | -3.94% | -0.47% |
-| oai211chain | base L, 0.7 V | +5.35% | -4.68% | +2.17% |
-| aoi21chain | scaled L, alpha 0.4, 0.292 V | +12.52% | -2.86% | +15.01%, fails |
-| aoi22chain | scaled L, alpha 0.4, 0.292 V | +12.68% | -1.26% | +15.07%, fails |
-| oai211chain | scaled L, alpha 0.4, 0.292 V | +9.15% | +0.18% | +24.16%, fails |
+| aoi21chain | base L, 0.7 V | +14.77% | -4.45% | -5.01% |
+| aoi22chain | base L, 0.7 V | +13.94% | -3.94% | -4.78% |
+| oai211chain | base L, 0.7 V | +5.35% | -4.68% | -3.69% |
+| aoi21chain | scaled L, alpha 0.4, 0.292 V | +12.52% | -2.86% | -3.00% |
+| aoi22chain | scaled L, alpha 0.4, 0.292 V | +12.68% | -1.26% | -2.06% |
+| oai211chain | scaled L, alpha 0.4, 0.292 V | +9.15% | +0.18% | +1.17% |
 
-Each figure is the worse of the rising and falling endpoint. The max paths of the chains at alpha 0.4 fail, with or without the `when` groups. Stage by stage, a cell that is driven by a chain cell in its slowest state comes out 15 to 23% late, while the tables of that state hold within 5% of single-cell runs with the driver waveform. The last INVx1 of `aoi21chain` takes 210.8 ps in OpenSTA against 181.7 ps in ngspice behind an AOI21xp5 in its slowest state (a 129.6 ps input transition), and 164.9 ps against 173.4 ps behind one in its fastest state (46.5 ps). The edge that these cells give in their slowest state therefore drives the next stage harder than an edge of the driver waveform with the same 10 to 90% time, and the waveforms have not yet been compared. `make paths` judges only the min paths of `aoi21chain`, and the release judges both.
+Each figure is the worse of the rising and falling endpoint. The max paths do not change with the `when` groups, because OpenSTA's max analysis takes the default group.
 
 A min path whose fastest side state no driving pair can set is timed early, because OpenSTA takes the fastest `when` group of every stage without regard to the logic that drives its side inputs. On the same `make flow` libraries with AOI21xp5 taken out, adder4 held -5.47% at 0.7 V and -9.62% at alpha 0.4 and cmpmux4 -9.75% (`gt` rise, min) and +6.29%, all within 10%. With AOI21xp5 in the library the comparator maps onto it and fails: `y[2]` fall min at -13.67% (0.7 V) and -13.20% (alpha 0.4) and `y[0]` fall min at -11.44% (alpha 0.4), where AOI21xp5 B sits in a state other than its fastest, and `gt` fall max at +12.07% (0.7 V) and +77.79% (alpha 0.4), a path whose endpoint the driving pair moves through a shorter path first. AOI21xp5 is in neither the CI sample nor `lists/hot.txt`.
 
