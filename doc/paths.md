@@ -84,7 +84,7 @@ The chains below were timed from `a` on the libraries of a `make flow` of `lists
 
 Each figure is the worse of the rising and falling endpoint. The max paths do not change with the `when` groups, because OpenSTA's max analysis takes the default group.
 
-A min path whose fastest side state no driving pair can set is timed early, because OpenSTA takes the fastest `when` group of every stage without regard to the logic that drives its side inputs. On the same `make flow` libraries with AOI21xp5 taken out, adder4 held -5.47% at 0.7 V and -9.62% at alpha 0.4 and cmpmux4 -9.75% (`gt` rise, min) and +6.29%, all within 10%. With AOI21xp5 in the library the comparator maps onto it and fails: `y[2]` fall min at -13.67% (0.7 V) and -13.20% (alpha 0.4) and `y[0]` fall min at -11.44% (alpha 0.4), where AOI21xp5 B sits in a state other than its fastest, and `gt` fall max at +12.07% (0.7 V) and +77.79% (alpha 0.4), a path whose endpoint the driving pair moves through a shorter path first. AOI21xp5 is in neither the CI sample nor `lists/hot.txt`.
+A min path whose fastest side state no driving pair can set is timed early, because OpenSTA takes the fastest `when` group of every stage without regard to the logic that drives its side inputs. On the same `make flow` libraries with AOI21xp5 taken out, adder4 held -5.47% at 0.7 V and -9.62% at alpha 0.4 and cmpmux4 -9.75% (`gt` rise, min) and +6.29%, all within 10%. With AOI21xp5 in the library the comparator maps onto it and fails: `y[2]` fall min at -13.67% (0.7 V) and -13.20% (alpha 0.4) and `y[0]` fall min at -11.44% (alpha 0.4), paths through two AOI21xp5 B stages whose two runs, in the tables' states and in the fastest states that a driving pair can set, differ by 0.3% and 2.5%, and `gt` fall max at +12.07% (0.7 V) and +77.79% (alpha 0.4). The max miss has not been traced to its cause. It is not the slews of the still inputs, because timed from `a[3]` alone, with the other inputs' pins disabled, it stays at +77.74%. AOI21xp5 is in neither the CI sample nor `lists/hot.txt`.
 
 ## Input edge
 
