@@ -1,4 +1,5 @@
 import contextlib
+import gzip
 import json
 import os
 import re
@@ -13,6 +14,7 @@ import pytest
 
 from shallowsupply import cli
 from shallowsupply.mapping import MappingError
+from shallowsupply.mapping import check
 from shallowsupply.mapping.check import check_netlist, library_cells, map_design, netlist_counts, prove
 
 CASES = Path(__file__).parent / "cases" / "mapping"
@@ -210,3 +212,16 @@ def test_netlist_that_does_not_add_fails(mapped, tmp_path):
     assert "vectors 512 errors 0" not in simulate(tmp_path / "mapped.v", tmp_path)
     with pytest.raises(MappingError, match="does not compute adder4 .* sat found a counterexample"):
         prove(ADDER, "adder4", "mapped.v", ["library1.lib"], tmp_path)
+
+
+def test_plain_copies_of_gzip_and_plain_libraries(tmp_path):
+    plain, packed, broken = tmp_path / "a.lib", tmp_path / "b.lib.gz", tmp_path / "c.lib.gz"
+    plain.write_text("library (a) { }\n")
+    packed.write_bytes(gzip.compress(b"library (b) { }\n"))
+    broken.write_bytes(b"\x1f\x8b not gzip")
+    copies = check.plain_copies([plain, packed], tmp_path / "work")
+    assert [copy.name for copy in copies] == ["library1.lib", "library2.lib"]
+    assert [copy.read_text() for copy in copies] == ["library (a) { }\n", "library (b) { }\n"]
+    with pytest.raises(MappingError, match="cannot be copied"):
+        check.plain_copies([broken], tmp_path / "work")
+    assert not (tmp_path / "work" / "library2.lib").exists()

@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -8,7 +9,7 @@ from shallowsupply.cells.characterise import Characteriser
 from shallowsupply.liberty.parser import parse
 from shallowsupply.liberty.table import Table
 from shallowsupply.scaling import ScaleError, anchors, fit, scale
-from shallowsupply.spread import SpreadError, prune, validate
+from shallowsupply.spread import SpreadError, prune, report, validate
 
 from test_scaling import CELL, EDGE, HEADER, HIGH, KEY, _record
 
@@ -262,3 +263,25 @@ def test_when_group_of_a_state_that_the_run_does_not_find_fails():
     timings[1].state = (("A1", 0), ("A2", 0), ("C", 1))
     with pytest.raises(SpreadError, match="no such side state"):
         validate.compare_cell(_Runs([0.0, 0.0, 0.0]), timings, 0.292)
+
+
+def test_an_edge_that_misses_in_two_groups_is_left_out_once():
+    cell = _scaled(300, {0: 100, 1: 200, 2: 300})
+    timings = _timings(cell)
+    arc_edges = validate.compare_cell(_Runs([0.0, 30.0, 30.0]), timings, 0.292)
+    assert [arc_edge.kept for arc_edge in arc_edges] == [False, True, False, False]
+    assert [(miss.pin, miss.edge) for miss in prune.prune(timings, arc_edges)[cell.name]] == [("B", "fall")]
+
+
+def test_report_rows_of_an_edge_left_out_all_say_so():
+    cell = _scaled(300, {0: 100, 1: 200, 2: 300})
+    timings = _timings(cell)
+    arc_edges = validate.compare_cell(_Runs([0.0, 30.0, 0.0]), timings, 0.292)
+    folder = SimpleNamespace(flavour="L", alpha=0.4, vdd=0.292, v_th=0.2083, corner="TT",
+                             merged=Path("x.lib"), unpruned=Path("x.lib.unpruned"))
+    validation = validate.Validation(folder, None, None, timings, arc_edges)
+    pruned = prune.Pruned([], prune.prune(timings, arc_edges), [], None)
+    text = report.markdown(validation, pruned, when="today")
+    rows = [line for line in text.splitlines() if line.startswith("| OAI211xp5")]
+    assert len(rows) == 4 and all(row.endswith("| left out |") for row in rows)
+    assert "0 of 1 arcs and edges are kept" in text

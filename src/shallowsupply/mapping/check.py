@@ -158,6 +158,25 @@ def prove(design, top, netlist, libraries, work):
         raise MappingError(f"the equivalence run of {top} reported no sat proof")
 
 
+def plain_copies(sources, work):
+    """library1.lib and on in work, plain copies of the sources, because ABC reads gzip data only under a .gz name
+    and OpenSTA not at all."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("library*.lib"):
+        old.unlink()
+    copies = []
+    for number, source in enumerate(sources, 1):
+        copy = work / f"library{number}.lib"
+        try:
+            data = Path(source).read_bytes()
+            copy.write_bytes(gzip.decompress(data) if data[:2] == b"\x1f\x8b" else data)
+        except (OSError, EOFError, gzip.BadGzipFile) as error:
+            raise MappingError(f"{source} cannot be copied to {copy} ({error})") from None
+        copies.append(copy)
+    return copies
+
+
 def map_netlist(libraries, design, top, work):
     """Maps the design onto the libraries with yosys and ABC, checks the cells and proves the netlist by SAT."""
     sources = [library_file(library) for library in listed(libraries)]
@@ -170,17 +189,11 @@ def map_netlist(libraries, design, top, work):
     if not IDENTIFIER.fullmatch(top):
         raise MappingError(f"top {top!r} is not a Verilog identifier")
 
-    # yosys is given plain copies, because ABC reads gzip data only under a .gz name
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for name in OUTPUTS:
         (work / name).unlink(missing_ok=True)
-    for old in work.glob("library*.lib"):
-        old.unlink()
-    names = [f"library{number}.lib" for number in range(1, len(sources) + 1)]
-    for source, name in zip(sources, names):
-        data = source.read_bytes()
-        (work / name).write_bytes(gzip.decompress(data) if data[:2] == b"\x1f\x8b" else data)
+    names = [path.name for path in plain_copies(sources, work)]
     liberty = " ".join(f"-liberty {name}" for name in names)
     where = sources[0] if len(sources) == 1 else f"{len(sources)} libraries ({', '.join(map(str, sources))})"
 

@@ -1,4 +1,3 @@
-import gzip
 import json
 import re
 import sys
@@ -11,7 +10,7 @@ from ..cells import measure, shipped, waveform
 from ..liberty import LibertyError, read_library
 from ..liberty.commands import library_file
 from ..mapping import MappingError
-from ..mapping.check import map_netlist
+from ..mapping.check import map_netlist, plain_copies
 from ..spice import runner
 from . import PathError, deck, function, netlist, sensitise, sta
 
@@ -210,13 +209,7 @@ class Checker:
         source_library = library_file(folder)
         work.mkdir(parents=True, exist_ok=True)
 
-        # OpenSTA reads no gzip library, so it gets a plain copy as in the mapping check
-        plain = work / "library1.lib"
-        try:
-            data = source_library.read_bytes()
-            plain.write_bytes(gzip.decompress(data) if data[:2] == b"\x1f\x8b" else data)
-        except (OSError, EOFError) as error:
-            raise PathError(f"{source_library} cannot be copied to {plain} ({error})") from None
+        (plain,) = plain_copies([source_library], work)
         library = read_library(plain)
 
         # cells, given by their base names so that one netlist serves every flavour
@@ -235,15 +228,9 @@ class Checker:
                             f"{', '.join(foreign)}")
         if not counts:
             raise PathError(f"netlist {given} of {top} holds no cell")
-        self.check_launches(design, top)
         corner = self.time(folder, source_library, library, [plain], Path(source), top, dict(counts), work)
         corner.netlist = Path(given)
         return corner
-
-    def check_launches(self, design, top):
-        unknown = [name for name in self.launches if name not in design.inputs]
-        if unknown:
-            raise PathError(f"--from {', '.join(unknown)}: no input of {top}")
 
     def time(self, folder, source_library, library, libraries, source, top, counts, work):
         """Times a netlist of the library's cells with OpenSTA and runs its kept paths in ngspice."""
@@ -251,6 +238,10 @@ class Checker:
         if len(flavours) != 1:
             raise PathError(f"the cells of {top} on {source_library} are of flavours {sorted(flavours)}")
         flavour = flavours.pop()
+        design = netlist.read(source, top)
+        unknown = [name for name in self.launches if name not in design.inputs]
+        if unknown:
+            raise PathError(f"--from {', '.join(unknown)}: no input of {top}")
         cells = library_cells(library)
         try:
             vdd, temp = library.number("nom_voltage"), library.number("nom_temperature")
@@ -266,14 +257,13 @@ class Checker:
         timed_netlist = source
         if self.fanout:
             timed_netlist = netlist.add_fanout(source, top, self.fanout, cells, flavour, work / "fanout.v")
-        design = netlist.read(timed_netlist, top)
+            design = netlist.read(timed_netlist, top)
         values = netlist.simulate(design, cells)
 
         # boundary inside every used cell's grid
         transition, load = sta.boundary(sta.grids(library, sorted(counts)))
         if self.fanout:
             load = 0.0
-        self.check_launches(design, top)
         report = sta.run(libraries, timed_netlist, top, work / "sta", transition, load, self.count, self.launches)
         corner = Corner(top, source_library, flavour, vdd, scaled_alpha(folder), transition, load, list(design.outputs),
                         fanout=self.fanout, launches=self.launches)

@@ -37,7 +37,7 @@ def command(args):
         held.append(path)
         if args.vs_spice:
             validation, pruned = judge(path, args.build, args.jobs, run)
-            judged = validate.verdicts(validation.arc_edges)
+            judged = validation.verdicts
             state = f"corner left out ({', '.join(pruned.corner_out)} missed)" if pruned.corner_out else str(pruned.written)
             print(f"{path}: {sum(judged.values())} of {len(judged)} arcs and edges kept, {state}")
         else:

@@ -23,10 +23,11 @@ def prune(timings, arc_edges):
     groups = {}
     for timing in timings:
         groups.setdefault((timing.cell, timing.key), []).append(timing.group)
-    dont_use = {}
+    dont_use, missed = {}, {}
     for arc_edge in arc_edges:
-        if arc_edge.kept:
-            continue
+        if not arc_edge.kept:
+            missed.setdefault(arc_edge.name, arc_edge)
+    for arc_edge in missed.values():
         for group in groups[(arc_edge.cell, arc_edge.arc)]:
             group.items[:] = [item for item in group.items
                               if getattr(item, "kind", None) not in EDGE_TABLES[arc_edge.edge]]

@@ -79,9 +79,7 @@ def markdown(validation, pruned, when=None):
     revision = commit()
     points = [point for arc_edge in validation.arc_edges for point in arc_edge.points]
     grid = sum(point.kind == "grid" for point in points)
-    from .validate import verdicts
-
-    judged = verdicts(validation.arc_edges)
+    judged = validation.verdicts
     kept, total = sum(judged.values()), len(judged)
 
     lines = [f"# Validation of {folder.flavour} at alpha {folder.alpha:.2f}", "",
@@ -100,7 +98,7 @@ def markdown(validation, pruned, when=None):
         state = "" if arc_edge.when == "default" else f" when {arc_edge.when}"
         lines.append(f"| {arc_edge.cell} | {arc_edge.pin} to {arc_edge.output} {arc_edge.sense}{state} | {arc_edge.edge} "
                      f"| {_percent(arc_edge.worst('delay'))} | {_percent(arc_edge.worst('transition'))} "
-                     f"| {_where(point)} | {point.error:+.2f} | {point.bound:.2f} | {'kept' if arc_edge.kept else 'left out'} |")
+                     f"| {_where(point)} | {point.error:+.2f} | {point.bound:.2f} | {'kept' if judged[arc_edge.name] else 'left out'} |")
     lines += ["", f"{kept} of {total} arcs and edges are kept ({100 * kept / total:.0f}%). An arc of more than one "
               "side state is compared in its default group, with the slowest state's run, and in each `when` group, "
               "with that state's run. When one of them misses, the edge is left out of all of them."]

@@ -77,6 +77,10 @@ class ArcEdge:
     def arc(self):
         return (self.pin, self.output, self.sense)
 
+    @property
+    def name(self):
+        return (self.cell, self.arc, self.edge)
+
     def worst(self, quantity=None):
         return worst([point for point in self.points if quantity in (None, point.quantity)])
 
@@ -89,8 +93,7 @@ def verdicts(arc_edges):
     """Per cell, arc and output edge, whether it is kept: every one of its timing groups within the bound."""
     found = {}
     for arc_edge in arc_edges:
-        name = (arc_edge.cell, arc_edge.arc, arc_edge.edge)
-        found[name] = found.get(name, True) and arc_edge.kept
+        found[arc_edge.name] = found.get(arc_edge.name, True) and arc_edge.kept
     return found
 
 
@@ -284,6 +287,10 @@ class Validation:
     library: object
     timings: list
     arc_edges: list
+
+    @property
+    def verdicts(self):
+        return verdicts(self.arc_edges)
 
 
 def validate(path, build, jobs):
