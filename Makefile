@@ -79,6 +79,8 @@ release-low:
 	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_fanout --run "$(RELEASE_RUN), fan-out" || status=1; \
 	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(RELEASE_STATE_PATHS) --every \
 	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_states --run "$(RELEASE_RUN), side states" || status=1; \
+	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(RELEASE_CHAIN_PATHS) --every \
+	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_chains --run "$(RELEASE_RUN), gate chains" || status=1; \
 	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
 	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || status=1; \
@@ -157,6 +159,11 @@ FANOUT_PATHS := --design tests/cases/paths/fanout2.v:fanout2 --fanout 4
 # a chain of cells of several side states, timed as it is written from one input, whose min paths need each
 # state's tables
 STATE_PATHS := --netlist tests/cases/paths/aoi21chain.v:aoi21chain --from a
+# chains of gates that each drive the next gate and one INVx1, their other pins tied, which hold the edge of a gate
+# to its tables stage after stage
+CHAIN_PATHS := --netlist tests/cases/paths/nand3fanout.v:nand3fanout
+RELEASE_CHAIN_PATHS := $(CHAIN_PATHS) --netlist tests/cases/paths/majfanout.v:majfanout \
+	--netlist tests/cases/paths/aoioaifanout.v:aoioaifanout
 RELEASE_STATE_PATHS := --netlist tests/cases/paths/aoi22chain.v:aoi22chain --netlist tests/cases/paths/oai211chain.v:oai211chain \
 	--from a
 
@@ -166,6 +173,10 @@ paths:
 	  -o build/paths/$(FLAVOUR) --run "make paths on $(COMMIT)" || status=1; \
 	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(FANOUT_PATHS) \
 	  -o build/paths/$(FLAVOUR)_fanout --run "make paths with fan-out on $(COMMIT)" || status=1; \
+	$(SS) paths base/SL --states base/SL/states.json --corner $(CORNER) $(FANOUT_PATHS) \
+	  -o build/paths/SL_fanout --run "make paths with fan-out on $(COMMIT)" || status=1; \
+	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(CHAIN_PATHS) \
+	  -o build/paths/$(FLAVOUR)_chains --run "make paths with gate chains on $(COMMIT)" || status=1; \
 	$(SS) paths $(STATE_BASE) $(STATE_LOW) --states $(STATE_BASE)/states.json --corner $(CORNER) $(STATE_PATHS) \
 	  -o build/paths/$(FLAVOUR)_states --run "make paths with side states on $(COMMIT)" || status=1; \
 	exit $$status

@@ -337,3 +337,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - A ``when`` group for each state beside the default.
      - ``make paths`` (``aoi21chain``); ``tests/test_states.py``
+   * - R47
+     - Every library took the 0.292 V edge, so gate-driven stages at 0.7 V were 11 to 18% fast, and SL fan-out pins light.
+     - high
+     - An FO2 edge of each supply, and pin capacitance as the load on an INVx1.
+     - ``make paths`` (``nand3fanout``)

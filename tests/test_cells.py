@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from shallowsupply import cli, kit
-from shallowsupply.cells import logic, measure
+from shallowsupply.cells import logic, measure, waveform
 from shallowsupply.cells.characterise import CharacteriseError, midpoint_misses, read_cell_list, worst_of
 from shallowsupply.spice import netlist
 from shallowsupply.spice.runner import Job, Runner
@@ -253,7 +253,8 @@ def plain_run(folder, model, path, name="nand3_a_fall.sp", slew=20):
 def test_a_to_y_fall_agrees_with_a_plain_deck(nand3_copy):
     build, spice, path = nand3_copy
     model = kit.model_card("TT")
-    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(model, kit.osdi(), path), vdd=0.7, temp=25.0)
+    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(model, kit.osdi(), path), vdd=0.7, temp=25.0,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", 0.7))
     jobs = [measure.arc_job(setup, spice, arc("A", "negative_unate", {"B": 1, "C": 1}), 0, edge, [20], [2.88],
                             [0.2e-12], [300e-12]) for edge in ("rise", "fall")]
     results = Runner(build, 2, progress=False).run_all(jobs)
@@ -282,7 +283,8 @@ def test_two_stage_buffer_agrees_with_a_plain_deck(tmp_path):
     spice = netlist.cell("L", "BUFx8")
     path = netlist.write(spice, tmp_path).resolve()
     model = kit.model_card("TT")
-    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(model, kit.osdi(), path), vdd=0.7, temp=25.0)
+    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(model, kit.osdi(), path), vdd=0.7, temp=25.0,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", 0.7))
     job = measure.arc_job(setup, spice, arc("A", "positive_unate", {}), 0, "rise", [40], [23.04], [0.2e-12], [400e-12])
     result = Runner(tmp_path, 1, progress=False).run_all([job])[0]
     delay, transition = measure.unpack(result, [40], [23.04])[(40, 23.04)]

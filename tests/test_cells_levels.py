@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from shallowsupply.cells import logic, measure
+from shallowsupply.cells import logic, measure, waveform
 from shallowsupply.spice import netlist
 
 import edges
@@ -12,7 +12,8 @@ VDD = 0.7
 INPUTS = ["A", "B"]
 
 
-SETUP = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
+SETUP = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0,
+                      thresholds=measure.Thresholds(), shape=waveform.shape_for("L", VDD))
 
 
 # truth-table levels
@@ -65,13 +66,11 @@ def test_arc_output_at_the_other_rail_has_not_settled():
     assert _arc_job("fall").check({"f_0_0": 0.0}) is not None
 
 
-# settling of a pin capacitance run
+# settling of a pin charge run
 
-# a pin run that settled: the pin starts 0.01 V up, has moved 0.60 V by the rising crossing and 0.50 V by the
-# falling one, and has drawn a third of each window's charge more after its crossing
-SETTLED = {"trise": 30e-12, "tfall": 360e-12, "qrise": 0.6e-16, "qfall": -0.6e-16, "pstart": 0.01, "prise": 0.61,
-           "ptop": 0.69, "pfall": 0.19, "wrise": 0.9e-16, "wfall": -0.9e-16, "hrise": 0.9e-16, "hfall": -0.9e-16,
-           "vrise": 0.0, "vfall": VDD}
+# a charge run that settled, its output at a rail at the end of each window and each window's charge all in by
+# its half
+SETTLED = {"wrise": 0.9e-16, "wfall": -0.9e-16, "hrise": 0.9e-16, "hfall": -0.9e-16, "vrise": 0.0, "vfall": VDD}
 
 
 def _pin_job():
@@ -105,7 +104,6 @@ def test_pin_run_output_beyond_a_rail_has_not_settled(level):
 @pytest.mark.parametrize("share, settled", [(0.996, True), (1.004, True), (0.994, False), (1.006, False)])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_pin_run_charge_at_half_the_window_within_half_a_percent(edge, share, settled):
-    # the charge to the crossing is two thirds of the window's, so it never stands in for the whole
     reason = _pin_check(**{f"h{edge}": SETTLED[f"w{edge}"] * share})
     assert (reason is None) == settled, reason
     if not settled:
@@ -120,3 +118,61 @@ def test_pin_deck_measures_the_charge_at_half_of_each_window():
     fall = re.search(r"meas tran hfall integ i\(vpin\) from=(\S+) to=(\S+)\n", deck)
     assert float(rise.group(1)) == pytest.approx(1e-12 + edge + 150e-12, rel=1e-5)
     assert [float(value) for value in fall.groups()] == pytest.approx([fall_at, fall_at + edge + 150e-12], rel=1e-5)
+
+
+# settling of a pin load run
+
+CAPACITANCES = measure.capacitors(0.5)
+
+# every copy's output and every driver node, whose levels the job's check reads at the end of each window
+NODES = [f"out{index}" for index in range(measure.COPIES)] + ["pin"] + [f"c{index}" for index in range(25)]
+
+
+def _load_job():
+    driver = netlist.Cell("INVx1_ASAP7_75t_L", "L", ["VSS", "VDD", "A", "Y"], "",
+                          [netlist.Device("MM0", "Y", "A", "VSS", "VSS", "nmos_lvt", 2),
+                           netlist.Device("MM1", "Y", "A", "VDD", "VDD", "pmos_lvt", 2)], {})
+    return measure.pinload_job(SETUP, (driver, "cell.sp"), nand2(), "A", (("B", 1),), 40e-12, 300e-12, CAPACITANCES)
+
+
+def _load_check(**changes):
+    # the driver nodes fall first and rise from the second edge on, and the copies' outputs of a nand2 pin with
+    # the other input high do the opposite
+    settled = {f"{edge}{index}": 0.0 for edge in ("f", "r") for index in range(len(CAPACITANCES) + 1)}
+    for node in NODES:
+        low, high = (VDD, 0.0) if node.startswith("out") else (0.0, VDD)
+        settled |= {f"vf_{node}": low, f"vr_{node}": high}
+    assert set(settled) == set(_load_job().expect)
+    return _load_job().check(settled | changes)
+
+
+def test_settled_load_run_passes():
+    assert _load_check() is None
+
+
+@pytest.mark.parametrize("level, settled", [(0.0099, True), (0.0101, False), (0.9901, True), (0.9899, False),
+                                            (-0.0101, False), (1.0101, False)])
+@pytest.mark.parametrize("name", ["vf_out0", "vr_out0", "vf_out3", "vr_out3", "vf_pin", "vr_pin", "vf_c0", "vr_c0",
+                                  "vf_c24", "vr_c24"])
+def test_load_run_node_within_one_percent_of_a_rail(name, level, settled):
+    reason = _load_check(**{name: level * VDD})
+    assert (reason is None) == settled, reason
+    if not settled:
+        assert reason == f"node {name[3:]} not settled before its window ends ({level * VDD:.4g} V)"
+
+
+def test_load_deck_reads_every_node_at_the_end_of_each_window():
+    deck = _load_job().deck
+    edge = edges.duration(40e-12)
+    rise_at = 1e-12 + edge + 300e-12
+    for node in NODES:
+        first = re.search(rf"^meas tran vf_{node} find v\({node}\) at=(\S+)$", deck, re.MULTILINE)
+        second = re.search(rf"^meas tran vr_{node} find v\({node}\) at=(\S+)$", deck, re.MULTILINE)
+        assert float(first.group(1)) == pytest.approx(rise_at, rel=1e-6)
+        assert float(second.group(1)) == pytest.approx(rise_at + edge + 300e-12, rel=1e-6)
+    assert "v(c25)" not in deck and "v(out4)" not in deck
+
+
+def test_load_deck_steps_at_a_hundredth_of_the_ramp():
+    # a 40 ps slew between 10 and 90% is a 50 ps ramp
+    assert re.search(r"^tran 5e-13 \S+$", _load_job().deck, re.MULTILINE)

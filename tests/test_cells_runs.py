@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from shallowsupply import kit
-from shallowsupply.cells import characterise, logic, measure
+from shallowsupply.cells import characterise, logic, measure, waveform
 from shallowsupply.cells.characterise import CharacteriseError, Characteriser
 from shallowsupply.spice import netlist, runner
 from shallowsupply.spice.netlist import Cell, Device
@@ -16,7 +16,7 @@ from netlists import nand2
 
 VDD = 0.7
 LOW = 0.271
-SETUP = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0)
+SETUP = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=VDD, temp=25.0, thresholds=measure.Thresholds(), shape=waveform.shape_for("L", VDD))
 
 
 def inverter(index, gate, drain):
@@ -109,14 +109,25 @@ def test_pin_deck_sets_every_fixed_node_before_the_input_rises():
 
 def test_pin_deck_drives_the_pin_up_then_down_with_the_driver_waveform():
     deck = _pin_deck()
+    edge = edges.duration(40e-12)
+    fall_at = measure.START + edge + 300e-12
+    end = fall_at + edge + 300e-12
     rise = edges.edge(40, 0.0, 0.7, 1).replace("p ", "e-12 ").split()
+    fall = edges.edge(40, 0.7, 0.0, fall_at * 1e12, pairs=False).replace("p ", "e-12 ").split()
     wave = re.search(r"\nvin drive 0 pwl\(([^)]*)\)\n", deck).group(1).split()
-    assert [float(value) for value in wave[:len(rise)]] == pytest.approx(
-        [float(value) for value in rise], rel=1e-5, abs=1e-18)
-    assert float(wave[len(rise) + 1]) == pytest.approx(0.7)
+    assert [float(value) for value in wave] == pytest.approx([float(value) for value in rise + fall],
+                                                             rel=1e-5, abs=1e-18)
     assert "\nvpin drive pin 0\nx0 pin hi out vdd vss NAND2xp33_ASAP7_75t_L\n" in deck
-    assert "meas tran trise when v(pin)=0.35 rise=1\n" in deck
-    assert re.search(r"meas tran tfall when v\(pin\)=0.35 fall=1 td=\S+\n", deck)
+
+    # each window's charge runs from its edge to the next, and the output is read at the end of each
+    charges = {name: [float(start), float(stop)] for name, start, stop in
+               re.findall(r"^meas tran (w\w+) integ i\(vpin\) from=(\S+) to=(\S+)$", deck, re.MULTILINE)}
+    levels = {name: float(at) for name, at in
+              re.findall(r"^meas tran (v\w+) find v\(out\) at=(\S+)$", deck, re.MULTILINE)}
+    assert charges == {"wrise": pytest.approx([0.0, fall_at], rel=1e-6),
+                       "wfall": pytest.approx([fall_at, end], rel=1e-6)}
+    assert levels == {"vrise": pytest.approx(fall_at, rel=1e-6), "vfall": pytest.approx(end, rel=1e-6)}
+    assert " when " not in deck
 
 
 def test_truth_deck_has_a_copy_with_its_nodeset_for_every_vector():
@@ -151,9 +162,10 @@ def test_first_stop_waits_for_the_whole_input_edge():
 
 
 def test_first_stop_grows_with_the_stretch():
-    setup = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=LOW, temp=25.0)
+    setup = measure.Setup(model="card.pm", netlist="cell.sp", inputs=(), vdd=LOW, temp=25.0,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", LOW))
     stop = characterise.pilot_stop(setup, 200.0, [0.72, 5.76], 10.0, 23.04)
-    assert stop == pytest.approx(measure.START + edges.duration(200e-12) + 2000e-12 * (1 + 5.76 / 5))
+    assert stop == pytest.approx(measure.START + edges.duration(200e-12, LOW) + 2000e-12 * (1 + 5.76 / 5))
 
 
 @pytest.mark.parametrize("grid_load, counted", [(46.08, 46.08), (46.09, 46.08 * 46.08 / 46.09), (368.64, 5.76)])
@@ -303,7 +315,8 @@ def test_buffer_operating_point_converges_in_direct_newton(tmp_path, edge):
     spice = netlist.cell("L", "BUFx8")
     path = netlist.write(spice, tmp_path).resolve()
     model = kit.model_card("TT")
-    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(), vdd=LOW, temp=25.0)
+    setup = measure.Setup(model=str(model), netlist=str(path), inputs=(), vdd=LOW, temp=25.0,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", LOW))
     arc = logic.Arc("A", "Y", "positive_unate", ((),))
     deck = measure.arc_job(setup, spice, arc, 0, edge, [100.0], [2.88], [5e-12], [3e-9]).deck
     found = {}
@@ -335,7 +348,8 @@ def test_arc_whose_operating_point_fails_every_other_way_powers_up(tmp_path):
     # the truth table's hard vector of NAND4xp25, as the start of the arc of D rising
     spice = netlist.cell("L", "NAND4xp25")
     path = netlist.write(spice, tmp_path).resolve()
-    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path), inputs=(), vdd=VDD, temp=25.0)
+    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path), inputs=(), vdd=VDD, temp=25.0,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", VDD))
     arc = logic.Arc("D", "Y", "negative_unate", ((("A", 1), ("B", 1), ("C", 1)),))
     deck = measure.arc_job(setup, spice, arc, 0, "rise", [20.0], [2.88], [0.5e-12], [400e-12]).deck
     log, found = _run_deck(tmp_path / "arc", deck)
@@ -347,7 +361,8 @@ def test_arc_whose_operating_point_fails_every_other_way_powers_up(tmp_path):
 def test_power_up_leaves_an_arc_that_converged_before_as_it_was(tmp_path):
     spice = netlist.cell("L", "NAND2xp33")
     path = netlist.write(spice, tmp_path).resolve()
-    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path), inputs=(), vdd=VDD, temp=25.0)
+    setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path), inputs=(), vdd=VDD, temp=25.0,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", VDD))
     arc = logic.Arc("A", "Y", "negative_unate", ((("B", 1),),))
     deck = measure.arc_job(setup, spice, arc, 0, "rise", [20.0], [2.88], [0.5e-12], [400e-12]).deck
     _, powered = _run_deck(tmp_path / "powered", deck)

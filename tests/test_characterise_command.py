@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from shallowsupply import cli
-from shallowsupply.cells import characterise, shipped, write
+from shallowsupply.cells import characterise, shipped, waveform, write
 from shallowsupply.cells.characterise import CharacteriseError, read_cell_list
 from shallowsupply.liberty.parser import LibertyError
 from shallowsupply.spice import runner
@@ -110,13 +110,14 @@ def test_output_onto_the_cell_list_stops_before_any_run(tmp_path, capsys, small_
 # truth tables and pin capacitances of the whole list ahead of any arc
 
 @pytest.mark.spice
-def test_failing_pin_run_of_a_later_cell_stops_before_any_arc(tmp_path, capsys, small_flow, monkeypatch):
+@pytest.mark.parametrize("failing", ["charge", "load"])
+def test_failing_pin_run_of_a_later_cell_stops_before_any_arc(tmp_path, capsys, small_flow, monkeypatch, failing):
     labels, real = [], runner.Runner.run
 
     def run(self, jobs):
         jobs = list(jobs)
         labels.extend(job.label for job in jobs)
-        if any("->" in job.label or "BUFx8" in job.label and "capacitance" in job.label for job in jobs):
+        if any("->" in job.label or job.label == f"BUFx8_ASAP7_75t_L pin A {failing}" for job in jobs):
             return [runner.Failure(job.label, 'ngspice exited 1, last error "made up"', tmp_path / "x.log") for job in jobs]
         return real(self, jobs)
 
@@ -125,9 +126,12 @@ def test_failing_pin_run_of_a_later_cell_stops_before_any_arc(tmp_path, capsys, 
     listing = tmp_path / "cells.txt"
     listing.write_text("INVx1\nBUFx8\n")
     assert characterise_into(tmp_path, tmp_path / "out", listing) == 1
-    assert "BUFx8_ASAP7_75t_L pin A capacitance: ngspice exited 1" in capsys.readouterr().err
-    assert labels == [f"{cell}_ASAP7_75t_L {run}" for cell in ("INVx1", "BUFx8")
-                      for run in ("truth table at A=0", "truth table at A=1", "pin A capacitance")]
+    assert f"BUFx8_ASAP7_75t_L pin A {failing}: ngspice exited 1" in capsys.readouterr().err
+
+    # the charge runs of a cell go ahead of its load runs
+    runs = {"INVx1": ("charge", "load"), "BUFx8": {"charge": ("charge",), "load": ("charge", "load")}[failing]}
+    assert labels == [f"{cell}_ASAP7_75t_L {run}" for cell in ("INVx1", "BUFx8") for run in
+                      ["truth table at A=0", "truth table at A=1"] + [f"pin A {kind}" for kind in runs[cell]]]
     assert not (tmp_path / "out").exists()
 
 
@@ -143,7 +147,8 @@ def test_make_missing_stops_before_any_run(tmp_path, capsys, monkeypatch, no_run
 @pytest.fixture
 def counted(small_flow):
     header = shipped.Shipped("L", "TT").header()
-    return SimpleNamespace(flavour="L", corner="TT", header=header, runner=SimpleNamespace(made=12, hits=8, done=20))
+    return SimpleNamespace(flavour="L", corner="TT", header=header, runner=SimpleNamespace(made=12, hits=8, done=20),
+                           shape=lambda vdd: waveform.shape_for("L", vdd))
 
 
 def test_report_after_make_with_both_counts(tmp_path, counted):

@@ -112,11 +112,11 @@ def test_same_numbers_written_differently_agree():
 def test_driver_waveforms_that_differ_stop_the_merge():
     r, sl = flavours()
     for library, slews in ((r, [5.0, 320.0]), (sl, [5.0, 640.0])):
-        waveform.put_in(library, measure.Thresholds(), slews)
+        waveform.put_in(library, measure.Thresholds(), slews, waveform.shape_for("L", 0.7))
     for first, second in ((r, sl), (sl, r)):
         with pytest.raises(LibertyError, match=r"normalized_driver_waveform \(driver_waveform_template\) index_1 is"):
             merge([first, second], "merged")
-    waveform.put_in(sl, measure.Thresholds(), [5.0, 320.0])
+    waveform.put_in(sl, measure.Thresholds(), [5.0, 320.0], waveform.shape_for("L", 0.7))
     assert len(merge([r, sl], "merged").groups("normalized_driver_waveform")) == 1
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from shallowsupply import cli, kit
-from shallowsupply.cells import measure, shipped
+from shallowsupply.cells import measure, shipped, waveform
 from shallowsupply.cells.logic import Arc
 from shallowsupply.liberty import parse as parse_liberty
 from shallowsupply.liberty import read_library
@@ -442,7 +442,7 @@ def test_path_run_against_single_cell_runs(tmp_path, chain, cells, recorded):
     design, values = chain
     library = read_library(LIBRARY)
     library_setup = (library.number("nom_voltage"), library.number("nom_temperature"),
-                     shipped.read_thresholds(library, LIBRARY))
+                     shipped.read_thresholds(library, LIBRARY), waveform.shape_for("L", library.number("nom_voltage")))
     model = str(kit.model_card("TT"))
     states = sensitise.read_states(STATES)
     path = recorded.paths[0]
@@ -481,7 +481,8 @@ def test_deck_with_fanout_gates(tmp_path, cells, recorded, load, capacitors):
     drive = sensitise.Sensitiser(design, values, cells, sensitise.read_states(STATES)).choose(path)
     library = read_library(LIBRARY)
     setup = deck.Setup(str(kit.model_card("TT")), library.number("nom_voltage"), library.number("nom_temperature"),
-                       shipped.read_thresholds(library, LIBRARY), recorded.transition, load)
+                       shipped.read_thresholds(library, LIBRARY), waveform.shape_for("L", library.number("nom_voltage")),
+                       recorded.transition, load)
     job = deck.job(setup, design, lambda net: sensitise.canonical(design, net), values,
                    deck.kit_cells(design, tmp_path), path, drive.before, drive.after, *deck.stop_and_step(setup, path))
     lines = job.deck.splitlines()

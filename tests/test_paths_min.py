@@ -224,3 +224,11 @@ def test_chains_are_what_their_generator_writes():
     spec.loader.exec_module(chains)
     for name, (cell, sides, entry) in chains.CHAINS.items():
         assert (CASES / f"{name}.v").read_text() == chains.chain(name, cell, sides, entry)
+
+
+def test_fanout_chains_are_what_their_generator_writes():
+    spec = importlib.util.spec_from_file_location("fanout_chains", CASES / "fanout_chains.py")
+    chains = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(chains)
+    for name, stages in chains.CHAINS.items():
+        assert (CASES / f"{name}.v").read_text() == chains.chain(name, stages)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from shallowsupply import kit
-from shallowsupply.cells import measure
+from shallowsupply.cells import measure, waveform
 from shallowsupply.spice import netlist, runner
 
 import edges
@@ -13,8 +13,8 @@ pytestmark = pytest.mark.spice
 
 CASES = Path(__file__).parent / "cases" / "cells"
 
-# the product steps at a twentieth of the driver's ramp, which reads up to 0.4% high. The edges of NAND2xp33 B
-# are 13% apart, so a swapped edge or a factor of 2 falls well outside
+# the product steps at a twentieth of the driver's ramp, which reads up to 0.4% high, so a factor of 2 falls well
+# outside. A closed swing returns its charge, so the rise and fall figures agree and cannot tell a swapped edge
 TOLERANCE = 0.01
 
 
@@ -28,9 +28,10 @@ def written(tmp_path_factory):
 def _product(build, cells, base, pin, state):
     cell, path = cells[base]
     setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
-                          inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
+                          inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", 0.7))
     job = measure.pincap_job(setup, cell, pin, state, 0.72, 40e-12, 300e-12)
-    return measure.pin_capacitance(runner.Runner(build, 1, progress=False).run_all([job])[0], 0.7)
+    return measure.full_swing(runner.Runner(build, 1, progress=False).run_all([job])[0], 0.7)
 
 
 def _second(build, cells, base, name):
@@ -44,16 +45,14 @@ def _second(build, cells, base, name):
     (folder / ".spiceinit").write_text(f"osdi {kit.osdi()}\n")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     found = runner.parse(run.stdout)
-    assert run.returncode == 0 and {"c_rise", "c_fall", "s_rise", "s_fall"} <= set(found), run.stdout + run.stderr
-    return (found["c_rise"], found["c_fall"]), (found["s_rise"], found["s_fall"])
+    assert run.returncode == 0 and {"s_rise", "s_fall"} <= set(found), run.stdout + run.stderr
+    return found["s_rise"], found["s_fall"]
 
 
 def _compare(label, product, second):
-    for figure, ours, theirs in zip(("capacitance", "full swing"), product, second):
-        for edge, value, other in zip(("rise", "fall"), ours, theirs):
-            print(f"{label} {figure} {edge}: product {value:.4f} fF, second deck {other:.4f} fF")
-    for ours, theirs in zip(product, second):
-        assert ours == pytest.approx(theirs, rel=TOLERANCE)
+    for edge, value, other in zip(("rise", "fall"), product, second):
+        print(f"{label} full swing {edge}: product {value:.4f} fF, second deck {other:.4f} fF")
+    assert product == pytest.approx(second, rel=TOLERANCE)
 
 
 def test_inverter_pin_against_a_second_deck(written):
@@ -61,16 +60,15 @@ def test_inverter_pin_against_a_second_deck(written):
     product = _product(build, cells, "INVx1", "A", ())
     second = _second(build, cells, "INVx1", "inv_pincap.sp")
     _compare("INVx1 A", product, second)
-    assert all(0.4 < value < 0.8 for pair in second for value in pair)
+    assert all(0.4 < value < 0.8 for value in second)
 
 
-def test_nand2_pin_b_against_a_second_deck_keeps_its_edges_apart(written):
+def test_nand2_pin_b_against_a_second_deck(written):
     build, cells = written
     product = _product(build, cells, "NAND2xp33", "B", (("A", 1),))
     second = _second(build, cells, "NAND2xp33", "nand2_b_pincap.sp")
     _compare("NAND2xp33 B", product, second)
-    rise, fall = second[0]
-    assert fall / rise - 1 > 4 * TOLERANCE
+    assert all(0.2 < value < 0.6 for value in second)
 
 
 def test_nor3_pins_converge_from_the_switch_levels(tmp_path):
@@ -78,9 +76,10 @@ def test_nor3_pins_converge_from_the_switch_levels(tmp_path):
     spice = netlist.cell("L", "NOR3xp33")
     path = netlist.write(spice, tmp_path).resolve()
     setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
-                          inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25)
+                          inputs=(kit.model_card("TT"), kit.osdi(), path), vdd=0.7, temp=25,
+                          thresholds=measure.Thresholds(), shape=waveform.shape_for("L", 0.7))
     jobs = [measure.pincap_job(setup, spice, pin, tuple((other, 0) for other in spice.inputs if other != pin),
                                0.72, 40e-12, 460e-12) for pin in spice.inputs]
     for pin, result in zip(spice.inputs, runner.Runner(tmp_path, 1, progress=False).run_all(jobs)):
-        for figure in measure.pin_capacitance(result, 0.7):
-            assert all(0.2 < value < 1.0 for value in figure), (pin, figure)
+        swing = measure.full_swing(result, 0.7)
+        assert all(0.2 < value < 1.0 for value in swing), (pin, swing)

@@ -20,7 +20,7 @@ from netlists import nand2
 
 CASES = Path(__file__).parent / "cases" / "scaling"
 
-HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5}
+HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5, "flavour": "L", "corner": "TT"}
 N_TERMS = {"r_sat": 2900.0, "r_sd": 5500.0, "r_ch1": 2200.0}
 P_TERMS = {"r_sat": 2900.0, "r_sd": 5400.0, "r_ch1": 3700.0}
 V_TH_N, V_TH_P = 0.208, 0.202
@@ -242,7 +242,7 @@ def test_near_zero_anchor_is_shifted_not_multiplied():
 def test_offset_by_hand():
     arc = _arc(_record())
     for vdd, slew in ((0.7, 320e-12), (0.479, 576e-12), (0.271, 10e-12)):
-        assert float(model.offset(arc, vdd, slew)) == pytest.approx(edges.offset(V_TH_N / vdd, slew), rel=1e-9)
+        assert float(model.offset(arc, vdd, slew)) == pytest.approx(edges.offset(V_TH_N / vdd, slew, vdd), rel=1e-9)
 
 
 # arc model
@@ -251,7 +251,7 @@ def test_model_delay_and_transition_are_sane():
     record = _record()
     slews, loads = np.meshgrid(BASE_SLEWS, LOADS, indexing="ij")
     delay, transition = _model(record, 0.354, slews, loads)
-    offset = edges.offset(V_TH_N / 0.354, slews)
+    offset = edges.offset(V_TH_N / 0.354, slews, 0.354)
     assert (delay > 0).all() and (transition > 0).all()
     assert (np.diff(delay, axis=1) > 0).all() and (np.diff(transition, axis=1) > 0).all()
     assert (delay > offset).all()
@@ -259,7 +259,8 @@ def test_model_delay_and_transition_are_sane():
 
 def _step_arc(v_th, terms):
     return model.Arc(v_th=v_th, terms=terms, c_int=0.0, oppose_v_th=1.0,
-                     oppose_terms={"r_sat": 1e12, "r_sd": 1e12, "r_ch1": 1e12})
+                     oppose_terms={"r_sat": 1e12, "r_sd": 1e12, "r_ch1": 1e12}, thresholds=model.Thresholds(),
+                     shape_at=fit.edges_of(HEADER))
 
 
 def test_model_step_delay_by_hand():

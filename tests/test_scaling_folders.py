@@ -179,7 +179,7 @@ def _fit_without_runs(tmp_path, monkeypatch, during=None):
     base.write_text(ONE_ARC.read_text().replace("capacitance : 0.52;", "capacitance : 0.52;\n      "
                                                 "rise_capacitance : 0.52;\n      fall_capacitance : 0.5;"))
     monkeypatch.setattr(anchors.characterise, "Characteriser", NoRuns)
-    monkeypatch.setattr(fit, "header_of", lambda base: HEADER)
+    monkeypatch.setattr(fit, "header_of", lambda base, flavour, corner: HEADER)
 
     def fit_library(*args, **given):
         if during:

@@ -3,7 +3,7 @@ import pytest
 
 from shallowsupply.scaling import ScaleError, fit, model, network, scale
 
-HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5}
+HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5, "flavour": "L", "corner": "TT"}
 N_TERMS = {"r_sat": 2900.0, "r_sd": 5500.0, "r_ch1": 2200.0}
 P_TERMS = {"r_sat": 2900.0, "r_sd": 5400.0, "r_ch1": 3700.0}
 V_TH_N, V_TH_P = 0.208, 0.202

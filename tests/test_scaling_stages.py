@@ -1,13 +1,13 @@
 import numpy as np
 import pytest
 
-from shallowsupply.cells import logic, measure
+from shallowsupply.cells import logic, measure, waveform
 from shallowsupply.scaling import ScaleError, fit, model, network
 from shallowsupply.spice.netlist import Cell, Device
 
 from netlists import buffer, nand2, xnor2
 
-HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5}
+HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5, "flavour": "L", "corner": "TT"}
 N_TERMS = {"r_sat": 2900.0, "r_sd": 5500.0, "r_ch1": 2200.0}
 P_TERMS = {"r_sat": 2900.0, "r_sd": 5400.0, "r_ch1": 3700.0}
 V_TH_N, V_TH_P = 0.208, 0.202
@@ -18,7 +18,7 @@ LOADS = np.array([0.72, 2.88, 11.52]) * 1e-15
 
 def _arc(v_th, terms, oppose_v_th, oppose_terms, c_int=0.5e-15):
     return model.Arc(v_th=v_th, terms=dict(terms), c_int=c_int, oppose_v_th=oppose_v_th, oppose_terms=dict(oppose_terms),
-                     thresholds=model.Thresholds())
+                     thresholds=model.Thresholds(), shape_at=lambda vdd: waveform.shape_for("L", vdd))
 
 
 def _scaled(terms, units):
@@ -157,6 +157,6 @@ def test_fitted_multiples_reach_every_state(monkeypatch):
     # the record of one state gives the delays of its own network with the fitted terms
     plain = model.Arc(v_th=record["v_th"], terms={"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]},
                       c_int=0.3e-15, oppose_v_th=record["oppose_v_th"], oppose_terms=record["oppose_terms"],
-                      thresholds=measure.Thresholds(**HEADER))
+                      thresholds=fit.thresholds_of(HEADER), shape_at=fit.edges_of(HEADER))
     assert model.evaluate(arc, 0.3, SLEWS, LOADS)[0] == pytest.approx(model.evaluate(plain, 0.3, SLEWS, LOADS)[0],
                                                                       rel=1e-12)

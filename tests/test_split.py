@@ -2,12 +2,12 @@ import numpy as np
 import pytest
 
 from shallowsupply import kit
-from shallowsupply.cells import logic, measure
+from shallowsupply.cells import logic, measure, waveform
 from shallowsupply.devices import card
 from shallowsupply.scaling import ScaleError, model, split
 from shallowsupply.spice import netlist, runner
 
-HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5}
+HEADER = {"derate": 1.0, "lower": 0.1, "upper": 0.9, "delay": 0.5, "flavour": "L", "corner": "TT"}
 
 # one fin of the L devices at TT, from build/devices/TT.json of the CI run (V_TH in saturation, the fitted terms)
 V_TH_N, V_TH_P = 0.20832, 0.20245
@@ -75,7 +75,7 @@ def _arc_runs(build, cards, vdd, slew_ps, load_ff):
     jobs = []
     for model_card in cards:
         setup = measure.Setup(model=str(model_card), netlist=str(path), inputs=(model_card, kit.osdi(), path),
-                              vdd=vdd, temp=25.0)
+                              vdd=vdd, temp=25.0, thresholds=measure.Thresholds(), shape=waveform.shape_for("L", vdd))
         stop = measure.START + measure.ramp_time(setup, slew_ps * 1e-12) + 3e-9
         jobs.append(measure.arc_job(setup, spice, arc, 0, "rise", [slew_ps], [load_ff], [2e-12], [stop]))
     results = runner.Runner(build, 2, progress=False).run_all(jobs)

@@ -224,7 +224,7 @@ def main(argv=None):
     except Exception as error:
         if os.environ.get("SHALLOWSUPPLY_TRACE"):
             raise
-        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError", "ScaleError", "SpreadError", "MappingError", "PathError")
+        known = ("KitError", "NetlistError", "RunError", "LibertyError", "FitError", "CharacteriseError", "PendingError", "LogicError", "ScaleError", "SpreadError", "MappingError", "PathError", "WaveformError")
         if type(error).__name__ not in known:
             raise
         print(f"shallowsupply: error: {error}", file=sys.stderr)

@@ -13,7 +13,7 @@ from ..devices import checks as device_checks
 from ..liberty import library as liberty_library
 from ..liberty.table import Table
 from ..spice import netlist, runner
-from . import logic, measure, shipped, write
+from . import logic, measure, shipped, waveform, write
 
 MIDPOINT_MISS = 0.025
 MIDPOINT_FLOOR_PS = 1.0
@@ -160,7 +160,12 @@ class Characteriser:
         values = dict(self.setup_base)
         if vdd is not None:
             values["vdd"] = vdd
+        values["shape"] = self.shape(values["vdd"])
         return measure.Setup(netlist=str(path), inputs=(self.model, kit.osdi(), path), **values)
+
+    def shape(self, vdd):
+        """The input edge at vdd."""
+        return waveform.shape_for(self.flavour, vdd, self.corner)
 
     def stretch(self, vdd):
         """Ratio of a gate's switching time at vdd to that at the library's supply, from the device fit. The
@@ -417,10 +422,10 @@ class Characteriser:
             self._extend(setup, spice, specs, pilots)
 
     def _capacitance(self, setup, spice, groups, stretch, grid_load):
-        """Rise and fall capacitance (fF) of every input, for an input edge at the geometric middle of the first arc's
-        slew index, with the output at the smallest load of that grid; and the charge over a full swing beside it.
-        The window after each edge is doubled while the output has not reached a rail or the charge of its second
-        half is not negligible."""
+        """Rise and fall capacitance (fF) of every input, the load that the pin puts on the reference driver whose
+        input edge is at the geometric middle of the first arc's slew index; and the charge over a full swing beside
+        it, with the output at the smallest load of that grid. The window after each edge is doubled while a node
+        has not reached its rail or the charge of its second half is not negligible."""
         load = min(groups[0].loads)
         slew = math.sqrt(min(groups[0].slews) * max(groups[0].slews)) * 1e-12
 
@@ -428,21 +433,39 @@ class Characteriser:
         # charge of a pin above a stack creeps on for nanoseconds and a short window reads it about 1% low
         window = pilot_settle(groups[0].loads, stretch, grid_load)
         arcs = {pin: next(group for group in groups if group.arc.pin == pin).arc for pin in spice.inputs}
-        windows = dict.fromkeys(spice.inputs, window)
-        found, left = {}, list(spice.inputs)
+        swing = self._retried(spice, window, lambda pin, stop_after: measure.pincap_job(
+            setup, spice, pin, arcs[pin].states[0], load, slew, stop_after, stretch, arcs[pin].output),
+            lambda pin, result: measure.full_swing(result, setup.vdd))
+
+        # the capacitors of the load runs lie around the full-swing charge of the pin's copies
+        empty = [pin for pin in spice.inputs if not max(swing[pin]) > 0]
+        if empty:
+            raise CharacteriseError(f"{spice.name} pin {empty[0]}: no charge over a full swing, so no load to size")
+        driver = netlist.cell(self.flavour, measure.DRIVER)
+        driver = (driver, netlist.write(driver, self.build).resolve())
+        found = self._retried(spice, window, lambda pin, stop_after: measure.pinload_job(
+            setup, driver, spice, pin, arcs[pin].states[0], slew, stop_after, measure.capacitors(max(swing[pin])),
+            stretch, arcs[pin].output), lambda pin, result: measure.pin_load(result, measure.capacitors(max(swing[pin]))))
+        return {pin: (found[pin], swing[pin]) for pin in spice.inputs}
+
+    def _retried(self, spice, window, job, read):
+        """read(pin, result) of every input's run of job(pin, window), each run again with its window doubled while its
+        check refuses it."""
+        found, left, windows = {}, list(spice.inputs), dict.fromkeys(spice.inputs, window)
         for attempt in range(measure.RETRIES + 1):
-            jobs = [measure.pincap_job(setup, spice, pin, arcs[pin].states[0], load, slew, windows[pin], stretch,
-                                       arcs[pin].output) for pin in left]
             failed = []
-            for pin, result in zip(left, self.runner.run(jobs)):
+            for pin, result in zip(left, self.runner.run([job(pin, windows[pin]) for pin in left])):
                 if not isinstance(result, runner.Failure):
-                    found[pin] = measure.pin_capacitance(result, setup.vdd)
+                    try:
+                        found[pin] = read(pin, result)
+                    except ValueError as error:
+                        raise CharacteriseError(f"{spice.name} pin {pin}: {error}") from None
                 elif not result.checked:
                     raise runner.RunError(f"{result.label}: {result.reason} (deck and log in {result.log})")
                 else:
                     failed.append((pin, result))
             if not failed:
-                return {pin: found[pin] for pin in spice.inputs}
+                return found
             left = [pin for pin, _ in failed]
             windows = {pin: 2 * windows[pin] for pin in windows}
         pin, result = failed[0]

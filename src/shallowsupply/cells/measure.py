@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+import numpy as np
+
 from ..spice import netlist, runner
 from . import waveform
 
@@ -36,7 +38,8 @@ class Setup:
     inputs: tuple
     vdd: float
     temp: float
-    thresholds: Thresholds = Thresholds()
+    thresholds: Thresholds
+    shape: tuple
 
 
 def ramp_time(setup, slew):
@@ -51,12 +54,12 @@ def power_up(stretch):
 
 def edge_time(setup, slew):
     """Time (s) that an input edge of slew takes from its start to the rail."""
-    return waveform.duration(setup.thresholds, slew)
+    return waveform.duration(setup.thresholds, slew, setup.shape)
 
 
 def _ramp(setup, slew, rising):
     low, high = (0.0, setup.vdd) if rising else (setup.vdd, 0.0)
-    return waveform.pwl(waveform.pairs(setup.thresholds, slew, low, high, START))
+    return waveform.pwl(waveform.pairs(setup.thresholds, slew, low, high, START, setup.shape))
 
 
 def output_rises(arc, edge):
@@ -201,15 +204,14 @@ def unpack(result, slews, loads):
 
 def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, output=None):
     """Charge that an input edge of slew (s, lower to upper threshold) puts into the input pin, rising and then
-    falling, each edge followed by stop_after (s). The pin's capacitance on an edge is the charge drawn until the
-    pin crosses the delay threshold over the pin's swing by then, the load that its driver sees up to its own
-    delay crossing; the charge of the whole window over the supply is the charge over a full swing."""
+    falling, each edge followed by stop_after (s): the charge of each whole window over the supply is the charge
+    over a full swing."""
     ramp = edge_time(setup, slew)
     rise_at = START
     fall_at = START + ramp + stop_after
     end = fall_at + ramp + stop_after
-    wave = waveform.pwl(waveform.pairs(setup.thresholds, slew, 0.0, setup.vdd, rise_at),
-                        waveform.pairs(setup.thresholds, slew, setup.vdd, 0.0, fall_at))
+    wave = waveform.pwl(waveform.pairs(setup.thresholds, slew, 0.0, setup.vdd, rise_at, setup.shape),
+                        waveform.pairs(setup.thresholds, slew, setup.vdd, 0.0, fall_at, setup.shape))
     output = output or cell.outputs[0]
     ports = dict(zip(cell.ports, _nodes(cell, pin, state, {output: "out"}).split()))
     ports[pin] = "pin"
@@ -224,7 +226,7 @@ def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, out
                          sides=f"vhi hi 0 {setup.vdd:g}\nvlo lo 0 0", ports=nodes,
                          nodeset=nodeset(cell, ports, "x0", found, setup.vdd), power_up=power_up(stretch),
                          load=f"{load:.6g}f", step=f"{ramp_time(setup, slew) / 20:.4g}", stop=f"{end + ramp:.9g}",
-                         middle=f"{setup.thresholds.delay * setup.vdd:.6g}", fall_from=f"{fall_at:.9g}",
+                         fall_from=f"{fall_at:.9g}",
                          fall_to=f"{end:.9g}", rise_half=f"{rise_at + ramp + stop_after / 2:.9g}",
                          fall_half=f"{fall_at + ramp + stop_after / 2:.9g}", rise_end=f"{fall_at:.9g}",
                          fall_end=f"{end:.9g}")
@@ -239,14 +241,107 @@ def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, out
                 return f"charge of the {edge} window not settled by its half ({half:.4g} C of {whole:.4g} C)"
         return None
 
-    measures = ("trise", "tfall", "qrise", "qfall", "prise", "pfall", "pstart", "ptop", "wrise", "wfall", "hrise",
-                "hfall", "vrise", "vfall")
-    return runner.Job(f"{cell.name} pin {pin} capacitance", deck, setup.inputs, measures, settled)
+    measures = ("wrise", "wfall", "hrise", "hfall", "vrise", "vfall")
+    return runner.Job(f"{cell.name} pin {pin} charge", deck, setup.inputs, measures, settled)
 
 
-def pin_capacitance(result, vdd):
-    """Rise and fall capacitance (fF) of a pin's run, and the charge over a full swing of each edge."""
-    crossing = (abs(result["qrise"]) / (result["prise"] - result["pstart"]) * 1e15,
-                abs(result["qfall"]) / (result["ptop"] - result["pfall"]) * 1e15)
-    swing = (abs(result["wrise"]) / vdd * 1e15, abs(result["wfall"]) / vdd * 1e15)
-    return crossing, swing
+# the pin's load: copies of it on one reference driver, against capacitors each on a driver of its own, from
+# SPAN[0] to SPAN[1] times the copies' full-swing charge in STEPS equal ratios
+DRIVER = "INVx1"
+COPIES = 4
+SPAN = (0.3, 1.5)
+STEPS = 24
+# a twentieth of the ramp read the rising load 0.7% high against a step of 0.1 ps
+LOAD_STEPS = 100
+
+
+def capacitors(swing):
+    """Capacitors (fF) of a pin's load run, from its larger full-swing charge (fF)."""
+    low, high = (share * COPIES * swing for share in SPAN)
+    return tuple(low * (high / low) ** (step / STEPS) for step in range(STEPS + 1))
+
+
+def pinload_job(setup, driver, cell, pin, state, slew, stop_after, capacitances, stretch=1.0, output=None):
+    """The pin's load on a driver: an input edge of slew (s) into the reference driver, whose output swings
+    COPIES copies of the pin, their outputs open, falling and then rising, each edge followed by stop_after (s);
+    every capacitor of capacitances (fF) has a driver of its own on the same input. driver is the reference cell
+    and its netlist path."""
+    driver_cell, driver_path = driver
+    ramp = edge_time(setup, slew)
+    fall_at = START
+    rise_at = START + ramp + stop_after
+    end = rise_at + ramp + stop_after
+    wave = waveform.pwl(waveform.pairs(setup.thresholds, slew, 0.0, setup.vdd, fall_at, setup.shape),
+                        waveform.pairs(setup.thresholds, slew, setup.vdd, 0.0, rise_at, setup.shape))
+    output = output or cell.outputs[0]
+    driver_ports = {"VDD": "vdd", "VSS": "vss", driver_cell.inputs[0]: "in"}
+    drivers, nodesets = [], []
+    start = levels(driver_cell, {driver_cell.inputs[0]: 0})
+    nodes = ["pin"] + [f"c{index}" for index in range(len(capacitances))]
+    for index, node in enumerate(nodes):
+        ports = dict(driver_ports, **{driver_cell.outputs[0]: node})
+        drivers.append(f"xd{index} {' '.join(ports[port] for port in driver_cell.ports)} {driver_cell.name}")
+        nodesets.append(nodeset(driver_cell, ports, f"xd{index}", start, setup.vdd))
+    drivers += [f"cc{index} c{index} 0 {value:.9g}f" for index, value in enumerate(capacitances)]
+
+    # the pin starts high, as the driver's output does with its input low
+    found = levels(cell, dict(state) | {pin: 1})
+    copies = []
+    for index in range(COPIES):
+        ports = dict(zip(cell.ports, _nodes(cell, pin, state, {output: f"out{index}"}).split()))
+        ports[pin] = "pin"
+        copies.append(f"x{index} {' '.join(ports[port] for port in cell.ports)} {cell.name}")
+        nodesets.append(nodeset(cell, ports, f"x{index}", found, setup.vdd))
+    middle = setup.thresholds.delay * setup.vdd
+    measures, names = [], []
+    for index, node in enumerate(nodes):
+        measures.append(f"meas tran f{index} when v({node})={middle:.6g} fall=1")
+        measures.append(f"meas tran r{index} when v({node})={middle:.6g} rise=1 td={rise_at:.9g}")
+        names += [f"f{index}", f"r{index}"]
+    settling = [f"out{index}" for index in range(COPIES)] + nodes
+    for node in settling:
+        measures.append(f"meas tran vf_{node} find v({node}) at={rise_at:.9g}")
+        measures.append(f"meas tran vr_{node} find v({node}) at={end:.9g}")
+        names += [f"vf_{node}", f"vr_{node}"]
+    netlists = [setup.netlist] + ([] if str(driver_path) == setup.netlist else [str(driver_path)])
+    deck = runner.render("pinload.sp", cell=cell.name, pin=pin, driver=driver_cell.name, copies=COPIES,
+                         state=" ".join(f"{p}={v}" for p, v in state) or "no side inputs",
+                         slew=f"{slew * 1e12:.4g}", model=setup.model,
+                         netlists="\n".join(f".include {path}" for path in netlists), temp=f"{setup.temp:g}",
+                         vdd=f"{setup.vdd:g}", ramp=wave, sides=f"vhi hi 0 {setup.vdd:g}\nvlo lo 0 0",
+                         drivers="\n".join(drivers), copies_lines="\n".join(copies),
+                         nodeset="\n".join(line for line in nodesets if line), power_up=power_up(stretch),
+                         step=f"{ramp_time(setup, slew) / LOAD_STEPS:.4g}", stop=f"{end + ramp:.9g}",
+                         measures="\n".join(measures))
+
+    def settled(result):
+        for node in settling:
+            for name in (f"vf_{node}", f"vr_{node}"):
+                if min(abs(result[name]), abs(setup.vdd - result[name])) > 0.01 * setup.vdd:
+                    return f"node {node} not settled before its window ends ({result[name]:.4g} V)"
+        return None
+
+    inputs = tuple(setup.inputs) + (() if str(driver_path) == setup.netlist else (driver_path,))
+    return runner.Job(f"{cell.name} pin {pin} load", deck, inputs, tuple(names), settled)
+
+
+def pin_load(result, capacitances):
+    """Rise and fall capacitance (fF) of a pin: the capacitor that gives the reference driver the delay that
+    COPIES copies of the pin give it, over COPIES, linear between the capacitors (fF) of the run. A pin beyond the
+    capacitors fails."""
+    found = []
+    for edge in ("r", "f"):
+        pin = result[f"{edge}0"]
+        times = [result[f"{edge}{index + 1}"] for index in range(len(capacitances))]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise ValueError(f"the reference driver's crossings do not rise with its capacitor: {times}")
+        if not times[0] <= pin <= times[-1]:
+            raise ValueError(f"the pin copies load the driver beyond the capacitors of {capacitances[0]:.4g} to "
+                             f"{capacitances[-1]:.4g} fF")
+        found.append(float(np.interp(pin, times, capacitances)) / COPIES)
+    return tuple(found)
+
+
+def full_swing(result, vdd):
+    """Rise and fall charge (fF) of a pin's run over a full swing: each window's charge over the supply."""
+    return abs(result["wrise"]) / vdd * 1e15, abs(result["wfall"]) / vdd * 1e15

@@ -41,7 +41,8 @@ def build(characteriser, results):
             grids.setdefault(key, f"delay_template_{len(group.slews)}x{len(group.loads)}_{len(grids) + 1}")
     for (slews, loads), label in grids.items():
         library.add(template(label, slews, loads))
-    waveform.put_in(library, characteriser.header.thresholds, [slew for slews, _ in grids for slew in slews])
+    waveform.put_in(library, characteriser.header.thresholds, [slew for slews, _ in grids for slew in slews],
+                    characteriser.shape(characteriser.header.vdd))
     header_groups = {item.kind for item in characteriser.header.items if isinstance(item, Group)}
     for result in results:
         library.add(_cell(characteriser, result, grids, header_groups))
@@ -81,7 +82,7 @@ def _cell(characteriser, result, grids, header_groups):
 
 
 def input_capacitance(pin, rise, fall):
-    """Sets an input pin's capacitance (fF) to the larger of its rise and fall charge values."""
+    """Sets an input pin's capacitance (fF) to the larger of its rise and fall values."""
     for name, value in (("capacitance", max(rise, fall)), ("rise_capacitance", rise), ("fall_capacitance", fall)):
         pin.set(name, f"{value:.6g}")
 
@@ -148,9 +149,9 @@ def report(characteriser, results):
             setting = ", ".join(f"state {index + 1}: {count}" for index, count in sorted(counts.items()))
             lines.append(f"| {result.name} | {group.arc.label} | {states} | {len(group.slews)}x{len(group.loads)} "
                          f"| {setting} | {', '.join(worst)} | {len(group.misses)} |")
-    lines += ["", "Pin capacitance is the charge that a ramp at the geometric middle of the first arc's slew index puts "
-              "into the pin until the pin crosses the delay threshold, over the pin's swing by then. The charge over a "
-              "full swing stands beside it.", "",
+    lines += ["", "Pin capacitance is the load that four copies of the pin, their outputs open, put on an INVx1 whose "
+              "input is the driver waveform at the geometric middle of the first arc's slew index: the capacitor that "
+              "gives that INVx1 the same delay, over four. The charge over a full swing stands beside it.", "",
               "| cell | pin | rise capacitance (fF) | fall capacitance (fF) | rise, full swing (fF) | fall, full swing (fF) |",
               "|---|---|---|---|---|---|"]
     for result in results:

@@ -1,4 +1,4 @@
-* {cell} pin {pin} capacitance {state}, edge of {slew} ps
+* {cell} pin {pin} charge {state}, edge of {slew} ps
 .include {model}
 .include {netlist}
 .temp {temp}
@@ -14,14 +14,6 @@ cload out 0 {load}
 * the power-up stands in for ngspice's own last resort, a pseudo-transient of 10 us that can run for many minutes
 optran {power_up}
 tran {step} {stop}
-meas tran trise when v(pin)={middle} rise=1
-meas tran tfall when v(pin)={middle} fall=1 td={fall_from}
-meas tran qrise integ i(vpin) from=0 to=$&trise
-meas tran qfall integ i(vpin) from={fall_from} to=$&tfall
-meas tran prise find v(pin) at=$&trise
-meas tran pfall find v(pin) at=$&tfall
-meas tran pstart find v(pin) at=0
-meas tran ptop find v(pin) at={fall_from}
 meas tran wrise integ i(vpin) from=0 to={fall_from}
 meas tran wfall integ i(vpin) from={fall_from} to={fall_to}
 meas tran hrise integ i(vpin) from=0 to={rise_half}

@@ -248,7 +248,11 @@ class Checker:
             thresholds = shipped.read_thresholds(library, source_library)
         except (LibertyError, ValueError, TypeError) as error:
             raise PathError(f"{source_library}: {error}") from None
-        reason = waveform.differs(library, thresholds)
+        try:
+            shape = waveform.shape_for(flavour, vdd, self.corner)
+        except waveform.WaveformError as error:
+            raise PathError(f"{source_library}: {error}") from None
+        reason = waveform.differs(library, thresholds, shape)
         if reason:
             raise PathError(f"{source_library} {reason}, so its launch edge would not be its tables' edge; "
                             f"characterise it again")
@@ -302,7 +306,7 @@ class Checker:
                  f"{len(runs)} runs")
 
         # transistor runs
-        setup = deck.Setup(str(kit.model_card(self.corner)), vdd, temp, thresholds, transition, load)
+        setup = deck.Setup(str(kit.model_card(self.corner)), vdd, temp, thresholds, shape, transition, load)
         spice = deck.kit_cells(design, self.build)
         for timed, drive in runs:
             sensitiser.confirm(timed.path, drive.before)

@@ -24,6 +24,7 @@ class Setup:
     vdd: float
     temp: float
     thresholds: measure.Thresholds
+    shape: tuple
     transition: float
     load: float
     build: str = "build"
@@ -59,7 +60,7 @@ def stop_and_step(setup, path):
     arrival and two endpoint transitions; a quarter of the fastest stage delay, transition or input ramp."""
     ramp = setup.thresholds.ramp_time(setup.transition * 1e-12)
     end_slew = path.stages[-1].output_slew * 1e-12
-    launch = waveform.to_delay(setup.thresholds, setup.transition * 1e-12)
+    launch = waveform.to_delay(setup.thresholds, setup.transition * 1e-12, setup.shape)
     stop = measure.START + launch + 1.5 * (max(path.arrival, 0.0) * 1e-12 + 2 * end_slew)
     quick = [value * 1e-12 for stage in path.stages for value in (stage.delay, stage.output_slew) if value > 0]
     step = max(min([ramp, *quick]) / STEPS, STEP_FLOOR)
@@ -85,7 +86,8 @@ def job(setup, design, canonical, values, cells, path, before, after, stop, step
         node = table[canonical(net)]
         low, high = level(net, before) * vdd, level(net, after) * vdd
         if net == path.launch:
-            edge = waveform.pwl(waveform.pairs(setup.thresholds, setup.transition * 1e-12, low, high, measure.START))
+            edge = waveform.pwl(waveform.pairs(setup.thresholds, setup.transition * 1e-12, low, high, measure.START,
+                                              setup.shape))
             sources.append(f"vlaunch {node} 0 pwl({edge})")
         elif low != high:
             raise PathError(f"input {net} toggles between vectors {before} and {after}")

@@ -1,18 +1,19 @@
 import dataclasses
+import functools
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .. import bound, files, kit, pending, workers
-from ..cells import logic, measure, shipped
+from ..cells import logic, measure, shipped, waveform
 from ..devices import checks as device_checks
 from ..liberty.parser import read_library
 from ..liberty.table import Table
 from ..spice import netlist
 from . import ScaleError, anchors, model, network
 
-FORMAT = 4
+FORMAT = 5
 TERMS = ("r_sd", "r_ch1", "c_int")
 CHECK_LIMIT = 1e-3
 RULES = ("ratio-nearest", "ratio-blend", "shift-nearest", "shift-blend")
@@ -26,10 +27,19 @@ def input_edge(sense, output_edge):
     return output_edge if sense == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
 
 
-def _stage_arc(stage, factors, c_int, thresholds):
+def _stage_arc(stage, factors, c_int, thresholds, shape_at):
     terms = {name: factors[name] * stage["units"] * stage["device_terms"][name] for name in ("r_sat", "r_sd", "r_ch1")}
     return model.Arc(v_th=stage["v_th"], terms=terms, c_int=c_int, oppose_v_th=stage["oppose_v_th"],
-                     oppose_terms=stage["oppose_terms"], thresholds=thresholds)
+                     oppose_terms=stage["oppose_terms"], thresholds=thresholds, shape_at=shape_at)
+
+
+def thresholds_of(header):
+    return measure.Thresholds(**{field.name: header[field.name] for field in dataclasses.fields(measure.Thresholds)})
+
+
+def edges_of(header):
+    """The input edge at a supply, for the header's flavour and corner."""
+    return functools.partial(waveform.shape_for, header["flavour"], corner=header["corner"])
 
 
 def arc_model(record, terms, header, state=None):
@@ -37,14 +47,14 @@ def arc_model(record, terms, header, state=None):
     are fitted for the record's own pulling network (the output stage of the first side state), and every other
     network takes them as the same multiple of its device terms. C_int loads the output stage, and a first stage
     drives the inner net's estimated load."""
-    thresholds = measure.Thresholds(**header)
+    thresholds, shape_at = thresholds_of(header), edges_of(header)
     primary = {"r_sat": record["r_sat"], "r_sd": terms["r_sd"], "r_ch1": terms["r_ch1"]}
     factors = {name: np.asarray(value, float) / (record["units"] * record["device_terms"][name])
                for name, value in primary.items()}
     found = []
     for each in record["states"]:
-        arcs = [_stage_arc(stage, factors, 0.0, thresholds) for stage in each["stages"][:-1]]
-        arcs.append(_stage_arc(each["stages"][-1], factors, terms["c_int"] * 1e-15, thresholds))
+        arcs = [_stage_arc(stage, factors, 0.0, thresholds, shape_at) for stage in each["stages"][:-1]]
+        arcs.append(_stage_arc(each["stages"][-1], factors, terms["c_int"] * 1e-15, thresholds, shape_at))
         found.append(arcs[0] if len(arcs) == 1 else model.Chain(arcs[0], arcs[1], each["inner"] * 1e-15))
     if state is not None:
         return found[state]
@@ -220,9 +230,10 @@ def fit_terms(label, record, header, data, c_int, start=None):
     return terms, free, float(np.max(np.abs(np.expm1(current))))
 
 
-def header_of(base_library):
+def header_of(base_library, flavour, corner):
+    """The library's thresholds, and the flavour and corner that set its input edge at each supply."""
     library = read_library(base_library)
-    return dataclasses.asdict(shipped.read_thresholds(library, base_library))
+    return dataclasses.asdict(shipped.read_thresholds(library, base_library)) | {"flavour": flavour, "corner": corner}
 
 
 def _fit_arc(task):
@@ -425,7 +436,7 @@ def run(base_library, corner, build, jobs):
     found = anchors.run(base_library, corner, build, jobs)
     anchors.write(found, build)
     fit = _unchanged(found, build, corner)
-    header = header_of(base_library)
+    header = header_of(base_library, found["flavour"], corner)
     _say("fitting arcs")
     arcs = fit_library(found, fit, header, jobs=jobs)
     _say("choosing the entry rule by leaving out one training alpha at a time")

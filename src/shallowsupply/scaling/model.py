@@ -21,7 +21,8 @@ class Arc:
     c_int: float
     oppose_v_th: float
     oppose_terms: dict
-    thresholds: Thresholds = Thresholds()
+    thresholds: Thresholds
+    shape_at: object
 
 
 @dataclass
@@ -42,9 +43,16 @@ class Slowest:
     states: tuple
 
 
-def _unit(arc, slew):
+def _edges(arc, vdd):
+    """The input edge at each supply of the flat array vdd: the shapes of the distinct supplies, and for each
+    entry the index of its own."""
+    supplies, index = np.unique(vdd, return_inverse=True)
+    return [arc.shape_at(float(supply)) for supply in supplies], index
+
+
+def _unit(arc, shapes, index, slew):
     """Seconds a unit of the driver waveform's time at each slew (s)."""
-    return waveform.scale(arc.thresholds, 1.0) * np.asarray(slew, float)
+    return np.array([waveform.scale(arc.thresholds, 1.0, shape) for shape in shapes])[index] * slew
 
 
 def offset(arc, vdd, slew):
@@ -54,8 +62,17 @@ def offset(arc, vdd, slew):
         return offset(arc.states[0], vdd, slew)
     if isinstance(arc, Chain):
         return offset(arc.first, vdd, slew)
-    share = np.minimum(arc.v_th / np.asarray(vdd, float), 1.0)
-    return (waveform.time_at(share) - waveform.time_at(arc.thresholds.delay)) * _unit(arc, slew)
+    vdd, slew = np.broadcast_arrays(np.asarray(vdd, float), np.asarray(slew, float))
+    form = vdd.shape
+    vdd, slew = vdd.ravel(), slew.ravel()
+    shapes, index = _edges(arc, vdd)
+    share = np.minimum(arc.v_th / vdd, 1.0)
+    found = np.empty(len(vdd))
+    for number, shape in enumerate(shapes):
+        mine = index == number
+        found[mine] = waveform.time_at(share[mine], shape) - waveform.time_at(arc.thresholds.delay, shape)
+    found = found * _unit(arc, shapes, index, slew)
+    return found.reshape(form) if form else float(found[0])
 
 
 def _saturated(terms, v_gs, v_th):
@@ -88,11 +105,12 @@ def _single(arc, vdd, slew, load):
     vdd, slew, load = np.broadcast_arrays(np.asarray(vdd, float), np.asarray(slew, float), np.asarray(load, float))
     shape = vdd.shape
     vdd, slew, load = vdd.ravel(), slew.ravel(), load.ravel()
-    unit = _unit(arc, slew)
-    times_of_shape = np.array([time for _, time in waveform.SHAPE])
-    shares_of_shape = np.array([share for share, _ in waveform.SHAPE])
-    times_of_shape = times_of_shape - times_of_shape[0]
-    ramp = times_of_shape[-1] * unit
+    edges, index = _edges(arc, vdd)
+    unit = _unit(arc, edges, index, slew)
+    # each edge's length from its start to the rail, and to its delay threshold, in its own units
+    lengths = np.array([edge[-1][1] - edge[0][1] for edge in edges])[index]
+    to_delay = np.array([waveform.time_at(arc.thresholds.delay, edge) - edge[0][1] for edge in edges])[index]
+    ramp = lengths * unit
     capacitance = load + arc.c_int
     full, _ = _saturated(arc.terms, vdd, arc.v_th)
     end = ramp + 6.0 * capacitance * vdd / np.maximum(full, 1e-30)
@@ -100,7 +118,12 @@ def _single(arc, vdd, slew, load):
 
     # gate drives depend on time only, so both networks' saturated currents are tabled first
     times = np.arange(STEPS + 1)[:, None] * step
-    share = np.interp((times / unit).ravel(), times_of_shape, shares_of_shape).reshape(times.shape)
+    share = np.empty(times.shape)
+    for number, edge in enumerate(edges):
+        mine = index == number
+        start = edge[0][1]
+        share[:, mine] = np.interp((times[:, mine] / unit[mine]).ravel(), [time - start for _, time in edge],
+                                   [level for level, _ in edge]).reshape(times[:, mine].shape)
     pull, pull_drive = _saturated(arc.terms, vdd * share, arc.v_th)
     hold, hold_drive = _saturated(arc.oppose_terms, vdd * (1.0 - share), arc.oppose_v_th)
     pull, hold = pull / capacitance, hold / capacitance
@@ -127,6 +150,6 @@ def _single(arc, vdd, slew, load):
         return (index - 1 + fraction) * step
 
     levels = arc.thresholds
-    delay = crossing(levels.delay) - (waveform.time_at(levels.delay) - waveform.SHAPE[0][1]) * unit
+    delay = crossing(levels.delay) - to_delay * unit
     transition = crossing(levels.upper) - crossing(levels.lower)
     return delay.reshape(shape), transition.reshape(shape)

@@ -98,7 +98,7 @@ def _row(values):
 
 
 def _capacitance(found, cell_name, alpha):
-    """Pin capacitance at alpha, interpolated linearly between the training supplies' charge runs."""
+    """Pin capacitance at alpha, interpolated linearly between the training supplies' load runs."""
     record = found["cells"][cell_name]["capacitance"]
     points = sorted((supply["alpha"], record[f"{supply['alpha']:.4g}"]) for supply in found["supplies"])
     alphas = [point[0] for point in points]
@@ -252,7 +252,8 @@ def scale(base, alpha, output, build, corner="TT", extrapolate=False):
     for (slews, loads), template in grids.items():
         library.items.insert(place, write.template(template, slews, loads))
         place += 1
-    waveform.put_in(library, measure.Thresholds(**header), [slew for slews, _ in grids for slew in slews])
+    waveform.put_in(library, fit.thresholds_of(header), [slew for slews, _ in grids for slew in slews],
+                    waveform.shape_for(flavour, vdd, corner))
 
     name = f"shallowsupply_{flavour}_{corner}_a{alpha:.2f}"
     _rewrite_header(library, vdd, name)

@@ -1,4 +1,4 @@
-* NAND2xp33_ASAP7_75t_L pin B with A high, driver waveform of 40 ps, second deck for the pin capacitance
+* NAND2xp33_ASAP7_75t_L pin B with A high, driver waveform of 40 ps, second deck for the full-swing charge
 .include {model}
 .include {netlist}
 .temp 25
@@ -13,15 +13,10 @@ tran 0.1p 760p
 
 * the cell's own rails and side input return every charge that enters at the pin, less what the load takes
 let q = integ(i(vsupply) + i(vground) + i(va)) + 0.72e-15 * (v(y) - v(y)[0])
-meas tran q_rise find q when v(b)=0.35 rise=1
 meas tran q_top find q at=360p
-meas tran q_fall find q when v(b)=0.35 fall=1
 meas tran q_end find q at=710p
-meas tran b_top find v(b) at=360p
-let c_rise = q_rise / (0.35 - v(b)[0]) * 1e15
-let c_fall = (q_top - q_fall) / (b_top - 0.35) * 1e15
 let s_rise = q_top / 0.7 * 1e15
 let s_fall = (q_top - q_end) / 0.7 * 1e15
-print c_rise c_fall s_rise s_fall
+print s_rise s_fall
 .endc
 .end

@@ -10,8 +10,13 @@ Whole paths are held to 10% of a transistor-level run of the same mapped design 
 | `tests/cases/paths/aoi21chain.v` | `a`, `a1_odd`, `a2_odd`, `a1_even`, `a2_even` | `y` | INVx1, six AOI21xp5 each entered at B, INVx1 |
 | `tests/cases/paths/aoi22chain.v` | `a`, `a1_odd`, `a2_odd`, `b2_odd` and the same `_even` | `y` | INVx1, six AOI22xp5 each entered at B1, INVx1 |
 | `tests/cases/paths/oai211chain.v` | `a`, `a1_odd`, `a2_odd`, `c_odd` and the same `_even` | `y` | INVx1, six OAI211xp5 each entered at B, INVx1 |
+| `tests/cases/paths/nand3fanout.v` | `a` | `y` | INVx1, six NAND3xp33 entered at B with A and C tied high, INVx1 |
+| `tests/cases/paths/majfanout.v` | `a` | `y` | INVx1, six MAJIxp5 entered at B with A and C tied to opposite rails, in turn, INVx1 |
+| `tests/cases/paths/aoioaifanout.v` | `a` | `y` | INVx1, AOI22xp5 entered at A2 and OAI211xp5 entered at B in turn, six stages, INVx1 |
 
 The chains are gate-level netlists whose cells are named by their base names (INVx1, AOI21xp5), and `--netlist FILE:TOP` times one as it is, with no mapping and no proof, each cell taken in the library's flavour. The side inputs of the first, third and fifth stage are one set of inputs and those of the others a second, so that every stage of a rising input can sit in one side state and every stage of a falling input in another. With `--from a` OpenSTA reports only the paths launched at `a`, because every side input starts a shorter min path to `y`. The other inputs hold still in every run, so timing through the pins that they drive is disabled. OpenSTA would otherwise merge the slews of their arcs, at the boundary transition, into every pin that they reach, and every max path of the chains at alpha 0.4 came out 15 to 24% late that way (`aoi21chain` +15.01%, `oai211chain` +24.16%). `make states` characterises INVx1 and AOI21xp5 of `lists/states.txt` into `base/L_states`, fits, scales and validates them apart from the CI sample, with an arc fit of their own in `build/states`, and `make paths` times `aoi21chain` on that base library and on its scaled library at alpha 0.4. The chain's cells are kept out of the CI sample, because the designs would then be mapped onto AOI21xp5 (section Side states).
+
+In the last three every gate also drives one INVx1 whose output is open, so that each stage is driven by the real edge of a gate with fan-out, and the error of a gate-driven stage adds up over six of them. `tests/cases/paths/fanout_chains.py` writes them, and a test compares.
 
 With `--fanout N` every output bit drives the inputs of N INVx1 of the design's flavour, their outputs left open, in place of the lumped load (OpenSTA is given 0 fF and the deck holds no output capacitor), and `make paths` and `make release` run `fanout2` this way with N = 4.
 
@@ -34,8 +39,10 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 | run | designs | libraries | paths simulated |
 |---|---|---|---|
 | `make paths` in CI | adder4, cmpmux4; fanout2 with 4 INVx1 on each output | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
+| `make paths` in CI | fanout2 with 4 INVx1 on each output | base SL at 0.7 V | the worst driven path of each class |
+| `make paths` in CI | nand3fanout | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
 | `make paths` in CI | aoi21chain from `a` | `base/L_states` at 0.7 V and its scaled library at alpha 0.4 | the worst driven path of each class |
-| `make release` | adder4, cmpmux4; fanout2 with 4 INVx1 on each output; aoi22chain and oai211chain from `a` | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
+| `make release` | adder4, cmpmux4; fanout2 with 4 INVx1 on each output; aoi22chain and oai211chain from `a`; nand3fanout, majfanout, aoioaifanout | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
 
 ## Figures
 
@@ -88,26 +95,18 @@ A min path whose fastest side state no driving pair can set is timed early, beca
 
 ## Input edge
 
-Every table, pin capacitance run, validation run and path launch drives its input with one edge, the library's `normalized_driver_waveform`, in place of a straight ramp. Near threshold a receiving stage switches late in the tail of a gate's edge, which a ramp of the same 10 to 90% time does not have. In L at alpha 0.4 an INVx1 behind a NAND2xp33 took 179.0 ps after the real edge and 155.4 ps after a ramp of the same slew, and with ramp tables every gate-driven stage of the adder came out 12 to 24% fast in OpenSTA.
+Every table, pin capacitance run, validation run and path launch drives its input with the library's `normalized_driver_waveform` in place of a straight ramp. The edge is the input of the fourth INVx1 of a chain in which every stage drives the next stage and one more INVx1, in the library's flavour at the library's own supply, normalized to its 10 to 90% time and averaged over its two edges. Two inputs a stage stand for the mapped designs, whose gate outputs drive 1.25 inputs on average in the adder and 1.34 in the comparator. The shape moves with the supply. Near threshold a receiving stage switches late in a long tail, while at 0.7 V the part above 50% is slower than a ramp's and the tail is short. A library therefore carries the edge of its own supply. With the 0.292 V edge in every library, `nand3fanout` came out -11.96% on the base L library of `make sample` at commit dfaa3c7.
 
-The edge is the input of the fourth INVx1 of a chain in which every stage drives three more, flavour L at 0.292 V (alpha 0.4), normalized to its 10 to 90% time and averaged over its two edges. `python -m shallowsupply.cells.waveform` writes it to `src/shallowsupply/decks/driver_waveform.txt`, and a test runs the chain again and compares. Each library carries it over its own slew range, and OpenSTA reads it with no warning, `signoff` drives its own runs with it, and `paths` refuses a library whose waveform is another.
+| share of the swing | 0.1% | 10% | 50% | 70% | 80% | 90% | 99% | 99.9% |
+|---|---|---|---|---|---|---|---|---|
+| L at 0.7 V, time from the 50% point in 10 to 90% times | -1.614 | -0.359 | 0 | 0.232 | 0.418 | 0.641 | 1.317 | 1.861 |
+| L at 0.292 V (alpha 0.4) | -2.056 | -0.395 | 0 | 0.162 | 0.272 | 0.605 | 1.286 | 1.898 |
+| straight ramp | -0.624 | -0.5 | 0 | 0.25 | 0.375 | 0.5 | 0.613 | 0.624 |
 
-| share of the swing | 0.1% | 10% | 50% | 90% | 99% | 99.9% |
-|---|---|---|---|---|---|---|
-| time from the 50% point, in 10 to 90% times | -1.206 | -0.376 | 0 | 0.624 | 1.098 | 1.788 |
-| the same for a straight ramp | -0.624 | -0.5 | 0 | 0.5 | 0.613 | 0.624 |
+`python -m shallowsupply.cells.waveform` runs the chain, from the device fit, in each flavour at alpha 0.2, 0.3, 0.4, 0.5, 0.7, 0.85, 1.0, 1.3, 1.6, 2.0, 2.5 and 3.0 below the nominal supply and in L at the nominal supply, and writes `src/shallowsupply/decks/driver_waveforms.txt`. A test runs the chains of L at 0.7 V and 0.292 V again and compares. Every flavour takes the L chain's edge at the nominal supply, because the merged base library holds one waveform. The R and SL chains at 0.7 V differ from it by at most 0.041 and 0.019 of the 10 to 90% time between 5% and 95% of the swing. Between two supplies of a flavour's chains, and between its highest one and the nominal supply, the time at each share is interpolated linearly in the supply, and a supply outside them is refused. Each library carries its edge over its own slew range. OpenSTA reads it with no warning, `signoff` drives its own runs with it, and `paths` refuses a library whose waveform is not its supply's.
 
 ## Pin capacitance
 
-A fan-out pin loads its driver, up to the driver's own delay crossing, with less than the charge that the pin draws over a full swing, because much of a receiving cell's gate and Miller charge comes after the pin has passed its delay threshold. The pin capacitance is therefore the charge that the pin draws until it crosses the delay threshold, over its voltage change by then. An edge of the driver waveform drives the pin through a 0 V source, with the slew at the geometric middle of the first arc's slew index at the supply of the run (40 ps for L at 0.7 V, 345.8 ps at alpha 0.4), the cell's side inputs in the state of that arc and its output at the smallest load of its grid. `capacitance` is the larger of the two edges. The charge over the whole window divided by the supply, the full-swing figure that the kit and `signoff` use, stands beside it in the base library's report.
+A fan-out pin loads its driver with less than the charge that it draws over a full swing, because much of a receiving cell's gate and Miller charge comes after the pin has passed its delay threshold. It loads it with more than the charge drawn up to that crossing, because the charge that comes late, when the driver's current has fallen, costs the driver more time. The pin capacitance is therefore the load that the pin puts on a driver. An INVx1 of the flavour, its input an edge of the driver waveform at the geometric middle of the first arc's slew index, drives four copies of the cell with their outputs open and their side inputs in the state of the pin's first arc. Beside it 25 more INVx1 on the same input each drive one capacitor, from 0.3 to 1.5 times the copies' full-swing charge in equal ratios. The capacitor whose INVx1 crosses the delay threshold with the copies' INVx1, interpolated linearly between its neighbours and divided by four, is the rise or fall capacitance, and `capacitance` is the larger of the two. The charge over a full swing, from a run with the driver-waveform edge at the pin through a 0 V source and the output at the smallest load of its grid, stands beside it in the base library's report. It is the figure that the kit and `signoff` use.
 
-The value still depends on how fast the pin moves and on what the receiving cell drives, because a slower edge or a lighter output brings more Miller charge before the crossing (INVx1 L A rising at 0.7 V, its output at 0.72 fF: 0.455 fF for a 10 ps edge, 0.482 fF at 40 ps and 0.515 fF at 160 ps). One Liberty capacitance cannot follow that, so a gate that drives fast-switching fan-out with a slow edge sees more load than the library gives it. In SL at 0.7 V, where the receiving INVx1 switches earliest, `fanout2` with four INVx1 came out -14.2% (`y0` rise, min) on the base library of `make sample`. With the output unloaded INVx1 SL A takes 6% more, and with the output unloaded and a 160 ps edge 18% more, which brought this case to -3.8% on a copy of the library. Neither condition was adopted, because they were tried on these same designs and choosing by them would tune the capacitance on the check.
-
-| method, L | libraries | fanout2, 4 INVx1, 0.7 V | fanout2, 4 INVx1, 0.292 V | adder4 and cmpmux4, 0.7 V | adder4 and cmpmux4, 0.292 V |
-|---|---|---|---|---|---|
-| charge until the receiving cell's output crosses, INVx1 driving, ramp tables | `lists/hot.txt` | +8.55% | +14.17% | +6.58% | +7.80% |
-| charge to the pin's crossing, INVx1 with a 20 ps ramp driving, ramp tables | `lists/hot.txt` | -10.79% | +4.94% | -5.97% | -8.40% |
-| charge to the pin's crossing, ramp at the middle of the index, ramp tables | CI sample | -6.99% | +6.28% | -4.94% | -11.70% |
-| charge to the pin's crossing, driver-waveform edge at the middle of the index, driver-waveform tables and arc model | CI sample | -9.19% | +7.90% | -4.92% | -9.49% |
-
-The last row is the method in use. The first row comes from the `make flow` libraries of commit 79fc87c, the second from a `make flow` of that method for `fanout2` and from copies of the first row's libraries with the capacitances replaced for the long paths, the third from the CI run of commit d93f01e, where the adder's gate-driven stages at alpha 0.4 came out 12 to 24% fast, and the last from the CI run of commit 3407db3.
+The value still depends on the driver and on what the receiving cell drives. A weaker driver than INVx1 brings more Miller charge before the crossing, so a NAND2xp33 that drives four INVx1 with open outputs is still timed a little fast (`fanout2`, section Figures). A receiving cell whose output is loaded draws less, and its driver is timed a little slow.

@@ -15,7 +15,7 @@ V_TH of a flavour is the larger of its nmos and pmos thresholds from `fit-device
 
 ## Arc model
 
-Each arc and output edge is an input edge of the driver waveform at the table's slew (`doc/paths.md`, section Input edge) into the pulling network, the devices that join the output to the rail it moves toward under the arc's side state. The network's resistance in one-fin units comes from the netlist, so a stack of three 3-fin devices is 1.0 and an inverter's 3-fin device is 1/3. Its saturated current is the gate drive over R_TOT(drive) = R_sat + R_sd + R_ch1/drive, evaluated by the one R_TOT function that the device fit also uses. R_sat is one fin's R_sat from the device fit times the network's units. R_sd and R_ch1 are fitted per arc. The drive is smoothed over 40 mV around V_TH so that the device conducts near its threshold current there. The current falls in the linear region as V_DS drops below the drive. While the input lies between the two thresholds, the opposing network's current is subtracted. The output node carries the load plus an intrinsic C_int. The model is integrated in 400 steps, and gives the delay at the library's 50% points and the 10 to 90% transition.
+Each arc and output edge is an input edge of the driver waveform of its supply at the table's slew (`doc/paths.md`, section Input edge) into the pulling network, the devices that join the output to the rail it moves toward under the arc's side state. The network's resistance in one-fin units comes from the netlist, so a stack of three 3-fin devices is 1.0 and an inverter's 3-fin device is 1/3. Its saturated current is the gate drive over R_TOT(drive) = R_sat + R_sd + R_ch1/drive, evaluated by the one R_TOT function that the device fit also uses. R_sat is one fin's R_sat from the device fit times the network's units. R_sd and R_ch1 are fitted per arc. The drive is smoothed over 40 mV around V_TH so that the device conducts near its threshold current there. The current falls in the linear region as V_DS drops below the drive. While the input lies between the two thresholds, the opposing network's current is subtracted. The output node carries the load plus an intrinsic C_int. The model is integrated in 400 steps, and gives the delay at the library's 50% points and the 10 to 90% transition.
 
 C_int comes from the base table's delay against load at the smallest slew. It is the load that, added to each of the three smallest loads, gives the model with the device's own terms the table's mean delay there, so that the input edge is not counted as load. R_sd and R_ch1 are fitted by least squares in log delay at the middle slew of each training supply and every load. A term that the free fit puts below zero is held at zero, the other is refitted, and `check-arcs` lists the arc. Arcs are fitted in parallel over the `-j` workers.
 
@@ -43,7 +43,7 @@ At each training supply every arc, side state and edge is run at every slew and 
 
 An entry at the new supply is the arc model there plus a correction taken from the anchors. The correction is the anchor's miss of the model, either as a difference divided by that supply's stretch (shift) or as a ratio of remainders after the edge's offset, the time from its 50% point to its crossing of V_TH, is removed (ratio). It is interpolated in log slew, on the slew axis divided by the stretch, and linearly in load. It is taken from the nearest training supply (nearest) or from the two that bracket the new one, weighted by distance in alpha (blend).
 
-The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Every limit follows the index that it bounds, so `default_max_transition` and each pin's `max_transition` are multiplied by the stretch and `max_capacitance` is kept. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between charge runs at the training supplies. Power groups are left out, because the model does not predict them.
+The scaled index_1 is the base index_1 times the stretch, and index_2 keeps the base loads. Every limit follows the index that it bounds, so `default_max_transition` and each pin's `max_transition` are multiplied by the stretch and `max_capacitance` is kept. Where bilinear interpolation of the predicted table misses the predicted value at an interval midpoint by more than 2.5% or 1 ps, the midpoint joins the index, at most three an axis. Pin capacitance is interpolated in alpha between load runs at the training supplies. Power groups are left out, because the model does not predict them.
 
 ## Extent
 
