@@ -27,11 +27,15 @@ CHARGES = {"A": {"wrise": 0.35e-15, "wfall": -0.455e-15}, "B": {"wrise": 0.434e-
 # delay-threshold crossing (s) of a driver output, affine in its load: offset and slope per fF of each edge
 CROSSINGS = {"f": (12e-12, 2.0e-12), "r": (345e-12, 2.6e-12)}
 
-# window (ps) after each edge of the first run, as long as a first pilot waits at the largest load of 5.76 fF
+# window (ps) after each edge of the first charge run, as long as a first pilot waits at the largest load of 5.76 fF
 PILOT_WINDOW = 200.0 * (1 + 5.76 / 5)
 
+# window (ps) of the first load run, as long as a first pilot waits at the pin's largest capacitor, 1.5 times the
+# full swing of its four copies: 6 * 0.65 = 3.9 fF for A and 6 * 0.62 = 3.72 fF for B
+LOAD_WINDOW = {"A": 200.0 * (1 + 3.9 / 5), "B": 200.0 * (1 + 3.72 / 5)}
+
 # nodes whose levels a load run reads at the end of each window
-NODES = [f"out{index}" for index in range(measure.COPIES)] + ["pin"] + [f"c{index}" for index in range(25)]
+NODES = [f"out{index}" for index in range(measure.COPIES)] + ["pin"] + [f"c{index}" for index in range(measure.STEPS + 1)]
 
 
 def crossing(edge, load):
@@ -67,13 +71,14 @@ def deck_capacitors(deck):
 
 
 class PinRuns:
-    """Stands in for the ngspice runner. A pin's load run answers from LOAD through CROSSINGS on the capacitors of
-    its full swing and its charge run from CHARGES, with the measures that changes gives that run, keyed by pin and
-    run (("A", "load")), and the job's own check refuses it as ngspice's result would be refused. A change that is
-    a string is a failure of ngspice itself. The labels of every call are kept in calls."""
+    """Stands in for the ngspice runner. A pin's charge run answers from CHARGES and its load run from LOAD through
+    CROSSINGS, on the capacitors of the full swing that the pin's last charge run gave. changes gives the measures
+    of each run in turn, keyed by pin and run (("A", "load")), and the job's own check refuses them as it would
+    refuse ngspice's result. A change that is a string is a failure of ngspice itself. The labels of every call
+    are kept in calls."""
 
     def __init__(self, changes=None):
-        self.jobs, self.calls = [], []
+        self.jobs, self.calls, self.swings = [], [], {}
         self.changes = {key: list(runs) for key, runs in (changes or {}).items()}
 
     def run(self, jobs):
@@ -86,7 +91,11 @@ class PinRuns:
             if isinstance(change, str):
                 results.append(Failure(job.label, change, Path("failed.log")))
                 continue
-            result = {"load": load_answer, "charge": charge_answer}[kind](pin) | change
+            if kind == "charge":
+                result = charge_answer(pin) | change
+                self.swings[pin] = measure.full_swing(result, VDD)
+            else:
+                result = load_answer(pin, measure.capacitors(max(self.swings[pin]))) | change
             assert set(result) == set(job.expect)
             reason = job.check(result)
             results.append(Failure(job.label, reason, Path("failed.log"), True) if reason else result)
@@ -135,9 +144,14 @@ def _windows(jobs):
     return [tuple(job.label.split(" pin ")[1].split()) + (window(job.deck),) for job in jobs]
 
 
-def _expected(*runs):
-    """Pin, run and window (ps) of each job, from (pin, run, share of the first window)."""
-    return [(pin, kind, pytest.approx(share * PILOT_WINDOW)) for pin, kind, share in runs]
+def first_window(pin, kind, stretch=1.0):
+    """Window (ps) of a pin's first charge or load run."""
+    return stretch * (PILOT_WINDOW if kind == "charge" else LOAD_WINDOW[pin])
+
+
+def _expected(*runs, stretch=1.0):
+    """Pin, run and window (ps) of each job, from (pin, run, share of that run's first window)."""
+    return [(pin, kind, pytest.approx(share * first_window(pin, kind, stretch))) for pin, kind, share in runs]
 
 
 FIRST = [("A", "charge", 1), ("B", "charge", 1), ("A", "load", 1), ("B", "load", 1)]
@@ -254,7 +268,7 @@ def test_load_run_drives_the_pin_and_each_capacitor_from_an_inverter_of_the_flav
         for index, capacitor in enumerate(capacitances(pin)):
             assert f"\nxd{index + 1} vss vdd in c{index} {driver}\n" in job.deck
             assert f"\ncc{index} c{index} 0 {capacitor:.9g}f\n" in job.deck
-        assert "\nxd26 " not in job.deck and "\ncc25 " not in job.deck
+        assert f"\nxd{measure.STEPS + 2} " not in job.deck and f"\ncc{measure.STEPS + 1} " not in job.deck
 
 
 @pytest.mark.parametrize("stretch", [1.0, 2.0])
@@ -263,11 +277,13 @@ def test_decks_drive_the_pin_at_the_middle_of_the_slew_index(tmp_path, stretch):
     # is the supply's own, so the stretch lengthens only the window
     _, jobs = _measured(tmp_path, stretch=stretch)
     edge = edges.duration(20e-12)
-    second_at = measure.START + edge + PILOT_WINDOW * stretch * 1e-12
     rise = [float(value) for value in edges.edge(20, 0.0, VDD, 1).replace("p ", "e-12 ").split()]
-    fall = [float(value) for value in edges.edge(20, VDD, 0.0, second_at * 1e12,
-                                              pairs=False).replace("p ", "e-12 ").split()]
+    seconds = {}
     for job in jobs:
+        pin, kind = job.label.split(" pin ")[1].split()
+        seconds[pin, kind] = measure.START + edge + first_window(pin, kind, stretch) * 1e-12
+        fall = [float(value) for value in edges.edge(20, VDD, 0.0, seconds[pin, kind] * 1e12,
+                                                  pairs=False).replace("p ", "e-12 ").split()]
         assert pwl(job.deck) == pytest.approx(rise + fall, rel=1e-5, abs=1e-18)
 
     # the charge run ramps the pin itself through a zero-volt source
@@ -277,13 +293,13 @@ def test_decks_drive_the_pin_at_the_middle_of_the_slew_index(tmp_path, stretch):
         assert "\ncload out 0 0.72f\n" in job.deck
 
     # the load run's driver inverts, so the pin falls first and rises from the input's second edge on
-    for job, sides in zip(jobs[2:], ("pin hi", "hi pin")):
+    for job, pin, sides in zip(jobs[2:], ("A", "B"), ("pin hi", "hi pin")):
         for index in range(measure.COPIES):
             assert f"\nx{index} {sides} out{index} vdd vss NAND2xp33_ASAP7_75t_L\n" in job.deck
         assert "cload" not in job.deck and "\nx4 " not in job.deck
         assert "\nmeas tran f0 when v(pin)=0.35 fall=1\n" in job.deck
         rising = re.search(r"^meas tran r0 when v\(pin\)=0.35 rise=1 td=(\S+)$", job.deck, re.MULTILINE)
-        assert float(rising.group(1)) == pytest.approx(second_at, rel=1e-6)
+        assert float(rising.group(1)) == pytest.approx(seconds[pin, "load"], rel=1e-6)
 
 
 # window of the pin runs
@@ -295,10 +311,22 @@ def test_pin_runs_need_no_arc_results(tmp_path):
 
 
 def test_pin_run_drives_the_smallest_load_and_waits_as_long_as_the_largest_needs(tmp_path):
-    # a stretch of 2 and a strong cell's grid, whose 5.76 fF counts as an eighth of that
+    # a stretch of 2 and a strong cell's grid, whose 5.76 fF counts as an eighth of that in the charge runs; the
+    # load runs count their largest capacitor in full, 3.9 fF for A and 3.72 fF for B, whatever the grid
     _, jobs = _measured(tmp_path, stretch=2.0, grid_load=368.64)
     assert all("\ncload out 0 0.72f\n" in job.deck for job in jobs[:2])
-    assert [window(job.deck) for job in jobs] == pytest.approx([200.0 * 2.0 * (1 + 5.76 / 8 / 5)] * 4)
+    assert [window(job.deck) for job in jobs] == pytest.approx([200.0 * 2.0 * (1 + 5.76 / 8 / 5)] * 2
+                                                               + [200.0 * 2.0 * (1 + 3.9 / 5), 200.0 * 2.0 * (1 + 3.72 / 5)])
+
+
+def test_load_run_window_follows_the_largest_capacitor(tmp_path):
+    # a charge of 0.651 fC on B's rising edge, 0.93 fF over the supply, gives it capacitors up to
+    # 1.5 * 4 * 0.93 = 5.58 fF
+    found, jobs = _measured(tmp_path, {("B", "charge"): [{"wrise": 0.651e-15, "hrise": 0.651e-15}]})
+    assert deck_capacitors(jobs[3].deck)[-1] == pytest.approx(5.58, rel=1e-8)
+    assert window(jobs[2].deck) == pytest.approx(356.0)
+    assert window(jobs[3].deck) == pytest.approx(200.0 * (1 + 5.58 / 5))
+    assert found["B"] == (pytest.approx(LOAD["B"], rel=1e-12), pytest.approx((0.93, 0.45), rel=1e-12))
 
 
 @pytest.mark.parametrize("change", [{"hrise": CHARGES["A"]["wrise"] * 0.98}, {"hfall": CHARGES["A"]["wfall"] * 0.98},
@@ -310,14 +338,28 @@ def test_unsettled_charge_run_is_run_again_with_twice_the_window_before_any_load
     assert found["A"] == (pytest.approx(LOAD["A"], rel=1e-12), pytest.approx(SWING["A"], rel=1e-12))
 
 
-@pytest.mark.parametrize("change", [{"vf_out2": 0.3}, {"vr_out0": 0.3}, {"vf_pin": 0.3}, {"vr_c24": 0.3}],
+@pytest.mark.parametrize("change", [{"vf_out2": 0.3}, {"vr_out0": 0.3}, {"vf_pin": 0.3}, {f"vr_c{measure.STEPS}": 0.3}],
                          ids=["copy-fall", "copy-rise", "pin", "capacitor"])
 def test_unsettled_load_run_is_run_again_with_twice_the_window(tmp_path, change):
-    # the load runs start again from the first window, whatever the charge runs needed
+    # the load runs start from their own largest capacitor, whatever the charge runs needed
     found, jobs = _measured(tmp_path, {("A", "charge"): [{"vfall": 0.3}], ("A", "load"): [change] * 2})
     assert _windows(jobs) == _expected(("A", "charge", 1), ("B", "charge", 1), ("A", "charge", 2), ("A", "load", 1),
                                        ("B", "load", 1), ("A", "load", 2), ("A", "load", 4))
     assert found["A"] == (pytest.approx(LOAD["A"], rel=1e-12), pytest.approx(SWING["A"], rel=1e-12))
+
+
+def test_each_pin_doubles_its_own_window_in_both_stages(tmp_path):
+    # at a stretch of 2 on a strong cell's grid the charge runs start at 400 ps * (1 + 0.72 / 5) = 457.6 ps, and the
+    # load runs at 400 ps * (1 + 3.9 / 5) = 712 ps for A and 400 ps * (1 + 3.72 / 5) = 697.6 ps for B
+    changes = {("A", "charge"): [{"vfall": 0.3}] * 2, ("A", "load"): [{"vr_pin": 0.3}],
+               ("B", "load"): [{"vf_out3": 0.3}] * 2}
+    found, jobs = _measured(tmp_path, changes, stretch=2.0, grid_load=368.64)
+    assert _windows(jobs) == [("A", "charge", pytest.approx(457.6)), ("B", "charge", pytest.approx(457.6)),
+                              ("A", "charge", pytest.approx(915.2)), ("A", "charge", pytest.approx(1830.4)),
+                              ("A", "load", pytest.approx(712.0)), ("B", "load", pytest.approx(697.6)),
+                              ("A", "load", pytest.approx(1424.0)), ("B", "load", pytest.approx(1395.2)),
+                              ("B", "load", pytest.approx(2790.4))]
+    assert {pin: pair[0] for pin, pair in found.items()} == {pin: pytest.approx(LOAD[pin], rel=1e-12) for pin in LOAD}
 
 
 @pytest.mark.parametrize("kind, change, reason", [

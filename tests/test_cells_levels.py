@@ -125,7 +125,7 @@ def test_pin_deck_measures_the_charge_at_half_of_each_window():
 CAPACITANCES = measure.capacitors(0.5)
 
 # every copy's output and every driver node, whose levels the job's check reads at the end of each window
-NODES = [f"out{index}" for index in range(measure.COPIES)] + ["pin"] + [f"c{index}" for index in range(25)]
+NODES = [f"out{index}" for index in range(measure.COPIES)] + ["pin"] + [f"c{index}" for index in range(len(CAPACITANCES))]
 
 
 def _load_job():
@@ -153,7 +153,7 @@ def test_settled_load_run_passes():
 @pytest.mark.parametrize("level, settled", [(0.0099, True), (0.0101, False), (0.9901, True), (0.9899, False),
                                             (-0.0101, False), (1.0101, False)])
 @pytest.mark.parametrize("name", ["vf_out0", "vr_out0", "vf_out3", "vr_out3", "vf_pin", "vr_pin", "vf_c0", "vr_c0",
-                                  "vf_c24", "vr_c24"])
+                                  f"vf_c{measure.STEPS}", f"vr_c{measure.STEPS}"])
 def test_load_run_node_within_one_percent_of_a_rail(name, level, settled):
     reason = _load_check(**{name: level * VDD})
     assert (reason is None) == settled, reason
@@ -170,7 +170,7 @@ def test_load_deck_reads_every_node_at_the_end_of_each_window():
         second = re.search(rf"^meas tran vr_{node} find v\({node}\) at=(\S+)$", deck, re.MULTILINE)
         assert float(first.group(1)) == pytest.approx(rise_at, rel=1e-6)
         assert float(second.group(1)) == pytest.approx(rise_at + edge + 300e-12, rel=1e-6)
-    assert "v(c25)" not in deck and "v(out4)" not in deck
+    assert f"v(c{len(CAPACITANCES)})" not in deck and f"v(out{measure.COPIES})" not in deck
 
 
 def test_load_deck_steps_at_a_hundredth_of_the_ramp():

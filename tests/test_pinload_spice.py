@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from shallowsupply import kit
-from shallowsupply.cells import measure, waveform
+from shallowsupply.cells import characterise, measure, waveform
 from shallowsupply.spice import netlist, runner
 
 import edges
@@ -18,8 +18,10 @@ CASES = Path(__file__).parent / "cases" / "cells"
 # the second deck at 0.1 ps
 TOLERANCE = 0.005
 
-# windows after each edge of the product's charge and load runs
-WINDOWS = [pytest.param(300e-12, id="300ps"), pytest.param(1e-9, id="1ns")]
+# windows after each edge of the product's charge and load runs. None starts the load run where the product
+# does, as a first pilot at its largest capacitor, and doubles it while the run's check refuses it
+WINDOWS = [pytest.param(300e-12, 300e-12, id="300ps"), pytest.param(1e-9, 1e-9, id="1ns"),
+           pytest.param(1e-9, None, id="pilot")]
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +31,7 @@ def written(tmp_path_factory):
     return build, {base: (cell, netlist.write(cell, build).resolve()) for base, cell in cells.items()}
 
 
-def _product(build, cells, base, pin, state, window):
+def _product(build, cells, base, pin, state, window, load_window):
     """The product's rise and fall load (fF), its capacitors taken from the pin's own full-swing charge run."""
     cell, path = cells[base]
     setup = measure.Setup(model=str(kit.model_card("TT")), netlist=str(path),
@@ -38,8 +40,23 @@ def _product(build, cells, base, pin, state, window):
     spice = runner.Runner(build, 1, progress=False)
     charge = measure.pincap_job(setup, cell, pin, state, 0.72, 40e-12, window)
     capacitances = measure.capacitors(max(measure.full_swing(spice.run_all([charge])[0], 0.7)))
-    job = measure.pinload_job(setup, cells["INVx1"], cell, pin, state, 40e-12, window, capacitances)
-    return measure.pin_load(spice.run_all([job])[0], capacitances)
+
+    # 0.7 V is the library's own supply, so the stretch is 1
+    if load_window is None:
+        load_window = 200e-12 * (1 + capacitances[-1] / 5)
+        assert load_window == pytest.approx(characterise.pilot_settle([capacitances[-1]], 1.0,
+                                                                      characterise.UNIT_GRID_LOAD_FF), rel=1e-12)
+    for _ in range(measure.RETRIES + 1):
+        job = measure.pinload_job(setup, cells["INVx1"], cell, pin, state, 40e-12, load_window, capacitances)
+        (result,) = spice.run([job])
+        if not isinstance(result, runner.Failure):
+            break
+        assert result.checked, f"{result.reason} ({result.log})"
+        load_window *= 2
+    else:
+        pytest.fail(f"{job.label}: {result.reason} at a window of {load_window / 2 * 1e12:.1f} ps")
+    print(f"{base} {pin} load window: {load_window * 1e12:.1f} ps after capacitors up to {capacitances[-1]:.4f} fF")
+    return measure.pin_load(result, capacitances)
 
 
 def _second(build, cells, base, name, rise, fall):
@@ -77,10 +94,10 @@ def _misses(label, product, found):
     return misses
 
 
-@pytest.mark.parametrize("window", WINDOWS)
-def test_inverter_pin_loads_the_driver_as_four_times_its_figure(written, window):
+@pytest.mark.parametrize("window, load_window", WINDOWS)
+def test_inverter_pin_loads_the_driver_as_four_times_its_figure(written, window, load_window):
     build, cells = written
-    product = _product(build, cells, "INVx1", "A", (), window)
+    product = _product(build, cells, "INVx1", "A", (), window, load_window)
     misses = _misses("INVx1 A", product, _second(build, cells, "INVx1", "inv_pinload.sp", *product))
     assert abs(misses[("rise4", "rise")]) < TOLERANCE
     assert abs(misses[("fall4", "fall")]) < TOLERANCE
@@ -90,10 +107,10 @@ def test_inverter_pin_loads_the_driver_as_four_times_its_figure(written, window)
     assert misses[("fall8", "fall")] > TOLERANCE
 
 
-@pytest.mark.parametrize("window", WINDOWS)
-def test_nand2_pin_b_loads_the_driver_as_four_times_its_figure_edge_by_edge(written, window):
+@pytest.mark.parametrize("window, load_window", WINDOWS)
+def test_nand2_pin_b_loads_the_driver_as_four_times_its_figure_edge_by_edge(written, window, load_window):
     build, cells = written
-    product = _product(build, cells, "NAND2xp33", "B", (("A", 1),), window)
+    product = _product(build, cells, "NAND2xp33", "B", (("A", 1),), window, load_window)
     misses = _misses("NAND2xp33 B", product, _second(build, cells, "NAND2xp33", "nand2_b_pinload.sp", *product))
     assert abs(misses[("rise4", "rise")]) < TOLERANCE
     assert abs(misses[("fall4", "fall")]) < TOLERANCE

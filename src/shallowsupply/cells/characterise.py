@@ -433,25 +433,28 @@ class Characteriser:
         # charge of a pin above a stack creeps on for nanoseconds and a short window reads it about 1% low
         window = pilot_settle(groups[0].loads, stretch, grid_load)
         arcs = {pin: next(group for group in groups if group.arc.pin == pin).arc for pin in spice.inputs}
-        swing = self._retried(spice, window, lambda pin, stop_after: measure.pincap_job(
+        swing = self._retried(spice, dict.fromkeys(spice.inputs, window), lambda pin, stop_after: measure.pincap_job(
             setup, spice, pin, arcs[pin].states[0], load, slew, stop_after, stretch, arcs[pin].output),
             lambda pin, result: measure.full_swing(result, setup.vdd))
 
-        # the capacitors of the load runs lie around the full-swing charge of the pin's copies
+        # the capacitors of the load runs lie around the full-swing charge of the pin's copies, and their window
+        # starts as a pilot's at the largest capacitor
         empty = [pin for pin in spice.inputs if not max(swing[pin]) > 0]
         if empty:
             raise CharacteriseError(f"{spice.name} pin {empty[0]}: no charge over a full swing, so no load to size")
+        capacitors = {pin: measure.capacitors(max(swing[pin])) for pin in spice.inputs}
+        windows = {pin: pilot_settle([capacitors[pin][-1]], stretch, UNIT_GRID_LOAD_FF) for pin in spice.inputs}
         driver = netlist.cell(self.flavour, measure.DRIVER)
         driver = (driver, netlist.write(driver, self.build).resolve())
-        found = self._retried(spice, window, lambda pin, stop_after: measure.pinload_job(
-            setup, driver, spice, pin, arcs[pin].states[0], slew, stop_after, measure.capacitors(max(swing[pin])),
-            stretch, arcs[pin].output), lambda pin, result: measure.pin_load(result, measure.capacitors(max(swing[pin]))))
+        found = self._retried(spice, windows, lambda pin, stop_after: measure.pinload_job(
+            setup, driver, spice, pin, arcs[pin].states[0], slew, stop_after, capacitors[pin], stretch,
+            arcs[pin].output), lambda pin, result: measure.pin_load(result, capacitors[pin]))
         return {pin: (found[pin], swing[pin]) for pin in spice.inputs}
 
-    def _retried(self, spice, window, job, read):
-        """read(pin, result) of every input's run of job(pin, window), each run again with its window doubled while its
-        check refuses it."""
-        found, left, windows = {}, list(spice.inputs), dict.fromkeys(spice.inputs, window)
+    def _retried(self, spice, windows, job, read):
+        """read(pin, result) of every input's run of job(pin, window), starting from its own window in windows, each
+        run again with its window doubled while its check refuses it."""
+        found, left = {}, list(spice.inputs)
         for attempt in range(measure.RETRIES + 1):
             failed = []
             for pin, result in zip(left, self.runner.run([job(pin, windows[pin]) for pin in left])):

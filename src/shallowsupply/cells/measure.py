@@ -250,7 +250,7 @@ def pincap_job(setup, cell, pin, state, load, slew, stop_after, stretch=1.0, out
 DRIVER = "INVx1"
 COPIES = 4
 SPAN = (0.3, 1.5)
-STEPS = 24
+STEPS = 8
 # a twentieth of the ramp read the rising load 0.7% high against a step of 0.1 ps
 LOAD_STEPS = 100
 

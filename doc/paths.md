@@ -48,33 +48,30 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 
 | design | library | paths reported | driven | classes driven | largest error |
 |---|---|---|---|---|---|
-| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | -4.53% (`co` fall, max) |
-| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | -4.92% (`gt` fall, max) |
-| fanout2, 4 INVx1 | base L, 0.7 V | 16 | 16 | 8 of 8 | -9.19% (`y0` rise, min) |
-| adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -9.49% (`s[1]` fall, min) |
-| cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | -7.01% (`gt` fall, min) |
-| fanout2, 4 INVx1 | scaled L, alpha 0.4, 0.292 V | 16 | 16 | 8 of 8 | +7.90% (`y1` rise, min) |
+| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | +3.65% (`s[1]` fall, max) |
+| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | +4.77% (`y[1]` fall, max) |
+| fanout2, 4 INVx1 | base L, 0.7 V | 16 | 16 | 8 of 8 | -5.12% (`y0` rise, min) |
+| fanout2, 4 INVx1 | base SL, 0.7 V | 16 | 16 | 8 of 8 | -7.19% (`y0` rise, max) |
+| nand3fanout | base L, 0.7 V | 4 | 4 | 4 of 4 | -4.43% (`y` fall, max) |
+| adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -9.32% (`s[0]` rise, min) |
+| cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | -6.13% (`y[1]` fall, min) |
+| fanout2, 4 INVx1 | scaled L, alpha 0.4, 0.292 V | 16 | 16 | 8 of 8 | +7.05% (`y1` rise, min) |
+| nand3fanout | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | -6.70% (`y` fall, max) |
 
-These come from `make paths` in the CI run of commit 3407db3 (`.ci/run` on a fresh clone, six cores), where it took 35 s. Most paths come out fast, by up to 9.5% at alpha 0.4, because a receiving stage's table still takes one edge shape for every driver (section Input edge).
+These come from `make paths` in the CI run of commit 9e3f24d (`.ci/run` on a fresh clone, six cores). On the base L library of `make sample` at commit dfaa3c7, where every library took the 0.292 V edge and pin capacitance was the charge up to the pin's crossing, `nand3fanout` read -11.96% and `fanout2` on base SL -14.24%.
 
-R and SL left CI with their scaling samples, and the release runs them. `make low` with `LOW_CELLS=lists/mapping.txt` and `make paths` for `FLAVOUR=R` and `FLAVOUR=SL` on the base libraries of `make sample`, on the working tree of commit 3407db3, gave the figures below. Their scaled libraries hold the mapping cells alone (INVx1, NAND2xp33 and BUFx8), so the designs map differently there than onto the base libraries. Two SL cases fail the bound: `fanout2` at 0.7 V, where the receiving INVx1 switch early and draw their Miller charge before the crossing (section Pin capacitance), and a min path of the adder at alpha 0.4.
+`make flow` on every cell of `lists/hot.txt` in L, on the working tree of commit 9e3f24d, with every driven path simulated (`--every`), gave the figures below. Four of them fail the bound. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. Their causes have not been traced. R and SL have not been scaled or timed on this commit outside `fanout2` on base SL, and the release has not been run.
 
-| design | library | classes driven | largest error |
-|---|---|---|---|
-| adder4 | base R, 0.7 V | 20 of 20 | -9.01% (`s[1]` fall, min) |
-| cmpmux4 | base R, 0.7 V | 20 of 20 | -7.59% (`gt` fall, min) |
-| fanout2, 4 INVx1 | base R, 0.7 V | 8 of 8 | -3.64% (`y0` rise, min) |
-| adder4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -8.81% (`s[0]` rise, min) |
-| cmpmux4 | scaled R, alpha 0.4, 0.387 V | 20 of 20 | -5.91% (`gt` fall, min) |
-| fanout2, 4 INVx1 | scaled R, alpha 0.4, 0.387 V | 8 of 8 | +9.14% (`y1` rise, max) |
-| adder4 | base SL, 0.7 V | 20 of 20 | -4.70% (`co` fall, max) |
-| cmpmux4 | base SL, 0.7 V | 20 of 20 | -4.16% (`gt` fall, max) |
-| fanout2, 4 INVx1 | base SL, 0.7 V | 8 of 8 | -14.24% (`y0` rise, min), fails |
-| adder4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | -11.16% (`s[0]` fall, min), fails |
-| cmpmux4 | scaled SL, alpha 0.4, 0.204 V | 20 of 20 | -8.75% (`gt` fall, min) |
-| fanout2, 4 INVx1 | scaled SL, alpha 0.4, 0.204 V | 8 of 8 | +4.23% (`y1` rise, min) |
-
-`make flow` on every cell of `lists/hot.txt`, on the working tree of commit 3407db3, maps the adder onto MAJIxp5, XNOR2xp5 and INVx1 and the comparator onto OAI211xp5, AOI22xp5, MAJIxp5 and the NAND cells. Every class of both designs held a driven path. The largest errors were -5.47% (adder4, `s[1]` fall, min) and -5.09% (cmpmux4, `gt` rise, min) at 0.7 V, and -9.62% (adder4, `s[1]` rise, min) and +6.29% (cmpmux4, `y[1]` rise, max) at alpha 0.4. Three simulated comparator paths at each supply had a stage left out of its table's side state, because no driving pair set it (OAI211xp5 and MAJIxp5 stages, each named in the report). `fanout2` maps onto the same cells as in the CI sample and gave the same figures.
+| design | 0.7 V | alpha 0.4, 0.292 V |
+|---|---|---|
+| adder4 | -6.87% (`co` fall, max) | +11.00% (`s[2]` fall, max), fails |
+| cmpmux4 | -14.80% (`gt` fall, max), fails | +11.70% (`y[0]` fall, max), fails |
+| fanout2, 4 INVx1 | -5.18% | +7.05% |
+| nand3fanout | -4.43% | -6.70% |
+| majfanout | -4.42% | -9.53% |
+| aoioaifanout | -7.14% | -12.37% (`y` rise, min), fails |
+| aoi22chain from `a` | +2.54% | +1.06% |
+| oai211chain from `a` | +2.98% | +3.98% |
 
 ### Side states
 
