@@ -149,9 +149,9 @@ def first_window(pin, kind, stretch=1.0):
     return stretch * (PILOT_WINDOW if kind == "charge" else LOAD_WINDOW[pin])
 
 
-def _expected(*runs, stretch=1.0):
+def _expected(*runs):
     """Pin, run and window (ps) of each job, from (pin, run, share of that run's first window)."""
-    return [(pin, kind, pytest.approx(share * first_window(pin, kind, stretch))) for pin, kind, share in runs]
+    return [(pin, kind, pytest.approx(share * first_window(pin, kind))) for pin, kind, share in runs]
 
 
 FIRST = [("A", "charge", 1), ("B", "charge", 1), ("A", "load", 1), ("B", "load", 1)]
@@ -315,8 +315,8 @@ def test_pin_run_drives_the_smallest_load_and_waits_as_long_as_the_largest_needs
     # load runs count their largest capacitor in full, 3.9 fF for A and 3.72 fF for B, whatever the grid
     _, jobs = _measured(tmp_path, stretch=2.0, grid_load=368.64)
     assert all("\ncload out 0 0.72f\n" in job.deck for job in jobs[:2])
-    assert [window(job.deck) for job in jobs] == pytest.approx([200.0 * 2.0 * (1 + 5.76 / 8 / 5)] * 2
-                                                               + [200.0 * 2.0 * (1 + 3.9 / 5), 200.0 * 2.0 * (1 + 3.72 / 5)])
+    charge, load = 200.0 * 2.0 * (1 + 5.76 / 8 / 5), [200.0 * 2.0 * (1 + 3.9 / 5), 200.0 * 2.0 * (1 + 3.72 / 5)]
+    assert [window(job.deck) for job in jobs] == pytest.approx([charge, charge] + load)
 
 
 def test_load_run_window_follows_the_largest_capacitor(tmp_path):
