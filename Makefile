@@ -81,6 +81,8 @@ release-low:
 	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_states --run "$(RELEASE_RUN), side states" || status=1; \
 	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(RELEASE_CHAIN_PATHS) --every \
 	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_chains --run "$(RELEASE_RUN), gate chains" || status=1; \
+	$(SS) paths $$libraries --states release/$(FLAVOUR)/states.json --corner $(CORNER) $(SLOW_PATHS) --every \
+	  --count $(RELEASE_PATHS) -o release/paths/$(FLAVOUR)_slow --run "$(RELEASE_RUN), slow edge" || status=1; \
 	$(SS) check-arcs --flavour $(FLAVOUR) --corner $(CORNER) || status=1; \
 	for folder in $(filter release/low/$(FLAVOUR)/%,$(RELEASE_LOW)); do \
 	  PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.spread.listing $$folder || status=1; \
@@ -164,6 +166,9 @@ STATE_PATHS := --netlist tests/cases/paths/aoi21chain.v:aoi21chain --from a
 CHAIN_PATHS := --netlist tests/cases/paths/nand3fanout.v:nand3fanout
 RELEASE_CHAIN_PATHS := $(CHAIN_PATHS) --netlist tests/cases/paths/majfanout.v:majfanout \
 	--netlist tests/cases/paths/aoioaifanout.v:aoioaifanout
+# an INVx1 that drives one gate input with no wire, its load below INVx1's kit index, launched from a slow edge
+# (the sixth of the kit's seven slews)
+SLOW_PATHS := --netlist tests/cases/paths/invnand2.v:invnand2 --fanout 1 --slew-share 0.8333
 RELEASE_STATE_PATHS := --netlist tests/cases/paths/aoi22chain.v:aoi22chain --netlist tests/cases/paths/oai211chain.v:oai211chain \
 	--from a
 
@@ -177,6 +182,8 @@ paths:
 	  -o build/paths/SL_fanout --run "make paths with fan-out on $(COMMIT)" || status=1; \
 	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(CHAIN_PATHS) \
 	  -o build/paths/$(FLAVOUR)_chains --run "make paths with gate chains on $(COMMIT)" || status=1; \
+	$(SS) paths base/$(FLAVOUR) $(LOW) --states base/$(FLAVOUR)/states.json --corner $(CORNER) $(SLOW_PATHS) \
+	  -o build/paths/$(FLAVOUR)_slow --run "make paths from a slow edge on $(COMMIT)" || status=1; \
 	$(SS) paths $(STATE_BASE) $(STATE_LOW) --states $(STATE_BASE)/states.json --corner $(CORNER) $(STATE_PATHS) \
 	  -o build/paths/$(FLAVOUR)_states --run "make paths with side states on $(COMMIT)" || status=1; \
 	exit $$status

@@ -342,3 +342,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - An FO2 edge of each supply, and pin capacitance as the load on an INVx1.
      - ``make paths`` (``nand3fanout``)
+   * - R48
+     - INVx1 driving one gate input lay below its 0.72 fF load index, so slow-edge paths were +14.7% late at alpha 0.4.
+     - high
+     - Load indices reach 0.1 fF, steps at most eight.
+     - ``make paths`` (``invnand2``); ``tests/test_cells.py``

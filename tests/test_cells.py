@@ -7,7 +7,8 @@ import pytest
 
 from shallowsupply import cli, kit
 from shallowsupply.cells import logic, measure, waveform
-from shallowsupply.cells.characterise import CharacteriseError, midpoint_misses, read_cell_list, worst_of
+from shallowsupply.cells.characterise import (LIGHTEST_LOAD_FF, CharacteriseError, light_loads, midpoint_misses,
+                                              read_cell_list, worst_of)
 from shallowsupply.spice import netlist
 from shallowsupply.spice.runner import Job, Runner
 
@@ -130,6 +131,27 @@ def test_worst_of_three_states():
     merged, chosen = worst_of(states[::-1])
     assert merged == {(5, 1): (11.0, 12.0), (5, 2): (21.0, 31.0), (10, 1): (9.0, 7.0)}
     assert chosen == {(5, 1): 1, (5, 2): 2, (10, 1): 0}
+
+
+# the lightest loads
+
+@pytest.mark.parametrize("first, added", [
+    (0.1, []), (0.09, []), (0.1001, [0.1]), (0.36, [0.1]), (0.8, [0.1]),
+    (0.8001, [0.1, 0.2829]), (5.76, [0.1, 0.7589]), (23.04, [0.1, 0.613, 3.7583])])
+def test_load_index_reaches_down_to_the_lightest_load(first, added):
+    assert light_loads([2 * first, first]) == added + [first, 2 * first]
+
+
+def test_light_steps_are_at_most_eight():
+    loads = light_loads([23.04, 46.08])
+    assert loads[0] == LIGHTEST_LOAD_FF
+    assert all(high / low <= 8.0 for low, high in zip(loads, loads[1:]))
+
+
+@pytest.mark.parametrize("loads", [[], [0.0, 1.0], [-0.36, 0.72]])
+def test_empty_or_non_positive_load_index_is_refused(loads):
+    with pytest.raises(CharacteriseError, match="empty or not positive"):
+        light_loads(loads)
 
 
 # midpoint check

@@ -356,6 +356,16 @@ def test_boundary_is_the_middle_of_the_shared_span():
     assert sta.boundary({"X": (2.0, 50.0, 1.0, 4.0), "Z": (10.0, 90.0, 0.5, 9.0)}) == (22.36, 2.0)
 
 
+def test_boundary_takes_a_share_of_the_slew_span():
+    grids = {"X": (2.0, 50.0, 1.0, 4.0), "Z": (10.0, 90.0, 0.5, 9.0)}
+    assert sta.boundary(grids, 0.0) == (10.0, 2.0)
+    assert sta.boundary(grids, 1.0) == (50.0, 2.0)
+    assert sta.boundary(grids, 0.8) == (36.24, 2.0)
+    for share in (-0.001, 1.001):
+        with pytest.raises(PathError, match="outside 0 to 1"):
+            sta.boundary(grids, share)
+
+
 def test_boundary_refuses_disjoint_grids():
     shown = f"the cells' slew grids share no span ({INV} 5 to 20, {NAND2} 40 to 320)"
     with pytest.raises(PathError, match=re.escape(shown)):

@@ -203,6 +203,9 @@ def parser():
     paths.add_argument("--count", type=int, help="paths an endpoint and edge that OpenSTA reports (default 1000)")
     paths.add_argument("--fanout", type=int, default=0, metavar="N",
                        help="INVx1 inputs that every output bit drives in place of the lumped load (default 0)")
+    paths.add_argument("--slew-share", type=float, default=0.5, metavar="F",
+                       help="launch transition at this share of the slew span that every used cell's tables share, "
+                            "on a log scale (default 0.5, the middle)")
     paths.add_argument("--from", dest="launches", action="append", metavar="INPUT",
                        help="time only the paths launched at this input, the others held still (repeatable; default: every input)")
     paths.add_argument("--run", dest="run_name", help="the run named on the plot and report")

@@ -15,6 +15,8 @@ from ..liberty.table import Table
 from ..spice import netlist, runner
 from . import logic, measure, shipped, waveform, write
 
+LIGHTEST_LOAD_FF = 0.1
+LIGHT_LOAD_STEP = 8.0
 MIDPOINT_MISS = 0.025
 MIDPOINT_FLOOR_PS = 1.0
 MOST_ADDED = 3
@@ -87,6 +89,20 @@ def read_cell_list(path):
     if not lines:
         raise CharacteriseError(f"cell list {path} names no cell")
     return list(lines)
+
+
+def light_loads(loads):
+    """The kit's load index extended down to LIGHTEST_LOAD_FF, below one input of the kit's smallest gate, in
+    geometric steps of at most LIGHT_LOAD_STEP, so that a driver of one gate input with no wire is not
+    extrapolated."""
+    if not loads or min(loads) <= 0:
+        raise CharacteriseError(f"load index {list(loads)} is empty or not positive")
+    first = min(loads)
+    if first <= LIGHTEST_LOAD_FF:
+        return sorted(loads)
+    steps = math.ceil(math.log(first / LIGHTEST_LOAD_FF) / math.log(LIGHT_LOAD_STEP) - 1e-9)
+    added = {round(LIGHTEST_LOAD_FF * (first / LIGHTEST_LOAD_FF) ** (step / steps), 4) for step in range(steps)}
+    return sorted(added | set(loads))
 
 
 def midpoints(values):
@@ -220,6 +236,7 @@ class Characteriser:
         groups = []
         for arc in arcs:
             slews, loads = shipped_cell.grid()
+            loads = light_loads(loads)
             if grids is not None:
                 if arc_key(arc) not in grids:
                     raise CharacteriseError(f"{name}: no grid given for arc {arc.label}")

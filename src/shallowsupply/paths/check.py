@@ -83,7 +83,9 @@ class Corner:
 
     @property
     def load_text(self):
-        return f"{self.fanout} INVx1 inputs" if self.fanout else f"{self.load:g} fF"
+        if not self.fanout:
+            return f"{self.load:g} fF"
+        return f"{self.fanout} INVx1 input" + ("s" if self.fanout > 1 else "")
 
     @property
     def name(self):
@@ -184,7 +186,7 @@ def flavoured(source, design, flavour, target):
 
 
 class Checker:
-    def __init__(self, states, corner, build, jobs, every, count, fanout=0, launches=()):
+    def __init__(self, states, corner, build, jobs, every, count, fanout=0, launches=(), slew_share=0.5):
         self.states = sensitise.read_states(states)
         self.corner = kit.check_corner(corner)
         self.build = Path(build)
@@ -193,6 +195,7 @@ class Checker:
         self.count = count
         self.fanout = fanout
         self.launches = tuple(launches)
+        self.slew_share = slew_share
 
     def log(self, text):
         print(text, file=sys.stderr, flush=True)
@@ -265,7 +268,7 @@ class Checker:
         values = netlist.simulate(design, cells)
 
         # boundary inside every used cell's grid
-        transition, load = sta.boundary(sta.grids(library, sorted(counts)))
+        transition, load = sta.boundary(sta.grids(library, sorted(counts)), self.slew_share)
         if self.fanout:
             load = 0.0
         report = sta.run(libraries, timed_netlist, top, work / "sta", transition, load, self.count, self.launches)
@@ -467,6 +470,8 @@ def command(args):
     if args.fanout < 0:
         raise PathError(f"--fanout {args.fanout} is negative; give the count of INVx1 inputs that every output "
                         f"bit drives, or 0 for the lumped load")
+    if not 0 <= args.slew_share <= 1:
+        raise PathError(f"--slew-share {args.slew_share:g} is outside 0 to 1")
     if not args.design and not args.netlist:
         raise PathError("give at least one --design FILE:TOP or --netlist FILE:TOP")
     designs = [(False, *file_and_top("--design", text)) for text in args.design]
@@ -484,7 +489,7 @@ def command(args):
     (output / "report.md").unlink(missing_ok=True)
 
     checker = Checker(args.states, args.corner, args.build, args.jobs, args.every, args.count or CI_COUNT,
-                      args.fanout, args.launches or ())
+                      args.fanout, args.launches or (), args.slew_share)
     corners = []
     for folder in args.libraries:
         for given, source, top in designs:

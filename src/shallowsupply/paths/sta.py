@@ -45,19 +45,22 @@ def grids(library, cells):
     return found
 
 
-def boundary(ranges):
-    """Input transition and output load (ps, fF) at the geometric middle of the span that every cell's tables
-    share, so that neither is extrapolated by any cell."""
+def boundary(ranges, slew_share=0.5):
+    """Input transition and output load (ps, fF) inside the span that every cell's tables share, so that neither
+    is extrapolated by any cell: the load at the geometric middle, the transition at slew_share of the span on a
+    log scale (0.5 the middle)."""
     if not ranges:
         raise PathError("no cell to take the table grids from")
+    if not 0 <= slew_share <= 1:
+        raise PathError(f"slew share {slew_share:g} is outside 0 to 1")
     chosen = []
-    for what, low_index, high_index in (("slew", 0, 1), ("load", 2, 3)):
+    for what, low_index, high_index, share in (("slew", 0, 1, slew_share), ("load", 2, 3, 0.5)):
         low = max(each[low_index] for each in ranges.values())
         high = min(each[high_index] for each in ranges.values())
         if not 0 < low <= high:
             shown = ", ".join(f"{name} {each[low_index]:g} to {each[high_index]:g}" for name, each in sorted(ranges.items()))
             raise PathError(f"the cells' {what} grids share no span ({shown})")
-        chosen.append(_significant(math.sqrt(low * high)))
+        chosen.append(_significant(low * (high / low) ** share))
     return tuple(chosen)
 
 

@@ -21,7 +21,7 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 |---|---|---|
 | `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md`, which replace the earlier ones only once both are written and read back |
 | `shallowsupply check-devices --corner TT` | the device fit, `signoff/pending` | pass or fail of the V_TH and R_sd checks |
-| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library, `report.md` and `states.json` (for each arc, the side state that set its default tables and the state fastest at the most entries, which `paths` reads); an arc of more than one side state has, beside its default timing group of the slowest state, a timing group with `when` for each state; every input edge is the driver waveform of the library's supply from `src/shallowsupply/decks/driver_waveforms.txt`, which the library carries as its `normalized_driver_waveform`, and pin capacitance is the load that the pin puts on an INVx1 driver, the capacitor that gives that INVx1 the delay of four copies of the pin (`doc/paths.md`); the truth table and pin capacitances of every cell run before any arc, and a list that names a cell twice or an output that cannot be written is refused before any run |
+| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library, `report.md` and `states.json` (for each arc, the side state that set its default tables and the state fastest at the most entries, which `paths` reads); an arc of more than one side state has, beside its default timing group of the slowest state, a timing group with `when` for each state; every input edge is the driver waveform of the library's supply from `src/shallowsupply/decks/driver_waveforms.txt`, which the library carries as its `normalized_driver_waveform`, and pin capacitance is the load that the pin puts on an INVx1 driver, the capacitor that gives that INVx1 the delay of four copies of the pin (`doc/paths.md`); each arc's load index is the kit's, extended down to 0.1 fF in geometric steps of at most eight, so that a cell that drives one gate input with no wire is not extrapolated; the truth table and pin capacitances of every cell run before any arc, and a list that names a cell twice or an output that cannot be written is refused before any run |
 | `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit, the chosen entry rule and the arcs that the leave-one-out gate leaves out, in `build/arcs/` |
 | `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero, and arcs left out by the leave-one-out gate, each against the pending list |
 | `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given, and when the leave-one-out gate left out an arc of INVx1, NAND2xp33 or BUFx8 no library is written and `left_out.txt` says the corner is left out; the input must be a base library at the nominal supply, the output may not be or lie in it, an arc fit of another device fit is refused, and an output folder that scale wrote before is first emptied of what scale and spread wrote there |

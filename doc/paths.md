@@ -7,6 +7,7 @@ Whole paths are held to 10% of a transistor-level run of the same mapped design 
 | `tests/cases/paths/adder4.v` | `a[3:0]`, `b[3:0]`, `ci` | `s[3:0]`, `co` | 4-bit ripple-carry adder |
 | `tests/cases/paths/cmpmux4.v` | `a[3:0]`, `b[3:0]` | `y[3:0]`, `gt` | passes the larger nibble, `gt` set when `a` is larger |
 | `tests/cases/paths/fanout2.v` | `a`, `b`, `c`, `d` | `y0`, `y1` | `y0 = ~(a & b)` in one NAND2 stage and `y1 = ~(~c & d)` in an inverter and a NAND2 stage |
+| `tests/cases/paths/invnand2.v` | `a` | `y` | INVx1 driving NAND2xp33 A with B tied high |
 | `tests/cases/paths/aoi21chain.v` | `a`, `a1_odd`, `a2_odd`, `a1_even`, `a2_even` | `y` | INVx1, six AOI21xp5 each entered at B, INVx1 |
 | `tests/cases/paths/aoi22chain.v` | `a`, `a1_odd`, `a2_odd`, `b2_odd` and the same `_even` | `y` | INVx1, six AOI22xp5 each entered at B1, INVx1 |
 | `tests/cases/paths/oai211chain.v` | `a`, `a1_odd`, `a2_odd`, `c_odd` and the same `_even` | `y` | INVx1, six OAI211xp5 each entered at B, INVx1 |
@@ -18,11 +19,11 @@ The chains are gate-level netlists whose cells are named by their base names (IN
 
 In the last three every gate also drives one INVx1 whose output is open, so that each stage is driven by the real edge of a gate with fan-out, and the error of a gate-driven stage adds up over six of them. `tests/cases/paths/fanout_chains.py` writes them, and a test compares.
 
-With `--fanout N` every output bit drives the inputs of N INVx1 of the design's flavour, their outputs left open, in place of the lumped load (OpenSTA is given 0 fF and the deck holds no output capacitor), and `make paths` and `make release` run `fanout2` this way with N = 4.
+With `--fanout N` every output bit drives the inputs of N INVx1 of the design's flavour, their outputs left open, in place of the lumped load (OpenSTA is given 0 fF and the deck holds no output capacitor), and `make paths` and `make release` run `fanout2` this way with N = 4 and `invnand2` with N = 1, whose INVx1 drives one gate input with no wire.
 
 ## Mapping and STA
 
-Each design is mapped by Yosys `synth` and `abc -liberty` with the library alone, as in the mapping check, and proved against its RTL by SAT. `sta/paths.tcl` reads the library and the netlist and sets one input transition on every input and one load on every output. Both lie at the geometric middle of the span that every used cell's tables share, so that no cell extrapolates at the boundary (L at 0.7 V: 40 ps and 4.073 fF; L at alpha 0.4, 0.292 V: 345.8 ps and 4.073 fF). No wire load is set. Max and min paths are reported for each endpoint edge apart, with `-group_path_count`, `-endpoint_path_count` and `-unique_paths_to_endpoint` at 1000 (5 in the release) and the fields slew, cap and input pins. The endpoint edges are asked apart because `-unique_paths_to_endpoint` keeps only the worse edge of a pin sequence, which left every max path of the adder ending on a rising `co`. The report ends each section with its name and the file with `end of paths`, so a report cut short is refused.
+Each design is mapped by Yosys `synth` and `abc -liberty` with the library alone, as in the mapping check, and proved against its RTL by SAT. `sta/paths.tcl` reads the library and the netlist and sets one input transition on every input and one load on every output. Both lie at the geometric middle of the span that every used cell's tables share, so that no cell extrapolates at the boundary (L at 0.7 V: 40 ps and 4.073 fF; L at alpha 0.4, 0.292 V: 345.8 ps and 4.073 fF). With `--slew-share F` the transition lies at share F of that span on a log scale in place of the middle, and `make paths` launches `invnand2` at 0.8333, the sixth of the kit's seven slews (160 ps at 0.7 V, 1383 ps at 0.292 V). No wire load is set. Max and min paths are reported for each endpoint edge apart, with `-group_path_count`, `-endpoint_path_count` and `-unique_paths_to_endpoint` at 1000 (5 in the release) and the fields slew, cap and input pins. The endpoint edges are asked apart because `-unique_paths_to_endpoint` keeps only the worse edge of a pin sequence, which left every max path of the adder ending on a rising `co`. The report ends each section with its name and the file with `end of paths`, so a report cut short is refused.
 
 ## Sensitisation
 
@@ -34,15 +35,16 @@ The whole mapped netlist becomes one deck a driving pair and path. Each instance
 
 ## Bound
 
-Paths fall into classes by endpoint, endpoint edge and max or min, four for each output bit (20 for adder4 and cmpmux4, 8 for fanout2, 4 for a chain). CI keeps the worst driven path of each class, the latest max or the earliest min arrival, and the release simulates every driven path. A design and supply fails when a kept path is more than 10% from its ngspice delay, when an output has no driven path, when fewer than half of its classes hold a driven path, or when the design cannot be mapped, timed or simulated.
+Paths fall into classes by endpoint, endpoint edge and max or min, four for each output bit (20 for adder4 and cmpmux4, 8 for fanout2, 4 for a chain and for invnand2). CI keeps the worst driven path of each class, the latest max or the earliest min arrival, and the release simulates every driven path. A design and supply fails when a kept path is more than 10% from its ngspice delay, when an output has no driven path, when fewer than half of its classes hold a driven path, or when the design cannot be mapped, timed or simulated.
 
 | run | designs | libraries | paths simulated |
 |---|---|---|---|
 | `make paths` in CI | adder4, cmpmux4; fanout2 with 4 INVx1 on each output | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
 | `make paths` in CI | fanout2 with 4 INVx1 on each output | base SL at 0.7 V | the worst driven path of each class |
 | `make paths` in CI | nand3fanout | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
+| `make paths` in CI | invnand2 with 1 INVx1 on `y`, from the sixth slew | base L at 0.7 V, scaled L at alpha 0.4 | the worst driven path of each class |
 | `make paths` in CI | aoi21chain from `a` | `base/L_states` at 0.7 V and its scaled library at alpha 0.4 | the worst driven path of each class |
-| `make release` | adder4, cmpmux4; fanout2 with 4 INVx1 on each output; aoi22chain and oai211chain from `a`; nand3fanout, majfanout, aoioaifanout | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
+| `make release` | adder4, cmpmux4; fanout2 with 4 INVx1 on each output; aoi22chain and oai211chain from `a`; nand3fanout, majfanout, aoioaifanout; invnand2 with 1 INVx1 from the sixth slew | every flavour's base library and each scaled library that was not left out, at alpha 0.4 and 0.85 | every driven path of the 5 reported for each endpoint and edge |
 
 ## Figures
 

@@ -114,10 +114,10 @@ The planted fault evaluates R_ch at V_DD instead of V_GS - V_TH in the shared R_
 
 | figure | clean | under the fault |
 |---|---|---|
-| arcs and edges within the leave-one-out bound (shift-blend) | 14 of 14 | 6 of 14 |
-| worst leave-one-out error of INVx1 A to Y fall, share of the bound | 0.43 | 1.18, +5.9% (+8.78 ps) at alpha 1.0, delay at 11.9 ps and 23.04 fF |
+| arcs and edges within the leave-one-out bound (shift-blend) | 14 of 14 | 9 of 14 |
+| worst leave-one-out error of INVx1 A to Y fall, share of the bound | 0.43 | 1.18, +5.9% (+8.73 ps) at alpha 1.0, delay at 11.9 ps and 23.04 fF |
 
-Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall, NAND3xp33 A, B and C to Y fall and BUFx8 A to Y rise and fall miss, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also leave the corner out. These figures come from the fault's run in `signoff run signoff/low_L.toml --only faults` on commit 7c94018, on the sample of INVx1, NAND2xp33, NAND3xp33 and BUFx8. signoff runs `make refit` clean and under the patch, which took 207 s in all there on two cores.
+Under the fault, INVx1 A to Y fall, NAND2xp33 A and B to Y fall, NAND3xp33 C to Y fall and BUFx8 A to Y rise miss, and `check-arcs` fails because none of them stands in the pending list. INVx1 is a mapping cell, so `scale` would also leave the corner out. These figures come from the fault's run in `signoff run signoff/low_L.toml` on the sample whose load indices reach down to 0.1 fF (design review R48), INVx1, NAND2xp33, NAND3xp33 and BUFx8. signoff runs `make refit` clean and under the patch, which took 139 s in all there on eight cores.
 
 ## Results
 
