@@ -25,6 +25,8 @@ The figures below come from `.ci/run` on a fresh clone with an empty HOME and an
 
 The runs of f343246 and aab096c were made on a day when the machine ran the same work 1.7 to 1.9 times as long as in the run of 8e7e8d6 (`make low` 1010 s against 553 s, `make low-R` 793 s against 408 s, `make sample` 1297 s against 782 s), so that 8e7e8d6's work alone would have taken about 78 minutes. The round trip and OpenSTA's runs add about a minute and a half that day. On such a day the 45 minutes do not hold, so the R and SL scaling samples left CI first, in the order that the plan gives, which brought the run to 47 min 48 s, within the 60-minute limit. By the same ratio it would take about 27 minutes on the day of 8e7e8d6. `make low-R` and `make low-SL` still scale the mapping cells of R and SL with their own signoff configurations for a developer, and the release run scales, validates and signs off every cell of the specification in R and SL (release run of commit 3b200e3, 61 minutes on six cores for all three flavours). Runs on this machine also differ by up to 50% from one to the next with no change of the work: `make sample` took 525 s, 767 s and 782 s in three two-core runs before these, and a one-cell characterisation on two idle cores took 46 to 63 s in four repeats.
 
+The run of commit ffdeb2c extended every load index down to 0.1 fF, one more load or two for each arc with their midpoints, and added `invnand2` to `make paths`. On six cores (`taskset -c 2-7`) beside a two-core CI run of the same commit, it took 55 min 18 s: `make unit` 198 s, `make round-trip` 28 s, `make sample` 1126 s, `make low` 1146 s, `make states` 474 s, `make paths` 108 s, the other steps 11 s, and the four signoff runs 195 s. The two-core run took 2092 s for `make sample` alone, so the 45 minutes on two cores do not hold on this machine.
+
 The run of commit 65d8e60 added `make states` and the side-state chain of `make paths`, and took 28 min 34 s on two cores, its first 16 minutes beside a six-core CI run of the same commit that took 16 min 5 s. The two signoff configurations of the chain's library (`signoff/states_L.toml`, `states_L_a0p40.toml`) came after it and add a few seconds of checks.
 
 The run of commit 3407db3 added `fanout2`, the driver waveform and the pin capacitance to the pin's own crossing, and took 19 min 40 s on two cores, its first 11 minutes beside a six-core CI run of the same commit that took 11 min 34 s. The machine ran the same work about twice as fast as on the day of 6710fed, so the figures of the two runs are not a measure of the change.

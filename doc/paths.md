@@ -50,19 +50,21 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 
 | design | library | paths reported | driven | classes driven | largest error |
 |---|---|---|---|---|---|
-| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | +3.65% (`s[1]` fall, max) |
-| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | +4.77% (`y[1]` fall, max) |
-| fanout2, 4 INVx1 | base L, 0.7 V | 16 | 16 | 8 of 8 | -5.12% (`y0` rise, min) |
-| fanout2, 4 INVx1 | base SL, 0.7 V | 16 | 16 | 8 of 8 | -7.19% (`y0` rise, max) |
-| nand3fanout | base L, 0.7 V | 4 | 4 | 4 of 4 | -4.43% (`y` fall, max) |
-| adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -9.32% (`s[0]` rise, min) |
-| cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | -6.13% (`y[1]` fall, min) |
-| fanout2, 4 INVx1 | scaled L, alpha 0.4, 0.292 V | 16 | 16 | 8 of 8 | +7.05% (`y1` rise, min) |
-| nand3fanout | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | -6.70% (`y` fall, max) |
+| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | +3.86% (`s[1]` fall, max) |
+| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | +5.25% (`y[0]` rise, max) |
+| fanout2, 4 INVx1 | base L, 0.7 V | 16 | 16 | 8 of 8 | -5.10% (`y0` rise, min) |
+| fanout2, 4 INVx1 | base SL, 0.7 V | 16 | 16 | 8 of 8 | -7.13% (`y0` rise, max) |
+| nand3fanout | base L, 0.7 V | 4 | 4 | 4 of 4 | -5.56% (`y` fall, max) |
+| invnand2, 1 INVx1, 160 ps | base L, 0.7 V | 4 | 4 | 4 of 4 | +8.46% (`y` rise, max) |
+| adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -9.53% (`s[1]` fall, min) |
+| cmpmux4 | scaled L, alpha 0.4, 0.292 V | 1120 | 320 | 20 of 20 | -9.93% (`y[1]` fall, min) |
+| fanout2, 4 INVx1 | scaled L, alpha 0.4, 0.292 V | 16 | 16 | 8 of 8 | +1.93% (`y1` rise, min) |
+| nand3fanout | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | -8.52% (`y` fall, max) |
+| invnand2, 1 INVx1, 1383 ps | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | +6.79% (`y` rise, max) |
 
-These come from `make paths` in the CI run of commit 9e3f24d (`.ci/run` on a fresh clone, six cores). On the base L library of `make sample` at commit dfaa3c7, where every library took the 0.292 V edge and pin capacitance was the charge up to the pin's crossing, `nand3fanout` read -11.96% and `fanout2` on base SL -14.24%.
+These come from `make paths` in the CI run of commit ffdeb2c (`.ci/run` on a fresh clone, six cores). On the libraries of `make sample` and `make low` at commit bc0e391, whose load index started at the kit's, `invnand2` read +14.91% at 0.7 V and +14.71% at 0.292 V, because OpenSTA extrapolated INVx1 below its first load of 0.72 fF. What is left of its error is the receiving cell: behind an INVx1 that drives one input from a slow edge, NAND2xp33 switches earlier than behind the library's driver waveform of the same 10 to 90% time (136.7 against 172.6 ps at 1383.1 ps and 0.292 V, in decks outside the tree). The `cmpmux4` min path at alpha 0.4 runs `b[1]` into NAND2xp33 `_72_` A and then `_74_` A. OpenSTA's min analysis gives `_72_/Y` the fall slew of the B arc, 64.61 ps, where the A arc's own table gives 98.66 ps (`report_slews`), so the next stage comes out early.
 
-`make flow` on every cell of `lists/hot.txt` in L, on the working tree of commit 9e3f24d, with every driven path simulated (`--every`), gave the figures below. Four of them fail the bound. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. Their causes have not been traced. R and SL have not been scaled or timed on this commit outside `fanout2` on base SL, and the release has not been run.
+`make flow` on every cell of `lists/hot.txt` in L, on the working tree of commit 9e3f24d, before the load index reached 0.1 fF and not run again since, with every driven path simulated (`--every`), gave the figures below. Four of them fail the bound. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. Their causes have not been traced. R and SL have not been scaled or timed on this commit outside `fanout2` on base SL, and the release has not been run.
 
 | design | 0.7 V | alpha 0.4, 0.292 V |
 |---|---|---|
