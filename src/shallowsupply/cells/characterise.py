@@ -235,9 +235,10 @@ class Characteriser:
         functions = {output: logic.function(table, inputs, output) for output in outputs}
         groups = []
         for arc in arcs:
-            slews, loads = shipped_cell.grid()
-            loads = light_loads(loads)
-            if grids is not None:
+            if grids is None:
+                slews, loads = shipped_cell.grid()
+                loads = light_loads(loads)
+            else:
                 if arc_key(arc) not in grids:
                     raise CharacteriseError(f"{name}: no grid given for arc {arc.label}")
                 slews, loads = grids[arc_key(arc)]

@@ -470,8 +470,6 @@ def command(args):
     if args.fanout < 0:
         raise PathError(f"--fanout {args.fanout} is negative; give the count of INVx1 inputs that every output "
                         f"bit drives, or 0 for the lumped load")
-    if not 0 <= args.slew_share <= 1:
-        raise PathError(f"--slew-share {args.slew_share:g} is outside 0 to 1")
     if not args.design and not args.netlist:
         raise PathError("give at least one --design FILE:TOP or --netlist FILE:TOP")
     designs = [(False, *file_and_top("--design", text)) for text in args.design]
