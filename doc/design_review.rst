@@ -347,3 +347,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Load indices reach 0.1 fF, steps at most eight.
      - ``make paths`` (``invnand2``); ``tests/test_cells.py``
+   * - R49
+     - An INVx1 driven slowly into one input moves quickly above 50%, so the receiving gate beats its tables (``invnand2``, SL, 0.7 V: +11.69%).
+     - high
+     - None: NLDM holds one slew a pin. Listed unmet.
+     - ``make release`` (``invnand2``)

@@ -62,20 +62,21 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 | nand3fanout | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | -8.52% (`y` fall, max) |
 | invnand2, 1 INVx1, 1383 ps | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | +6.79% (`y` rise, max) |
 
-These come from `make paths` in the CI run of commit ffdeb2c (`.ci/run` on a fresh clone, six cores). On the libraries of `make sample` and `make low` at commit bc0e391, whose load index started at the kit's, `invnand2` read +14.91% at 0.7 V and +14.71% at 0.292 V, because OpenSTA extrapolated INVx1 below its first load of 0.72 fF. What is left of its error is the receiving cell: behind an INVx1 that drives one input from a slow edge, NAND2xp33 switches earlier than behind the library's driver waveform of the same 10 to 90% time (136.7 against 172.6 ps at 1383.1 ps and 0.292 V, in decks outside the tree). The `cmpmux4` min path at alpha 0.4 runs `b[1]` into NAND2xp33 `_72_` A and then `_74_` A. OpenSTA's min analysis gives `_72_/Y` the fall slew of the B arc, 64.61 ps, where the A arc's own table gives 98.66 ps (`report_slews`), so the next stage comes out early.
+These come from `make paths` in the CI run of commit ffdeb2c (`.ci/run` on a fresh clone, six cores). On the libraries of `make sample` and `make low` at commit bc0e391, whose load index started at the kit's, `invnand2` read +14.91% at 0.7 V and +14.71% at 0.292 V, because OpenSTA extrapolated INVx1 below its first load of 0.72 fF. What is left of its error is the receiving cell (section Behind a slowly driven INVx1). The `cmpmux4` min path at alpha 0.4 runs `b[1]` into NAND2xp33 `_72_` A and then `_74_` A. OpenSTA's min analysis gives `_72_/Y` the fall slew of the B arc, 64.61 ps, where the A arc's own table gives 98.66 ps (`report_slews`), so the next stage comes out early.
 
-`make flow` on every cell of `lists/hot.txt` in L, on the working tree of commit 9e3f24d, before the load index reached 0.1 fF and not run again since, with every driven path simulated (`--every`), gave the figures below. Four of them fail the bound. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. Their causes have not been traced. R and SL have not been scaled or timed on this commit outside `fanout2` on base SL, and the release has not been run.
+`make flow` on every cell of `lists/hot.txt` in L on commit 641a85e, with every driven path simulated (`--every`), gave the figures below; the designs at alpha 0.4 were not run again, and their figures come from the same flow on the working tree of commit 9e3f24d, before the load index reached 0.1 fF. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. The early chains at alpha 0.4 are traced in section Behind a slowly driven INVx1; the other misses have not been traced. The release has not been run on this commit.
 
 | design | 0.7 V | alpha 0.4, 0.292 V |
 |---|---|---|
-| adder4 | -6.87% (`co` fall, max) | +11.00% (`s[2]` fall, max), fails |
-| cmpmux4 | -14.80% (`gt` fall, max), fails | +11.70% (`y[0]` fall, max), fails |
-| fanout2, 4 INVx1 | -5.18% | +7.05% |
-| nand3fanout | -4.43% | -6.70% |
-| majfanout | -4.42% | -9.53% |
-| aoioaifanout | -7.14% | -12.37% (`y` rise, min), fails |
-| aoi22chain from `a` | +2.54% | +1.06% |
-| oai211chain from `a` | +2.98% | +3.98% |
+| adder4 | -9.83% (`s[3]` rise, max) | +11.00% (`s[2]` fall, max) on 9e3f24d, fails |
+| cmpmux4 | -14.57% (`gt` fall, max), fails | +11.70% (`y[0]` fall, max) on 9e3f24d, fails |
+| fanout2, 4 INVx1 | -5.16% | +1.93% |
+| nand3fanout | -5.56% | -8.52% |
+| majfanout | -4.55% | -10.16% (`y` fall, min), fails |
+| aoioaifanout | -7.79% | -13.92% (`y` rise, min), fails |
+| aoi22chain from `a` | +2.11% | -1.61% |
+| oai211chain from `a` | +2.39% | +2.41% |
+| invnand2, 1 INVx1, sixth slew | +8.46% | +6.79% |
 
 ### Side states
 
@@ -93,6 +94,35 @@ The chains below were timed from `a` on the libraries of a `make flow` of `lists
 Each figure is the worse of the rising and falling endpoint. The max paths do not change with the `when` groups, because OpenSTA's max analysis takes the default group.
 
 A min path whose fastest side state no driving pair can set is timed early, because OpenSTA takes the fastest `when` group of every stage without regard to the logic that drives its side inputs. On the same `make flow` libraries with AOI21xp5 taken out, adder4 held -5.47% at 0.7 V and -9.62% at alpha 0.4 and cmpmux4 -9.75% (`gt` rise, min) and +6.29%, all within 10%. With AOI21xp5 in the library the comparator maps onto it and fails: `y[2]` fall min at -13.67% (0.7 V) and -13.20% (alpha 0.4) and `y[0]` fall min at -11.44% (alpha 0.4), paths through two AOI21xp5 B stages whose two runs, in the tables' states and in the fastest states that a driving pair can set, differ by 0.3% and 2.5%, and `gt` fall max at +12.07% (0.7 V) and +77.79% (alpha 0.4). The max miss has not been traced to its cause. It is not the slews of the still inputs, because timed from `a[3]` alone, with the other inputs' pins disabled, it stays at +77.74%. AOI21xp5 is in neither the CI sample nor `lists/hot.txt`.
+
+### Behind a slowly driven INVx1
+
+A gate behind a slowly driven, lightly loaded INVx1 is timed late, and outside 10% in SL at 0.7 V. `invnand2`, launched at the sixth of the kit's seven slews with one INVx1 on `y`, reads (worst class, `y` rise max in each):
+
+| flavour | 0.7 V, port at 160 ps | alpha 0.4 |
+|---|---|---|
+| R | +5.75% | +5.68% (0.387 V, port at 873.5 ps) |
+| L | +8.46% | +6.79% (0.292 V, port at 1383.1 ps) |
+| SL | +11.69% (19.7 against 17.7 ps), fails | no library: the corner is left out (`signoff/pending`) |
+
+R and SL come from `make flow` on INVx1, NAND2xp33 and NAND3xp33 in that flavour, L from `make flow` on `lists/hot.txt`, all on commit 641a85e, each timed with `paths --every`.
+
+NLDM gives a pin one slew, and the receiving cell's tables were made with the driver waveform of that slew. An INVx1 that drives one input from a slow edge follows its input: it moves slowly to 50% and quickly after it, while the driver waveform, the edge of a gate that drives its load, does the opposite. The INVx1 edge of the SL row spends 0.647 of its 10 to 90% time below 50% and 0.353 above, the driver waveform 0.359 and 0.641. The receiving cell switches on the part above 50%, so it is early behind the real edge. Each receiving stage below was driven, with its own loads, by its driver's real edge and by other edges of the same 10 to 90% time:
+
+| receiving stage | input edge | delay (ps) | against the real edge |
+|---|---|---|---|
+| NAND2xp33 A in `invnand2`, SL at 0.7 V, behind INVx1 (24.87 ps) | the INVx1's own edge | 12.62 | |
+| | the driver waveform | 15.10 | +19.6% |
+| | a straight ramp | 14.72 | +16.7% |
+| | the INVx1's edge, scaled again | 12.69 | +0.6% |
+| MAJIxp5 B in `majfanout`, L at 0.292 V, behind MAJIxp5 (220.26 ps) | the MAJIxp5's own edge | 204.44 | |
+| | the driver waveform | 198.62 | -2.8% |
+| | a straight ramp | 182.31 | -10.8% |
+| | the INVx1 edge of the SL row | 168.88 | -17.4% |
+
+These come from decks outside the tree, cut from the path decks of `paths` on the base SL library of `make sample` and on the scaled L library of `make flow` on INVx1, MAJIxp5, AOI22xp5 and OAI211xp5, commit 641a85e. The driver waveform serves a gate that drives its load, and times the gate behind the slowly driven INVx1 20% late, and no one edge serves both: an edge shaped like the INVx1's would time MAJIxp5 17% early. This is a limit of one slew a pin, and it stands as unmet.
+
+The gate chains at alpha 0.4 are early for a second reason. In `majfanout` each MAJIxp5 stage's table delay is close (g1: 178.6 ps from OpenSTA, 172.2 ps in ngspice), but its output slew in ngspice is some 20% above the table's (221.3 against 183.4 ps at g1), because the receiving pins draw much of their charge after their delay crossing, beyond the pin capacitance (section Pin capacitance). The next stage then starts late in ngspice, and the chain's min path reads -10.16%.
 
 ## Input edge
 

@@ -15,7 +15,7 @@ V_TH of a flavour is the larger of its nmos and pmos thresholds from `fit-device
 
 ## Arc model
 
-Each arc and output edge is an input edge of the driver waveform of its supply at the table's slew (`doc/paths.md`, section Input edge) into the pulling network, the devices that join the output to the rail it moves toward under the arc's side state. The network's resistance in one-fin units comes from the netlist, so a stack of three 3-fin devices is 1.0 and an inverter's 3-fin device is 1/3. Its saturated current is the gate drive over R_TOT(drive) = R_sat + R_sd + R_ch1/drive, evaluated by the one R_TOT function that the device fit also uses. R_sat is one fin's R_sat from the device fit times the network's units. R_sd and R_ch1 are fitted per arc. The drive is smoothed over 40 mV around V_TH so that the device conducts near its threshold current there. The current falls in the linear region as V_DS drops below the drive. While the input lies between the two thresholds, the opposing network's current is subtracted. The output node carries the load plus an intrinsic C_int. The model is integrated in 400 steps, and gives the delay at the library's 50% points and the 10 to 90% transition.
+Each arc and output edge is an input edge of the driver waveform of its supply at the table's slew (`doc/paths.md`, section Input edge) into the pulling network, the devices that join the output to the rail it moves toward under the arc's side state. The network's resistance in one-fin units comes from the netlist, so a stack of three 3-fin devices is 1.0 and an inverter's 3-fin device is 1/3. Its saturated current is the gate drive over R_TOT(drive) = R_sat + R_sd + R_ch1/drive, evaluated by the one R_TOT function that the device fit also uses. R_sat is one fin's R_sat from the device fit times the network's units. R_sd and R_ch1 are fitted per arc. The drive is smoothed over 40 mV around V_TH so that the device conducts near its threshold current there. The current falls in the linear region as V_DS drops below the drive. While the input lies between the two thresholds, the opposing network's current is subtracted. The output node carries the load plus an intrinsic C_int. The model is integrated in 400 steps, and gives the delay at the library's 50% points and the 10 to 90% transition. Under a light load the output edge is a few hundredths of the input's and gets a handful of those steps, so there the model's transition is far from its own fine solution (23.6 against 18.11 ps from 40000 steps at 0.7 V, 320 ps and 0.1 fF, a listed miss in `tests/test_scaling.py`). The anchors' corrections carry that error, and the leave-one-out gate and `spread` judge what comes out; `signoff/pending` lists the miss.
 
 C_int comes from the base table's delay against load at the smallest slew. It is the load that, added to each of the three smallest loads, gives the model with the device's own terms the table's mean delay there, so that the input edge is not counted as load. R_sd and R_ch1 are fitted by least squares in log delay at the middle slew of each training supply and every load. A term that the free fit puts below zero is held at zero, the other is refitted, and `check-arcs` lists the arc. Arcs are fitted in parallel over the `-j` workers.
 
@@ -133,6 +133,8 @@ The release run of commit 3b200e3 (`make release`, report in Release run at tt) 
 | SL | 0.85 | 0.270 | 44 of 44 | -4.2 (NAND3xp33) | +3.9 (BUFx8) | 0.54 |
 
 Alpha 0.4 served as the development check in L, and the L cells had been run there before. R and SL had been run only on INVx1, NAND2xp33, NAND3xp33 and BUFx8 at alpha 0.4 before the release run, and alpha 0.85 had not been run in R or SL, so no fit, rule or table saw it. The worst delay error is negative in every flavour and lies between grid points at the largest slews, which points to a bias of the correction that every cell kind shares. SL comes closest to the bound, with NAND3xp33 at -4.4% of its delay. The free arc fit puts R_sd below zero on 34 of 44 SL arcs and edges, against 10 in R and 24 in L (each listed in `signoff/pending`), so the constant part of the SL device fit already exceeds what the cells show.
+
+The release has not been run since the load index reached 0.1 fF (design review R48). `make flow` on INVx1, NAND2xp33 and NAND3xp33 on commit 641a85e left SL out at alpha 0.4: INVx1 A to Y rise misses the leave-one-out gate at the light end of the index (+6.6%, +14.71 ps at alpha 0.7, 2005.75 ps and 0.1 fF), where on commit bc0e391, with the kit's index, all 12 SL arcs and edges passed. In R, NAND3xp33 C to Y fall misses it by +5.5% (+2.73 ps at alpha 1, 492.3 ps and 0.36 fF), as it did on commit bc0e391, and the corner is kept without it. Both stand in `signoff/pending`.
 
 ## Delays across flavours
 
