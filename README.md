@@ -41,7 +41,7 @@ Progress goes to stderr. One build folder may serve several processes at once, b
 
 ## Timed paths
 
-`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist. It does the same for `fanout2`, whose outputs drive four INVx1 each in place of a lumped load, also on the base SL library, for `nand3fanout`, six NAND3xp33 in a row that each also drive one INVx1, and for `invnand2`, an INVx1 that drives one NAND2xp33 input with no wire, launched at the sixth of the kit's seven slews (`doc/paths.md`). Every library carries the driver waveform of its own supply, pin capacitance is the load that the pin puts on an INVx1 driver, and every load index reaches down to 0.1 fF, below one gate input. In the CI run of commit ffdeb2c every class held a driven path, and the largest errors were +3.86% (adder), +5.25% (comparator), -5.10% (`fanout2`), -5.56% (`nand3fanout`), +8.46% (`invnand2`) and -7.13% (`fanout2` in SL) at 0.7 V, and -9.53%, -9.93%, +1.93%, -8.52% and +6.79% at alpha 0.4. A gate behind a slowly driven, lightly loaded INVx1 is timed outside 10%: `invnand2` in SL at 0.7 V reads +11.69%, because NLDM gives a pin one slew and such an INVx1 edge is quick above 50%, where the driver waveform of the tables is slow (`doc/paths.md`, section Behind a slowly driven INVx1). R reads +5.75% there. Last, `make paths` times the paths of `aoi21chain` (INVx1, six AOI21xp5 entered at B, INVx1) from `a` on `base/L_states` and its scaled library, which `make states` builds apart from the sample. An arc of several side states carries a `when` group for each state, so OpenSTA's min path takes the fastest state. In the same run the chain's paths came out within +1.96% at 0.7 V and -3.02% at alpha 0.4. Some paths still fail. With every driven path simulated on the `make flow` libraries of `lists/hot.txt` on commit 641a85e (`doc/paths.md`), the comparator's `gt` fall max path at 0.7 V (-14.57%) and the min paths of `majfanout` (-10.16%) and `aoioaifanout` (-13.92%) at alpha 0.4 lie outside 10%. The designs at alpha 0.4 were last timed that way on commit 9e3f24d, before the load index reached 0.1 fF, where max paths of both lay outside 10%.
+`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist. It does the same for `fanout2`, whose outputs drive four INVx1 each in place of a lumped load, also on the base SL library, for `nand3fanout`, six NAND3xp33 in a row that each also drive one INVx1, and for `invnand2`, an INVx1 that drives one NAND2xp33 input with no wire, launched at the sixth of the kit's seven slews (`doc/paths.md`). Every library carries the driver waveform of its own supply, pin capacitance is the load that the pin puts on an INVx1 driver, and every load index reaches down to 0.1 fF, below one gate input. In the CI run of commit ffdeb2c every class held a driven path, and the largest errors were +3.86% (adder), +5.25% (comparator), -5.10% (`fanout2`), -5.56% (`nand3fanout`), +8.46% (`invnand2`) and -7.13% (`fanout2` in SL) at 0.7 V, and -9.53%, -9.93%, +1.93%, -8.52% and +6.79% at alpha 0.4. A gate behind a slowly driven, lightly loaded INVx1 is timed outside 10%: `invnand2` in SL at 0.7 V reads +11.69%, because NLDM gives a pin one slew and such an INVx1 edge is quick above 50%, where the driver waveform of the tables is slow (`doc/paths.md`, section Behind a slowly driven INVx1). R reads +5.75% there. Last, `make paths` times the paths of `aoi21chain` (INVx1, six AOI21xp5 entered at B, INVx1) from `a` on `base/L_states` and its scaled library, which `make states` builds apart from the sample. An arc of several side states carries a `when` group for each state, so OpenSTA's min path takes the fastest state. In the same run the chain's paths came out within +1.96% at 0.7 V and -3.02% at alpha 0.4. Some paths still fail. With every driven path simulated on the `make flow` libraries of `lists/hot.txt` on commit 641a85e (`doc/paths.md`), the comparator's `gt` fall max path at 0.7 V (-14.57%), max and min paths of both designs at alpha 0.4 (+12.39% to -11.70%) and the min paths of `majfanout` (-10.16%) and `aoioaifanout` (-13.92%) at alpha 0.4 lie outside 10%.
 
 ## Sign-off
 

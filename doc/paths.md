@@ -64,12 +64,12 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 
 These come from `make paths` in the CI run of commit ffdeb2c (`.ci/run` on a fresh clone, six cores). On the libraries of `make sample` and `make low` at commit bc0e391, whose load index started at the kit's, `invnand2` read +14.91% at 0.7 V and +14.71% at 0.292 V, because OpenSTA extrapolated INVx1 below its first load of 0.72 fF. What is left of its error is the receiving cell (section Behind a slowly driven INVx1). The `cmpmux4` min path at alpha 0.4 runs `b[1]` into NAND2xp33 `_72_` A and then `_74_` A. OpenSTA's min analysis gives `_72_/Y` the fall slew of the B arc, 64.61 ps, where the A arc's own table gives 98.66 ps (`report_slews`), so the next stage comes out early.
 
-`make flow` on every cell of `lists/hot.txt` in L on commit 641a85e, with every driven path simulated (`--every`), gave the figures below; the designs at alpha 0.4 were not run again, and their figures come from the same flow on the working tree of commit 9e3f24d, before the load index reached 0.1 fF. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. The early chains at alpha 0.4 are traced in section Behind a slowly driven INVx1; the other misses have not been traced. The release has not been run on this commit.
+`make flow` on every cell of `lists/hot.txt` in L on commit 641a85e, with every driven path simulated (`--every`), gave the figures below. At alpha 0.4, 27 driven paths of the two designs lie outside 10%: max paths up to +12.39% and min paths down to -11.70%. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. The early chains at alpha 0.4 are traced in section Behind a slowly driven INVx1; the other misses have not been traced. The release has not been run on this commit.
 
 | design | 0.7 V | alpha 0.4, 0.292 V |
 |---|---|---|
-| adder4 | -9.83% (`s[3]` rise, max) | +11.00% (`s[2]` fall, max) on 9e3f24d, fails |
-| cmpmux4 | -14.57% (`gt` fall, max), fails | +11.70% (`y[0]` fall, max) on 9e3f24d, fails |
+| adder4 | -9.83% (`s[3]` rise, max) | +12.39% (`s[2]` fall, max), fails; min down to -11.58% |
+| cmpmux4 | -14.57% (`gt` fall, max), fails | -11.70% (`gt` fall, min), fails; max up to +11.69% |
 | fanout2, 4 INVx1 | -5.16% | +1.93% |
 | nand3fanout | -5.56% | -8.52% |
 | majfanout | -4.55% | -10.16% (`y` fall, min), fails |
