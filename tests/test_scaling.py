@@ -284,10 +284,9 @@ def test_model_step_transition_by_hand():
 
 
 def _fine(arc, vdd, slew, load, monkeypatch):
-    monkeypatch.setattr(model, "STEPS", 40000)
-    found = model.evaluate(arc, vdd, slew, load)
-    monkeypatch.undo()
-    return found
+    with monkeypatch.context() as patch:
+        patch.setattr(model, "STEPS", 40000)
+        return model.evaluate(arc, vdd, slew, load)
 
 
 def test_model_heavy_load_matches_a_fine_pass(monkeypatch):
