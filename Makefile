@@ -16,7 +16,7 @@ MERGED = shallowsupply_$(CORNER)_base
 MERGED_FLAVOUR = shallowsupply_$(FLAVOUR)_$(CORNER)_base
 
 .PHONY: flow release fit sample merge base-rewrite unit check-devices pending-gate test signoff clean arcs low \
-	refit check-arcs check-left-out check-corners corners map map-base map-one release-low low-R low-SL round-trip paths \
+	refit check-arcs check-left-out check-corners corners map map-base map-one release-low low-R low-SL sl-corner round-trip paths \
 	states
 
 FLOW = flow/$(FLAVOUR)
@@ -224,12 +224,21 @@ check-devices: fit
 pending-gate:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m shallowsupply.pending signoff/pending
 
+# the SL corner of INVx1, NAND2xp33 and NAND3xp33 scaled to ALPHA and validated, which must write its library
+SL_CELLS := lists/sl.txt
+SL_LIBRARY = low/SL/a$(shell printf %.2f $(ALPHA))/shallowsupply_SL_$(CORNER)_a$(shell printf %.2f $(ALPHA)).lib
+
+sl-corner:
+	$(MAKE) --no-print-directory low check-arcs check-left-out FLAVOUR=SL LOW_CELLS=$(SL_CELLS)
+	@test -f $(SL_LIBRARY) || { echo "sl-corner: no $(SL_LIBRARY), the corner was left out" >&2; exit 1; }
+
 # R and SL on the mapping cells alone; they left CI for the budget, and the release run signs them off
 low-R low-SL:
 	$(MAKE) --no-print-directory low check-arcs check-left-out check-corners map-base map FLAVOUR=$(@:low-%=%) \
 	  LOW_CELLS=$(OTHER_CELLS)
 
-TEST_STEPS := pending-gate unit round-trip sample check-devices map-base low check-arcs check-left-out check-corners map states paths
+TEST_STEPS := pending-gate unit round-trip sample check-devices map-base low check-arcs check-left-out check-corners sl-corner map \
+	states paths
 
 # each step is timed, so that every CI log carries the figures of the budget
 test:

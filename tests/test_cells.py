@@ -7,7 +7,7 @@ import pytest
 
 from shallowsupply import cli, kit
 from shallowsupply.cells import logic, measure, waveform
-from shallowsupply.cells.characterise import (LIGHTEST_LOAD_FF, CharacteriseError, light_loads, midpoint_misses,
+from shallowsupply.cells.characterise import (LIGHTEST_LOAD_FF, CharacteriseError, light_loads, load_index, midpoint_misses,
                                               read_cell_list, worst_of)
 from shallowsupply.spice import netlist
 from shallowsupply.spice.runner import Job, Runner
@@ -149,9 +149,20 @@ def test_light_steps_are_at_most_eight():
 
 
 @pytest.mark.parametrize("loads", [[], [0.0, 1.0], [-0.36, 0.72]])
-def test_empty_or_non_positive_load_index_is_refused(loads):
+@pytest.mark.parametrize("flavour, base", [("L", "INVx1"), ("SL", "INVx1"), ("R", "XNOR2xp5")])
+def test_empty_or_non_positive_load_index_is_refused(loads, flavour, base):
     with pytest.raises(CharacteriseError, match="empty or not positive"):
         light_loads(loads)
+    with pytest.raises(CharacteriseError, match="empty or not positive"):
+        load_index(flavour, base, loads)
+
+
+@pytest.mark.parametrize("flavour, base, lightest", [
+    ("L", "INVx1", 0.1), ("R", "NAND2xp33", 0.1), ("SL", "INVx1", 0.72), ("SL", "NAND2xp33", 0.72),
+    ("L", "XNOR2xp5", 0.72), ("R", "XNOR2xp5", 0.72), ("L", "XNOR2x1", 0.1)])
+def test_sl_and_xnor2xp5_keep_the_kit_load_index(flavour, base, lightest):
+    assert load_index(flavour, base, [1.44, 0.72])[0] == lightest
+    assert load_index(flavour, base, [1.44, 0.72])[-2:] == [0.72, 1.44]
 
 
 # midpoint check

@@ -293,8 +293,8 @@ def test_model_heavy_load_matches_a_fine_pass(monkeypatch):
     arc = _arc(_record(c_int=0.0))
     delay, transition = model.evaluate(arc, 0.354, 80e-12, 11.52e-15)
     fine_delay, fine_transition = _fine(arc, 0.354, 80e-12, 11.52e-15, monkeypatch)
-    assert float(delay) == pytest.approx(float(fine_delay), rel=0.005)
-    assert float(transition) == pytest.approx(float(fine_transition), rel=0.005)
+    assert float(delay) == pytest.approx(float(fine_delay), rel=0.005, abs=0)
+    assert float(transition) == pytest.approx(float(fine_transition), rel=0.005, abs=0)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a light load's output edge gets a handful of the 400 steps "
@@ -304,7 +304,7 @@ def test_model_light_load_matches_a_fine_pass(monkeypatch):
     _, transition = model.evaluate(arc, 0.7, 320e-12, 0.1e-15)
     _, fine = _fine(arc, 0.7, 320e-12, 0.1e-15, monkeypatch)
     print(f"transition {float(transition) * 1e12:.4g} against {float(fine) * 1e12:.4g} ps")
-    assert float(transition) == pytest.approx(float(fine), rel=0.005)
+    assert float(transition) == pytest.approx(float(fine), rel=0.005, abs=0)
 
 
 def _bilinear(slews, loads, values, slew, load):

@@ -41,7 +41,8 @@ class FakeCharacteriser:
         self.misses = misses or {}
         self.calls = []
 
-    def __call__(self, flavour, corner, build, jobs):
+    def __call__(self, flavour, corner, build, jobs, resolution=None):
+        self.resolution = resolution
         return self
 
     def cell(self, base, vdd=None, grids=None, midpoints=True, refine=True, capacitance=True):
@@ -525,3 +526,41 @@ def test_run_option_leaves_the_command_in_place(given, named):
 
     args = cli.parser().parse_args(["spread", "low/L/a0.40", *given])
     assert args.run is cli._spread and args.run_name == named
+
+
+def test_the_direct_runs_take_the_validation_resolution(tmp_path, monkeypatch):
+    _, _, fake = run(tmp_path, monkeypatch)
+    assert fake.resolution == validate.RESOLUTION
+
+
+# the step of the direct runs, against ngspice
+
+# XNOR2xp5 L at alpha 0.4 (0.292 V): the slew index of the scaled library, and the arc B to Y with A = 1, whose
+# fall transition at 2074.65 ps and 0.1 fF the characterisation's own resolution read 1% long
+XNOR2_SLEWS = (43.2, 2074.65, 2766.2)
+XNOR2_LOADS = (0.1, 0.41, 0.72)
+
+
+def _xnor2_fall(build, resolution, monkeypatch):
+    from shallowsupply.cells.characterise import Characteriser
+
+    # the stretch sets only the power-up's times and the first pilot's stop, which a retry lengthens
+    monkeypatch.setattr(Characteriser, "stretch", lambda self, vdd: 8.644)
+    characteriser = Characteriser("L", "TT", build, 4, progress=False, resolution=resolution)
+    small = ((43.2,), (0.1,))
+    grids = {("A", "Y", "positive_unate"): small, ("A", "Y", "negative_unate"): small,
+             ("B", "Y", "negative_unate"): small, ("B", "Y", "positive_unate"): (XNOR2_SLEWS, XNOR2_LOADS)}
+    result = characteriser.cell("XNOR2xp5", vdd=0.292, grids=grids, midpoints=False, refine=False, capacitance=False)
+    group = next(group for group in result.groups if (group.arc.pin, group.arc.sense) == ("B", "positive_unate"))
+    assert group.arc.states == ((("A", 1),),)
+    return group.points[(0, "fall")][(2074.65, 0.1)]
+
+
+@pytest.mark.spice
+def test_halving_the_validation_step_moves_a_light_load_transition_by_under_a_thousandth(tmp_path, monkeypatch):
+    (tmp_path / "one").mkdir(), (tmp_path / "half").mkdir()
+    delay, transition = _xnor2_fall(tmp_path / "one", validate.RESOLUTION, monkeypatch)
+    finer_delay, finer_transition = _xnor2_fall(tmp_path / "half", 2 * validate.RESOLUTION, monkeypatch)
+    assert abs(transition / finer_transition - 1) < 1e-3
+    assert abs(delay / finer_delay - 1) < 1e-3
+    assert 90 < finer_transition < 115

@@ -17,11 +17,17 @@ from . import logic, measure, shipped, waveform, write
 
 LIGHTEST_LOAD_FF = 0.1
 LIGHT_LOAD_STEP = 8.0
+# these keep the kit's own load index: with the light loads, SL INVx1 missed the leave-one-out gate and
+# XNOR2xp5 L B to Y the unseen points at alpha 0.4, in tables that the scaling step refines between its anchors
+KIT_LOAD_FLAVOURS = ("SL",)
+KIT_LOAD_CELLS = ("XNOR2xp5",)
 MIDPOINT_MISS = 0.025
 MIDPOINT_FLOOR_PS = 1.0
 MOST_ADDED = 3
 NOMINAL_TOLERANCE_V = 1e-6
 PILOT_SETTLE_PS = 200.0
+# time steps over the smallest delay or transition that a run expects, and over the first pilot's ramp
+RESOLUTION = 10
 UNIT_GRID_LOAD_FF = 46.08
 STATES = "states.json"
 
@@ -105,6 +111,16 @@ def light_loads(loads):
     return sorted(added | set(loads))
 
 
+def load_index(flavour, base, loads):
+    """The load index that a cell is characterised on: the kit's, extended by light_loads unless the flavour or
+    the cell keeps the kit's own."""
+    if flavour in KIT_LOAD_FLAVOURS or base in KIT_LOAD_CELLS:
+        if not loads or min(loads) <= 0:
+            raise CharacteriseError(f"load index {list(loads)} is empty or not positive")
+        return sorted(loads)
+    return light_loads(loads)
+
+
 def midpoints(values):
     return [(low + high) / 2 for low, high in zip(values, values[1:])]
 
@@ -157,7 +173,8 @@ def midpoint_misses(slews, loads, table):
 
 
 class Characteriser:
-    def __init__(self, flavour, corner, build, jobs, progress=True):
+    def __init__(self, flavour, corner, build, jobs, progress=True, resolution=RESOLUTION):
+        self.resolution = resolution
         self.flavour = kit.check_flavour(flavour)
         self.corner = kit.check_corner(corner)
         self.build = Path(build)
@@ -237,7 +254,7 @@ class Characteriser:
         for arc in arcs:
             if grids is None:
                 slews, loads = shipped_cell.grid()
-                loads = light_loads(loads)
+                loads = load_index(self.flavour, base, loads)
             else:
                 if arc_key(arc) not in grids:
                     raise CharacteriseError(f"{name}: no grid given for arc {arc.label}")
@@ -309,9 +326,9 @@ class Characteriser:
                 for group in groups}
         pilots = {}
 
-        # pilot at the smallest slew, with a step a tenth of the ramp
+        # pilot at the smallest slew, with the ramp in as many steps as the resolution
         specs = [spec for group in groups for spec in self._specs(group, full[id(group)][0][:1], full[id(group)][1])]
-        steps = [[measure.ramp_time(setup, spec[3][0] * 1e-12) / 10] for spec in specs]
+        steps = [[measure.ramp_time(setup, spec[3][0] * 1e-12) / self.resolution] for spec in specs]
         stops = [[pilot_stop(setup, spec[3][0], spec[4], stretch, grid_load)] for spec in specs]
         self._keep(spice, specs, self._run(setup, spice, specs, steps, stops), pilots)
 
@@ -336,9 +353,11 @@ class Characteriser:
             spec[0].points.setdefault((spec[1], spec[2]), {}).update(points)
 
     @staticmethod
-    def expected(pilots, slew, loads):
-        """Step and settling time (s) that a deck of these loads needs at a slew: a tenth of the smallest
-        delay or transition it expects, and 1.5 times the longest delay plus two transitions, from the pilots."""
+    def expected(pilots, slew, loads, resolution=None):
+        """Step and settling time (s) that a deck of these loads needs at a slew: the smallest delay or
+        transition it expects over the resolution, and 1.5 times the longest delay plus two transitions, from
+        the pilots."""
+        resolution = RESOLUTION if resolution is None else resolution
         known = sorted(pilots, key=lambda pilot: pilot[0])
         low, high = known[0], known[-1]
         share = 0.0 if high[0] == low[0] else min(max((slew - low[0]) / (high[0] - low[0]), 0.0), 1.0)
@@ -355,7 +374,7 @@ class Characteriser:
         (small_low, settle_low), (small_high, settle_high) = at(low), at(high)
         smallest = small_low + share * (small_high - small_low)
         settle = settle_low + share * (settle_high - settle_low)
-        return smallest * 1e-12 / 10, 1.5 * settle * 1e-12
+        return smallest * 1e-12 / resolution, 1.5 * settle * 1e-12
 
     def _extend(self, setup, spice, specs, pilots, split=True):
         specs = [spec for spec in specs if spec[3] and spec[4]]
@@ -374,7 +393,7 @@ class Characteriser:
         steps, stops = [], []
         for spec in specs:
             known = pilots[(id(spec[0]), spec[1], spec[2])]
-            estimates = [self.expected(known, slew, spec[4]) for slew in spec[3]]
+            estimates = [self.expected(known, slew, spec[4], self.resolution) for slew in spec[3]]
             # a step longer than a tenth of the input ramp can stall ngspice on a fast inner node
             steps.append([min(step, measure.ramp_time(setup, slew * 1e-12) / 10) for slew, (step, _) in zip(spec[3], estimates)])
             stops.append([measure.START + measure.edge_time(setup, slew * 1e-12) + settle

@@ -12,6 +12,9 @@ from . import SpreadError
 from .folder import open_folder
 
 VDD_TOLERANCE = 0.0005
+# steps over the smallest delay or transition that a direct run expects, so that the validation reads
+# within a small share of its bound: halving the step moves a light load's transition by under 0.1%
+RESOLUTION = 40
 
 
 
@@ -299,7 +302,7 @@ def validate(path, build, jobs):
     library = read_library(source)
     check_supply(library, folder, source)
     found = timings(library, folder, source)
-    characteriser = Characteriser(folder.flavour, folder.corner, build, jobs)
+    characteriser = Characteriser(folder.flavour, folder.corner, build, jobs, resolution=RESOLUTION)
     by_cell = {}
     for timing in found:
         by_cell.setdefault(timing.cell, []).append(timing)
