@@ -352,3 +352,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - None: NLDM holds one slew a pin. Listed unmet.
      - ``make release`` (``invnand2``)
+   * - R50
+     - With 0.1 fF, SL INVx1 missed the leave-one-out gate, leaving the corner out, and XNOR2xp5 B-Y read +5.9% at a row that scale added.
+     - high
+     - SL and XNOR2xp5 keep the kit's load index; the validation's step is four times finer.
+     - ``make sl-corner``; ``tests/test_spread.py``

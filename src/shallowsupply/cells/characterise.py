@@ -114,11 +114,9 @@ def light_loads(loads):
 def load_index(flavour, base, loads):
     """The load index that a cell is characterised on: the kit's, extended by light_loads unless the flavour or
     the cell keeps the kit's own."""
-    if flavour in KIT_LOAD_FLAVOURS or base in KIT_LOAD_CELLS:
-        if not loads or min(loads) <= 0:
-            raise CharacteriseError(f"load index {list(loads)} is empty or not positive")
-        return sorted(loads)
-    return light_loads(loads)
+    # light_loads refuses an empty or non-positive index in either case
+    extended = light_loads(loads)
+    return sorted(loads) if flavour in KIT_LOAD_FLAVOURS or base in KIT_LOAD_CELLS else extended
 
 
 def midpoints(values):
@@ -353,11 +351,10 @@ class Characteriser:
             spec[0].points.setdefault((spec[1], spec[2]), {}).update(points)
 
     @staticmethod
-    def expected(pilots, slew, loads, resolution=None):
+    def expected(pilots, slew, loads, resolution=RESOLUTION):
         """Step and settling time (s) that a deck of these loads needs at a slew: the smallest delay or
         transition it expects over the resolution, and 1.5 times the longest delay plus two transitions, from
         the pilots."""
-        resolution = RESOLUTION if resolution is None else resolution
         known = sorted(pilots, key=lambda pilot: pilot[0])
         low, high = known[0], known[-1]
         share = 0.0 if high[0] == low[0] else min(max((slew - low[0]) / (high[0] - low[0]), 0.0), 1.0)

@@ -12,8 +12,8 @@ from . import SpreadError
 from .folder import open_folder
 
 VDD_TOLERANCE = 0.0005
-# steps over the smallest delay or transition that a direct run expects, so that the validation reads
-# within a small share of its bound: halving the step moves a light load's transition by under 0.1%
+# steps over the smallest delay or transition that a direct run expects; halving the step moved a light
+# load's transition by 0.08% where ten steps moved it by 0.87% (tests/test_spread.py)
 RESOLUTION = 40
 
 

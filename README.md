@@ -21,11 +21,11 @@ The environment must give `PDK_ROOT` (the folder that holds `asap7`) and `FLOW_H
 |---|---|---|
 | `shallowsupply fit-devices --flavours R L SL --corner TT` | model card, `bsimcmg.osdi` | `build/devices/TT.json`, `build/devices/TT.md`, which replace the earlier ones only once both are written and read back |
 | `shallowsupply check-devices --corner TT` | the device fit, `signoff/pending` | pass or fail of the V_TH and R_sd checks |
-| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library, `report.md` and `states.json` (for each arc, the side state that set its default tables and the state fastest at the most entries, which `paths` reads); an arc of more than one side state has, beside its default timing group of the slowest state, a timing group with `when` for each state; every input edge is the driver waveform of the library's supply from `src/shallowsupply/decks/driver_waveforms.txt`, which the library carries as its `normalized_driver_waveform`, and pin capacitance is the load that the pin puts on an INVx1 driver, the capacitor that gives that INVx1 the delay of four copies of the pin (`doc/paths.md`); each arc's load index is the kit's, extended down to 0.1 fF in geometric steps of at most eight, so that a cell that drives one gate input with no wire is not extrapolated; the truth table and pin capacitances of every cell run before any arc, and a list that names a cell twice or an output that cannot be written is refused before any run |
+| `shallowsupply characterise --cells lists/ci.txt --flavour L -o base/L` | cell netlists, shipped Liberty header and grids, LEF | `base/L/`: a header, one file a cell, a Makefile, the merged library, `report.md` and `states.json` (for each arc, the side state that set its default tables and the state fastest at the most entries, which `paths` reads); an arc of more than one side state has, beside its default timing group of the slowest state, a timing group with `when` for each state; every input edge is the driver waveform of the library's supply from `src/shallowsupply/decks/driver_waveforms.txt`, which the library carries as its `normalized_driver_waveform`, and pin capacitance is the load that the pin puts on an INVx1 driver, the capacitor that gives that INVx1 the delay of four copies of the pin (`doc/paths.md`); each arc's load index is the kit's, extended down to 0.1 fF in geometric steps of at most eight, so that a cell that drives one gate input with no wire is not extrapolated, except in SL and for XNOR2xp5, which keep the kit's own because their scaled tables missed with the light loads (`signoff/pending`); the truth table and pin capacitances of every cell run before any arc, and a list that names a cell twice or an output that cannot be written is refused before any run |
 | `shallowsupply fit-arcs base/L` | the base library, the device fit | anchor runs at the training alphas, the arc fit, the chosen entry rule and the arcs that the leave-one-out gate leaves out, in `build/arcs/` |
 | `shallowsupply check-arcs --flavour L` | the arc fit, `signoff/pending` | arcs whose free fit put a term below zero, and arcs left out by the leave-one-out gate, each against the pending list |
 | `shallowsupply scale base/L --alpha 0.4 -o low/L/a0.40 [--extrapolate]` | the base library, the device and arc fits | the scaled library in the split layout, `scale.json` and `report.md` with the delay split; an alpha outside the training span (0.3 to 1.3) is refused unless `--extrapolate` is given, and when the leave-one-out gate left out an arc of INVx1, NAND2xp33 or BUFx8 no library is written and `left_out.txt` says the corner is left out; the input must be a base library at the nominal supply, the output may not be or lie in it, an arc fit of another device fit is refused, and an output folder that scale wrote before is first emptied of what scale and spread wrote there |
-| `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); `--run` names the run on every plot and table; errors are read only where `spread/record.json` holds the digests of the folder's `scale.json` and `errors.csv` |
+| `shallowsupply spread low/L/a0.40 [...] --vs-spice [--run TEXT]` | scaled libraries, the device and arc fits | direct runs at each supply, `spread/report.md`, `spread/errors.csv`, histograms of the delay and transition errors, `left_out.txt` and the library without the arcs that miss; beside the folders, the delay split per flavour, the formula alone per flavour (`formula_L.md`) and, for more than one flavour, the delays across flavours (`delay_flavours.md` and `.png`); each direct run takes a step of a fortieth of the smallest delay or transition that it expects (halving it moved XNOR2xp5 B to Y's transition at alpha 0.4, 2074.65 ps and 0.1 fF by 0.08%, `tests/test_spread.py`); `--run` names the run on every plot and table; errors are read only where `spread/record.json` holds the digests of the folder's `scale.json` and `errors.csv` |
 | `shallowsupply corners --flavour L --alpha 0.4 --cells lists/low.txt [--release] [--folder DIR] [-o FILE]` | the device fit, `scale.json` and `left_out.txt` of the scaled folder (default `low/L/a0.40`, or `release/low/L/a0.40` with `--release`) | `signoff/low_L.toml`, or with `--release` `signoff/release_low_L_a0p40.toml`, or `FILE` (`--check` compares it with the committed file); the `[[fault]]` entry only for a list that holds INVx1 |
 | `shallowsupply map low/L/a0.40 --design tests/cases/paths/adder4.v --top adder4` | Liberty files or split folders, mapped onto together, and a Verilog design | Yosys `synth` and `abc -liberty` with its default script, a SAT proof that the netlist computes the design, then OpenSTA timing of the netlist with the same libraries (`sta/`, 20 ps input transition, 2.88 fF output load, the 20 latest and 20 earliest paths by default); fails when ABC fails, the netlist holds a cell that is foreign or dont_use, OpenSTA warns, or an output has no timed max or min path |
 | `shallowsupply paths base/L low/L/a0.40 --design FILE:TOP... [--netlist FILE:TOP...] --states base/L/states.json -o DIR [--every] [--count N] [--fanout N] [--from INPUT]` | libraries of one flavour, each timed alone, Verilog designs or gate-level netlists of base cell names, the side-state record | each design mapped and timed by OpenSTA (`sta/paths.tcl`, max and min for each endpoint edge), a driving vector pair for each reported path, ngspice runs of the whole mapped netlist, and `DIR/report.md` with a table for each design and library and `DIR/paths_L.png`; fails when a simulated driven path is more than 10% from ngspice, an output has no driven path or fewer than half of the design's classes (four for each output bit) hold one; by default the worst driven path of each class is simulated, with `--every` each one; with `--fanout N` every output bit drives N INVx1 inputs of the flavour in place of the lumped output load; a min path is held to the earlier of its runs in its tables' side states and in its fastest states; `--netlist` times a netlist as it is, and `--from` times only the paths of one input, with timing through the pins of the others disabled (`doc/paths.md`) |
@@ -41,7 +41,7 @@ Progress goes to stderr. One build folder may serve several processes at once, b
 
 ## Timed paths
 
-`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist. It does the same for `fanout2`, whose outputs drive four INVx1 each in place of a lumped load, also on the base SL library, for `nand3fanout`, six NAND3xp33 in a row that each also drive one INVx1, and for `invnand2`, an INVx1 that drives one NAND2xp33 input with no wire, launched at the sixth of the kit's seven slews (`doc/paths.md`). Every library carries the driver waveform of its own supply, pin capacitance is the load that the pin puts on an INVx1 driver, and every load index reaches down to 0.1 fF, below one gate input. In the CI run of commit ffdeb2c every class held a driven path, and the largest errors were +3.86% (adder), +5.25% (comparator), -5.10% (`fanout2`), -5.56% (`nand3fanout`), +8.46% (`invnand2`) and -7.13% (`fanout2` in SL) at 0.7 V, and -9.53%, -9.93%, +1.93%, -8.52% and +6.79% at alpha 0.4. A gate behind a slowly driven, lightly loaded INVx1 is timed outside 10%: `invnand2` in SL at 0.7 V reads +11.69%, because NLDM gives a pin one slew and such an INVx1 edge is quick above 50%, where the driver waveform of the tables is slow (`doc/paths.md`, section Behind a slowly driven INVx1). R reads +5.75% there. Last, `make paths` times the paths of `aoi21chain` (INVx1, six AOI21xp5 entered at B, INVx1) from `a` on `base/L_states` and its scaled library, which `make states` builds apart from the sample. An arc of several side states carries a `when` group for each state, so OpenSTA's min path takes the fastest state. In the same run the chain's paths came out within +1.96% at 0.7 V and -3.02% at alpha 0.4. Some paths still fail. With every driven path simulated on the `make flow` libraries of `lists/hot.txt` on commit 641a85e (`doc/paths.md`), the comparator's `gt` fall max path at 0.7 V (-14.57%), max and min paths of both designs at alpha 0.4 (+12.39% to -11.70%) and the min paths of `majfanout` (-10.16%) and `aoioaifanout` (-13.92%) at alpha 0.4 lie outside 10%.
+`make paths` maps the 4-bit adder and the nibble comparator onto the base L library at 0.7 V and onto the scaled L library at alpha 0.4, times them with OpenSTA and holds the worst driven path of each of their 20 classes to 10% of an ngspice run of the whole mapped netlist. It does the same for `fanout2`, whose outputs drive four INVx1 each in place of a lumped load, also on the base SL library, for `nand3fanout`, six NAND3xp33 in a row that each also drive one INVx1, and for `invnand2`, an INVx1 that drives one NAND2xp33 input with no wire, launched at the sixth of the kit's seven slews (`doc/paths.md`). Every library carries the driver waveform of its own supply, pin capacitance is the load that the pin puts on an INVx1 driver, and every load index but those of SL and XNOR2xp5 reaches down to 0.1 fF, below one gate input. In the CI run of commit 5a8fc1d every class held a driven path, and the largest errors were +3.64% (adder), +4.79% (comparator), -5.10% (`fanout2`), -5.56% (`nand3fanout`), +8.46% (`invnand2`) and -7.12% (`fanout2` in SL) at 0.7 V, and -9.53%, -9.93%, +1.93%, -8.52% and +6.79% at alpha 0.4. A gate behind a slowly driven, lightly loaded INVx1 is timed outside 10%: `invnand2` in SL reads +17.84% at 0.7 V and +12.96% at alpha 0.4, where the INVx1's load of one input lies below the kit's index and is extrapolated, and because NLDM gives a pin one slew and such an INVx1 edge is quick above 50%, where the driver waveform of the tables is slow (`doc/paths.md`, section Behind a slowly driven INVx1). R reads +5.75% there. Last, `make paths` times the paths of `aoi21chain` (INVx1, six AOI21xp5 entered at B, INVx1) from `a` on `base/L_states` and its scaled library, which `make states` builds apart from the sample. An arc of several side states carries a `when` group for each state, so OpenSTA's min path takes the fastest state. In the same run the chain's paths came out within +1.96% at 0.7 V and -3.02% at alpha 0.4. Some paths still fail. With every driven path simulated on the `make flow` libraries of `lists/hot.txt` on commit 5a8fc1d (`doc/paths.md`), the comparator's `gt` fall max path at 0.7 V (-14.49%), max and min paths of both designs at alpha 0.4 (+11.96% to -11.01%) and the min paths of `majfanout` (-10.16%) and `aoioaifanout` (-13.92%) at alpha 0.4 lie outside 10%.
 
 ## Sign-off
 

@@ -14,6 +14,7 @@ The figures below come from `.ci/run` on a fresh clone with an empty HOME and an
 | `make check-devices` | V_TH and R_sd checks against the pending list | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
 | `make low` | anchors at five training alphas on the base grid, arc fit and rule choice of INVx1, NAND2xp33, NAND3xp33 and BUFx8 in L, `scale` to alpha 0.4, `spread --vs-spice` (2424 grid entries and 6260 midpoints) | 446 | 553 | 1074 | 1010 | 923 | 400 | 492 |
 | `make check-arcs`, `check-left-out`, `check-corners` | own checks | 0 | 1 | 2 | 1 | 1 | 1 | 1 |
+| `make sl-corner` | INVx1, NAND2xp33 and NAND3xp33 of SL from the sample: anchors, arc fit, `check-arcs`, `scale` to alpha 0.4, `spread --vs-spice` and `check-left-out`, and the scaled library must be written (added in 5a8fc1d, 309 s on eight cores) | | | | | | | |
 | `make map-base` | both designs mapped onto the base library of R, L and SL, one flavour at a time, with the proof and OpenSTA (added after aab096c, whose CI mapped the base library of L alone once R and SL had left; 6 s alone on two cores on the build of 070564a) | | | | | 5 | 2 | 2 |
 | `make map` | the adder (and from f343246 the comparator) mapped by Yosys and ABC onto the base and the scaled L library (after aab096c the scaled one alone), with a SAT proof (and from f343246 OpenSTA timing every output) | 1 | 1 | 5 | 5 | 2 | 1 | 2 |
 | `make states` | INVx1 and AOI21xp5 of `lists/states.txt` in L characterised, their anchors, arc fit, `check-arcs`, `scale` to alpha 0.4 and `spread --vs-spice` (added in 2e7ba88) | | | | | | | 328 |
@@ -26,6 +27,8 @@ The figures below come from `.ci/run` on a fresh clone with an empty HOME and an
 The runs of f343246 and aab096c were made on a day when the machine ran the same work 1.7 to 1.9 times as long as in the run of 8e7e8d6 (`make low` 1010 s against 553 s, `make low-R` 793 s against 408 s, `make sample` 1297 s against 782 s), so that 8e7e8d6's work alone would have taken about 78 minutes. The round trip and OpenSTA's runs add about a minute and a half that day. On such a day the 45 minutes do not hold, so the R and SL scaling samples left CI first, in the order that the plan gives, which brought the run to 47 min 48 s, within the 60-minute limit. By the same ratio it would take about 27 minutes on the day of 8e7e8d6. `make low-R` and `make low-SL` still scale the mapping cells of R and SL with their own signoff configurations for a developer, and the release run scales, validates and signs off every cell of the specification in R and SL (release run of commit 3b200e3, 61 minutes on six cores for all three flavours). Runs on this machine also differ by up to 50% from one to the next with no change of the work: `make sample` took 525 s, 767 s and 782 s in three two-core runs before these, and a one-cell characterisation on two idle cores took 46 to 63 s in four repeats.
 
 The run of commit ffdeb2c extended every load index down to 0.1 fF, one more load or two for each arc with their midpoints, and added `invnand2` to `make paths`. On six cores (`taskset -c 2-7`) beside a two-core CI run of the same commit, it took 55 min 18 s: `make unit` 198 s, `make round-trip` 28 s, `make sample` 1126 s, `make low` 1146 s, `make states` 474 s, `make paths` 108 s, the other steps 11 s, and the four signoff runs 195 s. The two-core run took 2092 s for `make sample` alone, so the 45 minutes on two cores do not hold on this machine.
+
+The run of commit 5a8fc1d added `make sl-corner`, which scales INVx1, NAND2xp33 and NAND3xp33 of SL to alpha 0.4, validates them and requires the library, and read every direct run of `spread` with a step of a fortieth of the smallest expected delay or transition, four times finer than before. On eight cores, beside `make flow` and `paths` runs of three to six workers for most of it, it took 38 min 5 s: `make unit` 135 s, `make round-trip` 14 s, `make sample` 487 s, `make low` 922 s, `make sl-corner` 309 s, `make states` 269 s, `make paths` 48 s, the other steps 5 s. No two-core run was made, so the 45 minutes on two cores, which did not hold before, are not measured for it.
 
 The run of commit 65d8e60 added `make states` and the side-state chain of `make paths`, and took 28 min 34 s on two cores, its first 16 minutes beside a six-core CI run of the same commit that took 16 min 5 s. The two signoff configurations of the chain's library (`signoff/states_L.toml`, `states_L_a0p40.toml`) came after it and add a few seconds of checks.
 

@@ -50,10 +50,10 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 
 | design | library | paths reported | driven | classes driven | largest error |
 |---|---|---|---|---|---|
-| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | +3.86% (`s[1]` fall, max) |
-| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | +5.25% (`y[0]` rise, max) |
+| adder4 | base L, 0.7 V | 360 | 272 | 20 of 20 | +3.64% (`s[1]` rise, max) |
+| cmpmux4 | base L, 0.7 V | 956 | 280 | 20 of 20 | +4.79% (`y[1]` fall, max) |
 | fanout2, 4 INVx1 | base L, 0.7 V | 16 | 16 | 8 of 8 | -5.10% (`y0` rise, min) |
-| fanout2, 4 INVx1 | base SL, 0.7 V | 16 | 16 | 8 of 8 | -7.13% (`y0` rise, max) |
+| fanout2, 4 INVx1 | base SL, 0.7 V | 16 | 16 | 8 of 8 | -7.12% (`y0` rise, max) |
 | nand3fanout | base L, 0.7 V | 4 | 4 | 4 of 4 | -5.56% (`y` fall, max) |
 | invnand2, 1 INVx1, 160 ps | base L, 0.7 V | 4 | 4 | 4 of 4 | +8.46% (`y` rise, max) |
 | adder4 | scaled L, alpha 0.4, 0.292 V | 548 | 420 | 20 of 20 | -9.53% (`s[1]` fall, min) |
@@ -62,14 +62,14 @@ Paths fall into classes by endpoint, endpoint edge and max or min, four for each
 | nand3fanout | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | -8.52% (`y` fall, max) |
 | invnand2, 1 INVx1, 1383 ps | scaled L, alpha 0.4, 0.292 V | 4 | 4 | 4 of 4 | +6.79% (`y` rise, max) |
 
-These come from `make paths` in the CI run of commit ffdeb2c (`.ci/run` on a fresh clone, six cores). On the libraries of `make sample` and `make low` at commit bc0e391, whose load index started at the kit's, `invnand2` read +14.91% at 0.7 V and +14.71% at 0.292 V, because OpenSTA extrapolated INVx1 below its first load of 0.72 fF. What is left of its error is the receiving cell (section Behind a slowly driven INVx1). The `cmpmux4` min path at alpha 0.4 runs `b[1]` into NAND2xp33 `_72_` A and then `_74_` A. OpenSTA's min analysis gives `_72_/Y` the fall slew of the B arc, 64.61 ps, where the A arc's own table gives 98.66 ps (`report_slews`), so the next stage comes out early.
+These come from `make paths` in the CI run of commit 5a8fc1d (`.ci/run` on a fresh clone, eight cores). On the libraries of `make sample` and `make low` at commit bc0e391, whose load index started at the kit's, `invnand2` read +14.91% at 0.7 V and +14.71% at 0.292 V, because OpenSTA extrapolated INVx1 below its first load of 0.72 fF. What is left of its error is the receiving cell (section Behind a slowly driven INVx1). The `cmpmux4` min path at alpha 0.4 runs `b[1]` into NAND2xp33 `_72_` A and then `_74_` A. OpenSTA's min analysis gives `_72_/Y` the fall slew of the B arc, 64.61 ps, where the A arc's own table gives 98.66 ps (`report_slews`), so the next stage comes out early.
 
-`make flow` on every cell of `lists/hot.txt` in L on commit 641a85e, with every driven path simulated (`--every`), gave the figures below. At alpha 0.4, 27 driven paths of the two designs lie outside 10%: max paths up to +12.39% and min paths down to -11.70%. The comparator's `gt` fall max path at 0.7 V and max paths of both designs at alpha 0.4 run through MAJIxp5, AOI22xp5 and OAI211xp5 stages, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. The early chains at alpha 0.4 are traced in section Behind a slowly driven INVx1; the other misses have not been traced. The release has not been run on this commit.
+`make flow` on every cell of `lists/hot.txt` in L on commit 5a8fc1d, with every driven path simulated (`--every`), gave the figures below. At alpha 0.4, 20 driven paths of the two designs lie outside 10%: max paths up to +11.96% and min paths down to -11.01% (27 paths, +12.39% and -11.70%, on commit 641a85e, where XNOR2xp5's load index reached 0.1 fF). The comparator's `gt` fall max path at 0.7 V runs through MAJIxp5 B and OAI211xp5 B, the adder's worst max path at alpha 0.4 through two XNOR2xp5 B stages and the comparator's through MAJIxp5 C, and the `aoioaifanout` min path at alpha 0.4 through AOI22xp5 A2 and OAI211xp5 B stages. The early chains at alpha 0.4 are traced in section Behind a slowly driven INVx1; the other misses have not been traced. The release has not been run on this commit.
 
 | design | 0.7 V | alpha 0.4, 0.292 V |
 |---|---|---|
-| adder4 | -9.83% (`s[3]` rise, max) | +12.39% (`s[2]` fall, max), fails; min down to -11.58% |
-| cmpmux4 | -14.57% (`gt` fall, max), fails | -11.70% (`gt` fall, min), fails; max up to +11.69% |
+| adder4 | -8.86% (`s[3]` rise, max) | +11.96% (`s[2]` fall, max), fails; min down to -10.26% |
+| cmpmux4 | -14.49% (`gt` fall, max), fails | -11.01% (`gt` fall, min), fails; max up to +10.74% |
 | fanout2, 4 INVx1 | -5.16% | +1.93% |
 | nand3fanout | -5.56% | -8.52% |
 | majfanout | -4.55% | -10.16% (`y` fall, min), fails |
@@ -97,15 +97,15 @@ A min path whose fastest side state no driving pair can set is timed early, beca
 
 ### Behind a slowly driven INVx1
 
-A gate behind a slowly driven, lightly loaded INVx1 is timed late, and outside 10% in SL at 0.7 V. `invnand2`, launched at the sixth of the kit's seven slews with one INVx1 on `y`, reads (worst class, `y` rise max in each):
+A gate behind a slowly driven, lightly loaded INVx1 is timed late, and outside 10% in SL. `invnand2`, launched at the sixth of the kit's seven slews with one INVx1 on `y`, reads (worst class, `y` rise max in each):
 
 | flavour | 0.7 V, port at 160 ps | alpha 0.4 |
 |---|---|---|
 | R | +5.75% | +5.68% (0.387 V, port at 873.5 ps) |
 | L | +8.46% | +6.79% (0.292 V, port at 1383.1 ps) |
-| SL | +11.69% (19.7 against 17.7 ps), fails | no library: the corner is left out (`signoff/pending`) |
+| SL | +17.84% (20.8 against 17.6 ps), fails | +12.96% (0.204 V, port at 2015.2 ps, 495.6 against 438.8 ps), fails |
 
-R and SL come from `make flow` on INVx1, NAND2xp33 and NAND3xp33 in that flavour, L from `make flow` on `lists/hot.txt`, all on commit 641a85e, each timed with `paths --every`.
+R and SL come from `make flow` on INVx1, NAND2xp33 and NAND3xp33 in that flavour, R on commit 641a85e and SL on commit 5a8fc1d, L from `make flow` on `lists/hot.txt` on commit 641a85e, each timed with `paths --every`. SL keeps the kit's load index, from 0.72 fF (design review R50), so there the INVx1's load of one input is extrapolated as well; with loads down to 0.1 fF, on commit 641a85e, SL read +11.69% at 0.7 V and wrote no library at alpha 0.4.
 
 NLDM gives a pin one slew, and the receiving cell's tables were made with the driver waveform of that slew. An INVx1 that drives one input from a slow edge follows its input: it moves slowly to 50% and quickly after it, while the driver waveform, the edge of a gate that drives its load, does the opposite. The INVx1 edge of the SL row spends 0.647 of its 10 to 90% time below 50% and 0.353 above, the driver waveform 0.359 and 0.641. The receiving cell switches on the part above 50%, so it is early behind the real edge. Each receiving stage below was driven, with its own loads, by its driver's real edge and by other edges of the same 10 to 90% time:
 

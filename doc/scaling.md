@@ -96,7 +96,7 @@ The model's drop is 3.47 times its own tau_Rsd of 2.93 ps, close to V_DD/(V_DD -
 |---|---|---|
 | cache check in `scale` | the cached device fit gives its recorded I_Dsat, and the cached arc fit its recorded delays, through the shared R_TOT function | 0.1% |
 | leave-one-out gate in `fit-arcs`, judged by `check-arcs` | each arc and edge at each left-out training alpha, every grid entry of the default table and of each state's | 5% or 2 ps |
-| `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply, the default group against the slowest state and each `when` group against its own state | 5% or 2 ps |
+| `spread --vs-spice` | every grid entry and every interval midpoint against direct runs at the new supply, the default group against the slowest state and each `when` group against its own state; each run's step is a fortieth of the smallest delay or transition that it expects; halving it moved XNOR2xp5 B to Y's transition at alpha 0.4, 2074.65 ps and 0.1 fF by 0.08% (`tests/test_spread.py`) | 5% or 2 ps |
 | `signoff run signoff/low_L.toml` | arcs on and between grid points, liberty, logic, the R_ch fault | signoff's own |
 | `signoff run signoff/states_L.toml`, `states_L_a0p40.toml` | the library of `make states` (INVx1, AOI21xp5) at 0.7 V and alpha 0.4, each `when` group's arcs in its own side state, liberty, logic | signoff's own |
 | `signoff run signoff/low_R.toml`, `low_SL.toml` (after `make low-R`, `make low-SL`, outside CI) | arcs on and between grid points, liberty and logic of the mapping cells in R and SL | signoff's own |
@@ -134,7 +134,7 @@ The release run of commit 3b200e3 (`make release`, report in Release run at tt) 
 
 Alpha 0.4 served as the development check in L, and the L cells had been run there before. R and SL had been run only on INVx1, NAND2xp33, NAND3xp33 and BUFx8 at alpha 0.4 before the release run, and alpha 0.85 had not been run in R or SL, so no fit, rule or table saw it. The worst delay error is negative in every flavour and lies between grid points at the largest slews, which points to a bias of the correction that every cell kind shares. SL comes closest to the bound, with NAND3xp33 at -4.4% of its delay. The free arc fit puts R_sd below zero on 34 of 44 SL arcs and edges, against 10 in R and 24 in L (each listed in `signoff/pending`), so the constant part of the SL device fit already exceeds what the cells show.
 
-The release has not been run since the load index reached 0.1 fF (design review R48). `make flow` on INVx1, NAND2xp33 and NAND3xp33 on commit 641a85e left SL out at alpha 0.4: INVx1 A to Y rise misses the leave-one-out gate at the light end of the index (+6.6%, +14.71 ps at alpha 0.7, 2005.75 ps and 0.1 fF), where on commit bc0e391, with the kit's index, all 12 SL arcs and edges passed. In R, NAND3xp33 C to Y fall misses it by +5.5% (+2.73 ps at alpha 1, 492.3 ps and 0.36 fF), as it did on commit bc0e391, and the corner is kept without it. Both stand in `signoff/pending`.
+The release has not been run since the load index reached 0.1 fF (design review R48). With the light loads, `make flow` on INVx1, NAND2xp33 and NAND3xp33 on commit 641a85e left SL out at alpha 0.4, because INVx1 A to Y rise missed the leave-one-out gate at the light end of the index (+6.6%, +14.71 ps at alpha 0.7, 2005.75 ps and 0.1 fF). XNOR2xp5 B to Y at alpha 0.4 read +5.9% (fall) and +5.3% (rise) transition at 2074.65 ps and 0.1 fF, a slew that `scale` adds between the anchors, in `spread` at its present step on the `make flow` library of `lists/hot.txt` on commit 1b50a59. So SL and XNOR2xp5 keep the kit's load index (design review R50). On commit 5a8fc1d, `make flow` in SL on the same three cells kept 12 of 12 arcs and edges in the gate (worst 0.58) and in `spread` (worst NAND3xp33 C to Y fall transition, +4.40% at 1511.38 ps and 0.36 fF, 0.88 of the bound), and wrote the library. In R, NAND3xp33 C to Y fall misses the gate by +5.5% (+2.73 ps at alpha 1, 492.3 ps and 0.36 fF) on commit 641a85e, as it did on commit bc0e391, and the corner is kept without it; it stands in `signoff/pending`.
 
 ## Delays across flavours
 
