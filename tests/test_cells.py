@@ -7,8 +7,8 @@ import pytest
 
 from shallowsupply import cli, kit
 from shallowsupply.cells import logic, measure, waveform
-from shallowsupply.cells.characterise import (LIGHTEST_LOAD_FF, CharacteriseError, light_loads, load_index, midpoint_misses,
-                                              read_cell_list, worst_of)
+from shallowsupply.cells.characterise import (LIGHTEST_LOAD_FF, RESOLUTION, Characteriser, CharacteriseError, light_loads,
+                                              load_index, midpoint_misses, read_cell_list, worst_of)
 from shallowsupply.spice import netlist
 from shallowsupply.spice.runner import Job, Runner
 
@@ -163,6 +163,18 @@ def test_empty_or_non_positive_load_index_is_refused(loads, flavour, base):
 def test_sl_and_xnor2xp5_keep_the_kit_load_index(flavour, base, lightest):
     assert load_index(flavour, base, [1.44, 0.72])[0] == lightest
     assert load_index(flavour, base, [1.44, 0.72])[-2:] == [0.72, 1.44]
+
+
+# step of a run
+
+@pytest.mark.parametrize("resolution", [10, 40])
+def test_step_is_the_smallest_expected_figure_over_the_resolution(resolution):
+    # at 15 ps, halfway between the pilots: smallest 5 and 6 ps, settling 25 and 32 ps (delay plus two transitions)
+    pilots = [(20.0, {1.0: (6.0, 10.0), 2.0: (8.0, 12.0)}), (10.0, {1.0: (5.0, 8.0), 2.0: (7.0, 9.0)})]
+    step, settle = Characteriser.expected(pilots, 15.0, [1.0, 2.0], resolution)
+    assert step == pytest.approx(5.5e-12 / resolution, rel=1e-12, abs=0)
+    assert settle == pytest.approx(1.5 * 28.5e-12, rel=1e-12, abs=0)
+    assert Characteriser.expected(pilots, 15.0, [1.0, 2.0])[0] == pytest.approx(5.5e-12 / RESOLUTION, rel=1e-12, abs=0)
 
 
 # midpoint check
